@@ -1,0 +1,272 @@
+"""Characterise cells: arcs, grids, sessions, the slowest side state, the between-point probe.
+
+Every table point is the slowest side state (largest delay; largest transition, separately). The grid
+is the kit cell's axes with every interval split once; the probe then simulates the centre of every
+grid cell and splits each slew interval whose centre misses the bound, at most MAX_REFINE rounds.
+A cell with any failed or missed figure is reported as failed, with its error, and left out.
+"""
+
+from __future__ import annotations
+
+import re
+import threading
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..jobs import run_all
+from ..kit.lef import cell_area_um2
+from ..kit.netlist import subckt_ports
+from ..spice.run import run_deck
+from . import delay, grid, pincap
+from .arcs import cell_arcs, slowest
+from .corner import Corner
+
+MAX_REFINE = 3
+TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
+          ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list          # rows by index_1 (slew), columns by index_2 (load), ns
+
+
+@dataclass
+class ArcResult:
+    arc: object
+    tables: dict = field(default_factory=dict)       # Liberty table name -> Table
+    probe_worst: dict = field(default_factory=dict)  # name -> (err, table, direct, slew, load, err/bound)
+    misses: dict = field(default_factory=dict)       # name -> [(row, column, table, direct)]
+    refinements: int = 0
+
+
+@dataclass
+class CellResult:
+    name: str
+    area: float = 0.0
+    capacitance: dict = field(default_factory=dict)  # pin -> {'rise': pF, 'fall': pF}
+    max_transition: float = 0.0
+    max_capacitance: dict = field(default_factory=dict)  # output -> pF
+    arcs: list = field(default_factory=list)
+    error: str | None = None
+
+
+def _safe(text: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_.-]+", "_", text)
+
+
+class Characteriser:
+    def __init__(self, kit, header, corner: Corner, build: Path, jobs: int | None = None,
+                 netlist: str | None = None, spiceinit: str | None = None):
+        self.kit, self.header, self.corner = kit, header, corner
+        self.build = Path(build)
+        self.jobs = jobs
+        self.netlist = netlist          # a path template with {cell}, or None for the kit netlist
+        self.spiceinit = spiceinit if spiceinit is not None else kit.spinit.read_text()
+        self.sessions = 0               # ngspice sessions asked for (cache hits included)
+        self.simulated = 0              # of which ngspice really ran
+        self._count = threading.Lock()
+
+    # -- decks and runs ---------------------------------------------------------------------
+    def _netlist(self, cell: str) -> str:
+        if self.netlist is None:
+            return str(self.kit.cell_netlist)
+        return str(Path(self.netlist.format(cell=cell, corner=self.corner.name)).resolve())
+
+    def stimulus(self, cell, arc, session) -> delay.Stimulus:
+        h = self.header
+        side = "".join(f"_{p}{v}" for p, v in session.side)
+        netlist = self._netlist(cell.name)
+        return delay.Stimulus(
+            title=f"{cell.name} {arc.related_pin}->{arc.pin} {session.input_edge}{side}",
+            model_lib=str(self.kit.model_lib), section=self.corner.section, netlist=netlist,
+            subckt=cell.name, ports=subckt_ports(Path(netlist), cell.name), pin=arc.related_pin,
+            output=arc.pin, input_edge=session.input_edge, output_edge=session.output_edge,
+            side=session.side, vdd=self.corner.vdd, temp_c=self.corner.temp_c,
+            in_pct=h.attrs[f"input_threshold_pct_{session.input_edge}"],
+            out_pct=h.attrs[f"output_threshold_pct_{session.output_edge}"],
+            lo_pct=h.attrs[f"slew_lower_threshold_pct_{session.output_edge}"],
+            hi_pct=h.attrs[f"slew_upper_threshold_pct_{session.output_edge}"],
+            derate=float(h.attrs["slew_derate_from_library"]))
+
+    def _runner(self, job: str):
+        def run(deck_text: str, attempt: int) -> str:
+            name = f"{self.corner.name}/{job}/try{attempt}"
+            result = run_deck(deck_text, name, self.build, self.spiceinit)
+            with self._count:
+                self.sessions += 1
+                self.simulated += 0 if result.cached else 1
+            return result.log
+        return run
+
+    # -- one round of sessions ------------------------------------------------------------
+    def _measure_round(self, work: dict) -> dict:
+        """work: (cell, arc_i, session) -> (stimulus, points). Returns the same keys -> values."""
+        tasks = {}
+        for key, (st, points) in work.items():
+            cell, ai, sess = key
+            job = _safe(f"{cell}/{ai}_{sess.input_edge}_{''.join(f'{p}{v}' for p, v in sess.side)}"
+                        f"/{points[0].slew_ns:.4g}_{len(points)}")
+            tasks[key] = (lambda st=st, pts=points, job=job:
+                          delay.measure(self._runner(job), st, pts))
+        return run_all(tasks, self.jobs, desc=f"delay {self.corner.name}", return_errors=True)
+
+    # -- cells ----------------------------------------------------------------------------
+    def characterise(self, cells: list) -> list[CellResult]:
+        results = {c.name: CellResult(c.name) for c in cells}
+        plans = {}
+        for c in cells:
+            try:
+                plans[c.name] = self._plan(c)
+            except Exception as err:  # a cell whose plan fails is reported, not skipped
+                results[c.name].error = f"plan: {err}"
+        cap_work = {}
+        for c in cells:
+            if c.name not in plans:
+                continue
+            for pin in c.inputs:
+                cap_work[(c.name, pin)] = self._cap_task(c, pin, plans[c.name])
+        caps = run_all(cap_work, self.jobs, desc=f"pin capacitance {self.corner.name}",
+                       return_errors=True)
+        for (cname, pin), value in caps.items():
+            if isinstance(value, Exception):
+                results[cname].error = results[cname].error or f"capacitance {pin}: {value}"
+            else:
+                results[cname].capacitance[pin] = value
+        self._tables(cells, plans, results)
+        for c in cells:
+            r = results[c.name]
+            if r.error is None:
+                r.area = cell_area_um2(self.kit.lef, c.name)
+        return [results[c.name] for c in cells]
+
+    def _plan(self, cell) -> dict:
+        arcs = cell_arcs(cell)
+        if not arcs:
+            raise ValueError("no timing arc")
+        axes = self.header.axes.get(cell.name)
+        if not axes:
+            raise ValueError("no axes in the kit header for this cell")
+        plan = {"arcs": arcs, "grids": []}
+        for arc in arcs:
+            key = (arc.pin, arc.related_pin, "cell_rise")
+            if key not in axes:
+                raise ValueError(f"kit has no cell_rise axes for {arc.related_pin}->{arc.pin}")
+            i1, i2 = axes[key]
+            plan["grids"].append((grid.split_geometric(i1), grid.split_geometric(i2)))
+        return plan
+
+    def _cap_task(self, cell, pin, plan):
+        arc = next((a for a in plan["arcs"] if a.related_pin == pin), None)
+        if arc is None:
+            raise ValueError(f"{cell.name}: input {pin} has no arc")
+        sess = arc.sessions[0]
+        st = self.stimulus(cell, arc, type(sess)("rise", sess.output_edge, sess.side))
+        slews, loads = plan["grids"][plan["arcs"].index(arc)]
+        job = _safe(f"{cell.name}/cap_{pin}")
+        return lambda: pincap.parse(self._runner(job)(pincap.deck(st, slews[0], loads[0]), 0),
+                                    self.corner.vdd)
+
+    def _points(self, slews, loads):
+        pts = [delay.Point(s, l) for s in slews for l in loads]
+        pts += [delay.Point(s, l) for s in grid.centres(slews) for l in grid.centres(loads)]
+        return sorted(set(pts), key=lambda p: (p.slew_ns, p.load_pf))
+
+    def _tables(self, cells, plans, results):
+        cellmap = {c.name: c for c in cells}
+        values = {}   # (cell, arc_i, session) -> {Point: (d, t)}
+        work = {}
+        for cname, plan in plans.items():
+            for ai, arc in enumerate(plan["arcs"]):
+                slews, loads = plan["grids"][ai]
+                for sess in arc.sessions:
+                    st = self.stimulus(cellmap[cname], arc, sess)
+                    work[(cname, ai, sess)] = (st, self._points(slews, loads))
+        for round_ in range(MAX_REFINE + 1):
+            got = run_all_guarded(self, work)
+            for key, v in got.items():
+                if isinstance(v, Exception):
+                    results[key[0]].error = results[key[0]].error or f"{key[2]}: {v}"
+                else:
+                    values.setdefault(key, {}).update(v)
+            work = {}
+            for cname, plan in plans.items():
+                if results[cname].error:
+                    continue
+                for ai, arc in enumerate(plan["arcs"]):
+                    res = self._assemble(arc, plan["grids"][ai],
+                                         {s: values[(cname, ai, s)] for s in arc.sessions})
+                    if len(results[cname].arcs) <= ai:
+                        results[cname].arcs.append(res)
+                    else:
+                        res.refinements = results[cname].arcs[ai].refinements
+                        results[cname].arcs[ai] = res
+                    split = self._intervals_to_split(res)
+                    if not split:
+                        continue
+                    if round_ == MAX_REFINE:
+                        worst = max(res.probe_worst.items(), key=lambda kv: kv[1][0])
+                        results[cname].error = (
+                            f"between-point probe still misses after {MAX_REFINE} refinements: "
+                            f"{arc.related_pin}->{arc.pin} {worst[0]} {worst[1][1]*1e3:.2f} ps in the "
+                            f"table against {worst[1][2]*1e3:.2f} ps simulated at slew "
+                            f"{worst[1][3]:.4g} ns, load {worst[1][4]:.4g} pF")
+                        continue
+                    res.refinements += 1
+                    slews, loads = plan["grids"][ai]
+                    new_slews = sorted(set(slews) | {(slews[i] * slews[i + 1]) ** 0.5 for i in split})
+                    plan["grids"][ai] = (new_slews, loads)
+                    pts = set(self._points(new_slews, loads)) - set(values[(cname, ai, arc.sessions[0])])
+                    pts = sorted(pts, key=lambda p: (p.slew_ns, p.load_pf))
+                    for sess in arc.sessions:
+                        work[(cname, ai, sess)] = (self.stimulus(cellmap[cname], arc, sess), pts)
+            if not work:
+                break
+        for cname, plan in plans.items():
+            r = results[cname]
+            if r.error:
+                r.arcs = []
+                continue
+            r.max_transition = max(plan["grids"][ai][0][-1] for ai in range(len(plan["arcs"])))
+            for ai, arc in enumerate(plan["arcs"]):
+                r.max_capacitance[arc.pin] = max(r.max_capacitance.get(arc.pin, 0),
+                                                 plan["grids"][ai][1][-1])
+
+    @staticmethod
+    def _assemble(arc, grid_axes, by_session: dict) -> ArcResult:
+        slews, loads = grid_axes
+        res = ArcResult(arc)
+        xs, ys = grid.centres(slews), grid.centres(loads)
+        for out_edge in ("rise", "fall"):
+            sessions = [s for s in arc.sessions if s.output_edge == out_edge]
+            if not sessions:
+                continue
+            for qi, quantity in enumerate(("delay", "transition")):
+                name = TABLES[(out_edge, quantity)]
+
+                def at(p, qi=qi, sessions=sessions):
+                    return slowest({s: by_session[s].get(p, (None, None))[qi] for s in sessions})
+                vals = [[at(delay.Point(s, l)) for l in loads] for s in slews]
+                res.tables[name] = Table(list(slews), list(loads), vals)
+                direct = {(r, c): at(delay.Point(x, y))
+                          for r, x in enumerate(xs) for c, y in enumerate(ys)}
+                res.misses[name] = grid.probe_misses(slews, loads, vals, direct)
+                worst = None
+                for (r, c), want in direct.items():
+                    got = grid.bilinear(slews, loads, vals, xs[r], ys[c])
+                    ratio = abs(got - want) / max(grid.ARC_PCT / 100 * abs(want), grid.ARC_PS * 1e-3)
+                    if worst is None or ratio > worst[5]:
+                        worst = (abs(got - want), got, want, xs[r], ys[c], ratio)
+                res.probe_worst[name] = worst
+        return res
+
+    @staticmethod
+    def _intervals_to_split(res: ArcResult) -> list[int]:
+        """Slew intervals (by row) in which some grid cell's centre misses the bound."""
+        return sorted({r for misses in res.misses.values() for r, _c, _t, _d in misses})
+
+
+def run_all_guarded(ch: Characteriser, work: dict) -> dict:
+    return ch._measure_round(work) if work else {}

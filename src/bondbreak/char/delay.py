@@ -1,0 +1,181 @@
+"""Delay and transition of one arc, one input edge, one side state, over a list of (slew, load) points.
+
+One ngspice session loops over the points with `alterparam` and `reset`. Points are run in order of
+slew, then load; each point's stop time and largest step come from the previous point's delay and
+transition (scaled by the load ratio), or, for a point retried, are twice its last stop time. A point
+that misses is retried alone with twice the stop time, at most MAX_RETRIES times; then the job fails.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+
+from ..spice.deck import render
+
+MAX_RETRIES = 3
+TD_PS = 20.0            # the ramp starts here
+MIN_STEP_S = 0.5e-12    # largest step: max(0.5 ps, transition / 100)
+STEP_SHARE = 100.0
+SPAN_MARGIN = 2.5       # stop = td + ramp + margin x (|delay| + transition), estimated
+FIRST_SPAN_S = 100e-12  # the estimate before any point of the session has been measured
+
+_POINT = re.compile(r"^BBPOINT (\d+) (\S+) (\S+) (\S+)\s*$", re.M)
+
+
+class MissedPoint(RuntimeError):
+    """A point whose output did not cross within its stop time after every retry."""
+
+
+@dataclass(frozen=True)
+class Point:
+    slew_ns: float
+    load_pf: float
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """What the deck needs to know of the cell and the edge."""
+    title: str
+    model_lib: str
+    section: str
+    netlist: str
+    subckt: str
+    ports: list
+    pin: str
+    output: str
+    input_edge: str       # rise | fall
+    output_edge: str      # rise | fall
+    side: tuple           # ((pin, 0|1), ...)
+    vdd: float
+    temp_c: float
+    in_pct: float
+    out_pct: float
+    lo_pct: float
+    hi_pct: float
+    derate: float
+
+
+def ramp_share_of(st: Stimulus) -> float:
+    """The share of the full rail-to-rail ramp that a table slew spans: (hi - lo) / derate."""
+    return (st.hi_pct - st.lo_pct) / 100 / st.derate
+
+
+def side_sources(st: Stimulus) -> str:
+    return "\n".join(f"VSIDE_{p} {p} 0 {st.vdd if v else 0}" for p, v in st.side) or "* no side inputs"
+
+
+def _measures(st: Stimulus) -> list[str]:
+    v = st.vdd
+    inp = f"v({st.pin}) val={v * st.in_pct / 100:.6g} {st.input_edge}=1"
+    out = f"v({st.output}) val={v * st.out_pct / 100:.6g} {st.output_edge}=1"
+    near, far = (st.lo_pct, st.hi_pct) if st.output_edge == "rise" else (st.hi_pct, st.lo_pct)
+    return [f"meas tran bb_d trig {inp} targ {out}",
+            f"meas tran bb_t trig v({st.output}) val={v * near / 100:.6g} {st.output_edge}=1 "
+            f"targ v({st.output}) val={v * far / 100:.6g} {st.output_edge}=1"]
+
+
+def _passed_far(st: Stimulus) -> str:
+    far = (st.hi_pct if st.output_edge == "rise" else st.lo_pct) * st.vdd / 100
+    return f"bb_yend > {far:.6g}" if st.output_edge == "rise" else f"bb_yend < {far:.6g}"
+
+
+def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None) -> str:
+    """Nutmeg lines for `points` in the given order. `fixed` maps a point's position to
+    (stop_s, step_s) for retried points; other points estimate theirs from the point before."""
+    ramp_share = ramp_share_of(st)
+    lines = [f"set bb_span = {FIRST_SPAN_S:.6g}", f"set bb_row_span = {FIRST_SPAN_S:.6g}"]
+    prev = None
+    for k, p in enumerate(points):
+        ramp_s = p.slew_ns * 1e-9 / ramp_share
+        lines += [f"* point {k}: slew {p.slew_ns:.6g} ns, load {p.load_pf:.6g} pF",
+                  f"alterparam slew={p.slew_ns:.9g}n", f"alterparam cload={p.load_pf:.9g}p", "reset"]
+        if fixed and k in fixed:
+            stop, step = fixed[k]
+            lines += [f"let bb_stop = {stop:.6g}", f"let bb_step = {step:.6g}",
+                      f"let bb_est = {stop / SPAN_MARGIN:.6g}"]
+        else:
+            if prev is None or p.slew_ns != prev.slew_ns:
+                lines.append("let bb_est = 2 * $bb_row_span")
+                ratio = 1.0
+            else:
+                lines.append("let bb_est = $bb_span")
+                ratio = max(1.0, p.load_pf / prev.load_pf)
+            lines += [f"let bb_stop = {TD_PS}e-12 + {ramp_s:.6g} + {SPAN_MARGIN} * bb_est * {ratio:.6g}",
+                      f"let bb_step = max({MIN_STEP_S:.3g}, bb_est * {ratio:.6g} / {STEP_SHARE})"]
+        lines += ["tran $&bb_step $&bb_stop 0 $&bb_step",
+                  "let bb_at = 0.999 * bb_stop",
+                  f"meas tran bb_yend find v({st.output}) at=$&bb_at",
+                  f"if {_passed_far(st)}"]
+        lines += ["  " + m for m in _measures(st)]
+        lines += [f"  echo BBPOINT {k} $&bb_d $&bb_t $&bb_stop",
+                  "  let bb_next = abs(bb_d) + bb_t",
+                  "else",
+                  f"  echo BBPOINT {k} miss miss $&bb_stop",
+                  "  let bb_next = 2 * bb_est",
+                  "end",
+                  "set bb_span = \"$&bb_next\""]
+        if prev is None or p.slew_ns != prev.slew_ns:
+            lines.append("set bb_row_span = \"$&bb_next\"")
+        lines.append("destroy all")
+        prev = p
+    return "\n".join(lines)
+
+
+def deck(st: Stimulus, points: list[Point], fixed: dict | None = None) -> str:
+    v_start, v_end = (0, st.vdd) if st.input_edge == "rise" else (st.vdd, 0)
+    return render("delay.sp", title=st.title, out_pct=st.out_pct, in_pct=st.in_pct,
+                  lo_pct=st.lo_pct, hi_pct=st.hi_pct, derate=st.derate,
+                  model_lib=st.model_lib, section=st.section, netlist=st.netlist,
+                  temp_c=st.temp_c, vdd=st.vdd, slew0_ns=points[0].slew_ns,
+                  load0_pf=points[0].load_pf, td_ps=TD_PS, pin=st.pin, v_start=v_start,
+                  v_end=v_end, ramp_share=f"{ramp_share_of(st):.9g}",
+                  side_sources=side_sources(st), ports=" ".join(st.ports), subckt=st.subckt,
+                  output=st.output, points=control_block(st, points, fixed))
+
+
+def parse(log: str, n: int, derate: float = 1.0) -> dict:
+    """Position -> (delay_ns, transition_ns) or None for a miss; also position -> stop_s.
+
+    A table transition is the measured threshold-to-threshold time over slew_derate_from_library."""
+    found, stops = {}, {}
+    for m in _POINT.finditer(log):
+        k = int(m.group(1))
+        stops[k] = float(m.group(4))
+        if m.group(2) == "miss":
+            found[k] = None
+        else:
+            d, t = float(m.group(2)), float(m.group(3))
+            found[k] = (d * 1e9, t * 1e9 / derate)
+    missing = [k for k in range(n) if k not in found]
+    if missing:
+        raise ValueError(f"log has no result line for points {missing}")
+    return found, stops
+
+
+def measure(run, st: Stimulus, points: list[Point], max_retries: int = MAX_RETRIES) -> dict:
+    """Point -> (delay_ns, transition_ns). `run(deck_text, attempt)` returns the ngspice log.
+
+    Missed points are retried together in one session, each with twice its last stop time, at most
+    `max_retries` times; a point still missed then raises MissedPoint.
+    """
+    found, stops = parse(run(deck(st, points), 0), len(points), st.derate)
+    values = {points[k]: v for k, v in found.items() if v is not None}
+    todo = [(points[k], stops[k]) for k, v in found.items() if v is None]
+    for attempt in range(1, max_retries + 1):
+        if not todo:
+            break
+        retry_points = [p for p, _ in todo]
+        fixed = {}
+        for k, (p, stop) in enumerate(todo):
+            stop2 = 2 * stop
+            fixed[k] = (stop2, max(MIN_STEP_S, stop2 / 400))
+        found, stops = parse(run(deck(st, retry_points, fixed), attempt), len(retry_points), st.derate)
+        for k, v in found.items():
+            if v is not None:
+                values[retry_points[k]] = v
+        todo = [(retry_points[k], stops[k]) for k, v in found.items() if v is None]
+    if todo:
+        raise MissedPoint(f"{st.title}: {len(todo)} point(s) did not cross after {max_retries} "
+                          f"retries, first at slew {todo[0][0].slew_ns} ns, load {todo[0][0].load_pf} pF")
+    return values
