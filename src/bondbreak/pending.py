@@ -1,0 +1,50 @@
+"""signoff/pending, the one list of unmet figures: read it, print it, refuse an accuracy gate on it.
+
+One row a line: a key, white space, the reason. Keys NAME:CHECK[:ITEM] belong to signoff's
+configurations; keys starting `brief:` are parts of the brief not built yet, and `miss:` keys are
+measured misses of our own figures. An accuracy gate (the kit median, the LUT's unseen points, the
+timed paths) may never stand on the list: its key is `gate:...` or a signoff `reference` check.
+"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+GATE_KEYS = (re.compile(r"^gate:"), re.compile(r"^[^:]+:reference(:|$)"))
+_ROW = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+class PendingError(ValueError):
+    """The list is missing, a row is garbled, or an accuracy gate stands on it."""
+
+
+def read(path: Path) -> list[tuple[str, str]]:
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path}: missing")
+    rows = []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        m = _ROW.match(line.strip())
+        if not m or ":" not in m.group(1):
+            raise PendingError(f"{path}:{n}: not 'KEY reason': {line!r}")
+        rows.append((m.group(1), m.group(2)))
+    keys = [k for k, _ in rows]
+    dupes = sorted({k for k in keys if keys.count(k) > 1})
+    if dupes:
+        raise PendingError(f"{path}: keys listed twice: {', '.join(dupes)}")
+    return rows
+
+
+def gates_listed(rows) -> list[str]:
+    return [k for k, _ in rows if any(g.search(k) for g in GATE_KEYS)]
+
+
+def check(path: Path) -> list[tuple[str, str]]:
+    rows = read(path)
+    gates = gates_listed(rows)
+    if gates:
+        raise PendingError(f"{path}: an accuracy gate may not stand on the list: {', '.join(gates)}")
+    return rows

@@ -1,0 +1,413 @@
+"""The fresh report: signoff's arcs and kit-reference figures with the characterisation summary.
+
+Inputs, all of which must be present and complete:
+  SIGNOFF_DIR/report.json                 signoff's report (verdict, checks.arcs, checks.reference, figures)
+  SIGNOFF_DIR/models/reference.CORNER.csv  one row per table entry: own_ps and kit_ps at the same entry
+  SUMMARY                                 `bondbreak char`'s summary.json
+
+Output: a Markdown file and, beside it, OUT_STEM_errors.png, a histogram of (own - kit) / kit per entry.
+
+Arc error of a signoff item: |table_ps - ngspice_ps|, with ngspice_ps the element of signoff's list that
+lies furthest from table_ps. The arc bound is the specification's: 5 % of the ngspice value or 2 ps,
+whichever is larger (char.grid.ARC_PCT, ARC_PS). The worst item of a table is the one with the largest
+error as a share of that bound.
+"""
+
+from __future__ import annotations
+
+import csv
+import json
+import math
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..char.grid import ARC_PCT, ARC_PS
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# signoff's quantity/edge in an arcs item name -> Liberty table name
+SIGNOFF_TABLE = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
+                 ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
+KIT_MEDIAN_BOUND_PCT = 25.0   # the specification's bound on the kit median error, plain netlists
+CSV_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+HIST_RANGE_PCT = 60.0         # histogram x range is +-this; entries beyond it are drawn in the end bins
+HIST_BIN_PCT = 2.5
+FIGSIZE_IN = (8.0, 6.0)
+DPI = 100
+
+
+class ReportInputError(ValueError):
+    """An input of the fresh report is missing a figure, or holds one that cannot be read."""
+
+
+@dataclass(frozen=True)
+class ArcError:
+    table: str          # Liberty table name
+    cell: str
+    arc: str            # signoff's arc name, e.g. A-Y
+    between: bool       # True: a point between grid points; False: a grid point
+    table_ps: float
+    ngspice_ps: float   # the element of signoff's list furthest from table_ps
+    status: str
+    name: str           # signoff's item name
+
+    @property
+    def error_ps(self) -> float:
+        return abs(self.table_ps - self.ngspice_ps)
+
+    @property
+    def error_pct(self) -> float:
+        return self.error_ps / abs(self.ngspice_ps) * 100
+
+    @property
+    def bound_ps(self) -> float:
+        return max(ARC_PCT / 100 * abs(self.ngspice_ps), ARC_PS)
+
+    @property
+    def of_bound(self) -> float:
+        return self.error_ps / self.bound_ps
+
+
+# ---------------------------------------------------------------- reading
+
+def _read_json(path: Path, what: str) -> dict:
+    if not path.is_file():
+        raise FileNotFoundError(f"{what} {path} does not exist")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise ReportInputError(f"{what} {path} is not JSON: {e}") from e
+    if not isinstance(data, dict):
+        raise ReportInputError(f"{what} {path} does not hold a JSON object")
+    return data
+
+
+def _get(obj, key, where: str):
+    if not isinstance(obj, dict) or key not in obj:
+        raise ReportInputError(f"{where}: no {key!r}")
+    return obj[key]
+
+
+def _number(x, where: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise ReportInputError(f"{where}: {x!r} is not a finite number")
+    return float(x)
+
+
+def _text(x, where: str) -> str:
+    if not isinstance(x, str) or not x.strip():
+        raise ReportInputError(f"{where}: {x!r} is not a non-empty string")
+    return x
+
+
+def arc_errors(report: dict, corner: str, where: str) -> list[ArcError]:
+    """Every delay and slew item of signoff's arcs check at `corner`; capacitance items are not tables."""
+    arcs = _get(_get(report, "checks", where), "arcs", f"{where}: checks")
+    items = _get(arcs, "items", f"{where}: checks.arcs")
+    if not isinstance(items, list):
+        raise ReportInputError(f"{where}: checks.arcs.items is not a list")
+    out = []
+    for i, item in enumerate(items):
+        at = f"{where}: checks.arcs.items[{i}]"
+        name = _text(_get(item, "name", at), f"{at}.name")
+        parts = name.split("/")
+        if len(parts) < 3:
+            raise ReportInputError(f"{at}: cannot read item name {name!r}")
+        cell, item_corner, quantity = parts[:3]
+        if item_corner != corner:
+            continue
+        if quantity == "capacitance":
+            continue
+        if quantity not in ("delay", "slew") or len(parts) not in (5, 6) or \
+                (len(parts) == 6 and parts[5] != "between"):
+            raise ReportInputError(f"{at}: cannot read item name {name!r}")
+        arc, edge = parts[3], parts[4]
+        if (quantity, edge) not in SIGNOFF_TABLE:
+            raise ReportInputError(f"{at}: edge {edge!r} in {name!r} is neither rise nor fall")
+        table_ps = _number(_get(item, "table_ps", at), f"{at}.table_ps")
+        ngspice = _get(item, "ngspice_ps", at)
+        if not isinstance(ngspice, list) or not ngspice:
+            raise ReportInputError(f"{at}.ngspice_ps: {ngspice!r} is not a non-empty list")
+        values = [_number(v, f"{at}.ngspice_ps[{j}]") for j, v in enumerate(ngspice)]
+        furthest = max(values, key=lambda v: abs(v - table_ps))
+        if furthest == 0:
+            raise ReportInputError(f"{at}: ngspice value is 0 ps, so no error in % can be given")
+        out.append(ArcError(SIGNOFF_TABLE[(quantity, edge)], cell, arc, len(parts) == 6, table_ps,
+                            furthest, _text(_get(item, "status", at), f"{at}.status"), name))
+    return out
+
+
+def worst_arcs(errors: list[ArcError], where: str) -> dict[str, ArcError]:
+    """Per Liberty table, the item with the largest error as a share of the arc bound."""
+    worst = {}
+    for t in TABLES:
+        mine = [e for e in errors if e.table == t]
+        if not mine:
+            raise ReportInputError(f"{where}: checks.arcs has no {t} item")
+        worst[t] = max(mine, key=lambda e: e.of_bound)
+    return worst
+
+
+@dataclass(frozen=True)
+class KitEntry:
+    cell: str
+    table: str
+    own_ps: float
+    kit_ps: float
+
+    @property
+    def abs_rel_pct(self) -> float:
+        return abs(self.own_ps - self.kit_ps) / abs(self.kit_ps) * 100
+
+    @property
+    def rel_pct(self) -> float:
+        return (self.own_ps - self.kit_ps) / self.kit_ps * 100
+
+
+def read_kit_reference(path: Path) -> list[KitEntry]:
+    """Rows of signoff's reference CSV; any row that cannot be read raises, naming file and line."""
+    if not path.is_file():
+        raise FileNotFoundError(f"kit reference CSV {path} does not exist")
+    entries = []
+    with path.open(newline="") as f:
+        reader = csv.reader(f)
+        header = next(reader, None)
+        if header is None or tuple(h.strip() for h in header) != CSV_COLUMNS:
+            raise ReportInputError(f"{path}:1: header is {header!r}, not {','.join(CSV_COLUMNS)}")
+        for row in reader:
+            at = f"{path}:{reader.line_num}"
+            if len(row) != len(CSV_COLUMNS):
+                raise ReportInputError(f"{at}: {len(row)} fields, not {len(CSV_COLUMNS)}")
+            rec = dict(zip(CSV_COLUMNS, (v.strip() for v in row)))
+            if rec["table"] not in TABLES:
+                raise ReportInputError(f"{at}: table {rec['table']!r} is not one of {', '.join(TABLES)}")
+            if not rec["cell"]:
+                raise ReportInputError(f"{at}: no cell")
+            vals = {}
+            for col in ("own_ps", "kit_ps"):
+                try:
+                    vals[col] = float(rec[col])
+                except ValueError:
+                    raise ReportInputError(f"{at}: {col} {rec[col]!r} is not a number") from None
+                if not math.isfinite(vals[col]):
+                    raise ReportInputError(f"{at}: {col} {rec[col]!r} is not finite")
+            if vals["kit_ps"] == 0:
+                raise ReportInputError(f"{at}: kit_ps is 0, so no relative error can be given")
+            entries.append(KitEntry(rec["cell"], rec["table"], vals["own_ps"], vals["kit_ps"]))
+    if not entries:
+        raise ReportInputError(f"{path}: no rows")
+    return entries
+
+
+def kit_medians_pct(entries: list[KitEntry], where: str) -> dict[str, float]:
+    """Median of |own_ps - kit_ps| / |kit_ps| in %, per Liberty table and over all ('all')."""
+    out = {}
+    for t in TABLES:
+        mine = [e.abs_rel_pct for e in entries if e.table == t]
+        if not mine:
+            raise ReportInputError(f"{where}: no {t} rows")
+        out[t] = statistics.median(mine)
+    out["all"] = statistics.median(e.abs_rel_pct for e in entries)
+    return out
+
+
+# ---------------------------------------------------------------- histogram
+
+def write_histogram(entries: list[KitEntry], png: Path) -> dict[str, int]:
+    """(own - kit) / kit in % per entry, one panel per Liberty table; returns, per table, how many
+    entries lie beyond +-HIST_RANGE_PCT (drawn in the end bins)."""
+    import numpy as np
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    fig = Figure(figsize=FIGSIZE_IN, dpi=DPI)
+    FigureCanvasAgg(fig)
+    axes = fig.subplots(2, 2, sharex=True).ravel()
+    edges = np.arange(-HIST_RANGE_PCT, HIST_RANGE_PCT + HIST_BIN_PCT / 2, HIST_BIN_PCT)
+    beyond = {}
+    for ax, t in zip(axes, TABLES):
+        rel = np.array([e.rel_pct for e in entries if e.table == t])
+        beyond[t] = int(np.count_nonzero(np.abs(rel) > HIST_RANGE_PCT))
+        ax.hist(np.clip(rel, -HIST_RANGE_PCT, HIST_RANGE_PCT), bins=edges, color="tab:blue")
+        ax.axvline(0.0, color="black", linewidth=0.8)
+        title = f"{t}: {len(rel)} entries"
+        if beyond[t]:
+            title += f", {beyond[t]} beyond ±{HIST_RANGE_PCT:g} % in end bins"
+        ax.set_title(title, fontsize=9)
+        ax.set_ylabel("entries")
+        ax.grid(True, alpha=0.3)
+    for ax in axes[2:]:
+        ax.set_xlabel("own vs kit table (%)")
+        ax.tick_params(labelbottom=True)
+    fig.suptitle("(own - kit) / kit per table entry", fontsize=10)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, format="png", metadata={"Software": None})
+    return beyond
+
+
+# ---------------------------------------------------------------- report
+
+def _md_table(header: list[str], rows: list[list[str]]) -> list[str]:
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    lines += ["| " + " | ".join(r) + " |" for r in rows]
+    return lines
+
+
+def _cell_rows(summary: dict, where: str) -> tuple[list[list[str]], set[str]]:
+    """Rows per arc of every cell in the summary, and the set of cells without an error."""
+    cells = _get(summary, "cells", where)
+    if not isinstance(cells, dict) or not cells:
+        raise ReportInputError(f"{where}: 'cells' is empty or not an object")
+    rows, good = [], set()
+    for cell, c in cells.items():
+        at = f"{where}: cells.{cell}"
+        error = _get(c, "error", at)
+        arcs = _get(c, "arcs", at)
+        if error is not None:
+            # a cell with an error is left out of the Liberty; its error is its figure here
+            rows.append([cell] + ["left out"] * 5 + [_text(error, f"{at}.error")])
+            continue
+        good.add(cell)
+        if not isinstance(arcs, list) or not arcs:
+            raise ReportInputError(f"{at}: no arcs, and no error")
+        cap = _get(c, "capacitance_pf", at)
+        for i, a in enumerate(arcs):
+            aat = f"{at}.arcs[{i}]"
+            arc = _text(_get(a, "arc", aat), f"{aat}.arc")
+            related = arc.split("->")[0]
+            grid = _get(a, "grid", aat)
+            if not isinstance(grid, list) or len(grid) != 2:
+                raise ReportInputError(f"{aat}.grid: {grid!r} is not [index_1, index_2] sizes")
+            n1, n2 = (int(_number(g, f"{aat}.grid")) for g in grid)
+            refinements = int(_number(_get(a, "refinements", aat), f"{aat}.refinements"))
+            probe = _get(a, "probe_worst", aat)
+            if not isinstance(probe, dict) or not probe:
+                raise ReportInputError(f"{aat}: probe_worst is empty")
+            worst_t, worst = max(probe.items(), key=lambda kv: _number(
+                _get(kv[1], "of_bound", f"{aat}.probe_worst.{kv[0]}"), f"{aat}.probe_worst.{kv[0]}"))
+            pat = f"{aat}.probe_worst.{worst_t}"
+            err_ps = _number(_get(worst, "error_ps", pat), f"{pat}.error_ps")
+            of_bound = _number(_get(worst, "of_bound", pat), f"{pat}.of_bound")
+            pin_cap = _get(cap, related, f"{at}.capacitance_pf")
+            rise_ff = _number(_get(pin_cap, "rise", f"{at}.capacitance_pf.{related}"),
+                              f"{at}.capacitance_pf.{related}.rise") * 1e3
+            fall_ff = _number(_get(pin_cap, "fall", f"{at}.capacitance_pf.{related}"),
+                              f"{at}.capacitance_pf.{related}.fall") * 1e3
+            rows.append([cell, arc, f"{n1} x {n2}", str(refinements),
+                         f"{of_bound:.3f} ({worst_t}, {err_ps:.2f} ps)",
+                         f"{related}: {rise_ff:.3f} / {fall_ff:.3f}", error or "none"])
+    return rows, good
+
+
+def _same_cells(cells: set[str], good: set[str], what: str, summary_path: Path) -> None:
+    if cells != good:
+        raise ReportInputError(
+            f"{what} and {summary_path} name different cells: only in {what}: "
+            f"{sorted(cells - good) or 'none'}; characterised without error only in the summary: "
+            f"{sorted(good - cells) or 'none'}")
+
+
+def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str, run: str) -> None:
+    """Write the Markdown report `out` and `<out stem>_errors.png` beside it; every figure must be found
+    in the inputs, or this raises before anything is written."""
+    run = _text(run, "run (words naming the command and date)")
+    report_path = Path(signoff_dir) / "report.json"
+    csv_path = Path(signoff_dir) / "models" / f"reference.{corner}.csv"
+    summary = Path(summary)
+    out = Path(out)
+    png = out.with_name(f"{out.stem}_errors.png")
+
+    report = _read_json(report_path, "signoff report")
+    verdict = _text(_get(report, "verdict", str(report_path)), f"{report_path}: verdict")
+    errors = arc_errors(report, corner, str(report_path))
+    worst = worst_arcs(errors, str(report_path))
+    fig_key = f"kit_median_error_{corner}_plain_pct"
+    kit_median_pct = _number(_get(_get(report, "figures", str(report_path)), fig_key,
+                                  f"{report_path}: figures"), f"{report_path}: figures.{fig_key}")
+    reference = _get(_get(report, "checks", str(report_path)), "reference", f"{report_path}: checks")
+    ref_items = _get(reference, "items", f"{report_path}: checks.reference")
+    ref_item = [r for r in ref_items if isinstance(r, dict) and r.get("name") == f"{corner}/plain"]
+    if len(ref_item) != 1:
+        raise ReportInputError(f"{report_path}: checks.reference has {len(ref_item)} items named "
+                               f"{corner}/plain, not 1")
+    ref_text = _text(_get(ref_item[0], "text", "reference item"), f"{report_path}: reference text")
+    ref_status = _text(_get(ref_item[0], "status", "reference item"), f"{report_path}: reference status")
+
+    entries = read_kit_reference(csv_path)
+    medians = kit_medians_pct(entries, str(csv_path))
+
+    s = _read_json(summary, "characterisation summary")
+    s_corner = _text(_get(s, "corner", str(summary)), f"{summary}: corner")
+    if s_corner != corner:
+        raise ReportInputError(f"{summary} is for corner {s_corner}, not {corner}")
+    command = _text(_get(s, "command", str(summary)), f"{summary}: command")
+    wall_s = _number(_get(s, "wall_s", str(summary)), f"{summary}: wall_s")
+    sessions = int(_number(_get(s, "sessions", str(summary)), f"{summary}: sessions"))
+    simulated = int(_number(_get(s, "simulated", str(summary)), f"{summary}: simulated"))
+    cell_rows, good = _cell_rows(s, str(summary))
+    _same_cells({e.cell for e in errors}, good, f"{report_path} (checks.arcs)", summary)
+    _same_cells({e.cell for e in entries}, good, str(csv_path), summary)
+
+    # every figure is in hand: draw, then write
+    beyond = write_histogram(entries, png)
+
+    md = [f"# Fresh library {corner}: {run}; sign-off verdict {verdict}", ""]
+    md += _md_table(["run", "corner", "sign-off report", "verdict"],
+                    [[run, corner, f"`{report_path}`", f"**{verdict}**"]])
+
+    md += ["", "## Tables against ngspice", "",
+           f"Signoff's arcs check ({len(errors)} table items at {corner}) compares the Liberty table "
+           f"with a direct ngspice run at a grid point and at a point between grid points. Error is "
+           f"|table - ngspice|; bound is {ARC_PCT:g} % of the ngspice value or {ARC_PS:g} ps, "
+           f"whichever is larger. Per table, the item with the largest error as a share of the bound:",
+           ""]
+    rows = []
+    for t in TABLES:
+        w = worst[t]
+        n = sum(e.table == t for e in errors)
+        n_fail = sum(e.table == t and e.status != "pass" for e in errors)
+        rows.append([t, f"{n} ({n_fail} not pass)", w.cell, w.arc,
+                     "between points" if w.between else "on the grid",
+                     f"{w.table_ps:.2f}", f"{w.ngspice_ps:.2f}", f"{w.error_ps:.2f}",
+                     f"{w.error_pct:.2f}", f"{w.bound_ps:.2f}", f"{w.of_bound:.3f}", w.status])
+    md += _md_table(["table", "items", "cell", "arc", "point", "table (ps)", "ngspice (ps)",
+                     "error (ps)", "error (%)", "bound (ps)", "error / bound", "status"], rows)
+
+    md += ["", "## Kit reference", "",
+           f"Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives "
+           f"{kit_median_pct:.3f} % ({fig_key}; the specification's bound for plain netlists is "
+           f"{KIT_MEDIAN_BOUND_PCT:g} %); signoff's item {corner}/plain is {ref_status}: "
+           f"\"{ref_text}\".",
+           "",
+           f"The medians per table below are computed here from `{csv_path}` ({len(entries)} rows); "
+           f"the overall figure above is signoff's.",
+           ""]
+    rows = [[t, str(sum(e.table == t for e in entries)), f"{medians[t]:.3f}"] for t in TABLES]
+    rows.append(["all four, from the CSV", str(len(entries)), f"{medians['all']:.3f}"])
+    md += _md_table(["table", "entries", "median (%)"], rows)
+
+    md += ["", "## Cells", "",
+           "Grid is index_1 (slew) x index_2 (load) points; refinements is the number of rounds in "
+           "which the between-point probe split slew intervals (each round adds one index_1 row per "
+           "interval split); probe worst is the largest probe error as a share of the bound, "
+           "with its table and error; pin capacitance is rise / fall of the arc's related pin.",
+           ""]
+    md += _md_table(["cell", "arc", "grid", "refinements", "probe worst / bound",
+                     "pin capacitance (fF)", "cell error"], cell_rows)
+
+    md += ["", "## Characterisation run", ""]
+    md += _md_table(["command", "ngspice sessions", "simulated (the rest from the cache)",
+                     "wall time (s)"],
+                    [[f"`{command}`", str(sessions), str(simulated), f"{wall_s:.1f}"]])
+
+    n_beyond = sum(beyond.values())
+    md += ["", "## Own vs kit, per entry", "",
+           f"(own_ps - kit_ps) / kit_ps in % for each row of `{csv_path.name}`, one panel per table; "
+           + (f"{n_beyond} entries beyond ±{HIST_RANGE_PCT:g} % are drawn in the end bins "
+              f"({', '.join(f'{t}: {k}' for t, k in beyond.items() if k)})."
+              if n_beyond else f"no entry lies beyond ±{HIST_RANGE_PCT:g} %."),
+           "", f"![own vs kit table (%)]({png.name})", ""]
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(md))

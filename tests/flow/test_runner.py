@@ -1,0 +1,58 @@
+"""The ngspice runner: failures raise and are not cached; the cache key follows included bytes."""
+
+from pathlib import Path
+
+import pytest
+
+from bondbreak.spice.run import NgspiceError, run_deck
+
+DECK = """* runner test
+.include "{inc}"
+V1 a 0 1
+X1 a 0 divider
+.control
+op
+print v(a)
+.endc
+.end
+"""
+
+
+def write_inc(path: Path, r: str):
+    path.write_text(f".subckt divider a b\nR1 a b {r}\n.ends\n")
+
+
+def test_syntax_error_raises_and_is_not_cached(tmp_path):
+    bad = "* bad deck\nV1 a 0 1\nR1 a 0 notavalue(\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(NgspiceError, match="deck.sp"):
+        run_deck(bad, "bad", tmp_path, "")
+    cache = tmp_path / "cache"
+    assert not cache.exists() or not list(cache.glob("*/ngspice.out"))
+    with pytest.raises(NgspiceError):
+        run_deck(bad, "bad2", tmp_path, "")
+
+
+def test_changed_included_file_misses_the_cache(tmp_path):
+    inc = tmp_path / "divider.sp"
+    write_inc(inc, "1k")
+    deck = DECK.format(inc=inc)
+    first = run_deck(deck, "a", tmp_path, "")
+    again = run_deck(deck, "b", tmp_path, "")
+    assert not first.cached and again.cached and again.key == first.key
+    write_inc(inc, "2k")
+    changed = run_deck(deck, "c", tmp_path, "")
+    assert not changed.cached and changed.key != first.key
+
+
+def test_changed_spiceinit_misses_the_cache(tmp_path):
+    inc = tmp_path / "divider.sp"
+    write_inc(inc, "1k")
+    deck = DECK.format(inc=inc)
+    first = run_deck(deck, "a", tmp_path, "")
+    other = run_deck(deck, "b", tmp_path, "set ngbehavior=hsa\n")
+    assert other.key != first.key and not other.cached
+
+
+def test_missing_include_raises(tmp_path):
+    with pytest.raises(NgspiceError, match="missing"):
+        run_deck(DECK.format(inc=tmp_path / "none.sp"), "x", tmp_path, "")

@@ -1,0 +1,101 @@
+"""Arcs from Liberty functions by boolean evaluation, and the slowest-side-state pick."""
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bondbreak.char import boolexpr
+from bondbreak.char.arcs import Session, cell_arcs, combinational_arcs, slowest
+from bondbreak.kit import catalogue
+
+CASES = tomllib.loads((Path(__file__).parent / "cases/functions.toml").read_text())
+
+
+def test_inverter_has_one_negative_unate_arc_with_both_edges():
+    inv = catalogue.load()["sky130_fd_sc_hd__inv_1"]
+    (arc,) = cell_arcs(inv)
+    assert (arc.related_pin, arc.pin, arc.timing_sense) == ("A", "Y", "negative_unate")
+    assert {(s.input_edge, s.output_edge) for s in arc.sessions} == {("rise", "fall"), ("fall", "rise")}
+    assert all(s.side == () for s in arc.sessions)
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_two_input_functions_from_cases(name):
+    case = CASES[name]
+    arcs = {a.related_pin: a for a in combinational_arcs(case["inputs"], "Y", case["function"])}
+    assert set(arcs) == set(case["arcs"])
+    for pin, (sense, sides) in case["arcs"].items():
+        assert arcs[pin].timing_sense == sense
+        got = {s.side for s in arcs[pin].sessions}
+        assert got == {tuple(tuple(p) for p in side) for side in sides}
+        # every sensitising side state is simulated for both input edges
+        assert len(arcs[pin].sessions) == 2 * len(sides)
+
+
+def test_non_unate_sessions_give_each_output_edge_from_both_input_edges():
+    arcs = combinational_arcs(["A", "B"], "Y", "A^B")
+    a = next(x for x in arcs if x.related_pin == "A")
+    assert {(s.input_edge, s.output_edge) for s in a.sessions} == {
+        ("rise", "rise"), ("fall", "fall"), ("rise", "fall"), ("fall", "rise")}
+
+
+def test_liberty_operators_and_precedence():
+    t = boolexpr.parse("A | B & !C ^ D'")
+    # | loosest, then ^, then &; ' and ! bind tightest
+    for a in (0, 1):
+        for b in (0, 1):
+            for c in (0, 1):
+                for d in (0, 1):
+                    want = a or ((b and not c) != (not d))
+                    assert boolexpr.evaluate(t, dict(A=a, B=b, C=c, D=d)) == bool(want)
+
+
+@pytest.mark.parametrize("bad", ["", "A &", "(A | B", "A $ B", "!"])
+def test_garbled_function_fails(bad):
+    with pytest.raises(boolexpr.FunctionError):
+        boolexpr.parse(bad)
+
+
+def test_function_naming_a_pin_that_is_not_an_input_fails():
+    with pytest.raises(boolexpr.FunctionError, match="not inputs"):
+        combinational_arcs(["A"], "Y", "!(A&B)")
+
+
+def test_slowest_side_state_picks_the_largest_in_both_orders():
+    s1 = Session("rise", "fall", (("B", 0),))
+    s2 = Session("rise", "fall", (("B", 1),))
+    assert slowest({s1: 0.120, s2: 0.135}) == 0.135
+    assert slowest({s2: 0.135, s1: 0.120}) == 0.135
+    assert slowest({s1: 0.135, s2: 0.120}) == 0.135
+    # negative delays (large slew, small load): the largest is still the slowest
+    assert slowest({s1: -0.063, s2: -0.070}) == -0.063
+    assert slowest({s2: -0.070, s1: -0.063}) == -0.063
+
+
+def test_slowest_with_a_missing_value_fails():
+    s1 = Session("rise", "fall", (("B", 0),))
+    s2 = Session("rise", "fall", (("B", 1),))
+    with pytest.raises(ValueError):
+        slowest({s1: 0.1, s2: None})
+    with pytest.raises(ValueError):
+        slowest({})
+
+
+def test_catalogue_has_the_six_cells_of_the_brief():
+    cells = catalogue.load()
+    assert {c.split("__")[1] for c in cells} == {
+        "inv_1", "inv_8", "nor3_1", "a2bb2oi_1", "mux2i_2", "ebufn_2"}
+    assert cells["sky130_fd_sc_hd__ebufn_2"].outputs[0].three_state == "(TE_B)"
+    (s_arc,) = [a for a in cell_arcs(cells["sky130_fd_sc_hd__mux2i_2"]) if a.related_pin == "S"]
+    assert s_arc.timing_sense == "non_unate"
+
+
+def test_garbled_catalogue_fails(tmp_path):
+    bad = tmp_path / "cells.toml"
+    bad.write_text('[pg_pins]\nVGND = {}\n[cells.x]\ninputs = ["A"]\n')
+    with pytest.raises(ValueError, match="cell x"):
+        catalogue.load(bad)
+    bad.write_text("[cells.x\n")
+    with pytest.raises(ValueError):
+        catalogue.load(bad)
