@@ -11,7 +11,7 @@ VENV   := .venv
 BB     := $(VENV)/bin/bondbreak
 CORNER ?= tt_025C_1v80
 CELLS  ?= sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8
-JOBS   ?= $(shell nproc)
+JOBS   ?=
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 
@@ -23,7 +23,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 char: $(VENV)/installed
-	$(BB) char --corner $(CORNER) --cells $(CELLS) --jobs $(JOBS)
+	$(BB) char --corner $(CORNER) --cells $(CELLS) $(if $(JOBS),--jobs $(JOBS))
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
@@ -34,6 +34,7 @@ signoff: char
 liberty: char
 	cp build/lib/fresh/$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER).lib
 
+RUN ?= make signoff on $(shell date -u +%Y-%m-%d)
 report: $(VENV)/installed
 	$(BB) report --corner $(CORNER) --run "$(RUN)"
 

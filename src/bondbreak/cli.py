@@ -51,8 +51,10 @@ def cmd_char(args) -> int:
     cells = [cells_all[n] for n in names]
     header_corner = args.header_corner or corner.name
     header = read_header(kit.liberty(header_corner), names)
+    from .jobs import default_jobs
+    jobs = args.jobs or default_jobs()
     build = Path(args.build)
-    ch = Characteriser(kit, header, corner, build, args.jobs, netlist=args.netlist)
+    ch = Characteriser(kit, header, corner, build, jobs, netlist=args.netlist)
     results = ch.characterise(cells)
     good = [c for c, r in zip(cells, results) if r.error is None]
     failed = {r.name: r.error for r in results if r.error is not None}
@@ -73,7 +75,7 @@ def cmd_char(args) -> int:
     wall = time.time() - t0
     summary = {
         "command": command, "corner": corner.name, "library": str(out), "wall_s": round(wall, 1),
-        "sessions": ch.sessions, "simulated": ch.simulated, "jobs": args.jobs,
+        "sessions": ch.sessions, "simulated": ch.simulated, "jobs": jobs,
         "cells": {r.name: {
             "error": r.error,
             "capacitance_pf": r.capacitance,
@@ -146,7 +148,7 @@ def main(argv=None) -> int:
     r.add_argument("--summary", default=f"build/char/{DEFAULT_CORNER}/summary.json")
     r.add_argument("--corner", default=DEFAULT_CORNER)
     r.add_argument("--out", default=f"reports/fresh_{DEFAULT_CORNER}.md")
-    r.add_argument("--run", default="", help="words naming the run (command and date)")
+    r.add_argument("--run", required=True, help="words naming the run (command and date)")
     r.set_defaults(fn=cmd_report)
     p = sub.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it")
     p.add_argument("--file", default=str(PENDING))

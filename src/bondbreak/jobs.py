@@ -9,7 +9,8 @@ from tqdm import tqdm
 
 
 def default_jobs() -> int:
-    return os.cpu_count() or 1
+    """The cores this process may use (OMP_NUM_THREADS, set to 1 for ngspice, does not count)."""
+    return len(os.sched_getaffinity(0)) or 1
 
 
 def run_all(tasks, jobs: int | None = None, desc: str = "ngspice", return_errors: bool = False):

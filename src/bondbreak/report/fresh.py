@@ -134,6 +134,8 @@ def arc_errors(report: dict, corner: str, where: str) -> list[ArcError]:
             raise ReportInputError(f"{at}: ngspice value is 0 ps, so no error in % can be given")
         out.append(ArcError(SIGNOFF_TABLE[(quantity, edge)], cell, arc, len(parts) == 6, table_ps,
                             furthest, _text(_get(item, "status", at), f"{at}.status"), name))
+    if not out:
+        raise ReportInputError(f"{where}: checks.arcs has no delay or slew item at corner {corner}")
     return out
 
 

@@ -1,0 +1,47 @@
+"""The between-point probe on synthetic sessions: which slew intervals it splits, and the slowest pick."""
+
+import math
+
+from bondbreak.char import grid
+from bondbreak.char.arcs import combinational_arcs
+from bondbreak.char.cell import Characteriser
+from bondbreak.char.delay import Point
+
+SLEWS = grid.split_geometric([0.01, 0.1, 1.0])
+LOADS = grid.split_geometric([0.001, 0.01, 0.1])
+
+
+def by_session(arc, delay_fn, tran_fn):
+    pts = [Point(s, l) for s in SLEWS for l in LOADS]
+    pts += [Point(s, l) for s in grid.centres(SLEWS) for l in grid.centres(LOADS)]
+    return {s: {p: (delay_fn(p, s), tran_fn(p, s)) for p in pts} for s in arc.sessions}
+
+
+def test_a_table_linear_in_both_axes_needs_no_split():
+    (arc,) = combinational_arcs(["A"], "Y", "!A")
+    lin = by_session(arc, lambda p, s: 0.02 + 0.1 * p.slew_ns + 3 * p.load_pf,
+                     lambda p, s: 0.01 + 5 * p.load_pf)
+    res = Characteriser._assemble(arc, (SLEWS, LOADS), lin)
+    assert set(res.tables) == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+    assert Characteriser._intervals_to_split(res) == []
+
+
+def test_curvature_in_the_last_slew_interval_splits_only_that_row():
+    (arc,) = combinational_arcs(["A"], "Y", "!A")
+    top = SLEWS[-2]
+
+    def bend(p, s):  # a kink well inside the last slew interval, flat elsewhere
+        return 0.05 + (0.4 * (p.slew_ns - top) ** 2 / (SLEWS[-1] - top) if p.slew_ns > top else 0)
+    res = Characteriser._assemble(arc, (SLEWS, LOADS), by_session(arc, bend, lambda p, s: 0.03))
+    assert Characteriser._intervals_to_split(res) == [len(SLEWS) - 2]
+
+
+def test_each_point_takes_the_slowest_session_for_delay_and_transition_apart():
+    arcs = combinational_arcs(["A", "B"], "Y", "A^B")
+    a = next(x for x in arcs if x.related_pin == "A")
+    # side B=0 is slower in delay, side B=1 in transition: each table takes its own largest
+    data = by_session(a, lambda p, s: 0.05 + (0.01 if dict(s.side)["B"] == 0 else 0),
+                      lambda p, s: 0.03 + (0.02 if dict(s.side)["B"] == 1 else 0))
+    res = Characteriser._assemble(a, (SLEWS, LOADS), data)
+    assert math.isclose(res.tables["cell_rise"].values[0][0], 0.06)
+    assert math.isclose(res.tables["rise_transition"].values[0][0], 0.05)
