@@ -1,0 +1,44 @@
+"""Input pin capacitance by a second method: small-signal C(V) averaged over the swing.
+
+The charge drawn over a full ramp between two settled states equals the integral of the quasi-static
+C(V) over the swing, so the mean of C(V) from `.ac` runs must agree with the transient deck's value.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+
+from ..spice.deck import render
+from .delay import side_sources
+
+FREQ_HZ = 1e6
+STEPS = 36
+_LINE = re.compile(r"^BBAC (\S+) (\S+)\s*$", re.M)
+
+
+def deck(st, load_pf: float, steps: int = STEPS) -> str:
+    lines = []
+    for k in range(steps + 1):
+        v = st.vdd * k / steps
+        lines += [f"alter VIN dc = {v:.6g}", f"ac lin 1 {FREQ_HZ:.6g} {FREQ_HZ:.6g}",
+                  f"let bb_c = abs(imag(i(VIN))) / (2 * pi * {FREQ_HZ:.6g})",
+                  f"echo BBAC {v:.6g} $&bb_c", "destroy all"]
+    return render("pincap_ac.sp", title=st.title, freq_hz=f"{FREQ_HZ:.6g}", steps=steps,
+                  load_pf=f"{load_pf:.9g}", model_lib=st.model_lib, section=st.section,
+                  netlist=st.netlist, temp_c=st.temp_c, vdd=st.vdd, pin=st.pin,
+                  side_sources=side_sources(st), ports=" ".join(st.ports), subckt=st.subckt,
+                  output=st.output, points="\n".join(lines))
+
+
+def mean_capacitance_pf(log: str, vdd: float, steps: int = STEPS) -> float:
+    """Trapezoid mean of C(V) over 0..VDD, in pF. Every bias step must be present and finite."""
+    pts = sorted((float(v), float(c)) for v, c in _LINE.findall(log))
+    if len(pts) != steps + 1:
+        raise ValueError(f"small-signal capacitance log has {len(pts)} of {steps + 1} bias points")
+    if abs(pts[0][0]) > 1e-9 or abs(pts[-1][0] - vdd) > 1e-6:
+        raise ValueError("small-signal bias points do not span 0..VDD")
+    if any(not math.isfinite(c) or c <= 0 for _, c in pts):
+        raise ValueError("small-signal capacitance not positive and finite at every bias")
+    area = sum((v1 - v0) * (c0 + c1) / 2 for (v0, c0), (v1, c1) in zip(pts, pts[1:]))
+    return area / vdd * 1e12

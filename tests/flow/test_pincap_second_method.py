@@ -1,0 +1,61 @@
+"""Input pin capacitance against a second method: the mean of small-signal C(V) over the swing.
+
+The charge over a full ramp between settled states equals the integral of the quasi-static C(V), so
+both methods must agree within 5 % on inv_1 of the kit (the plan's bound for this figure); on a known
+5 fF capacitor both must give 5 fF.
+"""
+
+from pathlib import Path
+
+import pytest
+
+from bondbreak.char import delay, pincap, pincap_ac
+from bondbreak.kit.netlist import subckt_ports
+from bondbreak.kit.paths import open_kit
+from bondbreak.spice.run import run_deck
+
+CASES = Path(__file__).parent.parent / "cases"
+
+
+def inv1_stimulus():
+    kit = open_kit()
+    cell = "sky130_fd_sc_hd__inv_1"
+    return kit, delay.Stimulus(
+        title=f"{cell} capacitance", model_lib=str(kit.model_lib), section="tt",
+        netlist=str(kit.cell_netlist), subckt=cell, ports=subckt_ports(kit.cell_netlist, cell),
+        pin="A", output="Y", input_edge="rise", output_edge="fall", side=(), vdd=1.8, temp_c=25,
+        in_pct=50, out_pct=50, lo_pct=20, hi_pct=80, derate=1.0)
+
+
+def test_inv_1_charge_over_swing_matches_small_signal_mean(tmp_path):
+    kit, st = inv1_stimulus()
+    init = kit.spinit.read_text()
+    charge = pincap.parse(run_deck(pincap.deck(st, 0.01, 0.0005), "tran", tmp_path, init).log, 1.8)
+    small = pincap_ac.mean_capacitance_pf(
+        run_deck(pincap_ac.deck(st, 0.0005), "ac", tmp_path, init).log, 1.8)
+    mean_charge = (charge["rise"] + charge["fall"]) / 2
+    assert mean_charge == pytest.approx(small, rel=0.05)
+    # the two would be a factor of 2 apart if the swing or an edge were counted twice
+    assert 0.0015 < small < 0.003
+
+
+def test_known_capacitor_by_small_signal(tmp_path):
+    st = delay.Stimulus(title="cap", model_lib=str(CASES / "no_models.lib"), section="tt",
+                        netlist=str(CASES / "cap_stage.sp"), subckt="cap_stage",
+                        ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"], pin="A", output="Y",
+                        input_edge="rise", output_edge="rise", side=(), vdd=1.8, temp_c=25,
+                        in_pct=50, out_pct=50, lo_pct=20, hi_pct=80, derate=1.0)
+    log = run_deck(pincap_ac.deck(st, 0.0005), "ac", tmp_path, "").log
+    assert pincap_ac.mean_capacitance_pf(log, 1.8) == pytest.approx(0.005, rel=0.01)
+
+
+def test_a_missing_bias_point_fails():
+    log = "".join(f"BBAC {1.8 * k / 36:.6g} 2e-15\n" for k in range(36))
+    with pytest.raises(ValueError, match="36 of 37"):
+        pincap_ac.mean_capacitance_pf(log, 1.8)
+
+
+def test_a_non_positive_capacitance_fails():
+    log = "".join(f"BBAC {1.8 * k / 36:.6g} {0 if k == 5 else 2e-15}\n" for k in range(37))
+    with pytest.raises(ValueError, match="not positive"):
+        pincap_ac.mean_capacitance_pf(log, 1.8)
