@@ -31,4 +31,4 @@ here runs in CI.
 |---|---|---|
 | 1 HCD age ignores signal_probability on multi-input cells: the Eulerian walk gives each side state of nor3_1 an equal share of A's edges (25 % discharge the output) where independent inputs at signal_probability 0.1 give 81 %, so A's NMOS AGE is 3.24x too low | yes, by the plan's text: section 5 weights only the holds by signal_probability | not built yet; the rule (weight each edge by 2^(N-1) times its side state's probability, holds from the remainder, and a nor3_1 test at 0.1 against a hand-weighted sum) is the row `brief:ageing:side-state-weight` |
 | 2 an early derate above 1 assumes every instance aged at least as much as the profile, hiding hold violations on instances that aged less | yes, by the plan's text: section 5 writes `-early` with the least ratio | not built yet; the rule (`-early` is min(1, least ratio), the least ratio kept in the `.csv`, a test with all ratios above 1) is the row `brief:derate:early-at-most-1` |
-| 3 asinh(id / 1 nA) interpolation misses by about ten times in the first VDS interval | yes, by arithmetic on the case's own figures (a cubic through 0, 9.90, 10.60, 11.00 gives 6.66 at 5 mV, 0.39 uA against 5 uA); not simulated here | not built yet; the rule (interpolate log(id / VDS) with gds at VDS = 0, keep the first-interval test points) is the row `brief:lut:first-vds-interval` |
+| 3 asinh(id / 1 nA) interpolation misses by about ten times in the first VDS interval | yes: one ngspice run on 2026-12-19 (deck `tests/cases/lut_first_vds_interval.sp`, kit tt models) gave id = 12.26, 24.35, 36.25 uA at 10, 20, 30 mV and 6.154 uA at 5 mV; a cubic in asinh(id / 1 nA) through 0, 10, 20, 30 mV gives 0.450 uA at 5 mV, -93 % | not built yet; the rule (interpolate log(id / VDS) with gds at VDS = 0, keep the first-interval test points) is the row `brief:lut:first-vds-interval` |
