@@ -32,6 +32,7 @@ class Result:
     key: str
     log: str
     cached: bool
+    files: dict = None      # name -> path in the cache, for the `outputs` the deck writes
 
 
 @functools.lru_cache(maxsize=None)
@@ -96,8 +97,11 @@ def check_log(log: str, returncode: int, deck_path: Path) -> None:
         raise NgspiceError(f"{deck_path}: {'; '.join(problems)}\n--- log tail ---\n{tail}")
 
 
-def run_deck(deck: str, job: str, build: Path, spiceinit: str) -> Result:
-    """Run `deck` in build/runs/<job>/, or return the cached log of an identical earlier run."""
+def run_deck(deck: str, job: str, build: Path, spiceinit: str, outputs: tuple = ()) -> Result:
+    """Run `deck` in build/runs/<job>/, or return the cached log of an identical earlier run.
+
+    `outputs` names files the deck writes in its run folder; each must exist after the run, and is
+    kept in the cache beside the log."""
     build = Path(build)
     run_dir = build / "runs" / job
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -106,8 +110,8 @@ def run_deck(deck: str, job: str, build: Path, spiceinit: str) -> Result:
     (run_dir / ".spiceinit").write_text(spiceinit)
     key = cache_key(deck, spiceinit, run_dir)
     cached = build / "cache" / key / "ngspice.out"
-    if cached.is_file():
-        return Result(key, cached.read_text(), True)
+    if cached.is_file() and all((cached.parent / o).is_file() for o in outputs):
+        return Result(key, cached.read_text(), True, {o: cached.parent / o for o in outputs})
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=run_dir, env=env,
@@ -117,8 +121,14 @@ def run_deck(deck: str, job: str, build: Path, spiceinit: str) -> Result:
     log = proc.stdout + proc.stderr
     (run_dir / "ngspice.out").write_text(log)
     check_log(log, proc.returncode, deck_path)
+    missing = [o for o in outputs if not (run_dir / o).is_file()]
+    if missing:
+        raise NgspiceError(f"{deck_path}: wrote no {', '.join(missing)}")
     cached.parent.mkdir(parents=True, exist_ok=True)
+    for o in outputs:
+        shutil.copyfile(run_dir / o, cached.parent / (o + ".tmp"))
+        (cached.parent / (o + ".tmp")).replace(cached.parent / o)
     tmp = cached.with_suffix(".tmp")
     tmp.write_text(log)
     tmp.replace(cached)
-    return Result(key, log, False)
+    return Result(key, log, False, {o: cached.parent / o for o in outputs})

@@ -1,0 +1,181 @@
+"""The stress bench: deck, run, and the walk's integrals per transistor (section 5 of the plan).
+
+Per walk (one bench period Tw): the sum over the edges (simulated; each weighted, see walk.py) and over
+the holds (each state's .op rate times its hold time). Never a part of the period.
+"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..spice.deck import render
+from ..spice.run import run_deck
+from . import rates
+from .devices import devices, ports_of, vectors
+from .walk import Edge, eulerian_walk, schedule
+
+PRE_PS = 10.0        # each edge's ramp starts this long into its window
+SETTLE_NS = 1.0      # the window runs on this long after the ramp ends
+STEP_PS = 1.0        # largest step, at most slew / 50
+SETTLED = 0.02       # at a window's end the output lies within 2 % of VDD of a rail
+_OP = re.compile(r"^BBOP (\S+)\s*$")
+_VALUE = re.compile(r"^(\S+) = (\S+)\s*$")
+
+
+@dataclass
+class DeviceStress:
+    name: str
+    model: str
+    polarity: str
+    mechanism: str
+    edge: list = field(default_factory=list)      # per edge: age (HCD) or stress seconds (NBTI)
+    hold_rate: dict = field(default_factory=dict)  # state -> Rage (HCD, 1/s) or 0/1 (NBTI)
+
+
+@dataclass
+class StressResult:
+    cell: str
+    edges: list
+    schedule: object
+    devices: list
+    output_final: list       # output voltage at each window's end
+
+
+def ramp_ns(profile, header_attrs) -> float:
+    lo = float(header_attrs["slew_lower_threshold_pct_rise"])
+    hi = float(header_attrs["slew_upper_threshold_pct_rise"])
+    derate = float(header_attrs["slew_derate_from_library"])
+    return profile.mission["input_slew_ns"] * derate / ((hi - lo) / 100)
+
+
+def input_sources(inputs, edges: list[Edge], edge_ns: float, ramp: float, vdd: float) -> str:
+    lines = []
+    for i, pin in enumerate(inputs):
+        v = vdd * edges[0].before[i]
+        pts = [(0.0, v)]
+        for k, e in enumerate(edges):
+            if e.pin != i:
+                continue
+            t0 = k * edge_ns + PRE_PS * 1e-3
+            pts += [(t0, vdd * e.before[i]), (t0 + ramp, vdd * e.after[i])]
+        pwl = " ".join(f"{t:.12g}n {v:.6g}" for t, v in pts)
+        lines.append(f"V_{pin} {pin} 0 DC {v:.6g} PWL({pwl})")
+    return "\n".join(lines)
+
+
+def op_lines(inputs, states, vecs: list[str], vdd: float) -> str:
+    out = []
+    for s in states:
+        for i, pin in enumerate(inputs):
+            out.append(f"alter V_{pin} dc = {vdd * s[i]:.6g}")
+        out += ["op", f"echo BBOP {''.join(map(str, s))}"]
+        out += [f"print {v}" for v in vecs]
+        out.append("destroy all")
+    return "\n".join(out)
+
+
+def deck(cell, netlist: Path, model_lib: Path, section: str, profile, header_attrs) -> tuple:
+    devs = devices(netlist, cell.name)
+    ports = ports_of(netlist, cell.name)
+    edges = eulerian_walk(len(cell.inputs))
+    ramp = ramp_ns(profile, header_attrs)
+    edge_ns = PRE_PS * 1e-3 + ramp + SETTLE_NS
+    m = profile.mission
+    output = cell.outputs[0].name
+    vecs = [f"v({output.lower()})"]
+    for d in devs:
+        for v in vectors(d, ports).values():
+            if v not in vecs:
+                vecs.append(v)
+    step = min(STEP_PS, m["input_slew_ns"] * 1e3 / 50)
+    states = sorted({e.before for e in edges})
+    text = render("stress.sp", title=f"{cell.name} walk of {len(edges)} edges",
+                  load_pf=f"{m['load_pf']:.9g}", n_edges=len(edges), edge_ns=f"{edge_ns:.12g}",
+                  pre_ps=PRE_PS, slew_ns=f"{m['input_slew_ns']:.6g}",
+                  derate=header_attrs["slew_derate_from_library"],
+                  hi_pct=header_attrs["slew_upper_threshold_pct_rise"],
+                  lo_pct=header_attrs["slew_lower_threshold_pct_rise"],
+                  model_lib=model_lib, section=section, netlist=netlist, temp_c=m["temp_c"],
+                  vdd=m["vdd"], input_sources=input_sources(cell.inputs, edges, edge_ns, ramp, m["vdd"]),
+                  ports=" ".join(ports), subckt=cell.name, output=output, vectors=" ".join(vecs),
+                  step_ps=f"{step:.6g}", stop_ns=f"{len(edges) * edge_ns:.12g}",
+                  ops=op_lines(cell.inputs, states, vecs, m["vdd"]))
+    return text, devs, ports, edges, edge_ns, vecs, states
+
+
+def parse_ops(log: str, states, vecs) -> dict:
+    """state -> {vector: value}; every state and vector must be printed."""
+    out, cur = {}, None
+    for line in log.splitlines():
+        m = _OP.match(line.strip())
+        if m:
+            cur = tuple(int(c) for c in m.group(1))
+            out[cur] = {}
+            continue
+        m = _VALUE.match(line.strip())
+        if m and cur is not None:
+            out[cur][m.group(1).lower()] = float(m.group(2))
+    for s in states:
+        if s not in out:
+            raise ValueError(f"no operating point printed for state {s}")
+        missing = [v for v in vecs if v.lower() not in out[s]]
+        if missing:
+            raise ValueError(f"operating point {s} lacks {missing[:3]}")
+    return out
+
+
+def read_data(path: Path, vecs) -> tuple:
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(vecs):
+        raise ValueError(f"{path}: expected {2 * len(vecs)} columns, found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    t = data[:, 0]
+    return t, {v: data[:, 2 * k + 1] for k, v in enumerate(vecs)}
+
+
+def run(cell, netlist: Path, model_lib: Path, section: str, profile, header_attrs,
+        build: Path, spiceinit: str) -> StressResult:
+    text, devs, ports, edges, edge_ns, vecs, states = deck(cell, netlist, model_lib, section,
+                                                           profile, header_attrs)
+    job = f"stress/{profile.name}/{cell.name}"
+    res = run_deck(text, job, build, spiceinit, outputs=("stress.data",))
+    t, series = read_data(res.files["stress.data"], vecs)
+    ops = parse_ops(res.log, states, vecs)
+    m = profile.mission
+    sched = schedule(len(cell.inputs), edges, m["activity"], m["clock_mhz"],
+                     m["signal_probability"], edge_ns * 1e-9)
+    out_vec = vecs[0]
+    finals = []
+    for k, e in enumerate(edges):
+        v_end = float(np.interp((k + 1) * edge_ns * 1e-9, t, series[out_vec]))
+        if min(abs(v_end), abs(v_end - m["vdd"])) > SETTLED * m["vdd"]:
+            raise ValueError(f"{cell.name}: output at {v_end:.4g} V at the end of edge {k}: "
+                             f"not settled within {SETTLE_NS} ns")
+        finals.append(v_end)
+    h = profile.hci
+    results = []
+    for d in devs:
+        vv = vectors(d, ports)
+        ds = DeviceStress(d.name, d.model, d.polarity, d.mechanism)
+        if d.polarity == "nmos":
+            y = rates.hcd_rate(*(series[vv[q]] for q in ("vg", "vd", "vs", "vth", "vdsat")),
+                               h["a"], h["P"], h["B"])
+        else:
+            y = rates.nbti_stressed(*(series[vv[q]] for q in ("vg", "vd", "vs", "vth")))
+        for k in range(len(edges)):
+            ds.edge.append(rates.integrate(t, y, k * edge_ns * 1e-9, (k + 1) * edge_ns * 1e-9))
+        for s in states:
+            o = ops[s]
+            if d.polarity == "nmos":
+                r = rates.hcd_rate(*(o[vv[q].lower()] for q in ("vg", "vd", "vs", "vth", "vdsat")),
+                                   h["a"], h["P"], h["B"])
+            else:
+                r = rates.nbti_stressed(*(o[vv[q].lower()] for q in ("vg", "vd", "vs", "vth")))
+            ds.hold_rate[s] = float(r)
+        results.append(ds)
+    return StressResult(cell.name, edges, sched, results, finals)
