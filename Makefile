@@ -1,9 +1,11 @@
 # bondbreak: thin targets over the `bondbreak` command and the machine's `signoff`.
 #   make char     characterise the default sample (inv_1, inv_8 at tt_025C_1v80) -> build/lib/fresh/
+#   make age      age the sample by profiles/$(PROFILE).toml -> build/aged/, build/lib/eol/
 #   make test     unit and flow tests
-#   make signoff  characterise, then `signoff run signoff/fresh.toml` (only SIGNOFF PASS is signed off)
-#   make liberty  refresh the committed Liberty sample from the built one
-#   make report   reports/fresh_<corner>.md from the last signoff run
+#   make signoff  characterise and age, then `signoff run` on signoff/fresh.toml and signoff/aged.toml
+#                 (only SIGNOFF PASS is signed off)
+#   make liberty  refresh the committed Liberty samples (fresh and EOL) from the built ones
+#   make report   reports/fresh_<corner>.md and reports/eol_<profile>_<corner>.md from the last runs
 #   make pending  print signoff/pending; fails if an accuracy gate stands on it
 
 PYTHON ?= python3
@@ -11,11 +13,14 @@ VENV   := .venv
 BB     := $(VENV)/bin/bondbreak
 CORNER ?= tt_025C_1v80
 CELLS  ?= sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8
+PROFILE ?= ci
 JOBS   ?=
 export OMP_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
+# the tree's own sources come first, also in a copy of the project that signoff plants a fault in
+export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: char test signoff liberty report pending
+.PHONY: char age test signoff liberty report pending drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,18 +30,30 @@ $(VENV)/installed: pyproject.toml
 char: $(VENV)/installed
 	$(BB) char --corner $(CORNER) --cells $(CELLS) $(if $(JOBS),--jobs $(JOBS))
 
+age: char
+	$(BB) age --profile profiles/$(PROFILE).toml --cells $(CELLS) $(if $(JOBS),--jobs $(JOBS))
+
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
 
-signoff: char
+signoff: age
 	signoff run signoff/fresh.toml
+	signoff run signoff/aged.toml
 
-liberty: char
+# Own checks that signoff's [[fault]] entries of signoff/aged.toml run in a copy of the project.
+drive-gate: $(VENV)/installed
+	$(BB) age --profile tests/cases/profiles/hand.toml --cells sky130_fd_sc_hd__inv_1 --stage netlists
+hand-checks: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q tests/flow/test_aged_hand.py -k "source or duty"
+
+liberty: age
 	cp build/lib/fresh/$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER).lib
+	cp build/lib/eol/$(PROFILE)__$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER)_eol_$(PROFILE).lib
 
 RUN ?= make signoff on $(shell date -u +%Y-%m-%d)
 report: $(VENV)/installed
 	$(BB) report --corner $(CORNER) --run "$(RUN)"
+	$(BB) report --corner $(CORNER) --profile $(PROFILE) --run "$(RUN)"
 
 pending: $(VENV)/installed
 	$(BB) pending

@@ -59,11 +59,13 @@ def _safe(text: str) -> str:
 
 class Characteriser:
     def __init__(self, kit, header, corner: Corner, build: Path, jobs: int | None = None,
-                 netlist: str | None = None, spiceinit: str | None = None):
+                 netlist: str | None = None, spiceinit: str | None = None,
+                 start_axes: dict | None = None):
         self.kit, self.header, self.corner = kit, header, corner
         self.build = Path(build)
         self.jobs = jobs
         self.netlist = netlist          # a path template with {cell}, or None for the kit netlist
+        self.start_axes = start_axes    # cell -> {(related, pin): (index_1, index_2)}: start grids
         self.spiceinit = spiceinit if spiceinit is not None else kit.spinit.read_text()
         self.sessions = 0               # ngspice sessions asked for (cache hits included)
         self.simulated = 0              # of which ngspice really ran
@@ -151,6 +153,12 @@ class Characteriser:
             raise ValueError("no axes in the kit header for this cell")
         plan = {"arcs": arcs, "grids": []}
         for arc in arcs:
+            if self.start_axes is not None:
+                start = self.start_axes.get(cell.name, {}).get((arc.related_pin, arc.pin))
+                if start is None:
+                    raise ValueError(f"no start grid for {arc.related_pin}->{arc.pin}")
+                plan["grids"].append((list(start[0]), list(start[1])))
+                continue
             key = (arc.pin, arc.related_pin, "cell_rise")
             if key not in axes:
                 raise ValueError(f"kit has no cell_rise axes for {arc.related_pin}->{arc.pin}")

@@ -1,5 +1,6 @@
 * bondbreak stress bench: {{title}}
 *
+* Measures what the age integrals need: each transistor's gate, drain and source voltages, vth, vdsat.
 * The fresh cell at the profile's supply and temperature, output loaded with {{load_pf}} pF.
 * Edge k of the walk ({{n_edges}} edges, each a window of {{edge_ns}} ns) starts at k x {{edge_ns}} ns:
 * after {{pre_ps}} ps one input ramps rail to rail in {{slew_ns}} ns x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %)

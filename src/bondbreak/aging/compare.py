@@ -1,0 +1,86 @@
+"""Aged against fresh at every table point (design review A2).
+
+Physics guarantees the device, not every arc: a weaker opposing network fights a switching one less, so
+an aged arc can be faster. The mission's rule, "every aged arc at least as slow as the fresh one", is
+checked on every delay and transition table at every point of the aged table that the fresh table
+also holds; a point where the aged value is below the fresh one by more than the zero-shift twin's
+noise (the largest |twin - fresh| over that table) is a finding: it stays in the library and is listed.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass(frozen=True)
+class Faster:
+    cell: str
+    arc: str                 # A->Y
+    table: str
+    slew_ns: float
+    load_pf: float
+    fresh_ns: float
+    aged_ns: float
+    noise_ns: float
+
+    @property
+    def by_ps(self) -> float:
+        return (self.fresh_ns - self.aged_ns) * 1e3
+
+
+def _points(table) -> dict:
+    return {(s, l): table.values[i][j] for i, s in enumerate(table.index_1)
+            for j, l in enumerate(table.index_2)}
+
+
+def noise(fresh_table, twin_table) -> float:
+    f, t = _points(fresh_table), _points(twin_table)
+    common = set(f) & set(t)
+    if not common:
+        raise ValueError("the twin and fresh tables share no point")
+    return max(abs(t[p] - f[p]) for p in common)
+
+
+def compare(fresh: dict, aged: dict, twin: dict, cells) -> tuple[list[Faster], dict]:
+    """fresh, aged, twin: read_tables() results. Returns the faster points and, per (cell, arc,
+    table), the count of aged points compared and not compared (not on the fresh grid)."""
+    found, counts = [], {}
+    for cell in cells:
+        for key in ("fresh", "aged", "twin"):
+            if cell not in {"fresh": fresh, "aged": aged, "twin": twin}[key]:
+                raise ValueError(f"{cell} is not in the {key} library")
+        for arc, tables in aged[cell].items():
+            for name in TABLES:
+                if name not in tables:
+                    continue
+                if arc not in fresh[cell] or name not in fresh[cell][arc]:
+                    raise ValueError(f"{cell} {arc} {name}: not in the fresh library")
+                f = _points(fresh[cell][arc][name])
+                a = _points(tables[name])
+                n = noise(fresh[cell][arc][name], twin[cell][arc][name])
+                common = sorted(set(a) & set(f))
+                counts[(cell, f"{arc[0]}->{arc[1]}", name)] = (len(common), len(a) - len(common), n)
+                for p in common:
+                    if a[p] < f[p] - n:
+                        found.append(Faster(cell, f"{arc[0]}->{arc[1]}", name, p[0], p[1], f[p],
+                                            a[p], n))
+    return found, counts
+
+
+def pending_rows(found: list[Faster], corner_name: str) -> dict:
+    """key -> reason, one row per cell, arc and table, naming each faster point and its size."""
+    rows = {}
+    for f in found:
+        key = f"finding:faster:{corner_name}:{f.cell}:{f.arc}:{f.table}"
+        rows.setdefault(key, []).append(f)
+    out = {}
+    for key, pts in rows.items():
+        worst = max(pts, key=lambda x: x.by_ps)
+        listed = "; ".join(f"({p.slew_ns:.4g} ns, {p.load_pf:.4g} pF) {p.by_ps:.3g} ps" for p in pts)
+        out[key] = (f"aged faster than fresh at {len(pts)} points, at most {worst.by_ps:.3g} ps "
+                    f"(twin noise {worst.noise_ns * 1e3:.3g} ps): {listed}. A finding, not an accuracy "
+                    f"miss: the rule 'every aged arc at least as slow as fresh' holds for devices, not arcs "
+                    f"(design review A2)")
+    return out

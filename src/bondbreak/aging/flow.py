@@ -1,0 +1,145 @@
+"""`bondbreak age`: profile -> stress benches -> ledger -> aged netlists -> device-drive gate -> EOL
+Liberty through the same characteriser -> aged against fresh, with the zero-shift twin's noise.
+
+The aged corner and its folder share one name, <profile>__<corner> (design review A8).
+"""
+
+from __future__ import annotations
+
+import json
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+from ..char.corner import parse_corner
+from ..jobs import run_all
+from ..kit import catalogue
+from ..kit.header import read_header
+from ..kit.paths import open_kit
+from ..liberty.reader import read_tables
+from . import compare, drive, ledger, netlist, profile as profile_mod, stress
+
+FINDING = "finding:faster:"
+
+
+def aged_name(profile_name: str, corner: str) -> str:
+    return f"{profile_name}__{corner}"
+
+
+def write_netlists(kit, cells, rows, folder: Path, twin_folder: Path, prof, corner_name: str):
+    by_cell = {}
+    for r in rows:
+        by_cell.setdefault(r.cell, {})[r.device] = r.dvth_v
+    for cell in cells:
+        note = (f"Aged copy of the kit subcircuit {cell} for profile {prof.name} at {corner_name}, "
+                f"written by bondbreak age --profile {prof.path}; do not edit.\n"
+                f"Each gate is fed through its own source: NMOS -dVth_n (HCD), PMOS +dVth_p (NBTI).")
+        text = netlist.aged_subckt(kit.cell_netlist, cell, by_cell[cell], note)
+        (folder / f"{cell}.sp").write_text(text)
+        twin_note = (f"Zero-shift twin of an aged netlist of {cell}, written by bondbreak age: every gate "
+                     f"source at 0 V, to measure the noise of the aged-against-fresh comparison.")
+        twin = netlist.aged_subckt(kit.cell_netlist, cell, {d: 0.0 for d in by_cell[cell]}, twin_note)
+        (twin_folder / f"{cell}.sp").write_text(twin)
+
+
+def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str = "all",
+        pending_check: bool = True) -> int:
+    """The whole flow; returns the exit status. With `pending_check`, each finding row must stand in
+    signoff/pending and each such row there must still be found."""
+    from ..cli import characterise, left_out_unlisted, pending_keys
+
+    prof = profile_mod.load(profile_path)
+    for flag in prof.flags:
+        print(f"bondbreak age: {flag}", file=sys.stderr)
+    kit = open_kit()
+    cells_all = catalogue.load()
+    unknown = [n for n in names if n not in cells_all]
+    if unknown:
+        print(f"bondbreak age: cells not in the catalogue: {', '.join(unknown)}", file=sys.stderr)
+        return 2
+    spiceinit = kit.spinit.read_text()
+    status = 0
+    for corner_name in prof.mission["timing_corners"]:
+        t0 = time.time()
+        corner = parse_corner(corner_name)
+        name = aged_name(prof.name, corner_name)
+        folder = build / "aged" / name
+        twin_folder = build / "twin" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        twin_folder.mkdir(parents=True, exist_ok=True)
+        header = read_header(kit.liberty(corner_name), names)
+        # 1. stress benches, at the profile's supply and temperature, the corner's process
+        tasks = {n: (lambda n=n: stress.run(cells_all[n], kit.cell_netlist, kit.model_lib,
+                                            corner.section, prof, header.attrs, build, spiceinit))
+                 for n in names}
+        stressed = run_all(tasks, jobs, desc=f"stress {name}")
+        rows = [e for n in names for e in ledger.entries(stressed[n], prof)]
+        ledger.write(folder / "ledger.csv", rows)
+        # 2. aged netlists and their zero-shift twins
+        write_netlists(kit, names, rows, folder, twin_folder, prof, name)
+        # 3. the device-drive gate: stops the write
+        drives = {}
+        for n in names:
+            drives[n] = drive.run(n, folder / f"{n}.sp", kit.cell_netlist, kit.model_lib, corner,
+                                  build, spiceinit, f"drive/{name}/{n}")
+        (folder / "drive.json").write_text(json.dumps(
+            {n: [d.__dict__ for d in ds] for n, ds in drives.items()}, indent=1))
+        try:
+            for n, ds in drives.items():
+                drive.check(ds, n)
+        except drive.DriveGateError as err:
+            print(f"bondbreak age: device-drive gate failed, no EOL library written: {err}",
+                  file=sys.stderr)
+            return 1
+        print(f"{name}: ledger, aged netlists and the device-drive gate ({sum(map(len, drives.values()))} "
+              f"devices) done in {time.time() - t0:.1f} s")
+        if stage == "netlists":
+            continue
+        # 4. the EOL library and the twin, both starting from the fresh library's grids
+        fresh_lib = build / "lib" / "fresh" / f"{corner_name}.lib"
+        fresh = read_tables(fresh_lib)
+        start = {c: {arc: (t["cell_rise"].index_1, t["cell_rise"].index_2)
+                     for arc, t in fresh[c].items()} for c in names if c in fresh}
+        missing = [c for c in names if c not in fresh]
+        if missing:
+            raise ValueError(f"{fresh_lib} lacks {missing}: characterise them fresh first")
+        aged_corner = replace(corner, name=name)
+        eol_lib = build / "lib" / "eol" / f"{name}.lib"
+        more = (f"End-of-life library: the kit netlists aged by profile {prof.name} ({prof.path}), "
+                f"ageing the fresh library {fresh_lib.name} (bondbreak age --profile {prof.path}).")
+        more += "".join(f"\n{flag}" for flag in prof.flags)
+        _, failed, summary = characterise(
+            kit, aged_corner, names, build, jobs, eol_lib,
+            f"bondbreak_sky130_fd_sc_hd__{corner_name}_eol_{prof.name}", corner_name,
+            netlist=str(folder / "{cell}.sp"), start_axes=start, comment_more=more,
+            summary_path=folder / "summary.json")
+        if left_out_unlisted(failed, name):
+            status = 1
+        twin_lib = build / "lib" / "twin" / f"{name}.lib"
+        _, twin_failed, _ = characterise(
+            kit, aged_corner, names, build, jobs, twin_lib,
+            f"bondbreak_sky130_fd_sc_hd__{corner_name}_twin_{prof.name}", corner_name,
+            netlist=str(twin_folder / "{cell}.sp"), start_axes=start,
+            comment_more="Zero-shift twin of the EOL library: measures the comparison's noise.")
+        if twin_failed:
+            raise RuntimeError(f"twin characterisation failed: {twin_failed}")
+        # 5. aged against fresh
+        good = [c for c in names if c not in failed]
+        found, counts = compare.compare(fresh, read_tables(eol_lib), read_tables(twin_lib), good)
+        rows_found = compare.pending_rows(found, name)
+        (folder / "faster.txt").write_text("".join(f"{k}  {v}\n" for k, v in sorted(rows_found.items())))
+        (folder / "compare.json").write_text(json.dumps(
+            {"counts": {" ".join(k): {"compared": v[0], "not_on_fresh_grid": v[1], "noise_ps": v[2] * 1e3}
+                        for k, v in counts.items()},
+             "faster": [f.__dict__ for f in found]}, indent=1))
+        listed = {k for k in pending_keys() if k.startswith(f"{FINDING}{name}:")}
+        if pending_check and set(rows_found) != listed:
+            for k in sorted(set(rows_found) - listed):
+                print(f"bondbreak age: not on signoff/pending: {k}  {rows_found[k]}", file=sys.stderr)
+            for k in sorted(listed - set(rows_found)):
+                print(f"bondbreak age: on signoff/pending but not found: {k}", file=sys.stderr)
+            status = 1
+        print(f"{name}: EOL library {eol_lib}, {len(found)} faster points in {len(rows_found)} tables, "
+              f"{time.time() - t0:.1f} s")
+    return status

@@ -1,0 +1,81 @@
+"""Mission scaling and shifts per transistor, and the ledger (ledger.csv).
+
+Per walk:  age_w = sum over edges of w_e x age_e + sum over states of Rage(state) x hold(state)  (HCD)
+           tstress_w likewise with the 0/1 stress indicator, times the Arrhenius factor      (NBTI)
+Mission:   AGE = age_w x t_mission / Tw;   t_eff = tstress_w x t_mission / Tw
+Shift:     dVth_n = Eq. 11 (AGE);   dVth_p = [(A t_eff^n)^S + N0^S]^(1/S)
+"""
+
+from __future__ import annotations
+
+import csv
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from . import shift
+
+COLUMNS = ("cell", "device", "model", "polarity", "mechanism", "per_walk", "per_walk_unit",
+           "mission", "mission_unit", "dvth_v", "edge_share", "hold_share", "events")
+
+
+@dataclass(frozen=True)
+class Entry:
+    cell: str
+    device: str
+    model: str
+    polarity: str
+    mechanism: str
+    per_walk: float          # age_w (HCD, V^P s) or tstress_w (NBTI, s, Arrhenius-scaled)
+    per_walk_unit: str
+    mission: float           # AGE (HCD) or t_eff (NBTI)
+    mission_unit: str
+    dvth_v: float            # |Vth| shift, V, >= 0
+    edge_share: float
+    hold_share: float
+    events: int              # edges of the walk that add to this device's age or stress
+
+
+def entries(stress_result, profile) -> list[Entry]:
+    sched = stress_result.schedule
+    scale = profile.mission_s / sched.tw_s
+    arr = shift.arrhenius(profile.mission["temp_c"], profile.nbti["Ea_eV"], profile.nbti["T_ref_c"])
+    out = []
+    for d in stress_result.devices:
+        edge = sum(w * x for w, x in zip(sched.weights, d.edge))
+        hold = sum(d.hold_rate[s] * h for s, h in sched.holds_s.items())
+        events = sum(1 for x in d.edge if x > 0)
+        if d.mechanism == "HCD":
+            per_walk = edge + hold
+            age = per_walk * scale
+            s = profile.hci_shift
+            dvth = shift.eq11(age, s["P1"], s["n1"], s["P2"], s["n2"], s["S"])
+            units = (f"V^{profile.hci['P']:g} s",) * 2     # AGE has the unit of age_w
+        else:
+            edge, hold = edge * arr, hold * arr
+            per_walk = edge + hold
+            age = per_walk * scale
+            nb = profile.nbti
+            dvth = shift.nbti(age, nb["A"], nb["n"], nb["N0"], nb["S"])
+            units = ("s", "s")
+        total = edge + hold
+        out.append(Entry(stress_result.cell, d.name, d.model, d.polarity, d.mechanism, per_walk,
+                         units[0], age, units[1], dvth, edge / total if total else 0.0,
+                         hold / total if total else 0.0, events))
+    return out
+
+
+def write(path: Path, rows: list[Entry]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=COLUMNS)
+        w.writeheader()
+        for r in rows:
+            w.writerow({k: (f"{v:.9g}" if isinstance(v, float) else v) for k, v in asdict(r).items()})
+
+
+def read(path: Path) -> list[dict]:
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    if not rows or set(rows[0]) != set(COLUMNS):
+        raise ValueError(f"{path}: not a ledger (columns {COLUMNS})")
+    return rows

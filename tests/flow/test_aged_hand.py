@@ -1,0 +1,100 @@
+"""Ageing against hand calculations, on inv_1 (and nor3_1's walk), with the profiles in tests/cases.
+
+Each test runs the stress bench, ledger and aged-netlist writer (`bondbreak age --stage netlists`) in
+build/tests/, whose ngspice cache persists between runs.
+"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from bondbreak.aging import flow, ledger, netlist, profile, stress
+from bondbreak.kit import catalogue
+from bondbreak.kit.header import read_header
+from bondbreak.kit.paths import open_kit
+
+ROOT = Path(__file__).resolve().parents[2]
+PROFILES = ROOT / "tests/cases/profiles"
+BUILD = ROOT / "build/tests"
+INV1 = "sky130_fd_sc_hd__inv_1"
+CORNER = "tt_025C_1v80"
+
+
+def aged(name: str, cells=(INV1,)):
+    """Ledger rows and gate sources of `cells` aged by tests/cases/profiles/<name>.toml."""
+    assert flow.age(PROFILES / f"{name}.toml", list(cells), BUILD, jobs=2, stage="netlists") == 0
+    folder = BUILD / "aged" / f"{name}__{CORNER}"
+    rows = {(r["cell"], r["device"]): r for r in ledger.read(folder / "ledger.csv")}
+    sources = {c: netlist.read_sources(folder / f"{c}.sp") for c in cells}
+    return rows, sources
+
+
+def nbti_by_hand(p, duty):
+    """dVth_p of a PMOS stressed a share `duty` of the mission, written out from the formulas."""
+    nb, m = p.nbti, p.mission
+    arr = math.exp(-nb["Ea_eV"] / 8.617333262e-5
+                   * (1 / (m["temp_c"] + 273.15) - 1 / (nb["T_ref_c"] + 273.15)))
+    t_eff = duty * m["years"] * 365.25 * 24 * 3600 * arr
+    return t_eff, ((nb["A"] * t_eff ** nb["n"]) ** nb["S"] + nb["N0"] ** nb["S"]) ** (1 / nb["S"])
+
+
+def test_inv1_pmos_source_against_hand_nbti():
+    p = profile.load(PROFILES / "hand.toml")
+    rows, sources = aged("hand")
+    t_eff, dvth = nbti_by_hand(p, 1 - p.mission["signal_probability"])
+    assert float(rows[(INV1, "X1")]["mission"]) == pytest.approx(t_eff, rel=0.02)
+    assert sources[INV1]["X1"][2] == pytest.approx(+dvth, rel=0.02)
+
+
+def test_inv1_nmos_source_against_its_hcd_ledger_entry():
+    p = profile.load(PROFILES / "hand.toml")
+    rows, sources = aged("hand")
+    row = rows[(INV1, "X0")]
+    assert row["mechanism"] == "HCD" and row["polarity"] == "nmos"
+    s, age = p.hci_shift, float(row["mission"])
+    dvth = ((s["P1"] * age ** s["n1"]) ** s["S"] + (s["P2"] * age ** s["n2"]) ** s["S"]) ** (1 / s["S"])
+    assert age > 0 and sources[INV1]["X0"][2] == pytest.approx(-dvth, rel=1e-6)
+    assert float(row["hold_share"]) == 0.0     # the static states add no HCD (design review A1)
+
+
+def test_twice_the_activity_gives_twice_the_age():
+    rows1, _ = aged("hand")
+    rows2, _ = aged("hand_activity2")
+    a1, a2 = float(rows1[(INV1, "X0")]["mission"]), float(rows2[(INV1, "X0")]["mission"])
+    assert a2 / a1 == pytest.approx(2.0, rel=0.02)
+
+
+def test_duty_quarter_against_three_quarters_in_both_orders():
+    r25, _ = aged("duty25")
+    r75, _ = aged("duty75")
+    d25, d75 = float(r25[(INV1, "X1")]["dvth_v"]), float(r75[(INV1, "X1")]["dvth_v"])
+    assert d75 / d25 == pytest.approx(3 ** 0.17, rel=0.02)
+    assert d25 / d75 == pytest.approx(3 ** -0.17, rel=0.02)
+
+
+def test_dc_on_inverter_ages_nothing_in_its_holds():
+    kit = open_kit()
+    p = profile.load(PROFILES / "hand.toml")
+    res = stress.run(catalogue.load()[INV1], kit.cell_netlist, kit.model_lib, "tt", p,
+                     read_header(kit.liberty(CORNER)).attrs, BUILD, kit.spinit.read_text())
+    nmos = next(d for d in res.devices if d.polarity == "nmos")
+    pmos = next(d for d in res.devices if d.polarity == "pmos")
+    assert nmos.hold_rate[(1,)] == 0.0 and nmos.hold_rate[(0,)] == 0.0   # on at VDS = 0; off
+    assert pmos.hold_rate[(0,)] == 1.0 and pmos.hold_rate[(1,)] == 0.0   # NBTI while A is low
+
+
+def test_nor3_walk_gives_each_nmos_one_hcd_event():
+    kit = open_kit()
+    p = profile.load(PROFILES / "hand.toml")
+    cell = catalogue.load()["sky130_fd_sc_hd__nor3_1"]
+    res = stress.run(cell, kit.cell_netlist, kit.model_lib, "tt", p,
+                     read_header(kit.liberty(CORNER)).attrs, BUILD, kit.spinit.read_text())
+    nmos = [d for d in res.devices if d.polarity == "nmos"]
+    assert len(nmos) == 3
+    for d in nmos:
+        (k,) = [i for i, x in enumerate(d.edge) if x > 0]
+        e = res.edges[k]
+        # the output falls only on leaving 000
+        assert e.before == (0, 0, 0) and e.direction == "rise"
+    assert sorted(res.edges[[i for i, x in enumerate(d.edge) if x > 0][0]].pin for d in nmos) == [0, 1, 2]
