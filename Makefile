@@ -1,10 +1,12 @@
 # bondbreak: thin targets over the `bondbreak` command and the machine's `signoff`.
 #   make char     characterise the default sample (inv_1, inv_8 at tt_025C_1v80) -> build/lib/fresh/
 #   make age      age the sample by profiles/$(PROFILE).toml -> build/aged/, build/lib/eol/
+#   make paths    derates for OpenSTA, Yosys mapping and OpenSTA with SDF on each library, and the
+#                 timed-path accuracy gate (fresh and EOL chains against ngspice, 10 %)
 #   make test     unit and flow tests
 #   make signoff  characterise and age, then `signoff run` on signoff/fresh.toml and signoff/aged.toml
 #                 (only SIGNOFF PASS is signed off)
-#   make liberty  refresh the committed Liberty samples (fresh and EOL) from the built ones
+#   make liberty  refresh the committed samples (fresh and EOL Liberty, derates) from the built ones
 #   make report   reports/fresh_<corner>.md and reports/eol_<profile>_<corner>.md from the last runs
 #   make pending  print signoff/pending; fails if an accuracy gate stands on it
 
@@ -20,7 +22,7 @@ export PDK_ROOT ?= /opt/pdk
 # the tree's own sources come first, also in a copy of the project that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: char age test signoff liberty report pending drive-gate hand-checks
+.PHONY: char age paths test signoff liberty report pending drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -32,6 +34,10 @@ char: $(VENV)/installed
 
 age: char
 	$(BB) age --profile profiles/$(PROFILE).toml --cells $(CELLS) $(if $(JOBS),--jobs $(JOBS))
+
+paths: age
+	$(BB) derate --profile profiles/$(PROFILE).toml --cells $(CELLS)
+	$(BB) paths --profile profiles/$(PROFILE).toml
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
@@ -46,14 +52,16 @@ drive-gate: $(VENV)/installed
 hand-checks: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q tests/flow/test_aged_hand.py -k "source or duty"
 
-liberty: age
+liberty: paths
 	cp build/lib/fresh/$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER).lib
 	cp build/lib/eol/$(PROFILE)__$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER)_eol_$(PROFILE).lib
+	cp build/derate/$(PROFILE)__$(CORNER).tcl build/derate/$(PROFILE)__$(CORNER).csv liberty/
 
 RUN ?= make signoff on $(shell date -u +%Y-%m-%d)
 report: $(VENV)/installed
 	$(BB) report --corner $(CORNER) --run "$(RUN)"
 	$(BB) report --corner $(CORNER) --profile $(PROFILE) --run "$(RUN)"
+	$(BB) report --corner $(CORNER) --profile $(PROFILE) --derate --run "$(RUN)"
 
 pending: $(VENV)/installed
 	$(BB) pending

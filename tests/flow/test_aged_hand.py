@@ -98,3 +98,20 @@ def test_nor3_walk_gives_each_nmos_one_hcd_event():
         # the output falls only on leaving 000
         assert e.before == (0, 0, 0) and e.direction == "rise"
     assert sorted(res.edges[[i for i, x in enumerate(d.edge) if x > 0][0]].pin for d in nmos) == [0, 1, 2]
+
+
+def test_nor3_a_age_at_probability_0_1_against_a_hand_weighted_sum():
+    # second review, case 1: A's NMOS ages only on A rising from 000, which independent inputs at
+    # signal probability 0.1 give 0.9 x 0.9 = 81 % of A's rising toggles (4 of the 8 toggles a walk)
+    kit = open_kit()
+    p = profile.load(PROFILES / "sp01.toml")
+    cell = catalogue.load()["sky130_fd_sc_hd__nor3_1"]
+    res = stress.run(cell, kit.cell_netlist, kit.model_lib, "tt", p,
+                     read_header(kit.liberty(CORNER)).attrs, BUILD, kit.spinit.read_text())
+    rows = {r.device: r for r in ledger.entries(res, p)}
+    dev = next(d for d in res.devices
+               if d.polarity == "nmos" and res.edges[max(range(len(d.edge)), key=d.edge.__getitem__)].pin == 0)
+    single_edge_age = max(dev.edge)
+    tw = 2 ** 3 / (p.mission["activity"] * p.mission["clock_mhz"] * 1e6)
+    by_hand = 4 * 0.9 * 0.9 * single_edge_age * p.mission["years"] * 365.25 * 86400 / tw
+    assert rows[dev.name].mission == pytest.approx(by_hand, rel=0.02)

@@ -1,0 +1,65 @@
+"""Timed paths, an accuracy gate: the chain timed by OpenSTA with each library against ngspice on the
+matching transistor netlists (kit netlists for fresh, aged netlists for EOL). Worst path-delay error at
+most 10 % for fresh and EOL; fresh plus the derate Tcl against the aged netlists is a figure, not a
+bound (set_timing_derate does not touch slews; design review A9).
+"""
+
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from ..spice.run import run_deck
+from . import chain, tools
+
+GATE_PCT = 10.0
+
+
+class PathGateError(RuntimeError):
+    """A timed path misses the 10 % bound."""
+
+
+def error_pct(sta_ns: float, spice_ns: float) -> float:
+    if not spice_ns > 0:
+        raise ValueError(f"an ngspice path delay of {spice_ns} ns is no delay to compare with")
+    return (sta_ns - spice_ns) / spice_ns * 100
+
+
+def worst(errors: dict) -> tuple:
+    """The (edge, error %) of largest magnitude; unequal values are picked in either order."""
+    if not errors:
+        raise ValueError("no path error to pick from")
+    return max(errors.items(), key=lambda kv: abs(kv[1]))
+
+
+def time_chain(cases: dict, kit, corner, header_attrs, slew_ns: float, load_pf: float, build: Path,
+               spiceinit: str, out: Path) -> dict:
+    """cases: name -> {lib, netlist_of (cell -> file), gated (bool), derate (Path or None)}."""
+    folder = build / "paths"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{chain.TOP}.v"
+    netlist.write_text(chain.verilog())
+    results = {}
+    for name, c in cases.items():
+        sta = tools.sta_time(c["lib"], netlist, chain.TOP, "in", "out", slew_ns, load_pf,
+                             folder / f"{name}.sdf", folder / f"{name}.sta.log", c.get("derate"))
+        deck = chain.deck(chain.CHAIN, c["netlist_of"], kit.model_lib, corner, header_attrs, slew_ns,
+                          load_pf, f"{name}: {len(chain.CHAIN)} cells")
+        spice = chain.parse(run_deck(deck, f"paths/{name}", build, spiceinit).log)
+        errs = {e: error_pct(sta[e], spice[e]) for e in ("rise", "fall")}
+        edge, w = worst(errs)
+        results[name] = {"lib": str(c["lib"]), "derate": str(c.get("derate") or ""),
+                         "gated": c["gated"], "sta_ns": sta, "ngspice_ns": spice,
+                         "error_pct": errs, "worst_edge": edge, "worst_pct": w}
+    out.write_text(json.dumps({"slew_ns": slew_ns, "load_pf": load_pf, "chain": list(chain.CHAIN),
+                               "bound_pct": GATE_PCT, "cases": results}, indent=1))
+    check_gate(results)
+    return results
+
+
+def check_gate(results: dict) -> None:
+    """Each gated case's worst path error within GATE_PCT, in magnitude."""
+    missed = [f"{n}: {r['worst_pct']:+.2f} % ({r['worst_edge']})" for n, r in results.items()
+              if r["gated"] and abs(r["worst_pct"]) > GATE_PCT]
+    if missed:
+        raise PathGateError(f"timed paths beyond {GATE_PCT:g} %: " + "; ".join(missed))

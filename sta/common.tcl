@@ -1,0 +1,38 @@
+# Shared by the bondbreak OpenSTA scripts: required environment, readable files, constraints.
+proc bb_need {vars} {
+  foreach var $vars {
+    if {![info exists ::env($var)] || $::env($var) eq ""} {
+      puts "Error: $var is not set"
+      exit 1
+    }
+  }
+}
+
+proc bb_readable {path} {
+  if {![file readable $path]} {
+    puts "Error: cannot read $path"
+    exit 1
+  }
+}
+
+# A combinational design timed against a virtual clock, from its inputs' fixed slew to its outputs' load.
+proc bb_constrain {slew_ns load_pf} {
+  create_clock -name vclk -period 10
+  set_input_delay 0 -clock vclk [all_inputs]
+  set_output_delay 0 -clock vclk [all_outputs]
+  set_input_transition $slew_ns [all_inputs]
+  set_load $load_pf [all_outputs]
+}
+
+# One line per input edge: BBPATH <edge> <arrival at the output, ns> for the worst path from -> to.
+proc bb_report_paths {from to} {
+  foreach edge {rise fall} {
+    set ends [find_timing_paths -${edge}_from [get_ports $from] -to [get_ports $to] -path_delay max]
+    if {[llength $ends] != 1} {
+      puts "Error: [llength $ends] paths from $edge of $from to $to"
+      exit 1
+    }
+    set points [get_property [lindex $ends 0] points]
+    puts "BBPATH $edge [get_property [lindex $points end] arrival]"
+  }
+}

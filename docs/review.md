@@ -9,18 +9,18 @@ here runs in CI.
 
 | finding | what covers it now |
 |---|---|
-| A1 HCD age from the static on-state | not built yet (`brief:ageing`) |
-| A2 aged at least as slow as fresh, every point | not built yet (`brief:aged-vs-fresh`, `brief:device-drive-gate`) |
-| A3 derate ratios at near-zero or negative delays | not built yet (`brief:derate`) |
-| A4 Gray walk cannot give each input its share | not built yet (`brief:ageing`) |
+| A1 HCD age from the static on-state | Eq. 9 counts only while VDS > VDSAT (`aging/rates.py`). Tests: `tests/test_aged_checks.py` (a DC-on NMOS at VDS of nanovolts ages zero; Eq. 9 under DC stress is rate x time, 2 %), `tests/flow/test_aged_hand.py` (inv_1's holds add no HCD in the stress bench; twice the activity gives twice the AGE, 2 %; the NMOS ledger entry's hold share is 0). |
+| A2 aged at least as slow as fresh, every point | the device-drive gate (`aging/drive.py`: every aged device's \|Idsat\| at \|VGS\| = \|VDS\| = VDD at most the fresh one's; stops the write) and the per-point comparison against fresh with the zero-shift twin's noise on all four tables (`aging/compare.py`); faster points stay in the library and stand in `signoff/pending` as `finding:faster:` rows, which `bondbreak age` compares with its own findings. Tests: `tests/test_aged_checks.py` (the gate and the comparison on unequal values in both orders), `tests/flow/test_aged_one_mechanism.py` (NBTI-only inv_1: cell_fall faster at large slew and small load, listed; HCD-only: cell_rise, listed). |
+| A3 derate ratios at near-zero or negative delays | ratios only where the fresh delay is at least max(2 ps, 10 % of the input slew), differences in ps below it, no derate at or below 0 (`aging/derate.py`). Tests: `tests/test_derate.py` (just below and just above the floor at a small and a large slew; a negative fresh delay never gives a ratio; least and greatest in both orders; a ratio at or below 0 fails), `tests/flow/test_derate_second_sim.py` (inv_1's greatest cell_rise ratio against a second simulation, 2 %). |
+| A4 Gray walk cannot give each input its share | the stress bench walks an Eulerian circuit of the directed input cube (`aging/walk.py`). Tests: `tests/test_walk.py` (every input toggles once each way in every side state, N = 1..4), `tests/flow/test_aged_hand.py` (nor3_1's stress bench gives each of its three NMOS exactly one HCD event, on leaving 000). |
 | A5 LUT `id` in log magnitude breaks at VDS = 0 | not built yet (`brief:lut:*`); the second review's case 3 finds the plan's asinh fix short as well (`brief:lut:first-vds-interval`) |
 | A6 cache keyed on deck text and paths | `spice/run.py` keys on the deck with every `.include`/`.lib` resolved, recursively, to its bytes, the ngspice version and `.spiceinit`. Tests: `tests/flow/test_runner.py` (a changed included file misses the cache; a changed `.spiceinit` misses it; a deck with a syntax error raises and leaves nothing in the cache; a missing include raises). A changed ngspice version was not tried (one version on this machine). |
-| A7 planted faults not caught by the named checks | not built yet (`brief:fault:*`) |
-| A8 aged corner and folder names differ | not built yet (`brief:ageing`) |
-| A9 derates do not scale slews | not built yet (`brief:derate`, `brief:timed-paths`) |
-| A10 degenerate profiles | not built yet (`brief:ageing`) |
+| A7 planted faults not caught by the named checks | three `[[fault]]` entries in `signoff/aged.toml` with patches in `tests/faults/`, each with its own command: `nbti_on_nmos` and `half_period` by `make hand-checks` (inv_1's PMOS t_eff and gate source against the hand calculation, 2 %; the NMOS source against its ledger entry; the duty 0.25/0.75 ratio 3^0.17 in both orders), `sign_flipped` by `make drive-gate`. `tests/cases/profiles/hand.toml` is in the power-law regime. Run: `signoff run signoff/aged.toml` caught all three on 2026-12-19 (half_period: t_eff 1.51e8 s against 3.03e8 s by hand). |
+| A8 aged corner and folder names differ | one name, `<profile>__<corner>`, for the folder `build/aged/ci__tt_025C_1v80/`, the EOL library's operating conditions and signoff's corner (`aging/flow.py`, `signoff/aged.toml`). |
+| A9 derates do not scale slews | no bound is claimed: `bondbreak paths` reports the fresh library with the derate Tcl against ngspice on the aged netlists as a figure (`fresh_derate`, not gated), next to the gated fresh and EOL chains (`timing/paths.py`; report `reports/derate_ci_tt_025C_1v80.md`). |
+| A10 degenerate profiles | the profile reader rejects activity <= 0, signal probability outside (0, 1), years < 0 and S >= 0, and the schedule rejects holds shorter than the edges, each naming the key. Tests: `tests/test_profile.py` (each limit just past its edge, and just inside it). |
 | B1 characterisation cost | each point has its own stop time and largest step (`char/delay.py`); missed points are retried alone, at most 3 times (`tests/test_retry.py`). Session count and wall time of the sample: `reports/fresh_tt_025C_1v80.md`. |
-| B2 stress bench grew with the bench period | not built yet (`brief:ageing`) |
+| B2 stress bench grew with the bench period | the bench simulates only the N 2^N edges, each a ramp and a 1 ns settle, and takes each state's hold from one `.op` (`aging/stress.py`); simulated time does not depend on the bench period. The settle is checked: an output not within 2 % of a rail at a window's end fails the run. |
 | B3 whole-library cost | not built yet (`brief:distributed`) |
 | B4 the first step did not fit one issue | the order of work is one issue per capability; this is its first step |
 | B5 kit grid misses the between-point bound | every kit interval split once (13 x 13) and the centre of every grid cell simulated; a slew interval whose centre misses 5 % / 2 ps is split, at most 3 rounds (`char/cell.py`, `char/grid.py`). Tests: `tests/test_grid.py`, `tests/test_probe.py`. Run: `make signoff` (see the report), where signoff's own between-point items pass. |
@@ -29,6 +29,6 @@ here runs in CI.
 
 | case | held for the plan? | where it stands |
 |---|---|---|
-| 1 HCD age ignores signal_probability on multi-input cells: the Eulerian walk gives each side state of nor3_1 an equal share of A's edges (25 % discharge the output) where independent inputs at signal_probability 0.1 give 81 %, so A's NMOS AGE is 3.24x too low | yes, by the plan's text: section 5 weights only the holds by signal_probability | not built yet; the rule (weight each edge by 2^(N-1) times its side state's probability, holds from the remainder, and a nor3_1 test at 0.1 against a hand-weighted sum) is the row `brief:ageing:side-state-weight` |
-| 2 an early derate above 1 assumes every instance aged at least as much as the profile, hiding hold violations on instances that aged less | yes, by the plan's text: section 5 writes `-early` with the least ratio | not built yet; the rule (`-early` is min(1, least ratio), the least ratio kept in the `.csv`, a test with all ratios above 1) is the row `brief:derate:early-at-most-1` |
+| 1 HCD age ignores signal_probability on multi-input cells: the Eulerian walk gives each side state of nor3_1 an equal share of A's edges (25 % discharge the output) where independent inputs at signal_probability 0.1 give 81 %, so A's NMOS AGE is 3.24x too low | yes, by the plan's text: section 5 weights only the holds by signal_probability | fixed: each edge's age, stress time and duration count 2^(N-1) times its side state's probability, and the holds share the rest of the period (`aging/walk.py`, `aging/ledger.py`). Tests: `tests/test_walk.py` (the weights; 3.24 against the unweighted walk), `tests/flow/test_aged_hand.py` (nor3_1 at 0.1: A's NMOS AGE against the hand-weighted single-edge age, 2 %). nor3_1 itself is not in the library yet (`brief:cell:nor3_1`). |
+| 2 an early derate above 1 assumes every instance aged at least as much as the profile, hiding hold violations on instances that aged less | yes, by the plan's text: section 5 writes `-early` with the least ratio; in the ci run every least ratio of the inverters is above 1 (1.010 to 1.045), so the plan's rule would have written early derates above 1 | fixed: `-early` is min(1, least ratio), and the `.csv` keeps the measured least ratio (`aging/derate.py`). Test: `tests/test_derate.py::test_early_derate_is_at_most_one_when_every_ratio_is_above_one`. |
 | 3 asinh(id / 1 nA) interpolation misses by about ten times in the first VDS interval | yes: one ngspice run on 2026-12-19 (deck `tests/cases/lut_first_vds_interval.sp`, kit tt models) gave id = 12.26, 24.35, 36.25 uA at 10, 20, 30 mV and 6.154 uA at 5 mV; a cubic in asinh(id / 1 nA) through 0, 10, 20, 30 mV gives 0.450 uA at 5 mV, -93 % | not built yet; the rule (interpolate log(id / VDS) with gds at VDS = 0, keep the first-interval test points) is the row `brief:lut:first-vds-interval` |
