@@ -55,7 +55,8 @@ hand-checks: $(VENV)/installed
 liberty: paths
 	cp build/lib/fresh/$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER).lib
 	cp build/lib/eol/$(PROFILE)__$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER)_eol_$(PROFILE).lib
-	cp build/derate/$(PROFILE)__$(CORNER).tcl build/derate/$(PROFILE)__$(CORNER).csv liberty/
+	cp build/derate/$(PROFILE)__$(CORNER).tcl liberty/derate_$(PROFILE)__$(CORNER).tcl
+	cp build/derate/$(PROFILE)__$(CORNER).csv liberty/derate_$(PROFILE)__$(CORNER).csv
 
 RUN ?= make signoff on $(shell date -u +%Y-%m-%d)
 report: $(VENV)/installed

@@ -106,14 +106,15 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             raise ValueError(f"{fresh_lib} lacks {missing}: characterise them fresh first")
         aged_corner = replace(corner, name=name)
         eol_lib = build / "lib" / "eol" / f"{name}.lib"
-        more = (f"End-of-life library: the kit netlists aged by profile {prof.name} ({prof.path}), "
-                f"ageing the fresh library {fresh_lib.name} (bondbreak age --profile {prof.path}).")
+        command = f"bondbreak age --profile {prof.path} --cells {','.join(names)}"
+        more = (f"End-of-life library: the kit netlists aged by profile {prof.name} ({prof.path}); "
+                f"it ages the fresh library bondbreak_sky130_fd_sc_hd__{corner_name} ({fresh_lib}).")
         more += "".join(f"\n{flag}" for flag in prof.flags)
         _, failed, summary = characterise(
             kit, aged_corner, names, build, jobs, eol_lib,
             f"bondbreak_sky130_fd_sc_hd__{corner_name}_eol_{prof.name}", corner_name,
             netlist=str(folder / "{cell}.sp"), start_axes=start, comment_more=more,
-            summary_path=folder / "summary.json")
+            summary_path=folder / "summary.json", command=command)
         if left_out_unlisted(failed, name):
             status = 1
         twin_lib = build / "lib" / "twin" / f"{name}.lib"
@@ -121,7 +122,8 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             kit, aged_corner, names, build, jobs, twin_lib,
             f"bondbreak_sky130_fd_sc_hd__{corner_name}_twin_{prof.name}", corner_name,
             netlist=str(twin_folder / "{cell}.sp"), start_axes=start,
-            comment_more="Zero-shift twin of the EOL library: measures the comparison's noise.")
+            comment_more="Zero-shift twin of the EOL library: measures the comparison's noise.",
+            command=command)
         if twin_failed:
             raise RuntimeError(f"twin characterisation failed: {twin_failed}")
         # 5. aged against fresh

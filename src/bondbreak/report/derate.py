@@ -1,0 +1,602 @@
+"""The derate report: aged/fresh derates per arc and output edge, the Tcl they go to, the timed paths.
+
+Inputs, for profile PROFILE at timing corner CORNER (aged corner NAME = PROFILE__CORNER), all of which
+must be present and complete:
+  BUILD/derate/NAME.csv     per cell, arc and output edge: least and greatest aged/fresh ratio above the
+                            floor, points below it, ratio at the profile's slew and load, early and late
+                            derate (aging.derate.write_csv)
+  BUILD/derate/NAME.tcl     the set_timing_derate lines (aging.derate.tcl_text)
+  BUILD/paths/NAME.json     the timed paths (timing.paths.time_chain)
+  BUILD/lib/fresh/CORNER.lib, BUILD/lib/eol/NAME.lib   the two Liberty files the ratios come from
+
+Output: a Markdown file and, beside it, OUT_STEM_ratios.png, a histogram of aged/fresh cell_rise and
+cell_fall per table point above the floor, with each cell's late derate marked.
+
+Ratio of a point: aged / fresh cell delay at the same (index_1, index_2) pair, taken only where the fresh
+delay is at least max(FLOOR_PS, FLOOR_SLEW_SHARE x input slew) (aging.derate.above_floor). The CSV is
+read back against the two Liberty files at the timed paths' slew and load (the profile's), and the Tcl
+against the CSV: per lib cell and output edge, -late is the greatest late derate over the cell's arcs and
+-early the least early one. Path error: (STA - ngspice) / ngspice, STA without SDF (timing.paths).
+"""
+
+from __future__ import annotations
+
+import csv
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..aging.derate import EDGE_OF, FLOOR_PS, FLOOR_SLEW_SHARE, ArcDerate, above_floor
+from ..aging.flow import aged_name
+from ..char.grid import bilinear
+from ..liberty.reader import read_tables
+
+CSV_COLUMNS = ("cell", "arc", "edge", "least_ratio", "least_at_slew_ns", "least_at_load_pf",
+               "greatest_ratio", "greatest_at_slew_ns", "greatest_at_load_pf", "points_ratio",
+               "points_below_floor", "below_floor_worst_diff_ps", "ratio_at_profile",
+               "early_derate", "late_derate", "aged_points_not_on_fresh_grid")
+BELOW_FLOOR = "below floor"      # ratio_at_profile where the fresh delay is below the floor there
+CASES = ("fresh", "eol", "fresh_derate")
+GATED = {"fresh": True, "eol": True, "fresh_derate": False}
+NETLISTS = {"fresh": "kit netlists", "eol": "aged netlists", "fresh_derate": "aged netlists"}
+EDGES = ("rise", "fall")
+TABLE_OF = {edge: table for table, edge in EDGE_OF.items()}   # rise -> cell_rise
+RATIO_TOL = 1e-6        # the CSV and the Tcl print ratios with 6 decimals
+PS_TOL = 1e-4           # the CSV prints below_floor_worst_diff_ps with 4 decimals
+PCT_TOL = 1e-6          # error_pct against (STA - ngspice) / ngspice
+RATIO_BIN = 0.005       # histogram bin width (aged/fresh)
+HIST_MAX_BINS = 100
+FIGSIZE_IN = (8.0, 6.0)
+DPI = 100
+TCL_LINE = re.compile(r"set_timing_derate\s+-(late|early)\s+-cell_delay\s+-(rise|fall)\s+(\S+)\s+"
+                      r"\[get_lib_cells\s+([^/\s\]]+)/([^\s\]]+)\]")
+LIBRARY_LINE = re.compile(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', re.MULTILINE)
+
+
+class ReportInputError(ValueError):
+    """An input of the derate report is missing a figure, holds one that cannot be read, or disagrees
+    with another input."""
+
+
+# ---------------------------------------------------------------- reading helpers
+
+def _need_file(path: Path, what: str) -> Path:
+    if not path.is_file():
+        raise FileNotFoundError(f"{what} {path} does not exist")
+    return path
+
+
+def _get(obj, key, where: str):
+    if not isinstance(obj, dict) or key not in obj:
+        raise ReportInputError(f"{where}: no {key!r}")
+    return obj[key]
+
+
+def _number(x, where: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+        raise ReportInputError(f"{where}: {x!r} is not a finite number")
+    return float(x)
+
+
+def _text(x, where: str, empty: bool = False) -> str:
+    if not isinstance(x, str) or (not empty and not x.strip()):
+        raise ReportInputError(f"{where}: {x!r} is not a{'' if empty else ' non-empty'} string")
+    return x
+
+
+def _float_field(text: str, where: str) -> float:
+    try:
+        x = float(text)
+    except ValueError:
+        raise ReportInputError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(x):
+        raise ReportInputError(f"{where}: {text!r} is not finite")
+    return x
+
+
+def _count_field(text: str, where: str) -> int:
+    try:
+        n = int(text)
+    except ValueError:
+        raise ReportInputError(f"{where}: {text!r} is not a count") from None
+    if n < 0:
+        raise ReportInputError(f"{where}: {text!r} is negative")
+    return n
+
+
+def _short(cell: str) -> str:
+    return cell.split("__", 1)[-1]
+
+
+def _at(slew_ns: float, load_pf: float) -> str:
+    return f"({slew_ns:.4g} ns, {load_pf:.4g} pF)"
+
+
+def _md_table(header: list[str], rows: list[list[str]]) -> list[str]:
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
+    return lines + ["| " + " | ".join(r) + " |" for r in rows]
+
+
+# ---------------------------------------------------------------- the CSV
+
+def read_derate_csv(path: Path) -> list[ArcDerate]:
+    """Rows of the derate CSV; a row that cannot be read raises, naming file, line and column."""
+    _need_file(path, "derate CSV")
+    out, seen = [], set()
+    with path.open(newline="") as f:
+        reader = csv.reader(f)
+        header = next(reader, None)
+        if header is None or tuple(h.strip() for h in header) != CSV_COLUMNS:
+            raise ReportInputError(f"{path}:1: header is {header!r}, not {','.join(CSV_COLUMNS)}")
+        for row in reader:
+            at = f"{path}:{reader.line_num}"
+            if len(row) != len(CSV_COLUMNS):
+                raise ReportInputError(f"{at}: {len(row)} fields, not {len(CSV_COLUMNS)}")
+            r = dict(zip(CSV_COLUMNS, (v.strip() for v in row)))
+            if not r["cell"]:
+                raise ReportInputError(f"{at}: no cell")
+            if not re.fullmatch(r"[^\s>-]+->[^\s>-]+", r["arc"]):
+                raise ReportInputError(f"{at}: arc {r['arc']!r} is not RELATED->PIN")
+            if r["edge"] not in EDGES:
+                raise ReportInputError(f"{at}: edge {r['edge']!r} is not rise or fall")
+            x = {c: _float_field(r[c], f"{at}: {c}") for c in
+                 ("least_ratio", "least_at_slew_ns", "least_at_load_pf", "greatest_ratio",
+                  "greatest_at_slew_ns", "greatest_at_load_pf", "below_floor_worst_diff_ps",
+                  "early_derate", "late_derate")}
+            n = {c: _count_field(r[c], f"{at}: {c}") for c in
+                 ("points_ratio", "points_below_floor", "aged_points_not_on_fresh_grid")}
+            at_profile = (None if r["ratio_at_profile"] == BELOW_FLOOR else
+                          _float_field(r["ratio_at_profile"], f"{at}: ratio_at_profile"))
+            if n["points_ratio"] < 1:
+                raise ReportInputError(f"{at}: points_ratio is 0, yet a least and greatest ratio "
+                                       f"are given")
+            if not 0 < x["least_ratio"] <= x["greatest_ratio"]:
+                raise ReportInputError(f"{at}: least_ratio {r['least_ratio']} and greatest_ratio "
+                                       f"{r['greatest_ratio']} are not 0 < least <= greatest")
+            if at_profile is not None and not at_profile > 0:
+                raise ReportInputError(f"{at}: ratio_at_profile {r['ratio_at_profile']} is not above 0")
+            if x["below_floor_worst_diff_ps"] < 0 or (n["points_below_floor"] == 0
+                                                      and x["below_floor_worst_diff_ps"] != 0):
+                raise ReportInputError(f"{at}: below_floor_worst_diff_ps "
+                                       f"{r['below_floor_worst_diff_ps']} with "
+                                       f"{n['points_below_floor']} points below the floor")
+            if abs(x["early_derate"] - min(1.0, x["least_ratio"])) > RATIO_TOL:
+                raise ReportInputError(f"{at}: early_derate {r['early_derate']} is not min(1, "
+                                       f"least_ratio {r['least_ratio']})")
+            if abs(x["late_derate"] - x["greatest_ratio"]) > RATIO_TOL:
+                raise ReportInputError(f"{at}: late_derate {r['late_derate']} is not greatest_ratio "
+                                       f"{r['greatest_ratio']}")
+            key = (r["cell"], r["arc"], r["edge"])
+            if key in seen:
+                raise ReportInputError(f"{at}: {' '.join(key)} listed twice")
+            seen.add(key)
+            out.append(ArcDerate(r["cell"], r["arc"], r["edge"], x["least_ratio"],
+                                 (x["least_at_slew_ns"], x["least_at_load_pf"]), x["greatest_ratio"],
+                                 (x["greatest_at_slew_ns"], x["greatest_at_load_pf"]),
+                                 n["points_ratio"], n["points_below_floor"],
+                                 x["below_floor_worst_diff_ps"], at_profile,
+                                 n["aged_points_not_on_fresh_grid"]))
+    if not out:
+        raise ReportInputError(f"{path}: no rows")
+    return out
+
+
+# ---------------------------------------------------------------- the Tcl
+
+def read_tcl(path: Path) -> tuple[str, dict]:
+    """(library, {(cell, edge): {"late": x, "early": x}}) from the set_timing_derate lines; a line that
+    is neither a comment nor such a line raises."""
+    _need_file(path, "derate Tcl")
+    libraries, out = set(), {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        m = TCL_LINE.fullmatch(s)
+        if not m:
+            raise ReportInputError(f"{path}:{n}: not 'set_timing_derate -late|-early -cell_delay "
+                                   f"-rise|-fall VALUE [get_lib_cells LIB/CELL]': {line!r}")
+        kind, edge, value, library, cell = m.groups()
+        x = _float_field(value, f"{path}:{n}: derate")
+        if not x > 0:
+            raise ReportInputError(f"{path}:{n}: derate {value} is not above 0")
+        d = out.setdefault((cell, edge), {})
+        if kind in d:
+            raise ReportInputError(f"{path}:{n}: a second -{kind} -{edge} derate for {cell}")
+        d[kind] = x
+        libraries.add(library)
+    if not out:
+        raise ReportInputError(f"{path}: no set_timing_derate line")
+    if len(libraries) != 1:
+        raise ReportInputError(f"{path}: lines name the libraries {sorted(libraries)}, not one")
+    for (cell, edge), d in out.items():
+        for kind in ("late", "early"):
+            if kind not in d:
+                raise ReportInputError(f"{path}: {cell} -{edge} has no -{kind} derate")
+    return libraries.pop(), out
+
+
+def per_lib_cell(rows: list[ArcDerate]) -> dict:
+    """(cell, edge) -> {"late": greatest late over the arcs, "early": least early over the arcs}."""
+    out = {}
+    for r in rows:
+        d = out.setdefault((r.cell, r.edge), {"late": r.late, "early": r.early})
+        d["late"], d["early"] = max(d["late"], r.late), min(d["early"], r.early)
+    return out
+
+
+def check_tcl(tcl: dict, rows: list[ArcDerate], tcl_path: Path, csv_path: Path) -> None:
+    want = per_lib_cell(rows)
+    if set(tcl) != set(want):
+        raise ReportInputError(f"{tcl_path}: derates for {sorted(tcl)}, but {csv_path} gives "
+                               f"{sorted(want)}")
+    for key, d in want.items():
+        for kind in ("late", "early"):
+            if abs(tcl[key][kind] - d[kind]) > RATIO_TOL:
+                raise ReportInputError(f"{tcl_path}: {key[0]} -{kind} -{key[1]} {tcl[key][kind]:.6f}, "
+                                       f"but {csv_path} gives {d[kind]:.6f}")
+
+
+def library_name(path: Path) -> str:
+    m = LIBRARY_LINE.search(_need_file(path, "fresh Liberty").read_text())
+    if not m:
+        raise ReportInputError(f"{path}: no library (NAME) line")
+    return m.group(1)
+
+
+# ---------------------------------------------------------------- the ratios, from the Liberty files
+
+@dataclass(frozen=True)
+class EdgeRatios:
+    cell: str
+    arc: str
+    edge: str
+    ratios: list            # aged / fresh of every point above the floor, in (index_1, index_2) order
+    least: tuple            # (ratio, (slew_ns, load_pf))
+    greatest: tuple
+    below: int
+    below_worst_ps: float
+    not_on_fresh_grid: int
+    at_profile: float | None
+
+
+def _points(table) -> dict:
+    return {(s, c): table.values[i][j] for i, s in enumerate(table.index_1)
+            for j, c in enumerate(table.index_2)}
+
+
+def edge_ratios(cell: str, arc: str, edge: str, fresh, aged, slew_ns: float, load_pf: float,
+                where: str) -> EdgeRatios:
+    fp, ap = _points(fresh), _points(aged)
+    common = sorted(set(fp) & set(ap))
+    ratios, least, greatest, below, below_ps = [], None, None, 0, 0.0
+    for s, c in common:
+        f, a = fp[(s, c)], ap[(s, c)]
+        if not (math.isfinite(f) and math.isfinite(a)):
+            raise ReportInputError(f"{where}: {cell} {arc} {TABLE_OF[edge]}: value at "
+                                   f"{_at(s, c)} is not finite")
+        if above_floor(f, s):
+            r = a / f
+            ratios.append(r)
+            if least is None or r < least[0]:
+                least = (r, (s, c))
+            if greatest is None or r > greatest[0]:
+                greatest = (r, (s, c))
+        else:
+            below += 1
+            below_ps = max(below_ps, abs(a - f) * 1e3)
+    if least is None:
+        raise ReportInputError(f"{where}: {cell} {arc} {TABLE_OF[edge]}: no point above the floor")
+    f_p = bilinear(fresh.index_1, fresh.index_2, fresh.values, slew_ns, load_pf)
+    a_p = bilinear(aged.index_1, aged.index_2, aged.values, slew_ns, load_pf)
+    at_profile = a_p / f_p if above_floor(f_p, slew_ns) else None
+    return EdgeRatios(cell, arc, edge, ratios, least, greatest, below, below_ps,
+                      len(ap) - len(common), at_profile)
+
+
+def library_ratios(fresh_lib: Path, eol_lib: Path, rows: list[ArcDerate], slew_ns: float,
+                   load_pf: float) -> list[EdgeRatios]:
+    """The ratios of every CSV row, from the two Liberty files; the CSV must cover every cell_rise and
+    cell_fall table of its cells in the EOL Liberty."""
+    fresh = read_tables(_need_file(fresh_lib, "fresh Liberty"))
+    aged = read_tables(_need_file(eol_lib, "EOL Liberty"))
+    keys = {(r.cell, r.arc, r.edge) for r in rows}
+    for cell in dict.fromkeys(r.cell for r in rows):
+        if cell not in aged:
+            raise ReportInputError(f"{eol_lib}: no cell {cell}")
+        for (related, pin), tables in aged[cell].items():
+            for table, edge in EDGE_OF.items():
+                if table in tables and (cell, f"{related}->{pin}", edge) not in keys:
+                    raise ReportInputError(f"{eol_lib}: {cell} {related}->{pin} has {table}, which "
+                                           f"the derate CSV does not list")
+    out = []
+    for r in rows:
+        related, pin = r.arc.split("->")
+        table = TABLE_OF[r.edge]
+        got = []
+        for lib, path in ((fresh, fresh_lib), (aged, eol_lib)):
+            t = lib.get(r.cell, {}).get((related, pin), {}).get(table)
+            if t is None:
+                raise ReportInputError(f"{path}: {r.cell} {r.arc} has no {table}")
+            got.append(t)
+        out.append(edge_ratios(r.cell, r.arc, r.edge, got[0], got[1], slew_ns, load_pf,
+                               f"{fresh_lib} and {eol_lib}"))
+    return out
+
+
+def check_csv(rows: list[ArcDerate], ratios: list[EdgeRatios], csv_path: Path, libs: str) -> None:
+    """Each CSV figure against the one computed here from the Liberty files."""
+    for r, e in zip(rows, ratios):
+        where = f"{csv_path}: {r.cell} {r.arc} {r.edge}"
+        pairs = [("least_ratio", r.least, e.least[0], RATIO_TOL),
+                 ("greatest_ratio", r.greatest, e.greatest[0], RATIO_TOL),
+                 ("below_floor_worst_diff_ps", r.below_worst_ps, e.below_worst_ps, PS_TOL)]
+        for name, given, computed, tol in pairs:
+            if abs(given - computed) > tol:
+                raise ReportInputError(f"{where}: {name} {given}, but {libs} give {computed}")
+        for name, given, computed in (("least_at", r.least_at, e.least[1]),
+                                      ("greatest_at", r.greatest_at, e.greatest[1]),
+                                      ("points_ratio", r.ratios, len(e.ratios)),
+                                      ("points_below_floor", r.below, e.below),
+                                      ("aged_points_not_on_fresh_grid", r.not_compared,
+                                       e.not_on_fresh_grid)):
+            if given != computed:
+                raise ReportInputError(f"{where}: {name} {given}, but {libs} give {computed}")
+        if (r.at_profile is None) != (e.at_profile is None) or (
+                r.at_profile is not None and abs(r.at_profile - e.at_profile) > RATIO_TOL):
+            raise ReportInputError(f"{where}: ratio_at_profile "
+                                   f"{BELOW_FLOOR if r.at_profile is None else r.at_profile}, but "
+                                   f"{libs} give "
+                                   f"{BELOW_FLOOR if e.at_profile is None else e.at_profile} at the "
+                                   f"timed paths' slew and load")
+
+
+# ---------------------------------------------------------------- the timed paths
+
+@dataclass(frozen=True)
+class PathCase:
+    name: str
+    lib: str
+    derate: str
+    gated: bool
+    sta_ns: dict            # rise, fall, rise_sdf, fall_sdf
+    ngspice_ns: dict        # rise, fall
+    error_pct: dict         # rise, fall
+    worst_edge: str
+    worst_pct: float
+
+
+@dataclass(frozen=True)
+class Paths:
+    slew_ns: float
+    load_pf: float
+    chain: list
+    bound_pct: float
+    cases: dict             # name -> PathCase
+
+
+def _tail(path: str, parts: tuple) -> bool:
+    return Path(path).parts[-len(parts):] == parts
+
+
+def read_paths(path: Path, corner: str, name: str) -> Paths:
+    """The timed-path results; each error is recomputed from its STA and ngspice delays."""
+    _need_file(path, "timed paths")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise ReportInputError(f"{path}: not JSON: {e}") from e
+    w = str(path)
+    slew_ns = _number(_get(data, "slew_ns", w), f"{w}: slew_ns")
+    load_pf = _number(_get(data, "load_pf", w), f"{w}: load_pf")
+    bound = _number(_get(data, "bound_pct", w), f"{w}: bound_pct")
+    if not (slew_ns > 0 and load_pf > 0 and bound > 0):
+        raise ReportInputError(f"{path}: slew_ns, load_pf and bound_pct must be above 0")
+    chain = _get(data, "chain", w)
+    if not isinstance(chain, list) or not chain:
+        raise ReportInputError(f"{path}: 'chain' is empty or not a list")
+    chain = [_text(c, f"{w}: chain[{i}]") for i, c in enumerate(chain)]
+    cases = _get(data, "cases", w)
+    if not isinstance(cases, dict) or set(cases) != set(CASES):
+        raise ReportInputError(f"{path}: cases {sorted(cases) if isinstance(cases, dict) else cases!r}, "
+                               f"not {', '.join(CASES)}")
+    libs = {"fresh": ("lib", "fresh", f"{corner}.lib"), "eol": ("lib", "eol", f"{name}.lib"),
+            "fresh_derate": ("lib", "fresh", f"{corner}.lib")}
+    out = {}
+    for case in CASES:
+        c, at = cases[case], f"{w}: cases.{case}"
+        lib = _text(_get(c, "lib", at), f"{at}.lib")
+        if not _tail(lib, libs[case]):
+            raise ReportInputError(f"{at}.lib: {lib}, not {'/'.join(libs[case])}")
+        derate = _text(_get(c, "derate", at), f"{at}.derate", empty=True)
+        if case == "fresh_derate" and not _tail(derate, ("derate", f"{name}.tcl")):
+            raise ReportInputError(f"{at}.derate: {derate!r}, not derate/{name}.tcl")
+        if case != "fresh_derate" and derate:
+            raise ReportInputError(f"{at}.derate: {derate!r}; this case takes no derate")
+        gated = _get(c, "gated", at)
+        if not isinstance(gated, bool):
+            raise ReportInputError(f"{at}.gated: {gated!r} is not true or false")
+        if gated != GATED[case]:
+            raise ReportInputError(f"{at}.gated: {gated}; the {case} case is "
+                                   f"{'gated' if GATED[case] else 'a figure, not gated'}")
+        sta = {k: _number(_get(_get(c, "sta_ns", at), k, f"{at}.sta_ns"), f"{at}.sta_ns.{k}")
+               for k in ("rise", "fall", "rise_sdf", "fall_sdf")}
+        spice = {k: _number(_get(_get(c, "ngspice_ns", at), k, f"{at}.ngspice_ns"),
+                            f"{at}.ngspice_ns.{k}") for k in EDGES}
+        err = {k: _number(_get(_get(c, "error_pct", at), k, f"{at}.error_pct"), f"{at}.error_pct.{k}")
+               for k in EDGES}
+        for k in EDGES:
+            if not spice[k] > 0:
+                raise ReportInputError(f"{at}.ngspice_ns.{k}: {spice[k]} is no path delay")
+            computed = (sta[k] - spice[k]) / spice[k] * 100
+            if abs(err[k] - computed) > PCT_TOL:
+                raise ReportInputError(f"{at}.error_pct.{k}: {err[k]}, but (STA - ngspice) / ngspice "
+                                       f"gives {computed}")
+        edge = _text(_get(c, "worst_edge", at), f"{at}.worst_edge")
+        worst = _number(_get(c, "worst_pct", at), f"{at}.worst_pct")
+        if edge not in EDGES or worst != err[edge] or abs(worst) < max(abs(e) for e in err.values()):
+            raise ReportInputError(f"{at}: worst_edge {edge!r}, worst_pct {worst} is not the error of "
+                                   f"largest magnitude")
+        out[case] = PathCase(case, lib, derate, gated, sta, spice, err, edge, worst)
+    return Paths(slew_ns, load_pf, chain, bound, out)
+
+
+# ---------------------------------------------------------------- histogram
+
+def write_histogram(ratios: list[EdgeRatios], late: dict, png: Path) -> None:
+    """aged/fresh of every point above the floor, one panel per table (cell_rise, cell_fall), cells
+    overlaid; a vertical line at each cell's late derate for that edge."""
+    import numpy as np
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    cells = list(dict.fromkeys(e.cell for e in ratios))
+    colours = {c: f"C{i % 10}" for i, c in enumerate(cells)}
+    every = [x for e in ratios for x in e.ratios] + [v["late"] for v in late.values()]
+    lo = math.floor(min(min(every), 1.0) / RATIO_BIN) * RATIO_BIN
+    hi = math.ceil(max(every) / RATIO_BIN) * RATIO_BIN + RATIO_BIN
+    edges = np.linspace(lo, hi, min(round((hi - lo) / RATIO_BIN), HIST_MAX_BINS) + 1)
+
+    fig = Figure(figsize=FIGSIZE_IN, dpi=DPI)
+    FigureCanvasAgg(fig)
+    axes = fig.subplots(2, 1, sharex=True)
+    for ax, edge in zip(axes, EDGES):
+        n = 0
+        for cell in cells:
+            v = [x for e in ratios if e.cell == cell and e.edge == edge for x in e.ratios]
+            if not v:
+                continue
+            n += len(v)
+            ax.hist(v, bins=edges, histtype="stepfilled", alpha=0.35, color=colours[cell],
+                    edgecolor=colours[cell], label=f"{_short(cell)} ({len(v)} points)")
+            d = late[(cell, edge)]["late"]
+            ax.axvline(d, color=colours[cell], linestyle="--", linewidth=1.2,
+                       label=f"{_short(cell)} late derate {d:.4f}")
+        ax.axvline(1.0, color="black", linewidth=0.8)
+        ax.set_title(f"{TABLE_OF[edge]}: {n} points", fontsize=9)
+        ax.set_ylabel("points")
+        ax.legend(fontsize=7, loc="best")
+        ax.grid(True, alpha=0.3)
+    axes[-1].set_xlabel("aged / fresh cell delay")
+    fig.suptitle(f"aged / fresh per table point, fresh delay at least max({FLOOR_PS:g} ps, "
+                 f"{FLOOR_SLEW_SHARE * 100:g} % of the input slew)", fontsize=10)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, format="png", metadata={"Software": None})
+
+
+# ---------------------------------------------------------------- report
+
+def _derate_rows(rows: list[ArcDerate]) -> list[list[str]]:
+    out = []
+    for r in rows:
+        out.append([
+            r.cell, r.arc, r.edge,
+            f"{r.least:.4f} at {_at(*r.least_at)}", f"{r.greatest:.4f} at {_at(*r.greatest_at)}",
+            BELOW_FLOOR if r.at_profile is None else f"{r.at_profile:.4f}",
+            str(r.ratios),
+            f"{r.below} (worst {r.below_worst_ps:.2f} ps)" if r.below else "0",
+            f"{r.early:.6f}", f"{r.late:.6f}"])
+    return out
+
+
+def _path_rows(paths: Paths) -> list[list[str]]:
+    out = []
+    for c in paths.cases.values():
+        lib = f"`{c.lib}`" + (f" + `{c.derate}`" if c.derate else "")
+        if c.gated:
+            gate = (f"gated (bound {paths.bound_pct:g} %): "
+                    f"{'within' if abs(c.worst_pct) <= paths.bound_pct else 'beyond'}")
+        else:
+            gate = "a figure, not a bound"
+        out.append([c.name, lib, NETLISTS[c.name],
+                     f"{c.sta_ns['rise'] * 1e3:.3f}", f"{c.sta_ns['fall'] * 1e3:.3f}",
+                     f"{c.ngspice_ns['rise'] * 1e3:.3f}", f"{c.ngspice_ns['fall'] * 1e3:.3f}",
+                     f"{c.error_pct['rise']:+.2f}", f"{c.error_pct['fall']:+.2f}",
+                     f"{c.worst_pct:+.2f} ({c.worst_edge})", gate])
+    return out
+
+
+def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, run: str) -> None:
+    """Write the Markdown report `out` and `<out stem>_ratios.png` beside it; every figure must be found
+    in the inputs, or this raises, naming the file, before anything is written."""
+    run = _text(run, "run (words naming the command and date)")
+    build, out = Path(build), Path(out)
+    name = aged_name(profile_name, corner)
+    csv_path = build / "derate" / f"{name}.csv"
+    tcl_path = build / "derate" / f"{name}.tcl"
+    paths_path = build / "paths" / f"{name}.json"
+    fresh_lib = build / "lib" / "fresh" / f"{corner}.lib"
+    eol_lib = build / "lib" / "eol" / f"{name}.lib"
+    png = out.with_name(f"{out.stem}_ratios.png")
+
+    rows = read_derate_csv(csv_path)
+    library, tcl = read_tcl(tcl_path)
+    check_tcl(tcl, rows, tcl_path, csv_path)
+    fresh_library = library_name(fresh_lib)
+    if library != fresh_library:
+        raise ReportInputError(f"{tcl_path}: get_lib_cells names library {library}, but {fresh_lib} "
+                               f"is library {fresh_library}")
+    paths = read_paths(paths_path, corner, name)
+    missing = sorted({c for c in paths.chain} - {cell for cell, _ in tcl})
+    if missing:
+        raise ReportInputError(f"{paths_path}: chain cells {missing} have no derate in {tcl_path}")
+    ratios = library_ratios(fresh_lib, eol_lib, rows, paths.slew_ns, paths.load_pf)
+    check_csv(rows, ratios, csv_path, f"{fresh_lib} and {eol_lib}")
+
+    # every figure is in hand: draw, then write
+    write_histogram(ratios, tcl, png)
+
+    off_grid = [r for r in rows if r.not_compared]
+    md = [f"# Derates and timed paths, {name}: {run}", ""]
+    md += _md_table(["run", "profile", "timing corner", "derate CSV", "derate Tcl", "timed paths",
+                     "fresh Liberty", "EOL Liberty"],
+                    [[run, profile_name, corner, f"`{csv_path}`", f"`{tcl_path}`", f"`{paths_path}`",
+                      f"`{fresh_lib}`", f"`{eol_lib}`"]])
+
+    md += ["", "## Derates per arc and output edge", "",
+           f"Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the fall edge) "
+           f"at the same (index_1, index_2) pair of both Liberty files, taken where the fresh delay is "
+           f"at least max({FLOOR_PS:g} ps, {FLOOR_SLEW_SHARE * 100:g} % of the input slew); below "
+           f"that floor, the number of points and the largest |aged - fresh|. The ratio at the "
+           f"profile's slew and load {_at(paths.slew_ns, paths.load_pf)} is bilinear in both tables. "
+           f"Early derate: min(1, least ratio); late derate: greatest ratio. Every figure of "
+           f"`{csv_path.name}` was recomputed here from the two Liberty files and agrees with them.",
+           ""]
+    md += _md_table(["cell", "arc", "output edge", "least ratio", "greatest ratio",
+                     f"ratio at {_at(paths.slew_ns, paths.load_pf)}", "points with a ratio",
+                     "points below the floor", "early derate", "late derate"], _derate_rows(rows))
+    md += ["", f"Aged points not on the fresh grid: "
+           + ("; ".join(f"{r.cell} {r.arc} {r.edge}: {r.not_compared}" for r in off_grid)
+              if off_grid else "none in any row") + ".",
+           "", f"`{tcl_path.name}` holds {2 * len(tcl)} set_timing_derate lines on library "
+           f"{library} (that of `{fresh_lib.name}`): per lib cell and output edge, -late is the "
+           f"greatest late derate and -early the least early derate over the cell's arcs; each equals "
+           f"the value the CSV gives."]
+
+    chain = " -> ".join(_short(c) for c in paths.chain)
+    sdf_ps = max(abs(c.sta_ns[f"{e}_sdf"] - c.sta_ns[e]) * 1e3
+                 for c in paths.cases.values() for e in EDGES)
+    md += ["", "## Timed paths", "",
+           f"From `{paths_path}`: the chain {chain} ({len(paths.chain)} cells), input slew "
+           f"{paths.slew_ns:g} ns, load {paths.load_pf:g} pF, timed by OpenSTA with each library and "
+           f"simulated by ngspice on the matching transistor netlists. Error: (STA - ngspice) / ngspice "
+           f"per output edge; worst: the error of larger magnitude. With the SDF read back, OpenSTA's "
+           f"path delays differ from those below by at most {sdf_ps:.3f} ps.", ""]
+    md += _md_table(["case", "library (+ derate file)", "ngspice on", "STA rise (ps)", "STA fall (ps)",
+                     "ngspice rise (ps)", "ngspice fall (ps)", "error rise (%)", "error fall (%)",
+                     "worst (%)", "gate"], _path_rows(paths))
+    md += ["", f"The fresh and eol cases are an accuracy gate: worst error at most "
+           f"{paths.bound_pct:g} % in magnitude. The fresh_derate case, the fresh library with "
+           f"`{tcl_path.name}` against ngspice on the aged netlists, is reported as a figure and is not "
+           f"claimed as a bound: set_timing_derate scales cell delays and does not scale slews."]
+
+    md += ["", "## Aged / fresh, every point above the floor", "",
+           "From the two Liberty files: one panel per table (cell_rise, cell_fall), cells overlaid "
+           "with their point counts in the legend; the dashed lines are each cell's late derate for "
+           "that edge, as written to the Tcl.", "", f"![aged / fresh per point]({png.name})", ""]
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(md))

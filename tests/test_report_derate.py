@@ -1,0 +1,105 @@
+"""The derate report from tiny inputs: the Tcl against the CSV, the path error against hand figures."""
+
+import json
+
+import pytest
+
+from bondbreak.report.derate import ReportInputError, write_derate_report
+
+PROFILE, CORNER = "ci", "tt_025C_1v80"
+NAME = f"{PROFILE}__{CORNER}"
+CELL = "sky130_fd_sc_hd__inv_1"
+LIBRARY = "bondbreak_t"
+SLEW_NS, LOAD_PF = [0.01, 0.1], [0.001, 0.01]
+# ns; floor max(2 ps, 10 % of slew): 2 ps at 0.01 ns, 10 ps at 0.1 ns
+FRESH = {"cell_rise": [[0.020, 0.040], [0.030, 0.050]], "cell_fall": [[0.010, 0.030], [0.005, 0.025]]}
+AGED = {"cell_rise": [[0.021, 0.044], [0.033, 0.060]], "cell_fall": [[0.0098, 0.033], [0.008, 0.026]]}
+# rise: ratios 1.05 1.10 1.10 1.20; fall: 0.98 1.10, 5 ps below the 10 ps floor (3 ps slower), 1.04
+CSV = ("cell,arc,edge,least_ratio,least_at_slew_ns,least_at_load_pf,greatest_ratio,greatest_at_slew_ns,"
+       "greatest_at_load_pf,points_ratio,points_below_floor,below_floor_worst_diff_ps,ratio_at_profile,"
+       "early_derate,late_derate,aged_points_not_on_fresh_grid\n"
+       f"{CELL},A->Y,rise,1.050000,0.01,0.001,1.200000,0.1,0.01,4,0,0.0000,1.200000,1.000000,1.200000,0\n"
+       f"{CELL},A->Y,fall,0.980000,0.01,0.001,1.100000,0.01,0.01,3,1,3.0000,1.040000,0.980000,1.100000,0\n")
+TCL = ("# derates\n"
+       f"set_timing_derate -late -cell_delay -fall 1.100000 [get_lib_cells {LIBRARY}/{CELL}]\n"
+       f"set_timing_derate -early -cell_delay -fall 0.980000 [get_lib_cells {LIBRARY}/{CELL}]\n"
+       f"set_timing_derate -late -cell_delay -rise 1.200000 [get_lib_cells {LIBRARY}/{CELL}]\n"
+       f"set_timing_derate -early -cell_delay -rise 1.000000 [get_lib_cells {LIBRARY}/{CELL}]\n")
+
+
+def _liberty(tables):
+    groups = "".join(
+        f'        {name} ("t") {{\n'
+        f'          index_1 ("{", ".join(map(str, SLEW_NS))}");\n'
+        f'          index_2 ("{", ".join(map(str, LOAD_PF))}");\n'
+        f'          values ({", ".join(chr(34) + ", ".join(map(str, r)) + chr(34) for r in rows)});\n'
+        f'        }}\n' for name, rows in tables.items())
+    return (f'library ("{LIBRARY}") {{\n  cell ("{CELL}") {{\n    pin ("Y") {{\n'
+            f'      direction : "output";\n      timing () {{\n        related_pin : "A";\n{groups}'
+            f'      }}\n    }}\n  }}\n}}\n')
+
+
+def _case(build, lib, derate, gated, sta, spice, err, edge):
+    return {"lib": str(build / "lib" / lib), "derate": derate, "gated": gated,
+            "sta_ns": {"rise": sta[0], "fall": sta[1], "rise_sdf": sta[0], "fall_sdf": sta[1]},
+            "ngspice_ns": {"rise": spice[0], "fall": spice[1]},
+            "error_pct": {"rise": err[0], "fall": err[1]}, "worst_edge": edge,
+            "worst_pct": err[0] if edge == "rise" else err[1]}
+
+
+def _inputs(tmp_path, csv=CSV, tcl=TCL, paths=True):
+    build = tmp_path / "build"
+    for d in ("derate", "paths", "lib/fresh", "lib/eol"):
+        (build / d).mkdir(parents=True)
+    (build / "lib" / "fresh" / f"{CORNER}.lib").write_text(_liberty(FRESH))
+    (build / "lib" / "eol" / f"{NAME}.lib").write_text(_liberty(AGED))
+    (build / "derate" / f"{NAME}.csv").write_text(csv)
+    (build / "derate" / f"{NAME}.tcl").write_text(tcl)
+    # hand errors (STA - ngspice) / ngspice: fresh 105/100 -> +5 %, 98/100 -> -2 %
+    cases = {"fresh": _case(build, f"fresh/{CORNER}.lib", "", True, (0.105, 0.098), (0.100, 0.100),
+                            (5.0, -2.0), "rise"),
+             "eol": _case(build, f"eol/{NAME}.lib", "", True, (0.108, 0.102), (0.120, 0.100),
+                          (-10.0, 2.0), "rise"),
+             "fresh_derate": _case(build, f"fresh/{CORNER}.lib", str(build / "derate" / f"{NAME}.tcl"),
+                                   False, (0.132, 0.112), (0.120, 0.100), (10.0, 12.0), "fall")}
+    if paths:
+        (build / "paths" / f"{NAME}.json").write_text(json.dumps(
+            {"slew_ns": 0.1, "load_pf": 0.01, "chain": [CELL, CELL], "bound_pct": 10.0,
+             "cases": cases}))
+    return build, tmp_path / "reports" / f"derate_{PROFILE}_{CORNER}.md"
+
+
+def test_report_holds_hand_computed_path_error(tmp_path):
+    build, out = _inputs(tmp_path)
+    write_derate_report(build, PROFILE, CORNER, out, "make derate on 2025-01-01")
+    text = out.read_text()
+    assert text.splitlines()[0] == f"# Derates and timed paths, {NAME}: make derate on 2025-01-01"
+    # fresh case: STA 105 / 98 ps against ngspice 100 / 100 ps
+    assert ("| kit netlists | 105.000 | 98.000 | 100.000 | 100.000 | +5.00 | -2.00 | +5.00 (rise) "
+            "| gated (bound 10 %): within |") in text
+    assert ("| fall | 0.9800 at (0.01 ns, 0.001 pF) | 1.1000 at (0.01 ns, 0.01 pF) | 1.0400 | 3 "
+            "| 1 (worst 3.00 ps) | 0.980000 | 1.100000 |") in text
+    assert (out.parent / f"derate_{PROFILE}_{CORNER}_ratios.png").stat().st_size > 0
+    assert f"](derate_{PROFILE}_{CORNER}_ratios.png)" in text
+
+
+def test_tcl_disagreeing_with_csv_fails(tmp_path):
+    build, out = _inputs(tmp_path, tcl=TCL.replace("-rise 1.200000", "-rise 1.190000"))
+    with pytest.raises(ReportInputError, match=rf"{NAME}\.tcl: {CELL} -late -rise 1\.190000, but "
+                                               rf".*{NAME}\.csv gives 1\.200000"):
+        write_derate_report(build, PROFILE, CORNER, out, "run")
+    assert not out.parent.exists()
+
+
+def test_missing_paths_json_fails(tmp_path):
+    build, out = _inputs(tmp_path, paths=False)
+    with pytest.raises(FileNotFoundError, match=rf"paths/{NAME}\.json"):
+        write_derate_report(build, PROFILE, CORNER, out, "run")
+    assert not out.parent.exists()
+
+
+def test_garbled_csv_number_fails_naming_file_line_and_column(tmp_path):
+    build, out = _inputs(tmp_path, csv=CSV.replace(",1.200000,0.1,", ",1.2OO000,0.1,"))
+    with pytest.raises(ReportInputError, match=rf"{NAME}\.csv:2: greatest_ratio: '1\.2OO000'"):
+        write_derate_report(build, PROFILE, CORNER, out, "run")
+    assert not out.parent.exists()

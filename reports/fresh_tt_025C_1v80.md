@@ -1,8 +1,8 @@
-# Fresh library tt_025C_1v80: make signoff on 2026-12-19 (8 cores; characterisation 66.4 s wall, 8 ngspice sessions; signoff run about 5 s); sign-off verdict PASS
+# Fresh library tt_025C_1v80: make liberty, then signoff run on signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 (8 cores); sign-off verdict PASS
 
 | run | corner | sign-off report | verdict |
 |---|---|---|---|
-| make signoff on 2026-12-19 (8 cores; characterisation 66.4 s wall, 8 ngspice sessions; signoff run about 5 s) | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
+| make liberty, then signoff run on signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 (8 cores) | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
 
 ## Tables against ngspice
 
@@ -42,7 +42,7 @@ Grid is index_1 (slew) x index_2 (load) points; refinements is the number of rou
 
 | command | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|
-| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 8 | 8 | 66.4 |
+| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 8 | 0 | 1.2 |
 
 ## Own vs kit, per entry
 
