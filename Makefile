@@ -22,7 +22,7 @@ export PDK_ROOT ?= /opt/pdk
 # the tree's own sources come first, also in a copy of the project that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: char age paths test signoff liberty report pending drive-gate hand-checks
+.PHONY: char age paths test signoff liberty report pending hand-ledger drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -46,9 +46,14 @@ signoff: age
 	signoff run signoff/fresh.toml
 	signoff run signoff/aged.toml
 
-# Own checks that signoff's [[fault]] entries of signoff/aged.toml run in a copy of the project.
+# Builds and own checks that signoff's [[fault]] entries of signoff/aged.toml run in a copy of the
+# project: the builds remake the ledgers and aged netlists of the test profiles, the checks read them.
+HAND_PROFILES := hand duty25 duty75
+hand-ledger: $(VENV)/installed
+	for p in $(HAND_PROFILES); do $(BB) age --profile tests/cases/profiles/$$p.toml --build build/tests \
+	  --cells sky130_fd_sc_hd__inv_1 --stage ledger || exit 1; done
 drive-gate: $(VENV)/installed
-	$(BB) age --profile tests/cases/profiles/hand.toml --cells sky130_fd_sc_hd__inv_1 --stage netlists
+	$(BB) age --profile tests/cases/profiles/hand.toml --build build/tests --cells sky130_fd_sc_hd__inv_1 --stage netlists
 hand-checks: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q tests/flow/test_aged_hand.py -k "source or duty"
 

@@ -69,7 +69,7 @@ def test_dc_on_nmos_at_vds_zero_ages_nothing():
 def test_hcd_under_dc_stress_is_rate_times_time():
     vg, vd, vs, vth, vdsat = 1.2, 1.8, 0.0, 0.70, 0.35
     a, P, B = 3.0, 2.0, 1.5
-    rage = a * (vg - vth) ** P * math.exp(B * (vd - vs - vdsat))   # Eq. 9 by hand
+    rage = a * (vg - vth) ** P * math.exp(B * (vd - vs - vdsat))   # Eq. 9 written out
     t = np.linspace(0, 1e-6, 101)
     y = rates.hcd_rate(np.full_like(t, vg), np.full_like(t, vd), np.full_like(t, vs),
                        np.full_like(t, vth), np.full_like(t, vdsat), a, P, B)

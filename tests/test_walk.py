@@ -41,7 +41,7 @@ def test_nor3_a_age_against_a_hand_weighted_sum():
     edges = walk.eulerian_walk(3)
     age = sum(walk.edge_weight(e, 0.1) * (1.0 if (e.pin == 0 and e.before == (0, 0, 0)) else 0.0)
               for e in edges)
-    # by hand: A toggles 2^3 = 8 times per walk, half of them rising, 81 % of those with B = C = 0
+    # written out: A toggles 2^3 = 8 times per walk, half of them rising, 81 % of those with B = C = 0
     assert age == pytest.approx(8 / 2 * 0.9 * 0.9)
     # the unweighted walk would give 1.0: 3.24 times too little
     assert age / 1.0 == pytest.approx(3.24)

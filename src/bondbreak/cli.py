@@ -271,8 +271,9 @@ def main(argv=None) -> int:
     a.add_argument("--cells", help="comma-separated kit cell names (default: the inverter sample)")
     a.add_argument("--jobs", type=int, default=None)
     a.add_argument("--build", default="build")
-    a.add_argument("--stage", choices=("netlists", "all"), default="all",
-                   help="netlists: stop after the ledger, aged netlists and the device-drive gate")
+    a.add_argument("--stage", choices=("ledger", "netlists", "all"), default="all",
+                   help="ledger: stop after the ledger and aged netlists; netlists: after the "
+                        "device-drive gate too; all: the EOL library and the comparison as well")
     a.set_defaults(fn=cmd_age)
     d = sub.add_parser("derate", help="aged/fresh derates for OpenSTA (.csv and .tcl)")
     d.add_argument("--profile", required=True)

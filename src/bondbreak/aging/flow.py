@@ -78,6 +78,10 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         ledger.write(folder / "ledger.csv", rows)
         # 2. aged netlists and their zero-shift twins
         write_netlists(kit, names, rows, folder, twin_folder, prof, name)
+        if stage == "ledger":
+            print(f"{name}: ledger and aged netlists written in {time.time() - t0:.1f} s "
+                  f"(the device-drive gate not run: --stage ledger)")
+            continue
         # 3. the device-drive gate: stops the write
         drives = {}
         for n in names:

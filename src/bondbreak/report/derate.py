@@ -14,24 +14,26 @@ cell_fall per table point above the floor, with each cell's late derate marked.
 
 Ratio of a point: aged / fresh cell delay at the same (index_1, index_2) pair, taken only where the fresh
 delay is at least max(FLOOR_PS, FLOOR_SLEW_SHARE x input slew) (aging.derate.above_floor). The CSV is
-read back against the two Liberty files at the timed paths' slew and load (the profile's), and the Tcl
-against the CSV: per lib cell and output edge, -late is the greatest late derate over the cell's arcs and
--early the least early one. Path error: (STA - ngspice) / ngspice, STA without SDF (timing.paths).
+read back against aging.derate.derates run again on the two Liberty files at the timed paths' slew and
+load (the profile's): that shows the CSV is of these files and this profile; the ratios themselves
+are tested in tests/test_derate.py. The Tcl is read against the CSV: per lib cell and output edge,
+-late is the greatest late derate over the cell's arcs and -early the least early one. Path error:
+(STA - ngspice) / ngspice, STA without SDF (timing.paths).
 """
 
 from __future__ import annotations
 
-import csv
-import json
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..aging.derate import EDGE_OF, FLOOR_PS, FLOOR_SLEW_SHARE, ArcDerate, above_floor
+from ..aging.derate import EDGE_OF, FLOOR_PS, FLOOR_SLEW_SHARE, ArcDerate, DerateError, above_floor, \
+    derates
 from ..aging.flow import aged_name
-from ..char.grid import bilinear
 from ..liberty.reader import read_tables
+from .inputs import ReportInputError, _at, _count_field, _csv_rows, _float_field, _get, _md_table, \
+    _need_file, _number, _read_json, _short, _text
 
 CSV_COLUMNS = ("cell", "arc", "edge", "least_ratio", "least_at_slew_ns", "least_at_load_pf",
                "greatest_ratio", "greatest_at_slew_ns", "greatest_at_load_pf", "points_ratio",
@@ -55,129 +57,55 @@ TCL_LINE = re.compile(r"set_timing_derate\s+-(late|early)\s+-cell_delay\s+-(rise
 LIBRARY_LINE = re.compile(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', re.MULTILINE)
 
 
-class ReportInputError(ValueError):
-    """An input of the derate report is missing a figure, holds one that cannot be read, or disagrees
-    with another input."""
-
-
-# ---------------------------------------------------------------- reading helpers
-
-def _need_file(path: Path, what: str) -> Path:
-    if not path.is_file():
-        raise FileNotFoundError(f"{what} {path} does not exist")
-    return path
-
-
-def _get(obj, key, where: str):
-    if not isinstance(obj, dict) or key not in obj:
-        raise ReportInputError(f"{where}: no {key!r}")
-    return obj[key]
-
-
-def _number(x, where: str) -> float:
-    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
-        raise ReportInputError(f"{where}: {x!r} is not a finite number")
-    return float(x)
-
-
-def _text(x, where: str, empty: bool = False) -> str:
-    if not isinstance(x, str) or (not empty and not x.strip()):
-        raise ReportInputError(f"{where}: {x!r} is not a{'' if empty else ' non-empty'} string")
-    return x
-
-
-def _float_field(text: str, where: str) -> float:
-    try:
-        x = float(text)
-    except ValueError:
-        raise ReportInputError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(x):
-        raise ReportInputError(f"{where}: {text!r} is not finite")
-    return x
-
-
-def _count_field(text: str, where: str) -> int:
-    try:
-        n = int(text)
-    except ValueError:
-        raise ReportInputError(f"{where}: {text!r} is not a count") from None
-    if n < 0:
-        raise ReportInputError(f"{where}: {text!r} is negative")
-    return n
-
-
-def _short(cell: str) -> str:
-    return cell.split("__", 1)[-1]
-
-
-def _at(slew_ns: float, load_pf: float) -> str:
-    return f"({slew_ns:.4g} ns, {load_pf:.4g} pF)"
-
-
-def _md_table(header: list[str], rows: list[list[str]]) -> list[str]:
-    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    return lines + ["| " + " | ".join(r) + " |" for r in rows]
-
-
 # ---------------------------------------------------------------- the CSV
 
 def read_derate_csv(path: Path) -> list[ArcDerate]:
     """Rows of the derate CSV; a row that cannot be read raises, naming file, line and column."""
-    _need_file(path, "derate CSV")
     out, seen = [], set()
-    with path.open(newline="") as f:
-        reader = csv.reader(f)
-        header = next(reader, None)
-        if header is None or tuple(h.strip() for h in header) != CSV_COLUMNS:
-            raise ReportInputError(f"{path}:1: header is {header!r}, not {','.join(CSV_COLUMNS)}")
-        for row in reader:
-            at = f"{path}:{reader.line_num}"
-            if len(row) != len(CSV_COLUMNS):
-                raise ReportInputError(f"{at}: {len(row)} fields, not {len(CSV_COLUMNS)}")
-            r = dict(zip(CSV_COLUMNS, (v.strip() for v in row)))
-            if not r["cell"]:
-                raise ReportInputError(f"{at}: no cell")
-            if not re.fullmatch(r"[^\s>-]+->[^\s>-]+", r["arc"]):
-                raise ReportInputError(f"{at}: arc {r['arc']!r} is not RELATED->PIN")
-            if r["edge"] not in EDGES:
-                raise ReportInputError(f"{at}: edge {r['edge']!r} is not rise or fall")
-            x = {c: _float_field(r[c], f"{at}: {c}") for c in
-                 ("least_ratio", "least_at_slew_ns", "least_at_load_pf", "greatest_ratio",
-                  "greatest_at_slew_ns", "greatest_at_load_pf", "below_floor_worst_diff_ps",
-                  "early_derate", "late_derate")}
-            n = {c: _count_field(r[c], f"{at}: {c}") for c in
-                 ("points_ratio", "points_below_floor", "aged_points_not_on_fresh_grid")}
-            at_profile = (None if r["ratio_at_profile"] == BELOW_FLOOR else
-                          _float_field(r["ratio_at_profile"], f"{at}: ratio_at_profile"))
-            if n["points_ratio"] < 1:
-                raise ReportInputError(f"{at}: points_ratio is 0, yet a least and greatest ratio "
-                                       f"are given")
-            if not 0 < x["least_ratio"] <= x["greatest_ratio"]:
-                raise ReportInputError(f"{at}: least_ratio {r['least_ratio']} and greatest_ratio "
-                                       f"{r['greatest_ratio']} are not 0 < least <= greatest")
-            if at_profile is not None and not at_profile > 0:
-                raise ReportInputError(f"{at}: ratio_at_profile {r['ratio_at_profile']} is not above 0")
-            if x["below_floor_worst_diff_ps"] < 0 or (n["points_below_floor"] == 0
-                                                      and x["below_floor_worst_diff_ps"] != 0):
-                raise ReportInputError(f"{at}: below_floor_worst_diff_ps "
-                                       f"{r['below_floor_worst_diff_ps']} with "
-                                       f"{n['points_below_floor']} points below the floor")
-            if abs(x["early_derate"] - min(1.0, x["least_ratio"])) > RATIO_TOL:
-                raise ReportInputError(f"{at}: early_derate {r['early_derate']} is not min(1, "
-                                       f"least_ratio {r['least_ratio']})")
-            if abs(x["late_derate"] - x["greatest_ratio"]) > RATIO_TOL:
-                raise ReportInputError(f"{at}: late_derate {r['late_derate']} is not greatest_ratio "
-                                       f"{r['greatest_ratio']}")
-            key = (r["cell"], r["arc"], r["edge"])
-            if key in seen:
-                raise ReportInputError(f"{at}: {' '.join(key)} listed twice")
-            seen.add(key)
-            out.append(ArcDerate(r["cell"], r["arc"], r["edge"], x["least_ratio"],
-                                 (x["least_at_slew_ns"], x["least_at_load_pf"]), x["greatest_ratio"],
-                                 (x["greatest_at_slew_ns"], x["greatest_at_load_pf"]),
-                                 n["points_ratio"], n["points_below_floor"],
-                                 x["below_floor_worst_diff_ps"], at_profile,
-                                 n["aged_points_not_on_fresh_grid"]))
+    for at, r in _csv_rows(path, "derate CSV", CSV_COLUMNS):
+        if not r["cell"]:
+            raise ReportInputError(f"{at}: no cell")
+        if not re.fullmatch(r"[^\s>-]+->[^\s>-]+", r["arc"]):
+            raise ReportInputError(f"{at}: arc {r['arc']!r} is not RELATED->PIN")
+        if r["edge"] not in EDGES:
+            raise ReportInputError(f"{at}: edge {r['edge']!r} is not rise or fall")
+        x = {c: _float_field(r[c], f"{at}: {c}:") for c in
+             ("least_ratio", "least_at_slew_ns", "least_at_load_pf", "greatest_ratio",
+              "greatest_at_slew_ns", "greatest_at_load_pf", "below_floor_worst_diff_ps",
+              "early_derate", "late_derate")}
+        n = {c: _count_field(r[c], f"{at}: {c}:") for c in
+             ("points_ratio", "points_below_floor", "aged_points_not_on_fresh_grid")}
+        at_profile = (None if r["ratio_at_profile"] == BELOW_FLOOR else
+                      _float_field(r["ratio_at_profile"], f"{at}: ratio_at_profile:"))
+        if n["points_ratio"] < 1:
+            raise ReportInputError(f"{at}: points_ratio is 0, yet a least and greatest ratio "
+                                   f"are given")
+        if not 0 < x["least_ratio"] <= x["greatest_ratio"]:
+            raise ReportInputError(f"{at}: least_ratio {r['least_ratio']} and greatest_ratio "
+                                   f"{r['greatest_ratio']} are not 0 < least <= greatest")
+        if at_profile is not None and not at_profile > 0:
+            raise ReportInputError(f"{at}: ratio_at_profile {r['ratio_at_profile']} is not above 0")
+        if x["below_floor_worst_diff_ps"] < 0 or (n["points_below_floor"] == 0
+                                                  and x["below_floor_worst_diff_ps"] != 0):
+            raise ReportInputError(f"{at}: below_floor_worst_diff_ps "
+                                   f"{r['below_floor_worst_diff_ps']} with "
+                                   f"{n['points_below_floor']} points below the floor")
+        if abs(x["early_derate"] - min(1.0, x["least_ratio"])) > RATIO_TOL:
+            raise ReportInputError(f"{at}: early_derate {r['early_derate']} is not min(1, "
+                                   f"least_ratio {r['least_ratio']})")
+        if abs(x["late_derate"] - x["greatest_ratio"]) > RATIO_TOL:
+            raise ReportInputError(f"{at}: late_derate {r['late_derate']} is not greatest_ratio "
+                                   f"{r['greatest_ratio']}")
+        key = (r["cell"], r["arc"], r["edge"])
+        if key in seen:
+            raise ReportInputError(f"{at}: {' '.join(key)} listed twice")
+        seen.add(key)
+        out.append(ArcDerate(r["cell"], r["arc"], r["edge"], x["least_ratio"],
+                             (x["least_at_slew_ns"], x["least_at_load_pf"]), x["greatest_ratio"],
+                             (x["greatest_at_slew_ns"], x["greatest_at_load_pf"]),
+                             n["points_ratio"], n["points_below_floor"],
+                             x["below_floor_worst_diff_ps"], at_profile,
+                             n["aged_points_not_on_fresh_grid"]))
     if not out:
         raise ReportInputError(f"{path}: no rows")
     return out
@@ -246,104 +174,54 @@ def library_name(path: Path) -> str:
     return m.group(1)
 
 
-# ---------------------------------------------------------------- the ratios, from the Liberty files
+# ---------------------------------------------------------------- the CSV against the Liberty files
 
-@dataclass(frozen=True)
-class EdgeRatios:
-    cell: str
-    arc: str
-    edge: str
-    ratios: list            # aged / fresh of every point above the floor, in (index_1, index_2) order
-    least: tuple            # (ratio, (slew_ns, load_pf))
-    greatest: tuple
-    below: int
-    below_worst_ps: float
-    not_on_fresh_grid: int
-    at_profile: float | None
-
-
-def _points(table) -> dict:
-    return {(s, c): table.values[i][j] for i, s in enumerate(table.index_1)
-            for j, c in enumerate(table.index_2)}
-
-
-def edge_ratios(cell: str, arc: str, edge: str, fresh, aged, slew_ns: float, load_pf: float,
-                where: str) -> EdgeRatios:
-    fp, ap = _points(fresh), _points(aged)
-    common = sorted(set(fp) & set(ap))
-    ratios, least, greatest, below, below_ps = [], None, None, 0, 0.0
-    for s, c in common:
-        f, a = fp[(s, c)], ap[(s, c)]
-        if not (math.isfinite(f) and math.isfinite(a)):
-            raise ReportInputError(f"{where}: {cell} {arc} {TABLE_OF[edge]}: value at "
-                                   f"{_at(s, c)} is not finite")
-        if above_floor(f, s):
-            r = a / f
-            ratios.append(r)
-            if least is None or r < least[0]:
-                least = (r, (s, c))
-            if greatest is None or r > greatest[0]:
-                greatest = (r, (s, c))
-        else:
-            below += 1
-            below_ps = max(below_ps, abs(a - f) * 1e3)
-    if least is None:
-        raise ReportInputError(f"{where}: {cell} {arc} {TABLE_OF[edge]}: no point above the floor")
-    f_p = bilinear(fresh.index_1, fresh.index_2, fresh.values, slew_ns, load_pf)
-    a_p = bilinear(aged.index_1, aged.index_2, aged.values, slew_ns, load_pf)
-    at_profile = a_p / f_p if above_floor(f_p, slew_ns) else None
-    return EdgeRatios(cell, arc, edge, ratios, least, greatest, below, below_ps,
-                      len(ap) - len(common), at_profile)
-
-
-def library_ratios(fresh_lib: Path, eol_lib: Path, rows: list[ArcDerate], slew_ns: float,
-                   load_pf: float) -> list[EdgeRatios]:
-    """The ratios of every CSV row, from the two Liberty files; the CSV must cover every cell_rise and
-    cell_fall table of its cells in the EOL Liberty."""
-    fresh = read_tables(_need_file(fresh_lib, "fresh Liberty"))
-    aged = read_tables(_need_file(eol_lib, "EOL Liberty"))
-    keys = {(r.cell, r.arc, r.edge) for r in rows}
-    for cell in dict.fromkeys(r.cell for r in rows):
+def library_derates(fresh: dict, aged: dict, cells: list[str], slew_ns: float, load_pf: float,
+                    fresh_lib: Path, eol_lib: Path) -> list[ArcDerate]:
+    """aging.derate.derates on the two Liberty files' tables, a missing table or cell raising with
+    the file's name."""
+    for cell in cells:
         if cell not in aged:
             raise ReportInputError(f"{eol_lib}: no cell {cell}")
         for (related, pin), tables in aged[cell].items():
-            for table, edge in EDGE_OF.items():
-                if table in tables and (cell, f"{related}->{pin}", edge) not in keys:
-                    raise ReportInputError(f"{eol_lib}: {cell} {related}->{pin} has {table}, which "
-                                           f"the derate CSV does not list")
-    out = []
-    for r in rows:
-        related, pin = r.arc.split("->")
-        table = TABLE_OF[r.edge]
-        got = []
-        for lib, path in ((fresh, fresh_lib), (aged, eol_lib)):
-            t = lib.get(r.cell, {}).get((related, pin), {}).get(table)
-            if t is None:
-                raise ReportInputError(f"{path}: {r.cell} {r.arc} has no {table}")
-            got.append(t)
-        out.append(edge_ratios(r.cell, r.arc, r.edge, got[0], got[1], slew_ns, load_pf,
-                               f"{fresh_lib} and {eol_lib}"))
-    return out
+            for table in EDGE_OF:
+                if table in tables and fresh.get(cell, {}).get((related, pin), {}).get(table) is None:
+                    raise ReportInputError(f"{fresh_lib}: {cell} {related}->{pin} has no {table}")
+    try:
+        return derates(fresh, aged, cells, slew_ns, load_pf)
+    except DerateError as e:
+        raise ReportInputError(f"{fresh_lib} and {eol_lib}: {e}") from e
 
 
-def check_csv(rows: list[ArcDerate], ratios: list[EdgeRatios], csv_path: Path, libs: str) -> None:
-    """Each CSV figure against the one computed here from the Liberty files."""
-    for r, e in zip(rows, ratios):
-        where = f"{csv_path}: {r.cell} {r.arc} {r.edge}"
-        pairs = [("least_ratio", r.least, e.least[0], RATIO_TOL),
-                 ("greatest_ratio", r.greatest, e.greatest[0], RATIO_TOL),
-                 ("below_floor_worst_diff_ps", r.below_worst_ps, e.below_worst_ps, PS_TOL)]
-        for name, given, computed, tol in pairs:
-            if abs(given - computed) > tol:
-                raise ReportInputError(f"{where}: {name} {given}, but {libs} give {computed}")
-        for name, given, computed in (("least_at", r.least_at, e.least[1]),
-                                      ("greatest_at", r.greatest_at, e.greatest[1]),
-                                      ("points_ratio", r.ratios, len(e.ratios)),
-                                      ("points_below_floor", r.below, e.below),
-                                      ("aged_points_not_on_fresh_grid", r.not_compared,
-                                       e.not_on_fresh_grid)):
-            if given != computed:
-                raise ReportInputError(f"{where}: {name} {given}, but {libs} give {computed}")
+def check_csv(rows: list[ArcDerate], computed: list[ArcDerate], csv_path: Path, eol_lib: Path,
+              libs: str) -> None:
+    """Each CSV row against aging.derate's row from the Liberty files at the timed paths' slew and
+    load: the CSV must be of these two files, and cover every cell_rise and cell_fall table of its
+    cells in the EOL Liberty."""
+    given = {(r.cell, r.arc, r.edge): r for r in rows}
+    want = {(e.cell, e.arc, e.edge): e for e in computed}
+    unlisted, absent = sorted(want.keys() - given.keys()), sorted(given.keys() - want.keys())
+    if unlisted:
+        cell, arc, edge = unlisted[0]
+        raise ReportInputError(f"{eol_lib}: {cell} {arc} has {TABLE_OF[edge]}, which the derate CSV "
+                               f"does not list")
+    if absent:
+        cell, arc, edge = absent[0]
+        raise ReportInputError(f"{eol_lib}: {cell} {arc} has no {TABLE_OF[edge]}")
+    for key, r in given.items():
+        e, where = want[key], f"{csv_path}: {' '.join(key)}"
+        for name, field, tol in (("least_ratio", "least", RATIO_TOL),
+                                 ("greatest_ratio", "greatest", RATIO_TOL),
+                                 ("below_floor_worst_diff_ps", "below_worst_ps", PS_TOL)):
+            if abs(getattr(r, field) - getattr(e, field)) > tol:
+                raise ReportInputError(f"{where}: {name} {getattr(r, field)}, but {libs} give "
+                                       f"{getattr(e, field)}")
+        for name, field in (("least_at", "least_at"), ("greatest_at", "greatest_at"),
+                            ("points_ratio", "ratios"), ("points_below_floor", "below"),
+                            ("aged_points_not_on_fresh_grid", "not_compared")):
+            if getattr(r, field) != getattr(e, field):
+                raise ReportInputError(f"{where}: {name} {getattr(r, field)}, but {libs} give "
+                                       f"{getattr(e, field)}")
         if (r.at_profile is None) != (e.at_profile is None) or (
                 r.at_profile is not None and abs(r.at_profile - e.at_profile) > RATIO_TOL):
             raise ReportInputError(f"{where}: ratio_at_profile "
@@ -351,6 +229,21 @@ def check_csv(rows: list[ArcDerate], ratios: list[EdgeRatios], csv_path: Path, l
                                    f"{libs} give "
                                    f"{BELOW_FLOOR if e.at_profile is None else e.at_profile} at the "
                                    f"timed paths' slew and load")
+
+
+def point_ratios(fresh, aged, where: str) -> list[float]:
+    """aged / fresh of every point both tables hold with the fresh delay above the floor, in
+    (index_1, index_2) order: the histogram's data."""
+    fp, ap = ({(s, c): t.values[i][j] for i, s in enumerate(t.index_1) for j, c in enumerate(t.index_2)}
+              for t in (fresh, aged))
+    out = []
+    for (s, c) in sorted(fp.keys() & ap.keys()):
+        f, a = fp[(s, c)], ap[(s, c)]
+        if not (math.isfinite(f) and math.isfinite(a)):
+            raise ReportInputError(f"{where}: value at {_at(s, c)} is not finite")
+        if above_floor(f, s):
+            out.append(a / f)
+    return out
 
 
 # ---------------------------------------------------------------- the timed paths
@@ -383,11 +276,7 @@ def _tail(path: str, parts: tuple) -> bool:
 
 def read_paths(path: Path, corner: str, name: str) -> Paths:
     """The timed-path results; each error is recomputed from its STA and ngspice delays."""
-    _need_file(path, "timed paths")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise ReportInputError(f"{path}: not JSON: {e}") from e
+    data = _read_json(path, "timed paths")
     w = str(path)
     slew_ns = _number(_get(data, "slew_ns", w), f"{w}: slew_ns")
     load_pf = _number(_get(data, "load_pf", w), f"{w}: load_pf")
@@ -445,16 +334,16 @@ def read_paths(path: Path, corner: str, name: str) -> Paths:
 
 # ---------------------------------------------------------------- histogram
 
-def write_histogram(ratios: list[EdgeRatios], late: dict, png: Path) -> None:
-    """aged/fresh of every point above the floor, one panel per table (cell_rise, cell_fall), cells
-    overlaid; a vertical line at each cell's late derate for that edge."""
+def write_histogram(points: dict, late: dict, png: Path) -> None:
+    """aged/fresh of every point above the floor ({(cell, arc, edge): ratios}), one panel per table
+    (cell_rise, cell_fall), cells overlaid; a vertical line at each cell's late derate for that edge."""
     import numpy as np
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
-    cells = list(dict.fromkeys(e.cell for e in ratios))
+    cells = list(dict.fromkeys(cell for cell, _, _ in points))
     colours = {c: f"C{i % 10}" for i, c in enumerate(cells)}
-    every = [x for e in ratios for x in e.ratios] + [v["late"] for v in late.values()]
+    every = [x for v in points.values() for x in v] + [v["late"] for v in late.values()]
     lo = math.floor(min(min(every), 1.0) / RATIO_BIN) * RATIO_BIN
     hi = math.ceil(max(every) / RATIO_BIN) * RATIO_BIN + RATIO_BIN
     edges = np.linspace(lo, hi, min(round((hi - lo) / RATIO_BIN), HIST_MAX_BINS) + 1)
@@ -465,7 +354,7 @@ def write_histogram(ratios: list[EdgeRatios], late: dict, png: Path) -> None:
     for ax, edge in zip(axes, EDGES):
         n = 0
         for cell in cells:
-            v = [x for e in ratios if e.cell == cell and e.edge == edge for x in e.ratios]
+            v = [x for (c, _, e), xs in points.items() if (c, e) == (cell, edge) for x in xs]
             if not v:
                 continue
             n += len(v)
@@ -543,11 +432,20 @@ def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, 
     missing = sorted({c for c in paths.chain} - {cell for cell, _ in tcl})
     if missing:
         raise ReportInputError(f"{paths_path}: chain cells {missing} have no derate in {tcl_path}")
-    ratios = library_ratios(fresh_lib, eol_lib, rows, paths.slew_ns, paths.load_pf)
-    check_csv(rows, ratios, csv_path, f"{fresh_lib} and {eol_lib}")
+    fresh = read_tables(_need_file(fresh_lib, "fresh Liberty"))
+    aged = read_tables(_need_file(eol_lib, "EOL Liberty"))
+    libs = f"{fresh_lib} and {eol_lib}"
+    computed = library_derates(fresh, aged, list(dict.fromkeys(r.cell for r in rows)), paths.slew_ns,
+                               paths.load_pf, fresh_lib, eol_lib)
+    check_csv(rows, computed, csv_path, eol_lib, libs)
+    points = {}
+    for r in rows:
+        arc, table = tuple(r.arc.split("->")), TABLE_OF[r.edge]
+        points[(r.cell, r.arc, r.edge)] = point_ratios(
+            fresh[r.cell][arc][table], aged[r.cell][arc][table], f"{libs}: {r.cell} {r.arc} {table}")
 
     # every figure is in hand: draw, then write
-    write_histogram(ratios, tcl, png)
+    write_histogram(points, tcl, png)
 
     off_grid = [r for r in rows if r.not_compared]
     md = [f"# Derates and timed paths, {name}: {run}", ""]
@@ -563,7 +461,9 @@ def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, 
            f"that floor, the number of points and the largest |aged - fresh|. The ratio at the "
            f"profile's slew and load {_at(paths.slew_ns, paths.load_pf)} is bilinear in both tables. "
            f"Early derate: min(1, least ratio); late derate: greatest ratio. Every figure of "
-           f"`{csv_path.name}` was recomputed here from the two Liberty files and agrees with them.",
+           f"`{csv_path.name}` agrees with the same function (bondbreak.aging.derate) run again on "
+           f"the two Liberty files at the timed paths' slew and load: the CSV belongs to these "
+           f"libraries and this profile point.",
            ""]
     md += _md_table(["cell", "arc", "output edge", "least ratio", "greatest ratio",
                      f"ratio at {_at(paths.slew_ns, paths.load_pf)}", "points with a ratio",

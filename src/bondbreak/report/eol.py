@@ -20,9 +20,7 @@ negative delay says nothing (design review A3). Below that floor the point gives
 
 from __future__ import annotations
 
-import csv
 import hashlib
-import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,6 +28,8 @@ from pathlib import Path
 from ..aging.flow import FINDING, aged_name
 from ..aging.ledger import COLUMNS as LEDGER_COLUMNS
 from ..liberty.reader import read_tables
+from .inputs import ReportInputError, _at, _count, _count_field, _csv_rows, _float_field, _get, \
+    _md_table, _need_file, _number, _read_json, _short, _text
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 FLOOR_PS = 2.0           # a fresh value below this gives no ratio
@@ -41,61 +41,6 @@ FIGSIZE_IN = (8.0, 6.0)
 DPI = 100
 MATCH_NS = 1e-9          # compare.json figures against the Liberty values they were read from
 REVIEW = "design review A2 (\"The project's review table\", section \"Design review of the architecture\")"
-
-
-class ReportInputError(ValueError):
-    """An input of the EOL report is missing a figure, or holds one that cannot be read."""
-
-
-# ---------------------------------------------------------------- reading helpers
-
-def _need_file(path: Path, what: str) -> Path:
-    if not path.is_file():
-        raise FileNotFoundError(f"{what} {path} does not exist")
-    return path
-
-
-def _read_json(path: Path, what: str) -> dict:
-    _need_file(path, what)
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise ReportInputError(f"{path}: not JSON: {e}") from e
-    if not isinstance(data, dict):
-        raise ReportInputError(f"{path}: does not hold a JSON object")
-    return data
-
-
-def _get(obj, key, where: str):
-    if not isinstance(obj, dict) or key not in obj:
-        raise ReportInputError(f"{where}: no {key!r}")
-    return obj[key]
-
-
-def _number(x, where: str) -> float:
-    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
-        raise ReportInputError(f"{where}: {x!r} is not a finite number")
-    return float(x)
-
-
-def _count(x, where: str) -> int:
-    if isinstance(x, bool) or not isinstance(x, int) or x < 0:
-        raise ReportInputError(f"{where}: {x!r} is not a count")
-    return x
-
-
-def _text(x, where: str) -> str:
-    if not isinstance(x, str) or not x.strip():
-        raise ReportInputError(f"{where}: {x!r} is not a non-empty string")
-    return x
-
-
-def _short(cell: str) -> str:
-    return cell.split("__", 1)[-1]
-
-
-def _at(slew_ns: float, load_pf: float) -> str:
-    return f"({slew_ns:.4g} ns, {load_pf:.4g} pF)"
 
 
 # ---------------------------------------------------------------- ledger
@@ -123,60 +68,38 @@ class Device:
 
 def read_ledger(path: Path) -> list[Device]:
     """Rows of ledger.csv; a row that cannot be read raises, naming file and line."""
-    _need_file(path, "ledger")
-    out = []
-    with path.open(newline="") as f:
-        reader = csv.reader(f)
-        header = next(reader, None)
-        if header is None or tuple(h.strip() for h in header) != LEDGER_COLUMNS:
-            raise ReportInputError(f"{path}:1: header is {header!r}, not {','.join(LEDGER_COLUMNS)}")
-        seen = set()
-        for row in reader:
-            at = f"{path}:{reader.line_num}"
-            if len(row) != len(LEDGER_COLUMNS):
-                raise ReportInputError(f"{at}: {len(row)} fields, not {len(LEDGER_COLUMNS)}")
-            r = dict(zip(LEDGER_COLUMNS, (v.strip() for v in row)))
-            for col in ("cell", "device", "model", "per_walk_unit", "mission_unit"):
-                if not r[col]:
-                    raise ReportInputError(f"{at}: no {col}")
-            x = {}
-            for col in ("per_walk", "mission", "dvth_v", "edge_share", "hold_share"):
-                try:
-                    x[col] = float(r[col])
-                except ValueError:
-                    raise ReportInputError(f"{at}: {col} {r[col]!r} is not a number") from None
-                if not math.isfinite(x[col]):
-                    raise ReportInputError(f"{at}: {col} {r[col]!r} is not finite")
-            try:
-                events = int(r["events"])
-            except ValueError:
-                raise ReportInputError(f"{at}: events {r['events']!r} is not a count") from None
-            if MECHANISM.get(r["polarity"]) != r["mechanism"]:
-                raise ReportInputError(f"{at}: polarity {r['polarity']!r} with mechanism "
-                                       f"{r['mechanism']!r} (HCD for nmos, NBTI for pmos)")
-            if r["mechanism"] == "HCD":
-                if r["mission_unit"] != r["per_walk_unit"]:
-                    raise ReportInputError(f"{at}: HCD mission_unit {r['mission_unit']!r} differs "
-                                           f"from per_walk_unit {r['per_walk_unit']!r}")
-                name, unit = "AGE", r["mission_unit"]
-            else:
-                if r["mission_unit"] != "s":
-                    raise ReportInputError(f"{at}: NBTI mission_unit {r['mission_unit']!r}, not s")
-                name, unit = "t_eff", "s"
-            for col in ("per_walk", "mission", "dvth_v"):
-                if x[col] < 0:
-                    raise ReportInputError(f"{at}: {col} {r[col]} is negative")
-            if events < 0:
-                raise ReportInputError(f"{at}: events {events} is negative")
-            for col in ("edge_share", "hold_share"):
-                if not 0 <= x[col] <= 1:
-                    raise ReportInputError(f"{at}: {col} {r[col]} is not between 0 and 1")
-            if (r["cell"], r["device"]) in seen:
-                raise ReportInputError(f"{at}: {r['cell']} {r['device']} listed twice")
-            seen.add((r["cell"], r["device"]))
-            out.append(Device(r["cell"], r["device"], r["model"], r["polarity"], r["mechanism"],
-                              x["mission"], name, unit, x["dvth_v"], x["edge_share"],
-                              x["hold_share"], events))
+    out, seen = [], set()
+    for at, r in _csv_rows(path, "ledger", LEDGER_COLUMNS):
+        for col in ("cell", "device", "model", "per_walk_unit", "mission_unit"):
+            if not r[col]:
+                raise ReportInputError(f"{at}: no {col}")
+        x = {col: _float_field(r[col], f"{at}: {col}")
+             for col in ("per_walk", "mission", "dvth_v", "edge_share", "hold_share")}
+        events = _count_field(r["events"], f"{at}: events")
+        if MECHANISM.get(r["polarity"]) != r["mechanism"]:
+            raise ReportInputError(f"{at}: polarity {r['polarity']!r} with mechanism "
+                                   f"{r['mechanism']!r} (HCD for nmos, NBTI for pmos)")
+        if r["mechanism"] == "HCD":
+            if r["mission_unit"] != r["per_walk_unit"]:
+                raise ReportInputError(f"{at}: HCD mission_unit {r['mission_unit']!r} differs "
+                                       f"from per_walk_unit {r['per_walk_unit']!r}")
+            name, unit = "AGE", r["mission_unit"]
+        else:
+            if r["mission_unit"] != "s":
+                raise ReportInputError(f"{at}: NBTI mission_unit {r['mission_unit']!r}, not s")
+            name, unit = "t_eff", "s"
+        for col in ("per_walk", "mission", "dvth_v"):
+            if x[col] < 0:
+                raise ReportInputError(f"{at}: {col} {r[col]} is negative")
+        for col in ("edge_share", "hold_share"):
+            if not 0 <= x[col] <= 1:
+                raise ReportInputError(f"{at}: {col} {r[col]} is not between 0 and 1")
+        if (r["cell"], r["device"]) in seen:
+            raise ReportInputError(f"{at}: {r['cell']} {r['device']} listed twice")
+        seen.add((r["cell"], r["device"]))
+        out.append(Device(r["cell"], r["device"], r["model"], r["polarity"], r["mechanism"],
+                          x["mission"], name, unit, x["dvth_v"], x["edge_share"],
+                          x["hold_share"], events))
     if not out:
         raise ReportInputError(f"{path}: no rows")
     return out
@@ -481,12 +404,6 @@ def write_histogram(ratios: list[TableRatios], png: Path) -> None:
 
 
 # ---------------------------------------------------------------- report
-
-def _md_table(header: list[str], rows: list[list[str]]) -> list[str]:
-    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    lines += ["| " + " | ".join(r) + " |" for r in rows]
-    return lines
-
 
 def _ledger_rows(devices: list[Device]) -> list[list[str]]:
     rows = []

@@ -15,14 +15,13 @@ error as a share of that bound.
 
 from __future__ import annotations
 
-import csv
-import json
-import math
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
 from ..char.grid import ARC_PCT, ARC_PS
+from .inputs import ReportInputError, _count, _csv_rows, _float_field, _get, _md_table, _number, \
+    _read_json, _text
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # signoff's quantity/edge in an arcs item name -> Liberty table name
@@ -34,10 +33,6 @@ HIST_RANGE_PCT = 60.0         # histogram x range is +-this; entries beyond it a
 HIST_BIN_PCT = 2.5
 FIGSIZE_IN = (8.0, 6.0)
 DPI = 100
-
-
-class ReportInputError(ValueError):
-    """An input of the fresh report is missing a figure, or holds one that cannot be read."""
 
 
 @dataclass(frozen=True)
@@ -69,36 +64,6 @@ class ArcError:
 
 
 # ---------------------------------------------------------------- reading
-
-def _read_json(path: Path, what: str) -> dict:
-    if not path.is_file():
-        raise FileNotFoundError(f"{what} {path} does not exist")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise ReportInputError(f"{what} {path} is not JSON: {e}") from e
-    if not isinstance(data, dict):
-        raise ReportInputError(f"{what} {path} does not hold a JSON object")
-    return data
-
-
-def _get(obj, key, where: str):
-    if not isinstance(obj, dict) or key not in obj:
-        raise ReportInputError(f"{where}: no {key!r}")
-    return obj[key]
-
-
-def _number(x, where: str) -> float:
-    if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
-        raise ReportInputError(f"{where}: {x!r} is not a finite number")
-    return float(x)
-
-
-def _text(x, where: str) -> str:
-    if not isinstance(x, str) or not x.strip():
-        raise ReportInputError(f"{where}: {x!r} is not a non-empty string")
-    return x
-
 
 def arc_errors(report: dict, corner: str, where: str) -> list[ArcError]:
     """Every delay and slew item of signoff's arcs check at `corner`; capacitance items are not tables."""
@@ -168,34 +133,16 @@ class KitEntry:
 
 def read_kit_reference(path: Path) -> list[KitEntry]:
     """Rows of signoff's reference CSV; any row that cannot be read raises, naming file and line."""
-    if not path.is_file():
-        raise FileNotFoundError(f"kit reference CSV {path} does not exist")
     entries = []
-    with path.open(newline="") as f:
-        reader = csv.reader(f)
-        header = next(reader, None)
-        if header is None or tuple(h.strip() for h in header) != CSV_COLUMNS:
-            raise ReportInputError(f"{path}:1: header is {header!r}, not {','.join(CSV_COLUMNS)}")
-        for row in reader:
-            at = f"{path}:{reader.line_num}"
-            if len(row) != len(CSV_COLUMNS):
-                raise ReportInputError(f"{at}: {len(row)} fields, not {len(CSV_COLUMNS)}")
-            rec = dict(zip(CSV_COLUMNS, (v.strip() for v in row)))
-            if rec["table"] not in TABLES:
-                raise ReportInputError(f"{at}: table {rec['table']!r} is not one of {', '.join(TABLES)}")
-            if not rec["cell"]:
-                raise ReportInputError(f"{at}: no cell")
-            vals = {}
-            for col in ("own_ps", "kit_ps"):
-                try:
-                    vals[col] = float(rec[col])
-                except ValueError:
-                    raise ReportInputError(f"{at}: {col} {rec[col]!r} is not a number") from None
-                if not math.isfinite(vals[col]):
-                    raise ReportInputError(f"{at}: {col} {rec[col]!r} is not finite")
-            if vals["kit_ps"] == 0:
-                raise ReportInputError(f"{at}: kit_ps is 0, so no relative error can be given")
-            entries.append(KitEntry(rec["cell"], rec["table"], vals["own_ps"], vals["kit_ps"]))
+    for at, rec in _csv_rows(path, "kit reference CSV", CSV_COLUMNS):
+        if rec["table"] not in TABLES:
+            raise ReportInputError(f"{at}: table {rec['table']!r} is not one of {', '.join(TABLES)}")
+        if not rec["cell"]:
+            raise ReportInputError(f"{at}: no cell")
+        own_ps, kit_ps = (_float_field(rec[col], f"{at}: {col}") for col in ("own_ps", "kit_ps"))
+        if kit_ps == 0:
+            raise ReportInputError(f"{at}: kit_ps is 0, so no relative error can be given")
+        entries.append(KitEntry(rec["cell"], rec["table"], own_ps, kit_ps))
     if not entries:
         raise ReportInputError(f"{path}: no rows")
     return entries
@@ -250,12 +197,6 @@ def write_histogram(entries: list[KitEntry], png: Path) -> dict[str, int]:
 
 # ---------------------------------------------------------------- report
 
-def _md_table(header: list[str], rows: list[list[str]]) -> list[str]:
-    lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]
-    lines += ["| " + " | ".join(r) + " |" for r in rows]
-    return lines
-
-
 def _cell_rows(summary: dict, where: str) -> tuple[list[list[str]], set[str]]:
     """Rows per arc of every cell in the summary, and the set of cells without an error."""
     cells = _get(summary, "cells", where)
@@ -281,8 +222,8 @@ def _cell_rows(summary: dict, where: str) -> tuple[list[list[str]], set[str]]:
             grid = _get(a, "grid", aat)
             if not isinstance(grid, list) or len(grid) != 2:
                 raise ReportInputError(f"{aat}.grid: {grid!r} is not [index_1, index_2] sizes")
-            n1, n2 = (int(_number(g, f"{aat}.grid")) for g in grid)
-            refinements = int(_number(_get(a, "refinements", aat), f"{aat}.refinements"))
+            n1, n2 = (_count(g, f"{aat}.grid") for g in grid)
+            refinements = _count(_get(a, "refinements", aat), f"{aat}.refinements")
             probe = _get(a, "probe_worst", aat)
             if not isinstance(probe, dict) or not probe:
                 raise ReportInputError(f"{aat}: probe_worst is empty")
@@ -345,8 +286,8 @@ def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str,
         raise ReportInputError(f"{summary} is for corner {s_corner}, not {corner}")
     command = _text(_get(s, "command", str(summary)), f"{summary}: command")
     wall_s = _number(_get(s, "wall_s", str(summary)), f"{summary}: wall_s")
-    sessions = int(_number(_get(s, "sessions", str(summary)), f"{summary}: sessions"))
-    simulated = int(_number(_get(s, "simulated", str(summary)), f"{summary}: simulated"))
+    sessions = _count(_get(s, "sessions", str(summary)), f"{summary}: sessions")
+    simulated = _count(_get(s, "simulated", str(summary)), f"{summary}: simulated")
     cell_rows, good = _cell_rows(s, str(summary))
     _same_cells({e.cell for e in errors}, good, f"{report_path} (checks.arcs)", summary)
     _same_cells({e.cell for e in entries}, good, str(csv_path), summary)

@@ -15,7 +15,7 @@ here runs in CI.
 | A4 Gray walk cannot give each input its share | the stress bench walks an Eulerian circuit of the directed input cube (`aging/walk.py`). Tests: `tests/test_walk.py` (every input toggles once each way in every side state, N = 1..4), `tests/flow/test_aged_hand.py` (nor3_1's stress bench gives each of its three NMOS exactly one HCD event, on leaving 000). |
 | A5 LUT `id` in log magnitude breaks at VDS = 0 | not built yet (`brief:lut:*`); the second review's case 3 finds the plan's asinh fix short as well (`brief:lut:first-vds-interval`) |
 | A6 cache keyed on deck text and paths | `spice/run.py` keys on the deck with every `.include`/`.lib` resolved, recursively, to its bytes, the ngspice version and `.spiceinit`. Tests: `tests/flow/test_runner.py` (a changed included file misses the cache; a changed `.spiceinit` misses it; a deck with a syntax error raises and leaves nothing in the cache; a missing include raises). A changed ngspice version was not tried (one version on this machine). |
-| A7 planted faults not caught by the named checks | three `[[fault]]` entries in `signoff/aged.toml` with patches in `tests/faults/`, each with its own command: `nbti_on_nmos` and `half_period` by `make hand-checks` (inv_1's PMOS t_eff and gate source against the hand calculation, 2 %; the NMOS source against its ledger entry; the duty 0.25/0.75 ratio 3^0.17 in both orders), `sign_flipped` by `make drive-gate`. `tests/cases/profiles/hand.toml` is in the power-law regime. Run: `signoff run signoff/aged.toml` caught all three on 2026-12-19 (half_period: t_eff 1.51e8 s against 3.03e8 s by hand). |
+| A7 planted faults not caught by the named checks | three `[[fault]]` entries in `signoff/aged.toml` with patches in `tests/faults/`, each with its own command: `nbti_on_nmos` and `half_period` by `make hand-checks` (inv_1's PMOS t_eff and gate source against the hand calculation, 2 %; the NMOS source against its ledger entry; the duty 0.25/0.75 ratio 3^0.17 in both orders), `sign_flipped` by `make drive-gate`. `tests/cases/profiles/hand.toml` is in the power-law regime. Run: `signoff run signoff/aged.toml` caught all three on 2026-12-19 (half_period: t_eff 1.51e8 s against the hand calculation's 3.03e8 s). |
 | A8 aged corner and folder names differ | one name, `<profile>__<corner>`, for the folder `build/aged/ci__tt_025C_1v80/`, the EOL library's operating conditions and signoff's corner (`aging/flow.py`, `signoff/aged.toml`). |
 | A9 derates do not scale slews | no bound is claimed: `bondbreak paths` reports the fresh library with the derate Tcl against ngspice on the aged netlists as a figure (`fresh_derate`, not gated), next to the gated fresh and EOL chains (`timing/paths.py`; report `reports/derate_ci_tt_025C_1v80.md`). |
 | A10 degenerate profiles | the profile reader rejects activity <= 0, signal probability outside (0, 1), years < 0 and S >= 0, and the schedule rejects holds shorter than the edges, each naming the key. Tests: `tests/test_profile.py` (each limit just past its edge, and just inside it). |

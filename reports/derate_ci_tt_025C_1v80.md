@@ -1,12 +1,12 @@
-# Derates and timed paths, ci__tt_025C_1v80: make liberty, then signoff run on signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 (8 cores)
+# Derates and timed paths, ci__tt_025C_1v80: rm -rf build, then make liberty (255 s wall on 6 cores) and signoff run on signoff/fresh.toml (3.8 s) and signoff/aged.toml (83 s), on 2026-12-19
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| make liberty, then signoff run on signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 (8 cores) | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
+| rm -rf build, then make liberty (255 s wall on 6 cores) and signoff run on signoff/fresh.toml (3.8 s) and signoff/aged.toml (83 s), on 2026-12-19 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
 
 ## Derates per arc and output edge
 
-Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the fall edge) at the same (index_1, index_2) pair of both Liberty files, taken where the fresh delay is at least max(2 ps, 10 % of the input slew); below that floor, the number of points and the largest |aged - fresh|. The ratio at the profile's slew and load (0.1 ns, 0.01 pF) is bilinear in both tables. Early derate: min(1, least ratio); late derate: greatest ratio. Every figure of `ci__tt_025C_1v80.csv` was recomputed here from the two Liberty files and agrees with them.
+Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the fall edge) at the same (index_1, index_2) pair of both Liberty files, taken where the fresh delay is at least max(2 ps, 10 % of the input slew); below that floor, the number of points and the largest |aged - fresh|. The ratio at the profile's slew and load (0.1 ns, 0.01 pF) is bilinear in both tables. Early derate: min(1, least ratio); late derate: greatest ratio. Every figure of `ci__tt_025C_1v80.csv` agrees with the same function (bondbreak.aging.derate) run again on the two Liberty files at the timed paths' slew and load: the CSV belongs to these libraries and this profile point.
 
 | cell | arc | output edge | least ratio | greatest ratio | ratio at (0.1 ns, 0.01 pF) | points with a ratio | points below the floor | early derate | late derate |
 |---|---|---|---|---|---|---|---|---|---|
