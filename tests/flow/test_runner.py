@@ -56,3 +56,12 @@ def test_changed_spiceinit_misses_the_cache(tmp_path):
 def test_missing_include_raises(tmp_path):
     with pytest.raises(NgspiceError, match="missing"):
         run_deck(DECK.format(inc=tmp_path / "none.sp"), "x", tmp_path, "")
+
+
+def test_every_run_asks_ngspice_for_one_thread(tmp_path):
+    # ngspice built with OpenMP starts 2 threads unless num_threads is set, whatever OMP_NUM_THREADS
+    inc = tmp_path / "divider.sp"
+    write_inc(inc, "1k")
+    run_deck(DECK.format(inc=inc), "a", tmp_path, "set ngbehavior=hsa\n")
+    lines = (tmp_path / "runs" / "a" / ".spiceinit").read_text().splitlines()
+    assert lines[0] == "set ngbehavior=hsa" and lines[-1] == "set num_threads=1"

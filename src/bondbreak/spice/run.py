@@ -18,6 +18,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 NGSPICE = "ngspice"
+# ngspice built with OpenMP runs `num_threads` threads (2 unless set) whatever OMP_NUM_THREADS says;
+# two spinning threads per run on a machine with fewer cores than runs stall every run.
+ONE_THREAD = "* bondbreak: one thread per ngspice run\nset num_threads=1\n"
 _INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
 _ERROR = re.compile(r"\berror\b|\bfailed!|\bnan\b|\binf\b", re.I)
 TIMEOUT_S = 3600  # a hung process is a failure, never a pass
@@ -97,12 +100,18 @@ def check_log(log: str, returncode: int, deck_path: Path) -> None:
         raise NgspiceError(f"{deck_path}: {'; '.join(problems)}\n--- log tail ---\n{tail}")
 
 
+def spiceinit_with_one_thread(spiceinit: str) -> str:
+    """The .spiceinit to write: the caller's lines, then ONE_THREAD."""
+    return spiceinit.rstrip("\n") + ("\n" if spiceinit.strip() else "") + ONE_THREAD
+
+
 def run_deck(deck: str, job: str, build: Path, spiceinit: str, outputs: tuple = ()) -> Result:
     """Run `deck` in build/runs/<job>/, or return the cached log of an identical earlier run.
 
     `outputs` names files the deck writes in its run folder; each must exist after the run, and is
     kept in the cache beside the log."""
     build = Path(build)
+    spiceinit = spiceinit_with_one_thread(spiceinit)
     run_dir = build / "runs" / job
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / "deck.sp"

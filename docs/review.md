@@ -32,3 +32,10 @@ here runs in CI.
 | 1 HCD age ignores signal_probability on multi-input cells: the Eulerian walk gives each side state of nor3_1 an equal share of A's edges (25 % discharge the output) where independent inputs at signal_probability 0.1 give 81 %, so A's NMOS AGE is 3.24x too low | yes, by the plan's text: section 5 weights only the holds by signal_probability | fixed: each edge's age, stress time and duration count 2^(N-1) times its side state's probability, and the holds share the rest of the period (`aging/walk.py`, `aging/ledger.py`). Tests: `tests/test_walk.py` (the weights; 3.24 against the unweighted walk), `tests/flow/test_aged_hand.py` (nor3_1 at 0.1: A's NMOS AGE against the hand-weighted single-edge age, 2 %). nor3_1 itself is not in the library yet (`brief:cell:nor3_1`). |
 | 2 an early derate above 1 assumes every instance aged at least as much as the profile, hiding hold violations on instances that aged less | yes, by the plan's text: section 5 writes `-early` with the least ratio; in the ci run every least ratio of the inverters is above 1 (1.010 to 1.045), so the plan's rule would have written early derates above 1 | fixed: `-early` is min(1, least ratio), and the `.csv` keeps the measured least ratio (`aging/derate.py`). Test: `tests/test_derate.py::test_early_derate_is_at_most_one_when_every_ratio_is_above_one`. |
 | 3 asinh(id / 1 nA) interpolation misses by about ten times in the first VDS interval | yes: one ngspice run on 2026-12-19 (deck `tests/cases/lut_first_vds_interval.sp`, kit tt models) gave id = 12.26, 24.35, 36.25 uA at 10, 20, 30 mV and 6.154 uA at 5 mV; a cubic in asinh(id / 1 nA) through 0, 10, 20, 30 mV gives 0.450 uA at 5 mV, -93 % | not built yet; the rule (interpolate log(id / VDS) with gds at VDS = 0, keep the first-interval test points) is the row `brief:lut:first-vds-interval` |
+
+## Found while building
+
+| finding | where it stands |
+|---|---|
+| ngspice 45 as built here runs two OpenMP threads per process (its `num_threads`, 2 unless set) whatever `OMP_NUM_THREADS` says; with more runs than cores the spinning threads stalled a clean CI run on two cores (an inv_1 session of about 16 s still running after 12 minutes, its two threads in libgomp) | fixed: every `.spiceinit` that `spice/run.py` writes ends in `set num_threads=1` (one thread per run, seen as one task in /proc). Test: `tests/flow/test_runner.py::test_every_run_asks_ngspice_for_one_thread`. |
+| the zero-shift twin's noise (0.0001 to 0.003 ps on the ci run) measures the extra nodes of the aged netlist, not the change of time steps that a shifted netlist brings; findings of a few femtoseconds on the transition tables (`finding:faster:` rows) may be of that kind | still open: named in `signoff/pending` with each finding's size; a twin noise that also covers step noise would need a second twin run with perturbed steps |
