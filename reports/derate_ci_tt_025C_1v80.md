@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_025C_1v80: rm -rf build, then make liberty (255 s wall on 6 cores) and signoff run on signoff/fresh.toml (3.8 s) and signoff/aged.toml (83 s), on 2026-12-19
+# Derates and timed paths, ci__tt_025C_1v80: rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| rm -rf build, then make liberty (255 s wall on 6 cores) and signoff run on signoff/fresh.toml (3.8 s) and signoff/aged.toml (83 s), on 2026-12-19 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
+| rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
 
 ## Derates per arc and output edge
 

@@ -1,8 +1,8 @@
-# EOL library ci__tt_025C_1v80: rm -rf build, then make liberty (255 s wall on 6 cores) and signoff run on signoff/fresh.toml (3.8 s) and signoff/aged.toml (83 s), on 2026-12-19; sign-off verdict PASS
+# EOL library ci__tt_025C_1v80: rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19; sign-off verdict PASS
 
 | run | profile | timing corner | EOL Liberty | fresh Liberty | sign-off report | verdict |
 |---|---|---|---|---|---|---|
-| rm -rf build, then make liberty (255 s wall on 6 cores) and signoff run on signoff/fresh.toml (3.8 s) and signoff/aged.toml (83 s), on 2026-12-19 | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
+| rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
 
 ## Ledger
 
@@ -55,4 +55,4 @@ One panel per table; cells stacked, with their point counts in the legend.
 
 | command | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|
-| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 6 | 6 | 62.3 |
+| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 6 | 6 | 68.3 |

@@ -1,8 +1,8 @@
-# Fresh library tt_025C_1v80: rm -rf build, then make liberty (255 s wall on 6 cores) and signoff run on signoff/fresh.toml (3.8 s) and signoff/aged.toml (83 s), on 2026-12-19; sign-off verdict PASS
+# Fresh library tt_025C_1v80: rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19; sign-off verdict PASS
 
 | run | corner | sign-off report | verdict |
 |---|---|---|---|
-| rm -rf build, then make liberty (255 s wall on 6 cores) and signoff run on signoff/fresh.toml (3.8 s) and signoff/aged.toml (83 s), on 2026-12-19 | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
+| rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
 
 ## Tables against ngspice
 
@@ -42,7 +42,7 @@ Grid is index_1 (slew) x index_2 (load) points; refinements is the number of rou
 
 | command | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|
-| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 8 | 8 | 69.1 |
+| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 8 | 8 | 81.4 |
 
 ## Own vs kit, per entry
 
