@@ -38,4 +38,4 @@ here runs in CI.
 | finding | where it stands |
 |---|---|
 | ngspice 45 as built here runs two OpenMP threads per process (its `num_threads`, 2 unless set) whatever `OMP_NUM_THREADS` says; with more runs than cores the spinning threads stalled a clean CI run on two cores (an inv_1 session of about 16 s still running after 12 minutes, its two threads in libgomp) | fixed: every `.spiceinit` that `spice/run.py` writes ends in `set num_threads=1` (one thread per run, seen as one task in /proc). Test: `tests/flow/test_runner.py::test_every_run_asks_ngspice_for_one_thread`. |
-| the zero-shift twin's noise (0.0001 to 0.003 ps on the ci run) measures the extra nodes of the aged netlist, not the change of time steps that a shifted netlist brings; findings of a few femtoseconds on the transition tables (`finding:faster:` rows) may be of that kind | still open: named in `signoff/pending` with each finding's size; a twin noise that also covers step noise would need a second twin run with perturbed steps |
+| the zero-shift twin's noise (0.0001 to 0.003 ps on the ci run) measures the extra nodes of the aged netlist, not the change of time steps that a shifted netlist brings | still open (`miss:twin-noise-steps`): a probe run on 2026-12-19 characterised inv_1 and inv_8 again with the largest step at transition/80 instead of /100; the tables moved by up to 1.41 ps, at the 79 finding points by at most 0.02 ps, and 5 of the 79 findings are not beyond their point's step change |
