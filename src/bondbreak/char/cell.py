@@ -128,8 +128,13 @@ class Characteriser:
         for c in cells:
             if c.name not in plans:
                 continue
-            for pin in c.inputs:
-                cap_work[(c.name, pin)] = self._cap_task(c, pin, plans[c.name])
+            try:
+                for pin in c.inputs:
+                    cap_work[(c.name, pin)] = self._cap_task(c, pin, plans[c.name])
+            except Exception as err:  # e.g. a netlist that is missing: the cell is left out
+                results[c.name].error = f"capacitance: {err}"
+                for pin in c.inputs:
+                    cap_work.pop((c.name, pin), None)
         caps = run_all(cap_work, self.jobs, desc=f"pin capacitance {self.corner.name}",
                        return_errors=True)
         for (cname, pin), value in caps.items():
@@ -187,6 +192,8 @@ class Characteriser:
         values = {}   # (cell, arc_i, session) -> {Point: (d, t)}
         work = {}
         for cname, plan in plans.items():
+            if results[cname].error:
+                continue
             for ai, arc in enumerate(plan["arcs"]):
                 slews, loads = plan["grids"][ai]
                 for sess in arc.sessions:
@@ -201,7 +208,7 @@ class Characteriser:
                     values.setdefault(key, {}).update(v)
             work = {}
             for cname, plan in plans.items():
-                if results[cname].error:
+                if results[cname].error or (cname, 0, plan["arcs"][0].sessions[0]) not in values:
                     continue
                 for ai, arc in enumerate(plan["arcs"]):
                     res = self._assemble(arc, plan["grids"][ai],

@@ -1,0 +1,33 @@
+"""A cell that cannot be characterised is reported with its error and left out; nothing crashes."""
+
+from pathlib import Path
+
+from bondbreak.char.cell import Characteriser
+from bondbreak.char.corner import parse_corner
+from bondbreak.kit import catalogue
+from bondbreak.kit.header import read_header
+from bondbreak.kit.paths import open_kit
+
+INV = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8"]
+
+
+def test_missing_netlists_leave_every_cell_out_with_its_error(tmp_path):
+    kit = open_kit()
+    header = read_header(kit.liberty("tt_025C_1v80"), INV)
+    ch = Characteriser(kit, header, parse_corner("tt_025C_1v80"), tmp_path, 1,
+                       netlist=str(tmp_path / "none" / "{cell}.sp"))
+    cells = catalogue.load()
+    results = ch.characterise([cells[n] for n in INV])
+    assert [r.name for r in results] == INV
+    assert all(r.error and "none" in r.error for r in results)
+    assert all(r.arcs == [] for r in results)
+    assert ch.sessions == 0
+
+
+def test_a_cell_without_kit_axes_is_left_out(tmp_path):
+    kit = open_kit()
+    header = read_header(kit.liberty("tt_025C_1v80"), INV[:1])
+    ch = Characteriser(kit, header, parse_corner("tt_025C_1v80"), tmp_path, 1,
+                       netlist=str(tmp_path / "none" / "{cell}.sp"))
+    (r,) = ch.characterise([catalogue.load()[INV[1]]])
+    assert r.error.startswith("plan: no axes")
