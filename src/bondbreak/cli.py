@@ -125,9 +125,14 @@ def cmd_char(args) -> int:
 
 def cmd_age(args) -> int:
     from .aging.flow import age
+    from .aging.profile import ProfileError
     from .jobs import default_jobs
-    return age(Path(args.profile), args.cells.split(",") if args.cells else SAMPLE_CELLS,
-               Path(args.build), args.jobs or default_jobs(), args.stage)
+    try:
+        return age(Path(args.profile), args.cells.split(",") if args.cells else SAMPLE_CELLS,
+                   Path(args.build), args.jobs or default_jobs(), args.stage)
+    except ProfileError as err:
+        print(f"bondbreak age: {err}", file=sys.stderr)
+        return 2
 
 
 def cmd_derate(args) -> int:
