@@ -27,17 +27,18 @@ brief not built yet stands in `signoff/pending`, one row each.
 
 ## The two commands
 
-    make char     # characterise the default sample -> build/lib/fresh/tt_025C_1v80.lib
+    make age      # the main job on its default profile: characterise the sample fresh, then age it
+                  # by profiles/ci.toml -> build/lib/fresh/, build/aged/, build/lib/eol/
     make test     # the unit and flow tests
 
-`make age` ages the sample by `profiles/ci.toml` (another: `make age PROFILE=leo-10y`) and writes the
-ledger and aged netlists to `build/aged/ci__tt_025C_1v80/` and the EOL library to
+Each sets up what it needs (a virtual environment in `.venv` with the packages of
+`pyproject.toml`). They need `ngspice`, and the kit under `$PDK_ROOT` (`sky130A`).
+
+`make char` runs the fresh characterisation alone (one cell at a time while working:
+`make char CELLS=sky130_fd_sc_hd__inv_1`); `make age PROFILE=leo-10y` ages by another profile. The
+ledger and aged netlists go to `build/aged/ci__tt_025C_1v80/`, the EOL library to
 `build/lib/eol/ci__tt_025C_1v80.lib`. `make paths` then writes the derates to
 `build/derate/ci__tt_025C_1v80.tcl` and `.csv` and runs Yosys, OpenSTA and the timed-path gate.
-
-Each sets up what it needs (a virtual environment in `.venv` with the packages of
-`pyproject.toml`). They need `ngspice`, and the kit under `$PDK_ROOT` (`sky130A`). One cell at a
-time while working: `make char CELLS=sky130_fd_sc_hd__inv_1`.
 
 ## Sign-off
 
