@@ -35,8 +35,9 @@ Each sets up what it needs (a virtual environment in `.venv` with the packages o
 `pyproject.toml`). They need `ngspice`, and the kit under `$PDK_ROOT` (`sky130A`).
 
 `make char` runs the fresh characterisation alone (one cell at a time while working:
-`make char CELLS=sky130_fd_sc_hd__inv_1`); `make age PROFILE=leo-10y` ages by another profile. The
-ledger and aged netlists go to `build/aged/ci__tt_025C_1v80/`, the EOL library to
+`make char CELLS=sky130_fd_sc_hd__inv_1`); `make age PROFILE=leo-10y` ages by another profile (it
+writes everything, then exits 1 while its findings, aged points faster than fresh, are not rows of
+`signoff/pending`; it prints the rows). The ledger and aged netlists go to `build/aged/ci__tt_025C_1v80/`, the EOL library to
 `build/lib/eol/ci__tt_025C_1v80.lib`. `make paths` then writes the derates to
 `build/derate/ci__tt_025C_1v80.tcl` and `.csv` and runs Yosys, OpenSTA and the timed-path gate.
 
