@@ -10,8 +10,10 @@ timed paths) may never stand on the list: its key is `gate:...` or a signoff `re
 from __future__ import annotations
 
 import re
+import sys
 from pathlib import Path
 
+PENDING = Path("signoff/pending")
 GATE_KEYS = (re.compile(r"^gate:"), re.compile(r"^[^:]+:reference(:|$)"))
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
@@ -49,3 +51,28 @@ def check(path: Path) -> list[tuple[str, str]]:
     if gates:
         raise PendingError(f"{path}: an accuracy gate may not stand on the list: {', '.join(gates)}")
     return rows
+
+
+def pending_keys(path: Path = PENDING) -> list[str]:
+    """The keys of the list's rows (none when the file is missing: the callers compare against it)."""
+    if not path.is_file():
+        return []
+    keys = []
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            keys.append(line.split()[0])
+    return keys
+
+
+def left_out_unlisted(failed: dict, corner_name: str, path: Path = PENDING) -> list[str]:
+    """Print each cell left out; return those that stand in no `...:liberty:CELL/CORNER/present` row."""
+    listed = pending_keys(path)
+    unlisted = []
+    for name, err in failed.items():
+        print(f"LEFT OUT {name}: {err}", file=sys.stderr)
+        if not any(k.endswith(f":liberty:{name}/{corner_name}/present") for k in listed):
+            unlisted.append(name)
+    if unlisted:
+        print(f"bondbreak: left out and not on {PENDING}: {', '.join(unlisted)}", file=sys.stderr)
+    return unlisted

@@ -9,7 +9,7 @@ import json
 from pathlib import Path
 
 from bondbreak.aging import flow
-from bondbreak.cli import characterise
+from bondbreak.char.library import characterise
 from bondbreak.char.corner import parse_corner
 from bondbreak.kit.paths import open_kit
 

@@ -10,7 +10,7 @@ from bondbreak.char import delay
 from bondbreak.char.arcs import cell_arcs
 from bondbreak.char.cell import Characteriser
 from bondbreak.char.corner import parse_corner
-from bondbreak.cli import characterise
+from bondbreak.char.library import characterise
 from bondbreak.kit import catalogue
 from bondbreak.kit.header import read_header
 from bondbreak.kit.paths import open_kit

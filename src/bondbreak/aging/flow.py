@@ -13,11 +13,13 @@ from dataclasses import replace
 from pathlib import Path
 
 from ..char.corner import parse_corner
+from ..char.library import characterise
 from ..jobs import run_all
 from ..kit import catalogue
 from ..kit.header import read_header
 from ..kit.paths import open_kit
 from ..liberty.reader import read_tables
+from ..pending import left_out_unlisted, pending_keys
 from . import compare, drive, ledger, netlist, profile as profile_mod, stress
 
 FINDING = "finding:faster:"
@@ -47,8 +49,6 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         pending_check: bool = True) -> int:
     """The whole flow; returns the exit status. With `pending_check`, each finding row must stand in
     signoff/pending and each such row there must still be found."""
-    from ..cli import characterise, left_out_unlisted, pending_keys
-
     prof = profile_mod.load(profile_path)
     for flag in prof.flags:
         print(f"bondbreak age: {flag}", file=sys.stderr)
@@ -93,6 +93,8 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             for n, ds in drives.items():
                 drive.check(ds, n)
         except drive.DriveGateError as err:
+            # a library of an earlier run must not stand for this one
+            (build / "lib" / "eol" / f"{name}.lib").unlink(missing_ok=True)
             print(f"bondbreak age: device-drive gate failed, no EOL library written: {err}",
                   file=sys.stderr)
             return 1

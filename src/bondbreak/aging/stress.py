@@ -138,6 +138,15 @@ def read_data(path: Path, vecs) -> tuple:
     return t, {v: data[:, 2 * k + 1] for k, v in enumerate(vecs)}
 
 
+def device_rate(d, value, hci):
+    """Rage (HCD, NMOS) or the 0/1 NBTI stress indicator (PMOS); value(quantity) gives vg, vd, vs,
+    vth or vdsat as arrays over time or as one operating point."""
+    if d.polarity == "nmos":
+        return rates.hcd_rate(*(value(q) for q in ("vg", "vd", "vs", "vth", "vdsat")),
+                              hci["a"], hci["P"], hci["B"])
+    return rates.nbti_stressed(*(value(q) for q in ("vg", "vd", "vs", "vth")))
+
+
 def run(cell, netlist: Path, model_lib: Path, section: str, profile, header_attrs,
         build: Path, spiceinit: str) -> StressResult:
     text, devs, ports, edges, edge_ns, vecs, states = deck(cell, netlist, model_lib, section,
@@ -157,25 +166,14 @@ def run(cell, netlist: Path, model_lib: Path, section: str, profile, header_attr
             raise ValueError(f"{cell.name}: output at {v_end:.4g} V at the end of edge {k}: "
                              f"not settled within {SETTLE_NS} ns")
         finals.append(v_end)
-    h = profile.hci
     results = []
     for d in devs:
         vv = vectors(d, ports)
         ds = DeviceStress(d.name, d.model, d.polarity, d.mechanism)
-        if d.polarity == "nmos":
-            y = rates.hcd_rate(*(series[vv[q]] for q in ("vg", "vd", "vs", "vth", "vdsat")),
-                               h["a"], h["P"], h["B"])
-        else:
-            y = rates.nbti_stressed(*(series[vv[q]] for q in ("vg", "vd", "vs", "vth")))
+        y = device_rate(d, lambda q: series[vv[q]], profile.hci)
         for k in range(len(edges)):
             ds.edge.append(rates.integrate(t, y, k * edge_ns * 1e-9, (k + 1) * edge_ns * 1e-9))
         for s in states:
-            o = ops[s]
-            if d.polarity == "nmos":
-                r = rates.hcd_rate(*(o[vv[q].lower()] for q in ("vg", "vd", "vs", "vth", "vdsat")),
-                                   h["a"], h["P"], h["B"])
-            else:
-                r = rates.nbti_stressed(*(o[vv[q].lower()] for q in ("vg", "vd", "vs", "vth")))
-            ds.hold_rate[s] = float(r)
+            ds.hold_rate[s] = float(device_rate(d, lambda q, o=ops[s]: o[vv[q].lower()], profile.hci))
         results.append(ds)
     return StressResult(cell.name, edges, sched, results, finals)

@@ -121,6 +121,8 @@ def run_deck(deck: str, job: str, build: Path, spiceinit: str, outputs: tuple = 
     cached = build / "cache" / key / "ngspice.out"
     if cached.is_file() and all((cached.parent / o).is_file() for o in outputs):
         return Result(key, cached.read_text(), True, {o: cached.parent / o for o in outputs})
+    for o in outputs:   # a file left by an earlier run of this job must not pass for this run's
+        (run_dir / o).unlink(missing_ok=True)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=run_dir, env=env,

@@ -63,3 +63,50 @@ def check_gate(results: dict) -> None:
               if r["gated"] and abs(r["worst_pct"]) > GATE_PCT]
     if missed:
         raise PathGateError(f"timed paths beyond {GATE_PCT:g} %: " + "; ".join(missed))
+
+
+def run_for_profile(prof, build: Path) -> int:
+    """Yosys mapping and OpenSTA with SDF on the fresh and EOL library (and the fresh one with the
+    derate Tcl), then the timed-path gate, at each timing corner of the profile; the exit status."""
+    import sys
+
+    from ..aging.flow import aged_name
+    from ..char.corner import parse_corner
+    from ..kit.header import read_header
+    from ..kit.paths import open_kit
+
+    kit = open_kit()
+    status = 0
+    for corner_name in prof.mission["timing_corners"]:
+        corner = parse_corner(corner_name)
+        name = aged_name(prof.name, corner_name)
+        fresh_lib = build / "lib" / "fresh" / f"{corner_name}.lib"
+        eol_lib = build / "lib" / "eol" / f"{name}.lib"
+        aged = (build / "aged" / name).resolve()
+        # Yosys maps the small design with each library, and OpenSTA times it with SDF read back
+        for tag, lib, derate_tcl in (("fresh", fresh_lib, None), ("eol", eol_lib, None),
+                                     ("fresh_derate", fresh_lib, build / "derate" / f"{name}.tcl")):
+            mapped = build / "synth" / f"{name}_{tag}.v"
+            tools.yosys_map(lib, "sky130_fd_sc_hd__inv_1", mapped, mapped.with_suffix(".yosys.log"))
+            tools.sta_time(lib, mapped, "inv_tree", "a", "y_chain", prof.mission["input_slew_ns"],
+                           prof.mission["load_pf"], mapped.with_suffix(".sdf"),
+                           mapped.with_suffix(".sta.log"), derate_tcl)
+        cases = {
+            "fresh": {"lib": fresh_lib, "netlist_of": lambda c: kit.cell_netlist, "gated": True},
+            "eol": {"lib": eol_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp", "gated": True},
+            "fresh_derate": {"lib": fresh_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp",
+                             "gated": False, "derate": build / "derate" / f"{name}.tcl"},
+        }
+        header = read_header(kit.liberty(corner_name))
+        out = build / "paths" / f"{name}.json"
+        try:
+            res = time_chain(cases, kit, corner, header.attrs, prof.mission["input_slew_ns"],
+                                   prof.mission["load_pf"], build, kit.spinit.read_text(), out)
+        except PathGateError as err:
+            print(f"bondbreak paths: {err} (see {out})", file=sys.stderr)
+            status = 1
+            continue
+        for n, r in res.items():
+            print(f"{name} {n}: worst path error {r['worst_pct']:+.2f} % ({r['worst_edge']})"
+                  f"{'' if r['gated'] else ' (a figure, not gated)'}")
+    return status

@@ -1,0 +1,34 @@
+"""The command line parses every verb and fails cleanly on bad input (no simulation)."""
+
+import pytest
+
+from bondbreak.cli import main
+
+
+def test_pending_prints_the_list_and_refuses_a_gate(tmp_path, capsys):
+    p = tmp_path / "pending"
+    p.write_text("brief:sdf  not built yet\n")
+    assert main(["pending", "--file", str(p)]) == 0
+    assert "brief:sdf" in capsys.readouterr().out
+    p.write_text("gate:timed-paths  12 % over\n")
+    assert main(["pending", "--file", str(p)]) == 1
+
+
+def test_age_with_a_missing_profile_exits_2(tmp_path):
+    assert main(["age", "--profile", str(tmp_path / "none.toml")]) == 2
+
+
+def test_char_with_an_unknown_cell_exits_2():
+    assert main(["char", "--cells", "nokit__inv_1"]) == 2
+
+
+@pytest.mark.parametrize("verb", ["lut", "fit", "study"])
+def test_verbs_not_built_yet_exit_2(verb):
+    assert main([verb]) == 2
+
+
+def test_every_verb_has_help(capsys):
+    for verb in ("char", "age", "derate", "paths", "report", "pending"):
+        with pytest.raises(SystemExit) as e:
+            main([verb, "--help"])
+        assert e.value.code == 0
