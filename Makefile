@@ -1,12 +1,14 @@
 # bondbreak: thin targets over the `bondbreak` command and the machine's `signoff`.
-#   make char     characterise the default sample (inv_1, inv_8 at tt_025C_1v80) -> build/lib/fresh/
+#   make char     characterise the default sample (inv_1, inv_8 at tt_025C_1v80) on the kit layouts
+#                 extracted by `signoff extract` (build/extracted/) -> build/lib/fresh/
 #   make age      age the sample by profiles/$(PROFILE).toml -> build/aged/, build/lib/eol/
-#   make paths    derates for OpenSTA, Yosys mapping and OpenSTA with SDF on each library, and the
-#                 timed-path accuracy gate (fresh and EOL chains against ngspice, 10 %)
+#   make derate   aged/fresh derates for OpenSTA -> build/derate/
+#   make paths    Yosys mapping and OpenSTA with SDF on each library, and the timed-path accuracy
+#                 gate (fresh and EOL chains against ngspice, 10 %)
 #   make test     unit and flow tests
-#   make signoff  characterise and age, then `signoff run` on signoff/fresh.toml and signoff/aged.toml
-#                 (only SIGNOFF PASS is signed off)
-#   make liberty  refresh the committed samples (fresh and EOL Liberty, derates) from the built ones
+#   make signoff  characterise, age and derate, then `signoff run` (-j $(JOBS) when set) on
+#                 signoff/fresh.toml and signoff/aged.toml (only SIGNOFF PASS is signed off)
+#   make liberty  refresh the committed samples (fresh and EOL Liberty, derates, the ledger)
 #   make report   reports/fresh_<corner>.md and reports/eol_<profile>_<corner>.md from the last runs
 #   make pending  print signoff/pending; fails if an accuracy gate stands on it
 
@@ -22,7 +24,7 @@ export PDK_ROOT ?= /opt/pdk
 # the tree's own sources come first, also in a copy of the project that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: char age paths test signoff liberty report pending hand-ledger drive-gate hand-checks
+.PHONY: char age derate paths test signoff liberty report pending hand-ledger drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -35,16 +37,18 @@ char: $(VENV)/installed
 age: char
 	$(BB) age --profile profiles/$(PROFILE).toml --cells $(CELLS) $(if $(JOBS),--jobs $(JOBS))
 
-paths: age
+derate: age
 	$(BB) derate --profile profiles/$(PROFILE).toml --cells $(CELLS)
+
+paths: derate
 	$(BB) paths --profile profiles/$(PROFILE).toml
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
 
-signoff: age
-	signoff run signoff/fresh.toml
-	signoff run signoff/aged.toml
+signoff: derate
+	signoff run $(if $(JOBS),-j $(JOBS)) signoff/fresh.toml
+	signoff run $(if $(JOBS),-j $(JOBS)) signoff/aged.toml
 
 # Builds and own checks that signoff's [[fault]] entries of signoff/aged.toml run in a copy of the
 # project: the builds remake the ledgers and aged netlists of the test profiles, the checks read them.
@@ -62,6 +66,7 @@ liberty: paths
 	cp build/lib/eol/$(PROFILE)__$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER)_eol_$(PROFILE).lib
 	cp build/derate/$(PROFILE)__$(CORNER).tcl liberty/derate_$(PROFILE)__$(CORNER).tcl
 	cp build/derate/$(PROFILE)__$(CORNER).csv liberty/derate_$(PROFILE)__$(CORNER).csv
+	cp build/aged/$(PROFILE)__$(CORNER)/ledger.csv liberty/ledger_$(PROFILE)__$(CORNER).csv
 
 RUN ?= make signoff on $(shell date -u +%Y-%m-%d)
 report: $(VENV)/installed

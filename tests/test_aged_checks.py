@@ -88,3 +88,21 @@ def test_nbti_stress_needs_minus_vgs_beyond_vth():
 def test_integrate_outside_the_samples_fails():
     with pytest.raises(ValueError, match="outside"):
         rates.integrate([0, 1e-9], [1, 1], 0, 2e-9)
+
+
+def _found_row():
+    pts = [compare.Faster("inv", "A->Y", "cell_fall", 1.5, 0.0005, -0.0628, -0.0661, 1e-6),
+           compare.Faster("inv", "A->Y", "cell_fall", 1.5, 0.001, -0.0500, -0.0510, 1e-6)]
+    return compare.pending_rows(pts, "ci__tt_025C_1v80")
+
+
+def test_finding_rows_compared_by_their_text():
+    found = _found_row()
+    (key, text), = found.items()
+    assert "at 2 points, at most 3.3 ps" in text
+    assert compare.stale_rows(found, dict(found)) == []
+    # a stale count and a stale worst size each fail, as do a missing and an extra row
+    assert compare.stale_rows(found, {key: text.replace("at 2 points", "at 1 points")})
+    assert compare.stale_rows(found, {key: text.replace("at most 3.3 ps", "at most 3.1 ps")})
+    assert compare.stale_rows(found, {})
+    assert compare.stale_rows({}, dict(found))

@@ -32,3 +32,14 @@ def test_every_verb_has_help(capsys):
         with pytest.raises(SystemExit) as e:
             main([verb, "--help"])
         assert e.value.code == 0
+
+
+def test_report_with_missing_inputs_exits_1_with_a_message_and_writes_nothing(tmp_path, capsys):
+    assert main(["report", "--run", "test", "--signoff-dir", str(tmp_path), "--out",
+                 str(tmp_path / "r.md"), "--findings", str(tmp_path / "none.md")]) == 1
+    assert "bondbreak report:" in capsys.readouterr().err
+    assert not (tmp_path / "r.md").exists()
+
+
+def test_findings_with_an_eol_report_exit_2(tmp_path):
+    assert main(["report", "--run", "test", "--profile", "ci", "--findings", str(tmp_path / "f.md")]) == 2

@@ -2,6 +2,8 @@
 
 import math
 
+import pytest
+
 from bondbreak.char import grid
 from bondbreak.char.arcs import combinational_arcs
 from bondbreak.char.cell import Characteriser
@@ -45,3 +47,18 @@ def test_each_point_takes_the_slowest_session_for_delay_and_transition_apart():
     res = Characteriser._assemble(a, (SLEWS, LOADS), data)
     assert math.isclose(res.tables["cell_rise"].values[0][0], 0.06)
     assert math.isclose(res.tables["rise_transition"].values[0][0], 0.05)
+
+
+@pytest.mark.parametrize("share, split", [(0.81, True), (0.79, False)])
+def test_a_centre_just_past_0_8_of_the_bound_is_refined_and_just_within_is_not(share, split):
+    (arc,) = combinational_arcs(["A"], "Y", "!A")
+    # a flat 20 ps table (the 2 ps floor is the bound there) with one grid-cell centre off by a share
+    # of the bound; the grid points themselves are exact, so only that centre can ask for a split
+    row, col = 3, 2    # the last slew interval
+    odd = Point(grid.centres(SLEWS)[row], grid.centres(LOADS)[col])
+
+    def delay(p, s):
+        return 0.020 + (share * grid.ARC_PS * 1e-3 if p == odd else 0.0)
+    res = Characteriser._assemble(arc, (SLEWS, LOADS), by_session(arc, delay, lambda p, s: 0.03))
+    assert Characteriser._intervals_to_split(res) == ([row] if split else [])
+    assert res.probe_worst["cell_rise"][5] == pytest.approx(share, rel=1e-6)

@@ -28,6 +28,7 @@ def cmd_char(args) -> int:
     from .char.corner import parse_corner
     from .jobs import default_jobs
     from .kit import catalogue
+    from .kit.extract import KIT, ExtractError, cell_netlists, netlist_words
     from .kit.paths import open_kit
 
     corner = parse_corner(args.corner)
@@ -40,9 +41,16 @@ def cmd_char(args) -> int:
     build = Path(args.build)
     library = args.library or f"bondbreak_sky130_fd_sc_hd__{corner.name}"
     out = Path(args.out or build / "lib" / "fresh" / f"{corner.name}.lib")
+    try:
+        template, _, no_netlist = cell_netlists(names, build, args.netlist, kit)
+    except ExtractError as err:
+        print(f"bondbreak char: {err}", file=sys.stderr)
+        return 1
     _, failed, _ = characterise(kit, corner, names, build, args.jobs or default_jobs(), out, library,
-                                args.header_corner or corner.name, netlist=args.netlist,
-                                comment_more=args.comment or "",
+                                args.header_corner or corner.name,
+                                netlist=None if args.netlist == KIT else template,
+                                comment_more=args.comment or "", left_out=no_netlist,
+                                netlist_words=netlist_words(args.netlist, template),
                                 summary_path=build / "char" / corner.name / "summary.json")
     return 1 if left_out_unlisted(failed, corner.name) else 0
 
@@ -53,7 +61,7 @@ def cmd_age(args) -> int:
     from .jobs import default_jobs
     try:
         return age(Path(args.profile), args.cells.split(",") if args.cells else SAMPLE_CELLS,
-                   Path(args.build), args.jobs or default_jobs(), args.stage)
+                   Path(args.build), args.jobs or default_jobs(), args.stage, source=args.netlist)
     except ProfileError as err:
         print(f"bondbreak age: {err}", file=sys.stderr)
         return 2
@@ -89,6 +97,18 @@ def cmd_pending(args) -> int:
 
 
 def cmd_report(args) -> int:
+    from .report.inputs import ReportInputError
+    try:
+        return _report(args)
+    except ReportInputError as err:
+        print(f"bondbreak report: {err}", file=sys.stderr)
+        return 1
+
+
+def _report(args) -> int:
+    if args.findings and (args.derate or args.profile):
+        print("bondbreak report: --findings is for the fresh report only", file=sys.stderr)
+        return 2
     if args.derate:
         from .report.derate import write_derate_report
         if not args.profile:
@@ -104,7 +124,8 @@ def cmd_report(args) -> int:
         from .report.fresh import write_fresh_report
         out = Path(args.out or f"reports/fresh_{args.corner}.md")
         write_fresh_report(Path(args.signoff_dir), Path(args.summary or
-                           f"{args.build}/char/{args.corner}/summary.json"), out, args.corner, args.run)
+                           f"{args.build}/char/{args.corner}/summary.json"), out, args.corner, args.run,
+                           findings=Path(args.findings) if args.findings else None)
     print(f"wrote {out}")
     return 0
 
@@ -120,7 +141,9 @@ def main(argv=None) -> int:
     c.add_argument("--kit", help="kit name under $PDK_ROOT (default $PDK, else sky130A)")
     c.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
     c.add_argument("--build", default="build")
-    c.add_argument("--netlist", help="netlist path template with {cell} and {corner} (default: kit)")
+    c.add_argument("--netlist", default="extracted",
+                   help="'extracted' (default: the kit layouts by `signoff extract`, C only), 'kit' (the "
+                        "kit's plain netlist), or a path template with {cell}")
     c.add_argument("--library", help="library name (default bondbreak_sky130_fd_sc_hd__CORNER)")
     c.add_argument("--out", help="Liberty path (default build/lib/fresh/CORNER.lib)")
     c.add_argument("--comment", help="more header comment")
@@ -134,11 +157,17 @@ def main(argv=None) -> int:
     r.add_argument("--corner", default=DEFAULT_CORNER)
     r.add_argument("--out", help="default reports/fresh_CORNER.md or reports/eol_PROFILE_CORNER.md")
     r.add_argument("--run", required=True, help="words naming the run (command and date)")
+    r.add_argument("--findings", metavar="FILE",
+                   help="fresh report only: a Markdown file printed verbatim under '## Findings' at "
+                        "the end (its headings one level down)")
     r.set_defaults(fn=cmd_report)
     a = sub.add_parser("age", help="age cells by a mission profile and write the EOL Liberty")
     a.add_argument("--profile", required=True, help="profiles/NAME.toml")
     a.add_argument("--cells", help="comma-separated kit cell names (default: the inverter sample)")
     a.add_argument("--jobs", type=int, default=None)
+    a.add_argument("--netlist", default="extracted",
+                   help="the netlists stressed and aged: 'extracted' (default), 'kit' or a template "
+                        "with {cell}; the fresh library must come from the same")
     a.add_argument("--build", default="build")
     a.add_argument("--stage", choices=("ledger", "netlists", "all"), default="all",
                    help="ledger: stop after the ledger and aged netlists; netlists: after the "

@@ -65,6 +65,12 @@ def pending_keys(path: Path = PENDING) -> list[str]:
     return keys
 
 
+def pending_rows(path: Path = PENDING) -> dict:
+    """key -> reason of the list's rows (none when the file is missing: the callers compare against
+    it); a garbled list fails as in read()."""
+    return dict(read(path)) if Path(path).is_file() else {}
+
+
 def left_out_unlisted(failed: dict, corner_name: str, path: Path = PENDING) -> list[str]:
     """Print each cell left out; return those that stand in no `...:liberty:CELL/CORNER/present` row."""
     listed = pending_keys(path)

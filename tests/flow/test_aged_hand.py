@@ -1,7 +1,7 @@
 """Ageing against hand calculations, on inv_1 (and nor3_1's walk), with the profiles in tests/cases.
 
-Each test runs the stress bench, ledger and aged-netlist writer (`bondbreak age --stage netlists`) in
-build/tests/, whose ngspice cache persists between runs.
+Each test runs the stress bench, ledger and aged-netlist writer (`bondbreak age --stage netlists`) on the
+extracted netlists in build/tests/, whose ngspice cache persists between runs.
 """
 
 import math
@@ -73,10 +73,10 @@ def test_duty_quarter_against_three_quarters_in_both_orders():
     assert d25 / d75 == pytest.approx(3 ** -0.17, rel=0.02)
 
 
-def test_dc_on_inverter_ages_nothing_in_its_holds():
+def test_dc_on_inverter_ages_nothing_in_its_holds(extracted):
     kit = open_kit()
     p = profile.load(PROFILES / "hand.toml")
-    res = stress.run(catalogue.load()[INV1], kit.cell_netlist, kit.model_lib, "tt", p,
+    res = stress.run(catalogue.load()[INV1], extracted(INV1), kit.model_lib, "tt", p,
                      read_header(kit.liberty(CORNER)).attrs, BUILD, kit.spinit.read_text())
     nmos = next(d for d in res.devices if d.polarity == "nmos")
     pmos = next(d for d in res.devices if d.polarity == "pmos")
@@ -84,11 +84,11 @@ def test_dc_on_inverter_ages_nothing_in_its_holds():
     assert pmos.hold_rate[(0,)] == 1.0 and pmos.hold_rate[(1,)] == 0.0   # NBTI while A is low
 
 
-def test_nor3_walk_gives_each_nmos_one_hcd_event():
+def test_nor3_walk_gives_each_nmos_one_hcd_event(extracted):
     kit = open_kit()
     p = profile.load(PROFILES / "hand.toml")
     cell = catalogue.load()["sky130_fd_sc_hd__nor3_1"]
-    res = stress.run(cell, kit.cell_netlist, kit.model_lib, "tt", p,
+    res = stress.run(cell, extracted(cell.name), kit.model_lib, "tt", p,
                      read_header(kit.liberty(CORNER)).attrs, BUILD, kit.spinit.read_text())
     nmos = [d for d in res.devices if d.polarity == "nmos"]
     assert len(nmos) == 3
@@ -100,13 +100,13 @@ def test_nor3_walk_gives_each_nmos_one_hcd_event():
     assert sorted(res.edges[[i for i, x in enumerate(d.edge) if x > 0][0]].pin for d in nmos) == [0, 1, 2]
 
 
-def test_nor3_a_age_at_probability_0_1_against_a_hand_weighted_sum():
+def test_nor3_a_age_at_probability_0_1_against_a_hand_weighted_sum(extracted):
     # second review, case 1: A's NMOS ages only on A rising from 000, which independent inputs at
     # signal probability 0.1 give 0.9 x 0.9 = 81 % of A's rising toggles (4 of the 8 toggles a walk)
     kit = open_kit()
     p = profile.load(PROFILES / "sp01.toml")
     cell = catalogue.load()["sky130_fd_sc_hd__nor3_1"]
-    res = stress.run(cell, kit.cell_netlist, kit.model_lib, "tt", p,
+    res = stress.run(cell, extracted(cell.name), kit.model_lib, "tt", p,
                      read_header(kit.liberty(CORNER)).attrs, BUILD, kit.spinit.read_text())
     rows = {r.device: r for r in ledger.entries(res, p)}
     dev = next(d for d in res.devices

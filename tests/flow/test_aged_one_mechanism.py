@@ -1,17 +1,14 @@
 """NBTI alone and HCD alone on inv_1: aged arcs that get faster are expected, and listed (design review A2).
 
 With only the PMOS aged, the weaker pull-up fights the pull-down less, so cell_fall gets faster at large
-slew and small load; with only the NMOS aged, cell_rise does. Each run characterises inv_1 fresh, aged and
-as the zero-shift twin in build/tests/ (the ngspice cache persists there).
+slew and small load; with only the NMOS aged, cell_rise does. Each run characterises inv_1 (its extracted
+netlist) fresh, aged and as the zero-shift twin in build/tests/ (the ngspice cache persists there).
 """
 
 import json
 from pathlib import Path
 
 from bondbreak.aging import flow
-from bondbreak.char.library import characterise
-from bondbreak.char.corner import parse_corner
-from bondbreak.kit.paths import open_kit
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build/tests"
@@ -19,10 +16,8 @@ INV1 = "sky130_fd_sc_hd__inv_1"
 CORNER = "tt_025C_1v80"
 
 
-def faster_after(profile: str):
-    fresh = BUILD / "lib" / "fresh" / f"{CORNER}.lib"
-    characterise(open_kit(), parse_corner(CORNER), [INV1], BUILD, 2, fresh,
-                 f"bondbreak_sky130_fd_sc_hd__{CORNER}", CORNER)
+def faster_after(profile: str, fresh_extracted):
+    fresh_extracted([INV1])
     status = flow.age(ROOT / f"tests/cases/profiles/{profile}.toml", [INV1], BUILD, 2,
                       pending_check=False)
     assert status == 0
@@ -32,8 +27,8 @@ def faster_after(profile: str):
     return found, rows
 
 
-def test_nbti_alone_makes_cell_fall_faster_at_large_slew_and_is_listed():
-    found, rows = faster_after("nbti_only")
+def test_nbti_alone_makes_cell_fall_faster_at_large_slew_and_is_listed(fresh_extracted):
+    found, rows = faster_after("nbti_only", fresh_extracted)
     fall = [f for f in found if f["table"] == "cell_fall"]
     assert fall, "expected faster cell_fall points under NBTI alone"
     worst = max(fall, key=lambda f: f["fresh_ns"] - f["aged_ns"])
@@ -41,8 +36,8 @@ def test_nbti_alone_makes_cell_fall_faster_at_large_slew_and_is_listed():
     assert any(r.startswith(f"finding:faster:nbti_only__{CORNER}:{INV1}:A->Y:cell_fall ") for r in rows)
 
 
-def test_hcd_alone_makes_cell_rise_faster_at_large_slew_and_is_listed():
-    found, rows = faster_after("hcd_only")
+def test_hcd_alone_makes_cell_rise_faster_at_large_slew_and_is_listed(fresh_extracted):
+    found, rows = faster_after("hcd_only", fresh_extracted)
     rise = [f for f in found if f["table"] == "cell_rise"]
     assert rise, "expected faster cell_rise points under HCD alone"
     worst = max(rise, key=lambda f: f["fresh_ns"] - f["aged_ns"])

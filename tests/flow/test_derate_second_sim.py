@@ -1,5 +1,5 @@
 """One derate ratio against a second simulation: inv_1's greatest cell_rise ratio, simulated again at
-its point on the kit netlist and on the aged netlist, each alone in its own ngspice session (2 %)."""
+its point on the extracted netlist and on the aged netlist, each alone in its own ngspice session (2 %)."""
 
 from pathlib import Path
 
@@ -10,7 +10,6 @@ from bondbreak.char import delay
 from bondbreak.char.arcs import cell_arcs
 from bondbreak.char.cell import Characteriser
 from bondbreak.char.corner import parse_corner
-from bondbreak.char.library import characterise
 from bondbreak.kit import catalogue
 from bondbreak.kit.header import read_header
 from bondbreak.kit.paths import open_kit
@@ -23,10 +22,9 @@ INV1 = "sky130_fd_sc_hd__inv_1"
 CORNER = "tt_025C_1v80"
 
 
-def test_greatest_rise_ratio_against_a_second_simulation(tmp_path):
+def test_greatest_rise_ratio_against_a_second_simulation(tmp_path, fresh_extracted, extracted):
     kit, corner = open_kit(), parse_corner(CORNER)
-    fresh_lib = BUILD / "lib" / "fresh" / f"{CORNER}.lib"
-    characterise(kit, corner, [INV1], BUILD, 2, fresh_lib, f"bondbreak_sky130_fd_sc_hd__{CORNER}", CORNER)
+    fresh_lib = fresh_extracted([INV1])
     assert flow.age(ROOT / "tests/cases/profiles/hand.toml", [INV1], BUILD, 2, pending_check=False) == 0
     eol_lib = BUILD / "lib" / "eol" / f"hand__{CORNER}.lib"
     (rise,) = [r for r in derate.derates(read_tables(fresh_lib), read_tables(eol_lib), [INV1], 0.1, 0.01)
@@ -39,7 +37,8 @@ def test_greatest_rise_ratio_against_a_second_simulation(tmp_path):
     header = read_header(kit.liberty(CORNER), [INV1])
     point = delay.Point(slew, load)
     values = {}
-    for tag, netlist in (("fresh", None), ("aged", str(BUILD / "aged" / f"hand__{CORNER}" / "{cell}.sp"))):
+    for tag, netlist in (("fresh", str(extracted(INV1))),
+                         ("aged", str(BUILD / "aged" / f"hand__{CORNER}" / "{cell}.sp"))):
         ch = Characteriser(kit, header, corner, tmp_path, 1, netlist=netlist)
         st = ch.stimulus(cell, arc, sess)
         run = lambda text, attempt, tag=tag: run_deck(text, f"{tag}{attempt}", tmp_path,  # noqa: E731

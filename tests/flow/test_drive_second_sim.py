@@ -33,16 +33,21 @@ def bench(k, model, params, polarity, overdrive):
             f"X{k} d{k} g{k} {src} {src} {model} {params}\n")
 
 
-def test_drive_figures_against_a_second_simulation(tmp_path):
+def test_drive_figures_against_a_second_simulation(tmp_path, extracted):
     kit = open_kit()
     assert flow.age(ROOT / "tests/cases/profiles/hand.toml", [INV1], BUILD, 2, stage="netlists") == 0
     aged = BUILD / "aged" / f"hand__{CORNER}" / f"{INV1}.sp"
-    drives = {d.device: d for d in drive.run(INV1, aged, kit.cell_netlist, kit.model_lib,
+    source = extracted(INV1)
+    drives = {d.device: d for d in drive.run(INV1, aged, source, kit.model_lib,
                                               parse_corner(CORNER), tmp_path, kit.spinit.read_text(),
                                               "drive")}
     sources = netlist.read_sources(aged)
-    params = {"X0": ("sky130_fd_pr__nfet_01v8", "w=650000u l=150000u", "nmos"),
-              "X1": ("sky130_fd_pr__pfet_01v8_hvt", "w=1e+06u l=150000u", "pmos")}
+    # inv_1's extracted devices, as written out in its netlist (sizes and diffusion from the layout)
+    params = {"X0": ("sky130_fd_pr__nfet_01v8", "ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15", "nmos"),
+              "X1": ("sky130_fd_pr__pfet_01v8_hvt", "ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15", "pmos")}
+    text = source.read_text()
+    for dev, (model, p, _) in params.items():
+        assert f"{dev} " in text and f"{model} {p}" in text
     deck, k = HEAD.format(lib=kit.model_lib), 0
     for dev, (model, p, pol) in params.items():
         shift = abs(sources[dev][2])

@@ -1,7 +1,7 @@
 """Input pin capacitance against a second method: the mean of small-signal C(V) over the swing.
 
 The charge over a full ramp between settled states equals the integral of the quasi-static C(V), so
-both methods must agree within 5 % on inv_1 of the kit (the plan's bound for this figure); on a known
+both methods must agree within 5 % on inv_1's extracted netlist (the plan's bound for this figure); on a known
 5 fF capacitor both must give 5 fF.
 """
 
@@ -17,18 +17,18 @@ from bondbreak.spice.run import run_deck
 CASES = Path(__file__).parent.parent / "cases"
 
 
-def inv1_stimulus():
+def inv1_stimulus(netlist):
     kit = open_kit()
     cell = "sky130_fd_sc_hd__inv_1"
     return kit, delay.Stimulus(
         title=f"{cell} capacitance", model_lib=str(kit.model_lib), section="tt",
-        netlist=str(kit.cell_netlist), subckt=cell, ports=subckt_ports(kit.cell_netlist, cell),
+        netlist=str(netlist), subckt=cell, ports=subckt_ports(netlist, cell),
         pin="A", output="Y", input_edge="rise", output_edge="fall", side=(), vdd=1.8, temp_c=25,
         in_pct=50, out_pct=50, lo_pct=20, hi_pct=80, derate=1.0)
 
 
-def test_inv_1_charge_over_swing_matches_small_signal_mean(tmp_path):
-    kit, st = inv1_stimulus()
+def test_inv_1_charge_over_swing_matches_small_signal_mean(tmp_path, extracted):
+    kit, st = inv1_stimulus(extracted("sky130_fd_sc_hd__inv_1"))
     init = kit.spinit.read_text()
     charge = pincap.parse(run_deck(pincap.deck(st, 0.01, 0.0005), "tran", tmp_path, init).log, 1.8)
     small = pincap_ac.mean_capacitance_pf(

@@ -84,3 +84,19 @@ def pending_rows(found: list[Faster], corner_name: str) -> dict:
                     f"miss: the rule 'every aged arc at least as slow as fresh' holds for devices, not arcs "
                     f"(design review A2)")
     return out
+
+
+def stale_rows(found_rows: dict, listed: dict) -> list[str]:
+    """How the finding rows of signoff/pending (`listed`, key -> reason) differ from this run's
+    (`found_rows`): a row found and not listed, a row listed and not found, and a row whose text (its
+    points, sizes, worst) differs. Empty when they agree row for row (design review C3)."""
+    out = []
+    for k in sorted(set(found_rows) - set(listed)):
+        out.append(f"not on signoff/pending: {k}  {found_rows[k]}")
+    for k in sorted(set(listed) - set(found_rows)):
+        out.append(f"on signoff/pending but not found: {k}")
+    for k in sorted(set(listed) & set(found_rows)):
+        if " ".join(listed[k].split()) != " ".join(found_rows[k].split()):
+            out.append(f"on signoff/pending with other text than found: {k}\n  listed: {listed[k]}\n"
+                       f"  found:  {found_rows[k]}")
+    return out

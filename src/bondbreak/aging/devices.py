@@ -1,4 +1,5 @@
-"""The transistors of a kit cell subcircuit, and the ngspice vectors that describe them."""
+"""The transistors of a cell subcircuit (the kit's plain netlist or the extracted one, whose wiring
+capacitors are passed over), and the ngspice vectors that describe them."""
 
 from __future__ import annotations
 
@@ -10,6 +11,7 @@ from ..kit.netlist import subckt_text
 
 _DEVICE = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s*(.*)$",
                      re.I)
+_WIRING_C = re.compile(r"^C\S*\s+\S+\s+\S+\s+[0-9.eE+-]+[a-zA-Z]*\s*$")
 
 
 @dataclass(frozen=True)
@@ -38,8 +40,10 @@ def devices(netlist: Path, cell: str) -> list[Device]:
         m = _DEVICE.match(line.strip())
         if m:
             out.append(Device(*m.groups()))
+        elif _WIRING_C.match(line.strip()):
+            continue    # a wiring capacitance of the extracted netlist: no transistor, not aged
         elif line.strip() and not line.lower().startswith(".ends") and not line.startswith("*"):
-            raise ValueError(f"{cell}: a line that is no kit transistor: {line.strip()}")
+            raise ValueError(f"{cell}: a line that is no kit transistor or capacitor: {line.strip()}")
     if not out:
         raise ValueError(f"{cell}: no transistor in the subcircuit")
     return out

@@ -16,10 +16,11 @@ from ..char.corner import parse_corner
 from ..char.library import characterise
 from ..jobs import run_all
 from ..kit import catalogue
+from ..kit.extract import EXTRACTED, KIT, cell_netlists
 from ..kit.header import read_header
 from ..kit.paths import open_kit
 from ..liberty.reader import read_tables
-from ..pending import left_out_unlisted, pending_keys
+from ..pending import left_out_unlisted, pending_rows
 from . import compare, drive, ledger, netlist, profile as profile_mod, stress
 
 FINDING = "finding:faster:"
@@ -29,26 +30,39 @@ def aged_name(profile_name: str, corner: str) -> str:
     return f"{profile_name}__{corner}"
 
 
-def write_netlists(kit, cells, rows, folder: Path, twin_folder: Path, prof, corner_name: str):
+def write_netlists(netlists: dict, cells, rows, folder: Path, twin_folder: Path, prof, corner_name: str):
+    """`netlists`: cell -> the netlist whose subcircuit is aged (the extracted one by default)."""
     by_cell = {}
     for r in rows:
         by_cell.setdefault(r.cell, {})[r.device] = r.dvth_v
     for cell in cells:
-        note = (f"Aged copy of the kit subcircuit {cell} for profile {prof.name} at {corner_name}, "
-                f"written by bondbreak age --profile {prof.path}; do not edit.\n"
-                f"Each gate is fed through its own source: NMOS -dVth_n (HCD), PMOS +dVth_p (NBTI).")
-        text = netlist.aged_subckt(kit.cell_netlist, cell, by_cell[cell], note)
+        note = (f"Aged copy of the subcircuit {cell} of {netlists[cell]} for profile {prof.name} at "
+                f"{corner_name}, written by bondbreak age --profile {prof.path}; do not edit.\n"
+                f"Each gate is fed through its own source: NMOS -dVth_n (HCD), PMOS +dVth_p (NBTI); "
+                f"every other line is the source subcircuit's.")
+        text = netlist.aged_subckt(netlists[cell], cell, by_cell[cell], note)
         (folder / f"{cell}.sp").write_text(text)
         twin_note = (f"Zero-shift twin of an aged netlist of {cell}, written by bondbreak age: every gate "
                      f"source at 0 V, to measure the noise of the aged-against-fresh comparison.")
-        twin = netlist.aged_subckt(kit.cell_netlist, cell, {d: 0.0 for d in by_cell[cell]}, twin_note)
+        twin = netlist.aged_subckt(netlists[cell], cell, {d: 0.0 for d in by_cell[cell]}, twin_note)
         (twin_folder / f"{cell}.sp").write_text(twin)
 
 
+def same_netlists(fresh_summary: Path, template: str | None) -> None:
+    """The fresh library must come from the netlists that are aged (extracted, or the kit's plain)."""
+    if not fresh_summary.is_file():
+        raise ValueError(f"{fresh_summary} missing: characterise the cells fresh first")
+    used = json.loads(fresh_summary.read_text()).get("netlist", "missing")
+    if used != template:
+        raise ValueError(f"the fresh library came from netlists {used!r}, the aged ones from {template!r}: "
+                         f"characterise and age from the same netlists")
+
+
 def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str = "all",
-        pending_check: bool = True) -> int:
+        pending_check: bool = True, source: str = EXTRACTED) -> int:
     """The whole flow; returns the exit status. With `pending_check`, each finding row must stand in
-    signoff/pending and each such row there must still be found."""
+    signoff/pending, with the same text, and each such row there must still be found. `source` names
+    the netlists that are stressed and aged (default: the extracted ones; see kit/extract.py)."""
     prof = profile_mod.load(profile_path)
     for flag in prof.flags:
         print(f"bondbreak age: {flag}", file=sys.stderr)
@@ -59,25 +73,33 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         print(f"bondbreak age: cells not in the catalogue: {', '.join(unknown)}", file=sys.stderr)
         return 2
     spiceinit = kit.spinit.read_text()
+    template, netlists, no_netlist = cell_netlists(names, build, source, kit)
+    template = None if source == KIT else template
+    names = [n for n in names if n in netlists]
     status = 0
     for corner_name in prof.mission["timing_corners"]:
         t0 = time.time()
         corner = parse_corner(corner_name)
         name = aged_name(prof.name, corner_name)
+        if left_out_unlisted(no_netlist, name):     # a cell with no netlist is left out, by name
+            status = 1
+        if not names:
+            print(f"bondbreak age: {name}: no cell has a netlist", file=sys.stderr)
+            return 1
         folder = build / "aged" / name
         twin_folder = build / "twin" / name
         folder.mkdir(parents=True, exist_ok=True)
         twin_folder.mkdir(parents=True, exist_ok=True)
         header = read_header(kit.liberty(corner_name), names)
         # 1. stress benches, at the profile's supply and temperature, the corner's process
-        tasks = {n: (lambda n=n: stress.run(cells_all[n], kit.cell_netlist, kit.model_lib,
+        tasks = {n: (lambda n=n: stress.run(cells_all[n], netlists[n], kit.model_lib,
                                             corner.section, prof, header.attrs, build, spiceinit))
                  for n in names}
         stressed = run_all(tasks, jobs, desc=f"stress {name}")
         rows = [e for n in names for e in ledger.entries(stressed[n], prof)]
         ledger.write(folder / "ledger.csv", rows)
         # 2. aged netlists and their zero-shift twins
-        write_netlists(kit, names, rows, folder, twin_folder, prof, name)
+        write_netlists(netlists, names, rows, folder, twin_folder, prof, name)
         if stage == "ledger":
             print(f"{name}: ledger and aged netlists written in {time.time() - t0:.1f} s "
                   f"(the device-drive gate not run: --stage ledger)")
@@ -85,7 +107,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         # 3. the device-drive gate: stops the write
         drives = {}
         for n in names:
-            drives[n] = drive.run(n, folder / f"{n}.sp", kit.cell_netlist, kit.model_lib, corner,
+            drives[n] = drive.run(n, folder / f"{n}.sp", netlists[n], kit.model_lib, corner,
                                   build, spiceinit, f"drive/{name}/{n}")
         (folder / "drive.json").write_text(json.dumps(
             {n: [d.__dict__ for d in ds] for n, ds in drives.items()}, indent=1))
@@ -104,6 +126,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             continue
         # 4. the EOL library and the twin, both starting from the fresh library's grids
         fresh_lib = build / "lib" / "fresh" / f"{corner_name}.lib"
+        same_netlists(build / "char" / corner_name / "summary.json", template)
         fresh = read_tables(fresh_lib)
         start = {c: {arc: (t["cell_rise"].index_1, t["cell_rise"].index_2)
                      for arc, t in fresh[c].items()} for c in names if c in fresh}
@@ -113,7 +136,8 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         aged_corner = replace(corner, name=name)
         eol_lib = build / "lib" / "eol" / f"{name}.lib"
         command = f"bondbreak age --profile {prof.path} --cells {','.join(names)}"
-        more = (f"End-of-life library: the kit netlists aged by profile {prof.name} ({prof.path}); "
+        words = {EXTRACTED: "extracted netlists", KIT: "kit's plain netlists"}.get(source, source)
+        more = (f"End-of-life library: the {words} aged by profile {prof.name} ({prof.path}); "
                 f"it ages the fresh library bondbreak_sky130_fd_sc_hd__{corner_name} ({fresh_lib}).")
         more += "".join(f"\n{flag}" for flag in prof.flags)
         _, failed, summary = characterise(
@@ -141,12 +165,11 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             {"counts": {" ".join(k): {"compared": v[0], "not_on_fresh_grid": v[1], "noise_ps": v[2] * 1e3}
                         for k, v in counts.items()},
              "faster": [f.__dict__ for f in found]}, indent=1))
-        listed = {k for k in pending_keys() if k.startswith(f"{FINDING}{name}:")}
-        if pending_check and set(rows_found) != listed:
-            for k in sorted(set(rows_found) - listed):
-                print(f"bondbreak age: not on signoff/pending: {k}  {rows_found[k]}", file=sys.stderr)
-            for k in sorted(listed - set(rows_found)):
-                print(f"bondbreak age: on signoff/pending but not found: {k}", file=sys.stderr)
+        listed = {k: v for k, v in pending_rows().items() if k.startswith(f"{FINDING}{name}:")}
+        stale = compare.stale_rows(rows_found, listed) if pending_check else []
+        for line in stale:
+            print(f"bondbreak age: {line}", file=sys.stderr)
+        if stale:
             status = 1
         print(f"{name}: EOL library {eol_lib}, {len(found)} faster points in {len(rows_found)} tables, "
               f"{time.time() - t0:.1f} s")

@@ -2,7 +2,8 @@
 
 Every table point is the slowest side state (largest delay; largest transition, separately). The grid
 is the kit cell's axes with every interval split once; the probe then simulates the centre of every
-grid cell and splits each slew interval whose centre misses the bound, at most MAX_REFINE rounds.
+grid cell and splits each slew interval whose centre misses 0.8 of the bound (grid.PROBE_SHARE), at
+most MAX_REFINE rounds.
 A cell with any failed or missed figure is reported as failed, with its error, and left out.
 """
 
@@ -224,7 +225,8 @@ class Characteriser:
                     if round_ == MAX_REFINE:
                         worst = max(res.probe_worst.items(), key=lambda kv: kv[1][0])
                         results[cname].error = (
-                            f"between-point probe still misses after {MAX_REFINE} refinements: "
+                            f"between-point probe still beyond {grid.PROBE_SHARE:g} of the bound after "
+                            f"{MAX_REFINE} refinements: "
                             f"{arc.related_pin}->{arc.pin} {worst[0]} {worst[1][1]*1e3:.2f} ps in the "
                             f"table against {worst[1][2]*1e3:.2f} ps simulated at slew "
                             f"{worst[1][3]:.4g} ns, load {worst[1][4]:.4g} pF")
@@ -271,7 +273,7 @@ class Characteriser:
                 worst = None
                 for (r, c), want in direct.items():
                     got = grid.bilinear(slews, loads, vals, xs[r], ys[c])
-                    ratio = abs(got - want) / max(grid.ARC_PCT / 100 * abs(want), grid.ARC_PS * 1e-3)
+                    ratio = abs(got - want) / grid.bound_ns(want)
                     if worst is None or ratio > worst[5]:
                         worst = (abs(got - want), got, want, xs[r], ys[c], ratio)
                 res.probe_worst[name] = worst

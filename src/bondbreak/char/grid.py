@@ -2,7 +2,8 @@
 
 The kit's 7 x 7 grid misses 5 % between points on inverters (design review B5), so each kit interval is
 split at its geometric mid-point (13 x 13), and the probe compares the bilinear value at the centre of
-each grid cell with a direct simulation there; a slew interval whose centre misses is split again.
+each grid cell with a direct simulation there; a slew interval whose centre misses 0.8 of the bound is
+split again.
 """
 
 from __future__ import annotations
@@ -14,6 +15,9 @@ import numpy as np
 
 ARC_PCT = 5.0      # the specification's arc bound: 5 % ...
 ARC_PS = 2.0       # ... or 2 ps, whichever is larger
+PROBE_SHARE = 0.8  # the probe refines until its worst grid-cell centre is within this share of the
+                   # bound, so that signoff's own between-point choice, near it, does not land on a
+                   # point that passes by a hair (design review C5); the bound itself is unchanged
 
 
 def split_geometric(axis) -> list[float]:
@@ -50,14 +54,18 @@ def bilinear(index_1, index_2, values, x, y) -> float:
                  + (1 - u) * w * v[r, c + 1] + u * w * v[r + 1, c + 1])
 
 
-def within_bound(table_value_ns: float, direct_ns: float) -> bool:
-    """The specification's arc bound: within 5 % of the direct value, or within 2 ps."""
-    err = abs(table_value_ns - direct_ns)
-    return err <= max(ARC_PCT / 100 * abs(direct_ns), ARC_PS * 1e-3)
+def bound_ns(direct_ns: float) -> float:
+    """The specification's arc bound at a value: 5 % of it, or 2 ps, whichever is larger."""
+    return max(ARC_PCT / 100 * abs(direct_ns), ARC_PS * 1e-3)
 
 
-def probe_misses(index_1, index_2, values, direct) -> list[tuple]:
-    """Grid cells whose centre misses the bound.
+def within_bound(table_value_ns: float, direct_ns: float, share: float = 1.0) -> bool:
+    """Within `share` of the specification's arc bound (5 % of the direct value, or 2 ps)."""
+    return abs(table_value_ns - direct_ns) <= share * bound_ns(direct_ns)
+
+
+def probe_misses(index_1, index_2, values, direct, share: float = PROBE_SHARE) -> list[tuple]:
+    """Grid cells whose centre misses `share` of the bound (default the probe's 0.8).
 
     `direct` maps (row, column) of a grid cell to the value simulated at its centre; every cell of the
     grid must be present. Returns [(row, column, table, direct)], worst first.
@@ -71,7 +79,7 @@ def probe_misses(index_1, index_2, values, direct) -> list[tuple]:
                 raise ValueError(f"no direct value at grid cell ({r}, {c})")
             got = bilinear(index_1, index_2, values, xs[r], ys[c])
             want = direct[(r, c)]
-            if not within_bound(got, want):
+            if not within_bound(got, want, share):
                 misses.append((r, c, got, want))
     misses.sort(key=lambda m: -abs(m[2] - m[3]))
     return misses

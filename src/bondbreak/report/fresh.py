@@ -3,9 +3,15 @@
 Inputs, all of which must be present and complete:
   SIGNOFF_DIR/report.json                 signoff's report (verdict, checks.arcs, checks.reference, figures)
   SIGNOFF_DIR/models/reference.CORNER.csv  one row per table entry: own_ps and kit_ps at the same entry
-  SUMMARY                                 `bondbreak char`'s summary.json
+  SUMMARY                                 `bondbreak char`'s summary.json ("netlist", per arc "index_1")
+  FINDINGS (optional)                     a Markdown file, printed verbatim under "## Findings"
 
 Output: a Markdown file and, beside it, OUT_STEM_errors.png, a histogram of (own - kit) / kit per entry.
+
+Netlist kind: signoff's figures hold exactly one of kit_median_error_CORNER_extracted_pct (the kit layouts
+extracted by `signoff extract`, C only) and kit_median_error_CORNER_plain_pct (the kit's plain netlists);
+its reference item is CORNER/extracted or CORNER/plain. The summary's "netlist" (a path template for
+extracted netlists, null for the kit's plain netlist) must name the same kind.
 
 Arc error of a signoff item: |table_ps - ngspice_ps|, with ngspice_ps the element of signoff's list that
 lies furthest from table_ps. The arc bound is the specification's: 5 % of the ngspice value or 2 ps,
@@ -15,6 +21,7 @@ error as a share of that bound.
 
 from __future__ import annotations
 
+import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -27,7 +34,13 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # signoff's quantity/edge in an arcs item name -> Liberty table name
 SIGNOFF_TABLE = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
                  ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
-KIT_MEDIAN_BOUND_PCT = 25.0   # the specification's bound on the kit median error, plain netlists
+# the specification's bounds on the kit median error, per netlist kind
+KIT_MEDIAN_BOUND_EXTRACTED_PCT = 10.0
+KIT_MEDIAN_BOUND_PLAIN_PCT = 25.0
+EXTRACTED, PLAIN = "extracted", "plain"     # signoff's words in the figure and the reference item name
+KIT_MEDIAN_BOUND_PCT = {EXTRACTED: KIT_MEDIAN_BOUND_EXTRACTED_PCT, PLAIN: KIT_MEDIAN_BOUND_PLAIN_PCT}
+NETLIST_WORDS = {EXTRACTED: "the kit layouts extracted by `signoff extract` (C only)",
+                 PLAIN: "the kit's plain netlists"}
 CSV_COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 HIST_RANGE_PCT = 60.0         # histogram x range is +-this; entries beyond it are drawn in the end bins
 HIST_BIN_PCT = 2.5
@@ -160,6 +173,64 @@ def kit_medians_pct(entries: list[KitEntry], where: str) -> dict[str, float]:
     return out
 
 
+def kit_medians_per_cell_pct(entries: list[KitEntry], where: str) -> dict[str, dict[str, float]]:
+    """Per cell (sorted by name), kit_medians_pct of that cell's entries alone."""
+    return {c: kit_medians_pct([e for e in entries if e.cell == c], f"{where}: cell {c}")
+            for c in sorted({e.cell for e in entries})}
+
+
+def netlist_kind(report: dict, corner: str, where: str) -> tuple[str, str, float]:
+    """(kind, figure name, kit median %) from signoff's figures, which must hold exactly one of
+    kit_median_error_CORNER_extracted_pct and kit_median_error_CORNER_plain_pct."""
+    figures = _get(report, "figures", where)
+    if not isinstance(figures, dict):
+        raise ReportInputError(f"{where}: figures is not an object")
+    keys = {kind: f"kit_median_error_{corner}_{kind}_pct" for kind in (EXTRACTED, PLAIN)}
+    present = [kind for kind, key in keys.items() if key in figures]
+    if len(present) != 1:
+        raise ReportInputError(f"{where}: figures holds {len(present)} of {keys[EXTRACTED]} and "
+                               f"{keys[PLAIN]}, not exactly one, so the netlist kind is unknown")
+    kind = present[0]
+    return kind, keys[kind], _number(figures[keys[kind]], f"{where}: figures.{keys[kind]}")
+
+
+def summary_netlist_kind(summary: dict, where: str) -> tuple[str, str | None]:
+    """(kind, the summary's "netlist"): null is the kit's plain netlist, a path template is extracted."""
+    netlist = _get(summary, "netlist", where)
+    if netlist is None:
+        return PLAIN, None
+    return EXTRACTED, _text(netlist, f"{where}: netlist (a path template, or null for the kit's)")
+
+
+_FENCE = re.compile(r" {0,3}(`{3,}|~{3,})")
+_HEADING = re.compile(r" {0,3}#{1,6}(\s|$)")
+
+
+def read_findings(path: Path) -> str:
+    """The findings file's text verbatim, but for its #-headings, each demoted by one level (outside
+    fenced code); a missing or empty file raises."""
+    if not path.is_file():
+        raise ReportInputError(f"findings file {path} does not exist")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as e:
+        raise ReportInputError(f"findings file {path} is not UTF-8 text: {e}") from e
+    if not text.strip():
+        raise ReportInputError(f"findings file {path} is empty")
+    lines, fence = [], None
+    for line in text.rstrip("\n").split("\n"):
+        m = _FENCE.match(line)
+        if fence is not None:
+            if m and m.group(1)[0] == fence[0] and len(m.group(1)) >= len(fence):
+                fence = None
+        elif m:
+            fence = m.group(1)
+        elif _HEADING.match(line):
+            line = line.replace("#", "##", 1)
+        lines.append(line)
+    return "\n".join(lines)
+
+
 # ---------------------------------------------------------------- histogram
 
 def write_histogram(entries: list[KitEntry], png: Path) -> dict[str, int]:
@@ -209,7 +280,7 @@ def _cell_rows(summary: dict, where: str) -> tuple[list[list[str]], set[str]]:
         arcs = _get(c, "arcs", at)
         if error is not None:
             # a cell with an error is left out of the Liberty; its error is its figure here
-            rows.append([cell] + ["left out"] * 5 + [_text(error, f"{at}.error")])
+            rows.append([cell] + ["left out"] * 6 + [_text(error, f"{at}.error")])
             continue
         good.add(cell)
         if not isinstance(arcs, list) or not arcs:
@@ -223,6 +294,12 @@ def _cell_rows(summary: dict, where: str) -> tuple[list[list[str]], set[str]]:
             if not isinstance(grid, list) or len(grid) != 2:
                 raise ReportInputError(f"{aat}.grid: {grid!r} is not [index_1, index_2] sizes")
             n1, n2 = (_count(g, f"{aat}.grid") for g in grid)
+            index_1 = _get(a, "index_1", aat)
+            if not isinstance(index_1, list) or not index_1:
+                raise ReportInputError(f"{aat}.index_1: {index_1!r} is not the slew axis (ns)")
+            index_1 = [_number(x, f"{aat}.index_1[{j}]") for j, x in enumerate(index_1)]
+            if len(index_1) != n1:
+                raise ReportInputError(f"{aat}: index_1 has {len(index_1)} points, grid says {n1}")
             refinements = _count(_get(a, "refinements", aat), f"{aat}.refinements")
             probe = _get(a, "probe_worst", aat)
             if not isinstance(probe, dict) or not probe:
@@ -237,7 +314,8 @@ def _cell_rows(summary: dict, where: str) -> tuple[list[list[str]], set[str]]:
                               f"{at}.capacitance_pf.{related}.rise") * 1e3
             fall_ff = _number(_get(pin_cap, "fall", f"{at}.capacitance_pf.{related}"),
                               f"{at}.capacitance_pf.{related}.fall") * 1e3
-            rows.append([cell, arc, f"{n1} x {n2}", str(refinements),
+            rows.append([cell, arc, f"{n1} x {n2}", ", ".join(f"{x:.4g}" for x in index_1),
+                         str(refinements),
                          f"{of_bound:.3f} ({worst_t}, {err_ps:.2f} ps)",
                          f"{related}: {rise_ff:.3f} / {fall_ff:.3f}", error or "none"])
     return rows, good
@@ -251,10 +329,13 @@ def _same_cells(cells: set[str], good: set[str], what: str, summary_path: Path) 
             f"{sorted(good - cells) or 'none'}")
 
 
-def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str, run: str) -> None:
-    """Write the Markdown report `out` and `<out stem>_errors.png` beside it; every figure must be found
-    in the inputs, or this raises before anything is written."""
+def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str, run: str,
+                       findings: Path | None = None) -> None:
+    """Write the Markdown report `out` and `<out stem>_errors.png` beside it, ending with the findings
+    file's text if one is given; every figure must be found in the inputs, or this raises before
+    anything is written."""
     run = _text(run, "run (words naming the command and date)")
+    findings_md = None if findings is None else read_findings(Path(findings))
     report_path = Path(signoff_dir) / "report.json"
     csv_path = Path(signoff_dir) / "models" / f"reference.{corner}.csv"
     summary = Path(summary)
@@ -265,25 +346,32 @@ def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str,
     verdict = _text(_get(report, "verdict", str(report_path)), f"{report_path}: verdict")
     errors = arc_errors(report, corner, str(report_path))
     worst = worst_arcs(errors, str(report_path))
-    fig_key = f"kit_median_error_{corner}_plain_pct"
-    kit_median_pct = _number(_get(_get(report, "figures", str(report_path)), fig_key,
-                                  f"{report_path}: figures"), f"{report_path}: figures.{fig_key}")
+    kind, fig_key, kit_median_pct = netlist_kind(report, corner, str(report_path))
+    ref_name = f"{corner}/{kind}"
     reference = _get(_get(report, "checks", str(report_path)), "reference", f"{report_path}: checks")
     ref_items = _get(reference, "items", f"{report_path}: checks.reference")
-    ref_item = [r for r in ref_items if isinstance(r, dict) and r.get("name") == f"{corner}/plain"]
+    if not isinstance(ref_items, list):
+        raise ReportInputError(f"{report_path}: checks.reference.items is not a list")
+    ref_item = [r for r in ref_items if isinstance(r, dict) and r.get("name") == ref_name]
     if len(ref_item) != 1:
         raise ReportInputError(f"{report_path}: checks.reference has {len(ref_item)} items named "
-                               f"{corner}/plain, not 1")
+                               f"{ref_name}, not 1")
     ref_text = _text(_get(ref_item[0], "text", "reference item"), f"{report_path}: reference text")
     ref_status = _text(_get(ref_item[0], "status", "reference item"), f"{report_path}: reference status")
 
     entries = read_kit_reference(csv_path)
     medians = kit_medians_pct(entries, str(csv_path))
+    cell_medians = kit_medians_per_cell_pct(entries, str(csv_path))
 
     s = _read_json(summary, "characterisation summary")
     s_corner = _text(_get(s, "corner", str(summary)), f"{summary}: corner")
     if s_corner != corner:
         raise ReportInputError(f"{summary} is for corner {s_corner}, not {corner}")
+    s_kind, s_netlist = summary_netlist_kind(s, str(summary))
+    if s_kind != kind:
+        raise ReportInputError(
+            f"{summary} has netlist {s_netlist!r} ({NETLIST_WORDS[s_kind]}) but {report_path} judges "
+            f"{NETLIST_WORDS[kind]} ({fig_key})")
     command = _text(_get(s, "command", str(summary)), f"{summary}: command")
     wall_s = _number(_get(s, "wall_s", str(summary)), f"{summary}: wall_s")
     sessions = _count(_get(s, "sessions", str(summary)), f"{summary}: sessions")
@@ -318,31 +406,38 @@ def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str,
                      "error (ps)", "error (%)", "bound (ps)", "error / bound", "status"], rows)
 
     md += ["", "## Kit reference", "",
+           f"The own tables are characterised on {NETLIST_WORDS[kind]}. "
            f"Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives "
-           f"{kit_median_pct:.3f} % ({fig_key}; the specification's bound for plain netlists is "
-           f"{KIT_MEDIAN_BOUND_PCT:g} %); signoff's item {corner}/plain is {ref_status}: "
+           f"{kit_median_pct:.3f} % ({fig_key}; the specification's bound for {kind} netlists is "
+           f"{KIT_MEDIAN_BOUND_PCT[kind]:g} %); signoff's item {ref_name} is {ref_status}: "
            f"\"{ref_text}\".",
            "",
-           f"The medians per table below are computed here from `{csv_path}` ({len(entries)} rows); "
-           f"the overall figure above is signoff's.",
+           f"The medians below, per cell and Liberty table, are computed here from `{csv_path}` "
+           f"({len(entries)} rows); the last row is over all cells. The overall figure above is "
+           f"signoff's.",
            ""]
-    rows = [[t, str(sum(e.table == t for e in entries)), f"{medians[t]:.3f}"] for t in TABLES]
-    rows.append(["all four, from the CSV", str(len(entries)), f"{medians['all']:.3f}"])
-    md += _md_table(["table", "entries", "median (%)"], rows)
+    rows = [[c, str(sum(e.cell == c for e in entries))] + [f"{m[t]:.3f}" for t in TABLES]
+            + [f"{m['all']:.3f}"] for c, m in cell_medians.items()]
+    rows.append(["all cells", str(len(entries))] + [f"{medians[t]:.3f}" for t in TABLES]
+                + [f"{medians['all']:.3f}"])
+    md += _md_table(["cell", "entries"] + [f"{t} (%)" for t in TABLES] + ["all four (%)"], rows)
 
     md += ["", "## Cells", "",
-           "Grid is index_1 (slew) x index_2 (load) points; refinements is the number of rounds in "
+           "Grid is index_1 (slew) x index_2 (load) points; index_1 is the slew axis in ns after the "
+           "probe, as the Liberty tables hold it; refinements is the number of rounds in "
            "which the between-point probe split slew intervals (each round adds one index_1 row per "
            "interval split); probe worst is the largest probe error as a share of the bound, "
            "with its table and error; pin capacitance is rise / fall of the arc's related pin.",
            ""]
-    md += _md_table(["cell", "arc", "grid", "refinements", "probe worst / bound",
+    md += _md_table(["cell", "arc", "grid", "index_1 (ns)", "refinements", "probe worst / bound",
                      "pin capacitance (fF)", "cell error"], cell_rows)
 
     md += ["", "## Characterisation run", ""]
-    md += _md_table(["command", "ngspice sessions", "simulated (the rest from the cache)",
+    md += _md_table(["command", "netlist", "ngspice sessions", "simulated (the rest from the cache)",
                      "wall time (s)"],
-                    [[f"`{command}`", str(sessions), str(simulated), f"{wall_s:.1f}"]])
+                    [[f"`{command}`",
+                      f"`{s_netlist}`" if s_netlist is not None else "null (the kit's plain netlist)",
+                      str(sessions), str(simulated), f"{wall_s:.1f}"]])
 
     n_beyond = sum(beyond.values())
     md += ["", "## Own vs kit, per entry", "",
@@ -351,6 +446,8 @@ def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str,
               f"({', '.join(f'{t}: {k}' for t, k in beyond.items() if k)})."
               if n_beyond else f"no entry lies beyond ±{HIST_RANGE_PCT:g} %."),
            "", f"![own vs kit table (%)]({png.name})", ""]
+    if findings_md is not None:
+        md += ["## Findings", "", findings_md, ""]
 
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(md))

@@ -1,5 +1,6 @@
 """Timed paths, an accuracy gate: the chain timed by OpenSTA with each library against ngspice on the
-matching transistor netlists (kit netlists for fresh, aged netlists for EOL). Worst path-delay error at
+matching transistor netlists (for fresh, the netlists the fresh library came from, by default the
+extracted ones; for EOL, the aged netlists). Worst path-delay error at
 most 10 % for fresh and EOL; fresh plus the derate Tcl against the aged netlists is a figure, not a
 bound (set_timing_derate does not touch slews; design review A9).
 """
@@ -65,6 +66,17 @@ def check_gate(results: dict) -> None:
         raise PathGateError(f"timed paths beyond {GATE_PCT:g} %: " + "; ".join(missed))
 
 
+def fresh_netlists(summary: Path) -> str | None:
+    """The netlist template the fresh library came from (None: the kit's plain netlist), from the
+    summary of its characterisation: the fresh chain is simulated on the same netlists."""
+    if not summary.is_file():
+        raise ValueError(f"{summary} missing: characterise the cells fresh first")
+    data = json.loads(summary.read_text())
+    if "netlist" not in data:
+        raise ValueError(f"{summary}: no netlist entry")
+    return data["netlist"]
+
+
 def run_for_profile(prof, build: Path) -> int:
     """Yosys mapping and OpenSTA with SDF on the fresh and EOL library (and the fresh one with the
     derate Tcl), then the timed-path gate, at each timing corner of the profile; the exit status."""
@@ -91,8 +103,11 @@ def run_for_profile(prof, build: Path) -> int:
             tools.sta_time(lib, mapped, "inv_tree", "a", "y_chain", prof.mission["input_slew_ns"],
                            prof.mission["load_pf"], mapped.with_suffix(".sdf"),
                            mapped.with_suffix(".sta.log"), derate_tcl)
+        template = fresh_netlists(build / "char" / corner_name / "summary.json")
         cases = {
-            "fresh": {"lib": fresh_lib, "netlist_of": lambda c: kit.cell_netlist, "gated": True},
+            "fresh": {"lib": fresh_lib, "gated": True,
+                      "netlist_of": lambda c, t=template: (kit.cell_netlist if t is None
+                                                           else Path(t.format(cell=c)).resolve())},
             "eol": {"lib": eol_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp", "gated": True},
             "fresh_derate": {"lib": fresh_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp",
                              "gated": False, "derate": build / "derate" / f"{name}.tcl"},

@@ -10,11 +10,13 @@ project's architecture document.
 
 What is built now, on the first two cells, `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__inv_8` at
 `tt_025C_1v80`:
-- the fresh characteriser: arcs from each cell's `function`, delay and transition tables on the kit's
-  axes with every interval split (13 x 13) and slew rows added where the between-point probe needs
-  them, input pin capacitance, and a Liberty library;
-- ageing by a mission profile (`profiles/*.toml`): a stress bench that walks every input edge in every
-  side state, the HCD age (Eq. 9, only while VDS > VDSAT) and NBTI stress time of every transistor, the
+- the fresh characteriser, on each cell's layout as the kit draws it, extracted by the machine's
+  `signoff extract` (C only, flat; the netlist `signoff run` simulates with `parasitics = "c"`): arcs
+  from each cell's `function`, delay and transition tables on the kit's axes with every interval split
+  (13 x 13) and slew rows added until the between-point probe's worst grid-cell centre is within 0.8
+  of the specification's bound, input pin capacitance, and a Liberty library;
+- ageing by a mission profile (`profiles/*.toml`), on the same extracted netlists: a stress bench that
+  walks every input edge in every side state, the HCD age (Eq. 9, only while VDS > VDSAT) and NBTI stress time of every transistor, the
   shifts (Eq. 11; NBTI saturating toward N0), aged netlists with a DC source in each gate, a
   device-drive gate, the end-of-life (EOL) Liberty through the same characteriser, and the aged arcs
   compared with the fresh ones point by point;
@@ -35,27 +37,34 @@ Each sets up what it needs (a virtual environment in `.venv` with the packages o
 `pyproject.toml`). They need `ngspice`, and the kit under `$PDK_ROOT` (`sky130A`).
 
 `make char` runs the fresh characterisation alone (one cell at a time while working:
-`make char CELLS=sky130_fd_sc_hd__inv_1`); `make age PROFILE=leo-10y` ages by another profile (it
+`make char CELLS=sky130_fd_sc_hd__inv_1`). It first extracts each cell's netlist with `signoff extract
+signoff/fresh.toml CELL...` into `build/extracted/`; a cell that does not extract is left out with
+signoff's message, never characterised on another netlist. The kit's plain netlist is chosen only
+explicitly: `bondbreak char --netlist kit` (and `bondbreak age --netlist kit`, which must match); `make age PROFILE=leo-10y` ages by another profile (it
 writes everything, then exits 1 while its findings, aged points faster than fresh, are not rows of
 `signoff/pending`; it prints the rows). The ledger and aged netlists go to `build/aged/ci__tt_025C_1v80/`, the EOL library to
-`build/lib/eol/ci__tt_025C_1v80.lib`. `make paths` then writes the derates to
-`build/derate/ci__tt_025C_1v80.tcl` and `.csv` and runs Yosys, OpenSTA and the timed-path gate.
+`build/lib/eol/ci__tt_025C_1v80.lib`. `make derate` then writes the derates to
+`build/derate/ci__tt_025C_1v80.tcl` and `.csv`, and `make paths` runs Yosys, OpenSTA and the timed-path
+gate.
 
 ## Sign-off
 
-bondbreak needs the machine's sign-off tool, `signoff`. `make signoff` characterises and ages the
-sample and runs `signoff run signoff/fresh.toml`, which simulates the fresh library again in ngspice,
-reads it in OpenSTA and Yosys, and compares it with the kit's own tables, and `signoff run
-signoff/aged.toml`, which does the same for the EOL library against the aged netlists and plants the
-three faults of the brief in copies of the project. CI also runs `make paths`, whose timed-path gate
-fails CI when a path misses. Its last line is the verdict: only a
-last line `SIGNOFF PASS` is signed off. CI (`.ci/run`) runs the tests, then `signoff run` whole on
+bondbreak needs the machine's sign-off tool, `signoff`, which also extracts the cells' netlists.
+`make signoff` characterises, ages and derates the sample and runs `signoff run signoff/fresh.toml`
+(with `-j $(JOBS)` when `JOBS` is set), which simulates the fresh library again in ngspice on the
+extracted netlists, reads it in OpenSTA and Yosys, compares it with the kit's own tables and the
+committed sample with the one just built, and `signoff run signoff/aged.toml`, which does the same for
+the EOL library against the aged netlists, compares the committed derates and ledger sample with the
+built ones, and plants the three faults of the brief in copies of the project. The last line of each
+`signoff run` is its verdict: only a last line `SIGNOFF PASS` is signed off. CI also runs `make
+paths`, whose timed-path gate fails CI when a path misses. CI (`.ci/run`) runs the tests, then `signoff run` whole on
 what it just built, and fails when that fails; it then prints `signoff/pending`, the one list of
 figures not met yet, and fails if an accuracy gate stands on it.
 
 ## Layout
 
-    src/bondbreak/kit/        kit paths, the cell catalogue (cells.toml), kit-header reader, LEF area
+    src/bondbreak/kit/        kit paths, the cell catalogue (cells.toml), kit-header reader, LEF area,
+                              extracted netlists (`signoff extract`)
     src/bondbreak/spice/      deck templates (decks/*.sp), the ngspice runner and its cache
     src/bondbreak/char/       arcs, grids and the between-point probe, delay and capacitance
     src/bondbreak/aging/      profile, walk, stress bench, rates, shifts, ledger, aged netlist, drive gate
@@ -64,7 +73,8 @@ figures not met yet, and fails if an accuracy gate stands on it.
     sta/  synth/              Tcl for OpenSTA; the Yosys mapping script and its small design
     src/bondbreak/report/     reports from a signoff run
     signoff/                  signoff configurations and the pending list
-    liberty/                  committed samples: fresh and EOL Liberty, derates (generated; `make liberty`)
+    liberty/                  committed samples: fresh and EOL Liberty, derates, the ledger (generated;
+                              `make liberty`; liberty/README.md names each one's generator)
     reports/                  short reports, each naming the run that made it
     docs/review.md            the project's review table
     profiles/                 mission profiles (ci for CI, leo-10y a flight case)
