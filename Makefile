@@ -70,7 +70,7 @@ liberty: paths
 
 RUN ?= make signoff on $(shell date -u +%Y-%m-%d)
 report: $(VENV)/installed
-	$(BB) report --corner $(CORNER) --run "$(RUN)"
+	$(BB) report --corner $(CORNER) --run "$(RUN)" $(if $(wildcard docs/findings/fresh_$(CORNER).md),--findings docs/findings/fresh_$(CORNER).md)
 	$(BB) report --corner $(CORNER) --profile $(PROFILE) --run "$(RUN)"
 	$(BB) report --corner $(CORNER) --profile $(PROFILE) --derate --run "$(RUN)"
 

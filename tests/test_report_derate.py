@@ -41,6 +41,7 @@ def _liberty(tables):
 
 def _case(build, lib, derate, gated, sta, spice, err, edge):
     return {"lib": str(build / "lib" / lib), "derate": derate, "gated": gated,
+            "netlists": "aged netlists" if "eol" in lib or derate else "extracted netlists",
             "sta_ns": {"rise": sta[0], "fall": sta[1], "rise_sdf": sta[0], "fall_sdf": sta[1]},
             "ngspice_ns": {"rise": spice[0], "fall": spice[1]},
             "error_pct": {"rise": err[0], "fall": err[1]}, "worst_edge": edge,
@@ -75,7 +76,7 @@ def test_report_holds_hand_computed_path_error(tmp_path):
     text = out.read_text()
     assert text.splitlines()[0] == f"# Derates and timed paths, {NAME}: make derate on 2025-01-01"
     # fresh case: STA 105 / 98 ps against ngspice 100 / 100 ps
-    assert ("| kit netlists | 105.000 | 98.000 | 100.000 | 100.000 | +5.00 | -2.00 | +5.00 (rise) "
+    assert ("| extracted netlists | 105.000 | 98.000 | 100.000 | 100.000 | +5.00 | -2.00 | +5.00 (rise) "
             "| gated (bound 10 %): within |") in text
     assert ("| fall | 0.9800 at (0.01 ns, 0.001 pF) | 1.1000 at (0.01 ns, 0.01 pF) | 1.0400 | 3 "
             "| 1 (worst 3.00 ps) | 0.980000 | 1.100000 |") in text

@@ -42,7 +42,6 @@ CSV_COLUMNS = ("cell", "arc", "edge", "least_ratio", "least_at_slew_ns", "least_
 BELOW_FLOOR = "below floor"      # ratio_at_profile where the fresh delay is below the floor there
 CASES = ("fresh", "eol", "fresh_derate")
 GATED = {"fresh": True, "eol": True, "fresh_derate": False}
-NETLISTS = {"fresh": "kit netlists", "eol": "aged netlists", "fresh_derate": "aged netlists"}
 EDGES = ("rise", "fall")
 TABLE_OF = {edge: table for table, edge in EDGE_OF.items()}   # rise -> cell_rise
 RATIO_TOL = 1e-6        # the CSV and the Tcl print ratios with 6 decimals
@@ -259,6 +258,7 @@ class PathCase:
     error_pct: dict         # rise, fall
     worst_edge: str
     worst_pct: float
+    netlists: str           # the transistor netlists ngspice simulated, in words
 
 
 @dataclass(frozen=True)
@@ -328,7 +328,8 @@ def read_paths(path: Path, corner: str, name: str) -> Paths:
         if edge not in EDGES or worst != err[edge] or abs(worst) < max(abs(e) for e in err.values()):
             raise ReportInputError(f"{at}: worst_edge {edge!r}, worst_pct {worst} is not the error of "
                                    f"largest magnitude")
-        out[case] = PathCase(case, lib, derate, gated, sta, spice, err, edge, worst)
+        netlists = _text(_get(c, "netlists", at), f"{at}.netlists")
+        out[case] = PathCase(case, lib, derate, gated, sta, spice, err, edge, worst, netlists)
     return Paths(slew_ns, load_pf, chain, bound, out)
 
 
@@ -400,7 +401,7 @@ def _path_rows(paths: Paths) -> list[list[str]]:
                     f"{'within' if abs(c.worst_pct) <= paths.bound_pct else 'beyond'}")
         else:
             gate = "a figure, not a bound"
-        out.append([c.name, lib, NETLISTS[c.name],
+        out.append([c.name, lib, c.netlists,
                      f"{c.sta_ns['rise'] * 1e3:.3f}", f"{c.sta_ns['fall'] * 1e3:.3f}",
                      f"{c.ngspice_ns['rise'] * 1e3:.3f}", f"{c.ngspice_ns['fall'] * 1e3:.3f}",
                      f"{c.error_pct['rise']:+.2f}", f"{c.error_pct['fall']:+.2f}",

@@ -35,7 +35,8 @@ def worst(errors: dict) -> tuple:
 
 def time_chain(cases: dict, kit, corner, header_attrs, slew_ns: float, load_pf: float, build: Path,
                spiceinit: str, out: Path) -> dict:
-    """cases: name -> {lib, netlist_of (cell -> file), gated (bool), derate (Path or None)}."""
+    """cases: name -> {lib, netlist_of (cell -> file), netlists (words naming them), gated (bool),
+    derate (Path or None)}."""
     folder = build / "paths"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{chain.TOP}.v"
@@ -50,6 +51,7 @@ def time_chain(cases: dict, kit, corner, header_attrs, slew_ns: float, load_pf: 
         errs = {e: error_pct(sta[e], spice[e]) for e in ("rise", "fall")}
         edge, w = worst(errs)
         results[name] = {"lib": str(c["lib"]), "derate": str(c.get("derate") or ""),
+                         "netlists": c["netlists"],
                          "gated": c["gated"], "sta_ns": sta, "ngspice_ns": spice,
                          "error_pct": errs, "worst_edge": edge, "worst_pct": w}
     out.write_text(json.dumps({"slew_ns": slew_ns, "load_pf": load_pf, "chain": list(chain.CHAIN),
@@ -106,10 +108,13 @@ def run_for_profile(prof, build: Path) -> int:
         template = fresh_netlists(build / "char" / corner_name / "summary.json")
         cases = {
             "fresh": {"lib": fresh_lib, "gated": True,
+                      "netlists": "kit's plain netlists" if template is None else "extracted netlists",
                       "netlist_of": lambda c, t=template: (kit.cell_netlist if t is None
                                                            else Path(t.format(cell=c)).resolve())},
-            "eol": {"lib": eol_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp", "gated": True},
+            "eol": {"lib": eol_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp", "gated": True,
+                    "netlists": "aged netlists"},
             "fresh_derate": {"lib": fresh_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp",
+                             "netlists": "aged netlists",
                              "gated": False, "derate": build / "derate" / f"{name}.tcl"},
         }
         header = read_header(kit.liberty(corner_name))
