@@ -1,7 +1,7 @@
 # The project's review table
 
-One row for each finding of the plan's design review (A1-A10, B1-B5) and of the second review of the
-plan (cases 1-3), naming the test or run that covers it in what is built now, or "not built yet"
+One row for each finding of the plan's design review (A1-A10, B1-B5, and C1-C5 of its review of the
+first landing) and of the second review of the plan (cases 1-3), naming the test or run that covers it in what is built now, or "not built yet"
 with the row of `signoff/pending` that holds it. A run named here is one that was made; a test named
 here runs in CI.
 
@@ -23,7 +23,7 @@ here runs in CI.
 | B2 stress bench grew with the bench period | the bench simulates only the N 2^N edges, each a ramp and a 1 ns settle, and takes each state's hold from one `.op` (`aging/stress.py`); simulated time does not depend on the bench period. The settle is checked: an output not within 2 % of a rail at a window's end fails the run. |
 | B3 whole-library cost | not built yet (`brief:distributed`) |
 | B4 the first step did not fit one issue | the order of work is one issue per capability; this is its first step |
-| B5 kit grid misses the between-point bound | every kit interval split once (13 x 13) and the centre of every grid cell simulated; a slew interval whose centre misses 5 % / 2 ps is split, at most 3 rounds (`char/cell.py`, `char/grid.py`). Tests: `tests/test_grid.py`, `tests/test_probe.py`. Run: `make signoff` (see the report), where signoff's own between-point items pass. |
+| B5 kit grid misses the between-point bound | every kit interval split once (13 x 13) and the centre of every grid cell simulated; a slew interval whose centre misses 0.8 of the 5 % / 2 ps bound is split (C5), at most 3 rounds (`char/cell.py`, `char/grid.py`). Tests: `tests/test_grid.py`, `tests/test_probe.py`. Run: `make signoff` (see the report), where signoff's own between-point items pass. |
 
 ## Second review of the plan (cases found by reading; nothing was simulated in that review)
 
@@ -33,9 +33,19 @@ here runs in CI.
 | 2 an early derate above 1 assumes every instance aged at least as much as the profile, hiding hold violations on instances that aged less | yes, by the plan's text: section 5 writes `-early` with the least ratio; in the ci run every least ratio of the inverters is above 1 (1.010 to 1.045), so the plan's rule would have written early derates above 1 | fixed: `-early` is min(1, least ratio), and the `.csv` keeps the measured least ratio (`aging/derate.py`). Test: `tests/test_derate.py::test_early_derate_is_at_most_one_when_every_ratio_is_above_one`. |
 | 3 asinh(id / 1 nA) interpolation misses by about ten times in the first VDS interval | yes: one ngspice run on 2026-12-19 (deck `tests/cases/lut_first_vds_interval.sp`, kit tt models) gave id = 12.26, 24.35, 36.25 uA at 10, 20, 30 mV and 6.154 uA at 5 mV; a cubic in asinh(id / 1 nA) through 0, 10, 20, 30 mV gives 0.450 uA at 5 mV, -93 % | not built yet; the rule (interpolate log(id / VDS) with gds at VDS = 0, keep the first-interval test points) is the row `brief:lut:first-vds-interval` |
 
+## Review of the first landing (design review, section C)
+
+| finding | what covers it now |
+|---|---|
+| C1 the plain netlist is not the view the kit's tables come from | the extracted netlist is the default for fresh and aged characterisation: `bondbreak char` and `bondbreak age` run `signoff extract signoff/fresh.toml CELL...` into `build/extracted/` (`kit/extract.py`); a cell that does not extract is left out with signoff's message, and a netlist of an earlier run is removed first; the kit's plain netlist is used only by `--netlist kit`. The stress bench, the aged netlists and their zero-shift twins (copies of the extracted subcircuit, wiring capacitors unchanged), the device-drive gate and both timed-path chains use the same netlists, and `bondbreak age` refuses a fresh library made from other netlists. `signoff/fresh.toml` sets `parasitics = "c"`. Tests: `tests/flow/test_extract.py` (`sky130_fd_sc_hd__nokit_1` fails with signoff's words, a stale netlist is removed, no library is written without a cell), `tests/flow/test_aged_netlist_extracted.py` (inv_8's aged netlist against its extracted source, line by line). Runs of 2026-12-19: kit median 6.125 % on the extracted netlists (`reports/fresh_tt_025C_1v80.md`, bound 10 %), against 11.486 % on the plain netlists (a probe run: `bondbreak char --netlist kit --build build/plain`, then `signoff run` on a copy of `signoff/fresh.toml` without `parasitics`, outside the project). inv_1's rise gap: a finding in the fresh report (`docs/findings/fresh_tt_025C_1v80.md`): the kit's tables give a PMOS finger more drive the smaller the cell, ngspice with the kit models does not; the kit models' LOD parameters, inactive without SA/SB, explain about 40 % of it. |
+| C2 committed derates compared with nothing | `[[rebuilt]]` entries in `signoff/aged.toml` for the derate `.tcl` and `.csv` and a committed ledger sample (`liberty/ledger_ci__tt_025C_1v80.csv`; `liberty/README.md` names each sample's generator); `make signoff` writes the derates before `signoff run`. Run of 2026-12-19: with 2 % changed in one committed derate ratio and one committed dVth, `signoff run --only rebuilt signoff/aged.toml` failed both items ("differs from build/..."); the files were restored. The review's own mutation (a halved integral) was not run again through the whole flow. |
+| C3 finding rows compared by key only | `bondbreak age` compares each `finding:` row of `signoff/pending` with its own by text (count, points, sizes, worst) as well as by key, and fails on any difference (`aging/compare.py::stale_rows`). Test: `tests/test_aged_checks.py::test_finding_rows_compared_by_their_text` (a stale count, a stale worst size, a missing and an extra row each fail; an equal row passes). Run of 2026-12-19: the first `make age` on the extracted netlists printed all five old rows as differing and exited 1. |
+| C4 the HCD age of a switching edge has no second simulation | `tests/flow/test_hcd_second_sim.py`: one falling edge of inv_1's NMOS (extracted netlist, `tests/cases/hcd_edge_inv1.sp`); ngspice integrates Eq. 9's Rage itself (`let` vectors in `.control`, counted only while VDS > VDSAT, `meas tran ... integ`: ngspice 45 cannot read a device's vth or vdsat inside a B-source expression) against `rates.hcd_rate` + `rates.integrate` on the same run's vectors, 2 %: 3.28172e-10 against 3.281766e-10 V^2 s on 2026-12-19. The same test on a copy with `tests/faults/halved_integral.patch` applied fails with a ratio of 0.500007. |
+| C5 the between-point probe passes by a hair | the probe refines slew rows until its worst grid-cell centre is within 0.8 of the specification's bound (`char/grid.py::PROBE_SHARE`; the bound is unchanged). Test: `tests/test_probe.py` (a centre at 0.81 of the bound in the last slew interval splits that row; one at 0.79 does not). New grids (fresh report): inv_1 13 x 13, no refinement, worst 0.722 of the bound (cell_fall); inv_8 14 x 13, one slew row added at 1.217 ns, worst 0.688. |
+
 ## Found while building
 
 | finding | where it stands |
 |---|---|
 | ngspice 45 as built here runs two OpenMP threads per process (its `num_threads`, 2 unless set) whatever `OMP_NUM_THREADS` says; with more runs than cores the spinning threads stalled a clean CI run on two cores (an inv_1 session of about 16 s still running after 12 minutes, its two threads in libgomp) | fixed: every `.spiceinit` that `spice/run.py` writes ends in `set num_threads=1` (one thread per run, seen as one task in /proc). Test: `tests/flow/test_runner.py::test_every_run_asks_ngspice_for_one_thread`. |
-| the zero-shift twin's noise (0.0001 to 0.003 ps on the ci run) measures the extra nodes of the aged netlist, not the change of time steps that a shifted netlist brings | still open (`miss:twin-noise-steps`): a probe run on 2026-12-19 characterised inv_1 and inv_8 again with the largest step at transition/80 instead of /100; the tables moved by up to 1.41 ps, at the 79 finding points by at most 0.02 ps, and 5 of the 79 findings are not beyond their point's step change |
+| the zero-shift twin's noise (0.0001 to 0.003 ps on the ci run of the plain netlists; 0.0001 to 0.015 ps on the extracted ones) measures the extra nodes of the aged netlist, not the change of time steps that a shifted netlist brings | still open (`miss:twin-noise-steps`): a probe run on 2026-12-19 characterised inv_1 and inv_8 again with the largest step at transition/80 instead of /100; the tables moved by up to 1.41 ps, at the 79 finding points by at most 0.02 ps, and 5 of the 79 findings are not beyond their point's step change |

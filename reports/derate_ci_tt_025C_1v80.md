@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_025C_1v80: rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19
+# Derates and timed paths, ci__tt_025C_1v80: rm -rf build, then make liberty JOBS=8 (323 s wall on 8 cores) and make signoff JOBS=8, on 2026-12-19
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
+| rm -rf build, then make liberty JOBS=8 (323 s wall on 8 cores) and make signoff JOBS=8, on 2026-12-19 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
 
 ## Derates per arc and output edge
 
@@ -10,10 +10,10 @@ Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the f
 
 | cell | arc | output edge | least ratio | greatest ratio | ratio at (0.1 ns, 0.01 pF) | points with a ratio | points below the floor | early derate | late derate |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0450 at (0.035 ns, 0.0008171 pF) | 1.1055 at (0.4286 ns, 0.0005 pF) | 1.0510 | 169 | 0 | 1.000000 | 1.105545 |
-| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0287 at (0.01 ns, 0.0005 pF) | 1.2134 at (0.6507 ns, 0.003565 pF) | 1.0372 | 149 | 20 (worst 33.00 ps) | 1.000000 | 1.213426 |
-| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0401 at (0.02305 ns, 0.0005 pF) | 1.1240 at (0.6507 ns, 0.0005 pF) | 1.0647 | 182 | 0 | 1.000000 | 1.123957 |
-| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0102 at (0.01 ns, 0.02275 pF) | 1.0736 at (0.988 ns, 0.04299 pF) | 1.0354 | 138 | 44 (worst 9.32 ps) | 1.000000 | 1.073582 |
+| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0458 at (0.05313 ns, 0.0008171 pF) | 1.1024 at (0.6507 ns, 0.0005 pF) | 1.0514 | 169 | 0 | 1.000000 | 1.102383 |
+| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0315 at (0.01 ns, 0.0008171 pF) | 1.2170 at (0.4286 ns, 0.001335 pF) | 1.0382 | 152 | 17 (worst 35.77 ps) | 1.000000 | 1.217034 |
+| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0425 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0593 | 182 | 0 | 1.000000 | 1.119849 |
+| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0124 at (0.01 ns, 0.02275 pF) | 1.0938 at (0.2823 ns, 0.003373 pF) | 1.0369 | 145 | 37 (worst 12.14 ps) | 1.000000 | 1.093847 |
 
 Aged points not on the fresh grid: none in any row.
 
@@ -25,9 +25,9 @@ From `build/paths/ci__tt_025C_1v80.json`: the chain inv_1 -> inv_8 -> inv_1 -> i
 
 | case | library (+ derate file) | ngspice on | STA rise (ps) | STA fall (ps) | ngspice rise (ps) | ngspice fall (ps) | error rise (%) | error fall (%) | worst (%) | gate |
 |---|---|---|---|---|---|---|---|---|---|---|
-| fresh | `build/lib/fresh/tt_025C_1v80.lib` | kit netlists | 404.671 | 381.456 | 399.254 | 380.974 | +1.36 | +0.13 | +1.36 (rise) | gated (bound 10 %): within |
-| eol | `build/lib/eol/ci__tt_025C_1v80.lib` | aged netlists | 424.799 | 399.865 | 419.647 | 399.492 | +1.23 | +0.09 | +1.23 (rise) | gated (bound 10 %): within |
-| fresh_derate | `build/lib/fresh/tt_025C_1v80.lib` + `build/derate/ci__tt_025C_1v80.tcl` | aged netlists | 471.692 | 443.875 | 419.647 | 399.492 | +12.40 | +11.11 | +12.40 (rise) | a figure, not a bound |
+| fresh | `build/lib/fresh/tt_025C_1v80.lib` | extracted netlists | 486.302 | 467.634 | 477.844 | 464.781 | +1.77 | +0.61 | +1.77 (rise) | gated (bound 10 %): within |
+| eol | `build/lib/eol/ci__tt_025C_1v80.lib` | aged netlists | 511.476 | 491.504 | 503.547 | 489.086 | +1.57 | +0.49 | +1.57 (rise) | gated (bound 10 %): within |
+| fresh_derate | `build/lib/fresh/tt_025C_1v80.lib` + `build/derate/ci__tt_025C_1v80.tcl` | aged netlists | 567.540 | 544.710 | 503.547 | 489.086 | +12.71 | +11.37 | +12.71 (rise) | a figure, not a bound |
 
 The fresh and eol cases are an accuracy gate: worst error at most 10 % in magnitude. The fresh_derate case, the fresh library with `ci__tt_025C_1v80.tcl` against ngspice on the aged netlists, is reported as a figure and is not claimed as a bound: set_timing_derate scales cell delays and does not scale slews.
 

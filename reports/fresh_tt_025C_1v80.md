@@ -1,8 +1,8 @@
-# Fresh library tt_025C_1v80: rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19; sign-off verdict PASS
+# Fresh library tt_025C_1v80: rm -rf build, then make liberty JOBS=8 (323 s wall on 8 cores) and make signoff JOBS=8, on 2026-12-19; sign-off verdict PASS
 
 | run | corner | sign-off report | verdict |
 |---|---|---|---|
-| rm -rf build, then make liberty JOBS=6 (272 s wall on 6 cores), signoff run signoff/fresh.toml and signoff/aged.toml, on 2026-12-19 | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
+| rm -rf build, then make liberty JOBS=8 (323 s wall on 8 cores) and make signoff JOBS=8, on 2026-12-19 | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
 
 ## Tables against ngspice
 
@@ -10,42 +10,82 @@ Signoff's arcs check (16 table items at tt_025C_1v80) compares the Liberty table
 
 | table | items | cell | arc | point | table (ps) | ngspice (ps) | error (ps) | error (%) | bound (ps) | error / bound | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cell_rise | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 221.66 | 222.28 | 0.62 | 0.28 | 11.11 | 0.056 | pass |
-| cell_fall | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 504.75 | 512.49 | 7.75 | 1.51 | 25.62 | 0.302 | pass |
-| rise_transition | 4 (0 not pass) | sky130_fd_sc_hd__inv_1 | A-Y | on the grid | 272.75 | 274.03 | 1.28 | 0.47 | 13.70 | 0.094 | pass |
-| fall_transition | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 411.16 | 418.11 | 6.96 | 1.66 | 20.91 | 0.333 | pass |
+| cell_rise | 4 (0 not pass) | sky130_fd_sc_hd__inv_1 | A-Y | on the grid | 212.93 | 213.49 | 0.56 | 0.26 | 10.67 | 0.052 | pass |
+| cell_fall | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 508.16 | 516.16 | 8.00 | 1.55 | 25.81 | 0.310 | pass |
+| rise_transition | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | on the grid | 42.64 | 42.83 | 0.18 | 0.43 | 2.14 | 0.086 | pass |
+| fall_transition | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 412.63 | 418.43 | 5.80 | 1.39 | 20.92 | 0.277 | pass |
 
 ## Kit reference
 
-Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives 11.771 % (kit_median_error_tt_025C_1v80_plain_pct; the specification's bound for plain netlists is 25 %); signoff's item tt_025C_1v80/plain is pass: "11.771 % (at most 25), the median of 1404 entries; sky130_fd_sc_hd__inv_1 is furthest, at 12%".
+The own tables are characterised on the kit layouts extracted by `signoff extract` (C only). Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives 6.125 % (kit_median_error_tt_025C_1v80_extracted_pct; the specification's bound for extracted netlists is 10 %); signoff's item tt_025C_1v80/extracted is pass: "6.1254 % (at most 10), the median of 1404 entries; sky130_fd_sc_hd__inv_1 is furthest, at 9.32%".
 
-The medians per table below are computed here from `build/signoff/fresh/models/reference.tt_025C_1v80.csv` (1404 rows); the overall figure above is signoff's.
+The medians below, per cell and Liberty table, are computed here from `build/signoff/fresh/models/reference.tt_025C_1v80.csv` (1404 rows); the last row is over all cells. The overall figure above is signoff's.
 
-| table | entries | median (%) |
-|---|---|---|
-| cell_rise | 351 | 14.725 |
-| cell_fall | 351 | 11.132 |
-| rise_transition | 351 | 13.269 |
-| fall_transition | 351 | 10.334 |
-| all four, from the CSV | 1404 | 11.771 |
+| cell | entries | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | all four (%) |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 676 | 26.072 | 3.519 | 28.030 | 3.879 | 9.322 |
+| sky130_fd_sc_hd__inv_8 | 728 | 4.236 | 7.462 | 4.470 | 3.418 | 5.163 |
+| all cells | 1404 | 9.458 | 4.709 | 8.114 | 3.795 | 6.125 |
 
 ## Cells
 
-Grid is index_1 (slew) x index_2 (load) points; refinements is the number of rounds in which the between-point probe split slew intervals (each round adds one index_1 row per interval split); probe worst is the largest probe error as a share of the bound, with its table and error; pin capacitance is rise / fall of the arc's related pin.
+Grid is index_1 (slew) x index_2 (load) points; index_1 is the slew axis in ns after the probe, as the Liberty tables hold it; refinements is the number of rounds in which the between-point probe split slew intervals (each round adds one index_1 row per interval split); probe worst is the largest probe error as a share of the bound, with its table and error; pin capacitance is rise / fall of the arc's related pin.
 
-| cell | arc | grid | refinements | probe worst / bound | pin capacitance (fF) | cell error |
-|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y | 13 x 13 | 0 | 0.998 (cell_fall, 2.08 ps) | A: 2.056 / 2.054 | none |
-| sky130_fd_sc_hd__inv_8 | A->Y | 14 x 13 | 1 | 0.914 (cell_fall, 1.87 ps) | A: 16.455 / 16.435 | none |
+| cell | arc | grid | index_1 (ns) | refinements | probe worst / bound | pin capacitance (fF) | cell error |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.722 (cell_fall, 1.44 ps) | A: 2.423 / 2.419 | none |
+| sky130_fd_sc_hd__inv_8 | A->Y | 14 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.217, 1.5 | 1 | 0.688 (cell_fall, 1.38 ps) | A: 19.152 / 19.129 | none |
 
 ## Characterisation run
 
-| command | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
-|---|---|---|---|
-| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 8 | 8 | 81.4 |
+| command | netlist | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
+|---|---|---|---|---|
+| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 8 | 0 | 1.1 |
 
 ## Own vs kit, per entry
 
-(own_ps - kit_ps) / kit_ps in % for each row of `reference.tt_025C_1v80.csv`, one panel per table; 18 entries beyond ±60 % are drawn in the end bins (cell_fall: 18).
+(own_ps - kit_ps) / kit_ps in % for each row of `reference.tt_025C_1v80.csv`, one panel per table; 15 entries beyond ±60 % are drawn in the end bins (cell_rise: 1, cell_fall: 14).
 
 ![own vs kit table (%)](fresh_tt_025C_1v80_errors.png)
+
+## Findings
+
+### inv_1's rise arcs against the kit's tables
+
+On the extracted netlists inv_1's `cell_rise` and `rise_transition` lie 26 % and 28 % (median) above
+the kit's tables, while its fall arcs and all of inv_8's tables lie within 7.5 % (the per-cell table
+above). Probe runs of 2026-12-19 (191 ngspice runs on the kit's tt models at 25 C and 1.8 V, by the
+characteriser's own definitions of delay and transition, at 3 slews x 3 loads of the kit's grid and at
+two loads per cell for the load slopes) give this answer:
+
+- **The gap is in the kit's pull-up strength per PMOS finger, which grows as the cell gets smaller;
+  with the kit's models every finger drives the same.** The load slope of `cell_rise` times the number
+  of PMOS fingers, at 0.1225 ns slew, in kOhm x finger: the kit's tables give 5.83 (inv_1), 6.47
+  (inv_2), 7.38 (inv_4), 8.08 (inv_8); ngspice on the extracted netlists gives 7.43, 7.44, 7.44, 7.44.
+  inv_8's table happens to lie on ngspice's value; inv_1's implies a pull-up 27 % stronger. On the
+  fall side the kit's per-finger slope moves by 7 % (3.94 to 4.23) and ngspice's by 2 % (3.85 to 3.92).
+- **The netlists are not the cause.** The kit's plain netlist, its CDL and the extracted netlist all
+  give inv_1 one `pfet_01v8_hvt` of w = 1 um, l = 0.15 um, and inv_8 eight of the same; every finger
+  falls in the same model bin. The extracted diffusion areas and perimeters leave |Idsat| at 133.7 uA
+  (`tests/cases/inv1_rise/pfet_idsat.sp`, devices p0 and p1). The plain and extracted load slopes agree
+  within 1 % (2.4 % at 0.65 ns); extraction adds intrinsic delay only (inv_1 `cell_rise` at 1.3 fF:
+  -3 % against the kit on the plain netlist, +20 % on the extracted one).
+- **A layout-dependent stress effect explains part of it, and is suggestive only.** The kit's
+  `pfet_01v8_hvt` model cards carry length-of-diffusion (LOD) parameters (ku0, kvth0, saref = 1.1 um)
+  that act only when a device is given its SA/SB, which neither netlist gives. With inv_1's layout
+  SA = SB = 0.26 um its PMOS |Idsat| rises 16 % (`pfet_idsat.sp`, p2); with each finger's layout SA/SB
+  (`tests/cases/inv1_rise/finger_idsat_lod.sp`) the per-finger rise slopes become 6.44, 6.81, 7.14,
+  7.40: the kit's order, with about 40 % of its spread. inv_1's rise medians then fall to +7.5 % and
+  +12.1 %, inv_8 stays within 5 % and inv_1's fall within 3 %. The other 60 % of the kit's trend, and
+  its 7 % on the NMOS side, are unexplained; whether the kit's tables were made with SA/SB or another
+  stress model cannot be checked on this machine.
+- **Rejected by shape:** a wider PMOS (w = 1.3 to 1.4 um) meets the median but leaves +26 % to +29 %
+  at 0.65 ns and 1.3 fF and would raise inv_1's pin capacitance by about 20 %; a standard-Vt
+  `pfet_01v8` is 20 % fast at slow input and small load.
+
+What follows: nothing is fitted to the kit. inv_1's tables stay ngspice's on the extracted netlist,
+which is the netlist `signoff run` simulates (it carries no SA/SB either), and the kit median of the
+sample, inv_1 included, is within the specification's 10 %. Giving the characterised netlists their
+layout SA/SB would make them differ from the netlist signoff judges; it is recorded here, not built.
+The two decks named above are kept; the scripts of the arc sweeps and load slopes were probe scripts
+and are not kept in the project.
