@@ -1,8 +1,8 @@
-# EOL library ci__tt_025C_1v80: rm -rf build, then make liberty JOBS=8 (323 s wall on 8 cores) and make signoff JOBS=8, on 2026-12-19; sign-off verdict FAIL
+# EOL library ci__tt_025C_1v80: rm -rf build, then make liberty JOBS=8 (259 s wall on 8 cores), signoff run -j 8 signoff/fresh.toml and signoff run -j 8 signoff/aged.toml, on 2026-12-19; sign-off verdict PASS
 
 | run | profile | timing corner | EOL Liberty | fresh Liberty | sign-off report | verdict |
 |---|---|---|---|---|---|---|
-| rm -rf build, then make liberty JOBS=8 (323 s wall on 8 cores) and make signoff JOBS=8, on 2026-12-19 | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **FAIL** |
+| rm -rf build, then make liberty JOBS=8 (259 s wall on 8 cores), signoff run -j 8 signoff/fresh.toml and signoff run -j 8 signoff/aged.toml, on 2026-12-19 | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
 
 ## Ledger
 
@@ -56,4 +56,4 @@ One panel per table; cells stacked, with their point counts in the legend.
 
 | command | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|
-| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 6 | 0 | 0.5 |
+| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8` | 6 | 6 | 53.2 |

@@ -1,8 +1,8 @@
-# Fresh library tt_025C_1v80: rm -rf build, then make liberty JOBS=8 (323 s wall on 8 cores) and make signoff JOBS=8, on 2026-12-19; sign-off verdict PASS
+# Fresh library tt_025C_1v80: rm -rf build, then make liberty JOBS=8 (259 s wall on 8 cores), signoff run -j 8 signoff/fresh.toml and signoff run -j 8 signoff/aged.toml, on 2026-12-19; sign-off verdict PASS
 
 | run | corner | sign-off report | verdict |
 |---|---|---|---|
-| rm -rf build, then make liberty JOBS=8 (323 s wall on 8 cores) and make signoff JOBS=8, on 2026-12-19 | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
+| rm -rf build, then make liberty JOBS=8 (259 s wall on 8 cores), signoff run -j 8 signoff/fresh.toml and signoff run -j 8 signoff/aged.toml, on 2026-12-19 | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
 
 ## Tables against ngspice
 
@@ -40,7 +40,7 @@ Grid is index_1 (slew) x index_2 (load) points; index_1 is the slew axis in ns a
 
 | command | netlist | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|---|
-| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 8 | 0 | 1.1 |
+| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 8 | 8 | 65.2 |
 
 ## Own vs kit, per entry
 
