@@ -44,7 +44,7 @@ paths: derate
 	$(BB) paths --profile profiles/$(PROFILE).toml
 
 test: $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q --durations=12
 
 signoff: derate
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/fresh.toml
