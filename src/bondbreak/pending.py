@@ -53,22 +53,15 @@ def check(path: Path) -> list[tuple[str, str]]:
     return rows
 
 
-def pending_keys(path: Path = PENDING) -> list[str]:
-    """The keys of the list's rows (none when the file is missing: the callers compare against it)."""
-    if not path.is_file():
-        return []
-    keys = []
-    for line in path.read_text().splitlines():
-        line = line.strip()
-        if line and not line.startswith("#"):
-            keys.append(line.split()[0])
-    return keys
-
-
 def pending_rows(path: Path = PENDING) -> dict:
     """key -> reason of the list's rows (none when the file is missing: the callers compare against
     it); a garbled list fails as in read()."""
     return dict(read(path)) if Path(path).is_file() else {}
+
+
+def pending_keys(path: Path = PENDING) -> list[str]:
+    """The keys of the list's rows, read as pending_rows() reads them."""
+    return list(pending_rows(path))
 
 
 def left_out_unlisted(failed: dict, corner_name: str, path: Path = PENDING) -> list[str]:

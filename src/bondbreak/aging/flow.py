@@ -13,7 +13,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from ..char.corner import parse_corner
-from ..char.library import characterise
+from ..char.library import characterise, fresh_netlist
 from ..jobs import run_all
 from ..kit import catalogue
 from ..kit.extract import EXTRACTED, KIT, cell_netlists
@@ -50,9 +50,7 @@ def write_netlists(netlists: dict, cells, rows, folder: Path, twin_folder: Path,
 
 def same_netlists(fresh_summary: Path, template: str | None) -> None:
     """The fresh library must come from the netlists that are aged (extracted, or the kit's plain)."""
-    if not fresh_summary.is_file():
-        raise ValueError(f"{fresh_summary} missing: characterise the cells fresh first")
-    used = json.loads(fresh_summary.read_text()).get("netlist", "missing")
+    used = fresh_netlist(fresh_summary)
     if used != template:
         raise ValueError(f"the fresh library came from netlists {used!r}, the aged ones from {template!r}: "
                          f"characterise and age from the same netlists")

@@ -13,6 +13,17 @@ from ..liberty.writer import write_library
 from .cell import CellResult, Characteriser
 
 
+def fresh_netlist(summary: Path) -> str | None:
+    """The netlist template a library came from (None: the kit's plain netlist), from the summary
+    that characterise() wrote beside it; a missing summary or entry raises."""
+    if not Path(summary).is_file():
+        raise ValueError(f"{summary} missing: characterise the cells fresh first")
+    data = json.loads(Path(summary).read_text())
+    if "netlist" not in data:
+        raise ValueError(f"{summary}: no netlist entry")
+    return data["netlist"]
+
+
 def characterise(kit, corner, names, build: Path, jobs: int, out: Path, library: str,
                  header_corner: str, netlist: str | None = None, start_axes: dict | None = None,
                  comment_more: str = "", summary_path: Path | None = None, command: str | None = None,

@@ -68,17 +68,6 @@ def check_gate(results: dict) -> None:
         raise PathGateError(f"timed paths beyond {GATE_PCT:g} %: " + "; ".join(missed))
 
 
-def fresh_netlists(summary: Path) -> str | None:
-    """The netlist template the fresh library came from (None: the kit's plain netlist), from the
-    summary of its characterisation: the fresh chain is simulated on the same netlists."""
-    if not summary.is_file():
-        raise ValueError(f"{summary} missing: characterise the cells fresh first")
-    data = json.loads(summary.read_text())
-    if "netlist" not in data:
-        raise ValueError(f"{summary}: no netlist entry")
-    return data["netlist"]
-
-
 def run_for_profile(prof, build: Path) -> int:
     """Yosys mapping and OpenSTA with SDF on the fresh and EOL library (and the fresh one with the
     derate Tcl), then the timed-path gate, at each timing corner of the profile; the exit status."""
@@ -86,6 +75,7 @@ def run_for_profile(prof, build: Path) -> int:
 
     from ..aging.flow import aged_name
     from ..char.corner import parse_corner
+    from ..char.library import fresh_netlist
     from ..kit.header import read_header
     from ..kit.paths import open_kit
 
@@ -105,7 +95,8 @@ def run_for_profile(prof, build: Path) -> int:
             tools.sta_time(lib, mapped, "inv_tree", "a", "y_chain", prof.mission["input_slew_ns"],
                            prof.mission["load_pf"], mapped.with_suffix(".sdf"),
                            mapped.with_suffix(".sta.log"), derate_tcl)
-        template = fresh_netlists(build / "char" / corner_name / "summary.json")
+        # the fresh chain is simulated on the netlists the fresh library came from
+        template = fresh_netlist(build / "char" / corner_name / "summary.json")
         cases = {
             "fresh": {"lib": fresh_lib, "gated": True,
                       "netlists": "kit's plain netlists" if template is None else "extracted netlists",
