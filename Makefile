@@ -1,13 +1,16 @@
 # bondbreak: thin targets over the `bondbreak` command and the machine's `signoff`.
-#   make char     characterise the default sample (inv_1, inv_8 at tt_025C_1v80) on the kit layouts
-#                 extracted by `signoff extract` (build/extracted/) -> build/lib/fresh/
-#   make age      age the sample by profiles/$(PROFILE).toml -> build/aged/, build/lib/eol/
+#   make char     characterise the library's cells (CELLS: inv_1, inv_8, a2bb2oi_1 at tt_025C_1v80) on
+#                 the kit layouts extracted by `signoff extract` (build/extracted/) -> build/lib/fresh/
+#   make age      age them by profiles/$(PROFILE).toml -> build/aged/, build/lib/eol/
 #   make derate   aged/fresh derates for OpenSTA -> build/derate/
 #   make paths    Yosys mapping and OpenSTA with SDF on each library, and the timed-path accuracy
 #                 gate (fresh and EOL chains against ngspice, 10 %)
 #   make test     unit and flow tests
 #   make signoff  characterise, age and derate, then `signoff run` (-j $(JOBS) when set) on
 #                 signoff/fresh.toml and signoff/aged.toml (only SIGNOFF PASS is signed off)
+#   make left-out characterise, age and derate the library's cells with the cells left out of it
+#                 (LEFT_OUT), in build/left_out/, and run the timed-path gate there: it fails while
+#                 their paths miss (signoff/pending names each with its error)
 #   make liberty  refresh the committed samples (fresh and EOL Liberty, derates, the ledger)
 #   make report   reports/fresh_<corner>.md and reports/eol_<profile>_<corner>.md from the last runs
 #   make pending  print signoff/pending; fails if an accuracy gate stands on it
@@ -16,7 +19,11 @@ PYTHON ?= python3
 VENV   := .venv
 BB     := $(VENV)/bin/bondbreak
 CORNER ?= tt_025C_1v80
-CELLS  ?= sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8
+# The library's cells (signoff/fresh.toml and aged.toml list the same), and the cells left out of it
+# while their timed paths miss (README, "Cells left out").
+CELLS  ?= sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1
+LEFT_OUT := sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__mux2i_2
+BUILD  ?= build
 PROFILE ?= ci
 JOBS   ?=
 export OMP_NUM_THREADS := 1
@@ -24,7 +31,7 @@ export PDK_ROOT ?= /opt/pdk
 # the tree's own sources come first, also in a copy of the project that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: char age derate paths test signoff liberty report pending hand-ledger drive-gate hand-checks
+.PHONY: char age derate paths test signoff left-out liberty report pending hand-ledger drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -32,16 +39,16 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 char: $(VENV)/installed
-	$(BB) char --corner $(CORNER) --cells $(CELLS) $(if $(JOBS),--jobs $(JOBS))
+	$(BB) char --corner $(CORNER) --cells $(CELLS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
 
 age: char
-	$(BB) age --profile profiles/$(PROFILE).toml --cells $(CELLS) $(if $(JOBS),--jobs $(JOBS))
+	$(BB) age --profile profiles/$(PROFILE).toml --cells $(CELLS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
 
 derate: age
-	$(BB) derate --profile profiles/$(PROFILE).toml --cells $(CELLS)
+	$(BB) derate --profile profiles/$(PROFILE).toml --cells $(CELLS) --build $(BUILD)
 
 paths: derate
-	$(BB) paths --profile profiles/$(PROFILE).toml
+	$(BB) paths --profile profiles/$(PROFILE).toml --cells $(CELLS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q --durations=12
@@ -49,6 +56,14 @@ test: $(VENV)/installed
 signoff: derate
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/fresh.toml
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/aged.toml
+
+# `bondbreak age` there exits 1 while the left-out cells' findings are not rows of signoff/pending
+LEFT_OUT_BUILD := build/left_out
+left-out: $(VENV)/installed
+	$(BB) char --corner $(CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	-$(BB) age --profile profiles/$(PROFILE).toml --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(BB) derate --profile profiles/$(PROFILE).toml --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD)
+	$(BB) paths --profile profiles/$(PROFILE).toml --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
 
 # Builds and own checks that signoff's [[fault]] entries of signoff/aged.toml run in a copy of the
 # project: the builds remake the ledgers and aged netlists of the test profiles, the checks read them.

@@ -24,15 +24,30 @@ proc bb_constrain {slew_ns load_pf} {
   set_load $load_pf [all_outputs]
 }
 
-# One line per input edge: BBPATH <edge> <arrival at the output, ns> for the worst path from -> to.
+# One line per input and output edge that OpenSTA finds a path for, from port `from` to port `to`:
+#   BBPATH <input edge> <output edge> <arrival at `to`, ns> <largest transition at `to`, ns>
+# OpenSTA's constant propagation (tie-offs of 1'b0/1'b1 in the netlist) decides which output edges an
+# input edge reaches through a non_unate arc; an input edge that reaches none fails.
 proc bb_report_paths {from to} {
   foreach edge {rise fall} {
-    set ends [find_timing_paths -${edge}_from [get_ports $from] -to [get_ports $to] -path_delay max]
-    if {[llength $ends] != 1} {
-      puts "Error: [llength $ends] paths from $edge of $from to $to"
+    set found 0
+    foreach out {rise fall} {
+      set ends [find_timing_paths -${edge}_from [get_ports $from] -${out}_to [get_ports $to] \
+                  -path_delay max]
+      if {[llength $ends] > 1} {
+        puts "Error: [llength $ends] paths from $edge of $from to $out of $to"
+        exit 1
+      }
+      if {[llength $ends] == 1} {
+        set points [get_property [lindex $ends 0] points]
+        set arrival [get_property [lindex $points end] arrival]
+        puts "BBPATH $edge $out $arrival [get_property [get_ports $to] slew_max_$out]"
+        incr found
+      }
+    }
+    if {$found == 0} {
+      puts "Error: no path from $edge of $from to $to"
       exit 1
     }
-    set points [get_property [lindex $ends 0] points]
-    puts "BBPATH $edge [get_property [lindex $points end] arrival]"
   }
 }

@@ -1,6 +1,6 @@
-# Read one Liberty and a mapped netlist, time it, write SDF, read the SDF back and time it again;
-# with DERATE set, source that derate Tcl first. Every message that is not a report is a failure:
-# the caller fails on any "Warning" or "Error" line.
+# Read one Liberty and a netlist (a mapped design or a timed-path chain), time it, write SDF, read the
+# SDF back and time it again; with DERATE set, source that derate Tcl first. Every message that is not
+# a report is a failure: the caller fails on any "Warning" or "Error" line.
 # Environment: LIB, NETLIST, TOP, FROM, TO, SLEW_NS, LOAD_PF, SDF; optional DERATE.
 source [file join [file dirname [info script]] common.tcl]
 bb_need {LIB NETLIST TOP FROM TO SLEW_NS LOAD_PF SDF}

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from bondbreak.char import boolexpr
-from bondbreak.char.arcs import Session, cell_arcs, combinational_arcs, slowest
+from bondbreak.char.arcs import Session, cell_arcs, combinational_arcs, slowest, slowest_of, state_label
 from bondbreak.kit import catalogue
 
 CASES = tomllib.loads((Path(__file__).parent / "cases/functions.toml").read_text())
@@ -21,7 +21,7 @@ def test_inverter_has_one_negative_unate_arc_with_both_edges():
 
 
 @pytest.mark.parametrize("name", sorted(CASES))
-def test_two_input_functions_from_cases(name):
+def test_functions_from_cases(name):
     case = CASES[name]
     arcs = {a.related_pin: a for a in combinational_arcs(case["inputs"], "Y", case["function"])}
     assert set(arcs) == set(case["arcs"])
@@ -38,6 +38,23 @@ def test_non_unate_sessions_give_each_output_edge_from_both_input_edges():
     a = next(x for x in arcs if x.related_pin == "A")
     assert {(s.input_edge, s.output_edge) for s in a.sessions} == {
         ("rise", "rise"), ("fall", "fall"), ("rise", "fall"), ("fall", "rise")}
+
+
+def test_mux2i_select_gives_both_output_edges_from_both_input_edges():
+    mux = catalogue.load()["sky130_fd_sc_hd__mux2i_2"]
+    (s_arc,) = [a for a in cell_arcs(mux) if a.related_pin == "S"]
+    assert s_arc.timing_sense == "non_unate"
+    got = {(s.input_edge, s.output_edge, s.side) for s in s_arc.sessions}
+    # A0 = 0, A1 = 1: Y = !A0 at S = 0 (high) and !A1 at S = 1 (low), so S rising makes Y fall
+    assert got == {("rise", "fall", (("A0", 0), ("A1", 1))), ("fall", "rise", (("A0", 0), ("A1", 1))),
+                   ("rise", "rise", (("A0", 1), ("A1", 0))), ("fall", "fall", (("A0", 1), ("A1", 0)))}
+
+
+def test_a2bb2oi_senses_from_the_catalogue():
+    cell = catalogue.load()["sky130_fd_sc_hd__a2bb2oi_1"]
+    senses = {a.related_pin: a.timing_sense for a in cell_arcs(cell)}
+    assert senses == {"A1_N": "positive_unate", "A2_N": "positive_unate",
+                      "B1": "negative_unate", "B2": "negative_unate"}
 
 
 def test_liberty_operators_and_precedence():
@@ -71,6 +88,19 @@ def test_slowest_side_state_picks_the_largest_in_both_orders():
     # negative delays (large slew, small load): the largest is still the slowest
     assert slowest({s1: -0.063, s2: -0.070}) == -0.063
     assert slowest({s2: -0.070, s1: -0.063}) == -0.063
+
+
+def test_slowest_of_three_side_states_names_the_slowest_in_any_order():
+    s = [Session("rise", "fall", (("A2_N", 0), ("B1", b1), ("B2", b2))) for b1, b2 in ((0, 0), (0, 1), (1, 0))]
+    vals = [0.101, 0.117, 0.109]
+    for order in ((0, 1, 2), (2, 1, 0), (1, 0, 2), (0, 2, 1)):
+        got = slowest_of({s[k]: vals[k] for k in order})
+        assert got == (s[1], 0.117)
+    # the largest wins wherever it stands
+    assert slowest_of({s[0]: 0.2, s[1]: 0.1, s[2]: 0.15})[0] == s[0]
+    assert slowest_of({s[0]: 0.1, s[1]: 0.15, s[2]: 0.2})[0] == s[2]
+    assert state_label(s[1], "A1_N") == "A2_N=0 B1=0 B2=1, A1_N rise"
+    assert state_label(Session("fall", "rise", ()), "A") == "A fall"
 
 
 def test_slowest_with_a_missing_value_fails():

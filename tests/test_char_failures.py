@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import pytest
+
 from bondbreak.char.cell import Characteriser
 from bondbreak.char.corner import parse_corner
 from bondbreak.kit import catalogue
@@ -31,3 +33,15 @@ def test_a_cell_without_kit_axes_is_left_out(tmp_path):
                        netlist=str(tmp_path / "none" / "{cell}.sp"))
     (r,) = ch.characterise([catalogue.load()[INV[1]]])
     assert r.error.startswith("plan: no axes")
+
+
+def test_pin_capacitance_takes_the_largest_side_state_per_edge_in_any_order():
+    from bondbreak.char import pincap
+    a, b = (("B", 0), ("C", 0)), (("B", 1), ("C", 0))
+    for by_state in ({a: {"rise": 2.0e-3, "fall": 2.6e-3}, b: {"rise": 2.4e-3, "fall": 2.1e-3}},
+                     {b: {"rise": 2.4e-3, "fall": 2.1e-3}, a: {"rise": 2.0e-3, "fall": 2.6e-3}}):
+        assert pincap.largest(by_state) == {"rise": 2.4e-3, "fall": 2.6e-3}
+    with pytest.raises(ValueError, match="no side state"):
+        pincap.largest({})
+    with pytest.raises(ValueError, match="no fall"):
+        pincap.largest({a: {"rise": 2.0e-3}})

@@ -88,3 +88,17 @@ def test_ratio_at_the_profile_point_is_bilinear_in_both_tables(x, y):
 def test_missing_cell_fails():
     with pytest.raises(derate.DerateError, match="missing"):
         derate.derates({}, {}, ["c"], 0.1, 0.01)
+
+
+def test_a_non_unate_arc_gets_its_own_row_per_output_edge_and_the_tcl_takes_each_edge_apart():
+    # mux2i_2's S: cell_rise and cell_fall both come from S; each output edge is its own row
+    fr, ar = one_point(0.10, 0.12)
+    ff, af = one_point(0.10, 0.105)
+    cell = "sky130_fd_sc_hd__mux2i_2"
+    fresh = {cell: {("S", "Y"): {"cell_rise": fr, "cell_fall": ff}}}
+    aged = {cell: {("S", "Y"): {"cell_rise": ar, "cell_fall": af}}}
+    rows = derate.derates(fresh, aged, [cell], 0.01, 0.001)
+    assert [(r.arc, r.edge) for r in rows] == [("S->Y", "rise"), ("S->Y", "fall")]
+    assert rows[0].greatest == pytest.approx(1.2) and rows[1].greatest == pytest.approx(1.1)
+    tcl = derate.tcl_text(rows, "lib", "test")
+    assert "-late -cell_delay -rise 1.200000" in tcl and "-late -cell_delay -fall 1.100000" in tcl

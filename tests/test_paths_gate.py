@@ -1,8 +1,16 @@
-"""The timed-path gate's arithmetic: error, worst pick in both orders, the bound just past its limit."""
+"""The timed-path gate: error, worst pick in both orders (per path and over paths), the bound just past
+its limit, which chains belong to a run, the table corners a chain is timed at; missing or garbled
+inputs fail."""
+
+import re
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from bondbreak.char.cell import Table
 from bondbreak.timing import chain, paths
+from bondbreak.timing.chain import INV1, MUX2I, NOR3
 
 
 def test_error_and_worst_in_both_orders():
@@ -12,26 +20,104 @@ def test_error_and_worst_in_both_orders():
     assert paths.worst({"rise": 5.0, "fall": -4.0}) == ("rise", 5.0)
     with pytest.raises(ValueError):
         paths.error_pct(0.4, 0.0)
+    with pytest.raises(ValueError):
+        paths.worst({})
 
 
-def case(w, gated=True):
-    return {"worst_pct": w, "worst_edge": "rise", "gated": gated}
+def entry(w, gated=True, ch="nor3_A", point="profile", case="fresh"):
+    return {"chain": ch, "point": point, "slew_ns": 0.1, "load_pf": 0.01, "case": case,
+            "worst_pct": w, "worst_edge": "rise", "gated": gated}
+
+
+def test_worst_entry_in_both_orders():
+    a, b = entry(-6.0, ch="mux2i_S"), entry(5.0, ch="nor3_A")
+    assert paths.worst_entry([a, b]) is a
+    assert paths.worst_entry([b, a]) is a
+    assert paths.worst_entry([]) is None
 
 
 def test_gate_just_past_its_limit():
-    paths.check_gate({"fresh": case(9.99), "eol": case(-9.99)})
-    with pytest.raises(paths.PathGateError, match="eol"):
-        paths.check_gate({"fresh": case(9.99), "eol": case(-10.01)})
-    with pytest.raises(paths.PathGateError, match="fresh"):
-        paths.check_gate({"fresh": case(10.01), "eol": case(1.0)})
+    paths.check_gate([entry(9.99), entry(-9.99, case="eol")])
+    with pytest.raises(paths.PathGateError, match=r"mux2i_S at max_slew_min_load \(0.1 ns, 0.01 pF\) "
+                                                  r"eol: -10.01 %"):
+        paths.check_gate([entry(9.99), entry(-10.01, ch="mux2i_S", point="max_slew_min_load",
+                                             case="eol")])
+    with pytest.raises(paths.PathGateError, match="nor3_A at profile .* fresh: \\+10.01 %"):
+        paths.check_gate([entry(10.01), entry(1.0, case="eol")])
+    # every miss is named, none dropped
+    with pytest.raises(paths.PathGateError, match="^2 timed paths"):
+        paths.check_gate([entry(10.01), entry(-10.01, case="eol")])
     # fresh plus derates is a figure, not a bound
-    paths.check_gate({"fresh": case(1.0), "fresh_derate": case(12.4, gated=False)})
+    paths.check_gate([entry(1.0), entry(12.4, gated=False, case="fresh_derate")])
 
 
-def test_chain_verilog_and_its_parse():
-    v = chain.verilog(["a_cell", "b_cell"])
-    assert "a_cell u1 (.A(in), .Y(n1));" in v and "b_cell u2 (.A(n1), .Y(out));" in v
-    assert chain.parse("BBCHAIN rise 4e-10\nBBCHAIN fall 3.9e-10\n") == pytest.approx(
-        {"rise": 0.4, "fall": 0.39})
-    with pytest.raises(ValueError, match="fall"):
-        chain.parse("BBCHAIN rise 4e-10\n")
+def test_garbled_entry_fails():
+    bad = entry(1.0)
+    del bad["worst_pct"]
+    with pytest.raises(KeyError):
+        paths.check_gate([bad])
+
+
+def test_chains_of_the_run():
+    run, not_run = paths.split_chains(chain.CHAINS, [INV1, "sky130_fd_sc_hd__inv_8", NOR3, MUX2I])
+    assert [c.name for c in run] == ["inv6", "nor3_A", "nor3_C", "mux2i_A0", "mux2i_S"]
+    assert not_run == {"a2bb2oi_A1_N": ["sky130_fd_sc_hd__a2bb2oi_1"],
+                       "a2bb2oi_B1": ["sky130_fd_sc_hd__a2bb2oi_1"]}
+    run, not_run = paths.split_chains(chain.CHAINS, [INV1])
+    assert run == [] and set(not_run) == {c.name for c in chain.CHAINS}
+
+
+def test_points_from_the_first_stage_index_1_and_the_last_stage_index_2():
+    ch = chain.Chain("x", (chain.Stage(NOR3, "A", "Y", (("B", 0), ("C", 0))), chain.inv(INV1)))
+    tables = {NOR3: {("A", "Y"): {"cell_rise": Table([0.01, 0.5, 1.5], [0.001, 0.05], [[0] * 2] * 3)}},
+              INV1: {("A", "Y"): {"cell_rise": Table([0.02, 1.0], [0.0005, 0.002, 0.18], [[0] * 3] * 2)}}}
+    assert paths.chain_points(ch, tables, "f.lib", 0.1, 0.01) == {
+        "profile": (0.1, 0.01), "min_slew_min_load": (0.01, 0.0005), "min_slew_max_load": (0.01, 0.18),
+        "max_slew_min_load": (1.5, 0.0005), "max_slew_max_load": (1.5, 0.18)}
+    # an axis written in falling order gives the same corners
+    tables[NOR3][("A", "Y")]["cell_rise"] = Table([1.5, 0.5, 0.01], [0.001, 0.05], [[0] * 2] * 3)
+    assert paths.chain_points(ch, tables, "f.lib", 0.1, 0.01)["max_slew_min_load"] == (1.5, 0.0005)
+    del tables[INV1][("A", "Y")]["cell_rise"]
+    with pytest.raises(paths.PathRunError, match="f.lib: no cell_rise for sky130_fd_sc_hd__inv_1 A->Y"):
+        paths.chain_points(ch, tables, "f.lib", 0.1, 0.01)
+
+
+def test_settle_figures_take_the_largest_in_both_orders():
+    a = {"rise": {"ns": 0.5, "slew_ns": 0.1}, "fall": {"ns": 0.3, "slew_ns": 0.4}}
+    b = {"rise": {"ns": 0.6, "slew_ns": 0.2}, "fall": {"ns": 0.2, "slew_ns": 0.3}}
+    assert paths.settle_figures({"fresh": a, "eol": b}) == (0.6, 0.4)
+    assert paths.settle_figures({"eol": b, "fresh": a}) == (0.6, 0.4)
+    with pytest.raises(ValueError):
+        paths.settle_figures({})
+
+
+CLASSES_LIB = Path(__file__).parent / "cases" / "classes_five_cells.lib"
+
+
+def test_cell_of_the_run_missing_from_a_library_fails_with_its_name(tmp_path, capsys):
+    fresh, eol = tmp_path / "lib" / "fresh", tmp_path / "lib" / "eol"
+    fresh.mkdir(parents=True), eol.mkdir(parents=True)
+    text = CLASSES_LIB.read_text()
+    (eol / "ci__tt_025C_1v80.lib").write_text(text)
+    (fresh / "tt_025C_1v80.lib").write_text(
+        re.sub(r'  cell \("sky130_fd_sc_hd__mux2i_2"\) \{.*?\n  \}\n', "", text, flags=re.S))
+    prof = SimpleNamespace(name="ci", mission={"input_slew_ns": 0.1, "load_pf": 0.01,
+                                               "timing_corners": ["tt_025C_1v80"]})
+    assert paths.run_for_profile(prof, tmp_path, [INV1, NOR3, MUX2I]) == 1
+    err = capsys.readouterr().err
+    assert f"fresh/tt_025C_1v80.lib has no cell {MUX2I} of --cells" in err
+    assert "eol/" not in err
+    # a cell the catalogue does not know is refused before anything runs
+    assert paths.run_for_profile(prof, tmp_path, [INV1, "nokit_inv_1"]) == 2
+    (fresh / "tt_025C_1v80.lib").write_text(text[:300])
+    assert paths.run_for_profile(prof, tmp_path, [INV1]) == 1
+    assert "garbled Liberty" in capsys.readouterr().err
+
+
+def test_paths_command_takes_the_run_cells(tmp_path):
+    from bondbreak.cli import main
+    profile = Path(__file__).resolve().parents[1] / "profiles" / "ci.toml"
+    assert main(["paths", "--profile", str(profile), "--build", str(tmp_path), "--cells",
+                 f"{INV1},nokit_inv_1"]) == 2
+    # the CI sample by default: no library in an empty build fails
+    assert main(["paths", "--profile", str(profile), "--build", str(tmp_path)]) == 1

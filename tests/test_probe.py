@@ -49,6 +49,19 @@ def test_each_point_takes_the_slowest_session_for_delay_and_transition_apart():
     assert math.isclose(res.tables["rise_transition"].values[0][0], 0.05)
 
 
+def test_slowest_state_counts_name_the_session_slowest_at_each_grid_point():
+    arcs = combinational_arcs(["A", "B"], "Y", "A^B")
+    a = next(x for x in arcs if x.related_pin == "A")
+    # side B=0 is slower at slews below 0.1 ns, side B=1 from 0.1 ns on
+    data = by_session(a, lambda p, s: 0.05 + 0.01 * ((dict(s.side)["B"] == 0) == (p.slew_ns < 0.1)),
+                      lambda p, s: 0.03)
+    res = Characteriser._assemble(a, (SLEWS, LOADS), data)
+    fast_rows = sum(s < 0.1 for s in SLEWS)
+    # S=A^B: at B=0 A rising gives Y rising; at B=1 A falling gives Y rising
+    assert res.slowest_states["cell_rise"] == {"B=1, A fall": (len(SLEWS) - fast_rows) * len(LOADS),
+                                               "B=0, A rise": fast_rows * len(LOADS)}
+
+
 @pytest.mark.parametrize("share, split", [(0.81, True), (0.79, False)])
 def test_a_centre_just_past_0_8_of_the_bound_is_refined_and_just_within_is_not(share, split):
     (arc,) = combinational_arcs(["A"], "Y", "!A")

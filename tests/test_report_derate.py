@@ -39,16 +39,44 @@ def _liberty(tables):
             f'      }}\n    }}\n  }}\n}}\n')
 
 
-def _case(build, lib, derate, gated, sta, spice, err, edge):
-    return {"lib": str(build / "lib" / lib), "derate": derate, "gated": gated,
+POINTS = {"profile": (0.1, 0.01), "min_slew_min_load": (0.01, 0.001), "min_slew_max_load": (0.01, 0.01),
+          "max_slew_min_load": (0.1, 0.001), "max_slew_max_load": (0.1, 0.01)}
+
+
+def _case(build, point, case, lib, derate, gated, sta, spice, err, edge):
+    return {"chain": "inv2", "point": point, "slew_ns": POINTS[point][0], "load_pf": POINTS[point][1],
+            "case": case, "lib": str(build / "lib" / lib), "derate": derate, "gated": gated,
             "netlists": "aged netlists" if "eol" in lib or derate else "extracted netlists",
+            "output_edge": {"rise": "rise", "fall": "fall"},
             "sta_ns": {"rise": sta[0], "fall": sta[1], "rise_sdf": sta[0], "fall_sdf": sta[1]},
             "ngspice_ns": {"rise": spice[0], "fall": spice[1]},
             "error_pct": {"rise": err[0], "fall": err[1]}, "worst_edge": edge,
             "worst_pct": err[0] if edge == "rise" else err[1]}
 
 
-def _inputs(tmp_path, csv=CSV, tcl=TCL, paths=True):
+def _paths(build, failed=(), drop=0):
+    """The timed-path JSON of one chain of two inverters at the five points; the hand errors (STA -
+    ngspice) / ngspice are the same at every point: fresh 105/100 -> +5 %, 98/100 -> -2 %."""
+    entries = []
+    for point in POINTS:
+        entries += [
+            _case(build, point, "fresh", f"fresh/{CORNER}.lib", "", True, (0.105, 0.098),
+                  (0.100, 0.100), (5.0, -2.0), "rise"),
+            _case(build, point, "eol", f"eol/{NAME}.lib", "", True, (0.108, 0.102), (0.120, 0.100),
+                  (-10.0, 2.0), "rise"),
+            _case(build, point, "fresh_derate", f"fresh/{CORNER}.lib",
+                  str(build / "derate" / f"{NAME}.tcl"), False, (0.132, 0.112), (0.120, 0.100),
+                  (10.0, 12.0), "fall")]
+    return {"bound_pct": 10.0, "profile_point": {"slew_ns": 0.1, "load_pf": 0.01},
+            "cells": [CELL], "not_run": {"nor3_A": ["sky130_fd_sc_hd__nor3_1"]},
+            "chains": {"inv2": {"cells": [CELL], "output_edge": {"rise": "rise", "fall": "fall"},
+                                "stages": [{"cell": CELL, "pin": "A", "out": "Y", "side": {}}] * 2,
+                                "points": {p: {"slew_ns": s, "load_pf": l}
+                                           for p, (s, l) in POINTS.items()}}},
+            "paths": entries[drop:], "worst": {}, "failed": list(failed)}
+
+
+def _inputs(tmp_path, csv=CSV, tcl=TCL, paths=True, **kw):
     build = tmp_path / "build"
     for d in ("derate", "paths", "lib/fresh", "lib/eol"):
         (build / d).mkdir(parents=True)
@@ -56,17 +84,8 @@ def _inputs(tmp_path, csv=CSV, tcl=TCL, paths=True):
     (build / "lib" / "eol" / f"{NAME}.lib").write_text(_liberty(AGED))
     (build / "derate" / f"{NAME}.csv").write_text(csv)
     (build / "derate" / f"{NAME}.tcl").write_text(tcl)
-    # hand errors (STA - ngspice) / ngspice: fresh 105/100 -> +5 %, 98/100 -> -2 %
-    cases = {"fresh": _case(build, f"fresh/{CORNER}.lib", "", True, (0.105, 0.098), (0.100, 0.100),
-                            (5.0, -2.0), "rise"),
-             "eol": _case(build, f"eol/{NAME}.lib", "", True, (0.108, 0.102), (0.120, 0.100),
-                          (-10.0, 2.0), "rise"),
-             "fresh_derate": _case(build, f"fresh/{CORNER}.lib", str(build / "derate" / f"{NAME}.tcl"),
-                                   False, (0.132, 0.112), (0.120, 0.100), (10.0, 12.0), "fall")}
     if paths:
-        (build / "paths" / f"{NAME}.json").write_text(json.dumps(
-            {"slew_ns": 0.1, "load_pf": 0.01, "chain": [CELL, CELL], "bound_pct": 10.0,
-             "cases": cases}))
+        (build / "paths" / f"{NAME}.json").write_text(json.dumps(_paths(build, **kw)))
     return build, tmp_path / "reports" / f"derate_{PROFILE}_{CORNER}.md"
 
 
@@ -75,9 +94,11 @@ def test_report_holds_hand_computed_path_error(tmp_path):
     write_derate_report(build, PROFILE, CORNER, out, "make derate on 2025-01-01")
     text = out.read_text()
     assert text.splitlines()[0] == f"# Derates and timed paths, {NAME}: make derate on 2025-01-01"
-    # fresh case: STA 105 / 98 ps against ngspice 100 / 100 ps
-    assert ("| extracted netlists | 105.000 | 98.000 | 100.000 | 100.000 | +5.00 | -2.00 | +5.00 (rise) "
-            "| gated (bound 10 %): within |") in text
+    # fresh case: STA 105 / 98 ps against ngspice 100 / 100 ps, at each point
+    assert ("| inv2 | max_slew_min_load | (0.1 ns, 0.001 pF) | fresh | fresh | extracted netlists | "
+            "105.000 | 98.000 | 100.000 | 100.000 | +5.00 | -2.00 | +5.00 (rise) | within |") in text
+    assert "the worst -10.00 % (inv2, profile, eol, rise input)" in text
+    assert "- nor3_A: not part of this run (nor3_1 not characterised)" in text
     assert ("| fall | 0.9800 at (0.01 ns, 0.001 pF) | 1.1000 at (0.01 ns, 0.01 pF) | 1.0400 | 3 "
             "| 1 (worst 3.00 ps) | 0.980000 | 1.100000 |") in text
     assert (out.parent / f"derate_{PROFILE}_{CORNER}_ratios.png").stat().st_size > 0
@@ -104,3 +125,25 @@ def test_garbled_csv_number_fails_naming_file_line_and_column(tmp_path):
     with pytest.raises(ReportInputError, match=rf"{NAME}\.csv:2: greatest_ratio: '1\.2OO000'"):
         write_derate_report(build, PROFILE, CORNER, out, "run")
     assert not out.parent.exists()
+
+
+def test_failed_run_or_missing_entry_in_paths_json_fails(tmp_path):
+    build, out = _inputs(tmp_path, failed=[{"chain": "inv2", "point": "all", "what": "ngspice",
+                                            "error": "no crossing"}])
+    with pytest.raises(ReportInputError, match="1 timed-path runs failed, the first inv2 at all"):
+        write_derate_report(build, PROFILE, CORNER, out, "run")
+    build, out = _inputs(tmp_path / "b", drop=1)
+    with pytest.raises(ReportInputError, match=r"no entry for inv2 profile fresh \(1 missing\)"):
+        write_derate_report(build, PROFILE, CORNER, out, "run")
+    assert not out.parent.exists()
+
+
+def test_path_error_disagreeing_with_its_delays_fails(tmp_path):
+    build, out = _inputs(tmp_path)
+    p = build / "paths" / f"{NAME}.json"
+    data = json.loads(p.read_text())
+    data["paths"][3]["error_pct"]["fall"] = -2.5
+    p.write_text(json.dumps(data))
+    with pytest.raises(ReportInputError, match=r"paths\[3\] \(inv2 min_slew_min_load fresh\)"
+                                               r"\.error_pct\.fall: -2.5"):
+        write_derate_report(build, PROFILE, CORNER, out, "run")

@@ -18,7 +18,7 @@ def _item(name, table_ps, ngspice_ps):
 
 
 # cell_fall: 4 ps of a 5.2 ps bound (0.77) against 1.9 ps of a 2 ps bound (0.95); the second is worst
-FALL_GRID = _item("delay/A-Y/fall", 100.0, [104.0, 101.0])    # 104 is furthest from 100
+FALL_GRID = _item("delay/A-Y/fall", 100.0, [104.0, 101.0])    # 104 is the slowest side state
 FALL_BETWEEN = _item("delay/A-Y/fall/between", 10.0, [11.9])
 OTHERS = [_item("delay/A-Y/rise", 50.0, [50.5]), _item("slew/A-Y/rise", 60.0, [61.0]),
           _item("slew/A-Y/fall/between", 70.0, [69.0]),
@@ -39,7 +39,10 @@ SUMMARY = {"command": "bondbreak char --corner tt_025C_1v80", "corner": CORNER, 
            "wall_s": 12.5, "sessions": 4, "simulated": 2,
            "cells": {CELL: {"error": None, "capacitance_pf": {"A": {"rise": 0.00205, "fall": 0.00204}},
                             "arcs": [{"arc": "A->Y", "refinements": 1, "grid": [4, 13],
-                                      "index_1": INDEX_1, "probe_worst": {"cell_rise": PROBE}}]}}}
+                                      "index_1": INDEX_1, "probe_worst": {"cell_rise": PROBE},
+                                      "sense": "negative_unate",
+                                      "slowest_states": {"cell_rise": {"A fall": 52},
+                                                         "cell_fall": {"A rise": 52}}}]}}}
 
 
 def _report(items, kinds=("extracted",)):
@@ -77,9 +80,13 @@ def test_worst_cell_fall_is_the_largest_share_of_the_bound_in_either_order(fall)
     assert worst["cell_fall"].of_bound == pytest.approx(0.95)
 
 
-def test_ngspice_value_furthest_from_the_table_is_used():
+def test_the_slowest_side_state_is_the_reference_in_either_order():
     (e,) = arc_errors(_report([FALL_GRID]), CORNER, "r")
     assert (e.ngspice_ps, e.error_ps, e.between) == (104.0, 4.0, False)
+    # mux2i_2's S: one side state 72 ps, the slowest 166 ps; the table holds the slowest
+    for values in ([71.9, 166.2], [166.2, 71.9]):
+        (e,) = arc_errors(_report([_item("delay/S-Y/fall", 166.3, values)]), CORNER, "r")
+        assert e.ngspice_ps == 166.2 and e.error_ps == pytest.approx(0.1)
 
 
 def test_report_medians_and_histogram(tmp_path):
@@ -200,6 +207,24 @@ def test_index_1_is_printed_per_arc_and_an_arc_without_it_fails(tmp_path):
     assert not out.exists()
 
 
+def test_slowest_side_state_is_the_most_frequent_in_either_order_and_garbled_fails(tmp_path):
+    states = [{"B=0, A rise": 30, "B=1, A rise": 22}, {"B=1, A rise": 22, "B=0, A rise": 30}]
+    for k, counts in enumerate(states):
+        arc = {**SUMMARY["cells"][CELL]["arcs"][0], "slowest_states": {"cell_fall": counts}}
+        summ = {**SUMMARY, "cells": {CELL: {**SUMMARY["cells"][CELL], "arcs": [arc]}}}
+        signoff, summary, out = _inputs(tmp_path / str(k), _report(ALL_ARCS), summary=summ)
+        write_fresh_report(signoff, summary, out, CORNER, "run")
+        assert "| cell_fall | B=0, A rise | 30 of 52 | 2 |" in out.read_text()
+    for k, bad in enumerate(({}, {"cell_fall": {}}, {"cell_fall": {"A rise": "many"}},
+                             {"delay": {"A rise": 1}})):
+        arc = {**SUMMARY["cells"][CELL]["arcs"][0], "slowest_states": bad}
+        summ = {**SUMMARY, "cells": {CELL: {**SUMMARY["cells"][CELL], "arcs": [arc]}}}
+        signoff, summary, out = _inputs(tmp_path / f"bad{k}", _report(ALL_ARCS), summary=summ)
+        with pytest.raises(ValueError, match="slowest_states"):
+            write_fresh_report(signoff, summary, out, CORNER, "run")
+        assert not out.exists()
+
+
 @pytest.mark.parametrize("text", [None, " \n"])
 def test_a_missing_or_empty_findings_file_fails_before_writing(tmp_path, text):
     signoff, summary, out = _inputs(tmp_path, _report(ALL_ARCS))
@@ -219,3 +244,13 @@ def test_findings_end_the_report_verbatim_with_headings_one_level_down(tmp_path)
     text = out.read_text()
     assert text.endswith("## Findings\n\n## inv_8 cell_fall\n\nThe probe split one interval.\n\n"
                          "```\n# not a heading\n```\n")
+
+
+def test_worst_arc_per_cell_and_table_in_both_orders():
+    from bondbreak.report.fresh import ArcError, worst_arcs_per_cell
+    small = ArcError("cell_fall", CELL, "A->Y", False, 100.0, 101.0, "pass", "a")
+    large = ArcError("cell_fall", CELL, "B->Y", True, 100.0, 104.0, "pass", "b")
+    other = ArcError("cell_fall", INV_8, "A->Y", False, 100.0, 100.5, "pass", "c")
+    for errors in ([small, large, other], [large, small, other], [other, large, small]):
+        worst = worst_arcs_per_cell(errors)
+        assert worst[(CELL, "cell_fall")] is large and worst[(INV_8, "cell_fall")] is other

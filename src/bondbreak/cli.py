@@ -19,7 +19,8 @@ from pathlib import Path
 from .pending import PENDING
 
 DEFAULT_CORNER = "tt_025C_1v80"
-SAMPLE_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8"]
+# the library's cells (the Makefile's CELLS; the README says why nor3_1 and mux2i_2 are left out)
+LIBRARY_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a2bb2oi_1"]
 
 
 def cmd_char(args) -> int:
@@ -33,7 +34,7 @@ def cmd_char(args) -> int:
 
     corner = parse_corner(args.corner)
     kit = open_kit(args.kit)
-    names = args.cells.split(",") if args.cells else SAMPLE_CELLS
+    names = args.cells.split(",") if args.cells else LIBRARY_CELLS
     unknown = [n for n in names if n not in catalogue.load()]
     if unknown:
         print(f"bondbreak char: cells not in the catalogue: {', '.join(unknown)}", file=sys.stderr)
@@ -60,7 +61,7 @@ def cmd_age(args) -> int:
     from .aging.profile import ProfileError
     from .jobs import default_jobs
     try:
-        return age(Path(args.profile), args.cells.split(",") if args.cells else SAMPLE_CELLS,
+        return age(Path(args.profile), args.cells.split(",") if args.cells else LIBRARY_CELLS,
                    Path(args.build), args.jobs or default_jobs(), args.stage, source=args.netlist)
     except ProfileError as err:
         print(f"bondbreak age: {err}", file=sys.stderr)
@@ -71,7 +72,7 @@ def cmd_derate(args) -> int:
     from .aging import derate, profile as profile_mod
 
     derate.write_for_profile(profile_mod.load(Path(args.profile)),
-                             args.cells.split(",") if args.cells else SAMPLE_CELLS, Path(args.build))
+                             args.cells.split(",") if args.cells else LIBRARY_CELLS, Path(args.build))
     return 0
 
 
@@ -79,7 +80,8 @@ def cmd_paths(args) -> int:
     from .aging import profile as profile_mod
     from .timing import paths
 
-    return paths.run_for_profile(profile_mod.load(Path(args.profile)), Path(args.build))
+    return paths.run_for_profile(profile_mod.load(Path(args.profile)), Path(args.build),
+                                 args.cells.split(",") if args.cells else LIBRARY_CELLS, args.jobs)
 
 
 def cmd_pending(args) -> int:
@@ -119,11 +121,12 @@ def _report(args) -> int:
     elif args.profile:
         from .report.eol import write_eol_report
         out = Path(args.out or f"reports/eol_{args.profile}_{args.corner}.md")
-        write_eol_report(Path(args.build), args.profile, args.corner, out, args.run)
+        write_eol_report(Path(args.build), args.profile, args.corner, out, args.run,
+                         Path(args.signoff_dir) if args.signoff_dir else None)
     else:
         from .report.fresh import write_fresh_report
         out = Path(args.out or f"reports/fresh_{args.corner}.md")
-        write_fresh_report(Path(args.signoff_dir), Path(args.summary or
+        write_fresh_report(Path(args.signoff_dir or f"{args.build}/signoff/fresh"), Path(args.summary or
                            f"{args.build}/char/{args.corner}/summary.json"), out, args.corner, args.run,
                            findings=Path(args.findings) if args.findings else None)
     print(f"wrote {out}")
@@ -137,7 +140,7 @@ def main(argv=None) -> int:
     c = sub.add_parser("char", help="characterise cells and write Liberty")
     c.add_argument("--corner", default=DEFAULT_CORNER)
     c.add_argument("--header-corner", help="kit Liberty whose header and axes to use (default: --corner)")
-    c.add_argument("--cells", help="comma-separated kit cell names (default: the inverter sample)")
+    c.add_argument("--cells", help="comma-separated kit cell names (default: the library's cells)")
     c.add_argument("--kit", help="kit name under $PDK_ROOT (default $PDK, else sky130A)")
     c.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
     c.add_argument("--build", default="build")
@@ -152,7 +155,8 @@ def main(argv=None) -> int:
     r.add_argument("--profile", help="the EOL report of this profile (default: the fresh report)")
     r.add_argument("--derate", action="store_true", help="the derate and timed-path report")
     r.add_argument("--build", default="build")
-    r.add_argument("--signoff-dir", default="build/signoff/fresh")
+    r.add_argument("--signoff-dir", help="signoff's output folder (default BUILD/signoff/fresh, or "
+                   "BUILD/signoff/aged with --profile)")
     r.add_argument("--summary", help="default BUILD/char/CORNER/summary.json")
     r.add_argument("--corner", default=DEFAULT_CORNER)
     r.add_argument("--out", help="default reports/fresh_CORNER.md or reports/eol_PROFILE_CORNER.md")
@@ -163,7 +167,7 @@ def main(argv=None) -> int:
     r.set_defaults(fn=cmd_report)
     a = sub.add_parser("age", help="age cells by a mission profile and write the EOL Liberty")
     a.add_argument("--profile", required=True, help="profiles/NAME.toml")
-    a.add_argument("--cells", help="comma-separated kit cell names (default: the inverter sample)")
+    a.add_argument("--cells", help="comma-separated kit cell names (default: the library's cells)")
     a.add_argument("--jobs", type=int, default=None)
     a.add_argument("--netlist", default="extracted",
                    help="the netlists stressed and aged: 'extracted' (default), 'kit' or a template "
@@ -175,11 +179,14 @@ def main(argv=None) -> int:
     a.set_defaults(fn=cmd_age)
     d = sub.add_parser("derate", help="aged/fresh derates for OpenSTA (.csv and .tcl)")
     d.add_argument("--profile", required=True)
-    d.add_argument("--cells", help="comma-separated kit cell names (default: the inverter sample)")
+    d.add_argument("--cells", help="comma-separated kit cell names (default: the library's cells)")
     d.add_argument("--build", default="build")
     d.set_defaults(fn=cmd_derate)
     t = sub.add_parser("paths", help="Yosys mapping, OpenSTA with SDF, and the timed-path gate")
     t.add_argument("--profile", required=True)
+    t.add_argument("--cells", help="comma-separated kit cell names, the cells the run characterised: "
+                   "the chains of these cells are timed (default: the library's cells)")
+    t.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
     t.add_argument("--build", default="build")
     t.set_defaults(fn=cmd_paths)
     p = sub.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from bondbreak.aging import flow, ledger, netlist, profile, stress
+from bondbreak.aging import devices, flow, ledger, netlist, profile, stress
 from bondbreak.kit import catalogue
 from bondbreak.kit.header import read_header
 from bondbreak.kit.paths import open_kit
@@ -84,20 +84,27 @@ def test_dc_on_inverter_ages_nothing_in_its_holds(extracted):
     assert pmos.hold_rate[(0,)] == 1.0 and pmos.hold_rate[(1,)] == 0.0   # NBTI while A is low
 
 
-def test_nor3_walk_gives_each_nmos_one_hcd_event(extracted):
+def test_nor3_each_nmos_ages_only_on_its_own_gate_pin_rising_from_000(extracted):
+    # nor3_1's output falls only on leaving 000, through the one NMOS whose gate the rising input
+    # drives (the other two stay off): each NMOS's non-zero edges are exactly its own pin rising from
+    # 000, the pin found from the netlist's gate net among the subcircuit's ports
     kit = open_kit()
     p = profile.load(PROFILES / "hand.toml")
     cell = catalogue.load()["sky130_fd_sc_hd__nor3_1"]
-    res = stress.run(cell, extracted(cell.name), kit.model_lib, "tt", p,
+    path = extracted(cell.name)
+    res = stress.run(cell, path, kit.model_lib, "tt", p,
                      read_header(kit.liberty(CORNER)).attrs, BUILD, kit.spinit.read_text())
-    nmos = [d for d in res.devices if d.polarity == "nmos"]
-    assert len(nmos) == 3
-    for d in nmos:
-        (k,) = [i for i, x in enumerate(d.edge) if x > 0]
-        e = res.edges[k]
-        # the output falls only on leaving 000
-        assert e.before == (0, 0, 0) and e.direction == "rise"
-    assert sorted(res.edges[[i for i, x in enumerate(d.edge) if x > 0][0]].pin for d in nmos) == [0, 1, 2]
+    ports = devices.ports_of(path, cell.name)
+    nmos = [d for d in devices.devices(path, cell.name) if d.polarity == "nmos"]
+    assert len(nmos) == 3 and all(d.g in ports for d in nmos)
+    pin_of = {d.name: cell.inputs.index(d.g) for d in nmos}
+    assert sorted(pin_of.values()) == [0, 1, 2]
+    aged_edges = {d.name: [k for k, x in enumerate(d.edge) if x > 0] for d in res.devices}
+    for name, pin in pin_of.items():
+        own = [k for k, e in enumerate(res.edges)
+               if e.before == (0, 0, 0) and e.pin == pin and e.direction == "rise"]
+        assert len(own) == 1
+        assert aged_edges[name] == own, (name, cell.inputs[pin])
 
 
 def test_nor3_a_age_at_probability_0_1_against_a_hand_weighted_sum(extracted):

@@ -1,8 +1,9 @@
 """Input pin capacitance against a second method: the mean of small-signal C(V) over the swing.
 
 The charge over a full ramp between settled states equals the integral of the quasi-static C(V), so
-both methods must agree within 5 % on inv_1's extracted netlist (the plan's bound for this figure); on a known
-5 fF capacitor both must give 5 fF.
+both methods must agree within 5 % on inv_1's extracted netlist (the plan's bound for this figure) and
+on one pin of each stacked cell, with the side inputs the characteriser holds; on a known 5 fF
+capacitor both must give 5 fF.
 """
 
 from pathlib import Path
@@ -10,11 +11,18 @@ from pathlib import Path
 import pytest
 
 from bondbreak.char import delay, pincap, pincap_ac
+from bondbreak.char.arcs import Session
+from bondbreak.char.cell import Characteriser
+from bondbreak.char.corner import parse_corner
+from bondbreak.kit import catalogue
+from bondbreak.kit.header import read_header
 from bondbreak.kit.netlist import subckt_ports
 from bondbreak.kit.paths import open_kit
 from bondbreak.spice.run import run_deck
 
 CASES = Path(__file__).parent.parent / "cases"
+BUILD = Path(__file__).resolve().parents[2] / "build/tests"
+CORNER = "tt_025C_1v80"
 
 
 def inv1_stimulus(netlist):
@@ -27,16 +35,55 @@ def inv1_stimulus(netlist):
         in_pct=50, out_pct=50, lo_pct=20, hi_pct=80, derate=1.0)
 
 
-def test_inv_1_charge_over_swing_matches_small_signal_mean(tmp_path, extracted):
+def test_inv_1_charge_over_swing_matches_small_signal_mean(extracted):
     kit, st = inv1_stimulus(extracted("sky130_fd_sc_hd__inv_1"))
     init = kit.spinit.read_text()
-    charge = pincap.parse(run_deck(pincap.deck(st, 0.01, 0.0005), "tran", tmp_path, init).log, 1.8)
+    charge = pincap.parse(run_deck(pincap.deck(st, 0.01, 0.0005), "tran/inv_1", BUILD, init).log, 1.8)
     small = pincap_ac.mean_capacitance_pf(
-        run_deck(pincap_ac.deck(st, 0.0005), "ac", tmp_path, init).log, 1.8)
+        run_deck(pincap_ac.deck(st, 0.0005), "ac/inv_1", BUILD, init).log, 1.8)
     mean_charge = (charge["rise"] + charge["fall"]) / 2
     assert mean_charge == pytest.approx(small, rel=0.05)
     # the two would be a factor of 2 apart if the swing or an edge were counted twice
     assert 0.0015 < small < 0.003
+
+
+@pytest.mark.parametrize("cell,pin", [("sky130_fd_sc_hd__nor3_1", "B"), ("sky130_fd_sc_hd__a2bb2oi_1", "B1"),
+                                      ("sky130_fd_sc_hd__mux2i_2", "S")])
+def test_stacked_cell_pin_charge_over_swing_matches_small_signal_mean(cell, pin, extracted):
+    # the characteriser's own figure (its capacitance task: the largest over the side states that
+    # sensitise the pin's arc, at the smallest table slew and load) against the small-signal method
+    # in each of those states, with the same stimulus
+    kit, corner = open_kit(), parse_corner(CORNER)
+    path = extracted(cell)
+    ch = Characteriser(kit, read_header(kit.liberty(CORNER), [cell]), corner, BUILD, 1,
+                       netlist=str(path.parent / "{cell}.spice"))
+    entry = catalogue.load()[cell]
+    plan = ch._plan(entry)
+    charge = ch._cap_task(entry, pin, plan)()
+    arc = next(a for a in plan["arcs"] if a.related_pin == pin)
+    slews, loads = plan["grids"][plan["arcs"].index(arc)]
+    per_state = {}
+    for sess in arc.sessions:
+        if sess.side in per_state:
+            continue
+        st = ch.stimulus(entry, arc, Session("rise", sess.output_edge, sess.side))
+        side = "".join(f"_{p}{v}" for p, v in sess.side)
+        ran = BUILD / "runs" / CORNER / f"{cell}_cap_{pin}{side}" / "try0" / "deck.sp"
+        assert ran.read_text() == pincap.deck(st, slews[0], loads[0])   # the same stimulus, side inputs
+        # the same deck run again: the cache gives the characteriser's own log
+        mine = pincap.parse(run_deck(pincap.deck(st, slews[0], loads[0]), f"cap2/{cell}/{pin}{side}", BUILD,
+                                     ch.spiceinit).log, corner.vdd)
+        small = pincap_ac.mean_capacitance_pf(
+            run_deck(pincap_ac.deck(st, loads[0]), f"ac/{cell}/{pin}{side}", BUILD, ch.spiceinit).log,
+            corner.vdd)
+        per_state[sess.side] = (mine, small)
+    for side, (mine, small) in per_state.items():
+        assert (mine["rise"] + mine["fall"]) / 2 == pytest.approx(small, rel=0.05), side
+    assert charge == pincap.largest({side: mine for side, (mine, _s) in per_state.items()})
+    # the product's figure is the largest state's; in each of these pins the largest state is the same
+    # by both methods, so the mean of its rise and fall meets the largest small-signal value
+    assert (charge["rise"] + charge["fall"]) / 2 == pytest.approx(max(s for _m, s in per_state.values()),
+                                                                  rel=0.05)
 
 
 def test_known_capacitor_by_small_signal(tmp_path):

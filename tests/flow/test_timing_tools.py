@@ -1,66 +1,177 @@
-"""Yosys maps a small design with each committed library and OpenSTA times it, reading its own SDF
-back, with no warning; missing or garbled inputs fail."""
+"""Yosys maps synth/nor_aoi_mux.v by ABC (to the gate types of the library's classes, then techmapped
+to its cells; synth/map.tcl says why not `abc -liberty`) with a library of the five cells, with the
+library's three (inv_1, inv_8, a2bb2oi_1) and with each committed sample; the mapped netlist holds one
+cell of each class the library holds, and OpenSTA times it, reading its own SDF back, with no warning;
+the check fails with a class missing; a one-class library fails clearly; OpenSTA times a chain
+through the mux2i select with only the output edges its tie-offs allow; missing or garbled inputs fail.
+
+The five-cell library is tests/fixtures/bondbreak_tt_025C_1v80_five_cells.lib (tests/fixtures/README.md)."""
 
 import re
 from pathlib import Path
 
 import pytest
 
-from bondbreak.timing import tools
+from bondbreak.timing import chain, mapped_cells, tools
 
 ROOT = Path(__file__).resolve().parents[2]
-LIBS = sorted((ROOT / "liberty").glob("*.lib"))
-INV1 = "sky130_fd_sc_hd__inv_1"
+FIVE = ROOT / "tests" / "fixtures" / "bondbreak_tt_025C_1v80_five_cells.lib"
+P = "sky130_fd_sc_hd__"
+ALL_CLASSES = ["INV", "NOR3", "A2BB2OI", "MUX2I"]
 
 
-def lib_cells(lib: Path) -> set:
-    return set(re.findall(r'^\s*cell \("([^"]+)"\)', lib.read_text(), re.M))
-
-
-@pytest.mark.parametrize("lib", LIBS, ids=[p.name for p in LIBS])
-def test_yosys_maps_and_opensta_times_with_each_library(tmp_path, lib):
-    assert len(LIBS) >= 2
-    out = tmp_path / "mapped.v"
-    tools.yosys_map(lib, INV1, out, tmp_path / "yosys.log")
-    used = set(re.findall(r"^\s*(\S+) \S+ \($", out.read_text(), re.M)) - {"inv_stage"}
-    assert used and used <= lib_cells(lib)
-    t = tools.sta_time(lib, out, "inv_tree", "a", "y_chain", 0.1, 0.01, tmp_path / "x.sdf",
-                       tmp_path / "sta.log")
-    assert t["rise"] > 0 and t["fall"] > 0
-    assert t["rise_sdf"] == pytest.approx(t["rise"], abs=1e-5)
-    assert t["fall_sdf"] == pytest.approx(t["fall"], abs=1e-5)
-
-
-@pytest.fixture
-def mapped(tmp_path):
-    out = tmp_path / "mapped.v"
-    tools.yosys_map(LIBS[0], INV1, out, tmp_path / "yosys.log")
+def without(lib: Path, cells: list, out: Path) -> Path:
+    """A copy of the Liberty `lib` with the cell groups of `cells` removed."""
+    text = lib.read_text()
+    for cell in cells:
+        start = text.index(f'  cell ("{cell}") {{')
+        depth, k = 0, text.index("{", start)
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            k += 1
+            if depth == 0:
+                break
+        text = text[:start] + text[k:].lstrip("\n")
+    out.write_text(text)
     return out
 
 
-def test_missing_liberty_fails(tmp_path, mapped):
+@pytest.mark.parametrize("cut,classes", [([], ALL_CLASSES),
+                                         ([P + "nor3_1", P + "mux2i_2"], ["INV", "A2BB2OI"])],
+                         ids=["five_cells", "library_cells"])
+def test_abc_maps_with_each_class_and_opensta_times_it(tmp_path, cut, classes):
+    lib = without(FIVE, cut, tmp_path / "lib.lib")
+    assert sorted(mapped_cells.check_classes_for_abc(lib)) == sorted(classes)
+    out = tmp_path / "mapped.v"
+    tools.yosys_map(lib, out, tmp_path / "yosys.log")
+    counts = mapped_cells.check_mapped(out, lib)
+    assert sorted(counts) == sorted(classes)
+    t = tools.sta_time(lib, out, "nor_aoi_mux", "s", "y_mux", 0.1, 0.01, tmp_path / "x.sdf",
+                       tmp_path / "sta.log")
+    assert {i for i, _ in t} == {"rise", "fall"}
+    for v in t.values():
+        assert v["ns"] > 0 and v["sdf_ns"] == pytest.approx(v["ns"], abs=1e-5)
+
+
+def test_check_fails_with_mux2i_removed(tmp_path):
+    lib = without(FIVE, [P + "mux2i_2"], tmp_path / "no_mux.lib")
+    out = tmp_path / "mapped.v"
+    tools.yosys_map(lib, out, tmp_path / "yosys.log")      # the design's mux maps to other cells
+    assert mapped_cells.check_mapped(out, lib)
+    with pytest.raises(mapped_cells.MappingError, match="holds no MUX2I cell"):
+        mapped_cells.check_mapped(out, lib, expect=ALL_CLASSES)
+
+
+def test_one_class_library_fails_clearly(tmp_path):
+    lib = without(FIVE, [P + "nor3_1", P + "a2bb2oi_1", P + "mux2i_2"], tmp_path / "inv.lib")
+    with pytest.raises(mapped_cells.MappingError, match="one cell class"):
+        mapped_cells.check_classes_for_abc(lib)
+    with pytest.raises(mapped_cells.MappingError, match="only inverters"):
+        tools.yosys_map(lib, tmp_path / "m.v", tmp_path / "yosys.log")
+
+
+COMMITTED = sorted((ROOT / "liberty").glob("*.lib"))
+
+
+@pytest.mark.parametrize("lib", COMMITTED, ids=[p.name for p in COMMITTED])
+def test_each_committed_library_maps_with_every_class_it_holds(tmp_path, lib):
+    assert len(COMMITTED) >= 2
+    out = tmp_path / "mapped.v"
+    tools.yosys_map(lib, out, tmp_path / "yosys.log")
+    assert sorted(mapped_cells.check_mapped(out, lib)) == sorted(mapped_cells.library_classes(lib))
+
+
+MUX_S = next(c for c in chain.CHAINS if c.name == "mux2i_S")
+
+
+@pytest.fixture
+def mux_chain(tmp_path):
+    p = tmp_path / "chain.v"
+    p.write_text(chain.verilog(MUX_S))
+    return p
+
+
+def test_opensta_propagates_the_tie_offs_of_the_select_chain(tmp_path, mux_chain):
+    # A0 = 0, A1 = 1: Y = !S in both muxes, an inverter between: input rise gives output fall only
+    t = tools.sta_time(FIVE, mux_chain, MUX_S.top, "in", "out", 0.1, 0.01, tmp_path / "x.sdf",
+                       tmp_path / "sta.log")
+    assert set(t) == {("rise", "fall"), ("fall", "rise")}
+    assert chain.output_edges(MUX_S) == {"rise": "fall", "fall": "rise"}
+
+
+def test_missing_liberty_fails(tmp_path, mux_chain):
     with pytest.raises(tools.ToolError, match="cannot read"):
-        tools.sta_time(tmp_path / "none.lib", mapped, "inv_tree", "a", "y_chain", 0.1, 0.01,
+        tools.sta_time(tmp_path / "none.lib", mux_chain, MUX_S.top, "in", "out", 0.1, 0.01,
                        tmp_path / "x.sdf", tmp_path / "sta.log")
-    with pytest.raises(tools.ToolError):
-        tools.yosys_map(tmp_path / "none.lib", INV1, tmp_path / "m.v", tmp_path / "y.log")
+    with pytest.raises((tools.ToolError, mapped_cells.MappingError), match="cannot read"):
+        tools.yosys_map(tmp_path / "none.lib", tmp_path / "m.v", tmp_path / "y.log")
 
 
-def test_garbled_liberty_fails(tmp_path, mapped):
+def test_garbled_liberty_fails(tmp_path, mux_chain):
     bad = tmp_path / "garbled.lib"
-    text = LIBS[0].read_text()
+    text = FIVE.read_text()
     bad.write_text(text[: len(text) // 2])
     with pytest.raises(tools.ToolError):
-        tools.sta_time(bad, mapped, "inv_tree", "a", "y_chain", 0.1, 0.01, tmp_path / "x.sdf",
+        tools.sta_time(bad, mux_chain, MUX_S.top, "in", "out", 0.1, 0.01, tmp_path / "x.sdf",
                        tmp_path / "sta.log")
 
 
-def test_missing_or_garbled_derate_tcl_fails(tmp_path, mapped):
+def test_missing_or_garbled_derate_tcl_fails(tmp_path, mux_chain):
     with pytest.raises(tools.ToolError, match="cannot read"):
-        tools.sta_time(LIBS[0], mapped, "inv_tree", "a", "y_chain", 0.1, 0.01, tmp_path / "x.sdf",
+        tools.sta_time(FIVE, mux_chain, MUX_S.top, "in", "out", 0.1, 0.01, tmp_path / "x.sdf",
                        tmp_path / "sta.log", derate=tmp_path / "none.tcl")
     bad = tmp_path / "garbled.tcl"
     bad.write_text("set_timing_derate -late -cell_delay -rise [get_lib_cells\n")
     with pytest.raises(tools.ToolError):
-        tools.sta_time(LIBS[0], mapped, "inv_tree", "a", "y_chain", 0.1, 0.01, tmp_path / "x.sdf",
+        tools.sta_time(FIVE, mux_chain, MUX_S.top, "in", "out", 0.1, 0.01, tmp_path / "x.sdf",
                        tmp_path / "sta.log", derate=bad)
+
+
+def test_garbled_opensta_report_fails():
+    good = ("BBPATH rise fall 0.3 0.05\nBBPATH fall rise 0.4 0.06\nBBSDF read back\n"
+            "BBPATH rise fall 0.3 0.05\nBBPATH fall rise 0.4 0.06\n")
+    assert tools.parse_paths(good, "x")[("fall", "rise")] == {"ns": 0.4, "slew_ns": 0.06,
+                                                              "sdf_ns": 0.4}
+    with pytest.raises(tools.ToolError, match="no path from the fall"):
+        tools.parse_paths(re.sub(r"BBPATH fall rise 0.4 0.06\n$", "", good), "x")
+    with pytest.raises(tools.ToolError, match="garbled"):
+        tools.parse_paths(good.replace("0.4 0.06\nBBSDF", "0.4O 0.06\nBBSDF"), "x")
+    with pytest.raises(tools.ToolError, match="no single .BBSDF read back. line"):
+        tools.parse_paths(good.replace("BBSDF read back\n", ""), "x")
+
+
+def evaluate_mapped(text: str, inputs: dict) -> dict:
+    """Net values of a mapped netlist from its cells' catalogue functions (tie-offs 1'h0 / 1'h1)."""
+    from bondbreak.char import boolexpr
+    from bondbreak.kit import catalogue
+    cells = catalogue.load()
+    insts = [(kind, dict(re.findall(r"\.(\w+)\(([^)]*)\)", body)))
+             for kind, body in re.findall(r"^\s*(\S+) \S+ \(\n(.*?)\);", text, re.M | re.S)]
+    assigns = re.findall(r"^\s*assign (\S+) = (\S+);", text, re.M)
+    nets = {**inputs, "1'h0": False, "1'h1": True}
+    for _ in range(len(insts) + len(assigns) + 1):
+        for kind, pins in insts:
+            ins = {p: nets.get(n) for p, n in pins.items() if p != "Y"}
+            if None not in ins.values():
+                nets[pins["Y"]] = boolexpr.evaluate(boolexpr.parse(cells[kind].outputs[0].function), ins)
+        for dst, src in assigns:
+            if src in nets:
+                nets[dst] = nets[src]
+    return nets
+
+
+@pytest.mark.parametrize("cut", [[], [P + "nor3_1", P + "mux2i_2"], [P + "a2bb2oi_1", P + "mux2i_2"]],
+                         ids=["five_cells", "inv_aoi", "inv_nor"])
+def test_mapped_netlist_computes_the_design_for_every_input(tmp_path, cut):
+    # the techmap's tie-offs (nor3 C = 0; a2bb2oi A1_N = 1, A2_N = 0) checked on all 32 input vectors
+    import itertools
+    lib = without(FIVE, cut, tmp_path / "lib.lib")
+    out = tmp_path / "mapped.v"
+    tools.yosys_map(lib, out, tmp_path / "yosys.log")
+    text = out.read_text()
+    for a, b, c, d, s in itertools.product((False, True), repeat=5):
+        nets = evaluate_mapped(text, {"a": a, "b": b, "c": c, "d": d, "s": s})
+        assert nets["y_nor"] == (not (a or b or c))
+        assert nets["y_aoi"] == ((a or b) and not (c and d))
+        assert nets["y_mux"] == (not (b if s else a))
+        assert nets["y_inv"] == (not d)

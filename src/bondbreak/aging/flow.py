@@ -122,7 +122,9 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
               f"devices) done in {time.time() - t0:.1f} s")
         if stage == "netlists":
             continue
-        # 4. the EOL library and the twin, both starting from the fresh library's grids
+        # 4. the EOL library and the twin, both starting from the fresh library's grids. The twin runs
+        #    the very points of the aged run, centres included: each point's stop time and step follow
+        #    from the point before it, so a twin of the grid points alone would measure another noise
         fresh_lib = build / "lib" / "fresh" / f"{corner_name}.lib"
         same_netlists(build / "char" / corner_name / "summary.json", template)
         fresh = read_tables(fresh_lib)
@@ -163,7 +165,9 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             {"counts": {" ".join(k): {"compared": v[0], "not_on_fresh_grid": v[1], "noise_ps": v[2] * 1e3}
                         for k, v in counts.items()},
              "faster": [f.__dict__ for f in found]}, indent=1))
-        listed = {k: v for k, v in pending_rows().items() if k.startswith(f"{FINDING}{name}:")}
+        # the rows of this corner's cells: a run of a sample leaves the other cells' rows alone
+        listed = {k: v for k, v in pending_rows().items()
+                  if any(k.startswith(f"{FINDING}{name}:{c}:") for c in names)}
         stale = compare.stale_rows(rows_found, listed) if pending_check else []
         for line in stale:
             print(f"bondbreak age: {line}", file=sys.stderr)

@@ -114,11 +114,16 @@ def parse_ops(log: str, states, vecs) -> dict:
         m = _OP.match(line.strip())
         if m:
             cur = tuple(int(c) for c in m.group(1))
+            if cur in out:
+                raise ValueError(f"operating point {cur} printed twice")
             out[cur] = {}
             continue
         m = _VALUE.match(line.strip())
         if m and cur is not None:
-            out[cur][m.group(1).lower()] = float(m.group(2))
+            name = m.group(1).lower()
+            if name in out[cur]:
+                raise ValueError(f"operating point {cur}: {name} printed twice")
+            out[cur][name] = float(m.group(2))
     for s in states:
         if s not in out:
             raise ValueError(f"no operating point printed for state {s}")

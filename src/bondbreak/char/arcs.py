@@ -72,14 +72,28 @@ def cell_arcs(cell) -> list[Arc]:
     return arcs
 
 
-def slowest(values_by_session: dict, pick=max):
-    """The slowest value across sessions at one table point: the largest (delay or transition).
+def slowest_of(values_by_session: dict) -> tuple:
+    """The slowest session at one table point and its value: the largest (delay or transition).
 
-    `values_by_session` maps a session to its value; a missing value is an error, never skipped.
-    """
+    `values_by_session` maps a session to its value; a missing value is an error, never skipped. Of
+    equal values the first session in the mapping's order is named."""
     if not values_by_session:
         raise ValueError("no session values to pick from")
+    best = None
     for session, value in values_by_session.items():
         if value is None:
             raise ValueError(f"session {session} has no value")
-    return pick(values_by_session.values())
+        if best is None or value > best[1]:
+            best = (session, value)
+    return best
+
+
+def slowest(values_by_session: dict) -> float:
+    """The slowest value across sessions at one table point (see slowest_of)."""
+    return slowest_of(values_by_session)[1]
+
+
+def state_label(session: Session, pin: str) -> str:
+    """A session's side state and input edge in words, e.g. 'B=0 C=0, A rise'."""
+    side = " ".join(f"{p}={v}" for p, v in session.side)
+    return f"{side + ', ' if side else ''}{pin} {session.input_edge}"

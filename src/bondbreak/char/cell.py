@@ -19,7 +19,7 @@ from ..kit.lef import cell_area_um2
 from ..kit.netlist import subckt_ports
 from ..spice.run import run_deck
 from . import delay, grid, pincap
-from .arcs import cell_arcs, slowest
+from .arcs import cell_arcs, slowest, slowest_of, state_label
 from .corner import Corner
 
 MAX_REFINE = 3
@@ -40,6 +40,7 @@ class ArcResult:
     tables: dict = field(default_factory=dict)       # Liberty table name -> Table
     probe_worst: dict = field(default_factory=dict)  # name -> (err, table, direct, slew, load, err/bound)
     misses: dict = field(default_factory=dict)       # name -> [(row, column, table, direct)]
+    slowest_states: dict = field(default_factory=dict)  # name -> {state label: grid points it is slowest at}
     refinements: int = 0
 
 
@@ -173,15 +174,24 @@ class Characteriser:
         return plan
 
     def _cap_task(self, cell, pin, plan):
+        """Charge over swing in each side state that sensitises the pin's arc; the largest of each
+        edge (pincap.largest)."""
         arc = next((a for a in plan["arcs"] if a.related_pin == pin), None)
         if arc is None:
             raise ValueError(f"{cell.name}: input {pin} has no arc")
-        sess = arc.sessions[0]
-        st = self.stimulus(cell, arc, type(sess)("rise", sess.output_edge, sess.side))
         slews, loads = plan["grids"][plan["arcs"].index(arc)]
-        job = _safe(f"{cell.name}/cap_{pin}")
-        return lambda: pincap.parse(self._runner(job)(pincap.deck(st, slews[0], loads[0]), 0),
-                                    self.corner.vdd)
+        decks = {}
+        for sess in arc.sessions:
+            if sess.side in decks:
+                continue
+            st = self.stimulus(cell, arc, type(sess)("rise", sess.output_edge, sess.side))
+            side = "".join(f"_{p}{v}" for p, v in sess.side)
+            decks[sess.side] = (_safe(f"{cell.name}/cap_{pin}{side}"), pincap.deck(st, slews[0], loads[0]))
+
+        def run():
+            return pincap.largest({side: pincap.parse(self._runner(job)(text, 0), self.corner.vdd)
+                                   for side, (job, text) in decks.items()})
+        return run
 
     def _points(self, slews, loads):
         pts = [delay.Point(s, l) for s in slews for l in loads]
@@ -253,6 +263,8 @@ class Characteriser:
 
     @staticmethod
     def _assemble(arc, grid_axes, by_session: dict) -> ArcResult:
+        """The tables of one arc: at each grid point the slowest session, and the between-point probe
+        at each grid cell's centre (the slowest session there too)."""
         slews, loads = grid_axes
         res = ArcResult(arc)
         xs, ys = grid.centres(slews), grid.centres(loads)
@@ -264,10 +276,17 @@ class Characteriser:
                 name = TABLES[(out_edge, quantity)]
 
                 def at(p, qi=qi, sessions=sessions):
-                    return slowest({s: by_session[s].get(p, (None, None))[qi] for s in sessions})
-                vals = [[at(delay.Point(s, l)) for l in loads] for s in slews]
+                    return slowest_of({s: by_session[s].get(p, (None, None))[qi] for s in sessions})
+                picked = [[at(delay.Point(s, l)) for l in loads] for s in slews]
+                vals = [[v for _s, v in row] for row in picked]
                 res.tables[name] = Table(list(slews), list(loads), vals)
-                direct = {(r, c): at(delay.Point(x, y))
+                counts = {}
+                for row in picked:
+                    for sess, _v in row:
+                        label = state_label(sess, arc.related_pin)
+                        counts[label] = counts.get(label, 0) + 1
+                res.slowest_states[name] = dict(sorted(counts.items(), key=lambda kv: (-kv[1], kv[0])))
+                direct = {(r, c): at(delay.Point(x, y))[1]
                           for r, x in enumerate(xs) for c, y in enumerate(ys)}
                 res.misses[name] = grid.probe_misses(slews, loads, vals, direct)
                 worst = None

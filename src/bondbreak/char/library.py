@@ -74,6 +74,8 @@ def characterise(kit, corner, names, build: Path, jobs: int, out: Path, library:
                       "grid": [len(next(iter(a.tables.values())).index_1),
                                len(next(iter(a.tables.values())).index_2)] if a.tables else None,
                       "index_1": next(iter(a.tables.values())).index_1 if a.tables else None,
+                      "sense": a.arc.timing_sense,
+                      "slowest_states": a.slowest_states,
                       "probe_worst": {k: {"error_ps": v[0] * 1e3, "table_ps": v[1] * 1e3,
                                           "direct_ps": v[2] * 1e3, "slew_ns": v[3], "load_pf": v[4],
                                           "of_bound": v[5]}

@@ -1,5 +1,7 @@
 """Input pin capacitance: charge drawn from the pin's source over a full ramp, divided by the swing,
-rise and fall apart; `capacitance` is their mean."""
+rise and fall apart; `capacitance` is their mean. A pin of a multi-input cell is measured in every
+side state that sensitises its arc (where the output switches with it), and each of rise and fall is
+the largest over those states."""
 
 from __future__ import annotations
 
@@ -37,3 +39,19 @@ def parse(log: str, vdd: float) -> dict:
         if not got[edge] > 0:
             raise ValueError(f"pin capacitance {edge} is not positive: {got[edge]}")
     return got
+
+
+def largest(by_state: dict) -> dict:
+    """{'rise': pF, 'fall': pF}: each the largest over the side states' measurements (state ->
+    {'rise', 'fall'}); a missing state or value fails."""
+    if not by_state:
+        raise ValueError("no side state measured")
+    out = {}
+    for edge in ("rise", "fall"):
+        values = []
+        for state, got in by_state.items():
+            if not isinstance(got, dict) or edge not in got:
+                raise ValueError(f"side state {state}: no {edge} capacitance")
+            values.append(got[edge])
+        out[edge] = max(values)
+    return out

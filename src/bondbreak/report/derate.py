@@ -6,7 +6,7 @@ must be present and complete:
                             floor, points below it, ratio at the profile's slew and load, early and late
                             derate (aging.derate.write_csv)
   BUILD/derate/NAME.tcl     the set_timing_derate lines (aging.derate.tcl_text)
-  BUILD/paths/NAME.json     the timed paths (timing.paths.time_chain)
+  BUILD/paths/NAME.json     the timed paths (timing.paths.time_paths)
   BUILD/lib/fresh/CORNER.lib, BUILD/lib/eol/NAME.lib   the two Liberty files the ratios come from
 
 Output: a Markdown file and, beside it, OUT_STEM_ratios.png, a histogram of aged/fresh cell_rise and
@@ -18,7 +18,8 @@ read back against aging.derate.derates run again on the two Liberty files at the
 load (the profile's): that shows the CSV is of these files and this profile; the ratios themselves
 are tested in tests/test_derate.py. The Tcl is read against the CSV: per lib cell and output edge,
 -late is the greatest late derate over the cell's arcs and -early the least early one. Path error:
-(STA - ngspice) / ngspice, STA without SDF (timing.paths).
+(STA - ngspice) / ngspice per input edge, STA without SDF, per chain, point and case
+(timing.paths).
 """
 
 from __future__ import annotations
@@ -32,6 +33,7 @@ from ..aging.derate import EDGE_OF, FLOOR_PS, FLOOR_SLEW_SHARE, ArcDerate, Derat
     derates
 from ..aging.flow import aged_name
 from ..liberty.reader import read_tables
+from ..timing.paths import POINTS
 from .inputs import ReportInputError, _at, _count_field, _csv_rows, _float_field, _get, _md_table, \
     _need_file, _number, _read_json, _short, _text
 
@@ -249,11 +251,15 @@ def point_ratios(fresh, aged, where: str) -> list[float]:
 
 @dataclass(frozen=True)
 class PathCase:
-    name: str
+    chain: str
+    point: str
+    slew_ns: float
+    load_pf: float
+    name: str               # the case: fresh, eol or fresh_derate
     lib: str
     derate: str
     gated: bool
-    sta_ns: dict            # rise, fall, rise_sdf, fall_sdf
+    sta_ns: dict            # rise, fall, rise_sdf, fall_sdf (by input edge)
     ngspice_ns: dict        # rise, fall
     error_pct: dict         # rise, fall
     worst_edge: str
@@ -263,74 +269,156 @@ class PathCase:
 
 @dataclass(frozen=True)
 class Paths:
-    slew_ns: float
+    slew_ns: float          # the profile's input slew and load
     load_pf: float
-    chain: list
     bound_pct: float
-    cases: dict             # name -> PathCase
+    chains: dict            # name -> {"cells": [...], "output_edge": {...}, "points": {...}}
+    not_run: dict           # chain name -> its cells not in the run
+    entries: list           # PathCase, one per (chain, point, case)
+
+    @property
+    def cells(self) -> list:
+        return list(dict.fromkeys(c for ch in self.chains.values() for c in ch["cells"]))
 
 
 def _tail(path: str, parts: tuple) -> bool:
     return Path(path).parts[-len(parts):] == parts
 
 
+def _read_chains(data: dict, w: str) -> dict:
+    chains = _get(data, "chains", w)
+    if not isinstance(chains, dict) or not chains:
+        raise ReportInputError(f"{w}: 'chains' is empty or not a mapping")
+    out = {}
+    for ch, info in chains.items():
+        at = f"{w}: chains.{ch}"
+        cells = _get(info, "cells", at)
+        if not isinstance(cells, list) or not cells:
+            raise ReportInputError(f"{at}.cells: empty or not a list")
+        edges = _get(info, "output_edge", at)
+        if not isinstance(edges, dict) or set(edges) != set(EDGES) or not set(edges.values()) <= set(EDGES):
+            raise ReportInputError(f"{at}.output_edge: {edges!r} is not an output edge per input edge")
+        points = _get(info, "points", at)
+        if not isinstance(points, dict) or set(points) != set(POINTS):
+            raise ReportInputError(f"{at}.points: {sorted(points) if isinstance(points, dict) else points!r}"
+                                   f", not {', '.join(POINTS)}")
+        pts = {}
+        for p, v in points.items():
+            s = _number(_get(v, "slew_ns", f"{at}.points.{p}"), f"{at}.points.{p}.slew_ns")
+            l = _number(_get(v, "load_pf", f"{at}.points.{p}"), f"{at}.points.{p}.load_pf")
+            if not (s > 0 and l > 0):
+                raise ReportInputError(f"{at}.points.{p}: slew and load must be above 0")
+            pts[p] = (s, l)
+        stages = _get(info, "stages", at)
+        if not isinstance(stages, list) or not stages:
+            raise ReportInputError(f"{at}.stages: empty or not a list")
+        words = []
+        for i, s in enumerate(stages):
+            sat = f"{at}.stages[{i}]"
+            side = _get(s, "side", sat)
+            if not isinstance(side, dict) or any(v not in (0, 1) for v in side.values()):
+                raise ReportInputError(f"{sat}.side: {side!r} is not pins held at 0 or 1")
+            held = " ".join(f"{p}={v}" for p, v in side.items())
+            words.append(f"{_short(_text(_get(s, 'cell', sat), f'{sat}.cell'))} "
+                         f"{_text(_get(s, 'pin', sat), f'{sat}.pin')}->"
+                         f"{_text(_get(s, 'out', sat), f'{sat}.out')}" + (f" ({held})" if held else ""))
+        out[ch] = {"cells": [_text(c, f"{at}.cells[{i}]") for i, c in enumerate(cells)],
+                   "output_edge": edges, "points": pts, "stages": words}
+    return out
+
+
+def _read_entry(c, at: str, chains: dict, corner: str, name: str) -> PathCase:
+    libs = {"fresh": ("lib", "fresh", f"{corner}.lib"), "eol": ("lib", "eol", f"{name}.lib"),
+            "fresh_derate": ("lib", "fresh", f"{corner}.lib")}
+    chain = _text(_get(c, "chain", at), f"{at}.chain")
+    point = _text(_get(c, "point", at), f"{at}.point")
+    case = _text(_get(c, "case", at), f"{at}.case")
+    if chain not in chains:
+        raise ReportInputError(f"{at}: chain {chain!r} is not among the chains")
+    if point not in POINTS:
+        raise ReportInputError(f"{at}: point {point!r} is not one of {', '.join(POINTS)}")
+    if case not in CASES:
+        raise ReportInputError(f"{at}: case {case!r} is not one of {', '.join(CASES)}")
+    at = f"{at} ({chain} {point} {case})"
+    s = _number(_get(c, "slew_ns", at), f"{at}.slew_ns")
+    l = _number(_get(c, "load_pf", at), f"{at}.load_pf")
+    if (s, l) != chains[chain]["points"][point]:
+        raise ReportInputError(f"{at}: slew and load ({s}, {l}) are not those of point {point} of "
+                               f"chain {chain}")
+    lib = _text(_get(c, "lib", at), f"{at}.lib")
+    if not _tail(lib, libs[case]):
+        raise ReportInputError(f"{at}.lib: {lib}, not {'/'.join(libs[case])}")
+    derate = _text(_get(c, "derate", at), f"{at}.derate", empty=True)
+    if case == "fresh_derate" and not _tail(derate, ("derate", f"{name}.tcl")):
+        raise ReportInputError(f"{at}.derate: {derate!r}, not derate/{name}.tcl")
+    if case != "fresh_derate" and derate:
+        raise ReportInputError(f"{at}.derate: {derate!r}; this case takes no derate")
+    gated = _get(c, "gated", at)
+    if not isinstance(gated, bool):
+        raise ReportInputError(f"{at}.gated: {gated!r} is not true or false")
+    if gated != GATED[case]:
+        raise ReportInputError(f"{at}.gated: {gated}; the {case} case is "
+                               f"{'gated' if GATED[case] else 'a figure, not gated'}")
+    sta = {k: _number(_get(_get(c, "sta_ns", at), k, f"{at}.sta_ns"), f"{at}.sta_ns.{k}")
+           for k in ("rise", "fall", "rise_sdf", "fall_sdf")}
+    spice = {k: _number(_get(_get(c, "ngspice_ns", at), k, f"{at}.ngspice_ns"),
+                        f"{at}.ngspice_ns.{k}") for k in EDGES}
+    err = {k: _number(_get(_get(c, "error_pct", at), k, f"{at}.error_pct"), f"{at}.error_pct.{k}")
+           for k in EDGES}
+    for k in EDGES:
+        if not spice[k] > 0:
+            raise ReportInputError(f"{at}.ngspice_ns.{k}: {spice[k]} is no path delay")
+        computed = (sta[k] - spice[k]) / spice[k] * 100
+        if abs(err[k] - computed) > PCT_TOL:
+            raise ReportInputError(f"{at}.error_pct.{k}: {err[k]}, but (STA - ngspice) / ngspice "
+                                   f"gives {computed}")
+    edge = _text(_get(c, "worst_edge", at), f"{at}.worst_edge")
+    worst = _number(_get(c, "worst_pct", at), f"{at}.worst_pct")
+    if edge not in EDGES or worst != err[edge] or abs(worst) < max(abs(e) for e in err.values()):
+        raise ReportInputError(f"{at}: worst_edge {edge!r}, worst_pct {worst} is not the error of "
+                               f"largest magnitude")
+    netlists = _text(_get(c, "netlists", at), f"{at}.netlists")
+    return PathCase(chain, point, s, l, case, lib, derate, gated, sta, spice, err, edge, worst,
+                    netlists)
+
+
 def read_paths(path: Path, corner: str, name: str) -> Paths:
-    """The timed-path results; each error is recomputed from its STA and ngspice delays."""
+    """The timed-path results: one entry per chain, point and case, each error recomputed from its STA
+    and ngspice delays; a run that failed, or an entry missing, raises."""
     data = _read_json(path, "timed paths")
     w = str(path)
-    slew_ns = _number(_get(data, "slew_ns", w), f"{w}: slew_ns")
-    load_pf = _number(_get(data, "load_pf", w), f"{w}: load_pf")
+    profile = _get(data, "profile_point", w)
+    slew_ns = _number(_get(profile, "slew_ns", f"{w}: profile_point"), f"{w}: profile_point.slew_ns")
+    load_pf = _number(_get(profile, "load_pf", f"{w}: profile_point"), f"{w}: profile_point.load_pf")
     bound = _number(_get(data, "bound_pct", w), f"{w}: bound_pct")
     if not (slew_ns > 0 and load_pf > 0 and bound > 0):
         raise ReportInputError(f"{path}: slew_ns, load_pf and bound_pct must be above 0")
-    chain = _get(data, "chain", w)
-    if not isinstance(chain, list) or not chain:
-        raise ReportInputError(f"{path}: 'chain' is empty or not a list")
-    chain = [_text(c, f"{w}: chain[{i}]") for i, c in enumerate(chain)]
-    cases = _get(data, "cases", w)
-    if not isinstance(cases, dict) or set(cases) != set(CASES):
-        raise ReportInputError(f"{path}: cases {sorted(cases) if isinstance(cases, dict) else cases!r}, "
-                               f"not {', '.join(CASES)}")
-    libs = {"fresh": ("lib", "fresh", f"{corner}.lib"), "eol": ("lib", "eol", f"{name}.lib"),
-            "fresh_derate": ("lib", "fresh", f"{corner}.lib")}
-    out = {}
-    for case in CASES:
-        c, at = cases[case], f"{w}: cases.{case}"
-        lib = _text(_get(c, "lib", at), f"{at}.lib")
-        if not _tail(lib, libs[case]):
-            raise ReportInputError(f"{at}.lib: {lib}, not {'/'.join(libs[case])}")
-        derate = _text(_get(c, "derate", at), f"{at}.derate", empty=True)
-        if case == "fresh_derate" and not _tail(derate, ("derate", f"{name}.tcl")):
-            raise ReportInputError(f"{at}.derate: {derate!r}, not derate/{name}.tcl")
-        if case != "fresh_derate" and derate:
-            raise ReportInputError(f"{at}.derate: {derate!r}; this case takes no derate")
-        gated = _get(c, "gated", at)
-        if not isinstance(gated, bool):
-            raise ReportInputError(f"{at}.gated: {gated!r} is not true or false")
-        if gated != GATED[case]:
-            raise ReportInputError(f"{at}.gated: {gated}; the {case} case is "
-                                   f"{'gated' if GATED[case] else 'a figure, not gated'}")
-        sta = {k: _number(_get(_get(c, "sta_ns", at), k, f"{at}.sta_ns"), f"{at}.sta_ns.{k}")
-               for k in ("rise", "fall", "rise_sdf", "fall_sdf")}
-        spice = {k: _number(_get(_get(c, "ngspice_ns", at), k, f"{at}.ngspice_ns"),
-                            f"{at}.ngspice_ns.{k}") for k in EDGES}
-        err = {k: _number(_get(_get(c, "error_pct", at), k, f"{at}.error_pct"), f"{at}.error_pct.{k}")
-               for k in EDGES}
-        for k in EDGES:
-            if not spice[k] > 0:
-                raise ReportInputError(f"{at}.ngspice_ns.{k}: {spice[k]} is no path delay")
-            computed = (sta[k] - spice[k]) / spice[k] * 100
-            if abs(err[k] - computed) > PCT_TOL:
-                raise ReportInputError(f"{at}.error_pct.{k}: {err[k]}, but (STA - ngspice) / ngspice "
-                                       f"gives {computed}")
-        edge = _text(_get(c, "worst_edge", at), f"{at}.worst_edge")
-        worst = _number(_get(c, "worst_pct", at), f"{at}.worst_pct")
-        if edge not in EDGES or worst != err[edge] or abs(worst) < max(abs(e) for e in err.values()):
-            raise ReportInputError(f"{at}: worst_edge {edge!r}, worst_pct {worst} is not the error of "
-                                   f"largest magnitude")
-        netlists = _text(_get(c, "netlists", at), f"{at}.netlists")
-        out[case] = PathCase(case, lib, derate, gated, sta, spice, err, edge, worst, netlists)
-    return Paths(slew_ns, load_pf, chain, bound, out)
+    failed = _get(data, "failed", w)
+    if not isinstance(failed, list):
+        raise ReportInputError(f"{path}: 'failed' is not a list")
+    if failed:
+        f = failed[0]
+        raise ReportInputError(f"{path}: {len(failed)} timed-path runs failed, the first "
+                               f"{f.get('chain')} at {f.get('point')}: {f.get('error')}")
+    not_run = _get(data, "not_run", w)
+    if not isinstance(not_run, dict):
+        raise ReportInputError(f"{path}: 'not_run' is not a mapping")
+    chains = _read_chains(data, w)
+    raw = _get(data, "paths", w)
+    if not isinstance(raw, list) or not raw:
+        raise ReportInputError(f"{path}: 'paths' is empty or not a list")
+    entries, seen = [], set()
+    for i, c in enumerate(raw):
+        e = _read_entry(c, f"{w}: paths[{i}]", chains, corner, name)
+        key = (e.chain, e.point, e.name)
+        if key in seen:
+            raise ReportInputError(f"{path}: paths[{i}]: {' '.join(key)} listed twice")
+        seen.add(key)
+        entries.append(e)
+    absent = [(ch, p, c) for ch in chains for p in POINTS for c in CASES if (ch, p, c) not in seen]
+    if absent:
+        raise ReportInputError(f"{path}: no entry for {' '.join(absent[0])} ({len(absent)} missing)")
+    return Paths(slew_ns, load_pf, bound, chains, not_run, entries)
 
 
 # ---------------------------------------------------------------- histogram
@@ -394,18 +482,28 @@ def _derate_rows(rows: list[ArcDerate]) -> list[list[str]]:
 
 def _path_rows(paths: Paths) -> list[list[str]]:
     out = []
-    for c in paths.cases.values():
-        lib = f"`{c.lib}`" + (f" + `{c.derate}`" if c.derate else "")
+    for c in paths.entries:
+        lib = "fresh" if c.name == "fresh" else "EOL" if c.name == "eol" else "fresh + derate Tcl"
         if c.gated:
-            gate = (f"gated (bound {paths.bound_pct:g} %): "
-                    f"{'within' if abs(c.worst_pct) <= paths.bound_pct else 'beyond'}")
+            gate = f"{'within' if abs(c.worst_pct) <= paths.bound_pct else '**beyond**'}"
         else:
-            gate = "a figure, not a bound"
-        out.append([c.name, lib, c.netlists,
-                     f"{c.sta_ns['rise'] * 1e3:.3f}", f"{c.sta_ns['fall'] * 1e3:.3f}",
-                     f"{c.ngspice_ns['rise'] * 1e3:.3f}", f"{c.ngspice_ns['fall'] * 1e3:.3f}",
-                     f"{c.error_pct['rise']:+.2f}", f"{c.error_pct['fall']:+.2f}",
-                     f"{c.worst_pct:+.2f} ({c.worst_edge})", gate])
+            gate = "figure"
+        out.append([c.chain, c.point, _at(c.slew_ns, c.load_pf), c.name, lib, c.netlists,
+                    f"{c.sta_ns['rise'] * 1e3:.3f}", f"{c.sta_ns['fall'] * 1e3:.3f}",
+                    f"{c.ngspice_ns['rise'] * 1e3:.3f}", f"{c.ngspice_ns['fall'] * 1e3:.3f}",
+                    f"{c.error_pct['rise']:+.2f}", f"{c.error_pct['fall']:+.2f}",
+                    f"{c.worst_pct:+.2f} ({c.worst_edge})", gate])
+    return out
+
+
+def _chain_lines(paths: Paths) -> list[str]:
+    out = []
+    for ch, info in paths.chains.items():
+        edges = ", ".join(f"input {e} -> output {o}" for e, o in info["output_edge"].items())
+        out.append(f"- {ch}: {' -> '.join(info['stages'])}; {edges}")
+    for ch, cells in paths.not_run.items():
+        out.append(f"- {ch}: not part of this run ({', '.join(_short(c) for c in cells)} not "
+                   f"characterised)")
     return out
 
 
@@ -430,7 +528,7 @@ def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, 
         raise ReportInputError(f"{tcl_path}: get_lib_cells names library {library}, but {fresh_lib} "
                                f"is library {fresh_library}")
     paths = read_paths(paths_path, corner, name)
-    missing = sorted({c for c in paths.chain} - {cell for cell, _ in tcl})
+    missing = sorted(set(paths.cells) - {cell for cell, _ in tcl})
     if missing:
         raise ReportInputError(f"{paths_path}: chain cells {missing} have no derate in {tcl_path}")
     fresh = read_tables(_need_file(fresh_lib, "fresh Liberty"))
@@ -477,22 +575,30 @@ def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, 
            f"greatest late derate and -early the least early derate over the cell's arcs; each equals "
            f"the value the CSV gives."]
 
-    chain = " -> ".join(_short(c) for c in paths.chain)
-    sdf_ps = max(abs(c.sta_ns[f"{e}_sdf"] - c.sta_ns[e]) * 1e3
-                 for c in paths.cases.values() for e in EDGES)
+    sdf_ps = max(abs(c.sta_ns[f"{e}_sdf"] - c.sta_ns[e]) * 1e3 for c in paths.entries for e in EDGES)
+    gated = [c for c in paths.entries if c.gated]
+    beyond = [c for c in gated if abs(c.worst_pct) > paths.bound_pct]
+    top = max(gated, key=lambda c: abs(c.worst_pct))
     md += ["", "## Timed paths", "",
-           f"From `{paths_path}`: the chain {chain} ({len(paths.chain)} cells), input slew "
-           f"{paths.slew_ns:g} ns, load {paths.load_pf:g} pF, timed by OpenSTA with each library and "
-           f"simulated by ngspice on the matching transistor netlists. Error: (STA - ngspice) / ngspice "
-           f"per output edge; worst: the error of larger magnitude. With the SDF read back, OpenSTA's "
-           f"path delays differ from those below by at most {sdf_ps:.3f} ps.", ""]
-    md += _md_table(["case", "library (+ derate file)", "ngspice on", "STA rise (ps)", "STA fall (ps)",
-                     "ngspice rise (ps)", "ngspice fall (ps)", "error rise (%)", "error fall (%)",
-                     "worst (%)", "gate"], _path_rows(paths))
+           f"From `{paths_path}`: each chain timed by OpenSTA with each library and simulated by ngspice "
+           f"on the matching transistor netlists, at the profile's input slew and load "
+           f"{_at(paths.slew_ns, paths.load_pf)} and at the four corners of the tables (smallest and "
+           f"largest index_1 of the first stage's arc, index_2 of the last stage's arc). Error: "
+           f"(STA - ngspice) / ngspice per input edge; worst: the error of larger magnitude. With the "
+           f"SDF read back, OpenSTA's path delays differ from those below by at most {sdf_ps:.3f} ps.",
+           "", "Chains (side inputs held at the constants that sensitise each stage):", ""]
+    md += _chain_lines(paths)
+    md += ["", f"Gated paths (fresh and eol): {len(gated)}, of which {len(beyond)} beyond "
+           f"{paths.bound_pct:g} %; the worst {top.worst_pct:+.2f} % ({top.chain}, {top.point}, "
+           f"{top.name}, {top.worst_edge} input).", ""]
+    md += _md_table(["chain", "point", "slew, load", "case", "library", "ngspice on", "STA rise (ps)",
+                     "STA fall (ps)", "ngspice rise (ps)", "ngspice fall (ps)", "error rise (%)",
+                     "error fall (%)", "worst (%)", "gate"], _path_rows(paths))
     md += ["", f"The fresh and eol cases are an accuracy gate: worst error at most "
            f"{paths.bound_pct:g} % in magnitude. The fresh_derate case, the fresh library with "
            f"`{tcl_path.name}` against ngspice on the aged netlists, is reported as a figure and is not "
-           f"claimed as a bound: set_timing_derate scales cell delays and does not scale slews."]
+           f"claimed as a bound: set_timing_derate scales cell delays and does not scale slews. Rise "
+           f"and fall name the input edge."]
 
     md += ["", "## Aged / fresh, every point above the floor", "",
            "From the two Liberty files: one panel per table (cell_rise, cell_fall), cells overlaid "

@@ -431,7 +431,8 @@ def _ratio_rows(ratios: list[TableRatios]) -> list[list[str]]:
     return rows
 
 
-def write_eol_report(build: Path, profile_name: str, corner: str, out: Path, run: str) -> None:
+def write_eol_report(build: Path, profile_name: str, corner: str, out: Path, run: str,
+                     signoff_dir: Path | None = None) -> None:
     """Write the Markdown report `out` and `<out stem>_ratios.png` beside it; every figure must be found
     in the inputs, or this raises, naming the file, before anything is written."""
     run = _text(run, "run (words naming the command and date)")
@@ -444,7 +445,7 @@ def write_eol_report(build: Path, profile_name: str, corner: str, out: Path, run
     summary_path = folder / "summary.json"
     fresh_lib = build / "lib" / "fresh" / f"{corner}.lib"
     eol_lib = build / "lib" / "eol" / f"{name}.lib"
-    signoff_path = build / "signoff" / "aged" / "report.json"
+    signoff_path = (signoff_dir or build / "signoff" / "aged") / "report.json"
     png = out.with_name(f"{out.stem}_ratios.png")
 
     devices = read_ledger(ledger_path)

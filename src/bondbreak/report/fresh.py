@@ -55,7 +55,7 @@ class ArcError:
     arc: str            # signoff's arc name, e.g. A-Y
     between: bool       # True: a point between grid points; False: a grid point
     table_ps: float
-    ngspice_ps: float   # the element of signoff's list furthest from table_ps
+    ngspice_ps: float   # the slowest (largest) of signoff's values, one per side state
     status: str
     name: str           # signoff's item name
 
@@ -107,11 +107,13 @@ def arc_errors(report: dict, corner: str, where: str) -> list[ArcError]:
         if not isinstance(ngspice, list) or not ngspice:
             raise ReportInputError(f"{at}.ngspice_ps: {ngspice!r} is not a non-empty list")
         values = [_number(v, f"{at}.ngspice_ps[{j}]") for j, v in enumerate(ngspice)]
-        furthest = max(values, key=lambda v: abs(v - table_ps))
-        if furthest == 0:
+        # one value per side state that gives the edge; a table point is the slowest of them (the
+        # largest delay or slew), which is what signoff judges it against
+        slowest = max(values)
+        if slowest == 0:
             raise ReportInputError(f"{at}: ngspice value is 0 ps, so no error in % can be given")
         out.append(ArcError(SIGNOFF_TABLE[(quantity, edge)], cell, arc, len(parts) == 6, table_ps,
-                            furthest, _text(_get(item, "status", at), f"{at}.status"), name))
+                            slowest, _text(_get(item, "status", at), f"{at}.status"), name))
     if not out:
         raise ReportInputError(f"{where}: checks.arcs has no delay or slew item at corner {corner}")
     return out
@@ -126,6 +128,40 @@ def worst_arcs(errors: list[ArcError], where: str) -> dict[str, ArcError]:
             raise ReportInputError(f"{where}: checks.arcs has no {t} item")
         worst[t] = max(mine, key=lambda e: e.of_bound)
     return worst
+
+
+def worst_arcs_per_cell(errors: list[ArcError]) -> dict[tuple, ArcError]:
+    """Per (cell, Liberty table), the item with the largest error as a share of the arc bound."""
+    worst = {}
+    for e in errors:
+        key = (e.cell, e.table)
+        if key not in worst or e.of_bound > worst[key].of_bound:
+            worst[key] = e
+    return worst
+
+
+def slowest_state_rows(summary: dict, where: str) -> list[list[str]]:
+    """Per cell, arc and table: the side state (and input edge) slowest at the most grid points,
+    with its count, and how many states were slowest somewhere."""
+    rows = []
+    for cell, c in _get(summary, "cells", where).items():
+        if c.get("error") is not None:
+            continue
+        for i, a in enumerate(_get(c, "arcs", f"{where}: cells.{cell}")):
+            at = f"{where}: cells.{cell}.arcs[{i}]"
+            states = _get(a, "slowest_states", at)
+            if not isinstance(states, dict) or not states:
+                raise ReportInputError(f"{at}: slowest_states is empty or not an object")
+            for table, counts in states.items():
+                if table not in TABLES or not isinstance(counts, dict) or not counts:
+                    raise ReportInputError(f"{at}.slowest_states: {table!r} -> {counts!r} is not a "
+                                           f"Liberty table with counts")
+                n = {k: _count(v, f"{at}.slowest_states.{table}.{k}") for k, v in counts.items()}
+                top = max(n.items(), key=lambda kv: (kv[1], -list(n).index(kv[0])))
+                rows.append([cell, _text(_get(a, "arc", at), f"{at}.arc"),
+                             _text(_get(a, "sense", at), f"{at}.sense"), table, top[0],
+                             f"{top[1]} of {sum(n.values())}", str(len(n))])
+    return rows
 
 
 @dataclass(frozen=True)
@@ -405,6 +441,15 @@ def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str,
     md += _md_table(["table", "items", "cell", "arc", "point", "table (ps)", "ngspice (ps)",
                      "error (ps)", "error (%)", "bound (ps)", "error / bound", "status"], rows)
 
+    md += ["", "Per cell and table, the item with the largest error as a share of the bound:", ""]
+    rows = []
+    for (c, t), w in sorted(worst_arcs_per_cell(errors).items(),
+                            key=lambda kv: (kv[0][0], TABLES.index(kv[0][1]))):
+        rows.append([c, t, w.arc, "between points" if w.between else "on the grid",
+                     f"{w.error_ps:.2f}", f"{w.error_pct:.2f}", f"{w.of_bound:.3f}", w.status])
+    md += _md_table(["cell", "table", "arc", "point", "error (ps)", "error (%)", "error / bound",
+                     "status"], rows)
+
     md += ["", "## Kit reference", "",
            f"The own tables are characterised on {NETLIST_WORDS[kind]}. "
            f"Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives "
@@ -431,6 +476,13 @@ def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str,
            ""]
     md += _md_table(["cell", "arc", "grid", "index_1 (ns)", "refinements", "probe worst / bound",
                      "pin capacitance (fF)", "cell error"], cell_rows)
+
+    md += ["", "## Slowest side state", "",
+           "Each table point is the slowest of the sessions (side state and input edge) that give "
+           "its output edge. Per arc and table: the session slowest at the most grid points, at how "
+           "many of them, and how many sessions were slowest somewhere (from the summary).", ""]
+    md += _md_table(["cell", "arc", "sense", "table", "slowest session", "grid points", "sessions slowest somewhere"],
+                    slowest_state_rows(s, str(summary)))
 
     md += ["", "## Characterisation run", ""]
     md += _md_table(["command", "netlist", "ngspice sessions", "simulated (the rest from the cache)",

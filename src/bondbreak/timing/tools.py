@@ -12,8 +12,12 @@ ROOT = Path(__file__).resolve().parents[3]
 STA_TCL = ROOT / "sta"
 SYNTH_TCL = ROOT / "synth"
 TIMEOUT_S = 600
-_BAD = re.compile(r"\bwarning\b|\berror\b", re.I)
-_PATH = re.compile(r"^BBPATH (rise|fall) (\S+)\s*$", re.M)
+EDGES = ("rise", "fall")
+_BAD = re.compile(r"\bwarnings?\b|\berrors?\b", re.I)
+_PATH = re.compile(r"^BBPATH (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+_SDF_MARK = "BBSDF read back"
+# ABC's abc -liberty needs a short TMPDIR (with TERM unset or dumb and a long TMPDIR it hangs)
+YOSYS_TMPDIR = "/tmp"
 
 
 class ToolError(RuntimeError):
@@ -40,24 +44,54 @@ def _run(cmd: list[str], env: dict, what: str, log_path: Path) -> str:
     return log
 
 
-def yosys_map(lib: Path, cell: str, out: Path, log: Path) -> str:
+def yosys_map(lib: Path, out: Path, log: Path) -> str:
+    """synth/nor_aoi_mux.v mapped by ABC to the gate types of `lib`'s cell classes and techmapped to
+    its cells (synth/map.tcl), written to `out`."""
+    from .mapped_cells import abc_gates
     out.parent.mkdir(parents=True, exist_ok=True)
+    gates, techmap = abc_gates(lib)
+    mapfile = out.with_suffix(".techmap.v")
+    mapfile.write_text(techmap)
     return _run(["yosys", "-c", str(SYNTH_TCL / "map.tcl")],
-                {"LIB": lib, "CELL": cell, "OUT": out, "MAP": out.with_suffix(".techmap.v")},
+                {"LIB": lib, "OUT": out, "GATES": gates, "MAP": mapfile, "TMPDIR": YOSYS_TMPDIR},
                 f"yosys mapping with {lib}", log)
+
+
+def parse_paths(text: str, where: str) -> dict:
+    """{(input edge, output edge): {"ns", "slew_ns", "sdf_ns"}} from the BBPATH lines before and after
+    the SDF read-back; each input edge must reach the output by at least one edge, and the two sets
+    must name the same edges."""
+    if text.count(_SDF_MARK) != 1:
+        raise ToolError(f"{where}: no single '{_SDF_MARK}' line")
+    before, after = text.split(_SDF_MARK)
+    sets = []
+    for part in (before, after):
+        got = {}
+        for m in _PATH.finditer(part):
+            key = (m.group(1), m.group(2))
+            if key[0] not in EDGES or key[1] not in EDGES or key in got:
+                raise ToolError(f"{where}: garbled or repeated BBPATH line {m.group(0)!r}")
+            try:
+                got[key] = (float(m.group(3)), float(m.group(4)))
+            except ValueError as err:
+                raise ToolError(f"{where}: garbled BBPATH line {m.group(0)!r}") from err
+        for edge in EDGES:
+            if not any(k[0] == edge for k in got):
+                raise ToolError(f"{where}: no path from the {edge} of the input")
+        sets.append(got)
+    if set(sets[0]) != set(sets[1]):
+        raise ToolError(f"{where}: edges {sorted(sets[0])} before the SDF read-back, {sorted(sets[1])} "
+                        f"after")
+    return {k: {"ns": v[0], "slew_ns": v[1], "sdf_ns": sets[1][k][0]} for k, v in sets[0].items()}
 
 
 def sta_time(lib: Path, netlist: Path, top: str, frm: str, to: str, slew_ns: float, load_pf: float,
              sdf: Path, log: Path, derate: Path | None = None) -> dict:
-    """{'rise': ns, 'fall': ns, 'rise_sdf': ns, 'fall_sdf': ns}: path arrival by input edge, before
-    and after the SDF round trip."""
+    """OpenSTA's paths from port `frm` to port `to` (sta/time.tcl): {(input edge, output edge): {"ns":
+    arrival, "slew_ns": output transition, "sdf_ns": arrival after the SDF round trip}}, for each
+    edge pair OpenSTA finds a path for."""
     env = {"LIB": lib, "NETLIST": netlist, "TOP": top, "FROM": frm, "TO": to, "SLEW_NS": slew_ns,
            "LOAD_PF": load_pf, "SDF": sdf, "DERATE": derate or ""}
     text = _run(["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL / "time.tcl")], env,
                 f"OpenSTA on {netlist} with {lib}", log)
-    found = _PATH.findall(text)
-    if len(found) != 4 or "BBSDF read back" not in text:
-        raise ToolError(f"OpenSTA on {netlist}: expected four BBPATH lines around the SDF read-back, "
-                        f"found {len(found)} (log {log})")
-    (e1, v1), (e2, v2), (e3, v3), (e4, v4) = found
-    return {e1: float(v1), e2: float(v2), e3 + "_sdf": float(v3), e4 + "_sdf": float(v4)}
+    return parse_paths(text, f"OpenSTA on {netlist} (log {log})")

@@ -8,11 +8,13 @@ exponent 0.17 saturating toward N0, with the two-slope saturation of Eq. 11) com
 "Transistor Degradations in Very Large-Scale-Integrated CMOS Technologies"; the plan is in the
 project's architecture document.
 
-What is built now, on the first two cells, `sky130_fd_sc_hd__inv_1` and `sky130_fd_sc_hd__inv_8` at
-`tt_025C_1v80`:
+What is built now, at `tt_025C_1v80`, in the library: `sky130_fd_sc_hd__inv_1`, `inv_8` and
+`a2bb2oi_1`; `nor3_1` and `mux2i_2` are characterised, aged and signed off too, but left out of the
+library while timed paths through them miss (see "Cells left out"):
 - the fresh characteriser, on each cell's layout as the kit draws it, extracted by the machine's
   `signoff extract` (C only, flat; the netlist `signoff run` simulates with `parasitics = "c"`): arcs
-  from each cell's `function`, delay and transition tables on the kit's axes with every interval split
+  from each cell's `function` (positive, negative and non-unate, each table point the slowest of the
+  side states and input edges that give its output edge), delay and transition tables on the kit's axes with every interval split
   (13 x 13) and slew rows added until the between-point probe's worst grid-cell centre is within 0.8
   of the specification's bound, input pin capacitance, and a Liberty library;
 - ageing by a mission profile (`profiles/*.toml`), on the same extracted netlists: a stress bench that
@@ -20,16 +22,32 @@ What is built now, on the first two cells, `sky130_fd_sc_hd__inv_1` and `sky130_
   shifts (Eq. 11; NBTI saturating toward N0), aged netlists with a DC source in each gate, a
   device-drive gate, the end-of-life (EOL) Liberty through the same characteriser, and the aged arcs
   compared with the fresh ones point by point;
-- derates for OpenSTA (aged / fresh per arc and edge, `set_timing_derate` Tcl), Yosys mapping a small
-  design with each library, OpenSTA timing it and reading its own SDF back, and the timed-path gate:
-  a chain of the cells timed by OpenSTA against ngspice on the same transistor netlists, 10 %.
+- derates for OpenSTA (aged / fresh per arc and edge, `set_timing_derate` Tcl); Yosys mapping a small
+  design that needs NOR, AOI and MUX logic with each library (ABC maps to the gate types of the
+  library's cell classes and a techmap puts its cells in them: `abc -liberty` does not map with these
+  libraries, `signoff/pending` says why), OpenSTA timing it and reading its own SDF back; and the
+  timed-path gate: chains of the cells, side inputs tied to the values that sensitise the path, each
+  timed by OpenSTA against ngspice on the same transistor netlists at the profile's slew and load and
+  at the tables' smallest and largest slew and load, 10 %, fresh and EOL.
 
 The model parameters in `profiles/` are illustrative: the kit ships no ageing data. Everything of the
 brief not built yet stands in `signoff/pending`, one row each.
 
+## Cells left out
+
+A cell whose model misses is left out of the written library and stands in `signoff/pending` by name
+with its measured error. `nor3_1` and `mux2i_2` pass signoff's checks of their own tables (run of
+2026-12-20: `signoff run` on the fresh and the aged library of all five cells, SIGNOFF PASS), but
+timed paths through them miss the 10 % gate at the tables' largest input slew (1.5 ns). The library
+has no `when`: each table point holds the slowest side state and input edge, so a path in a faster
+state is timed too slowly, most for mux2i_2's non-unate `S`, whose `cell_rise` at large slew comes
+from `S` falling; and `nor3_1`, which has one side state, misses by a little over 10 % where its slow
+output drives the next stage. `make left-out` builds the library's cells with the two left out in
+`build/left_out/` and runs the gate there again.
+
 ## The two commands
 
-    make age      # the main job on its default profile: characterise the sample fresh, then age it
+    make age      # the main job on its default profile: characterise the library's cells fresh, then age them
                   # by profiles/ci.toml -> build/lib/fresh/, build/aged/, build/lib/eol/
     make test     # the unit and flow tests
 
@@ -50,7 +68,7 @@ gate.
 ## Sign-off
 
 bondbreak needs the machine's sign-off tool, `signoff`, which also extracts the cells' netlists.
-`make signoff` characterises, ages and derates the sample and runs `signoff run signoff/fresh.toml`
+`make signoff` characterises, ages and derates the library's cells and runs `signoff run signoff/fresh.toml`
 (with `-j $(JOBS)` when `JOBS` is set), which simulates the fresh library again in ngspice on the
 extracted netlists, reads it in OpenSTA and Yosys, compares it with the kit's own tables and the
 committed sample with the one just built, and `signoff run signoff/aged.toml`, which does the same for

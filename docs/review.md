@@ -10,9 +10,9 @@ here runs in CI.
 | finding | what covers it now |
 |---|---|
 | A1 HCD age from the static on-state | Eq. 9 counts only while VDS > VDSAT (`aging/rates.py`). Tests: `tests/test_aged_checks.py` (a DC-on NMOS at VDS of nanovolts ages zero; Eq. 9 under DC stress is rate x time, 2 %), `tests/flow/test_aged_hand.py` (inv_1's holds add no HCD in the stress bench; twice the activity gives twice the AGE, 2 %; the NMOS ledger entry's hold share is 0). |
-| A2 aged at least as slow as fresh, every point | the device-drive gate (`aging/drive.py`: every aged device's \|Idsat\| at \|VGS\| = \|VDS\| = VDD at most the fresh one's; stops the write) and the per-point comparison against fresh with the zero-shift twin's noise on all four tables (`aging/compare.py`); faster points stay in the library and stand in `signoff/pending` as `finding:faster:` rows, which `bondbreak age` compares with its own findings. Tests: `tests/test_aged_checks.py` (the gate and the comparison on unequal values in both orders), `tests/flow/test_aged_one_mechanism.py` (NBTI-only inv_1: cell_fall faster at large slew and small load, listed; HCD-only: cell_rise, listed). |
+| A2 aged at least as slow as fresh, every point | the device-drive gate (`aging/drive.py`: every aged device's \|Idsat\| at \|VGS\| = \|VDS\| = VDD at most the fresh one's; stops the write) and the per-point comparison against fresh with the zero-shift twin's noise on all four tables (`aging/compare.py`); faster points stay in the library and stand in `signoff/pending` as `finding:faster:` rows, which `bondbreak age` compares with its own findings. Tests: `tests/test_aged_checks.py` (the gate and the comparison on unequal values in both orders), `tests/flow/test_aged_one_mechanism.py` (NBTI-only inv_1: cell_fall faster at large slew and small load, listed; HCD-only: cell_rise, listed). On the multi-input cells (run of 2026-12-20, `make full` build): nor3_1, a2bb2oi_1 and mux2i_2 have aged points faster than fresh in most of their transition tables and in some delay tables, each listed as a `finding:faster:` row. |
 | A3 derate ratios at near-zero or negative delays | ratios only where the fresh delay is at least max(2 ps, 10 % of the input slew), differences in ps below it, no derate at or below 0 (`aging/derate.py`). Tests: `tests/test_derate.py` (just below and just above the floor at a small and a large slew; a negative fresh delay never gives a ratio; least and greatest in both orders; a ratio at or below 0 fails), `tests/flow/test_derate_second_sim.py` (inv_1's greatest cell_rise ratio against a second simulation, 2 %). |
-| A4 Gray walk cannot give each input its share | the stress bench walks an Eulerian circuit of the directed input cube (`aging/walk.py`). Tests: `tests/test_walk.py` (every input toggles once each way in every side state, N = 1..4), `tests/flow/test_aged_hand.py` (nor3_1's stress bench gives each of its three NMOS exactly one HCD event, on leaving 000). |
+| A4 Gray walk cannot give each input its share | the stress bench walks an Eulerian circuit of the directed input cube (`aging/walk.py`). Tests: `tests/test_walk.py` (every input toggles once each way in every side state, N = 1..4), `tests/flow/test_aged_hand.py::test_nor3_each_nmos_ages_only_on_its_own_gate_pin_rising_from_000` (each NMOS of nor3_1, mapped to its gate pin from the netlist, ages on exactly one edge: its own pin rising from 000). `tests/flow/test_aged_stack.py`: the stacked PMOS of nor3_1 are stressed in the holds where their gate is low and their source node near VDD (the one nearest the output only in 000), the hand NBTI check of that PMOS (t_eff +0.35 %, gate source +0.06 % against the hand figure, hand profile), the series NMOS of a2bb2oi_1 age only while their own VDS > VDSAT, and mux2i_2 has one ledger row a finger with parallel fingers equal within 1e-3. |
 | A5 LUT `id` in log magnitude breaks at VDS = 0 | not built yet (`brief:lut:*`); the second review's case 3 finds the plan's asinh fix short as well (`brief:lut:first-vds-interval`) |
 | A6 cache keyed on deck text and paths | `spice/run.py` keys on the deck with every `.include`/`.lib` resolved, recursively, to its bytes, the ngspice version and `.spiceinit`. Tests: `tests/flow/test_runner.py` (a changed included file misses the cache; a changed `.spiceinit` misses it; a deck with a syntax error raises and leaves nothing in the cache; a missing include raises). A changed ngspice version was not tried (one version on this machine). |
 | A7 planted faults not caught by the named checks | three `[[fault]]` entries in `signoff/aged.toml` with patches in `tests/faults/`, each with its own command: `nbti_on_nmos` and `half_period` by `make hand-checks` (inv_1's PMOS t_eff and gate source against the hand calculation, 2 %; the NMOS source against its ledger entry; the duty 0.25/0.75 ratio 3^0.17 in both orders), `sign_flipped` by `make drive-gate`. `tests/cases/profiles/hand.toml` is in the power-law regime. Run: `signoff run signoff/aged.toml` caught all three on 2026-12-19 (half_period: t_eff 1.51e8 s against the hand calculation's 3.03e8 s). |
@@ -49,3 +49,9 @@ here runs in CI.
 |---|---|
 | ngspice 45 as built here runs two OpenMP threads per process (its `num_threads`, 2 unless set) whatever `OMP_NUM_THREADS` says; with more runs than cores the spinning threads stalled a clean CI run on two cores (an inv_1 session of about 16 s still running after 12 minutes, its two threads in libgomp) | fixed: every `.spiceinit` that `spice/run.py` writes ends in `set num_threads=1` (one thread per run, seen as one task in /proc). Test: `tests/flow/test_runner.py::test_every_run_asks_ngspice_for_one_thread`. |
 | the zero-shift twin's noise (0.0001 to 0.003 ps on the ci run of the plain netlists; 0.0001 to 0.015 ps on the extracted ones) measures the extra nodes of the aged netlist, not the change of time steps that a shifted netlist brings | still open (`miss:twin-noise-steps`): a probe run on 2026-12-19 characterised inv_1 and inv_8 again with the largest step at transition/80 instead of /100; the tables moved by up to 1.41 ps, at the 79 finding points by at most 0.02 ps, and 5 of the 79 findings are not beyond their point's step change |
+| the library has no `when`: each table point holds the slowest side state and input edge, so OpenSTA times a path in a faster side state too slowly (run of 2026-12-20, `bondbreak paths` on a build of all five cells): through mux2i_2's non-unate `S`, whose `cell_rise` at large slew comes from `S` falling, and through `A0` with `A1` at the other level, at the tables' largest slew (1.5 ns); nor3_1, with one side state, misses by a little over 10 % where its slow output drives the next stage | nor3_1 and mux2i_2 are left out of the library, each standing in `signoff/pending` by name with its measured path errors; `make left-out` measures them again. Both pass signoff's checks of their own tables (fresh and aged, SIGNOFF PASS on 2026-12-20). Conditional arcs (`when`) are the next step the misses point to; the plan's section 3 has none in this release. |
+| signoff's arcs items list one ngspice value per side state; the fresh report took the value furthest from the table as the reference, which on a multi-state arc is the fastest state (a mux2i_2 `S` item read 131 % off while signoff passed it) | the report compares the table with the slowest value, as signoff does (`report/fresh.py::arc_errors`); test `tests/test_report_fresh.py::test_the_slowest_side_state_is_the_reference_in_either_order` |
+| pin capacitance of a multi-input cell depends on the side state: nor3_1 `B` 1.78 to 2.76 fF by the small-signal method over its states (probe of 2026-12-20); the characteriser measured the first sensitising state only | each input is measured in every side state that sensitises its arc and each edge takes the largest (`char/pincap.py::largest`); tests `tests/test_char_failures.py` (both orders, missing state), `tests/flow/test_pincap_second_method.py` (nor3_1 `B`, a2bb2oi_1 `B1`, mux2i_2 `S`: each state against the small-signal method, 5 %) |
+| a stack node between two off transistors floats and keeps the charge of its last edge, while a hold's stress comes from one `.op` (nor3_1, state 101 entered from 100) | open: `miss:hold-floating-stack-node` in `signoff/pending`, with the test kept as a listed miss |
+| `stress.parse_ops` kept the last of two values printed for one vector or state | fixed: a vector or state printed twice fails (`tests/flow/test_aged_stack.py`) |
+| `abc -liberty` does not map with these libraries (ABC's &nf crashes without a buffer and a two-input gate) | open: `brief:yosys-abc-mapping`; `abc -g` with a techmap to the library's cells stands in (synth/map.tcl) |

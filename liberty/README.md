@@ -1,7 +1,7 @@
 # Committed samples
 
 Every file here is generated; none is edited. `make liberty` copies each from the build of the
-default sample (inv_1 and inv_8 at tt_025C_1v80, profile ci), and a `[[rebuilt]]` entry of a signoff
+library's cells (inv_1, inv_8 and a2bb2oi_1 at tt_025C_1v80, profile ci), and a `[[rebuilt]]` entry of a signoff
 configuration compares each with the file the CI run has just built.
 
 | file | generator | built file | compared by |
