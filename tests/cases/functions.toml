@@ -17,7 +17,8 @@ function = "(A B) + B'"
 # A matters only when B = 1; B only when A = 0, where the output is !B (at A = 1 it is 1)
 arcs = { A = ["positive_unate", [[["B", 1]]]], B = ["negative_unate", [[["A", 0]]]] }
 
-# The brief's multi-input cells (functions as in kit/cells.toml); side states worked out by hand.
+# The brief's multi-input cells (functions as in kit/cells.toml); the side states below are read off each
+# function's truth table, written here independently of the code under test.
 [nor3]
 inputs = ["A", "B", "C"]
 function = "(!A&!B&!C)"

@@ -15,15 +15,21 @@ def _floats(value) -> list[float]:
     return [float(x) for x in str(value).replace('"', "").replace("\\", "").split(",") if x.strip()]
 
 
-def read_tables(path: Path) -> dict:
-    """cell -> {(related_pin, pin): {table name: Table}}."""
+def parse(path: Path):
+    """The parsed Liberty file; a missing or garbled file raises ValueError."""
     path = Path(path)
     try:
-        lib = parse_liberty(path.read_text())
+        return parse_liberty(path.read_text())
     except OSError as err:
         raise ValueError(f"{path}: cannot read: {err.strerror}") from err
     except Exception as err:
         raise ValueError(f"{path}: garbled Liberty: {str(err).splitlines()[0][:200]}") from err
+
+
+def read_tables(path: Path) -> dict:
+    """cell -> {(related_pin, pin): {table name: Table}}."""
+    path = Path(path)
+    lib = parse(path)
     out = {}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')

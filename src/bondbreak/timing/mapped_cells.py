@@ -58,15 +58,13 @@ def cell_class(inputs, function: str) -> str:
 def library_cells(lib: Path) -> dict:
     """cell -> class for every cell of the Liberty file with one output pin that has a function; a
     missing or garbled file raises."""
-    from liberty.parser import parse_liberty
+    from ..liberty.reader import parse
 
     lib = Path(lib)
     try:
-        parsed = parse_liberty(lib.read_text())
-    except OSError as err:
-        raise MappingError(f"{lib}: cannot read: {err.strerror}") from err
-    except Exception as err:
-        raise MappingError(f"{lib}: garbled Liberty: {str(err).splitlines()[0][:200]}") from err
+        parsed = parse(lib)
+    except ValueError as err:
+        raise MappingError(str(err)) from err
     out = {}
     for cell in parsed.get_groups("cell"):
         name = str(cell.args[0]).strip('"')
