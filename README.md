@@ -40,9 +40,11 @@ with its measured error. `nor3_1` and `mux2i_2` pass signoff's checks of their o
 2026-12-20: `signoff run` on the fresh and the aged library of all five cells, SIGNOFF PASS), but
 timed paths through them miss the 10 % gate at the tables' largest input slew (1.5 ns). The library
 has no `when`: each table point holds the slowest side state and input edge, so a path in a faster
-state is timed too slowly, most for mux2i_2's non-unate `S`, whose `cell_rise` at large slew comes
-from `S` falling; and `nor3_1`, which has one side state, misses by a little over 10 % where its slow
-output drives the next stage. `make left-out` builds the library's cells with the two left out in
+state is timed too slowly. Most of all through mux2i_2's non-unate `S`: its `cell_fall` holds `S`
+falling with A0 = 1, A1 = 0 at every point, while a path with A0 = 0, A1 = 1 gets its falling output
+from `S` rising, 33 % to 158 % faster (run `make left-out` of 2026-12-20). `nor3_1`, which has one
+side state, misses by a little over 10 % at the largest slew and smallest load, where its slow output
+drives the next stage. `make left-out` builds the library's cells with the two left out in
 `build/left_out/` and runs the gate there again.
 
 ## The two commands

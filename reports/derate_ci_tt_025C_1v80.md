@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_025C_1v80: rm -rf build, then make liberty JOBS=8 (259 s wall on 8 cores), signoff run -j 8 signoff/fresh.toml and signoff run -j 8 signoff/aged.toml, on 2026-12-19
+# Derates and timed paths, ci__tt_025C_1v80: clean build of 2026-12-20: bondbreak char, age (--jobs 3) and derate on inv_1, inv_8, a2bb2oi_1, then signoff run on signoff/fresh.toml and signoff/aged.toml; then bondbreak paths --profile profiles/ci.toml
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| rm -rf build, then make liberty JOBS=8 (259 s wall on 8 cores), signoff run -j 8 signoff/fresh.toml and signoff run -j 8 signoff/aged.toml, on 2026-12-19 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
+| clean build of 2026-12-20: bondbreak char, age (--jobs 3) and derate on inv_1, inv_8, a2bb2oi_1, then signoff run on signoff/fresh.toml and signoff/aged.toml; then bondbreak paths --profile profiles/ci.toml | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
 
 ## Derates per arc and output edge
 
@@ -14,22 +14,84 @@ Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the f
 | sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0315 at (0.01 ns, 0.0008171 pF) | 1.2170 at (0.4286 ns, 0.001335 pF) | 1.0382 | 152 | 17 (worst 35.77 ps) | 1.000000 | 1.217034 |
 | sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0425 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0593 | 182 | 0 | 1.000000 | 1.119849 |
 | sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0124 at (0.01 ns, 0.02275 pF) | 1.0938 at (0.2823 ns, 0.003373 pF) | 1.0369 | 145 | 37 (worst 12.14 ps) | 1.000000 | 1.093847 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0481 at (0.1225 ns, 0.0005 pF) | 1.0937 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.093689 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0411 at (0.01 ns, 0.06959 pF) | 1.1119 at (1.5 ns, 0.0005 pF) | 1.0538 | 169 | 0 | 1.000000 | 1.111877 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0511 at (0.08067 ns, 0.0005 pF) | 1.1030 at (1.5 ns, 0.0005 pF) | 1.0622 | 169 | 0 | 1.000000 | 1.103004 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0845 at (1.5 ns, 0.0007544 pF) | 1.0504 | 169 | 0 | 1.000000 | 1.084508 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise | 1.0567 at (0.05313 ns, 0.0005 pF) | 1.1232 at (1.5 ns, 0.0005 pF) | 1.0650 | 169 | 0 | 1.000000 | 1.123184 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 1.0051 at (0.01 ns, 0.0005 pF) | 1.0286 at (1.5 ns, 0.002591 pF) | 1.0128 | 165 | 4 (worst 4.08 ps) | 1.000000 | 1.028590 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 1.0652 | 169 | 0 | 1.000000 | 1.137189 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0092 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.46 ps) | 1.000000 | 1.131885 |
 
 Aged points not on the fresh grid: none in any row.
 
-`ci__tt_025C_1v80.tcl` holds 8 set_timing_derate lines on library bondbreak_sky130_fd_sc_hd__tt_025C_1v80 (that of `tt_025C_1v80.lib`): per lib cell and output edge, -late is the greatest late derate and -early the least early derate over the cell's arcs; each equals the value the CSV gives.
+`ci__tt_025C_1v80.tcl` holds 12 set_timing_derate lines on library bondbreak_sky130_fd_sc_hd__tt_025C_1v80 (that of `tt_025C_1v80.lib`): per lib cell and output edge, -late is the greatest late derate and -early the least early derate over the cell's arcs; each equals the value the CSV gives.
 
 ## Timed paths
 
-From `build/paths/ci__tt_025C_1v80.json`: the chain inv_1 -> inv_8 -> inv_1 -> inv_1 -> inv_8 -> inv_1 (6 cells), input slew 0.1 ns, load 0.01 pF, timed by OpenSTA with each library and simulated by ngspice on the matching transistor netlists. Error: (STA - ngspice) / ngspice per output edge; worst: the error of larger magnitude. With the SDF read back, OpenSTA's path delays differ from those below by at most 0.002 ps.
+From `build/paths/ci__tt_025C_1v80.json`: each chain timed by OpenSTA with each library and simulated by ngspice on the matching transistor netlists, at the profile's input slew and load (0.1 ns, 0.01 pF) and at the four corners of the tables (smallest and largest index_1 of the first stage's arc, index_2 of the last stage's arc). Error: (STA - ngspice) / ngspice per input edge; worst: the error of larger magnitude. With the SDF read back, OpenSTA's path delays differ from those below by at most 0.002 ps.
 
-| case | library (+ derate file) | ngspice on | STA rise (ps) | STA fall (ps) | ngspice rise (ps) | ngspice fall (ps) | error rise (%) | error fall (%) | worst (%) | gate |
-|---|---|---|---|---|---|---|---|---|---|---|
-| fresh | `build/lib/fresh/tt_025C_1v80.lib` | extracted netlists | 486.302 | 467.634 | 477.844 | 464.781 | +1.77 | +0.61 | +1.77 (rise) | gated (bound 10 %): within |
-| eol | `build/lib/eol/ci__tt_025C_1v80.lib` | aged netlists | 511.476 | 491.504 | 503.547 | 489.086 | +1.57 | +0.49 | +1.57 (rise) | gated (bound 10 %): within |
-| fresh_derate | `build/lib/fresh/tt_025C_1v80.lib` + `build/derate/ci__tt_025C_1v80.tcl` | aged netlists | 567.540 | 544.710 | 503.547 | 489.086 | +12.71 | +11.37 | +12.71 (rise) | a figure, not a bound |
+Chains (side inputs held at the constants that sensitise each stage):
 
-The fresh and eol cases are an accuracy gate: worst error at most 10 % in magnitude. The fresh_derate case, the fresh library with `ci__tt_025C_1v80.tcl` against ngspice on the aged netlists, is reported as a figure and is not claimed as a bound: set_timing_derate scales cell delays and does not scale slews.
+- inv6: inv_1 A->Y -> inv_8 A->Y -> inv_1 A->Y -> inv_1 A->Y -> inv_8 A->Y -> inv_1 A->Y; input rise -> output rise, input fall -> output fall
+- a2bb2oi_A1_N: a2bb2oi_1 A1_N->Y (A2_N=0 B1=0 B2=1) -> inv_1 A->Y -> a2bb2oi_1 A1_N->Y (A2_N=0 B1=0 B2=1); input rise -> output fall, input fall -> output rise
+- a2bb2oi_B1: a2bb2oi_1 B1->Y (A1_N=1 A2_N=0 B2=1) -> inv_1 A->Y -> a2bb2oi_1 B1->Y (A1_N=1 A2_N=0 B2=1); input rise -> output fall, input fall -> output rise
+- nor3_A: not part of this run (nor3_1 not characterised)
+- nor3_C: not part of this run (nor3_1 not characterised)
+- mux2i_A0: not part of this run (mux2i_2 not characterised)
+- mux2i_S: not part of this run (mux2i_2 not characterised)
+
+Gated paths (fresh and eol): 30, of which 0 beyond 10 %; the worst +8.21 % (a2bb2oi_B1, max_slew_min_load, eol, rise input).
+
+| chain | point | slew, load | case | library | ngspice on | STA rise (ps) | STA fall (ps) | ngspice rise (ps) | ngspice fall (ps) | error rise (%) | error fall (%) | worst (%) | gate |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv6 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 486.302 | 467.634 | 477.844 | 464.781 | +1.77 | +0.61 | +1.77 (rise) | within |
+| inv6 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 511.476 | 491.504 | 503.547 | 489.086 | +1.57 | +0.49 | +1.57 (rise) | within |
+| inv6 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 567.540 | 544.710 | 503.547 | 489.086 | +12.71 | +11.37 | +12.71 (rise) | figure |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 379.014 | 395.333 | 370.516 | 389.379 | +2.29 | +1.53 | +2.29 (rise) | within |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 398.789 | 416.617 | 390.732 | 410.950 | +2.06 | +1.38 | +2.06 (rise) | within |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 441.009 | 460.356 | 390.732 | 410.950 | +12.87 | +12.02 | +12.87 (rise) | figure |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh | fresh | extracted netlists | 1711.502 | 976.771 | 1706.520 | 975.530 | +0.29 | +0.13 | +0.29 (rise) | within |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | eol | EOL | aged netlists | 1810.068 | 1018.350 | 1805.640 | 1017.580 | +0.25 | +0.08 | +0.25 (rise) | within |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2062.692 | 1101.325 | 1805.640 | 1017.580 | +14.24 | +8.23 | +14.24 (rise) | figure |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 679.957 | 963.926 | 647.573 | 972.898 | +5.00 | -0.92 | +5.00 (rise) | within |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 744.736 | 1028.597 | 709.943 | 1036.700 | +4.90 | -0.78 | +4.90 (rise) | within |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 772.627 | 1152.907 | 709.943 | 1036.700 | +8.83 | +11.21 | +11.21 (fall) | figure |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh | fresh | extracted netlists | 2012.445 | 1545.365 | 1983.580 | 1559.060 | +1.46 | -0.88 | +1.46 (rise) | within |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | eol | EOL | aged netlists | 2156.014 | 1630.331 | 2124.850 | 1643.350 | +1.47 | -0.79 | +1.47 (rise) | within |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2394.310 | 1793.876 | 2124.850 | 1643.350 | +12.68 | +9.16 | +12.68 (rise) | figure |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 395.739 | 493.652 | 390.615 | 495.238 | +1.31 | -0.32 | +1.31 (rise) | within |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 418.196 | 523.919 | 412.423 | 525.740 | +1.40 | -0.35 | +1.40 (rise) | within |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 447.443 | 564.732 | 412.423 | 525.740 | +8.49 | +7.42 | +8.49 (rise) | figure |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 317.768 | 309.164 | 312.125 | 310.655 | +1.81 | -0.48 | +1.81 (rise) | within |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 337.889 | 326.818 | 331.594 | 328.532 | +1.90 | -0.52 | +1.90 (rise) | within |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 359.033 | 355.120 | 331.594 | 328.532 | +8.27 | +8.09 | +8.27 (rise) | figure |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 567.500 | 1361.822 | 562.051 | 1365.540 | +0.97 | -0.27 | +0.97 (rise) | within |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 595.413 | 1455.030 | 589.362 | 1459.110 | +1.03 | -0.28 | +1.03 (rise) | within |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 641.700 | 1552.191 | 589.362 | 1459.110 | +8.88 | +6.38 | +8.88 (rise) | figure |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 422.040 | 709.699 | 415.921 | 708.366 | +1.47 | +0.19 | +1.47 (rise) | within |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 455.941 | 775.692 | 449.143 | 773.543 | +1.51 | +0.28 | +1.51 (rise) | within |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 477.588 | 809.573 | 449.143 | 773.543 | +6.33 | +4.66 | +6.33 (rise) | figure |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 671.777 | 1762.209 | 665.841 | 1762.720 | +0.89 | -0.03 | +0.89 (rise) | within |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 713.467 | 1903.820 | 706.909 | 1903.860 | +0.93 | -0.00 | +0.93 (rise) | within |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 760.262 | 2006.476 | 706.909 | 1903.860 | +7.55 | +5.39 | +7.55 (rise) | figure |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 225.970 | 459.316 | 228.505 | 446.249 | -1.11 | +2.93 | +2.93 (fall) | within |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 230.857 | 489.726 | 233.911 | 475.548 | -1.31 | +2.98 | +2.98 (fall) | within |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 261.339 | 518.544 | 233.911 | 475.548 | +11.73 | +9.04 | +11.73 (rise) | figure |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 143.070 | 274.933 | 146.103 | 261.006 | -2.08 | +5.34 | +5.34 (fall) | within |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 146.666 | 292.860 | 150.123 | 277.719 | -2.30 | +5.45 | +5.45 (fall) | within |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 166.931 | 309.844 | 150.123 | 277.719 | +11.20 | +11.57 | +11.57 (fall) | figure |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 518.688 | 1322.747 | 522.908 | 1313.570 | -0.81 | +0.70 | -0.81 (rise) | within |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 530.683 | 1416.263 | 535.364 | 1406.110 | -0.87 | +0.72 | -0.87 (rise) | within |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 594.079 | 1495.849 | 535.364 | 1406.110 | +10.97 | +6.38 | +10.97 (rise) | figure |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 321.343 | 710.434 | 297.069 | 687.887 | +8.17 | +3.28 | +8.17 (rise) | within |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 331.728 | 781.891 | 306.553 | 755.297 | +8.21 | +3.52 | +8.21 (rise) | within |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 374.337 | 802.383 | 306.553 | 755.297 | +22.11 | +6.23 | +22.11 (rise) | figure |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 697.281 | 1758.342 | 674.386 | 1739.630 | +3.39 | +1.08 | +3.39 (rise) | within |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 716.019 | 1904.983 | 692.269 | 1883.080 | +3.43 | +1.16 | +3.43 (rise) | within |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 801.849 | 1988.495 | 692.269 | 1883.080 | +15.83 | +5.60 | +15.83 (rise) | figure |
+
+The fresh and eol cases are an accuracy gate: worst error at most 10 % in magnitude. The fresh_derate case, the fresh library with `ci__tt_025C_1v80.tcl` against ngspice on the aged netlists, is reported as a figure and is not claimed as a bound: set_timing_derate scales cell delays and does not scale slews. Rise and fall name the input edge.
 
 ## Aged / fresh, every point above the floor
 

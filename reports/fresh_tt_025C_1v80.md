@@ -1,31 +1,49 @@
-# Fresh library tt_025C_1v80: rm -rf build, then make liberty JOBS=8 (259 s wall on 8 cores), signoff run -j 8 signoff/fresh.toml and signoff run -j 8 signoff/aged.toml, on 2026-12-19; sign-off verdict PASS
+# Fresh library tt_025C_1v80: clean build of 2026-12-20: bondbreak char, age (--jobs 3) and derate on inv_1, inv_8, a2bb2oi_1, then signoff run on signoff/fresh.toml and signoff/aged.toml; sign-off verdict PASS
 
 | run | corner | sign-off report | verdict |
 |---|---|---|---|
-| rm -rf build, then make liberty JOBS=8 (259 s wall on 8 cores), signoff run -j 8 signoff/fresh.toml and signoff run -j 8 signoff/aged.toml, on 2026-12-19 | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
+| clean build of 2026-12-20: bondbreak char, age (--jobs 3) and derate on inv_1, inv_8, a2bb2oi_1, then signoff run on signoff/fresh.toml and signoff/aged.toml | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
 
 ## Tables against ngspice
 
-Signoff's arcs check (16 table items at tt_025C_1v80) compares the Liberty table with a direct ngspice run at a grid point and at a point between grid points. Error is |table - ngspice|; bound is 5 % of the ngspice value or 2 ps, whichever is larger. Per table, the item with the largest error as a share of the bound:
+Signoff's arcs check (48 table items at tt_025C_1v80) compares the Liberty table with a direct ngspice run at a grid point and at a point between grid points. Error is |table - ngspice|; bound is 5 % of the ngspice value or 2 ps, whichever is larger. Per table, the item with the largest error as a share of the bound:
 
 | table | items | cell | arc | point | table (ps) | ngspice (ps) | error (ps) | error (%) | bound (ps) | error / bound | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cell_rise | 4 (0 not pass) | sky130_fd_sc_hd__inv_1 | A-Y | on the grid | 212.93 | 213.49 | 0.56 | 0.26 | 10.67 | 0.052 | pass |
-| cell_fall | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 508.16 | 516.16 | 8.00 | 1.55 | 25.81 | 0.310 | pass |
-| rise_transition | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | on the grid | 42.64 | 42.83 | 0.18 | 0.43 | 2.14 | 0.086 | pass |
-| fall_transition | 4 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 412.63 | 418.43 | 5.80 | 1.39 | 20.92 | 0.277 | pass |
+| cell_rise | 12 (0 not pass) | sky130_fd_sc_hd__a2bb2oi_1 | B1-Y | between points | 191.28 | 191.96 | 0.67 | 0.35 | 9.60 | 0.070 | pass |
+| cell_fall | 12 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 508.16 | 516.16 | 8.00 | 1.55 | 25.81 | 0.310 | pass |
+| rise_transition | 12 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | on the grid | 42.64 | 42.83 | 0.18 | 0.43 | 2.14 | 0.086 | pass |
+| fall_transition | 12 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 412.63 | 418.43 | 5.80 | 1.39 | 20.92 | 0.277 | pass |
+
+Per cell and table, the item with the largest error as a share of the bound:
+
+| cell | table | arc | point | error (ps) | error (%) | error / bound | status |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a2bb2oi_1 | cell_rise | B1-Y | between points | 0.67 | 0.35 | 0.070 | pass |
+| sky130_fd_sc_hd__a2bb2oi_1 | cell_fall | B2-Y | between points | 4.38 | 1.06 | 0.212 | pass |
+| sky130_fd_sc_hd__a2bb2oi_1 | rise_transition | B1-Y | between points | 0.33 | 0.38 | 0.076 | pass |
+| sky130_fd_sc_hd__a2bb2oi_1 | fall_transition | B2-Y | between points | 2.91 | 0.88 | 0.176 | pass |
+| sky130_fd_sc_hd__inv_1 | cell_rise | A-Y | on the grid | 0.56 | 0.26 | 0.052 | pass |
+| sky130_fd_sc_hd__inv_1 | cell_fall | A-Y | on the grid | 0.13 | 0.15 | 0.030 | pass |
+| sky130_fd_sc_hd__inv_1 | rise_transition | A-Y | on the grid | 0.67 | 0.24 | 0.047 | pass |
+| sky130_fd_sc_hd__inv_1 | fall_transition | A-Y | on the grid | 0.79 | 0.52 | 0.104 | pass |
+| sky130_fd_sc_hd__inv_8 | cell_rise | A-Y | between points | 0.55 | 0.24 | 0.049 | pass |
+| sky130_fd_sc_hd__inv_8 | cell_fall | A-Y | between points | 8.00 | 1.55 | 0.310 | pass |
+| sky130_fd_sc_hd__inv_8 | rise_transition | A-Y | on the grid | 0.18 | 0.43 | 0.086 | pass |
+| sky130_fd_sc_hd__inv_8 | fall_transition | A-Y | between points | 5.80 | 1.39 | 0.277 | pass |
 
 ## Kit reference
 
-The own tables are characterised on the kit layouts extracted by `signoff extract` (C only). Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives 6.125 % (kit_median_error_tt_025C_1v80_extracted_pct; the specification's bound for extracted netlists is 10 %); signoff's item tt_025C_1v80/extracted is pass: "6.1254 % (at most 10), the median of 1404 entries; sky130_fd_sc_hd__inv_1 is furthest, at 9.32%".
+The own tables are characterised on the kit layouts extracted by `signoff extract` (C only). Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives 5.876 % (kit_median_error_tt_025C_1v80_extracted_pct; the specification's bound for extracted netlists is 10 %); signoff's item tt_025C_1v80/extracted is pass: "5.8758 % (at most 10), the median of 4108 entries; sky130_fd_sc_hd__inv_1 is furthest, at 9.32%".
 
-The medians below, per cell and Liberty table, are computed here from `build/signoff/fresh/models/reference.tt_025C_1v80.csv` (1404 rows); the last row is over all cells. The overall figure above is signoff's.
+The medians below, per cell and Liberty table, are computed here from `build/signoff/fresh/models/reference.tt_025C_1v80.csv` (4108 rows); the last row is over all cells. The overall figure above is signoff's.
 
 | cell | entries | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | all four (%) |
 |---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a2bb2oi_1 | 2704 | 3.710 | 11.736 | 2.457 | 8.395 | 5.811 |
 | sky130_fd_sc_hd__inv_1 | 676 | 26.072 | 3.519 | 28.030 | 3.879 | 9.322 |
 | sky130_fd_sc_hd__inv_8 | 728 | 4.236 | 7.462 | 4.470 | 3.418 | 5.163 |
-| all cells | 1404 | 9.458 | 4.709 | 8.114 | 3.795 | 6.125 |
+| all cells | 4108 | 4.529 | 10.307 | 2.691 | 6.663 | 5.876 |
 
 ## Cells
 
@@ -35,12 +53,47 @@ Grid is index_1 (slew) x index_2 (load) points; index_1 is the slew axis in ns a
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | A->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.722 (cell_fall, 1.44 ps) | A: 2.423 / 2.419 | none |
 | sky130_fd_sc_hd__inv_8 | A->Y | 14 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.217, 1.5 | 1 | 0.688 (cell_fall, 1.38 ps) | A: 19.152 / 19.129 | none |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.154 (cell_rise, 1.61 ps) | A1_N: 2.389 / 2.381 | none |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.221 (fall_transition, 0.45 ps) | A2_N: 2.570 / 2.559 | none |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.262 (cell_fall, 1.54 ps) | B1: 2.382 / 2.347 | none |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.270 (cell_fall, 1.44 ps) | B2: 2.607 / 2.603 | none |
+
+## Slowest side state
+
+Each table point is the slowest of the sessions (side state and input edge) that give its output edge. Per arc and table: the session slowest at the most grid points, at how many of them, and how many sessions were slowest somewhere (from the summary).
+
+| cell | arc | sense | table | slowest session | grid points | sessions slowest somewhere |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A->Y | negative_unate | cell_rise | A fall | 169 of 169 | 1 |
+| sky130_fd_sc_hd__inv_1 | A->Y | negative_unate | rise_transition | A fall | 169 of 169 | 1 |
+| sky130_fd_sc_hd__inv_1 | A->Y | negative_unate | cell_fall | A rise | 169 of 169 | 1 |
+| sky130_fd_sc_hd__inv_1 | A->Y | negative_unate | fall_transition | A rise | 169 of 169 | 1 |
+| sky130_fd_sc_hd__inv_8 | A->Y | negative_unate | cell_rise | A fall | 182 of 182 | 1 |
+| sky130_fd_sc_hd__inv_8 | A->Y | negative_unate | rise_transition | A fall | 182 of 182 | 1 |
+| sky130_fd_sc_hd__inv_8 | A->Y | negative_unate | cell_fall | A rise | 182 of 182 | 1 |
+| sky130_fd_sc_hd__inv_8 | A->Y | negative_unate | fall_transition | A rise | 182 of 182 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | positive_unate | cell_rise | A2_N=0 B1=0 B2=1, A1_N rise | 169 of 169 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | positive_unate | rise_transition | A2_N=0 B1=0 B2=1, A1_N rise | 169 of 169 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | positive_unate | cell_fall | A2_N=0 B1=0 B2=1, A1_N fall | 169 of 169 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | positive_unate | fall_transition | A2_N=0 B1=0 B2=1, A1_N fall | 169 of 169 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | positive_unate | cell_rise | A1_N=0 B1=0 B2=1, A2_N rise | 169 of 169 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | positive_unate | rise_transition | A1_N=0 B1=0 B2=1, A2_N rise | 169 of 169 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | positive_unate | cell_fall | A1_N=0 B1=0 B2=1, A2_N fall | 169 of 169 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | positive_unate | fall_transition | A1_N=0 B1=0 B2=1, A2_N fall | 169 of 169 | 1 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | cell_rise | A1_N=0 A2_N=1 B2=1, B1 fall | 160 of 169 | 2 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | rise_transition | A1_N=0 A2_N=1 B2=1, B1 fall | 152 of 169 | 3 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | cell_fall | A1_N=0 A2_N=1 B2=1, B1 rise | 123 of 169 | 3 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | fall_transition | A1_N=0 A2_N=1 B2=1, B1 rise | 166 of 169 | 2 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | cell_rise | A1_N=0 A2_N=1 B1=1, B2 fall | 160 of 169 | 2 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | rise_transition | A1_N=0 A2_N=1 B1=1, B2 fall | 151 of 169 | 3 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | cell_fall | A1_N=0 A2_N=1 B1=1, B2 rise | 128 of 169 | 3 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | fall_transition | A1_N=0 A2_N=1 B1=1, B2 rise | 169 of 169 | 1 |
 
 ## Characterisation run
 
 | command | netlist | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|---|
-| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 8 | 8 | 65.2 |
+| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 44 | 44 | 600.0 |
 
 ## Own vs kit, per entry
 
