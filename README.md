@@ -81,6 +81,12 @@ paths`, whose timed-path gate fails CI when a path misses. CI (`.ci/run`) runs t
 what it just built, and fails when that fails; it then prints `signoff/pending`, the one list of
 figures not met yet, and fails if an accuracy gate stands on it.
 
+CI's wall time on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 759f623 with an
+empty HOME, 2026-12-20): 2914 s, of which install 0 s, tests 794 s, characterisation 617 s, ageing
+(aged and zero-shift twin) 1254 s, derates 20 s, sign-off 142 s, timed paths 87 s. `nor3_1` and
+`mux2i_2` would add about as much again as `a2bb2oi_1` (fresh, aged and twin), which is more than the
+11 minutes left under CI's 60; while they are left out of the library, CI builds every cell in it.
+
 ## Layout
 
     src/bondbreak/kit/        kit paths, the cell catalogue (cells.toml), kit-header reader, LEF area,
