@@ -84,8 +84,11 @@ figures not met yet, and fails if an accuracy gate stands on it.
 CI's wall time on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone of commit 759f623 with an
 empty HOME, 2026-12-20): 2914 s, of which install 0 s, tests 794 s, characterisation 617 s, ageing
 (aged and zero-shift twin) 1254 s, derates 20 s, sign-off 142 s, timed paths 87 s. `nor3_1` and
-`mux2i_2` would add about as much again as `a2bb2oi_1` (fresh, aged and twin), which is more than the
-11 minutes left under CI's 60; while they are left out of the library, CI builds every cell in it.
+`mux2i_2` together cost about two thirds of `a2bb2oi_1` (an estimate, not timed in CI: the first
+fresh run of the three new cells took 28 CPU-minutes, of which `a2bb2oi_1` is about 17 by this CI
+run's characterisation step less the inverters'), about 17 more minutes on 2 cores for fresh, aged
+and twin, more than the 11 left under CI's 60: a fixed sample will be needed when they return.
+While they are left out, CI builds every cell the library holds.
 
 ## Layout
 
