@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from bondbreak.timing.mapped_cells import MappingError, cell_class, check_classes_for_abc, \
-    check_mapped, instances, library_classes
+from bondbreak.timing.mapped_cells import MappingError, abc_gates, cell_class, check_mapped, instances, \
+    library_classes
 
 LIB = Path(__file__).parent / "cases" / "classes_five_cells.lib"
 P = "sky130_fd_sc_hd__"
@@ -46,10 +46,10 @@ def test_class_by_function_under_any_pin_order():
 def test_library_classes_and_one_class_library(tmp_path):
     assert library_classes(LIB) == {"INV": [P + "inv_1", P + "inv_8"], "NOR3": [P + "nor3_1"],
                                     "A2BB2OI": [P + "a2bb2oi_1"], "MUX2I": [P + "mux2i_2"]}
-    check_classes_for_abc(without(tmp_path, [P + "nor3_1", P + "a2bb2oi_1"]))   # two classes
-    with pytest.raises(MappingError, match=r"one cell class \(INV: sky130_fd_sc_hd__inv_1, "
+    assert abc_gates(without(tmp_path, [P + "nor3_1", P + "a2bb2oi_1"]))[0] == "NMUX"   # two classes
+    with pytest.raises(MappingError, match=r"only inverters \(sky130_fd_sc_hd__inv_1, "
                                            r"sky130_fd_sc_hd__inv_8\)"):
-        check_classes_for_abc(without(tmp_path, [P + "nor3_1", P + "a2bb2oi_1", P + "mux2i_2"]))
+        abc_gates(without(tmp_path, [P + "nor3_1", P + "a2bb2oi_1", P + "mux2i_2"]))
 
 
 def test_every_class_mapped_passes_and_a_missing_one_fails(tmp_path):

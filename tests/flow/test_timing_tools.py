@@ -41,7 +41,7 @@ def without(lib: Path, cells: list, out: Path) -> Path:
                          ids=["five_cells", "library_cells"])
 def test_abc_maps_with_each_class_and_opensta_times_it(tmp_path, cut, classes):
     lib = without(FIVE, cut, tmp_path / "lib.lib")
-    assert sorted(mapped_cells.check_classes_for_abc(lib)) == sorted(classes)
+    assert sorted(mapped_cells.library_classes(lib)) == sorted(classes)
     out = tmp_path / "mapped.v"
     tools.yosys_map(lib, out, tmp_path / "yosys.log")
     counts = mapped_cells.check_mapped(out, lib)
@@ -64,8 +64,6 @@ def test_check_fails_with_mux2i_removed(tmp_path):
 
 def test_one_class_library_fails_clearly(tmp_path):
     lib = without(FIVE, [P + "nor3_1", P + "a2bb2oi_1", P + "mux2i_2"], tmp_path / "inv.lib")
-    with pytest.raises(mapped_cells.MappingError, match="one cell class"):
-        mapped_cells.check_classes_for_abc(lib)
     with pytest.raises(mapped_cells.MappingError, match="only inverters"):
         tools.yosys_map(lib, tmp_path / "m.v", tmp_path / "yosys.log")
 

@@ -19,7 +19,7 @@ from ..kit.lef import cell_area_um2
 from ..kit.netlist import subckt_ports
 from ..spice.run import run_deck
 from . import delay, grid, pincap
-from .arcs import cell_arcs, slowest, slowest_of, state_label
+from .arcs import cell_arcs, slowest_of, state_label
 from .corner import Corner
 
 MAX_REFINE = 3

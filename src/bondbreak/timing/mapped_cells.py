@@ -92,16 +92,6 @@ def library_classes(lib: Path) -> dict:
     return out
 
 
-def check_classes_for_abc(lib: Path) -> dict:
-    """ABC cannot use a library of one cell class; raise naming it, else return library_classes."""
-    classes = library_classes(lib)
-    if len(classes) < 2:
-        (cls, cells), = classes.items()
-        raise MappingError(f"{lib}: one cell class ({cls}: {', '.join(cells)}); ABC cannot map with a "
-                           f"library of one cell class")
-    return classes
-
-
 def instances(netlist: Path) -> dict:
     """instance -> cell type of the mapped Verilog netlist (one module); a missing or garbled file
     raises."""

@@ -215,10 +215,10 @@ def time_paths(chains, cases: dict, kit, corner, header_attrs, fresh_tables: dic
 def map_and_time(lib: Path, derate: Path | None, mapped: Path, slew_ns: float, load_pf: float) -> dict:
     """Yosys maps synth/nor_aoi_mux.v with `lib` by ABC, the check of the mapped netlist, and OpenSTA
     timing it with its SDF read back; raises on any failure."""
-    classes = mapped_cells.check_classes_for_abc(lib)
+    classes = mapped_cells.library_classes(lib)
     try:
         tools.yosys_map(lib, mapped, mapped.with_suffix(".yosys.log"))
-    except tools.ToolError as err:
+    except (tools.ToolError, mapped_cells.MappingError) as err:
         held = "; ".join(f"{k}: {', '.join(v)}" for k, v in classes.items())
         raise tools.ToolError(f"{str(err).splitlines()[0]} (the library's cell classes: {held})") \
             from err

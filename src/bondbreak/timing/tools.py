@@ -16,7 +16,7 @@ EDGES = ("rise", "fall")
 _BAD = re.compile(r"\bwarnings?\b|\berrors?\b", re.I)
 _PATH = re.compile(r"^BBPATH (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 _SDF_MARK = "BBSDF read back"
-# ABC's abc -liberty needs a short TMPDIR (with TERM unset or dumb and a long TMPDIR it hangs)
+# Yosys's ABC hangs where TERM is unset or dumb and TMPDIR is long: a short TMPDIR for every Yosys run
 YOSYS_TMPDIR = "/tmp"
 
 
