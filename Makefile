@@ -1,45 +1,59 @@
 # bondbreak: thin targets over the `bondbreak` command and the machine's `signoff`.
-#   make char     characterise the library's cells (CELLS: inv_1, inv_8, a2bb2oi_1, mux2i_2 at tt_025C_1v80) on
-#                 the kit layouts extracted by `signoff extract` (build/extracted/) -> build/lib/fresh/
-#   make age      age them by profiles/$(PROFILE).toml -> build/aged/, build/lib/eol/
-#   make derate   aged/fresh derates for OpenSTA -> build/derate/
+#   make char     characterise the library's cells (CELLS: inv_1, inv_8, a2bb2oi_1, mux2i_2) at each
+#                 of the library's corners (CORNERS: tt_025C_1v80) on the kit layouts extracted by
+#                 `signoff extract` (build/extracted/) -> build/lib/fresh/<corner>.lib
+#   make age      age them by profiles/$(PROFILE).toml at each corner -> build/aged/, build/lib/eol/
+#   make derate   aged/fresh derates for OpenSTA, per corner -> build/derate/
 #   make paths    Yosys mapping and OpenSTA with SDF on each library, and the timed-path accuracy
-#                 gate (fresh and EOL chains against ngspice, 10 %)
+#                 gate (fresh and EOL chains against ngspice, 10 %), per corner
 #   make test     unit and flow tests
 #   make signoff  characterise, age and derate, then `signoff run` (-j $(JOBS) when set) on
 #                 signoff/fresh.toml and signoff/aged.toml (only SIGNOFF PASS is signed off); with
 #                 SAMPLE=ci, CI's sample of the library in build/ci/, on signoff/ci_*.toml
 #   make left-out characterise, age and derate the library's cells with the cells left out of it
-#                 (LEFT_OUT), in build/left_out/, and run the timed-path gate there: it fails while
-#                 their paths miss (signoff/pending names each with its error)
+#                 (LEFT_OUT), at tt_025C_1v80, in build/left_out/, and run the timed-path gate there:
+#                 it fails while their paths miss (signoff/pending names each with its error)
+#   make left-out-corners  the library's cells fresh and aged at the corners left out of it
+#                 (LEFT_OUT_CORNERS: ss_100C_1v60, ff_n40C_1v95) in build/corners/, derates, timed
+#                 paths, and `signoff run` on signoff/corners_*.toml (the fresh one fails while the
+#                 kit median misses there)
 #   make liberty  refresh the committed samples (fresh and EOL Liberty, derates, the ledger) from
 #                 CI's sample: make liberty SAMPLE=ci
-#   make report   reports/fresh_<corner>.md and reports/eol_<profile>_<corner>.md from the last runs
+#   make report   reports/fresh_<corner>.md, eol_<profile>_<corner>.md and derate_<profile>_<corner>.md
+#                 of each corner from the last runs
 #   make pending  print signoff/pending; fails if an accuracy gate stands on it
 
 PYTHON ?= python3
 VENV   := .venv
 BB     := $(VENV)/bin/bondbreak
-CORNER ?= tt_025C_1v80
+# The library's corners, and the corners left out of it while the kit median misses there
+# (signoff/pending, brief:corner:*; `make left-out-corners` builds them).
+LIB_CORNERS := tt_025C_1v80
+LEFT_OUT_CORNERS := ss_100C_1v60 ff_n40C_1v95
 # The library's cells (signoff/fresh.toml and aged.toml list the same), and the cells left out of it
 # while their timed paths miss (README, "Cells left out").
 LIBRARY_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2
 LEFT_OUT := sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__ebufn_2
-# CI's fixed sample of the library (README, "CI"): with SAMPLE=ci every target builds these cells in
-# build/ci/ and `make signoff` judges them by signoff/ci_fresh.toml and ci_aged.toml, whose
-# [[rebuilt]] entries compare the committed samples (liberty/) with them.
+# CI's fixed sample of the library (README, "CI"): with SAMPLE=ci every target builds these cells at
+# these corners in build/ci/ and `make signoff` judges them by signoff/ci_*.toml, whose [[rebuilt]]
+# entries compare the committed samples (liberty/) with them.
 CI_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1
 ifeq ($(SAMPLE),ci)
-CELLS  := $(CI_CELLS)
+RUNS   := tt_025C_1v80:$(CI_CELLS)
 BUILD  := build/ci
 SIGNOFF_CONFIGS := signoff/ci_fresh.toml signoff/ci_aged.toml
 else ifeq ($(SAMPLE),)
 CELLS  ?= $(LIBRARY_CELLS)
+CORNERS ?= $(LIB_CORNERS)
+RUNS   := $(foreach c,$(CORNERS),$(c):$(CELLS))
 BUILD  ?= build
 SIGNOFF_CONFIGS := signoff/fresh.toml signoff/aged.toml
 else
 $(error SAMPLE is 'ci' or unset, not '$(SAMPLE)')
 endif
+# each run is CORNER:CELLS; a recipe line `$(EACH) <command using $$c and $$cells>` runs it for each
+EACH = for r in $(RUNS); do c=$${r%%:*}; cells=$${r\#*:}; 
+DONE = || exit 1; done
 PROFILE ?= ci
 JOBS   ?=
 export OMP_NUM_THREADS := 1
@@ -47,7 +61,8 @@ export PDK_ROOT ?= /opt/pdk
 # the tree's own sources come first, also in a copy of the project that signoff plants a fault in
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: char age derate paths test signoff left-out liberty report pending hand-ledger drive-gate hand-checks
+comma := ,
+.PHONY: char age derate paths test signoff left-out left-out-corners liberty report pending hand-ledger drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -55,30 +70,48 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 char: $(VENV)/installed
-	$(BB) char --corner $(CORNER) --cells $(CELLS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(EACH) $(BB) char --corner $$c --cells $$cells --build $(BUILD) $(if $(JOBS),--jobs $(JOBS)) $(DONE)
 
+# the stress benches run once, in the first corner's run; the other corners' runs find them cached
 age: char
-	$(BB) age --profile profiles/$(PROFILE).toml --cells $(CELLS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(EACH) $(BB) age --profile profiles/$(PROFILE).toml --corners $$c --cells $$cells --build $(BUILD) $(if $(JOBS),--jobs $(JOBS)) $(DONE)
 
 derate: age
-	$(BB) derate --profile profiles/$(PROFILE).toml --cells $(CELLS) --build $(BUILD)
+	$(EACH) $(BB) derate --profile profiles/$(PROFILE).toml --corners $$c --cells $$cells --build $(BUILD) $(DONE)
 
 paths: derate
-	$(BB) paths --profile profiles/$(PROFILE).toml --cells $(CELLS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(EACH) $(BB) paths --profile profiles/$(PROFILE).toml --corners $$c --cells $$cells --build $(BUILD) $(if $(JOBS),--jobs $(JOBS)) $(DONE)
 
+# one pytest-xdist worker per core this run may use (nproc follows taskset; OMP_NUM_THREADS, which
+# nproc also follows, is 1 here), each test module on one worker, each worker in its own build/tests/gwN/
+TEST_WORKERS ?= $(shell env -u OMP_NUM_THREADS nproc)
 test: $(VENV)/installed
-	$(VENV)/bin/python -m pytest -q --durations=12
+	$(VENV)/bin/python -m pytest -q --durations=12 -n $(TEST_WORKERS) --dist loadfile
 
 signoff: derate
 	for c in $(SIGNOFF_CONFIGS); do signoff run $(if $(JOBS),-j $(JOBS)) $$c || exit 1; done
 
 # `bondbreak age` there exits 1 while the left-out cells' findings are not rows of signoff/pending
 LEFT_OUT_BUILD := build/left_out
+LEFT_OUT_CORNER := tt_025C_1v80
 left-out: $(VENV)/installed
-	$(BB) char --corner $(CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
-	-$(BB) age --profile profiles/$(PROFILE).toml --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
-	$(BB) derate --profile profiles/$(PROFILE).toml --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD)
-	$(BB) paths --profile profiles/$(PROFILE).toml --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(BB) char --corner $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	-$(BB) age --profile profiles/$(PROFILE).toml --corners $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(BB) derate --profile profiles/$(PROFILE).toml --corners $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD)
+	$(BB) paths --profile profiles/$(PROFILE).toml --corners $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
+
+# The corners left out: the library's cells fresh and aged at each, in build/corners/, derates and
+# timed paths, then `signoff run` on signoff/corners_fresh.toml (it fails while the kit median misses
+# there) and corners_aged.toml. `bondbreak age` there exits 1 while its findings are not rows of
+# signoff/pending: the corners' findings are not listed, as the corners are not in the library.
+CORNERS_BUILD := build/corners
+left-out-corners: $(VENV)/installed
+	for c in $(LEFT_OUT_CORNERS); do $(BB) char --corner $$c --cells $(LIBRARY_CELLS) --build $(CORNERS_BUILD) $(if $(JOBS),--jobs $(JOBS)) || exit 1; done
+	-$(BB) age --profile profiles/$(PROFILE).toml --corners $(subst $(eval) ,$(comma),$(LEFT_OUT_CORNERS)) --cells $(LIBRARY_CELLS) --build $(CORNERS_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(BB) derate --profile profiles/$(PROFILE).toml --corners $(subst $(eval) ,$(comma),$(LEFT_OUT_CORNERS)) --cells $(LIBRARY_CELLS) --build $(CORNERS_BUILD)
+	-$(BB) paths --profile profiles/$(PROFILE).toml --corners $(subst $(eval) ,$(comma),$(LEFT_OUT_CORNERS)) --cells $(LIBRARY_CELLS) --build $(CORNERS_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	-signoff run $(if $(JOBS),-j $(JOBS)) signoff/corners_fresh.toml
+	signoff run $(if $(JOBS),-j $(JOBS)) signoff/corners_aged.toml
 
 # Builds and own checks that signoff's [[fault]] entries of signoff/aged.toml run in a copy of the
 # project: the builds remake the ledgers and aged netlists of the test profiles, the checks read them.
@@ -93,17 +126,17 @@ hand-checks: $(VENV)/installed
 
 liberty: paths
 	@test "$(SAMPLE)" = ci || { echo "make liberty: the committed samples are CI's sample: make liberty SAMPLE=ci"; exit 1; }
-	cp $(BUILD)/lib/fresh/$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER).lib
-	cp $(BUILD)/lib/eol/$(PROFILE)__$(CORNER).lib liberty/bondbreak_sky130_fd_sc_hd__$(CORNER)_eol_$(PROFILE).lib
-	cp $(BUILD)/derate/$(PROFILE)__$(CORNER).tcl liberty/derate_$(PROFILE)__$(CORNER).tcl
-	cp $(BUILD)/derate/$(PROFILE)__$(CORNER).csv liberty/derate_$(PROFILE)__$(CORNER).csv
-	cp $(BUILD)/aged/$(PROFILE)__$(CORNER)/ledger.csv liberty/ledger_$(PROFILE)__$(CORNER).csv
+	$(EACH) cp $(BUILD)/lib/fresh/$$c.lib liberty/bondbreak_sky130_fd_sc_hd__$$c.lib && \
+	  cp $(BUILD)/lib/eol/$(PROFILE)__$$c.lib liberty/bondbreak_sky130_fd_sc_hd__$${c}_eol_$(PROFILE).lib && \
+	  cp $(BUILD)/derate/$(PROFILE)__$$c.tcl liberty/derate_$(PROFILE)__$$c.tcl && \
+	  cp $(BUILD)/derate/$(PROFILE)__$$c.csv liberty/derate_$(PROFILE)__$$c.csv $(DONE)
+	cp $(BUILD)/aged/$(PROFILE)__tt_025C_1v80/ledger.csv liberty/ledger_$(PROFILE)__tt_025C_1v80.csv
 
 RUN ?= make signoff on $(shell date -u +%Y-%m-%d)
 report: $(VENV)/installed
-	$(BB) report --corner $(CORNER) --run "$(RUN)" $(if $(wildcard docs/findings/fresh_$(CORNER).md),--findings docs/findings/fresh_$(CORNER).md)
-	$(BB) report --corner $(CORNER) --profile $(PROFILE) --run "$(RUN)"
-	$(BB) report --corner $(CORNER) --profile $(PROFILE) --derate --run "$(RUN)"
+	$(EACH) f=docs/findings/fresh_$$c.md; $(BB) report --corner $$c --run "$(RUN)" $$([ -f $$f ] && echo --findings $$f) && \
+	  $(BB) report --corner $$c --profile $(PROFILE) --run "$(RUN)" && \
+	  $(BB) report --corner $$c --profile $(PROFILE) --derate --run "$(RUN)" $(DONE)
 
 pending: $(VENV)/installed
 	$(BB) pending

@@ -135,3 +135,4 @@ def test_paths_command_takes_the_run_cells(tmp_path):
                  f"{INV1},nokit_inv_1"]) == 2
     # the CI sample by default: no library in an empty build fails
     assert main(["paths", "--profile", str(profile), "--build", str(tmp_path)]) == 1
+

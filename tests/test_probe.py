@@ -112,3 +112,21 @@ def test_an_arc_of_one_side_state_has_no_conditional_tables():
     (arc,) = combinational_arcs(["A"], "Y", "!A")
     res = Characteriser._assemble(arc, (SLEWS, LOADS), by_session(arc, lambda p, s: 0.05, lambda p, s: 0.03))
     assert res.conditional == {} and res.conditional_probe_worst == {}
+
+
+def test_a_miss_in_a_slew_interval_the_probe_made_splits_its_load_interval_too():
+    (arc,) = combinational_arcs(["A"], "Y", "!A")
+    row, col = 3, 2
+    odd = Point(grid.centres(SLEWS)[row], grid.centres(LOADS)[col])
+
+    def delay(p, s):
+        return 0.020 + (0.9 * grid.ARC_PS * 1e-3 if p == odd else 0.0)
+    res = Characteriser._assemble(arc, (SLEWS, LOADS), by_session(arc, delay, lambda p, s: 0.03))
+    assert Characteriser._intervals_to_split(res) == [row]
+    # a first miss there: the slew interval alone is split
+    assert Characteriser._load_intervals_to_split(res, SLEWS, set()) == []
+    # the interval's lower or upper slew came from an earlier split: its load interval is split too
+    assert Characteriser._load_intervals_to_split(res, SLEWS, {SLEWS[row]}) == [col]
+    assert Characteriser._load_intervals_to_split(res, SLEWS, {SLEWS[row + 1]}) == [col]
+    # a slew added elsewhere leaves this load interval alone
+    assert Characteriser._load_intervals_to_split(res, SLEWS, {SLEWS[row - 1]}) == []

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from bondbreak.aging import walk
-from bondbreak.aging.profile import EXTRAPOLATED, ProfileError, load
+from bondbreak.aging.profile import EXTRAPOLATED, ProfileError, load, only_corners
 
 HAND = (Path(__file__).parent / "cases/profiles/hand.toml").read_text()
 
@@ -81,3 +81,15 @@ def test_a_hold_shorter_than_the_edges_fails():
     with pytest.raises(ProfileError, match="holds shorter than the edges"):
         walk.schedule(1, edges, activity=1.0, clock_mhz=900, signal_probability=0.5, edge_s=1.2e-9)
     walk.schedule(1, edges, activity=1.0, clock_mhz=800, signal_probability=0.5, edge_s=1.2e-9)
+
+
+def test_a_run_of_some_timing_corners_keeps_their_order_and_refuses_an_unlisted_one():
+    prof = load(Path(__file__).parent / "cases" / "profiles" / "two_corners.toml")
+    both = prof.mission["timing_corners"]
+    assert len(both) == 2
+    assert only_corners(prof, [both[1]]).mission["timing_corners"] == [both[1]]
+    assert prof.mission["timing_corners"] == both          # the profile itself is untouched
+    with pytest.raises(ProfileError, match="nokit_025C_1v80"):
+        only_corners(prof, [both[0], "nokit_025C_1v80"])
+    with pytest.raises(ProfileError, match="no timing corner"):
+        only_corners(prof, [])

@@ -67,25 +67,49 @@ def cmd_age(args) -> int:
     from .jobs import default_jobs
     try:
         return age(Path(args.profile), args.cells.split(",") if args.cells else LIBRARY_CELLS,
-                   Path(args.build), args.jobs or default_jobs(), args.stage, source=args.netlist)
+                   Path(args.build), args.jobs or default_jobs(), args.stage, source=args.netlist,
+                   corners=_corners(args))
     except ProfileError as err:
         print(f"bondbreak age: {err}", file=sys.stderr)
         return 2
 
 
-def cmd_derate(args) -> int:
-    from .aging import derate, profile as profile_mod
+def _corners(args) -> list[str] | None:
+    return args.corners.split(",") if args.corners else None
 
-    derate.write_for_profile(profile_mod.load(Path(args.profile)),
-                             args.cells.split(",") if args.cells else LIBRARY_CELLS, Path(args.build))
+
+def _profile(args):
+    """The profile of --profile, narrowed to --corners where given."""
+    from .aging import profile as profile_mod
+
+    prof = profile_mod.load(Path(args.profile))
+    return profile_mod.only_corners(prof, _corners(args)) if args.corners else prof
+
+
+def cmd_derate(args) -> int:
+    from .aging import derate
+    from .aging.profile import ProfileError
+
+    try:
+        prof = _profile(args)
+    except ProfileError as err:
+        print(f"bondbreak derate: {err}", file=sys.stderr)
+        return 2
+    derate.write_for_profile(prof, args.cells.split(",") if args.cells else LIBRARY_CELLS,
+                             Path(args.build))
     return 0
 
 
 def cmd_paths(args) -> int:
-    from .aging import profile as profile_mod
+    from .aging.profile import ProfileError
     from .timing import paths
 
-    return paths.run_for_profile(profile_mod.load(Path(args.profile)), Path(args.build),
+    try:
+        prof = _profile(args)
+    except ProfileError as err:
+        print(f"bondbreak paths: {err}", file=sys.stderr)
+        return 2
+    return paths.run_for_profile(prof, Path(args.build),
                                  args.cells.split(",") if args.cells else LIBRARY_CELLS, args.jobs)
 
 
@@ -181,11 +205,15 @@ def main(argv=None) -> int:
     a.add_argument("--stage", choices=("ledger", "netlists", "all"), default="all",
                    help="ledger: stop after the ledger and aged netlists; netlists: after the "
                         "device-drive gate too; all: the EOL library and the comparison as well")
+    a.add_argument("--corners", help="comma-separated timing corners of the profile to run "
+                   "(default: all of its mission.timing_corners)")
     a.set_defaults(fn=cmd_age)
     d = sub.add_parser("derate", help="aged/fresh derates for OpenSTA (.csv and .tcl)")
     d.add_argument("--profile", required=True)
     d.add_argument("--cells", help="comma-separated kit cell names (default: the library's cells)")
     d.add_argument("--build", default="build")
+    d.add_argument("--corners", help="comma-separated timing corners of the profile to run "
+                   "(default: all of its mission.timing_corners)")
     d.set_defaults(fn=cmd_derate)
     t = sub.add_parser("paths", help="Yosys mapping, OpenSTA with SDF, and the timed-path gate")
     t.add_argument("--profile", required=True)
@@ -193,6 +221,8 @@ def main(argv=None) -> int:
                    "the chains of these cells are timed (default: the library's cells)")
     t.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: cores)")
     t.add_argument("--build", default="build")
+    t.add_argument("--corners", help="comma-separated timing corners of the profile to run "
+                   "(default: all of its mission.timing_corners)")
     t.set_defaults(fn=cmd_paths)
     p = sub.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it")
     p.add_argument("--file", default=str(PENDING))

@@ -12,7 +12,7 @@ from bondbreak.kit.extract import cell_netlists
 from bondbreak.kit.paths import open_kit
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 CORNER = "tt_025C_1v80"
 
 

@@ -16,7 +16,7 @@ from bondbreak.kit.paths import open_kit
 
 ROOT = Path(__file__).resolve().parents[2]
 PROFILES = ROOT / "tests/cases/profiles"
-BUILD = ROOT / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 INV1 = "sky130_fd_sc_hd__inv_1"
 CORNER = "tt_025C_1v80"
 

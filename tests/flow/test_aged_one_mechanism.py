@@ -11,7 +11,7 @@ from pathlib import Path
 from bondbreak.aging import flow
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 INV1 = "sky130_fd_sc_hd__inv_1"
 CORNER = "tt_025C_1v80"
 

@@ -27,7 +27,7 @@ from bondbreak.spice.run import run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 PROFILES = ROOT / "tests/cases/profiles"
-BUILD = ROOT / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 CORNER = "tt_025C_1v80"
 NOR3 = "sky130_fd_sc_hd__nor3_1"
 A2BB2OI = "sky130_fd_sc_hd__a2bb2oi_1"

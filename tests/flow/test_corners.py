@@ -20,7 +20,7 @@ from bondbreak.spice.run import run_deck
 
 pytestmark = pytest.mark.flow
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 INV1 = "sky130_fd_sc_hd__inv_1"
 SS = "ss_100C_1v60"
 

@@ -12,7 +12,7 @@ from bondbreak.kit.paths import open_kit
 from bondbreak.spice.run import run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 INV1 = "sky130_fd_sc_hd__inv_1"
 CORNER = "tt_025C_1v80"
 

@@ -25,7 +25,7 @@ from bondbreak.spice.deck import render
 from bondbreak.spice.run import run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 INV1 = "sky130_fd_sc_hd__inv_1"
 DECK = Path("tests/cases/hcd_edge_inv1.sp")
 PROFILE = Path("tests/cases/profiles/hand.toml")
@@ -102,7 +102,7 @@ def test_halved_python_integral_fails_the_comparison(tmp_path):
     netlist = extracted_inv1()
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    for rel in (DECK, PROFILE, MODULE):
+    for rel in (DECK, PROFILE, MODULE, Path("tests/flow/build_dir.py")):
         (copy / rel).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(ROOT / rel, copy / rel)
     applied = subprocess.run(["patch", "-p1", "--fuzz=0", "--batch", "-i", str(ROOT / PATCH)], cwd=copy,

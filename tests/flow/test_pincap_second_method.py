@@ -21,7 +21,7 @@ from bondbreak.kit.paths import open_kit
 from bondbreak.spice.run import run_deck
 
 CASES = Path(__file__).parent.parent / "cases"
-BUILD = Path(__file__).resolve().parents[2] / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 CORNER = "tt_025C_1v80"
 
 

@@ -29,7 +29,7 @@ from bondbreak.spice.run import run_deck
 pytestmark = pytest.mark.flow
 
 CASES = Path(__file__).parent.parent / "cases"
-BUILD = Path(__file__).resolve().parents[2] / "build/tests"
+from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__ebufn_2"
 ATTRS = {**{f"{k}_pct_{e}": v for k, v in (("input_threshold", 50), ("output_threshold", 50),

@@ -62,11 +62,13 @@ MISSION_SECTION = "tt"
 
 
 def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str = "all",
-        pending_check: bool = True, source: str = EXTRACTED) -> int:
+        pending_check: bool = True, source: str = EXTRACTED, corners: list[str] | None = None) -> int:
     """The whole flow; returns the exit status. With `pending_check`, each finding row must stand in
     signoff/pending, with the same text, and each such row there must still be found. `source` names
     the netlists that are stressed and aged (default: the extracted ones; see kit/extract.py)."""
     prof = profile_mod.load(profile_path)
+    if corners is not None:
+        prof = profile_mod.only_corners(prof, corners)
     for flag in prof.flags:
         print(f"bondbreak age: {flag}", file=sys.stderr)
     kit = open_kit()
@@ -140,6 +142,11 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         #    the very points of the aged run, centres included: each point's stop time and step follow
         #    from the point before it, so a twin of the grid points alone would measure another noise
         fresh_lib = build / "lib" / "fresh" / f"{corner_name}.lib"
+        if not fresh_lib.is_file():
+            print(f"bondbreak age: {name}: no fresh library {fresh_lib}: characterise the corner first "
+                  f"(bondbreak char --corner {corner_name})", file=sys.stderr)
+            status = 1
+            continue
         same_netlists(build / "char" / corner_name / "summary.json", template)
         fresh = read_tables(fresh_lib)
         start = {c: {arc: (t["cell_rise"].index_1, t["cell_rise"].index_2)

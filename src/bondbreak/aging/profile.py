@@ -10,7 +10,7 @@
 from __future__ import annotations
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 KIT_TEMP_RANGE_C = (-40.0, 125.0)
@@ -114,3 +114,14 @@ def load(path: Path) -> Profile:
         if not KIT_TEMP_RANGE_C[0] <= t <= KIT_TEMP_RANGE_C[1]:
             flags.append(f"{where} = {t:g} C: {EXTRAPOLATED}")
     return Profile(path.stem, path, m, h, s, nb, tuple(flags))
+
+
+def only_corners(prof: Profile, corners: list[str]) -> Profile:
+    """The profile narrowed to some of its timing corners (a run of part of the build, e.g. CI's
+    sample at one corner); a corner the profile does not list is an error."""
+    if not corners:
+        raise ProfileError(f"{prof.path}: no timing corner asked for")
+    unknown = [c for c in corners if c not in prof.mission["timing_corners"]]
+    if unknown:
+        raise ProfileError(f"{prof.path}: mission.timing_corners does not list {', '.join(unknown)}")
+    return replace(prof, mission={**prof.mission, "timing_corners": list(corners)})

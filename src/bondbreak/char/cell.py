@@ -4,7 +4,10 @@ Every table point of an arc's unconditional group is the slowest side state (lar
 transition, separately); an arc with more than one side state for an output edge also gets one set of
 tables per state, for its conditional (`when`) groups. The grid is the kit cell's axes with every
 interval split once; the probe then simulates the centre of every grid cell and splits each slew
-interval whose centre misses 0.8 of the bound (grid.PROBE_SHARE), at most MAX_REFINE rounds.
+interval whose centre misses 0.8 of the bound (grid.PROBE_SHARE), at most MAX_REFINE rounds. A miss in
+a slew interval that an earlier round made (its slew split did not bring the centre within) splits
+that cell's load interval too: the bend lies along the load there (inv_8 under a slow input at
+ss_100C_1v60 and ff_n40C_1v95).
 A cell with any failed or missed figure is reported as failed, with its error, and left out.
 """
 
@@ -298,9 +301,14 @@ class Characteriser:
                         continue
                     res.refinements += 1
                     slews, loads = plan["grids"][ai]
-                    new_slews = sorted(set(slews) | {(slews[i] * slews[i + 1]) ** 0.5 for i in split})
-                    plan["grids"][ai] = (new_slews, loads)
-                    pts = set(self._points(new_slews, loads)) - set(values[(cname, ai, arc.sessions[0])])
+                    added = plan.setdefault("added_slews", {}).setdefault(ai, set())
+                    cols = self._load_intervals_to_split(res, slews, added)
+                    mids = {(slews[i] * slews[i + 1]) ** 0.5 for i in split}
+                    added |= mids
+                    new_slews = sorted(set(slews) | mids)
+                    new_loads = sorted(set(loads) | {(loads[i] * loads[i + 1]) ** 0.5 for i in cols})
+                    plan["grids"][ai] = (new_slews, new_loads)
+                    pts = set(self._points(new_slews, new_loads)) - set(values[(cname, ai, arc.sessions[0])])
                     pts = sorted(pts, key=lambda p: (p.slew_ns, p.load_pf))
                     for sess in arc.sessions:
                         work[(cname, ai, sess)] = (self.stimulus(cellmap[cname], arc, sess), pts,
@@ -384,6 +392,13 @@ class Characteriser:
     def _intervals_to_split(res: ArcResult) -> list[int]:
         """Slew intervals (by row) in which some grid cell's centre misses the bound."""
         return sorted({r for misses in res.misses.values() for r, _c, _t, _d in misses})
+
+    @staticmethod
+    def _load_intervals_to_split(res: ArcResult, slews, added) -> list[int]:
+        """Load intervals (by column) of the grid cells that miss in a slew interval bounded by a slew
+        that an earlier round added (`added`): splitting the slew there did not help."""
+        return sorted({c for misses in res.misses.values() for r, c, _t, _d in misses
+                       if slews[r] in added or slews[r + 1] in added})
 
 
 def cellmap_inputs(cells, name: str) -> tuple:

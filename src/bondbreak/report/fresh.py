@@ -471,7 +471,8 @@ def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str,
            "Grid is index_1 (slew) x index_2 (load) points; index_1 is the slew axis in ns after the "
            "probe, as the Liberty tables hold it; refinements is the number of rounds in "
            "which the between-point probe split slew intervals (each round adds one index_1 row per "
-           "interval split); probe worst is the largest probe error as a share of the bound, "
+           "interval split, and one index_2 column per load interval of a cell that still missed in "
+           "a slew interval an earlier round made); probe worst is the largest probe error as a share of the bound, "
            "with its table and error; pin capacitance is rise / fall of the arc's related pin.",
            ""]
     md += _md_table(["cell", "arc", "grid", "index_1 (ns)", "refinements", "probe worst / bound",

@@ -21,7 +21,7 @@ left out of the library while timed paths through them miss (see "Cells left out
   `three_state_disable` arcs (the definition at the top of `spice/decks/disable.sp`) and its
   capacitance with the driver off; delay and transition
   tables on the kit's axes with every interval split
-  (13 x 13) and slew rows added until the between-point probe's worst grid-cell centre is within 0.8
+  (13 x 13) and slew rows (and, where a split slew interval still misses, load columns) added until the between-point probe's worst grid-cell centre is within 0.8
   of the specification's bound, input pin capacitance, and a Liberty library;
 - ageing by a mission profile (`profiles/*.toml`), on the same extracted netlists: a stress bench that
   walks every input edge in every side state, the HCD age (Eq. 9, only while VDS > VDSAT) and NBTI stress time of every transistor, the
