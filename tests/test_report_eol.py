@@ -6,7 +6,7 @@ import json
 import pytest
 
 from bondbreak.char.cell import Table
-from bondbreak.report.eol import ReportInputError, table_ratios, write_eol_report
+from bondbreak.report.eol import ReportInputError, read_summary, table_ratios, write_eol_report
 
 PROFILE, CORNER = "ci", "tt_025C_1v80"
 NAME = f"{PROFILE}__{CORNER}"
@@ -117,3 +117,20 @@ def test_garbled_ledger_number_fails_naming_file_and_line(tmp_path):
     with pytest.raises(ReportInputError, match=r"ledger\.csv:3: dvth_v '0\.0x41'"):
         write_eol_report(build, PROFILE, CORNER, out, "run")
     assert not out.exists()
+
+
+def test_a_replayed_summary_gives_the_simulating_runs_figures_and_a_garbled_one_fails(tmp_path):
+    eol = tmp_path / f"{NAME}.lib"
+    base = {"command": "bondbreak age", "corner": NAME, "library": str(eol), "wall_s": 2.0,
+            "sessions": 3, "simulated": 0, "cells": {CELL: {"error": None}}}
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps(dict(base, simulating_run={"wall_s": 400.5, "sessions": 3,
+                                                          "simulated": 3, "jobs": 2})))
+    run = read_summary(path, NAME, eol)
+    assert (run.wall_s, run.sessions, run.simulated) == (400.5, 3, 3)
+    path.write_text(json.dumps(base))          # an older summary without it: its own figures
+    run = read_summary(path, NAME, eol)
+    assert (run.wall_s, run.simulated) == (2.0, 0)
+    path.write_text(json.dumps(dict(base, simulating_run={"sessions": 3, "simulated": 3})))
+    with pytest.raises(ReportInputError, match="simulating_run: no 'wall_s'"):
+        read_summary(path, NAME, eol)

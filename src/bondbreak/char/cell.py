@@ -115,17 +115,18 @@ class Characteriser:
 
     # -- one round of sessions ------------------------------------------------------------
     def _measure_round(self, work: dict) -> dict:
-        """work: (cell, arc_i, session) -> (stimulus, points, timing_type). Returns the same keys ->
+        """work: (cell, arc_i, session) -> (stimulus, points, timing_type, reference points). Returns
+        the same keys ->
         {Point: (delay_ns, second)}: `second` is the transition, or for a three_state_disable arc the
         time Z takes between the two moved levels of its definition (char/tristate.py), which its
         transition tables hold."""
         tasks = {}
-        for key, (st, points, kind) in work.items():
+        for key, (st, points, kind, refs) in work.items():
             cell, ai, sess = key
             job = _safe(f"{cell}/{ai}_{sess.input_edge}_{''.join(f'{p}{v}' for p, v in sess.side)}"
                         f"/{points[0].slew_ns:.4g}_{len(points)}")
-            tasks[key] = (lambda st=st, pts=points, job=job, kind=kind:
-                          _measure_arc(kind, self._runner(job), st, pts))
+            tasks[key] = (lambda st=st, pts=points, job=job, kind=kind, refs=refs:
+                          _measure_arc(kind, self._runner(job), st, pts, refs))
         return run_all(tasks, self.jobs, desc=f"delay {self.corner.name}", return_errors=True)
 
     # -- cells ----------------------------------------------------------------------------
@@ -263,7 +264,8 @@ class Characteriser:
                 slews, loads = plan["grids"][ai]
                 for sess in arc.sessions:
                     st = self.stimulus(cellmap[cname], arc, sess)
-                    work[(cname, ai, sess)] = (st, self._points(slews, loads), arc.timing_type)
+                    work[(cname, ai, sess)] = (st, self._points(slews, loads), arc.timing_type,
+                                               delay.reference_points(slews, loads))
         for round_ in range(MAX_REFINE + 1):
             got = run_all_guarded(self, work)
             for key, v in got.items():
@@ -312,7 +314,8 @@ class Characteriser:
                     pts = sorted(pts, key=lambda p: (p.slew_ns, p.load_pf))
                     for sess in arc.sessions:
                         work[(cname, ai, sess)] = (self.stimulus(cellmap[cname], arc, sess), pts,
-                                                   arc.timing_type)
+                                                   arc.timing_type,
+                                                   delay.reference_points(new_slews, new_loads))
             if not work:
                 break
         for cname, plan in plans.items():
@@ -405,10 +408,12 @@ def cellmap_inputs(cells, name: str) -> tuple:
     return next(c.inputs for c in cells if c.name == name)
 
 
-def _measure_arc(kind: str, run, st, points) -> dict:
-    """{Point: (delay_ns, second)} of one session by its arc's timing_type."""
+def _measure_arc(kind: str, run, st, points, refs=None) -> dict:
+    """{Point: (delay_ns, second)} of one session by its arc's timing_type. A combinational arc's
+    points take their stop times and steps from the grid's reference corners `refs` (char/delay.py),
+    so each value is independent of the session; the three-state decks still chain them."""
     if kind == "combinational":
-        return delay.measure(run, st, points)
+        return delay.measure(run, st, points, refs=refs)
     if kind == tristate.ENABLE:
         return {p: (v.delay_ns, v.transition_ns) for p, v in tristate.measure_enable(run, st, points).items()}
     if kind == tristate.DISABLE:

@@ -1,9 +1,14 @@
 """Delay and transition of one arc, one input edge, one side state, over a list of (slew, load) points.
 
-One ngspice session loops over the points with `alterparam` and `reset`. Points are run in order of
-slew, then load; each point's stop time and largest step come from the previous point's delay and
-transition (scaled by the load ratio), or, for a point retried, are twice its last stop time. A point
-that misses is retried alone with twice the stop time, at most MAX_RETRIES times; then the job fails.
+One ngspice session loops over the points with `alterparam` and `reset`. With reference points (the
+characteriser passes the four corners of the arc's grid), each point's stop time and largest step
+follow from that point alone: the session first measures the span (|delay| + transition) at the four
+references, each from a fixed first estimate doubled until its output passes (REF_TRIES), and each
+point then takes its estimate from the references' spans, bilinear in its slew and load; so one
+(cell, arc, side state, slew, load) gives the same value in any session. Without references (the
+three-state decks), each point's estimate comes from the previous point's span (scaled by the load
+ratio). A point retried has twice its last stop time. A point that misses is retried alone with twice
+the stop time, at most MAX_RETRIES times; then the job fails.
 """
 
 from __future__ import annotations
@@ -19,6 +24,7 @@ MIN_STEP_S = 0.5e-12    # largest step: max(0.5 ps, transition / 100)
 STEP_SHARE = 100.0
 SPAN_MARGIN = 2.5       # stop = td + ramp + margin x (|delay| + transition), estimated
 FIRST_SPAN_S = 100e-12  # the estimate before any point of the session has been measured
+REF_TRIES = 12          # a reference's estimate doubles from FIRST_SPAN_S at most this often (400 ns)
 
 _POINT = re.compile(r"^BBPOINT (\d+) (\S+) (\S+) (\S+)\s*$", re.M)
 
@@ -80,11 +86,62 @@ def _passed_far(st: Stimulus) -> str:
     return f"bb_yend > {far:.6g}" if st.output_edge == "rise" else f"bb_yend < {far:.6g}"
 
 
-def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None) -> str:
+def reference_points(slews, loads) -> list[Point]:
+    """The four corners of a grid: (least, greatest slew) x (least, greatest load)."""
+    return [Point(s, l) for s in (min(slews), max(slews)) for l in (min(loads), max(loads))]
+
+
+def reference_weights(refs: list[Point], p: Point) -> list[float]:
+    """Bilinear weights of the four references (reference_points order) at `p`, clamped to the grid."""
+    s0, s1 = refs[0].slew_ns, refs[3].slew_ns
+    l0, l1 = refs[0].load_pf, refs[3].load_pf
+    if not (s1 > s0 and l1 > l0) or refs[1] != Point(s0, l1) or refs[2] != Point(s1, l0):
+        raise ValueError(f"references are not the corners of a grid: {refs}")
+    u = min(max((p.slew_ns - s0) / (s1 - s0), 0.0), 1.0)
+    v = min(max((p.load_pf - l0) / (l1 - l0), 0.0), 1.0)
+    return [(1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v]
+
+
+def _reference_block(st: Stimulus, refs: list[Point]) -> list[str]:
+    """Nutmeg lines that set bb_r0..bb_r3 (shell variables, which outlive `destroy all`) to the span
+    at each reference, each from FIRST_SPAN_S doubled until the output passes; a reference that never
+    passes prints BBREF k miss."""
+    lines = []
+    for k, p in enumerate(refs):
+        ramp_s = p.slew_ns * 1e-9 / ramp_share_of(st)
+        lines += [f"* reference {k}: slew {p.slew_ns:.6g} ns, load {p.load_pf:.6g} pF",
+                  f"set bb_r{k} = 0", f"set bb_try = {FIRST_SPAN_S:.6g}"]
+        for _ in range(REF_TRIES):
+            lines += [f"if $bb_r{k} = 0",
+                      f"  alterparam slew={p.slew_ns:.9g}n", f"  alterparam cload={p.load_pf:.9g}p",
+                      "  reset",
+                      f"  let bb_stop = {TD_PS}e-12 + {ramp_s:.6g} + {SPAN_MARGIN} * $bb_try",
+                      f"  let bb_step = max({MIN_STEP_S:.3g}, $bb_try / {STEP_SHARE})",
+                      "  tran $&bb_step $&bb_stop 0 $&bb_step",
+                      "  let bb_at = 0.999 * bb_stop",
+                      f"  meas tran bb_yend find v({st.output}) at=$&bb_at",
+                      f"  if {_passed_far(st)}"]
+            lines += ["    " + m for m in _measures(st)]
+            lines += ["    let bb_rv = abs(bb_d) + bb_t",
+                      f"    set bb_r{k} = \"$&bb_rv\"",
+                      "  end",
+                      "  let bb_t2 = 2 * $bb_try",
+                      "  set bb_try = \"$&bb_t2\"",
+                      "  destroy all",
+                      "end"]
+        lines += [f"if $bb_r{k} = 0", f"  echo BBREF {k} miss", "end"]
+    return lines
+
+
+def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None,
+                  refs: list[Point] | None = None) -> str:
     """Nutmeg lines for `points` in the given order. `fixed` maps a point's position to
-    (stop_s, step_s) for retried points; other points estimate theirs from the point before."""
+    (stop_s, step_s) for retried points; with `refs` (reference_points of the grid) the other points
+    take their estimate from the references' spans, without, from the point before."""
     ramp_share = ramp_share_of(st)
     lines = [f"set bb_span = {FIRST_SPAN_S:.6g}", f"set bb_row_span = {FIRST_SPAN_S:.6g}"]
+    if refs is not None and not (fixed and len(fixed) == len(points)):
+        lines += _reference_block(st, refs)
     prev = None
     for k, p in enumerate(points):
         ramp_s = p.slew_ns * 1e-9 / ramp_share
@@ -94,6 +151,11 @@ def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None) 
             stop, step = fixed[k]
             lines += [f"let bb_stop = {stop:.6g}", f"let bb_step = {step:.6g}",
                       f"let bb_est = {stop / SPAN_MARGIN:.6g}"]
+        elif refs is not None:
+            w = reference_weights(refs, p)
+            lines += ["let bb_est = " + " + ".join(f"{wk:.9g} * $bb_r{i}" for i, wk in enumerate(w)),
+                      f"let bb_stop = {TD_PS}e-12 + {ramp_s:.6g} + {SPAN_MARGIN} * bb_est",
+                      f"let bb_step = max({MIN_STEP_S:.3g}, bb_est / {STEP_SHARE})"]
         else:
             if prev is None or p.slew_ns != prev.slew_ns:
                 lines.append("let bb_est = 2 * $bb_row_span")
@@ -122,7 +184,8 @@ def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None) 
     return "\n".join(lines)
 
 
-def deck(st: Stimulus, points: list[Point], fixed: dict | None = None) -> str:
+def deck(st: Stimulus, points: list[Point], fixed: dict | None = None,
+         refs: list[Point] | None = None) -> str:
     v_start, v_end = (0, st.vdd) if st.input_edge == "rise" else (st.vdd, 0)
     return render("delay.sp", title=st.title, out_pct=st.out_pct, in_pct=st.in_pct,
                   lo_pct=st.lo_pct, hi_pct=st.hi_pct, derate=st.derate,
@@ -131,13 +194,21 @@ def deck(st: Stimulus, points: list[Point], fixed: dict | None = None) -> str:
                   load0_pf=points[0].load_pf, td_ps=TD_PS, pin=st.pin, v_start=v_start,
                   v_end=v_end, ramp_share=f"{ramp_share_of(st):.9g}",
                   side_sources=side_sources(st), ports=" ".join(st.ports), subckt=st.subckt,
-                  output=st.output, points=control_block(st, points, fixed))
+                  output=st.output, points=control_block(st, points, fixed, refs))
+
+
+_REF_MISS = re.compile(r"^BBREF (\d+) miss\s*$", re.M)
 
 
 def parse(log: str, n: int, derate: float = 1.0) -> dict:
     """Position -> (delay_ns, transition_ns) or None for a miss; also position -> stop_s.
 
-    A table transition is the measured threshold-to-threshold time over slew_derate_from_library."""
+    A table transition is the measured threshold-to-threshold time over slew_derate_from_library.
+    A reference that never passed fails the session."""
+    missed = _REF_MISS.findall(log)
+    if missed:
+        raise MissedPoint(f"reference point(s) {', '.join(missed)} did not cross within "
+                          f"{FIRST_SPAN_S * 2 ** (REF_TRIES - 1):.3g} s of span")
     found, stops = {}, {}
     for m in _POINT.finditer(log):
         k = int(m.group(1))
@@ -153,13 +224,17 @@ def parse(log: str, n: int, derate: float = 1.0) -> dict:
     return found, stops
 
 
-def measure(run, st: Stimulus, points: list[Point], max_retries: int = MAX_RETRIES) -> dict:
+def measure(run, st: Stimulus, points: list[Point], max_retries: int = MAX_RETRIES,
+            refs: list[Point] | None = None) -> dict:
     """Point -> (delay_ns, transition_ns). `run(deck_text, attempt)` returns the ngspice log.
 
     Missed points are retried together in one session, each with twice its last stop time, at most
-    `max_retries` times; a point still missed then raises MissedPoint.
+    `max_retries` times; a point still missed then raises MissedPoint. With `refs`, each point's
+    first stop time and step follow from the references' spans (see the module's text).
     """
-    return measure_with(run, st, points, deck, lambda log, n: parse(log, n, st.derate), max_retries)
+    return measure_with(run, st, points,
+                        lambda st_, pts, fixed=None: deck(st_, pts, fixed, refs),
+                        lambda log, n: parse(log, n, st.derate), max_retries)
 
 
 def measure_with(run, st: Stimulus, points: list[Point], make_deck, parse_log,

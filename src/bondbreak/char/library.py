@@ -24,6 +24,24 @@ def fresh_netlist(summary: Path) -> str | None:
     return data["netlist"]
 
 
+def _earlier_summary(path: Path) -> dict | None:
+    """The summary already at `path`, or None where there is none or it is garbled."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return None
+    return data if isinstance(data, dict) else None
+
+
+def simulating_run(this_run: dict, earlier: dict | None, command: str) -> dict:
+    """The figures of the run that simulated: this run's, unless it simulated nothing (a replay from
+    the cache) and the summary it replaces is of the same command, whose simulating run it keeps."""
+    if (this_run["simulated"] == 0 and earlier and earlier.get("command") == command
+            and isinstance(earlier.get("simulating_run"), dict)):
+        return earlier["simulating_run"]
+    return this_run
+
+
 def characterise(kit, corner, names, build: Path, jobs: int, out: Path, library: str,
                  header_corner: str, netlist: str | None = None, start_axes: dict | None = None,
                  comment_more: str = "", summary_path: Path | None = None, command: str | None = None,
@@ -85,7 +103,13 @@ def characterise(kit, corner, names, build: Path, jobs: int, out: Path, library:
                                for w, pw in a.conditional_probe_worst.items()}}
                      for a in r.arcs]} for r in results},
     }
+    # the run that simulated: this one, or, for a replay of the same command wholly from the cache
+    # (`make signoff` after `make age`), the one named by the summary that the replay replaces
+    this_run = {"wall_s": summary["wall_s"], "sessions": ch.sessions, "simulated": ch.simulated,
+                "jobs": jobs}
+    summary["simulating_run"] = this_run
     if summary_path is not None:
+        summary["simulating_run"] = simulating_run(this_run, _earlier_summary(summary_path), command)
         summary_path.parent.mkdir(parents=True, exist_ok=True)
         summary_path.write_text(json.dumps(summary, indent=1))
     print(f"wrote {out if good else 'no library'}: {len(good)} of {len(names)} cells, "

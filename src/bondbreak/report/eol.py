@@ -350,10 +350,12 @@ def read_summary(path: Path, name: str, eol_lib: Path) -> CharRun:
             left_out[cell] = _text(error, f"{w}: cells.{cell}.error")
     if not good:
         raise ReportInputError(f"{path}: every cell has an error")
+    # the figures of the run that simulated (a replay from the cache names it in simulating_run)
+    run_s, rw = (s["simulating_run"], f"{w}: simulating_run") if "simulating_run" in s else (s, w)
     return CharRun(_text(_get(s, "command", w), f"{w}: command"),
-                   _count(_get(s, "sessions", w), f"{w}: sessions"),
-                   _count(_get(s, "simulated", w), f"{w}: simulated"),
-                   _number(_get(s, "wall_s", w), f"{w}: wall_s"), good, left_out)
+                   _count(_get(run_s, "sessions", rw), f"{rw}: sessions"),
+                   _count(_get(run_s, "simulated", rw), f"{rw}: simulated"),
+                   _number(_get(run_s, "wall_s", rw), f"{rw}: wall_s"), good, left_out)
 
 
 # ---------------------------------------------------------------- histogram

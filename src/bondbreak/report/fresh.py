@@ -409,9 +409,12 @@ def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str,
             f"{summary} has netlist {s_netlist!r} ({NETLIST_WORDS[s_kind]}) but {report_path} judges "
             f"{NETLIST_WORDS[kind]} ({fig_key})")
     command = _text(_get(s, "command", str(summary)), f"{summary}: command")
-    wall_s = _number(_get(s, "wall_s", str(summary)), f"{summary}: wall_s")
-    sessions = _count(_get(s, "sessions", str(summary)), f"{summary}: sessions")
-    simulated = _count(_get(s, "simulated", str(summary)), f"{summary}: simulated")
+    # the figures of the run that simulated (a replay from the cache names it in simulating_run)
+    run_s, where = (s["simulating_run"], f"{summary}: simulating_run") if "simulating_run" in s \
+        else (s, str(summary))
+    wall_s = _number(_get(run_s, "wall_s", where), f"{where}: wall_s")
+    sessions = _count(_get(run_s, "sessions", where), f"{where}: sessions")
+    simulated = _count(_get(run_s, "simulated", where), f"{where}: simulated")
     cell_rows, good = _cell_rows(s, str(summary))
     _same_cells({e.cell for e in errors}, good, f"{report_path} (checks.arcs)", summary)
     _same_cells({e.cell for e in entries}, good, str(csv_path), summary)

@@ -1,0 +1,59 @@
+"""A point's value does not depend on the other points of its ngspice session (design review D1):
+with the grid's reference corners, each point's stop time and largest step follow from the point
+alone, so one (cell, arc, side state, slew, load) gives the same value in any session."""
+
+import pytest
+
+from bondbreak.char import delay
+from bondbreak.char.arcs import cell_arcs
+from bondbreak.char.cell import Characteriser
+from bondbreak.char.corner import parse_corner
+from bondbreak.kit import catalogue
+from bondbreak.kit.header import read_header
+from bondbreak.kit.paths import open_kit
+from bondbreak.spice.run import run_deck
+
+from build_dir import BUILD
+
+pytestmark = pytest.mark.flow
+INV1 = "sky130_fd_sc_hd__inv_1"
+SLEWS = [0.01, 0.1, 1.5]
+LOADS = [0.0005, 0.005, 0.18]
+P = delay.Point(0.1, 0.005)
+OTHERS = [delay.Point(0.01, 0.18), delay.Point(1.5, 0.0005)]   # unlike P: other stop times and steps
+
+
+def _measure(points, refs, job):
+    kit = open_kit()
+    corner = parse_corner("tt_025C_1v80")
+    cell = catalogue.load()[INV1]
+    ch = Characteriser(kit, read_header(kit.liberty(corner.name), [INV1]), corner, BUILD, 1)
+    arc = cell_arcs(cell)[0]
+    st = ch.stimulus(cell, arc, next(s for s in arc.sessions if s.input_edge == "rise"))
+    spinit = kit.spinit.read_text()
+    return delay.measure(lambda deck, attempt: run_deck(deck, f"{job}/try{attempt}", BUILD, spinit).log,
+                         st, points, refs=refs)
+
+
+def test_one_point_in_two_sessions_of_other_composition_gives_the_same_value():
+    refs = delay.reference_points(SLEWS, LOADS)
+    alone = _measure([P], refs, "session_independence/alone")[P]
+    among = _measure(OTHERS + [P], refs, "session_independence/among")[P]
+    print(f"inv_1 A rise at {P}: alone {alone}, after two other points {among}")
+    assert alone == among           # to the last printed digit
+
+
+def test_reference_weights_are_one_at_each_corner_and_clamped_outside():
+    refs = delay.reference_points(SLEWS, LOADS)
+    for k, r in enumerate(refs):
+        assert delay.reference_weights(refs, r) == [1.0 if i == k else 0.0 for i in range(4)]
+    # the centre of the grid: a quarter each; past the greatest slew and load: the far corner
+    mid = delay.Point((SLEWS[0] + SLEWS[-1]) / 2, (LOADS[0] + LOADS[-1]) / 2)
+    assert delay.reference_weights(refs, mid) == pytest.approx([0.25] * 4)
+    assert delay.reference_weights(refs, delay.Point(3.0, 1.0)) == [0.0, 0.0, 0.0, 1.0]
+    # unequal weights in both axes, off the grid's middle
+    w = delay.reference_weights(refs, delay.Point(SLEWS[0] + 0.25 * (SLEWS[-1] - SLEWS[0]),
+                                                  LOADS[0] + 0.75 * (LOADS[-1] - LOADS[0])))
+    assert w == pytest.approx([0.75 * 0.25, 0.75 * 0.75, 0.25 * 0.25, 0.25 * 0.75])
+    with pytest.raises(ValueError, match="not the corners"):
+        delay.reference_weights(list(reversed(refs)), mid)
