@@ -31,14 +31,22 @@ def table(values):
     return Table([0.01, 1.5], [0.0005, 0.1], values)
 
 
+def twin_at(values, points=None):
+    """The twin of table(values) at `points` (default: every point), keyed as compare reads it."""
+    t = table(values)
+    pts = {(s, l): t.values[i][j] for i, s in enumerate(t.index_1) for j, l in enumerate(t.index_2)}
+    return {("c", ("A", "Y"), "cell_fall"): {p: v for p, v in pts.items() if points is None or p in points}}
+
+
 def test_aged_against_fresh_in_both_orders_and_with_noise():
     fresh = {"c": {("A", "Y"): {"cell_fall": table([[0.0100, 0.2000], [-0.0600, 0.3000]])}}}
-    twin = {"c": {("A", "Y"): {"cell_fall": table([[0.0100, 0.2000], [-0.0600, 0.3001]])}}}
-    # one point faster by 5 ps (beyond the 0.1 ps twin noise), one slower; then the same swapped
+    twin = twin_at([[0.0101, 0.2001], [-0.0600, 0.3001]])
+    # one point faster by 5 ps (beyond the 0.1 ps twin noise there), one slower; then the same swapped
     aged = {"c": {("A", "Y"): {"cell_fall": table([[0.0050, 0.2100], [-0.0600, 0.3000]])}}}
     found, counts = compare.compare(fresh, aged, twin, ["c"])
     assert [(f.slew_ns, f.load_pf) for f in found] == [(0.01, 0.0005)]
     assert found[0].by_ps == pytest.approx(5.0)
+    assert counts[("c", "A->Y", "cell_fall")][2] == pytest.approx(1e-4)   # over the candidate alone
     aged = {"c": {("A", "Y"): {"cell_fall": table([[0.0150, 0.1950], [-0.0600, 0.3000]])}}}
     found, _ = compare.compare(fresh, aged, twin, ["c"])
     assert [(f.slew_ns, f.load_pf) for f in found] == [(0.01, 0.1)]
@@ -55,10 +63,27 @@ def test_aged_against_fresh_in_both_orders_and_with_noise():
     assert "(1.5 ns, 0.0005 pF) 10 ps" in rows["finding:faster:p__tt:c:A->Y:cell_fall"]
 
 
+def test_the_twin_is_needed_at_the_candidates_alone():
+    fresh = {"c": {("A", "Y"): {"cell_fall": table([[0.0100, 0.2000], [0.0500, 0.3000]])}}}
+    aged = {"c": {("A", "Y"): {"cell_fall": table([[0.0050, 0.2100], [0.0600, 0.3100]])}}}
+    assert compare.candidates(fresh, aged, ["c"]) == {("c", ("A", "Y"), "cell_fall"): [(0.01, 0.0005)]}
+    # the candidate's twin value alone is enough; a point that is no candidate needs none
+    found, counts = compare.compare(fresh, aged, twin_at([[0.0100, 0.0], [0.0, 0.0]], {(0.01, 0.0005)}),
+                                    ["c"])
+    assert [(f.slew_ns, f.load_pf) for f in found] == [(0.01, 0.0005)]
+    # a twin without the candidate fails, naming it
+    with pytest.raises(ValueError, match="no twin value at candidate"):
+        compare.compare(fresh, aged, twin_at([[0.01, 0.2], [0.05, 0.3]], {(1.5, 0.1)}), ["c"])
+    # no candidate: no twin needed, no noise
+    slower = {"c": {("A", "Y"): {"cell_fall": table([[0.0110, 0.2100], [0.0600, 0.3100]])}}}
+    found, counts = compare.compare(fresh, slower, {}, ["c"])
+    assert found == [] and counts[("c", "A->Y", "cell_fall")] == (4, 0, None)
+
+
 def test_compare_with_a_cell_missing_fails():
     fresh = {"c": {("A", "Y"): {"cell_fall": table([[0.01, 0.2], [0.05, 0.3]])}}}
     with pytest.raises(ValueError, match="not in the aged library"):
-        compare.compare(fresh, {}, fresh, ["c"])
+        compare.compare(fresh, {}, {}, ["c"])
 
 
 def test_dc_on_nmos_at_vds_zero_ages_nothing():

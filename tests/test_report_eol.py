@@ -45,7 +45,9 @@ def _inputs(tmp_path, ledger=LEDGER):
     eol = build / "lib" / "eol" / f"{NAME}.lib"
     eol.write_text(_liberty(AGED))
     noise_ps = 0.1
-    counts = {f"{CELL} A->Y {t}": {"compared": 2, "not_on_fresh_grid": 0, "noise_ps": noise_ps}
+    # cell_rise is slower aged at every point: no candidate, so no twin point and no noise
+    counts = {f"{CELL} A->Y {t}": {"compared": 2, "not_on_fresh_grid": 0,
+                                   "noise_ps": noise_ps if t == "cell_fall" else None}
               for t in ("cell_rise", "cell_fall")}
     faster = [{"cell": CELL, "arc": "A->Y", "table": "cell_fall", "slew_ns": 0.01, "load_pf": 0.001,
                "fresh_ns": 0.010, "aged_ns": 0.009, "noise_ns": noise_ps / 1e3}]
@@ -101,8 +103,19 @@ def test_report_and_histogram(tmp_path):
     # cell_fall, both points above the 2 ps floor: 10 ps -> 9 ps (0.9, faster by 1 ps), 20 -> 22 ps (1.1)
     assert "| cell_fall | 2 | 0 | 2 | 0.9000 at (0.01 ns, 0.001 pF) | 1.1000 at (0.01 ns, 0.002 pF) |" in text
     assert "| cell_fall | 2 | 1 | 0 | 1 at (0.01 ns, 0.001 pF), fresh 10.00, aged 9.00 | 0.1 |" in text
+    assert "| cell_rise | 2 | 0 | 0 | no point faster | no twin point |" in text
     assert (out.parent / f"eol_{NAME}_ratios.png").stat().st_size > 0
     assert f"](eol_{NAME}_ratios.png)" in text
+
+
+def test_a_faster_point_in_a_table_without_twin_noise_fails(tmp_path):
+    build, out = _inputs(tmp_path)
+    path = build / "aged" / NAME / "compare.json"
+    data = json.loads(path.read_text())
+    data["counts"][f"{CELL} A->Y cell_fall"]["noise_ps"] = None
+    path.write_text(json.dumps(data))
+    with pytest.raises(ReportInputError, match="no twin noise"):
+        write_eol_report(build, PROFILE, CORNER, out, "run")
 
 
 def test_missing_ledger_fails(tmp_path):

@@ -43,3 +43,37 @@ def test_hcd_alone_makes_cell_rise_faster_at_large_slew_and_is_listed(fresh_extr
     worst = max(rise, key=lambda f: f["fresh_ns"] - f["aged_ns"])
     assert worst["slew_ns"] >= 0.5 and worst["load_pf"] <= 0.01
     assert any(r.startswith(f"finding:faster:hcd_only__{CORNER}:{INV1}:A->Y:cell_rise ") for r in rows)
+
+
+def test_the_twin_runs_at_the_candidates_alone_with_a_whole_grid_runs_values(fresh_extracted, tmp_path):
+    from dataclasses import replace
+
+    from bondbreak.char.corner import read_corner
+    from bondbreak.char.library import characterise
+    from bondbreak.kit.paths import open_kit
+    from bondbreak.liberty.reader import read_tables
+
+    faster_after("nbti_only", fresh_extracted)
+    name = f"nbti_only__{CORNER}"
+    data = json.loads((BUILD / "aged" / name / "compare.json").read_text())
+    fresh = read_tables(BUILD / "lib" / "fresh" / f"{CORNER}.lib")[INV1][("A", "Y")]
+    eol = read_tables(BUILD / "lib" / "eol" / f"{name}.lib")[INV1][("A", "Y")]
+    for table, counts in ((t, data["counts"][f"{INV1} A->Y {t}"]) for t in
+                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+        f, a = fresh[table], eol[table]
+        cand = sorted((s, l) for i, s in enumerate(f.index_1) for j, l in enumerate(f.index_2)
+                      if a.values[a.index_1.index(s)][a.index_2.index(l)] < f.values[i][j])
+        twin = sorted((s, l) for s, l, _v in data["twin"].get(f"{INV1} A->Y {table}", []))
+        # a candidate gets its twin value, a point that is no candidate gets none
+        assert twin == cand, table
+        assert (counts["noise_ps"] is None) == (not cand), table
+    # a candidate's twin value is the one a run of the whole grid on the twin netlist gives there
+    s_, l_, value = data["twin"][f"{INV1} A->Y cell_fall"][0]
+    kit = open_kit()
+    start = {INV1: {k: (t["cell_rise"].index_1, t["cell_rise"].index_2)
+                    for k, t in read_tables(BUILD / "lib" / "fresh" / f"{CORNER}.lib")[INV1].items()}}
+    whole = tmp_path / "twin_whole.lib"
+    characterise(kit, replace(read_corner(kit, CORNER), name=name), [INV1], BUILD, 2, whole,
+                 "twin_whole", CORNER, netlist=str(BUILD / "twin" / name / "{cell}.sp"), start_axes=start)
+    t = read_tables(whole)[INV1][("A", "Y")]["cell_fall"]
+    assert f"{t.values[t.index_1.index(s_)][t.index_2.index(l_)]:.7g}" == f"{value:.7g}"

@@ -3,8 +3,11 @@
 Physics guarantees the device, not every arc: a weaker opposing network fights a switching one less, so
 an aged arc can be faster. The mission's rule, "every aged arc at least as slow as the fresh one", is
 checked on every delay and transition table at every point of the aged table that the fresh table
-also holds; a point where the aged value is below the fresh one by more than the zero-shift twin's
-noise (the largest |twin - fresh| over that table) is a finding: it stays in the library and is listed.
+also holds. A point where the aged value is below the fresh one is a candidate; the zero-shift twin is
+simulated at the candidates alone (each point's value is independent of its session, char/delay.py),
+and a candidate below the fresh value by more than the twin's noise (the largest |twin - fresh| over
+that table's candidates) is a finding: it stays in the library and is listed. A table with no
+candidate has no twin point and no noise.
 """
 
 from __future__ import annotations
@@ -35,21 +38,21 @@ def _points(table) -> dict:
             for j, l in enumerate(table.index_2)}
 
 
-def noise(fresh_table, twin_table) -> float:
-    f, t = _points(fresh_table), _points(twin_table)
-    common = set(f) & set(t)
-    if not common:
-        raise ValueError("the twin and fresh tables share no point")
-    return max(abs(t[p] - f[p]) for p in common)
+def candidates(fresh: dict, aged: dict, cells) -> dict:
+    """(cell, key, table) -> the points of the fresh grid where the aged value is below the fresh one
+    (read_tables() results); a cell or table missing from either library fails."""
+    out = {}
+    for cell, arc, name, f, a in _pairs(fresh, aged, cells):
+        pts = sorted(p for p in set(a) & set(f) if a[p] < f[p])
+        if pts:
+            out[(cell, arc, name)] = pts
+    return out
 
 
-def compare(fresh: dict, aged: dict, twin: dict, cells) -> tuple[list[Faster], dict]:
-    """fresh, aged, twin: read_tables() results. Returns the faster points and, per (cell, arc,
-    table), the count of aged points compared and not compared (not on the fresh grid)."""
-    found, counts = [], {}
+def _pairs(fresh: dict, aged: dict, cells):
     for cell in cells:
-        for key in ("fresh", "aged", "twin"):
-            if cell not in {"fresh": fresh, "aged": aged, "twin": twin}[key]:
+        for key, lib in (("fresh", fresh), ("aged", aged)):
+            if cell not in lib:
                 raise ValueError(f"{cell} is not in the {key} library")
         for arc, tables in aged[cell].items():
             for name in TABLES:
@@ -57,15 +60,40 @@ def compare(fresh: dict, aged: dict, twin: dict, cells) -> tuple[list[Faster], d
                     continue
                 if arc not in fresh[cell] or name not in fresh[cell][arc]:
                     raise ValueError(f"{cell} {arc} {name}: not in the fresh library")
-                f = _points(fresh[cell][arc][name])
-                a = _points(tables[name])
-                n = noise(fresh[cell][arc][name], twin[cell][arc][name])
-                common = sorted(set(a) & set(f))
-                counts[(cell, f"{arc[0]}->{arc[1]}", name)] = (len(common), len(a) - len(common), n)
-                for p in common:
-                    if a[p] < f[p] - n:
-                        found.append(Faster(cell, f"{arc[0]}->{arc[1]}", name, p[0], p[1], f[p],
-                                            a[p], n))
+                yield cell, arc, name, _points(fresh[cell][arc][name]), _points(tables[name])
+
+
+def noise(fresh_points: dict, twin_points: dict) -> float:
+    """The largest |twin - fresh| over the twin's points; every one must be a fresh point."""
+    if not twin_points:
+        raise ValueError("the twin has no point")
+    off = [p for p in twin_points if p not in fresh_points]
+    if off:
+        raise ValueError(f"twin points not on the fresh grid: {off[:3]}")
+    return max(abs(v - fresh_points[p]) for p, v in twin_points.items())
+
+
+def compare(fresh: dict, aged: dict, twin: dict, cells) -> tuple[list[Faster], dict]:
+    """fresh, aged: read_tables() results; twin: (cell, key, table) -> {(slew, load): value} at least
+    at every candidate point. Returns the faster points and, per (cell, arc, table), the count of
+    aged points compared, of those not compared (not on the fresh grid), and the twin's noise (None
+    where no point is a candidate)."""
+    found, counts = [], {}
+    cand = candidates(fresh, aged, cells)
+    for cell, arc, name, f, a in _pairs(fresh, aged, cells):
+        common = sorted(set(a) & set(f))
+        pts = cand.get((cell, arc, name), [])
+        n = None
+        if pts:
+            t = twin.get((cell, arc, name), {})
+            missing = [p for p in pts if p not in t]
+            if missing:
+                raise ValueError(f"{cell} {arc} {name}: no twin value at candidate points {missing[:3]}")
+            n = noise(f, {p: t[p] for p in pts})
+        counts[(cell, f"{arc[0]}->{arc[1]}", name)] = (len(common), len(a) - len(common), n)
+        for p in pts:
+            if a[p] < f[p] - n:
+                found.append(Faster(cell, f"{arc[0]}->{arc[1]}", name, p[0], p[1], f[p], a[p], n))
     return found, counts
 
 

@@ -13,6 +13,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from ..char.corner import CornerError, read_corner
+from ..char.cell import Characteriser
 from ..char.library import characterise, fresh_netlist
 from ..jobs import run_all
 from ..kit import catalogue
@@ -138,9 +139,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
               f"devices) done in {time.time() - t0:.1f} s")
         if stage == "netlists":
             continue
-        # 4. the EOL library and the twin, both starting from the fresh library's grids. The twin runs
-        #    the very points of the aged run, centres included: each point's stop time and step follow
-        #    from the point before it, so a twin of the grid points alone would measure another noise
+        # 4. the EOL library, starting from the fresh library's grids
         fresh_lib = build / "lib" / "fresh" / f"{corner_name}.lib"
         if not fresh_lib.is_file():
             print(f"bondbreak age: {name}: no fresh library {fresh_lib}: characterise the corner first "
@@ -168,24 +167,28 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             summary_path=folder / "summary.json", command=command)
         if left_out_unlisted(failed, name):
             status = 1
-        twin_lib = build / "lib" / "twin" / f"{name}.lib"
-        _, twin_failed, _ = characterise(
-            kit, aged_corner, names, build, jobs, twin_lib,
-            f"bondbreak_sky130_fd_sc_hd__{corner_name}_twin_{prof.name}", corner_name,
-            netlist=str(twin_folder / "{cell}.sp"), start_axes=start,
-            comment_more="Zero-shift twin of the EOL library: measures the comparison's noise.",
-            command=command)
-        if twin_failed:
-            raise RuntimeError(f"twin characterisation failed: {twin_failed}")
-        # 5. aged against fresh
+        # 5. aged against fresh: the zero-shift twin at the candidate points alone (aged below fresh
+        #    on the fresh grid), each of which gives the value a whole-grid run would (char/delay.py)
         good = [c for c in names if c not in failed]
-        found, counts = compare.compare(fresh, read_tables(eol_lib), read_tables(twin_lib), good)
+        eol = read_tables(eol_lib)
+        wanted = compare.candidates(fresh, eol, good)
+        t_twin = time.time()
+        twin = Characteriser(kit, read_header(kit.liberty(corner_name), good), aged_corner, build, jobs,
+                             netlist=str(twin_folder / "{cell}.sp"), start_axes=start)
+        twin_values = twin.point_values([cells_all[c] for c in good], wanted) if wanted else {}
+        print(f"{name}: zero-shift twin at {sum(map(len, wanted.values()))} candidate points of "
+              f"{len(wanted)} tables, {twin.sessions} ngspice sessions ({twin.simulated} simulated), "
+              f"{time.time() - t_twin:.1f} s")
+        found, counts = compare.compare(fresh, eol, twin_values, good)
         rows_found = compare.pending_rows(found, name)
         (folder / "faster.txt").write_text("".join(f"{k}  {v}\n" for k, v in sorted(rows_found.items())))
         (folder / "compare.json").write_text(json.dumps(
-            {"counts": {" ".join(k): {"compared": v[0], "not_on_fresh_grid": v[1], "noise_ps": v[2] * 1e3}
+            {"counts": {" ".join(k): {"compared": v[0], "not_on_fresh_grid": v[1],
+                                      "noise_ps": None if v[2] is None else v[2] * 1e3}
                         for k, v in counts.items()},
-             "faster": [f.__dict__ for f in found]}, indent=1))
+             "faster": [f.__dict__ for f in found],
+             "twin": {f"{c} {k[0]}->{k[1]} {t}": [[s_, l_, v] for (s_, l_), v in sorted(vals.items())]
+                      for (c, k, t), vals in twin_values.items()}}, indent=1))
         # the rows of this corner's cells: a run of a sample leaves the other cells' rows alone
         listed = {k: v for k, v in pending_rows().items()
                   if any(k.startswith(f"{FINDING}{name}:{c}:") for c in names)}

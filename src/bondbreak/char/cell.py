@@ -328,6 +328,55 @@ class Characteriser:
                 r.max_capacitance[arc.pin] = max(r.max_capacitance.get(arc.pin, 0),
                                                  plan["grids"][ai][1][-1])
 
+    def point_values(self, cells: list, wanted: dict) -> dict:
+        """Some tables' values at some points, with no grid and no probe: `wanted` maps (cell, key,
+        table) -> points (slew_ns, load_pf), `key` as liberty.reader keys a group. The sessions of the
+        table's output edge (of its side state, for a `when` group) run the points, with the
+        references of the arc's start grid, so each value is the one a run of the whole grid gives
+        there (char/delay.py). Returns (cell, key, table) -> {(slew_ns, load_pf): value_ns}."""
+        cellmap = {c.name: c for c in cells}
+        plans = {c.name: self._plan(c) for c in cells if any(k[0] == c.name for k in wanted)}
+        need, picks = {}, []
+        for (cname, key, table), pts in wanted.items():
+            if cname not in plans:
+                raise ValueError(f"{cname}: not among the cells to run")
+            picked = None
+            for ai, arc in enumerate(plans[cname]["arcs"]):
+                state = _state_of_key(arc, key)
+                if state is not False:
+                    picked = (ai, arc, state)
+                    break
+            if picked is None:
+                raise ValueError(f"{cname}: no arc gives the group {key}")
+            ai, arc, state = picked
+            edge = "rise" if "rise" in table else "fall"
+            sessions = [x for x in arc.sessions
+                        if x.output_edge == edge and (state is None or x.side == state)]
+            if not sessions:
+                raise ValueError(f"{cname} {key}: no session gives {table}")
+            points = [delay.Point(*p) for p in pts]
+            for sess in sessions:
+                need.setdefault((cname, ai, sess), set()).update(points)
+            picks.append(((cname, key, table), ai, sessions, 0 if table.startswith("cell_") else 1,
+                          points))
+        work = {}
+        for (cname, ai, sess), pts in need.items():
+            arc = plans[cname]["arcs"][ai]
+            work[(cname, ai, sess)] = (self.stimulus(cellmap[cname], arc, sess),
+                                       sorted(pts, key=lambda q: (q.slew_ns, q.load_pf)),
+                                       arc.timing_type, delay.reference_points(*plans[cname]["grids"][ai]))
+        got = run_all_guarded(self, work)
+        failed = {k: v for k, v in got.items() if isinstance(v, Exception)}
+        if failed:
+            k, err = next(iter(failed.items()))
+            raise RuntimeError(f"{k[0]} {k[2]}: {err}")
+        out = {}
+        for wk, ai, sessions, qi, points in picks:
+            out[wk] = {(q.slew_ns, q.load_pf): slowest_of({x: got[(wk[0], ai, x)][q][qi]
+                                                            for x in sessions})[1]
+                       for q in points}
+        return out
+
     @staticmethod
     def _assemble(arc, grid_axes, by_session: dict) -> ArcResult:
         """The tables of one arc: at each grid point the slowest session, and the between-point probe
@@ -402,6 +451,17 @@ class Characteriser:
         that an earlier round added (`added`): splitting the slew there did not help."""
         return sorted({c for misses in res.misses.values() for r, c, _t, _d in misses
                        if slews[r] in added or slews[r + 1] in added})
+
+
+def _state_of_key(arc, key):
+    """None when `key` is the arc's unconditional group, the side state when it is one of the arc's
+    `when` groups, False when it is neither."""
+    if key == arc.key:
+        return None
+    if key[0] != arc.key[0] or not key[1].startswith(arc.key[1] + "[") or not needs_when(arc):
+        return False
+    when = key[1][len(arc.key[1]) + 1:-1]
+    return next((st for st in side_states_of(arc) if when_text(st) == when), False)
 
 
 def cellmap_inputs(cells, name: str) -> tuple:

@@ -223,7 +223,7 @@ class Compared:
     table: str
     compared: int
     not_on_fresh_grid: int
-    noise_ps: float
+    noise_ps: float | None        # None: no candidate point, so no twin point in the table
     faster: list[Point]
 
     @property
@@ -252,9 +252,11 @@ def read_compare(path: Path, ratios: list[TableRatios]) -> list[Compared]:
             raise ReportInputError(f"{at}: no such table in the EOL Liberty")
         n = _count(_get(c, "compared", at), f"{at}.compared")
         off = _count(_get(c, "not_on_fresh_grid", at), f"{at}.not_on_fresh_grid")
-        noise = _number(_get(c, "noise_ps", at), f"{at}.noise_ps")
-        if noise < 0:
-            raise ReportInputError(f"{at}.noise_ps: {noise} is negative")
+        noise = _get(c, "noise_ps", at)
+        if noise is not None:
+            noise = _number(noise, f"{at}.noise_ps")
+            if noise < 0:
+                raise ReportInputError(f"{at}.noise_ps: {noise} is negative")
         if (n, off) != (len(r.above) + len(r.below), r.not_on_fresh_grid):
             raise ReportInputError(f"{at}: {n} compared, {off} not on the fresh grid; the Liberty "
                                    f"files give {len(r.above) + len(r.below)} and {r.not_on_fresh_grid}")
@@ -267,6 +269,8 @@ def read_compare(path: Path, ratios: list[TableRatios]) -> list[Compared]:
         x = {k: _number(_get(p, k, at), f"{at}.{k}")
              for k in ("slew_ns", "load_pf", "fresh_ns", "aged_ns", "noise_ns")}
         c = out[key]
+        if c.noise_ps is None:
+            raise ReportInputError(f"{at}: a faster point in a table whose counts have no twin noise")
         if not math.isclose(x["noise_ns"] * 1e3, c.noise_ps, rel_tol=1e-9, abs_tol=1e-12):
             raise ReportInputError(f"{at}: noise_ns {x['noise_ns']} differs from counts' "
                                    f"{c.noise_ps} ps")
@@ -498,7 +502,8 @@ def write_eol_report(build: Path, profile_name: str, corner: str, out: Path, run
     n_faster = sum(len(c.faster) for c in compared)
     md += ["", "## Aged faster than fresh", "",
            f"From `{compare_path}`: points of the delay and transition tables where the aged value is "
-           f"below the fresh one by more than the zero-shift twin's noise (the largest |twin - fresh| over that table). "
+           f"below the fresh one by more than the zero-shift twin's noise (the largest |twin - fresh| over that "
+           f"table's candidate points, those where aged is below fresh: the twin runs there alone). "
            f"{n_faster} such points in {len(want)} of {len(compared)} tables. These are findings of "
            f"{REVIEW}, not accuracy misses: the points stay in the EOL library, and `{faster_path.name}` "
            f"puts one row per table on the pending list (`signoff/pending`).", ""]
@@ -509,7 +514,7 @@ def write_eol_report(build: Path, profile_name: str, corner: str, out: Path, run
         crow.append([c.cell, c.arc, c.table, str(c.compared), str(len(c.faster)), str(below),
                      f"{-w.diff_ps:.3g} at {_at(w.slew_ns, w.load_pf)}, fresh {w.fresh_ns * 1e3:.2f}, "
                      f"aged {w.aged_ns * 1e3:.2f}" if w else "no point faster",
-                     f"{c.noise_ps:.3g}"])
+                     "no twin point" if c.noise_ps is None else f"{c.noise_ps:.3g}"])
     md += _md_table(["cell", "arc", "table", "points compared", "faster points",
                      "of them below the floor", "worst fresh - aged (ps)", "twin noise (ps)"], crow)
 
