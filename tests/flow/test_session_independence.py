@@ -57,3 +57,35 @@ def test_reference_weights_are_one_at_each_corner_and_clamped_outside():
     assert w == pytest.approx([0.75 * 0.25, 0.75 * 0.75, 0.25 * 0.25, 0.25 * 0.75])
     with pytest.raises(ValueError, match="not the corners"):
         delay.reference_weights(list(reversed(refs)), mid)
+
+
+def _stimulus_on(netlist):
+    return delay.Stimulus(title="t", model_lib="m.lib", section="tt", netlist=netlist, subckt="inv",
+                          ports=["A", "VGND", "VNB", "VPB", "VPWR", "Y"], pin="A", output="Y",
+                          input_edge="rise", output_edge="fall", side=(), vdd=1.8, temp_c=25,
+                          in_pct=50, out_pct=50, lo_pct=20, hi_pct=80, derate=1.0)
+
+
+def test_given_spans_give_an_aged_deck_the_fresh_decks_stop_times_and_steps():
+    refs = delay.reference_points(SLEWS, LOADS)
+    spans = [3.1e-11, 9.5e-10, 7.7e-10, 1.9e-9]
+    fresh = delay.deck(_stimulus_on("fresh.sp"), OTHERS + [P], refs=refs, spans=spans)
+    aged = delay.deck(_stimulus_on("aged.sp"), OTHERS + [P], refs=refs, spans=spans)
+    assert fresh.replace("fresh.sp", "aged.sp") == aged
+    assert "set bb_r3 = 1.9e-09" in aged and "* reference 0" not in aged and "BBREF" not in aged
+    measured = delay.deck(_stimulus_on("fresh.sp"), [P], refs=refs)
+    assert "* reference 0" in measured and "echo BBREF 3 $bb_r3" in measured
+    with pytest.raises(ValueError, match="do not fit"):
+        delay.deck(_stimulus_on("aged.sp"), [P], refs=refs, spans=spans[:3])
+    with pytest.raises(ValueError, match="do not fit"):
+        delay.deck(_stimulus_on("aged.sp"), [P], refs=refs, spans=[0.0] + spans[1:])
+
+
+def test_reference_spans_are_read_from_the_log_and_a_partial_set_fails():
+    log = "BBREF 0 3.1e-11\nBBREF 1 9.5e-10\nBBREF 2 7.7e-10\nBBREF 3 1.9e-09\nBBPOINT 0 1e-11 2e-11 1e-9\n"
+    assert delay.parse_spans(log) == [3.1e-11, 9.5e-10, 7.7e-10, 1.9e-09]
+    assert delay.parse_spans("BBPOINT 0 1e-11 2e-11 1e-9\n") is None
+    with pytest.raises(ValueError, match="not 0-3"):
+        delay.parse_spans("BBREF 0 3.1e-11\nBBREF 2 7.7e-10\n")
+    with pytest.raises(delay.MissedPoint, match="reference point"):
+        delay.parse("BBREF 1 miss\nBBPOINT 0 1e-11 2e-11 1e-9\n", 1)

@@ -57,6 +57,16 @@ def same_netlists(fresh_summary: Path, template: str | None) -> None:
                          f"characterise and age from the same netlists")
 
 
+def fresh_spans(fresh_summary: Path) -> dict:
+    """The fresh run's reference spans (cell -> {session key: spans}), which the aged and twin runs
+    take, so that each point has the fresh run's stop time and step (char/delay.py)."""
+    data = json.loads(Path(fresh_summary).read_text())
+    spans = data.get("reference_spans")
+    if not isinstance(spans, dict) or not spans:
+        raise ValueError(f"{fresh_summary} has no reference spans: characterise fresh again")
+    return spans
+
+
 # The stress benches run on the kit's typical model section at the mission's supply and temperature:
 # the mission's own conditions, not a timing corner's.
 MISSION_SECTION = "tt"
@@ -147,6 +157,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             status = 1
             continue
         same_netlists(build / "char" / corner_name / "summary.json", template)
+        spans = fresh_spans(build / "char" / corner_name / "summary.json")
         fresh = read_tables(fresh_lib)
         start = {c: {arc: (t["cell_rise"].index_1, t["cell_rise"].index_2)
                      for arc, t in fresh[c].items()} for c in names if c in fresh}
@@ -164,7 +175,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             kit, aged_corner, names, build, jobs, eol_lib,
             f"bondbreak_sky130_fd_sc_hd__{corner_name}_eol_{prof.name}", corner_name,
             netlist=str(folder / "{cell}.sp"), start_axes=start, comment_more=more,
-            summary_path=folder / "summary.json", command=command)
+            summary_path=folder / "summary.json", command=command, reference_spans=spans)
         if left_out_unlisted(failed, name):
             status = 1
         # 5. aged against fresh: the zero-shift twin at the candidate points alone (aged below fresh
@@ -174,7 +185,8 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         wanted = compare.candidates(fresh, eol, good)
         t_twin = time.time()
         twin = Characteriser(kit, read_header(kit.liberty(corner_name), good), aged_corner, build, jobs,
-                             netlist=str(twin_folder / "{cell}.sp"), start_axes=start)
+                             netlist=str(twin_folder / "{cell}.sp"), start_axes=start,
+                             reference_spans=spans)
         twin_values = twin.point_values([cells_all[c] for c in good], wanted) if wanted else {}
         print(f"{name}: zero-shift twin at {sum(map(len, wanted.values()))} candidate points of "
               f"{len(wanted)} tables, {twin.sessions} ngspice sessions ({twin.simulated} simulated), "

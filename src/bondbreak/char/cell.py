@@ -70,12 +70,16 @@ def _safe(text: str) -> str:
 class Characteriser:
     def __init__(self, kit, header, corner: Corner, build: Path, jobs: int | None = None,
                  netlist: str | None = None, spiceinit: str | None = None,
-                 start_axes: dict | None = None):
+                 start_axes: dict | None = None, reference_spans: dict | None = None):
         self.kit, self.header, self.corner = kit, header, corner
         self.build = Path(build)
         self.jobs = jobs
         self.netlist = netlist          # a path template with {cell}, or None for the kit netlist
         self.start_axes = start_axes    # cell -> {(related, pin): (index_1, index_2)}: start grids
+        # cell -> {span_key: [4 spans]}: the fresh run's reference spans, which an aged or twin run
+        # takes so that each point has the fresh run's stop time and step (char/delay.py); None: measure
+        self.reference_spans = reference_spans
+        self.spans_measured = {}        # cell -> {span_key: [4 spans]} of the sessions run here
         self.spiceinit = spiceinit if spiceinit is not None else kit.spinit.read_text()
         self.sessions = 0               # ngspice sessions asked for (cache hits included)
         self.simulated = 0              # of which ngspice really ran
@@ -125,9 +129,27 @@ class Characteriser:
             cell, ai, sess = key
             job = _safe(f"{cell}/{ai}_{sess.input_edge}_{''.join(f'{p}{v}' for p, v in sess.side)}"
                         f"/{points[0].slew_ns:.4g}_{len(points)}")
-            tasks[key] = (lambda st=st, pts=points, job=job, kind=kind, refs=refs:
-                          _measure_arc(kind, self._runner(job), st, pts, refs))
+            tasks[key] = (lambda st=st, pts=points, job=job, kind=kind, refs=refs, cell=cell:
+                          self._measure_one(kind, job, st, pts, refs, cell))
         return run_all(tasks, self.jobs, desc=f"delay {self.corner.name}", return_errors=True)
+
+    def _measure_one(self, kind, job, st, points, refs, cell):
+        """One session; a combinational one takes the given reference spans, or records the ones it
+        measured."""
+        if kind != "combinational":
+            return _measure_arc(kind, self._runner(job), st, points)
+        key = span_key(st)
+        spans = None
+        if self.reference_spans is not None:
+            spans = self.reference_spans.get(cell, {}).get(key)
+            if spans is None:
+                raise ValueError(f"no fresh reference spans for {cell} {key}")
+        out = {}
+        values = delay.measure(self._runner(job), st, points, refs=refs, spans=spans, spans_out=out)
+        if out.get("spans") is not None:
+            with self._count:
+                self.spans_measured.setdefault(cell, {})[key] = out["spans"]
+        return values
 
     # -- cells ----------------------------------------------------------------------------
     def characterise(self, cells: list) -> list[CellResult]:
@@ -468,12 +490,17 @@ def cellmap_inputs(cells, name: str) -> tuple:
     return next(c.inputs for c in cells if c.name == name)
 
 
-def _measure_arc(kind: str, run, st, points, refs=None) -> dict:
-    """{Point: (delay_ns, second)} of one session by its arc's timing_type. A combinational arc's
-    points take their stop times and steps from the grid's reference corners `refs` (char/delay.py),
-    so each value is independent of the session; the three-state decks still chain them."""
+def span_key(st) -> str:
+    """A session's key among its cell's reference spans: 'A->Y rise B0C1'."""
+    return f"{st.pin}->{st.output} {st.input_edge} {''.join(f'{p}{v}' for p, v in st.side)}".strip()
+
+
+def _measure_arc(kind: str, run, st, points) -> dict:
+    """{Point: (delay_ns, second)} of one session of a three-state arc by its timing_type (their
+    decks still chain each point's stop time and step from the point before); a combinational arc's
+    sessions run through Characteriser._measure_one, with the grid's reference corners."""
     if kind == "combinational":
-        return delay.measure(run, st, points, refs=refs)
+        return delay.measure(run, st, points)
     if kind == tristate.ENABLE:
         return {p: (v.delay_ns, v.transition_ns) for p, v in tristate.measure_enable(run, st, points).items()}
     if kind == tristate.DISABLE:

@@ -129,19 +129,26 @@ def _reference_block(st: Stimulus, refs: list[Point]) -> list[str]:
                       "  set bb_try = \"$&bb_t2\"",
                       "  destroy all",
                       "end"]
-        lines += [f"if $bb_r{k} = 0", f"  echo BBREF {k} miss", "end"]
+        lines += [f"if $bb_r{k} = 0", f"  echo BBREF {k} miss", "else", f"  echo BBREF {k} $bb_r{k}", "end"]
     return lines
 
 
 def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None,
-                  refs: list[Point] | None = None) -> str:
+                  refs: list[Point] | None = None, spans: list[float] | None = None) -> str:
     """Nutmeg lines for `points` in the given order. `fixed` maps a point's position to
     (stop_s, step_s) for retried points; with `refs` (reference_points of the grid) the other points
-    take their estimate from the references' spans, without, from the point before."""
+    take their estimate from the references' spans, measured first in the session or, with `spans`,
+    given (the fresh run's, for an aged or twin run: so each point has the fresh run's stop time and
+    step); without `refs`, from the point before."""
     ramp_share = ramp_share_of(st)
     lines = [f"set bb_span = {FIRST_SPAN_S:.6g}", f"set bb_row_span = {FIRST_SPAN_S:.6g}"]
     if refs is not None and not (fixed and len(fixed) == len(points)):
-        lines += _reference_block(st, refs)
+        if spans is None:
+            lines += _reference_block(st, refs)
+        else:
+            if len(spans) != len(refs) or not all(x > 0 for x in spans):
+                raise ValueError(f"reference spans {spans} do not fit references {refs}")
+            lines += [f"set bb_r{k} = {x:.9g}" for k, x in enumerate(spans)]
     prev = None
     for k, p in enumerate(points):
         ramp_s = p.slew_ns * 1e-9 / ramp_share
@@ -185,7 +192,7 @@ def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None,
 
 
 def deck(st: Stimulus, points: list[Point], fixed: dict | None = None,
-         refs: list[Point] | None = None) -> str:
+         refs: list[Point] | None = None, spans: list[float] | None = None) -> str:
     v_start, v_end = (0, st.vdd) if st.input_edge == "rise" else (st.vdd, 0)
     return render("delay.sp", title=st.title, out_pct=st.out_pct, in_pct=st.in_pct,
                   lo_pct=st.lo_pct, hi_pct=st.hi_pct, derate=st.derate,
@@ -194,10 +201,21 @@ def deck(st: Stimulus, points: list[Point], fixed: dict | None = None,
                   load0_pf=points[0].load_pf, td_ps=TD_PS, pin=st.pin, v_start=v_start,
                   v_end=v_end, ramp_share=f"{ramp_share_of(st):.9g}",
                   side_sources=side_sources(st), ports=" ".join(st.ports), subckt=st.subckt,
-                  output=st.output, points=control_block(st, points, fixed, refs))
+                  output=st.output, points=control_block(st, points, fixed, refs, spans))
 
 
 _REF_MISS = re.compile(r"^BBREF (\d+) miss\s*$", re.M)
+_REF = re.compile(r"^BBREF (\d+) (\S+)\s*$", re.M)
+
+
+def parse_spans(log: str) -> list[float] | None:
+    """The four reference spans (s) a session measured, or None where it measured none."""
+    got = {int(k): v for k, v in _REF.findall(log) if v != "miss"}
+    if not got:
+        return None
+    if sorted(got) != [0, 1, 2, 3]:
+        raise ValueError(f"log has reference spans for {sorted(got)}, not 0-3")
+    return [float(got[k]) for k in range(4)]
 
 
 def parse(log: str, n: int, derate: float = 1.0) -> dict:
@@ -225,16 +243,22 @@ def parse(log: str, n: int, derate: float = 1.0) -> dict:
 
 
 def measure(run, st: Stimulus, points: list[Point], max_retries: int = MAX_RETRIES,
-            refs: list[Point] | None = None) -> dict:
+            refs: list[Point] | None = None, spans: list[float] | None = None,
+            spans_out: dict | None = None) -> dict:
     """Point -> (delay_ns, transition_ns). `run(deck_text, attempt)` returns the ngspice log.
 
     Missed points are retried together in one session, each with twice its last stop time, at most
     `max_retries` times; a point still missed then raises MissedPoint. With `refs`, each point's
-    first stop time and step follow from the references' spans (see the module's text).
+    first stop time and step follow from the references' spans (see the module's text), measured in
+    the session (then put in spans_out["spans"]) or given as `spans`.
     """
+    def first(log, n):
+        if spans_out is not None and "spans" not in spans_out:
+            spans_out["spans"] = spans if spans is not None else parse_spans(log)
+        return parse(log, n, st.derate)
     return measure_with(run, st, points,
-                        lambda st_, pts, fixed=None: deck(st_, pts, fixed, refs),
-                        lambda log, n: parse(log, n, st.derate), max_retries)
+                        lambda st_, pts, fixed=None: deck(st_, pts, fixed, refs, spans),
+                        first, max_retries)
 
 
 def measure_with(run, st: Stimulus, points: list[Point], make_deck, parse_log,

@@ -45,7 +45,8 @@ def simulating_run(this_run: dict, earlier: dict | None, command: str) -> dict:
 def characterise(kit, corner, names, build: Path, jobs: int, out: Path, library: str,
                  header_corner: str, netlist: str | None = None, start_axes: dict | None = None,
                  comment_more: str = "", summary_path: Path | None = None, command: str | None = None,
-                 left_out: dict | None = None, netlist_words: str | None = None):
+                 left_out: dict | None = None, netlist_words: str | None = None,
+                 reference_spans: dict | None = None):
     """Characterise `names` at `corner`, write the Liberty `out`; return (results, failed, summary).
 
     `netlist` is a path template with {cell} (None: the kit's plain netlist); `left_out` maps cells
@@ -56,7 +57,8 @@ def characterise(kit, corner, names, build: Path, jobs: int, out: Path, library:
     cells_all = catalogue.load()
     cells = [cells_all[n] for n in names if n not in left_out]
     header = read_header(kit.liberty(header_corner), [c.name for c in cells])
-    ch = Characteriser(kit, header, corner, build, jobs, netlist=netlist, start_axes=start_axes)
+    ch = Characteriser(kit, header, corner, build, jobs, netlist=netlist, start_axes=start_axes,
+                       reference_spans=reference_spans)
     by_name = {r.name: r for r in ch.characterise(cells)} if cells else {}
     results = [by_name.get(n) or CellResult(n, error=left_out[n]) for n in names]
     good = [cells_all[r.name] for r in results if r.error is None]
@@ -102,6 +104,8 @@ def characterise(kit, corner, names, build: Path, jobs: int, out: Path, library:
                       "when": {w: {k: {"error_ps": v[0] * 1e3, "of_bound": v[5]} for k, v in pw.items()}
                                for w, pw in a.conditional_probe_worst.items()}}
                      for a in r.arcs]} for r in results},
+        # each session's reference spans (s): measured here, or the fresh run's that it was given
+        "reference_spans": reference_spans if reference_spans is not None else ch.spans_measured,
     }
     # the run that simulated: this one, or, for a replay of the same command wholly from the cache
     # (`make signoff` after `make age`), the one named by the summary that the replay replaces
