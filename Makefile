@@ -37,7 +37,7 @@ LEFT_OUT := sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__ebufn_2
 # CI's fixed sample of the library (README, "CI"): with SAMPLE=ci every target builds these cells at
 # these corners in build/ci/ and `make signoff` judges them by signoff/ci_*.toml, whose [[rebuilt]]
 # entries compare the committed samples (liberty/) with them.
-CI_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1
+CI_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2
 ifeq ($(SAMPLE),ci)
 RUNS   := tt_025C_1v80:$(CI_CELLS)
 BUILD  := build/ci

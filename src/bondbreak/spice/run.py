@@ -14,6 +14,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -135,11 +136,20 @@ def run_deck(deck: str, job: str, build: Path, spiceinit: str, outputs: tuple = 
     missing = [o for o in outputs if not (run_dir / o).is_file()]
     if missing:
         raise NgspiceError(f"{deck_path}: wrote no {', '.join(missing)}")
+    store(cached, log, {o: run_dir / o for o in outputs})
+    return Result(key, log, False, {o: cached.parent / o for o in outputs})
+
+
+def store(cached: Path, log: str, outputs: dict) -> None:
+    """Put a run's output files (name -> path) and then its log in the cache entry `cached`, each
+    written to a file of this writer's own and renamed into place: two writers of one key (two test
+    workers, two jobs) leave one whole entry, never a torn file."""
     cached.parent.mkdir(parents=True, exist_ok=True)
-    for o in outputs:
-        shutil.copyfile(run_dir / o, cached.parent / (o + ".tmp"))
-        (cached.parent / (o + ".tmp")).replace(cached.parent / o)
-    tmp = cached.with_suffix(".tmp")
+    mine = f"{os.getpid()}.{threading.get_ident()}.tmp"
+    for name, path in outputs.items():
+        tmp = cached.parent / f"{name}.{mine}"
+        shutil.copyfile(path, tmp)
+        tmp.replace(cached.parent / name)
+    tmp = cached.parent / f"{cached.name}.{mine}"
     tmp.write_text(log)
     tmp.replace(cached)
-    return Result(key, log, False, {o: cached.parent / o for o in outputs})

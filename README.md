@@ -8,7 +8,8 @@ exponent 0.17 saturating toward N0, with the two-slope saturation of Eq. 11) com
 "Transistor Degradations in Very Large-Scale-Integrated CMOS Technologies"; the plan is in the
 project's architecture document.
 
-What is built now, at `tt_025C_1v80`, in the library: `sky130_fd_sc_hd__inv_1`, `inv_8`, `a2bb2oi_1`
+What is built now, at `tt_025C_1v80` (the corners `ss_100C_1v60` and `ff_n40C_1v95` are built too,
+and left out while the kit median misses there: see "Corners left out"), in the library: `sky130_fd_sc_hd__inv_1`, `inv_8`, `a2bb2oi_1`
 and `mux2i_2`; `nor3_1` and the three-state `ebufn_2` are characterised, aged and signed off too, but
 left out of the library while timed paths through them miss (see "Cells left out"):
 - the fresh characteriser, on each cell's layout as the kit draws it, extracted by the machine's
@@ -19,15 +20,18 @@ left out of the library while timed paths through them miss (see "Cells left out
   than one side state for an output edge also one group per state with `when` and `sdf_cond`; a
   three-state output's `three_state_enable` arcs (the output starting at the other rail) and
   `three_state_disable` arcs (the definition at the top of `spice/decks/disable.sp`) and its
-  capacitance with the driver off; delay and transition
-  tables on the kit's axes with every interval split
-  (13 x 13) and slew rows (and, where a split slew interval still misses, load columns) added until the between-point probe's worst grid-cell centre is within 0.8
-  of the specification's bound, input pin capacitance, and a Liberty library;
+  capacitance with the driver off; delay and transition tables on the kit's axes with every interval
+  split (13 x 13) and slew rows (and, where a split slew interval still misses, load columns) added
+  until the between-point probe's worst grid-cell centre is within 0.8 of the specification's bound,
+  each point's stop time and largest step set from the spans at the grid's four corners, so that a
+  value does not depend on the other points of its ngspice session; input pin capacitance, and a
+  Liberty library;
 - ageing by a mission profile (`profiles/*.toml`), on the same extracted netlists: a stress bench that
   walks every input edge in every side state, the HCD age (Eq. 9, only while VDS > VDSAT) and NBTI stress time of every transistor, the
   shifts (Eq. 11; NBTI saturating toward N0), aged netlists with a DC source in each gate, a
   device-drive gate, the end-of-life (EOL) Liberty through the same characteriser, and the aged arcs
-  compared with the fresh ones point by point;
+  compared with the fresh ones point by point, with a zero-shift twin of the aged netlists simulated
+  at the points where aged is below fresh to tell a finding from noise;
 - derates for OpenSTA (aged / fresh per arc and edge, `set_timing_derate` Tcl); Yosys mapping a small
   design that needs NOR, AOI and MUX logic with each library (ABC maps to the gate types of the
   library's cell classes and a techmap puts its cells in them: `abc -liberty` does not map with these
@@ -60,11 +64,27 @@ tables' load index as the capacitor outside the cell, so one set of tables canno
 (`signoff/pending`, `brief:cell:ebufn_2`; with Z's capacitance 0 in a scratch copy the path agrees
 within 1.2 %). `make left-out` builds it with `nor3_1`.
 
+## Corners left out
+
+The library is built at `tt_025C_1v80`. `ss_100C_1v60` and `ff_n40C_1v95` are defined from their kit
+Liberty headers (`char/corner.py`: the model section by the name, supply and temperature from the
+operating conditions, thresholds, driver waveform and each cell's axes from the header; a corner with
+no kit Liberty fails with its name), and the profiles list all three in `timing_corners`: the stress
+is computed once, at the mission's supply and temperature, and each corner's aged netlists carry the
+same shifts, timed with that corner's models, supply and temperature (`bondbreak age --corners`).
+Both corners are left out of the library while the kit median misses there: run `make
+left-out-corners` of 2026-12-20 (the library's four cells, fresh and aged, in `build/corners/`):
+CORNERS_README. signoff's arcs check passes at both, so the tables agree with ngspice on the kit's
+models there; at one inv_1 point the kit's ss tables are matched by neither the combined models that
+signoff requires nor the kit's older `libs.tech/ngspice` models (`docs/review.md`). `signoff/pending`
+names each corner with its figures.
+
 ## The two commands
 
     make age      # the main job on its default profile: characterise the library's cells fresh, then age them
                   # by profiles/ci.toml -> build/lib/fresh/, build/aged/, build/lib/eol/
-    make test     # the unit and flow tests
+    make test     # the unit and flow tests, on one pytest-xdist worker per core the run may use,
+                  # each test module on one worker, each worker in build/tests/gwN/
 
 Each sets up what it needs (a virtual environment in `.venv` with the packages of
 `pyproject.toml`). They need `ngspice`, and the kit under `$PDK_ROOT` (`sky130A`).

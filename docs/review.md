@@ -1,7 +1,7 @@
 # The project's review table
 
-One row for each finding of the plan's design review (A1-A10, B1-B5, and C1-C5 of its review of the
-first landing) and of the second review of the plan (cases 1-3), naming the test or run that covers it in what is built now, or "not built yet"
+One row for each finding of the plan's design review (A1-A10, B1-B5, C1-C5 of its review of the
+first landing, and D1-D6 of its review of the next steps) and of the second review of the plan (cases 1-3), naming the test or run that covers it in what is built now, or "not built yet"
 with the row of `signoff/pending` that holds it. A run named here is one that was made; a test named
 here runs in CI.
 
@@ -43,12 +43,23 @@ here runs in CI.
 | C4 the HCD age of a switching edge has no second simulation | `tests/flow/test_hcd_second_sim.py`: one falling edge of inv_1's NMOS (extracted netlist, `tests/cases/hcd_edge_inv1.sp`); ngspice integrates Eq. 9's Rage itself (`let` vectors in `.control`, counted only while VDS > VDSAT, `meas tran ... integ`: ngspice 45 cannot read a device's vth or vdsat inside a B-source expression) against `rates.hcd_rate` + `rates.integrate` on the same run's vectors, 2 %: 3.28172e-10 against 3.281766e-10 V^2 s on 2026-12-19. The same test on a copy with `tests/faults/halved_integral.patch` applied fails with a ratio of 0.500007. |
 | C5 the between-point probe passes by a hair | the probe refines slew rows until its worst grid-cell centre is within 0.8 of the specification's bound (`char/grid.py::PROBE_SHARE`; the bound is unchanged). Test: `tests/test_probe.py` (a centre at 0.81 of the bound in the last slew interval splits that row; one at 0.79 does not). New grids (fresh report): inv_1 13 x 13, no refinement, worst 0.722 of the bound (cell_fall); inv_8 14 x 13, one slew row added at 1.217 ns, worst 0.688. |
 
+## Review of the plan's next steps (design review, section D)
+
+| finding | what covers it now |
+|---|---|
+| D1 CI's budget does not hold what is planned | `make test` runs the tests on one pytest-xdist worker per core, each worker in its own `build/tests/gwN/` (`tests/flow/build_dir.py`; on cores 4 and 5 with other runs on the machine, 2026-12-20: 628 s one at a time, 456 s on two workers); a point's value no longer depends on its session (the row on the zero-shift twin's noise below; `tests/flow/test_session_independence.py`); the zero-shift twin runs only at the candidate points, aged below fresh (`aging/compare.py::candidates`, `char/cell.py::Characteriser.point_values`; `tests/test_aged_checks.py::test_the_twin_is_needed_at_the_candidates_alone`, `tests/flow/test_aged_one_mechanism.py::test_the_twin_runs_at_the_candidates_alone_with_a_whole_grid_runs_values`): in `make age SAMPLE=ci` of 2026-12-20 (inv_1, inv_8, a2bb2oi_1, 4 jobs) the twin took 49 s at 731 points against 216 s for the EOL library; CI's sample is inv_1, a2bb2oi_1 and mux2i_2, an arc of each kind (README, "CI", with the budget measured); corners are judged by the full run (`make left-out-corners`; both are left out) |
+| D2 CharLib gets no delay through PySpice's subprocess simulator | not built yet: `brief:charlib` |
+| D3 CharLib floats the cells' wells | not built yet: `brief:charlib` |
+| D4 CharLib's slew is the whole ramp | not built yet: `brief:charlib` |
+| D5 LUT floors of 1 nA and 1 uS leave weak inversion unjudged | not built yet: `brief:lut:*` |
+| D6 a PMOS's id is positive in ngspice | not built yet: `brief:lut:*` |
+
 ## Found while building
 
 | finding | where it stands |
 |---|---|
 | ngspice 45 as built here runs two OpenMP threads per process (its `num_threads`, 2 unless set) whatever `OMP_NUM_THREADS` says; with more runs than cores the spinning threads stalled a clean CI run on two cores (an inv_1 session of about 16 s still running after 12 minutes, its two threads in libgomp) | fixed: every `.spiceinit` that `spice/run.py` writes ends in `set num_threads=1` (one thread per run, seen as one task in /proc). Test: `tests/flow/test_runner.py::test_every_run_asks_ngspice_for_one_thread`. |
-| the zero-shift twin's noise (0.0001 to 0.003 ps on the ci run of the plain netlists; 0.0001 to 0.015 ps on the extracted ones) measures the extra nodes of the aged netlist, not the change of time steps that a shifted netlist brings | still open (`miss:twin-noise-steps`): a probe run on 2026-12-19 characterised inv_1 and inv_8 again with the largest step at transition/80 instead of /100; the tables moved by up to 1.41 ps, at the 79 finding points by at most 0.02 ps, and 5 of the 79 findings are not beyond their point's step change |
+| the zero-shift twin's noise (0.0001 to 0.003 ps on the ci run of the plain netlists; 0.0001 to 0.015 ps on the extracted ones) measures the extra nodes of the aged netlist, not the change of time steps that a shifted netlist brings; a second probe (2026-12-20) found that a point's value also moved with the other points of its session, by up to 0.035 ps, because each point's stop time and step came from the point before | fixed (design review D1): each point's stop time and largest step now come from the spans at the grid's four corners, measured at the start of every session of the fresh run, and the aged and twin runs take the fresh run's spans, so fresh, aged and twin simulate each point with the same stop time and step (`char/delay.py`). Tests: `tests/flow/test_session_independence.py` (inv_1's A rise at 0.1 ns, 5 fF alone and after two other points: 54.0941 ps both times, to the printed digit, where the chained steps gave 54.0878 and 54.0673 ps; an aged deck with the fresh spans equals the fresh deck but for its netlist). Twin noise after it: 0 to 0.0012 ps over the 28 tables with candidate points (`make age SAMPLE=ci` of 2026-12-20, inv_1, inv_8 and a2bb2oi_1; median 0.00005 ps), against 0.0001 to 0.035 ps before; `miss:twin-noise-steps` is removed |
 | the library has no `when`: each table point holds the slowest side state and input edge, so OpenSTA times a path in a faster side state too slowly (run of 2026-12-20, `bondbreak paths` on a build of all five cells): through mux2i_2's non-unate `S`, whose `cell_rise` at large slew comes from `S` falling (+32.66 % to +157.80 %), and through `A0` with `A1` at the other level, at the tables' largest slew (1.5 ns: +23.98 %, the stage itself 122.2 ps in the table against 63.3 ps in the chain) | fixed for mux2i_2, against the plan's section 3 ("no `when` in this release") and the issue's single non_unate `S` group: an input that is non-unate by the function is written as two groups, `positive_unate` and `negative_unate`, as the kit's own Liberty writes mux2i `S` (`char/arcs.py`); an arc of more than one side state is written as its unconditional group (the slowest state, as before) and one group per state with `when` and `sdf_cond`, tables from that state's sessions alone and probed between points like the rest (`char/cell.py::_assemble`, `liberty/writer.py`); OpenSTA disables the unconditional group where tied inputs enable a conditional one. Run `make left-out` of 2026-12-20 with both: mux2i_A0 worst -4.40 % (EOL), mux2i_S worst +5.63 % (fresh), so mux2i_2 is in the library; a2bb2oi_1 B1 unchanged (+8.16 %: its chain's state was already the slowest). SIGNOFF PASS on the fresh and aged library of all five cells with the `when` groups (244 arcs items each); the kit median went from 7.04 % to 8.13 %, since signoff compares every group, conditional ones too, with the kit's single table of the arc (mux2i_2 the furthest cell, at 11 %). Tests: `tests/test_arcs.py`, `tests/test_probe.py` (each state's tables; a between-point miss of a faster state splits its interval), `tests/test_writer.py`, `tests/test_reader.py`, `tests/test_paths_gate.py`. nor3_1 is not helped (one side state per input): see the next row. |
 | nor3_1's timed paths miss by about 1 % at the largest slew (1.5 ns) and smallest load (0.5 fF), rise input (+11.33 % fresh, run `make left-out` of 2026-12-20) | open, with nor3_1 left out (`brief:cell:nor3_1`). An ad hoc per-stage probe of the chain (ngspice crossings at every net, OpenSTA's per-pin report): nor3_1 A 132.3 ps against 123.6 ps, the inv_1 after it 119.2 ps against 101.5 ps with its input slew within 0.3 %, the last nor3_1 43.4 ps against 39.9 ps (its input slew 69.7 ps in OpenSTA, 59.9 ps in ngspice). The same inv_1 driven by a straight ramp of nor3_1's output slew into the same load gives 119.8 ps: the table is right for a ramp; nor3_1's output under a slow input, slow to start and then fast, is not a ramp, which NLDM tables do not carry. Not fixed. |
 | signoff's arcs items list one ngspice value per side state; the fresh report took the value furthest from the table as the reference, which on a multi-state arc is the fastest state (a mux2i_2 `S` item read 131 % off while signoff passed it) | the report compares the table with the slowest value, as signoff does (`report/fresh.py::arc_errors`); test `tests/test_report_fresh.py::test_the_slowest_side_state_is_the_reference_in_either_order` |
@@ -56,6 +67,8 @@ here runs in CI.
 | a stack node between two off transistors floats and keeps the charge of its last edge, while a hold's stress comes from one `.op` (nor3_1, state 101 entered from 100) | open: `miss:hold-floating-stack-node` in `signoff/pending`, with the test kept as a listed miss |
 | `stress.parse_ops` kept the last of two values printed for one vector or state | fixed: a vector or state printed twice fails (`tests/flow/test_aged_stack.py`) |
 | `abc -liberty` does not map with these libraries (ABC's &nf crashes without a buffer and a two-input gate) | open: `brief:yosys-abc-mapping`; `abc -g` with a techmap to the library's cells stands in (synth/map.tcl) |
+| the between-point probe split slew intervals only; inv_8 at ss_100C_1v60 and ff_n40C_1v95 still missed after 3 rounds (cell_fall 59.35 ps in the table against 62.02 ps at 4.843 ns, 12.4 fF at ss; 31.70 against 34.36 ps at 1.462 ns, 73.6 fF at ff), each time in the last sub-interval of the slew split before: the bend lies along the load there | fixed: a miss in a slew interval that an earlier round made splits that grid cell's load interval too (`char/cell.py::_load_intervals_to_split`); test `tests/test_probe.py::test_a_miss_in_a_slew_interval_the_probe_made_splits_its_load_interval_too`; inv_8 then passed after 2 rounds at both corners (`bondbreak char --cells sky130_fd_sc_hd__inv_8` at each, 2026-12-20); tt's grids are unchanged, as no tt arc missed twice |
+| the kit's ss_100C_1v60 and ff_n40C_1v95 tables lie further from ngspice on the kit's models than its tt tables: the kit median of the library's four cells is CORNERS_SS at ss and CORNERS_FF at ff (bound 10 %) while signoff's arcs check passes there. One point by hand (inv_1, 0.0794 ns, 4.68 fF at ss): the kit's cell_fall 84.3 ps and cell_rise 98.2 ps; ngspice on the combined models (which signoff requires) 69.9 and 111.3 ps, on the older `libs.tech/ngspice` models 76.6 and 118.9 ps: neither model set gives the kit's tables, and the two edges miss in opposite senses | open: both corners left out (`brief:corner:*` in `signoff/pending`, with the measured figures); `make left-out-corners` builds them fresh and aged and runs `signoff run` on `signoff/corners_fresh.toml` and `corners_aged.toml`; nothing was changed to bring them in |
 | signoff does not simulate `three_state_disable` arcs (its note on a scratch library of ebufn_2, 2026-12-20: "entry types that are not simulated: three_state_disable"); its enable items start Z at the other rail, as the characteriser does | the disable definition is the project's, written at the top of `spice/decks/disable.sp`: TE_B at 50 % to Z having moved 10 % of VDD from its driven level toward the other rail, through R_PULL = 100 kohm in parallel with the index_2 capacitance; a driven level more than 10 % of VDD off A's rail fails the point. Checks: a switch stage whose answer is R C ln(1 / 0.9) by hand (within 2 %, and a 0 -> Z stage read as 1 -> Z fails), and one point of the extracted ebufn_2 against a deck written apart, within 2 % (`tests/flow/test_tristate_hand.py`; run of 2026-12-20: 0.24522 ns against 0.24523 ns with A = 0, 0.15681 against 0.1568 ns with A = 1) |
 | R_PULL sets the disable delay: against 1 Mohm it is mostly R x C (about 1.7 ns at 5 fF, 13 ns at the axes' largest load); against 10 kohm ebufn_2 cannot hold Z near A's level before the edge (1.027 V with A = 1, 0.250 V with A = 0) | 100 kohm chosen (1.7229 V and 0.0252 V before the edge), as `char/tristate.py` says; the kit's own disable tables barely move with load, which a resistive definition cannot give; not compared with the kit (signoff's reference check takes no disable table) |
 | OpenSTA warns on a three_state_disable group without rise_transition and fall_transition (signoff's liberty check on the first ebufn_2 library, 2026-12-20) | the disable group's transition tables hold the measured time Z takes from 10 % to 30 % of VDD moved through R_PULL (`char/cell.py`, `char/tristate.py`); no 20-80 % transition of a released output is claimed |
