@@ -20,7 +20,8 @@
 #   make liberty  refresh the committed samples (fresh and EOL Liberty, derates, the ledger) from
 #                 CI's sample: make liberty SAMPLE=ci
 #   make report   reports/fresh_<corner>.md, eol_<profile>_<corner>.md and derate_<profile>_<corner>.md
-#                 of each corner from the last runs
+#                 of each corner from the last runs; `make report-corners`, the same of the corners
+#                 left out, from the last `make left-out-corners`
 #   make pending  print signoff/pending; fails if an accuracy gate stands on it
 
 PYTHON ?= python3
@@ -62,7 +63,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/src
 
 comma := ,
-.PHONY: char age derate paths test signoff left-out left-out-corners liberty report pending hand-ledger drive-gate hand-checks
+.PHONY: char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -137,6 +138,14 @@ report: $(VENV)/installed
 	$(EACH) f=docs/findings/fresh_$$c.md; $(BB) report --corner $$c --run "$(RUN)" $$([ -f $$f ] && echo --findings $$f) && \
 	  $(BB) report --corner $$c --profile $(PROFILE) --run "$(RUN)" && \
 	  $(BB) report --corner $$c --profile $(PROFILE) --derate --run "$(RUN)" $(DONE)
+
+# the reports of the corners left out, from the last `make left-out-corners` (its signoff runs write
+# build/signoff/corners_fresh/ and corners_aged/)
+report-corners: $(VENV)/installed
+	for c in $(LEFT_OUT_CORNERS); do \
+	  $(BB) report --corner $$c --build $(CORNERS_BUILD) --signoff-dir build/signoff/corners_fresh --run "$(RUN)" && \
+	  $(BB) report --corner $$c --profile $(PROFILE) --build $(CORNERS_BUILD) --signoff-dir build/signoff/corners_aged --run "$(RUN)" && \
+	  $(BB) report --corner $$c --profile $(PROFILE) --derate --build $(CORNERS_BUILD) --run "$(RUN)" || exit 1; done
 
 pending: $(VENV)/installed
 	$(BB) pending

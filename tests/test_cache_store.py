@@ -19,12 +19,17 @@ def _check(cached):
     assert not list(cached.parent.glob("*.tmp"))       # no writer's own file left behind
 
 
-def test_two_threads_writing_one_key(tmp_path):
-    cached = tmp_path / "cache" / "k" / "ngspice.out"
+def _setup(tmp_path):
+    """The cache entry to write, and one output file per writer holding its log."""
     outs = []
     for i, log in enumerate(LOGS):
         outs.append(tmp_path / f"out{i}.raw")
         outs[-1].write_text(log)
+    return tmp_path / "cache" / "k" / "ngspice.out", outs
+
+
+def test_two_threads_writing_one_key(tmp_path):
+    cached, outs = _setup(tmp_path)
     threads = [threading.Thread(target=_write_many, args=(cached, log, out)) for log, out in zip(LOGS, outs)]
     for t in threads:
         t.start()
@@ -34,11 +39,7 @@ def test_two_threads_writing_one_key(tmp_path):
 
 
 def test_two_processes_writing_one_key(tmp_path):
-    cached = tmp_path / "cache" / "k" / "ngspice.out"
-    outs = []
-    for i, log in enumerate(LOGS):
-        outs.append(tmp_path / f"out{i}.raw")
-        outs[-1].write_text(log)
+    cached, outs = _setup(tmp_path)
     with ProcessPoolExecutor(2) as pool:
         for f in [pool.submit(_write_many, cached, log, out) for log, out in zip(LOGS, outs)]:
             f.result()                                   # a writer that failed fails the test

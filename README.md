@@ -74,7 +74,11 @@ is computed once, at the mission's supply and temperature, and each corner's age
 same shifts, timed with that corner's models, supply and temperature (`bondbreak age --corners`).
 Both corners are left out of the library while the kit median misses there: run `make
 left-out-corners` of 2026-12-20 (the library's four cells, fresh and aged, in `build/corners/`):
-CORNERS_README. signoff's arcs check passes at both, so the tables agree with ngspice on the kit's
+the kit median is 14.60 % at ss (mux2i_2 furthest, 22.24 %) and 14.97 % at ff (inv_1, 23.81 %),
+against 10 %; the EOL libraries sign off at both, every timed path holds at ss, and at ff the
+a2bb2oi_1 `B1` chain misses at the largest slew and smallest load (+12.77 % fresh, +13.12 % EOL).
+The reports `reports/*_ss_100C_1v60.md` and `*_ff_n40C_1v95.md` (`make report-corners`) give the
+figures per cell and table. signoff's arcs check passes at both, so the tables agree with ngspice on the kit's
 models there; at one inv_1 point the kit's ss tables are matched by neither the combined models that
 signoff requires nor the kit's older `libs.tech/ngspice` models (`docs/review.md`). `signoff/pending`
 names each corner with its figures.
