@@ -1,8 +1,8 @@
-# EOL library ci__tt_025C_1v80: make signoff on 2026-12-20; sign-off verdict PASS
+# EOL library ci__tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 198bcec; sign-off verdict PASS
 
 | run | profile | timing corner | EOL Liberty | fresh Liberty | sign-off report | verdict |
 |---|---|---|---|---|---|---|
-| make signoff on 2026-12-20 | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
+| make signoff and make paths of 2026-12-20 at commit 198bcec | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
 
 ## Ledger
 
@@ -46,220 +46,220 @@ Over the points whose (index_1, index_2) pair both tables hold: aged / fresh whe
 | cell | arc | table | points on both grids | aged points not on the fresh grid | above the floor | least aged / fresh | greatest aged / fresh | below the floor | largest \|aged - fresh\| below the floor (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__inv_1 | A->Y | cell_rise | 169 | 0 | 169 | 1.0458 at (0.05313 ns, 0.0008171 pF) | 1.1024 at (0.6507 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__inv_1 | A->Y | cell_fall | 169 | 0 | 152 | 1.0315 at (0.01 ns, 0.0008171 pF) | 1.2170 at (0.4286 ns, 0.001335 pF) | 17 | 35.8 at (1.5 ns, 0.005826 pF) |
-| sky130_fd_sc_hd__inv_1 | A->Y | rise_transition | 169 | 0 | 169 | 0.9858 at (0.08067 ns, 0.0005 pF) | 1.0753 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__inv_1 | A->Y | fall_transition | 169 | 0 | 167 | 0.9928 at (0.035 ns, 0.0008171 pF) | 1.0346 at (0.2823 ns, 0.1813 pF) | 2 | 4.95 at (1.5 ns, 0.0008171 pF) |
-| sky130_fd_sc_hd__inv_8 | A->Y | cell_rise | 182 | 0 | 182 | 1.0425 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__inv_8 | A->Y | cell_fall | 182 | 0 | 145 | 1.0124 at (0.01 ns, 0.02275 pF) | 1.0938 at (0.2823 ns, 0.003373 pF) | 37 | 12.1 at (1.5 ns, 0.04299 pF) |
-| sky130_fd_sc_hd__inv_8 | A->Y | rise_transition | 182 | 0 | 177 | 0.9723 at (0.05313 ns, 0.0005 pF) | 1.0559 at (1.5 ns, 0.006373 pF) | 5 | 7.66 at (1.5 ns, 0.001785 pF) |
-| sky130_fd_sc_hd__inv_8 | A->Y | fall_transition | 182 | 0 | 167 | 0.9924 at (0.02305 ns, 0.001785 pF) | 1.0240 at (1.5 ns, 0.01204 pF) | 15 | 3.3 at (1.5 ns, 0.006373 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | cell_rise | 169 | 0 | 169 | 1.0481 at (0.1225 ns, 0.0005 pF) | 1.0937 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | cell_fall | 169 | 0 | 169 | 1.0411 at (0.01 ns, 0.06959 pF) | 1.1119 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise_transition | 169 | 0 | 159 | 1.0436 at (0.6507 ns, 0.0005 pF) | 1.0633 at (0.1225 ns, 0.06959 pF) | 10 | 7.69 at (1.5 ns, 0.00391 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall_transition | 169 | 0 | 143 | 1.0049 at (0.2823 ns, 0.0005 pF) | 1.0319 at (0.035 ns, 0.0089 pF) | 26 | 2.33 at (1.5 ns, 0.02026 pF) |
+| sky130_fd_sc_hd__inv_1 | A->Y | cell_fall | 169 | 0 | 152 | 1.0314 at (0.01 ns, 0.0005 pF) | 1.2171 at (0.4286 ns, 0.001335 pF) | 17 | 35.8 at (1.5 ns, 0.005826 pF) |
+| sky130_fd_sc_hd__inv_1 | A->Y | rise_transition | 169 | 0 | 169 | 0.9858 at (0.08067 ns, 0.0005 pF) | 1.0755 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__inv_1 | A->Y | fall_transition | 169 | 0 | 167 | 0.9928 at (0.035 ns, 0.0008171 pF) | 1.0346 at (0.05313 ns, 0.1813 pF) | 2 | 4.95 at (1.5 ns, 0.0008171 pF) |
+| sky130_fd_sc_hd__inv_8 | A->Y | cell_rise | 182 | 0 | 182 | 1.0424 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__inv_8 | A->Y | cell_fall | 182 | 0 | 145 | 1.0124 at (0.01 ns, 0.02275 pF) | 1.0939 at (0.2823 ns, 0.003373 pF) | 37 | 12.1 at (1.5 ns, 0.04299 pF) |
+| sky130_fd_sc_hd__inv_8 | A->Y | rise_transition | 182 | 0 | 177 | 0.9721 at (0.05313 ns, 0.0005 pF) | 1.0561 at (1.5 ns, 0.006373 pF) | 5 | 7.64 at (1.5 ns, 0.001785 pF) |
+| sky130_fd_sc_hd__inv_8 | A->Y | fall_transition | 182 | 0 | 167 | 0.9924 at (0.02305 ns, 0.001785 pF) | 1.0240 at (1.5 ns, 0.01204 pF) | 15 | 3.31 at (1.5 ns, 0.006373 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | cell_rise | 169 | 0 | 169 | 1.0482 at (0.1225 ns, 0.0005 pF) | 1.0935 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | cell_fall | 169 | 0 | 169 | 1.0414 at (0.01518 ns, 0.06959 pF) | 1.1116 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise_transition | 169 | 0 | 159 | 1.0439 at (0.6507 ns, 0.0005 pF) | 1.0633 at (0.02305 ns, 0.06959 pF) | 10 | 7.65 at (1.5 ns, 0.00391 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall_transition | 169 | 0 | 143 | 1.0066 at (0.2823 ns, 0.0005 pF) | 1.0316 at (0.01518 ns, 0.0089 pF) | 26 | 2.29 at (1.5 ns, 0.02026 pF) |
 | sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | cell_rise | 169 | 0 | 169 | 1.0392 at (0.08067 ns, 0.0005 pF) | 1.1016 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | cell_fall | 169 | 0 | 169 | 1.0414 at (0.01 ns, 0.06959 pF) | 1.1124 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise_transition | 169 | 0 | 151 | 1.0422 at (0.4286 ns, 0.0007544 pF) | 1.0616 at (0.2823 ns, 0.06959 pF) | 18 | 6.62 at (1.5 ns, 0.005899 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall_transition | 169 | 0 | 138 | 1.0081 at (0.2823 ns, 0.001717 pF) | 1.0385 at (0.1225 ns, 0.0005 pF) | 31 | 2.36 at (1.5 ns, 0.02026 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | cell_rise | 169 | 0 | 169 | 1.0481 at (0.1225 ns, 0.0005 pF) | 1.0937 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | cell_fall | 169 | 0 | 169 | 1.0411 at (0.01 ns, 0.06959 pF) | 1.1119 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise_transition | 169 | 0 | 159 | 1.0436 at (0.6507 ns, 0.0005 pF) | 1.0633 at (0.1225 ns, 0.06959 pF) | 10 | 7.69 at (1.5 ns, 0.00391 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall_transition | 169 | 0 | 143 | 1.0049 at (0.2823 ns, 0.0005 pF) | 1.0319 at (0.035 ns, 0.0089 pF) | 26 | 2.33 at (1.5 ns, 0.02026 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | cell_rise | 169 | 0 | 169 | 1.0449 at (0.1225 ns, 0.0005 pF) | 1.0992 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | cell_fall | 169 | 0 | 169 | 1.0414 at (0.01 ns, 0.06959 pF) | 1.1122 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise_transition | 169 | 0 | 157 | 1.0448 at (0.4286 ns, 0.0005 pF) | 1.0636 at (0.02305 ns, 0.06959 pF) | 12 | 6.76 at (1.5 ns, 0.00391 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall_transition | 169 | 0 | 138 | 1.0070 at (0.2823 ns, 0.0007544 pF) | 1.0380 at (0.1225 ns, 0.0005 pF) | 31 | 2.37 at (1.5 ns, 0.02026 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | cell_rise | 169 | 0 | 169 | 1.0511 at (0.08067 ns, 0.0005 pF) | 1.1030 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | cell_fall | 169 | 0 | 169 | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0845 at (1.5 ns, 0.0007544 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise_transition | 169 | 0 | 160 | 1.0419 at (0.6507 ns, 0.0005 pF) | 1.0633 at (0.4286 ns, 0.06959 pF) | 9 | 7.38 at (1.5 ns, 0.00391 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall_transition | 169 | 0 | 145 | 0.9980 at (0.4286 ns, 0.0005 pF) | 1.0317 at (0.035 ns, 0.01343 pF) | 24 | 2.97 at (1.5 ns, 0.02026 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | cell_fall | 169 | 0 | 169 | 1.0417 at (0.01518 ns, 0.06959 pF) | 1.1122 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise_transition | 169 | 0 | 151 | 1.0415 at (0.4286 ns, 0.0007544 pF) | 1.0616 at (0.01 ns, 0.06959 pF) | 18 | 6.61 at (1.5 ns, 0.005899 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall_transition | 169 | 0 | 138 | 1.0094 at (0.2823 ns, 0.0005 pF) | 1.0352 at (0.01 ns, 0.0005 pF) | 31 | 2.23 at (1.5 ns, 0.02026 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | cell_rise | 169 | 0 | 169 | 1.0482 at (0.1225 ns, 0.0005 pF) | 1.0935 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | cell_fall | 169 | 0 | 169 | 1.0414 at (0.01518 ns, 0.06959 pF) | 1.1116 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise_transition | 169 | 0 | 159 | 1.0439 at (0.6507 ns, 0.0005 pF) | 1.0633 at (0.02305 ns, 0.06959 pF) | 10 | 7.65 at (1.5 ns, 0.00391 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall_transition | 169 | 0 | 143 | 1.0066 at (0.2823 ns, 0.0005 pF) | 1.0316 at (0.01518 ns, 0.0089 pF) | 26 | 2.29 at (1.5 ns, 0.02026 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | cell_rise | 169 | 0 | 169 | 1.0450 at (0.1225 ns, 0.0005 pF) | 1.0992 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | cell_fall | 169 | 0 | 169 | 1.0417 at (0.01518 ns, 0.06959 pF) | 1.1120 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise_transition | 169 | 0 | 157 | 1.0446 at (0.4286 ns, 0.0005 pF) | 1.0636 at (0.02305 ns, 0.06959 pF) | 12 | 6.74 at (1.5 ns, 0.00391 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall_transition | 169 | 0 | 138 | 1.0093 at (0.2823 ns, 0.0005 pF) | 1.0352 at (0.02305 ns, 0.0007544 pF) | 31 | 2.24 at (1.5 ns, 0.02026 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | cell_rise | 169 | 0 | 169 | 1.0512 at (0.08067 ns, 0.0005 pF) | 1.1033 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | cell_fall | 169 | 0 | 169 | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0844 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise_transition | 169 | 0 | 160 | 1.0422 at (0.6507 ns, 0.0005 pF) | 1.0633 at (0.01518 ns, 0.06959 pF) | 9 | 7.38 at (1.5 ns, 0.00391 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall_transition | 169 | 0 | 145 | 0.9991 at (0.2823 ns, 0.0005 pF) | 1.0315 at (0.02305 ns, 0.0089 pF) | 24 | 2.95 at (1.5 ns, 0.02026 pF) |
 | sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | cell_rise | 169 | 0 | 167 | 1.0424 at (0.08067 ns, 0.0005 pF) | 1.1122 at (1.5 ns, 0.001138 pF) | 2 | 16.9 at (1.5 ns, 0.0007544 pF) |
 | sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | cell_fall | 169 | 0 | 169 | 1.0402 at (0.1859 ns, 0.06959 pF) | 1.0852 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise_transition | 169 | 0 | 152 | 1.0347 at (0.4286 ns, 0.0005 pF) | 1.0616 at (0.2823 ns, 0.06959 pF) | 17 | 6.25 at (1.5 ns, 0.005899 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall_transition | 169 | 0 | 139 | 1.0013 at (0.2823 ns, 0.0007544 pF) | 1.0377 at (0.01518 ns, 0.0005 pF) | 30 | 2.97 at (1.5 ns, 0.02026 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | cell_rise | 169 | 0 | 169 | 1.0511 at (0.08067 ns, 0.0005 pF) | 1.1030 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | cell_fall | 169 | 0 | 169 | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0845 at (1.5 ns, 0.0007544 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise_transition | 169 | 0 | 160 | 1.0419 at (0.6507 ns, 0.0005 pF) | 1.0633 at (0.4286 ns, 0.06959 pF) | 9 | 7.38 at (1.5 ns, 0.00391 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall_transition | 169 | 0 | 145 | 0.9980 at (0.4286 ns, 0.0005 pF) | 1.0317 at (0.035 ns, 0.01343 pF) | 24 | 2.97 at (1.5 ns, 0.02026 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise_transition | 169 | 0 | 152 | 1.0341 at (0.4286 ns, 0.0005 pF) | 1.0616 at (0.02305 ns, 0.06959 pF) | 17 | 6.23 at (1.5 ns, 0.005899 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall_transition | 169 | 0 | 139 | 1.0012 at (0.2823 ns, 0.0007544 pF) | 1.0350 at (0.01 ns, 0.0005 pF) | 30 | 2.99 at (1.5 ns, 0.02026 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | cell_rise | 169 | 0 | 169 | 1.0512 at (0.08067 ns, 0.0005 pF) | 1.1033 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | cell_fall | 169 | 0 | 169 | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0844 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise_transition | 169 | 0 | 160 | 1.0422 at (0.6507 ns, 0.0005 pF) | 1.0633 at (0.01518 ns, 0.06959 pF) | 9 | 7.38 at (1.5 ns, 0.00391 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall_transition | 169 | 0 | 145 | 0.9991 at (0.2823 ns, 0.0005 pF) | 1.0315 at (0.02305 ns, 0.0089 pF) | 24 | 2.95 at (1.5 ns, 0.02026 pF) |
 | sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | cell_rise | 169 | 0 | 169 | 1.0483 at (0.08067 ns, 0.0005 pF) | 1.1138 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | cell_fall | 169 | 0 | 169 | 1.0401 at (0.1859 ns, 0.06959 pF) | 1.0851 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise_transition | 169 | 0 | 157 | 1.0427 at (0.6507 ns, 0.001138 pF) | 1.0636 at (0.1225 ns, 0.06959 pF) | 12 | 6.29 at (1.5 ns, 0.00391 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall_transition | 169 | 0 | 139 | 1.0026 at (0.2823 ns, 0.0007544 pF) | 1.0378 at (0.01518 ns, 0.0005 pF) | 30 | 2.99 at (1.5 ns, 0.02026 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | cell_rise | 169 | 0 | 169 | 1.0567 at (0.05313 ns, 0.0005 pF) | 1.1232 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | cell_fall | 169 | 0 | 169 | 1.0401 at (0.1859 ns, 0.06959 pF) | 1.0850 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise_transition | 169 | 0 | 157 | 1.0422 at (0.4286 ns, 0.0005 pF) | 1.0636 at (0.02305 ns, 0.06959 pF) | 12 | 6.33 at (1.5 ns, 0.00391 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall_transition | 169 | 0 | 139 | 1.0023 at (0.2823 ns, 0.0005 pF) | 1.0354 at (0.01518 ns, 0.0005 pF) | 30 | 2.99 at (1.5 ns, 0.02026 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | cell_rise | 169 | 0 | 169 | 1.0568 at (0.05313 ns, 0.0005 pF) | 1.1234 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | cell_fall | 169 | 0 | 165 | 1.0051 at (0.01 ns, 0.0005 pF) | 1.0286 at (1.5 ns, 0.002591 pF) | 4 | 4.08 at (1.5 ns, 0.001717 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise_transition | 169 | 0 | 169 | 0.9895 at (0.988 ns, 0.0005 pF) | 1.0633 at (0.1225 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall_transition | 169 | 0 | 169 | 0.9826 at (0.4286 ns, 0.0005 pF) | 1.0191 at (0.1859 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | cell_rise | 169 | 0 | 169 | 1.0567 at (0.05313 ns, 0.0005 pF) | 1.1232 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise_transition | 169 | 0 | 169 | 0.9886 at (0.988 ns, 0.0005 pF) | 1.0633 at (0.035 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall_transition | 169 | 0 | 169 | 0.9824 at (0.4286 ns, 0.0005 pF) | 1.0190 at (0.08067 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | cell_rise | 169 | 0 | 169 | 1.0568 at (0.05313 ns, 0.0005 pF) | 1.1234 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | cell_fall | 169 | 0 | 165 | 1.0053 at (0.01 ns, 0.0005 pF) | 1.0286 at (1.5 ns, 0.002591 pF) | 4 | 4.08 at (1.5 ns, 0.001717 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise_transition | 169 | 0 | 169 | 0.9895 at (0.988 ns, 0.0005 pF) | 1.0633 at (0.1225 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall_transition | 169 | 0 | 169 | 0.9826 at (0.4286 ns, 0.0005 pF) | 1.0191 at (0.1859 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | cell_rise | 169 | 0 | 169 | 1.0567 at (0.05313 ns, 0.0005 pF) | 1.1232 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise_transition | 169 | 0 | 169 | 0.9887 at (0.988 ns, 0.0005 pF) | 1.0633 at (0.035 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall_transition | 169 | 0 | 169 | 0.9824 at (0.4286 ns, 0.0005 pF) | 1.0190 at (0.08067 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | cell_rise | 169 | 0 | 169 | 1.0568 at (0.05313 ns, 0.0005 pF) | 1.1234 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | cell_fall | 169 | 0 | 165 | 1.0053 at (0.01 ns, 0.0005 pF) | 1.0286 at (1.5 ns, 0.002591 pF) | 4 | 4.08 at (1.5 ns, 0.001717 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | rise_transition | 169 | 0 | 169 | 0.9895 at (0.988 ns, 0.0005 pF) | 1.0633 at (0.1225 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall_transition | 169 | 0 | 169 | 0.9826 at (0.4286 ns, 0.0005 pF) | 1.0191 at (0.1859 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | cell_rise | 169 | 0 | 169 | 1.0566 at (0.05313 ns, 0.0005 pF) | 1.1232 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | cell_fall | 169 | 0 | 165 | 1.0050 at (0.01 ns, 0.0005 pF) | 1.0285 at (1.5 ns, 0.002591 pF) | 4 | 4.08 at (1.5 ns, 0.001717 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise_transition | 169 | 0 | 169 | 0.9895 at (0.988 ns, 0.0005 pF) | 1.0633 at (0.1225 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall_transition | 169 | 0 | 169 | 0.9822 at (0.4286 ns, 0.0005 pF) | 1.0191 at (0.1859 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | rise_transition | 169 | 0 | 169 | 0.9887 at (0.988 ns, 0.0005 pF) | 1.0633 at (0.035 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall_transition | 169 | 0 | 169 | 0.9824 at (0.4286 ns, 0.0005 pF) | 1.0190 at (0.08067 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | cell_rise | 169 | 0 | 169 | 1.0568 at (0.08067 ns, 0.0005 pF) | 1.1234 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | cell_fall | 169 | 0 | 165 | 1.0050 at (0.01 ns, 0.0005 pF) | 1.0286 at (1.5 ns, 0.002591 pF) | 4 | 4.07 at (1.5 ns, 0.001717 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise_transition | 169 | 0 | 169 | 0.9886 at (0.988 ns, 0.0005 pF) | 1.0633 at (0.035 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall_transition | 169 | 0 | 169 | 0.9824 at (0.4286 ns, 0.0005 pF) | 1.0190 at (0.08067 ns, 0.06959 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | cell_rise | 169 | 0 | 169 | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | cell_fall | 169 | 0 | 165 | 1.0092 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 4 | 19.5 at (1.5 ns, 0.001717 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise_transition | 169 | 0 | 169 | 0.9856 at (0.988 ns, 0.0005 pF) | 1.0636 at (0.2823 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall_transition | 169 | 0 | 169 | 0.9827 at (0.08067 ns, 0.0005 pF) | 1.0191 at (0.1859 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | cell_fall | 169 | 0 | 165 | 1.0091 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 4 | 19.5 at (1.5 ns, 0.001717 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise_transition | 169 | 0 | 169 | 0.9852 at (0.988 ns, 0.0005 pF) | 1.0636 at (0.08067 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall_transition | 169 | 0 | 169 | 0.9826 at (0.08067 ns, 0.0005 pF) | 1.0190 at (0.01518 ns, 0.06959 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | cell_rise | 169 | 0 | 169 | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | cell_fall | 169 | 0 | 165 | 1.0096 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 4 | 19.5 at (1.5 ns, 0.001717 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise_transition | 169 | 0 | 169 | 0.9858 at (0.988 ns, 0.0005 pF) | 1.0636 at (0.2823 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall_transition | 169 | 0 | 169 | 0.9827 at (0.08067 ns, 0.0005 pF) | 1.0191 at (0.1859 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | cell_fall | 169 | 0 | 165 | 1.0095 at (0.01 ns, 0.0005 pF) | 1.1318 at (1.5 ns, 0.002591 pF) | 4 | 19.5 at (1.5 ns, 0.001717 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise_transition | 169 | 0 | 169 | 0.9853 at (0.988 ns, 0.0005 pF) | 1.0636 at (0.08067 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall_transition | 169 | 0 | 169 | 0.9826 at (0.08067 ns, 0.0005 pF) | 1.0190 at (0.01518 ns, 0.06959 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | cell_rise | 169 | 0 | 169 | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | cell_fall | 169 | 0 | 165 | 1.0096 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 4 | 19.5 at (1.5 ns, 0.001717 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise_transition | 169 | 0 | 169 | 0.9858 at (0.988 ns, 0.0005 pF) | 1.0636 at (0.2823 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall_transition | 169 | 0 | 169 | 0.9827 at (0.08067 ns, 0.0005 pF) | 1.0191 at (0.1859 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | cell_fall | 169 | 0 | 165 | 1.0095 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 4 | 19.5 at (1.5 ns, 0.001717 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise_transition | 169 | 0 | 169 | 0.9853 at (0.988 ns, 0.0005 pF) | 1.0636 at (0.08067 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall_transition | 169 | 0 | 169 | 0.9826 at (0.08067 ns, 0.0005 pF) | 1.0190 at (0.01518 ns, 0.06959 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | cell_rise | 169 | 0 | 169 | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | cell_fall | 169 | 0 | 165 | 1.0092 at (0.01 ns, 0.0005 pF) | 1.1320 at (1.5 ns, 0.002591 pF) | 4 | 19.5 at (1.5 ns, 0.001717 pF) |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise_transition | 169 | 0 | 169 | 0.9856 at (0.988 ns, 0.0005 pF) | 1.0636 at (0.2823 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall_transition | 169 | 0 | 169 | 0.9830 at (0.08067 ns, 0.0005 pF) | 1.0191 at (0.1859 ns, 0.06959 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | cell_rise | 169 | 0 | 169 | 1.0480 at (0.1859 ns, 0.0007826 pF) | 1.0878 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | cell_fall | 169 | 0 | 164 | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1083 at (1.5 ns, 0.004696 pF) | 5 | 15.7 at (1.5 ns, 0.003 pF) |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise_transition | 169 | 0 | 169 | 0.9890 at (0.2823 ns, 0.0005 pF) | 1.0592 at (0.4286 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall_transition | 169 | 0 | 169 | 0.9942 at (0.08067 ns, 0.0005 pF) | 1.0195 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | cell_rise | 169 | 0 | 169 | 1.0472 at (0.1225 ns, 0.0005 pF) | 1.0888 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | cell_fall | 169 | 0 | 164 | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1083 at (1.5 ns, 0.004696 pF) | 5 | 15.7 at (1.5 ns, 0.003 pF) |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise_transition | 169 | 0 | 169 | 0.9890 at (0.2823 ns, 0.0005 pF) | 1.0592 at (0.4286 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall_transition | 169 | 0 | 169 | 0.9884 at (0.08067 ns, 0.0005 pF) | 1.0155 at (0.01 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | cell_rise | 169 | 0 | 169 | 1.0480 at (0.1859 ns, 0.0007826 pF) | 1.0878 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | cell_fall | 169 | 0 | 157 | 1.0126 at (0.01 ns, 0.0005 pF) | 1.1106 at (0.6507 ns, 0.0005 pF) | 12 | 17 at (1.5 ns, 0.00735 pF) |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise_transition | 169 | 0 | 169 | 1.0004 at (0.2823 ns, 0.0005 pF) | 1.0601 at (0.1225 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall_transition | 169 | 0 | 169 | 0.9942 at (0.08067 ns, 0.0005 pF) | 1.0195 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | cell_rise | 169 | 0 | 169 | 1.0482 at (0.1859 ns, 0.0007826 pF) | 1.0881 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | cell_fall | 169 | 0 | 164 | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1060 at (1.5 ns, 0.004696 pF) | 5 | 15.7 at (1.5 ns, 0.003 pF) |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise_transition | 169 | 0 | 169 | 0.9906 at (0.2823 ns, 0.0005 pF) | 1.0592 at (0.4286 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall_transition | 169 | 0 | 169 | 0.9947 at (0.08067 ns, 0.0005 pF) | 1.0194 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | cell_rise | 169 | 0 | 169 | 1.0468 at (0.1225 ns, 0.0005 pF) | 1.0893 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | cell_fall | 169 | 0 | 164 | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1060 at (1.5 ns, 0.004696 pF) | 5 | 15.7 at (1.5 ns, 0.003 pF) |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise_transition | 169 | 0 | 169 | 0.9906 at (0.2823 ns, 0.0005 pF) | 1.0592 at (0.4286 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall_transition | 169 | 0 | 169 | 0.9891 at (0.1859 ns, 0.0005 pF) | 1.0156 at (0.01 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | cell_rise | 169 | 0 | 169 | 1.0482 at (0.1859 ns, 0.0007826 pF) | 1.0881 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | cell_fall | 169 | 0 | 157 | 1.0133 at (0.01 ns, 0.0005 pF) | 1.1105 at (0.6507 ns, 0.0005 pF) | 12 | 17 at (1.5 ns, 0.00735 pF) |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise_transition | 169 | 0 | 169 | 0.9994 at (0.2823 ns, 0.0007826 pF) | 1.0601 at (0.1225 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall_transition | 169 | 0 | 169 | 0.9947 at (0.08067 ns, 0.0005 pF) | 1.0194 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | cell_fall | 169 | 0 | 165 | 1.0091 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 4 | 19.5 at (1.5 ns, 0.001717 pF) |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise_transition | 169 | 0 | 169 | 0.9852 at (0.988 ns, 0.0005 pF) | 1.0636 at (0.01518 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall_transition | 169 | 0 | 169 | 0.9826 at (0.08067 ns, 0.0005 pF) | 1.0190 at (0.01518 ns, 0.06959 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | cell_rise | 169 | 0 | 169 | 1.0481 at (0.1859 ns, 0.0007826 pF) | 1.0876 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | cell_fall | 169 | 0 | 164 | 1.0059 at (0.01 ns, 0.0005 pF) | 1.1082 at (1.5 ns, 0.004696 pF) | 5 | 15.7 at (1.5 ns, 0.003 pF) |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise_transition | 169 | 0 | 169 | 0.9891 at (0.2823 ns, 0.0005 pF) | 1.0592 at (0.4286 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall_transition | 169 | 0 | 169 | 0.9946 at (0.08067 ns, 0.0005 pF) | 1.0194 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | cell_rise | 169 | 0 | 169 | 1.0471 at (0.1225 ns, 0.0005 pF) | 1.0889 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | cell_fall | 169 | 0 | 164 | 1.0059 at (0.01 ns, 0.0005 pF) | 1.1082 at (1.5 ns, 0.004696 pF) | 5 | 15.7 at (1.5 ns, 0.003 pF) |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise_transition | 169 | 0 | 169 | 0.9891 at (0.2823 ns, 0.0005 pF) | 1.0592 at (0.4286 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall_transition | 169 | 0 | 169 | 0.9886 at (0.08067 ns, 0.0005 pF) | 1.0155 at (0.1859 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | cell_rise | 169 | 0 | 169 | 1.0481 at (0.1859 ns, 0.0007826 pF) | 1.0876 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | cell_fall | 169 | 0 | 157 | 1.0130 at (0.01 ns, 0.0005 pF) | 1.1110 at (0.6507 ns, 0.0005 pF) | 12 | 17 at (1.5 ns, 0.00735 pF) |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise_transition | 169 | 0 | 169 | 0.9998 at (0.2823 ns, 0.0005 pF) | 1.0601 at (0.02305 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall_transition | 169 | 0 | 169 | 0.9946 at (0.08067 ns, 0.0005 pF) | 1.0194 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | cell_rise | 169 | 0 | 169 | 1.0482 at (0.1859 ns, 0.0007826 pF) | 1.0880 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | cell_fall | 169 | 0 | 164 | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1061 at (1.5 ns, 0.004696 pF) | 5 | 15.7 at (1.5 ns, 0.003 pF) |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise_transition | 169 | 0 | 169 | 0.9906 at (0.2823 ns, 0.0005 pF) | 1.0592 at (0.035 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall_transition | 169 | 0 | 169 | 0.9945 at (0.08067 ns, 0.0005 pF) | 1.0194 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | cell_rise | 169 | 0 | 169 | 1.0466 at (0.1225 ns, 0.0005 pF) | 1.0893 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | cell_fall | 169 | 0 | 164 | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1061 at (1.5 ns, 0.004696 pF) | 5 | 15.7 at (1.5 ns, 0.003 pF) |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise_transition | 169 | 0 | 169 | 0.9906 at (0.2823 ns, 0.0005 pF) | 1.0592 at (0.035 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall_transition | 169 | 0 | 169 | 0.9888 at (0.08067 ns, 0.0005 pF) | 1.0156 at (0.1859 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | cell_rise | 169 | 0 | 169 | 1.0482 at (0.1859 ns, 0.0007826 pF) | 1.0880 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | cell_fall | 169 | 0 | 157 | 1.0132 at (0.01 ns, 0.0005 pF) | 1.1108 at (0.6507 ns, 0.0005 pF) | 12 | 17 at (1.5 ns, 0.00735 pF) |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise_transition | 169 | 0 | 169 | 0.9996 at (0.2823 ns, 0.0007826 pF) | 1.0601 at (0.02305 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall_transition | 169 | 0 | 169 | 0.9945 at (0.08067 ns, 0.0005 pF) | 1.0194 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | cell_rise | 169 | 0 | 169 | 1.0494 at (0.08067 ns, 0.0005 pF) | 1.1267 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | cell_fall | 169 | 0 | 169 | 1.0229 at (0.01 ns, 0.108 pF) | 1.0844 at (1.5 ns, 0.0007826 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise_transition | 169 | 0 | 159 | 1.0432 at (0.6507 ns, 0.0005 pF) | 1.0602 at (0.01 ns, 0.108 pF) | 10 | 5.74 at (1.5 ns, 0.004696 pF) |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall_transition | 169 | 0 | 140 | 0.9931 at (0.2823 ns, 0.0007826 pF) | 1.0155 at (0.08067 ns, 0.108 pF) | 29 | 1.78 at (1.5 ns, 0.02818 pF) |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | cell_rise | 169 | 0 | 169 | 1.0565 at (0.05313 ns, 0.0005 pF) | 1.1175 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | cell_fall | 169 | 0 | 169 | 1.0231 at (0.01 ns, 0.108 pF) | 1.0846 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise_transition | 169 | 0 | 159 | 1.0434 at (0.6507 ns, 0.0005 pF) | 1.0602 at (0.01 ns, 0.108 pF) | 10 | 5.78 at (1.5 ns, 0.004696 pF) |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall_transition | 169 | 0 | 138 | 0.9912 at (0.2823 ns, 0.0005 pF) | 1.0156 at (0.08067 ns, 0.108 pF) | 31 | 1.82 at (1.5 ns, 0.02818 pF) |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | cell_rise | 169 | 0 | 169 | 1.0565 at (0.05313 ns, 0.0005 pF) | 1.1176 at (1.5 ns, 0.0005 pF) | 0 | no point below the floor |
 | sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | cell_fall | 169 | 0 | 164 | 1.0039 at (0.01 ns, 0.0005 pF) | 1.0231 at (1.5 ns, 0.00735 pF) | 5 | 3.1 at (1.5 ns, 0.003 pF) |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise_transition | 169 | 0 | 169 | 0.9963 at (0.988 ns, 0.0005 pF) | 1.0601 at (0.1225 ns, 0.108 pF) | 0 | no point below the floor |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall_transition | 169 | 0 | 169 | 0.9838 at (0.4286 ns, 0.0005 pF) | 1.0156 at (0.01 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise_transition | 169 | 0 | 169 | 0.9960 at (0.988 ns, 0.0005 pF) | 1.0601 at (0.4286 ns, 0.108 pF) | 0 | no point below the floor |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall_transition | 169 | 0 | 169 | 0.9839 at (0.4286 ns, 0.0005 pF) | 1.0156 at (0.01518 ns, 0.108 pF) | 0 | no point below the floor |
 
 ## Aged faster than fresh
 
-From `build/aged/ci__tt_025C_1v80/compare.json`: points of the delay and transition tables where the aged value is below the fresh one by more than the zero-shift twin's noise (the largest |twin - fresh| over that table). 1054 such points in 42 of 104 tables. These are findings of design review A2 ("The project's review table", section "Design review of the architecture"), not accuracy misses: the points stay in the EOL library, and `faster.txt` puts one row per table on the pending list (`signoff/pending`).
+From `build/aged/ci__tt_025C_1v80/compare.json`: points of the delay and transition tables where the aged value is below the fresh one by more than the zero-shift twin's noise (the largest |twin - fresh| over that table's candidate points, those where aged is below fresh: the twin runs there alone). 1072 such points in 43 of 104 tables. These are findings of design review A2 ("The project's review table", section "Design review of the architecture"), not accuracy misses: the points stay in the EOL library, and `faster.txt` puts one row per table on the pending list (`signoff/pending`).
 
 | cell | arc | table | points compared | faster points | of them below the floor | worst fresh - aged (ps) | twin noise (ps) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y | cell_rise | 169 | 0 | 0 | no point faster | 0.0001 |
-| sky130_fd_sc_hd__inv_1 | A->Y | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__inv_1 | A->Y | rise_transition | 169 | 7 | 0 | 0.419 at (0.08067 ns, 0.0005 pF), fresh 29.59, aged 29.17 | 0.001 |
-| sky130_fd_sc_hd__inv_1 | A->Y | fall_transition | 169 | 20 | 0 | 0.0944 at (0.035 ns, 0.0008171 pF), fresh 13.10, aged 13.01 | 0.0001 |
-| sky130_fd_sc_hd__inv_8 | A->Y | cell_rise | 182 | 0 | 0 | no point faster | 0.015 |
-| sky130_fd_sc_hd__inv_8 | A->Y | cell_fall | 182 | 0 | 0 | no point faster | 0.0027 |
-| sky130_fd_sc_hd__inv_8 | A->Y | rise_transition | 182 | 12 | 0 | 0.497 at (0.05313 ns, 0.0005 pF), fresh 17.92, aged 17.43 | 0.009 |
-| sky130_fd_sc_hd__inv_8 | A->Y | fall_transition | 182 | 33 | 0 | 0.0572 at (0.02305 ns, 0.001785 pF), fresh 7.52, aged 7.46 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | cell_rise | 169 | 0 | 0 | no point faster | 0.02 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise_transition | 169 | 0 | 0 | no point faster | 0.01 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall_transition | 169 | 7 | 7 | 0.34 at (0.988 ns, 0.0007544 pF), fresh 54.50, aged 54.16 | 0.0016 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.003 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.003 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise_transition | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall_transition | 169 | 2 | 2 | 0.148 at (0.988 ns, 0.001717 pF), fresh 47.92, aged 47.77 | 0.0347 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.02 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise_transition | 169 | 0 | 0 | no point faster | 0.01 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall_transition | 169 | 7 | 7 | 0.34 at (0.988 ns, 0.0007544 pF), fresh 54.50, aged 54.16 | 0.0016 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.01 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.003 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise_transition | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall_transition | 169 | 2 | 2 | 0.109 at (0.988 ns, 0.001717 pF), fresh 47.71, aged 47.60 | 0.0019 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | cell_rise | 169 | 0 | 0 | no point faster | 0.004 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | cell_fall | 169 | 0 | 0 | no point faster | 0.004 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise_transition | 169 | 0 | 0 | no point faster | 0.0018 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall_transition | 169 | 2 | 0 | 0.087 at (0.4286 ns, 0.0005 pF), fresh 44.54, aged 44.46 | 0.0035 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.004 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.003 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise_transition | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall_transition | 169 | 2 | 2 | 0.0347 at (0.4286 ns, 0.0005 pF), fresh 34.36, aged 34.33 | 0.0027 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.004 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.004 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise_transition | 169 | 0 | 0 | no point faster | 0.0018 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall_transition | 169 | 2 | 0 | 0.087 at (0.4286 ns, 0.0005 pF), fresh 44.54, aged 44.46 | 0.0035 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.01 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.004 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise_transition | 169 | 0 | 0 | no point faster | 0.01 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall_transition | 169 | 1 | 1 | 0.0348 at (0.4286 ns, 0.0005 pF), fresh 34.21, aged 34.18 | 0.0009 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | cell_rise | 169 | 0 | 0 | no point faster | 0.0022 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | cell_fall | 169 | 0 | 0 | no point faster | 0.004 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise_transition | 169 | 11 | 0 | 2.07 at (1.5 ns, 0.0005 pF), fresh 204.93, aged 202.87 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall_transition | 169 | 68 | 0 | 1.65 at (0.988 ns, 0.0005 pF), fresh 117.42, aged 115.77 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.0021 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise_transition | 169 | 11 | 0 | 2.04 at (1.5 ns, 0.0005 pF), fresh 204.75, aged 202.71 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall_transition | 169 | 68 | 0 | 1.65 at (0.988 ns, 0.0005 pF), fresh 117.42, aged 115.77 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.0022 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | rise_transition | 169 | 11 | 0 | 2.04 at (1.5 ns, 0.0005 pF), fresh 204.75, aged 202.71 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall_transition | 169 | 68 | 0 | 1.65 at (0.988 ns, 0.0005 pF), fresh 117.42, aged 115.77 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | cell_rise | 169 | 0 | 0 | no point faster | 0.0022 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | cell_fall | 169 | 0 | 0 | no point faster | 0.004 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise_transition | 169 | 11 | 0 | 2.07 at (1.5 ns, 0.0005 pF), fresh 204.93, aged 202.87 | 0.0001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall_transition | 169 | 67 | 0 | 1.64 at (0.988 ns, 0.0005 pF), fresh 117.07, aged 115.43 | 0.0001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | cell_rise | 169 | 0 | 0 | no point faster | 0.002 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise_transition | 169 | 12 | 0 | 2.26 at (1.5 ns, 0.0005 pF), fresh 193.30, aged 191.04 | 0.0012 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall_transition | 169 | 63 | 0 | 0.936 at (0.4286 ns, 0.0005 pF), fresh 80.19, aged 79.25 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | cell_rise | 169 | 0 | 0 | no point faster | 0.002 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise_transition | 169 | 12 | 0 | 2.26 at (1.5 ns, 0.0005 pF), fresh 193.06, aged 190.81 | 0.0012 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall_transition | 169 | 63 | 0 | 0.936 at (0.4286 ns, 0.0005 pF), fresh 80.19, aged 79.25 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | cell_rise | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise_transition | 169 | 12 | 0 | 2.26 at (1.5 ns, 0.0005 pF), fresh 193.06, aged 190.81 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall_transition | 169 | 63 | 0 | 0.936 at (0.4286 ns, 0.0005 pF), fresh 80.19, aged 79.25 | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | cell_rise | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise_transition | 169 | 13 | 0 | 2.26 at (1.5 ns, 0.0005 pF), fresh 193.30, aged 191.04 | 0.0001 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall_transition | 169 | 63 | 0 | 0.932 at (0.4286 ns, 0.0005 pF), fresh 79.87, aged 78.94 | 0.0001 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | cell_rise | 169 | 0 | 0 | no point faster | 0.002 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise_transition | 169 | 5 | 0 | 1.46 at (0.2823 ns, 0.0005 pF), fresh 133.13, aged 131.67 | 0.01 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall_transition | 169 | 26 | 0 | 0.235 at (0.08067 ns, 0.0005 pF), fresh 40.73, aged 40.49 | 0.003 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | cell_rise | 169 | 0 | 0 | no point faster | 0.0023 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise_transition | 169 | 5 | 0 | 1.46 at (0.2823 ns, 0.0005 pF), fresh 133.13, aged 131.67 | 0.01 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall_transition | 169 | 57 | 0 | 0.578 at (0.2823 ns, 0.0005 pF), fresh 62.83, aged 62.26 | 0.0063 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | cell_rise | 169 | 0 | 0 | no point faster | 0.002 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise_transition | 169 | 0 | 0 | no point faster | 0.002 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall_transition | 169 | 26 | 0 | 0.235 at (0.08067 ns, 0.0005 pF), fresh 40.73, aged 40.49 | 0.003 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | cell_rise | 169 | 0 | 0 | no point faster | 0.0044 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | cell_fall | 169 | 0 | 0 | no point faster | 0.0008 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise_transition | 169 | 5 | 0 | 1.27 at (0.2823 ns, 0.0005 pF), fresh 135.76, aged 134.49 | 0.01 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall_transition | 169 | 24 | 0 | 0.21 at (0.08067 ns, 0.0005 pF), fresh 39.81, aged 39.60 | 0.0016 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | cell_rise | 169 | 0 | 0 | no point faster | 0.007 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | cell_fall | 169 | 0 | 0 | no point faster | 0.0008 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise_transition | 169 | 5 | 0 | 1.27 at (0.2823 ns, 0.0005 pF), fresh 135.76, aged 134.49 | 0.01 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall_transition | 169 | 58 | 0 | 0.61 at (0.2823 ns, 0.0005 pF), fresh 63.29, aged 62.68 | 0.0011 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | cell_rise | 169 | 0 | 0 | no point faster | 0.0044 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise_transition | 169 | 1 | 0 | 0.064 at (0.2823 ns, 0.0007826 pF), fresh 108.54, aged 108.47 | 0.001 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall_transition | 169 | 24 | 0 | 0.21 at (0.08067 ns, 0.0005 pF), fresh 39.81, aged 39.60 | 0.0016 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | cell_rise | 169 | 0 | 0 | no point faster | 0.003 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | cell_fall | 169 | 0 | 0 | no point faster | 0.009 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise_transition | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall_transition | 169 | 24 | 16 | 0.432 at (0.988 ns, 0.0007826 pF), fresh 44.64, aged 44.21 | 0.0056 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | cell_rise | 169 | 0 | 0 | no point faster | 0.006 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | cell_fall | 169 | 0 | 0 | no point faster | 0.001 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise_transition | 169 | 6 | 0 | 0.628 at (0.988 ns, 0.0005 pF), fresh 170.58, aged 169.95 | 0.001 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall_transition | 169 | 75 | 0 | 1.53 at (0.988 ns, 0.0005 pF), fresh 119.62, aged 118.09 | 0.001 |
+| sky130_fd_sc_hd__inv_1 | A->Y | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__inv_1 | A->Y | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__inv_1 | A->Y | rise_transition | 169 | 7 | 0 | 0.421 at (0.08067 ns, 0.0005 pF), fresh 29.55, aged 29.13 | 0.0002 |
+| sky130_fd_sc_hd__inv_1 | A->Y | fall_transition | 169 | 20 | 0 | 0.0939 at (0.035 ns, 0.0008171 pF), fresh 13.10, aged 13.01 | 6.94e-15 |
+| sky130_fd_sc_hd__inv_8 | A->Y | cell_rise | 182 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__inv_8 | A->Y | cell_fall | 182 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__inv_8 | A->Y | rise_transition | 182 | 12 | 0 | 0.5 at (0.05313 ns, 0.0005 pF), fresh 17.91, aged 17.41 | 0.0001 |
+| sky130_fd_sc_hd__inv_8 | A->Y | fall_transition | 182 | 34 | 0 | 0.0572 at (0.02305 ns, 0.001785 pF), fresh 7.52, aged 7.46 | 6.94e-15 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall_transition | 169 | 5 | 5 | 0.254 at (0.988 ns, 0.001138 pF), fresh 55.60, aged 55.34 | 0.0012 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall_transition | 169 | 5 | 5 | 0.113 at (0.988 ns, 0.001138 pF), fresh 44.69, aged 44.58 | 0.0002 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall_transition | 169 | 5 | 5 | 0.254 at (0.988 ns, 0.001138 pF), fresh 55.60, aged 55.34 | 0.0012 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall_transition | 169 | 5 | 5 | 0.0974 at (0.988 ns, 0.001138 pF), fresh 44.52, aged 44.43 | 0.0002 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall_transition | 169 | 6 | 3 | 0.0367 at (0.4286 ns, 0.0005 pF), fresh 44.27, aged 44.23 | 0.0007 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall_transition | 169 | 2 | 2 | 0.0311 at (0.4286 ns, 0.0005 pF), fresh 34.10, aged 34.07 | 6.94e-15 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall_transition | 169 | 6 | 3 | 0.0367 at (0.4286 ns, 0.0005 pF), fresh 44.27, aged 44.23 | 0.0007 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall_transition | 169 | 1 | 1 | 0.0131 at (0.4286 ns, 0.0005 pF), fresh 33.95, aged 33.93 | 0 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise_transition | 169 | 12 | 0 | 2.05 at (1.5 ns, 0.0005 pF), fresh 204.69, aged 202.64 | 2.78e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall_transition | 169 | 67 | 0 | 1.65 at (0.988 ns, 0.0005 pF), fresh 117.38, aged 115.73 | 0.001 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise_transition | 169 | 12 | 0 | 2.03 at (1.5 ns, 0.0005 pF), fresh 204.51, aged 202.48 | 5.55e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall_transition | 169 | 67 | 0 | 1.65 at (0.988 ns, 0.0005 pF), fresh 117.38, aged 115.72 | 0.001 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | rise_transition | 169 | 12 | 0 | 2.03 at (1.5 ns, 0.0005 pF), fresh 204.51, aged 202.48 | 5.55e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall_transition | 169 | 67 | 0 | 1.65 at (0.988 ns, 0.0005 pF), fresh 117.38, aged 115.73 | 0.001 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise_transition | 169 | 12 | 0 | 2.05 at (1.5 ns, 0.0005 pF), fresh 204.69, aged 202.64 | 2.78e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall_transition | 169 | 67 | 0 | 1.65 at (0.988 ns, 0.0005 pF), fresh 117.04, aged 115.38 | 0.001 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise_transition | 169 | 12 | 0 | 2.33 at (1.5 ns, 0.0005 pF), fresh 193.24, aged 190.90 | 2.78e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall_transition | 169 | 64 | 0 | 0.937 at (0.4286 ns, 0.0005 pF), fresh 80.15, aged 79.21 | 0.0001 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise_transition | 169 | 12 | 0 | 2.33 at (1.5 ns, 0.0005 pF), fresh 192.99, aged 190.67 | 2.78e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall_transition | 169 | 65 | 0 | 0.938 at (0.4286 ns, 0.0005 pF), fresh 80.15, aged 79.21 | 0.0001 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise_transition | 169 | 12 | 0 | 2.33 at (1.5 ns, 0.0005 pF), fresh 192.99, aged 190.67 | 2.78e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall_transition | 169 | 64 | 0 | 0.937 at (0.4286 ns, 0.0005 pF), fresh 80.15, aged 79.21 | 5.55e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise_transition | 169 | 13 | 0 | 2.33 at (1.5 ns, 0.0005 pF), fresh 193.24, aged 190.90 | 2.78e-14 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall_transition | 169 | 65 | 0 | 0.932 at (0.4286 ns, 0.0005 pF), fresh 79.81, aged 78.88 | 5.55e-14 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise_transition | 169 | 5 | 0 | 1.45 at (0.2823 ns, 0.0005 pF), fresh 133.07, aged 131.62 | 2.78e-14 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall_transition | 169 | 25 | 0 | 0.22 at (0.08067 ns, 0.0005 pF), fresh 40.70, aged 40.48 | 0.001 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise_transition | 169 | 5 | 0 | 1.45 at (0.2823 ns, 0.0005 pF), fresh 133.07, aged 131.62 | 2.78e-14 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall_transition | 169 | 57 | 0 | 0.56 at (0.2823 ns, 0.0005 pF), fresh 62.78, aged 62.22 | 0.0003 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise_transition | 169 | 1 | 0 | 0.021 at (0.2823 ns, 0.0005 pF), fresh 107.36, aged 107.34 | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall_transition | 169 | 25 | 0 | 0.22 at (0.08067 ns, 0.0005 pF), fresh 40.70, aged 40.48 | 0.001 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise_transition | 169 | 5 | 0 | 1.28 at (0.2823 ns, 0.0005 pF), fresh 135.72, aged 134.45 | 0.001 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall_transition | 169 | 24 | 0 | 0.217 at (0.08067 ns, 0.0005 pF), fresh 39.80, aged 39.58 | 0.001 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise_transition | 169 | 5 | 0 | 1.28 at (0.2823 ns, 0.0005 pF), fresh 135.72, aged 134.45 | 0.001 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall_transition | 169 | 57 | 0 | 0.596 at (0.2823 ns, 0.0005 pF), fresh 63.23, aged 62.64 | 0.0003 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise_transition | 169 | 1 | 0 | 0.044 at (0.2823 ns, 0.0007826 pF), fresh 108.49, aged 108.45 | 0 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall_transition | 169 | 24 | 0 | 0.217 at (0.08067 ns, 0.0005 pF), fresh 39.80, aged 39.58 | 0.001 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise_transition | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall_transition | 169 | 26 | 20 | 0.419 at (0.6507 ns, 0.0005 pF), fresh 37.97, aged 37.55 | 0.0033 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | cell_rise | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | cell_fall | 169 | 0 | 0 | no point faster | no twin point |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise_transition | 169 | 6 | 0 | 0.674 at (0.988 ns, 0.0005 pF), fresh 170.37, aged 169.70 | 2.78e-14 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall_transition | 169 | 75 | 0 | 1.53 at (0.988 ns, 0.0005 pF), fresh 119.60, aged 118.06 | 0.001 |
 
 ## Aged / fresh, every point above the floor
 
@@ -271,4 +271,4 @@ One panel per table; cells stacked, with their point counts in the legend.
 
 | command | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|
-| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2` | 60 | 0 | 3.1 |
+| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2` | 60 | 40 | 265.9 |

@@ -1,8 +1,8 @@
-# Fresh library tt_025C_1v80: make signoff on 2026-12-20; sign-off verdict PASS
+# Fresh library tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 198bcec; sign-off verdict PASS
 
 | run | corner | sign-off report | verdict |
 |---|---|---|---|
-| make signoff on 2026-12-20 | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
+| make signoff and make paths of 2026-12-20 at commit 198bcec | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
 
 ## Tables against ngspice
 
@@ -10,61 +10,61 @@ Signoff's arcs check (208 table items at tt_025C_1v80) compares the Liberty tabl
 
 | table | items | cell | arc | point | table (ps) | ngspice (ps) | error (ps) | error (%) | bound (ps) | error / bound | status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| cell_rise | 52 (0 not pass) | sky130_fd_sc_hd__mux2i_2 | A1-Y | between points | 858.56 | 866.15 | 7.58 | 0.88 | 43.31 | 0.175 | pass |
-| cell_fall | 52 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 508.16 | 516.16 | 8.00 | 1.55 | 25.81 | 0.310 | pass |
-| rise_transition | 52 (0 not pass) | sky130_fd_sc_hd__a2bb2oi_1 | B1-Y@A1_N&!A2_N&B2 | between points | 244.98 | 246.82 | 1.84 | 0.74 | 12.34 | 0.149 | pass |
-| fall_transition | 52 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 412.63 | 418.43 | 5.80 | 1.39 | 20.92 | 0.277 | pass |
+| cell_rise | 52 (0 not pass) | sky130_fd_sc_hd__mux2i_2 | A1-Y | between points | 858.58 | 866.15 | 7.57 | 0.87 | 43.31 | 0.175 | pass |
+| cell_fall | 52 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 508.18 | 516.16 | 7.98 | 1.55 | 25.81 | 0.309 | pass |
+| rise_transition | 52 (0 not pass) | sky130_fd_sc_hd__a2bb2oi_1 | B1-Y@A1_N&!A2_N&B2 | between points | 244.89 | 246.82 | 1.93 | 0.78 | 12.34 | 0.156 | pass |
+| fall_transition | 52 (0 not pass) | sky130_fd_sc_hd__inv_8 | A-Y | between points | 412.53 | 418.43 | 5.90 | 1.41 | 20.92 | 0.282 | pass |
 
 Per cell and table, the item with the largest error as a share of the bound:
 
 | cell | table | arc | point | error (ps) | error (%) | error / bound | status |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2oi_1 | cell_rise | B1-Y@A1_N&A2_N&B2 | between points | 3.50 | 0.57 | 0.114 | pass |
-| sky130_fd_sc_hd__a2bb2oi_1 | cell_fall | B1-Y@A1_N&!A2_N&B2 | between points | 1.70 | 1.11 | 0.223 | pass |
-| sky130_fd_sc_hd__a2bb2oi_1 | rise_transition | B1-Y@A1_N&!A2_N&B2 | between points | 1.84 | 0.74 | 0.149 | pass |
-| sky130_fd_sc_hd__a2bb2oi_1 | fall_transition | B2-Y | between points | 2.91 | 0.88 | 0.176 | pass |
-| sky130_fd_sc_hd__inv_1 | cell_rise | A-Y | on the grid | 0.56 | 0.26 | 0.052 | pass |
-| sky130_fd_sc_hd__inv_1 | cell_fall | A-Y | on the grid | 0.13 | 0.15 | 0.030 | pass |
-| sky130_fd_sc_hd__inv_1 | rise_transition | A-Y | on the grid | 0.67 | 0.24 | 0.047 | pass |
-| sky130_fd_sc_hd__inv_1 | fall_transition | A-Y | on the grid | 0.79 | 0.52 | 0.104 | pass |
-| sky130_fd_sc_hd__inv_8 | cell_rise | A-Y | between points | 0.55 | 0.24 | 0.049 | pass |
-| sky130_fd_sc_hd__inv_8 | cell_fall | A-Y | between points | 8.00 | 1.55 | 0.310 | pass |
-| sky130_fd_sc_hd__inv_8 | rise_transition | A-Y | on the grid | 0.18 | 0.43 | 0.086 | pass |
-| sky130_fd_sc_hd__inv_8 | fall_transition | A-Y | between points | 5.80 | 1.39 | 0.277 | pass |
-| sky130_fd_sc_hd__mux2i_2 | cell_rise | A1-Y | between points | 7.58 | 0.88 | 0.175 | pass |
-| sky130_fd_sc_hd__mux2i_2 | cell_fall | A0-Y@!A1&!S | between points | 1.94 | 1.02 | 0.204 | pass |
-| sky130_fd_sc_hd__mux2i_2 | rise_transition | A0-Y | between points | 4.18 | 0.55 | 0.110 | pass |
-| sky130_fd_sc_hd__mux2i_2 | fall_transition | A0-Y@!A1&!S | between points | 1.70 | 0.94 | 0.189 | pass |
+| sky130_fd_sc_hd__a2bb2oi_1 | cell_rise | B1-Y@A1_N&A2_N&B2 | between points | 3.48 | 0.57 | 0.113 | pass |
+| sky130_fd_sc_hd__a2bb2oi_1 | cell_fall | B1-Y@A1_N&!A2_N&B2 | between points | 1.69 | 1.11 | 0.222 | pass |
+| sky130_fd_sc_hd__a2bb2oi_1 | rise_transition | B1-Y@A1_N&!A2_N&B2 | between points | 1.93 | 0.78 | 0.156 | pass |
+| sky130_fd_sc_hd__a2bb2oi_1 | fall_transition | B2-Y | between points | 2.97 | 0.90 | 0.180 | pass |
+| sky130_fd_sc_hd__inv_1 | cell_rise | A-Y | on the grid | 0.53 | 0.25 | 0.050 | pass |
+| sky130_fd_sc_hd__inv_1 | cell_fall | A-Y | on the grid | 0.13 | 0.16 | 0.031 | pass |
+| sky130_fd_sc_hd__inv_1 | rise_transition | A-Y | on the grid | 0.67 | 0.24 | 0.048 | pass |
+| sky130_fd_sc_hd__inv_1 | fall_transition | A-Y | on the grid | 0.79 | 0.53 | 0.105 | pass |
+| sky130_fd_sc_hd__inv_8 | cell_rise | A-Y | between points | 0.53 | 0.23 | 0.047 | pass |
+| sky130_fd_sc_hd__inv_8 | cell_fall | A-Y | between points | 7.98 | 1.55 | 0.309 | pass |
+| sky130_fd_sc_hd__inv_8 | rise_transition | A-Y | on the grid | 0.22 | 0.52 | 0.104 | pass |
+| sky130_fd_sc_hd__inv_8 | fall_transition | A-Y | between points | 5.90 | 1.41 | 0.282 | pass |
+| sky130_fd_sc_hd__mux2i_2 | cell_rise | A1-Y | between points | 7.57 | 0.87 | 0.175 | pass |
+| sky130_fd_sc_hd__mux2i_2 | cell_fall | A0-Y@!A1&!S | between points | 1.93 | 1.01 | 0.203 | pass |
+| sky130_fd_sc_hd__mux2i_2 | rise_transition | A0-Y | between points | 4.11 | 0.54 | 0.109 | pass |
+| sky130_fd_sc_hd__mux2i_2 | fall_transition | A0-Y@!A1&!S | between points | 1.73 | 0.96 | 0.192 | pass |
 
 ## Kit reference
 
-The own tables are characterised on the kit layouts extracted by `signoff extract` (C only). Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives 8.116 % (kit_median_error_tt_025C_1v80_extracted_pct; the specification's bound for extracted netlists is 10 %); signoff's item tt_025C_1v80/extracted is pass: "8.1158 % (at most 10), the median of 17628 entries; sky130_fd_sc_hd__mux2i_2 is furthest, at 11%".
+The own tables are characterised on the kit layouts extracted by `signoff extract` (C only). Median of |own_ps - kit_ps| / |kit_ps| over the kit's table entries: signoff gives 8.106 % (kit_median_error_tt_025C_1v80_extracted_pct; the specification's bound for extracted netlists is 10 %); signoff's item tt_025C_1v80/extracted is pass: "8.1056 % (at most 10), the median of 17628 entries; sky130_fd_sc_hd__mux2i_2 is furthest, at 11%".
 
 The medians below, per cell and Liberty table, are computed here from `build/signoff/fresh/models/reference.tt_025C_1v80.csv` (17628 rows); the last row is over all cells. The overall figure above is signoff's.
 
 | cell | entries | cell_rise (%) | cell_fall (%) | rise_transition (%) | fall_transition (%) | all four (%) |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2oi_1 | 10816 | 4.602 | 11.661 | 2.671 | 7.534 | 6.894 |
-| sky130_fd_sc_hd__inv_1 | 676 | 26.072 | 3.519 | 28.030 | 3.879 | 9.322 |
-| sky130_fd_sc_hd__inv_8 | 728 | 4.236 | 7.462 | 4.470 | 3.418 | 5.163 |
-| sky130_fd_sc_hd__mux2i_2 | 5408 | 14.429 | 7.183 | 15.214 | 8.637 | 11.033 |
-| all cells | 17628 | 6.559 | 10.460 | 7.423 | 7.637 | 8.116 |
+| sky130_fd_sc_hd__a2bb2oi_1 | 10816 | 4.605 | 11.680 | 2.656 | 7.391 | 6.885 |
+| sky130_fd_sc_hd__inv_1 | 676 | 26.077 | 3.525 | 28.025 | 3.861 | 9.256 |
+| sky130_fd_sc_hd__inv_8 | 728 | 4.236 | 7.460 | 4.501 | 3.408 | 5.194 |
+| sky130_fd_sc_hd__mux2i_2 | 5408 | 14.428 | 7.173 | 15.242 | 8.660 | 11.042 |
+| all cells | 17628 | 6.556 | 10.468 | 7.431 | 7.604 | 8.106 |
 
 ## Cells
 
-Grid is index_1 (slew) x index_2 (load) points; index_1 is the slew axis in ns after the probe, as the Liberty tables hold it; refinements is the number of rounds in which the between-point probe split slew intervals (each round adds one index_1 row per interval split); probe worst is the largest probe error as a share of the bound, with its table and error; pin capacitance is rise / fall of the arc's related pin.
+Grid is index_1 (slew) x index_2 (load) points; index_1 is the slew axis in ns after the probe, as the Liberty tables hold it; refinements is the number of rounds in which the between-point probe split slew intervals (each round adds one index_1 row per interval split, and one index_2 column per load interval of a cell that still missed in a slew interval an earlier round made); probe worst is the largest probe error as a share of the bound, with its table and error; pin capacitance is rise / fall of the arc's related pin.
 
 | cell | arc | grid | index_1 (ns) | refinements | probe worst / bound | pin capacitance (fF) | cell error |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.722 (cell_fall, 1.44 ps) | A: 2.423 / 2.419 | none |
-| sky130_fd_sc_hd__inv_8 | A->Y | 14 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.217, 1.5 | 1 | 0.688 (cell_fall, 1.38 ps) | A: 19.152 / 19.129 | none |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.154 (cell_rise, 1.61 ps) | A1_N: 2.389 / 2.381 | none |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.221 (fall_transition, 0.45 ps) | A2_N: 2.570 / 2.559 | none |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.262 (cell_fall, 1.54 ps) | B1: 2.382 / 2.347 | none |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.270 (cell_fall, 1.44 ps) | B2: 2.607 / 2.603 | none |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.275 (cell_fall, 1.42 ps) | A0: 4.825 / 4.806 | none |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.271 (cell_fall, 1.44 ps) | A1: 4.733 / 4.719 | none |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.195 (fall_transition, 0.47 ps) | S: 6.951 / 6.869 | none |
+| sky130_fd_sc_hd__inv_1 | A->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.721 (cell_fall, 1.44 ps) | A: 2.423 / 2.419 | none |
+| sky130_fd_sc_hd__inv_8 | A->Y | 14 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.217, 1.5 | 1 | 0.687 (cell_fall, 1.37 ps) | A: 19.152 / 19.129 | none |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.152 (cell_rise, 1.60 ps) | A1_N: 2.389 / 2.381 | none |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.217 (fall_transition, 0.44 ps) | A2_N: 2.570 / 2.559 | none |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.263 (cell_fall, 1.55 ps) | B1: 2.382 / 2.347 | none |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.272 (cell_fall, 1.45 ps) | B2: 2.607 / 2.603 | none |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.277 (cell_fall, 1.43 ps) | A0: 4.825 / 4.806 | none |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.272 (cell_fall, 1.44 ps) | A1: 4.733 / 4.719 | none |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.133 (cell_rise, 1.65 ps) | S: 6.951 / 6.869 | none |
 | sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | 13 x 13 | 0.01, 0.01518, 0.02305, 0.035, 0.05313, 0.08067, 0.1225, 0.1859, 0.2823, 0.4286, 0.6507, 0.988, 1.5 | 0 | 0.264 (cell_fall, 1.54 ps) | S: 6.951 / 6.869 | none |
 
 ## Slowest side state
@@ -89,13 +89,13 @@ Each table point is the slowest of the sessions (side state and input edge) that
 | sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | positive_unate | rise_transition | A1_N=0 B1=0 B2=1, A2_N rise | 169 of 169 | 1 |
 | sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | positive_unate | cell_fall | A1_N=0 B1=0 B2=1, A2_N fall | 169 of 169 | 1 |
 | sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | positive_unate | fall_transition | A1_N=0 B1=0 B2=1, A2_N fall | 169 of 169 | 1 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | cell_rise | A1_N=0 A2_N=1 B2=1, B1 fall | 160 of 169 | 2 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | rise_transition | A1_N=0 A2_N=1 B2=1, B1 fall | 152 of 169 | 3 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | cell_fall | A1_N=0 A2_N=1 B2=1, B1 rise | 123 of 169 | 3 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | fall_transition | A1_N=0 A2_N=1 B2=1, B1 rise | 166 of 169 | 2 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | cell_rise | A1_N=0 A2_N=1 B1=1, B2 fall | 160 of 169 | 2 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | rise_transition | A1_N=0 A2_N=1 B1=1, B2 fall | 151 of 169 | 3 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | cell_fall | A1_N=0 A2_N=1 B1=1, B2 rise | 128 of 169 | 3 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | cell_rise | A1_N=0 A2_N=1 B2=1, B1 fall | 162 of 169 | 2 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | rise_transition | A1_N=0 A2_N=1 B2=1, B1 fall | 158 of 169 | 2 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | cell_fall | A1_N=0 A2_N=1 B2=1, B1 rise | 129 of 169 | 3 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | negative_unate | fall_transition | A1_N=0 A2_N=1 B2=1, B1 rise | 168 of 169 | 2 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | cell_rise | A1_N=0 A2_N=1 B1=1, B2 fall | 164 of 169 | 2 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | rise_transition | A1_N=0 A2_N=1 B1=1, B2 fall | 154 of 169 | 2 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | cell_fall | A1_N=0 A2_N=1 B1=1, B2 rise | 124 of 169 | 2 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | negative_unate | fall_transition | A1_N=0 A2_N=1 B1=1, B2 rise | 169 of 169 | 1 |
 | sky130_fd_sc_hd__mux2i_2 | A0->Y | negative_unate | cell_rise | A1=1 S=0, A0 fall | 169 of 169 | 1 |
 | sky130_fd_sc_hd__mux2i_2 | A0->Y | negative_unate | rise_transition | A1=0 S=0, A0 fall | 169 of 169 | 1 |
@@ -118,7 +118,7 @@ Each table point is the slowest of the sessions (side state and input edge) that
 
 | command | netlist | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|---|
-| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 62 | 0 | 5.8 |
+| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 62 | 42 | 350.8 |
 
 ## Own vs kit, per entry
 
