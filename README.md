@@ -120,26 +120,43 @@ figures not met yet, and fails if an accuracy gate stands on it.
 
 ## CI
 
-CI (`.ci/run`) builds a fixed sample of the library, not the whole of it: `inv_1`, `inv_8` and
-`a2bb2oi_1` (`SAMPLE=ci`: `make char`, `age`, `derate`, `signoff`, `paths` then build in `build/ci/`
-and sign off with `signoff/ci_fresh.toml` and `signoff/ci_aged.toml`, whose `[[rebuilt]]` entries
-compare the committed samples in `liberty/`, which are this sample's). The whole library is built and
-signed off by `make signoff` (then `make paths`) without `SAMPLE`, on `signoff/fresh.toml` and
-`signoff/aged.toml`; the reports name that run.
+CI (`.ci/run`) builds a fixed sample of the library, not the whole of it: `inv_1`, `a2bb2oi_1` and
+`mux2i_2` at `tt_025C_1v80` (`SAMPLE=ci`: `make char`, `age`, `derate`, `signoff`, `paths` then build
+in `build/ci/` and sign off with `signoff/ci_fresh.toml` and `signoff/ci_aged.toml`, whose
+`[[rebuilt]]` entries compare the committed samples in `liberty/`, which are this sample's). The whole
+library is built and signed off by `make signoff` (then `make paths`) without `SAMPLE`, on
+`signoff/fresh.toml` and `signoff/aged.toml`; the reports name that run. The corners left out are
+built by `make left-out-corners`, not by CI.
 
-Why a sample: CI on 2 cores with the whole library of four cells goes past the 60 minutes CI is
-allowed. On a clean clone of commit 4cb4e3e with an empty HOME (`taskset -c 0,1 bash .ci/run`,
-2026-12-20, with other runs on the machine's other cores) it passed in 3796 s: install 0 s, tests
-760 s, characterisation 942 s, ageing (aged and zero-shift twin) 1760 s, derates 26 s, sign-off 173 s,
-timed paths 135 s. With the sample, on a clean clone of commit 3b1e0f0 (`taskset -c 2,3 bash
-.ci/run`, empty HOME, 2026-12-20, with another CI run on cores 0 and 1): 2737 s, of which install 0 s,
-tests 701 s, characterisation 518 s, ageing 1201 s, derates 27 s, sign-off 185 s, timed paths 105 s.
+Why these cells: the sample holds an arc of each kind the library holds: negative unate (`inv_1`,
+`a2bb2oi_1`'s `B1` and `B2`, `mux2i_2`'s `A0` and `A1`), positive unate (`a2bb2oi_1`'s `A1_N` and
+`A2_N`), an input that is non-unate by the function written as two unate groups (`mux2i_2`'s `S`),
+and `when` groups (both multi-input cells); three-state arcs join once `ebufn_2` is in the library.
+Yosys's ABC maps only with a two-input gate class in the library (`a2bb2oi_1`, used as NAND). `inv_8`
+(a second drive of `inv_1`'s class, with no arc kind of its own) is built by the whole-library run
+only.
 
-Why these cells: Yosys's ABC maps only with a two-input gate class in the library (`a2bb2oi_1`, used
-as NAND; with the inverters and `mux2i_2` alone ABC stops: "Could not match both phases of AIG
-node"), and the inverters cost least; `a2bb2oi_1` also carries the conditional (`when`) groups of
-arcs with three side states. `mux2i_2` (its select as two unate groups) is built, signed off and
-path-gated by the whole-library run only.
+The budget, measured on clean clones with an empty HOME (`bash .ci/run`), in seconds:
+
+| step | 2 cores, this sample (`taskset -c 0,1`) | 6 cores, this sample (`taskset -c 2-7`) | 2 cores, the sample before (inv_1, inv_8, a2bb2oi_1; commit 3b1e0f0) |
+|---|---|---|---|
+| install | 0 | 0 | 0 |
+| tests (`make test`) | 436 | 209 | 701 (one test at a time) |
+| characterisation | 635 | 252 | 518 |
+| ageing (aged library, and the zero-shift twin: 130 s and 1026 points on 2 cores now, the whole grid before) | 742 | 368 | 1201 |
+| derates | 19 | 15 | 27 |
+| sign-off (`signoff run`, fresh and aged, with the fault copies) | 146 | 102 | 185 |
+| timed paths | 91 | 59 | 105 |
+| **CI in all** | **2069** | **1006** | **2737** |
+
+The two runs of this sample ran at once on one clean clone each of commit 582cd47 (2026-12-20),
+each pinned to its cores; the run before is the README's earlier figure. On 2 cores 1531 s of the
+3600 s CI may take are left for corners and device tables: at ss_100C_1v60 the characterisation of
+inv_1 and a2bb2oi_1 alone took 405 s on 2 cores (`bondbreak char`, cores 6 and 7 with other runs on
+the machine, 2026-12-20, before each point's steps came from the corner spans), and design review D1
+puts the device tables near 300 s. Earlier: CI on
+2 cores with the whole library of four cells passed in 3796 s on a clean clone of commit 4cb4e3e
+(install 0, tests 760, characterisation 942, ageing 1760, derates 26, sign-off 173, timed paths 135).
 
 ## Layout
 
