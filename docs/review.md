@@ -68,7 +68,7 @@ here runs in CI.
 | `stress.parse_ops` kept the last of two values printed for one vector or state | fixed: a vector or state printed twice fails (`tests/flow/test_aged_stack.py`) |
 | `abc -liberty` does not map with these libraries (ABC's &nf crashes without a buffer and a two-input gate) | open: `brief:yosys-abc-mapping`; `abc -g` with a techmap to the library's cells stands in (synth/map.tcl) |
 | the between-point probe split slew intervals only; inv_8 at ss_100C_1v60 and ff_n40C_1v95 still missed after 3 rounds (cell_fall 59.35 ps in the table against 62.02 ps at 4.843 ns, 12.4 fF at ss; 31.70 against 34.36 ps at 1.462 ns, 73.6 fF at ff), each time in the last sub-interval of the slew split before: the bend lies along the load there | fixed: a miss in a slew interval that an earlier round made splits that grid cell's load interval too (`char/cell.py::_load_intervals_to_split`); test `tests/test_probe.py::test_a_miss_in_a_slew_interval_the_probe_made_splits_its_load_interval_too`; inv_8 then passed after 2 rounds at both corners (`bondbreak char --cells sky130_fd_sc_hd__inv_8` at each, 2026-12-20); tt's grids are unchanged, as no tt arc missed twice |
-| the kit's ss_100C_1v60 and ff_n40C_1v95 tables lie further from ngspice on the kit's models than its tt tables: the kit median of the library's four cells is 14.60 % at ss and 14.97 % at ff (bound 10 %; run `make left-out-corners` of 2026-12-20 at commit 6d2d433) while signoff's arcs check passes there. One point by hand (inv_1, 0.0794 ns, 4.68 fF at ss): the kit's cell_fall 84.3 ps and cell_rise 98.2 ps; ngspice on the combined models (which signoff requires) 69.9 and 111.3 ps, on the older `libs.tech/ngspice` models 76.6 and 118.9 ps: neither model set gives the kit's tables, and the two edges miss in opposite senses | open: both corners left out (`brief:corner:*` in `signoff/pending`, with the measured figures); `make left-out-corners` builds them fresh and aged and runs `signoff run` on `signoff/corners_fresh.toml` and `corners_aged.toml`; nothing was changed to bring them in |
+| the kit's ss_100C_1v60 and ff_n40C_1v95 tables lie further from ngspice on the kit's models than its tt tables: the kit median of the library's four cells is 14.60 % at ss and 14.97 % at ff (bound 10 %; run `make left-out-corners` of 2026-12-20 at commit 6d2d433) while signoff's arcs check passes there. One point in decks written apart from the characteriser (inv_1, 0.0794 ns, 4.68 fF at ss, 2026-12-20): the kit's cell_fall 84.3 ps and cell_rise 98.2 ps; ngspice on the combined models (which signoff requires) 69.9 and 111.3 ps, on the older `libs.tech/ngspice` models 76.6 and 118.9 ps: neither model set gives the kit's tables, and the two edges miss in opposite senses | open: both corners left out (`brief:corner:*` in `signoff/pending`, with the measured figures); `make left-out-corners` builds them fresh and aged and runs `signoff run` on `signoff/corners_fresh.toml` and `corners_aged.toml`; nothing was changed to bring them in |
 | signoff does not simulate `three_state_disable` arcs (its note on a scratch library of ebufn_2, 2026-12-20: "entry types that are not simulated: three_state_disable"); its enable items start Z at the other rail, as the characteriser does | the disable definition is the project's, written at the top of `spice/decks/disable.sp`: TE_B at 50 % to Z having moved 10 % of VDD from its driven level toward the other rail, through R_PULL = 100 kohm in parallel with the index_2 capacitance; a driven level more than 10 % of VDD off A's rail fails the point. Checks: a switch stage whose answer is R C ln(1 / 0.9) by hand (within 2 %, and a 0 -> Z stage read as 1 -> Z fails), and one point of the extracted ebufn_2 against a deck written apart, within 2 % (`tests/flow/test_tristate_hand.py`; run of 2026-12-20: 0.24522 ns against 0.24523 ns with A = 0, 0.15681 against 0.1568 ns with A = 1) |
 | R_PULL sets the disable delay: against 1 Mohm it is mostly R x C (about 1.7 ns at 5 fF, 13 ns at the axes' largest load); against 10 kohm ebufn_2 cannot hold Z near A's level before the edge (1.027 V with A = 1, 0.250 V with A = 0) | 100 kohm chosen (1.7229 V and 0.0252 V before the edge), as `char/tristate.py` says; the kit's own disable tables barely move with load, which a resistive definition cannot give; not compared with the kit (signoff's reference check takes no disable table) |
 | OpenSTA warns on a three_state_disable group without rise_transition and fall_transition (signoff's liberty check on the first ebufn_2 library, 2026-12-20) | the disable group's transition tables hold the measured time Z takes from 10 % to 30 % of VDD moved through R_PULL (`char/cell.py`, `char/tristate.py`); no 20-80 % transition of a released output is claimed |
