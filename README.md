@@ -138,19 +138,20 @@ only.
 
 The budget, measured on clean clones with an empty HOME (`bash .ci/run`), in seconds:
 
-| step | 2 cores, this sample (`taskset -c 0,1`) | 6 cores, this sample (`taskset -c 2-7`) | 2 cores, the sample before (inv_1, inv_8, a2bb2oi_1; commit 3b1e0f0) |
-|---|---|---|---|
-| install | 0 | 0 | 0 |
-| tests (`make test`) | 436 | 209 | 701 (one test at a time) |
-| characterisation | 635 | 252 | 518 |
-| ageing (aged library, and the zero-shift twin: 130 s and 1026 points on 2 cores now, the whole grid before) | 742 | 368 | 1201 |
-| derates | 19 | 15 | 27 |
-| sign-off (`signoff run`, fresh and aged, with the fault copies) | 146 | 102 | 185 |
-| timed paths | 91 | 59 | 105 |
-| **CI in all** | **2069** | **1006** | **2737** |
+| step | 2 cores, this sample (`taskset -c 0,1`) | 6 cores, this sample (`taskset -c 2-7`) | all 8 cores, this sample | 2 cores, the sample before (inv_1, inv_8, a2bb2oi_1; commit 3b1e0f0) |
+|---|---|---|---|---|
+| install | 0 | 0 | 0 | 0 |
+| tests (`make test`) | 436 | 209 | 184 | 701 (one test at a time) |
+| characterisation | 635 | 252 | 174 | 518 |
+| ageing (aged library, and the zero-shift twin: 130 s and 1026 points on 2 cores now, the whole grid before) | 742 | 368 | 244 | 1201 |
+| derates | 19 | 15 | 15 | 27 |
+| sign-off (`signoff run`, fresh and aged, with the fault copies) | 146 | 102 | 121 | 185 |
+| timed paths | 91 | 59 | 42 | 105 |
+| **CI in all** | **2069** | **1006** | **780** | **2737** |
 
-The two runs of this sample ran at once on one clean clone each of commit 582cd47 (2026-12-20),
-each pinned to its cores; the run before is the README's earlier figure. On 2 cores 1531 s of the
+The 2-core and 6-core runs of this sample ran at once on one clean clone each of commit 582cd47
+(2026-12-20), each pinned to its cores; the 8-core run ran alone, on a clean clone of commit ba6e2b0
+(the same code; README and pending list edited); the run before is the README's earlier figure. On 2 cores 1531 s of the
 3600 s CI may take are left for corners and device tables: at ss_100C_1v60 the characterisation of
 inv_1 and a2bb2oi_1 alone took 405 s on 2 cores (`bondbreak char`, cores 6 and 7 with other runs on
 the machine, 2026-12-20, before each point's steps came from the corner spans), and design review D1
