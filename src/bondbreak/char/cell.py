@@ -499,8 +499,6 @@ def _measure_arc(kind: str, run, st, points) -> dict:
     """{Point: (delay_ns, second)} of one session of a three-state arc by its timing_type (their
     decks still chain each point's stop time and step from the point before); a combinational arc's
     sessions run through Characteriser._measure_one, with the grid's reference corners."""
-    if kind == "combinational":
-        return delay.measure(run, st, points)
     if kind == tristate.ENABLE:
         return {p: (v.delay_ns, v.transition_ns) for p, v in tristate.measure_enable(run, st, points).items()}
     if kind == tristate.DISABLE:
