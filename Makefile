@@ -149,3 +149,40 @@ report-corners: $(VENV)/installed
 
 pending: $(VENV)/installed
 	$(BB) pending
+
+# CharLib side by side (reports/charlib_tt_025C_1v80.md). CharLib 1.0.0 runs in its own environment
+# from charlib/requirements.txt, through bondbreak.charlib.launch (its decks each run by `ngspice -b`,
+# their .meas results handed back; design review D2). `bondbreak charlib config` regenerates the
+# committed configuration charlib/*.yml and its wrappers. Both tools then characterise the library's
+# cells at the kit's 7 x 7 points, one job each, from an empty cache, one after the other on core
+# CHARLIB_CORE, each timed by /usr/bin/time (wall, user and system seconds, children included).
+CHARLIB_VENV := .venv-charlib
+CHARLIB_BUILD := build/charlib
+CHARLIB_CORE ?= 0
+CHARLIB_CORNER := tt_025C_1v80
+CHARLIB_LIB := charlib_sky130_fd_sc_hd__$(CHARLIB_CORNER)
+TIME_TO = /usr/bin/time -f "%e %U %S" -o
+.PHONY: charlib
+$(CHARLIB_VENV)/installed: charlib/requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(CHARLIB_VENV)
+	$(CHARLIB_VENV)/bin/pip install --quiet --disable-pip-version-check -r charlib/requirements.txt
+	$(CHARLIB_VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
+
+charlib: $(VENV)/installed $(CHARLIB_VENV)/installed
+	$(BB) charlib config --corner $(CHARLIB_CORNER) --cells $(LIBRARY_CELLS) --build $(BUILD)
+	rm -rf $(CHARLIB_BUILD)/charlib $(CHARLIB_BUILD)/ours
+	mkdir -p $(CHARLIB_BUILD)/ours
+	PYTHONHASHSEED=0 $(TIME_TO) $(CHARLIB_BUILD)/charlib.time taskset -c $(CHARLIB_CORE) \
+	  $(CHARLIB_VENV)/bin/python -m bondbreak.charlib.launch --work $(CHARLIB_BUILD)/charlib \
+	  --spiceinit $(BUILD)/charlib/spiceinit charlib/$(CHARLIB_LIB).yml > $(CHARLIB_BUILD)/charlib.out
+	$(TIME_TO) $(CHARLIB_BUILD)/ours.time taskset -c $(CHARLIB_CORE) \
+	  $(BB) char --corner $(CHARLIB_CORNER) --cells $(LIBRARY_CELLS) --grid kit --jobs 1 \
+	  --netlist '$(BUILD)/extracted/{cell}.spice' --build $(CHARLIB_BUILD)/ours \
+	  --out $(CHARLIB_BUILD)/ours/kit_grid.lib
+	$(BB) charlib compare --corner $(CHARLIB_CORNER) --cells $(LIBRARY_CELLS) --build $(BUILD) \
+	  --ours $(CHARLIB_BUILD)/ours/kit_grid.lib \
+	  --theirs $(CHARLIB_BUILD)/charlib/results/$(CHARLIB_LIB).lib \
+	  --times $(CHARLIB_BUILD) --decks $(CHARLIB_BUILD)/charlib/runs \
+	  --report reports/charlib_$(CHARLIB_CORNER).md \
+	  --run "make charlib of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"

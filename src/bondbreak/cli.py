@@ -57,7 +57,8 @@ def cmd_char(args) -> int:
                                 netlist=None if args.netlist == KIT else template,
                                 comment_more=args.comment or "", left_out=no_netlist,
                                 netlist_words=netlist_words(args.netlist, template),
-                                summary_path=build / "char" / corner.name / "summary.json")
+                                summary_path=build / "char" / corner.name / "summary.json",
+                                kit_grid=args.grid == "kit")
     return 1 if left_out_unlisted(failed, corner.name) else 0
 
 
@@ -162,6 +163,49 @@ def _report(args) -> int:
     return 0
 
 
+def cmd_charlib(args) -> int:
+    from .char.corner import CornerError, read_corner
+    from .kit import catalogue
+    from .kit.extract import ExtractError, cell_netlists
+    from .kit.header import read_header
+    from .kit.paths import open_kit
+    from .spice.run import spiceinit_with_one_thread
+
+    kit = open_kit(args.kit)
+    try:
+        corner = read_corner(kit, args.corner)
+    except CornerError as err:
+        print(f"bondbreak charlib: {err}", file=sys.stderr)
+        return 1
+    names = args.cells.split(",") if args.cells else LIBRARY_CELLS
+    build = Path(args.build)
+    if args.action == "config":
+        from .charlib import config
+        cells_all = catalogue.load()
+        unknown = [n for n in names if n not in cells_all]
+        if unknown:
+            print(f"bondbreak charlib: cells not in the catalogue: {', '.join(unknown)}", file=sys.stderr)
+            return 2
+        try:
+            _, netlists, failed = cell_netlists(names, build)
+        except ExtractError as err:
+            print(f"bondbreak charlib: {err}", file=sys.stderr)
+            return 1
+        if failed:
+            print(f"bondbreak charlib: no netlist: {failed}", file=sys.stderr)
+            return 1
+        header = read_header(kit.liberty(corner.name), names)
+        path = config.write(Path(args.out), f"charlib_sky130_fd_sc_hd__{corner.name}",
+                           [cells_all[n] for n in names], header, corner, kit.model_lib, netlists)
+        spiceinit = build / "charlib" / "spiceinit"
+        spiceinit.parent.mkdir(parents=True, exist_ok=True)
+        spiceinit.write_text(spiceinit_with_one_thread(kit.spinit.read_text()))
+        print(f"wrote {path}, its wrappers and {spiceinit}")
+        return 0
+    from .charlib import compare
+    return compare.main(args, kit, corner, names)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="bondbreak", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -179,6 +223,9 @@ def main(argv=None) -> int:
     c.add_argument("--library", help="library name (default bondbreak_sky130_fd_sc_hd__CORNER)")
     c.add_argument("--out", help="Liberty path (default build/lib/fresh/CORNER.lib)")
     c.add_argument("--comment", help="more header comment")
+    c.add_argument("--grid", choices=("refined", "kit"), default="refined",
+                   help="refined: the kit's axes split and probed (the library's grid); kit: the "
+                        "kit's own 7 x 7 points alone, no probe (the points of the CharLib run)")
     c.set_defaults(fn=cmd_char)
     r = sub.add_parser("report", help="write the fresh or EOL report from a signoff run")
     r.add_argument("--profile", help="the EOL report of this profile (default: the fresh report)")
@@ -227,6 +274,22 @@ def main(argv=None) -> int:
     p = sub.add_parser("pending", help="print signoff/pending; fail if an accuracy gate stands on it")
     p.add_argument("--file", default=str(PENDING))
     p.set_defaults(fn=cmd_pending)
+    h = sub.add_parser("charlib", help="CharLib side by side: its configuration, then the comparison")
+    h.add_argument("action", choices=("config", "compare"),
+                   help="config: write charlib/<library>.yml and its wrappers; compare: CharLib's "
+                        "Liberty against ours and the kit's, and the report")
+    h.add_argument("--corner", default=DEFAULT_CORNER)
+    h.add_argument("--cells", help="comma-separated kit cell names (default: the library's cells)")
+    h.add_argument("--kit", help="kit name under $PDK_ROOT (default $PDK, else sky130A)")
+    h.add_argument("--build", default="build")
+    h.add_argument("--out", default="charlib", help="config: the configuration folder")
+    h.add_argument("--ours", help="compare: our Liberty at the kit's points (bondbreak char --grid kit)")
+    h.add_argument("--theirs", help="compare: CharLib's Liberty")
+    h.add_argument("--times", help="compare: the run times file the Makefile's charlib target writes")
+    h.add_argument("--decks", help="compare: CharLib's run folders (each deck is read for D3 and D4)")
+    h.add_argument("--report", help="compare: the report to write")
+    h.add_argument("--run", help="compare: words naming the run (command and date)")
+    h.set_defaults(fn=cmd_charlib)
     for verb in ("lut", "fit", "study"):
         sub.add_parser(verb, help="not built yet (signoff/pending)").set_defaults(fn=_not_built)
     args = ap.parse_args(argv)

@@ -70,8 +70,12 @@ def _safe(text: str) -> str:
 class Characteriser:
     def __init__(self, kit, header, corner: Corner, build: Path, jobs: int | None = None,
                  netlist: str | None = None, spiceinit: str | None = None,
-                 start_axes: dict | None = None, reference_spans: dict | None = None):
+                 start_axes: dict | None = None, reference_spans: dict | None = None,
+                 kit_grid: bool = False):
         self.kit, self.header, self.corner = kit, header, corner
+        # kit_grid: the kit's own index_1 and index_2 alone, with no split, probe or refinement (the
+        # points CharLib is given for the side-by-side run, charlib/); the library is never built so
+        self.kit_grid = kit_grid
         self.build = Path(build)
         self.jobs = jobs
         self.netlist = netlist          # a path template with {cell}, or None for the kit netlist
@@ -213,7 +217,10 @@ class Characteriser:
             if key not in axes:
                 raise ValueError(f"kit has no cell_rise axes for {arc.related_pin}->{arc.pin}")
             i1, i2 = axes[key]
-            plan["grids"].append((grid.split_geometric(i1), grid.split_geometric(i2)))
+            if self.kit_grid:
+                plan["grids"].append((list(i1), list(i2)))
+            else:
+                plan["grids"].append((grid.split_geometric(i1), grid.split_geometric(i2)))
         return plan
 
     def _cap_task(self, cell, pin, plan):
@@ -272,7 +279,8 @@ class Characteriser:
 
     def _points(self, slews, loads):
         pts = [delay.Point(s, l) for s in slews for l in loads]
-        pts += [delay.Point(s, l) for s in grid.centres(slews) for l in grid.centres(loads)]
+        if not self.kit_grid:
+            pts += [delay.Point(s, l) for s in grid.centres(slews) for l in grid.centres(loads)]
         return sorted(set(pts), key=lambda p: (p.slew_ns, p.load_pf))
 
     def _tables(self, cells, plans, results):
@@ -301,7 +309,8 @@ class Characteriser:
                     continue
                 for ai, arc in enumerate(plan["arcs"]):
                     res = self._assemble(arc, plan["grids"][ai],
-                                         {s: values[(cname, ai, s)] for s in arc.sessions})
+                                         {s: values[(cname, ai, s)] for s in arc.sessions},
+                                         probe=not self.kit_grid)
                     if len(results[cname].arcs) <= ai:
                         results[cname].arcs.append(res)
                     else:
@@ -400,7 +409,7 @@ class Characteriser:
         return out
 
     @staticmethod
-    def _assemble(arc, grid_axes, by_session: dict) -> ArcResult:
+    def _assemble(arc, grid_axes, by_session: dict, probe: bool = True) -> ArcResult:
         """The tables of one arc: at each grid point the slowest session, and the between-point probe
         at each grid cell's centre (the slowest session there too). An arc with more than one side
         state for one output edge also gets each state's own tables (ArcResult.conditional), probed
@@ -413,7 +422,7 @@ class Characteriser:
             groups += [(st, [s for s in arc.sessions if s.side == st]) for st in states]
         for state, group in groups:
             tables, misses, worsts, counts_of = Characteriser._group_tables(
-                arc, slews, loads, group, by_session)
+                arc, slews, loads, group, by_session, probe)
             if state is None:
                 res.tables, res.slowest_states, res.probe_worst = tables, counts_of, worsts
                 res.misses.update(misses)
@@ -425,7 +434,7 @@ class Characteriser:
         return res
 
     @staticmethod
-    def _group_tables(arc, slews, loads, sessions, by_session):
+    def _group_tables(arc, slews, loads, sessions, by_session, probe: bool = True):
         """Tables, probe misses, probe worst and slowest-session counts of a set of sessions."""
         tables, misses, worsts, counts_of = {}, {}, {}, {}
         xs, ys = grid.centres(slews), grid.centres(loads)
@@ -450,6 +459,8 @@ class Characteriser:
                         label = state_label(sess, arc.related_pin)
                         counts[label] = counts.get(label, 0) + 1
                 counts_of[name] = dict(sorted(counts.items(), key=lambda kv: (-kv[1], kv[0])))
+                if not probe:
+                    continue
                 direct = {(r, c): at(delay.Point(x, y))[1]
                           for r, x in enumerate(xs) for c, y in enumerate(ys)}
                 misses[name] = grid.probe_misses(slews, loads, vals, direct)

@@ -1,0 +1,45 @@
+"""ngspice's own `.meas` results, read from the lines it prints after a run.
+
+ngspice prints, after a transient analysis with `.meas` lines,
+
+    Measurements for Transient Analysis
+    prop_in_out         =  4.670732e-11 targ=  1.967073e-10 trig=  1.500000e-10
+
+and `name = failed` (or no line at all) for a measure whose condition never came. PySpice 1.5 does not
+return these values (design review D2), so the adapter (charlib/launch.py) hands them to CharLib from
+here. A measure that was asked for and has no number is an error naming it; no value is made up.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+
+_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def parse(lines, names) -> dict:
+    """{name: value} for each of `names` (case-insensitive, as ngspice lowers them) from ngspice's
+    printed lines; a name with no line, `failed`, or a value that is no finite number raises."""
+    wanted = {n.lower(): n for n in names}
+    found = {}
+    for line in lines:
+        m = _LINE.match(line)
+        if not m or m.group(1).lower() not in wanted:
+            continue
+        name, text = wanted[m.group(1).lower()], m.group(2)
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"measure {name}: ngspice printed '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"measure {name}: ngspice printed '{line.strip()}'")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"measure {', '.join(missing)}: no result in ngspice's output")
+    return found
