@@ -23,6 +23,11 @@
 #                 of each corner from the last runs; `make report-corners`, the same of the corners
 #                 left out, from the last `make left-out-corners`
 #   make pending  print signoff/pending; fails if an accuracy gate stands on it
+#   make luts     the device look-up tables (LUT_DEVICES, or CI's two with SAMPLE=ci) in build/luts/,
+#                 their check at unseen points (the accuracy gate, `bondbreak lut check`), `signoff run`
+#                 on signoff/devices.toml (ci_devices.toml), and without SAMPLE reports/luts.md
+#   make charlib  CharLib 1.0.0 beside `bondbreak char` on the library's cells at the kit's points,
+#                 both timed at one job on one core -> reports/charlib_tt_025C_1v80.md
 
 PYTHON ?= python3
 VENV   := .venv
@@ -39,16 +44,24 @@ LEFT_OUT := sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__ebufn_2
 # these corners in build/ci/ and `make signoff` judges them by signoff/ci_*.toml, whose [[rebuilt]]
 # entries compare the committed samples (liberty/) with them.
 CI_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2
+# The device tables (`make luts`): all seven devices, or CI's sample of them (README, "CI"); the
+# tables are in build/luts/ either way, where signoff/devices.toml and ci_devices.toml read them.
+LUT_DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
+CI_LUT_DEVICES := nfet_01v8 pfet_01v8
 ifeq ($(SAMPLE),ci)
 RUNS   := tt_025C_1v80:$(CI_CELLS)
 BUILD  := build/ci
 SIGNOFF_CONFIGS := signoff/ci_fresh.toml signoff/ci_aged.toml
+LUTS   := $(CI_LUT_DEVICES)
+LUT_SIGNOFF := signoff/ci_devices.toml
 else ifeq ($(SAMPLE),)
 CELLS  ?= $(LIBRARY_CELLS)
 CORNERS ?= $(LIB_CORNERS)
 RUNS   := $(foreach c,$(CORNERS),$(c):$(CELLS))
 BUILD  ?= build
 SIGNOFF_CONFIGS := signoff/fresh.toml signoff/aged.toml
+LUTS   := $(LUT_DEVICES)
+LUT_SIGNOFF := signoff/devices.toml
 else
 $(error SAMPLE is 'ci' or unset, not '$(SAMPLE)')
 endif
@@ -63,7 +76,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/src
 
 comma := ,
-.PHONY: char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks
+.PHONY: luts char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -149,6 +162,12 @@ report-corners: $(VENV)/installed
 
 pending: $(VENV)/installed
 	$(BB) pending
+
+luts: $(VENV)/installed
+	$(BB) lut build $(LUTS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(BB) lut check $(LUTS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
+	signoff run $(if $(JOBS),-j $(JOBS)) $(LUT_SIGNOFF)
+	$(if $(SAMPLE),,$(BB) lut report --run "make luts of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)")
 
 # CharLib side by side (reports/charlib_tt_025C_1v80.md). CharLib 1.0.0 runs in its own environment
 # from charlib/requirements.txt, through bondbreak.charlib.launch (its decks each run by `ngspice -b`,

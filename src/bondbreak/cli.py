@@ -7,7 +7,10 @@
   bondbreak report   write a report from a signoff run (fresh or EOL)
   bondbreak pending  print the list of unmet figures; fail if an accuracy gate stands on it
 
-The verbs lut, fit and study of the plan are not built yet; each stands in signoff/pending.
+  bondbreak charlib  CharLib side by side: its configuration, then the comparison and report
+  bondbreak lut      device look-up tables: build, query, check at unseen points, report
+
+The verbs fit and study of the plan are not built yet; each stands in signoff/pending.
 """
 
 from __future__ import annotations
@@ -206,6 +209,39 @@ def cmd_charlib(args) -> int:
     return compare.main(args, kit, corner, names)
 
 
+def cmd_lut(args) -> int:
+    from .lut import flow
+    from .lut.build import LutError
+    from .lut.check import CheckError
+    from .lut.table import TableError
+    try:
+        if args.action == "query":
+            if None in (args.vgs, args.vds, args.l, args.temp) or len(args.devices) != 1:
+                print("bondbreak lut query: one DEVICE and --vgs, --vds, --l, --temp", file=sys.stderr)
+                return 2
+            args.device = args.devices[0]
+            return flow.cmd_query(args)
+        if args.action == "report":
+            from .lut.report import write_report
+            if not args.run:
+                print("bondbreak lut report: needs --run", file=sys.stderr)
+                return 2
+            write_report(Path(args.out), Path(args.report), args.run)
+            print(f"wrote {args.report}")
+            return 0
+        from .char.corner import read_corner
+        from .kit.paths import open_kit
+        kit = open_kit(args.kit)
+        section = read_corner(kit, args.corner).section
+        if args.action == "build":
+            return flow.cmd_build(args, kit, section)
+        return flow.cmd_check(args, kit, section)
+    except (KeyError, LutError, CheckError, TableError, OSError, ValueError) as err:
+        msg = err.args[0] if isinstance(err, KeyError) and err.args else err
+        print(f"bondbreak lut {args.action}: {msg}", file=sys.stderr)
+        return 1
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="bondbreak", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -290,7 +326,30 @@ def main(argv=None) -> int:
     h.add_argument("--report", help="compare: the report to write")
     h.add_argument("--run", help="compare: words naming the run (command and date)")
     h.set_defaults(fn=cmd_charlib)
-    for verb in ("lut", "fit", "study"):
+    u = sub.add_parser("lut", help="device look-up tables: build, query, check at unseen points, report")
+    u.add_argument("action", choices=("build", "query", "check", "report"))
+    u.add_argument("devices", nargs="*", help="device names (default: all seven), e.g. nfet_01v8")
+    u.add_argument("--out", default="build/luts", help="the tables' folder")
+    u.add_argument("--build", default="build", help="runs and cache")
+    u.add_argument("--kit", help="kit name under $PDK_ROOT (default $PDK, else sky130A)")
+    u.add_argument("--corner", default=DEFAULT_CORNER, help="its model section is the tables' "
+                   "(the temperature is the tables' own axis)")
+    u.add_argument("--jobs", type=int, default=None)
+    u.add_argument("--points", type=int, default=200, help="check: unseen points per device")
+    u.add_argument("--vgs", type=float)
+    u.add_argument("--vds", type=float)
+    u.add_argument("--l", type=float, help="um")
+    u.add_argument("--temp", type=float, help="C")
+    u.add_argument("--figures", action="store_true", help="check: print DEVICE_QUANTITY_share = "
+                   "value lines, the worst share of the bound, for signoff's spec rows")
+    u.add_argument("--header", help="check: a model header to include in the direct runs in place of "
+                   "the kit's section (signoff's $SIGNOFF_HEADER)")
+    u.add_argument("--netlist", help="check: signoff's $SIGNOFF_NETLIST, whose cell lut_DEVICE the "
+                   "direct runs instantiate (with --header)")
+    u.add_argument("--report", default="reports/luts.md")
+    u.add_argument("--run", help="report: words naming the run (command and date)")
+    u.set_defaults(fn=cmd_lut)
+    for verb in ("fit", "study"):
         sub.add_parser(verb, help="not built yet (signoff/pending)").set_defaults(fn=_not_built)
     args = ap.parse_args(argv)
     return args.fn(args)

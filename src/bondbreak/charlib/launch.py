@@ -15,7 +15,7 @@ simulator's run alone: the deck that CharLib built (`str(simulator)`, analysis l
 written unchanged to a run folder of its own beside the project's `.spiceinit`, run by the machine's
 `ngspice -b`, and CharLib gets back the values that ngspice printed for the deck's `.meas` lines
 (charlib/meas.py), or, for a deck without them (its input-capacitance `.ac`), the waveforms of the raw
-file that `-r` writes (charlib/rawfile.py) as PySpice waveforms: ngspice makes no `.meas` in batch
+file that `-r` writes (spice/rawfile.py) as PySpice waveforms: ngspice makes no `.meas` in batch
 mode with a raw file. A failed
 run raises with the deck's path; no value is made up. Each run folder keeps its deck and ngspice's
 output; the raw file is removed once read.
@@ -31,7 +31,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import meas, rawfile
+from . import meas
+from ..spice import rawfile
 
 _count = itertools.count()
 

@@ -48,7 +48,19 @@ def read_tables(path: Path) -> dict:
     group keys by its timing_type: ("TE_B", "Z[three_state_enable]"). Two unconditional combinational
     groups of one related pin in any other way, or two groups of one key, fail."""
     path = Path(path)
-    lib = parse(path)
+    return _tables(parse(path), path)
+
+
+def read_tables_text(text: str, label: str) -> dict:
+    """read_tables of a Liberty text; `label` names it in errors."""
+    try:
+        lib = parse_liberty(text)
+    except Exception as err:
+        raise ValueError(f"{label}: garbled Liberty: {str(err).splitlines()[0][:200]}") from err
+    return _tables(lib, label)
+
+
+def _tables(lib, path) -> dict:
     out = {}
     for cell in lib.get_groups("cell"):
         cname = str(cell.args[0]).strip('"')
