@@ -27,7 +27,8 @@ def _load(path: Path) -> dict:
 
 
 def write_report(folder: Path, out: Path, run: str) -> None:
-    built = _load(folder / "build.json")["devices"]
+    build_run = _load(folder / "build.json")
+    built = build_run["devices"]
     checked = _load(folder / "check.json")
     names = [n for n in DEVICES if n in built or n in checked["devices"]]
     lacking = [n for n in names if n not in built or n not in checked["devices"]]
@@ -81,7 +82,9 @@ def write_report(folder: Path, out: Path, run: str) -> None:
         note = "" if b["simulated"] else " (cache)"
         L.append(f"| {n} | {b['points']} | {b['sweep_s']}{note} | {b['points_per_s']} | {b['wall_s']} | "
                  f"{checked['devices'][n]['wall_s']} |")
-    L += ["", "Each build ran as one job of a pool; the sweep time is its ngspice session's, read "
-          "from the table file, and the cache replays a build whose deck has not changed.", ""]
+    L += ["", f"The last `bondbreak lut build` ran {len(build_run['devices'])} tables at "
+          f"{build_run.get('jobs') or 'one per core'} jobs in {build_run['wall_s']} s (wall). A table's "
+          f"sweep time runs from the start of its ngspice session to its arrays read back "
+          f"(lut/build.py); a deck that has not changed is replayed from the cache and marked so.", ""]
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text("\n".join(L))

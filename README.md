@@ -40,6 +40,14 @@ left out of the library while timed paths through them miss (see "Cells left out
   timed by OpenSTA against ngspice on the same transistor netlists at the profile's slew and load and
   at the tables' smallest and largest slew and load, 10 %, fresh and EOL.
 
+Beside the library:
+- device look-up tables (`bondbreak lut`, `make luts`) of nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+  pfet_01v8_hvt, pfet_01v8_lvt, nfet_g5v0d10v5 and pfet_g5v0d10v5 at W = 1 um: id, vth, vdsat, gm and
+  gds over VGS, VDS, L and temperature (-55 to 150 C; outside the kit's -40 to 125 C a value carries
+  the flag "extrapolated"), checked at unseen bias points (below, "Device tables");
+- CharLib 1.0.0 run on the library's cells at the kit's points beside `bondbreak char`, both timed
+  (`make charlib`; below, "CharLib side by side").
+
 The model parameters in `profiles/` are illustrative: the kit ships no ageing data. Everything of the
 brief not built yet stands in `signoff/pending`, one row each.
 
@@ -104,6 +112,47 @@ writes everything, then exits 1 while its findings, aged points faster than fres
 `build/derate/ci__tt_025C_1v80.tcl` and `.csv`, and `make paths` runs Yosys, OpenSTA and the timed-path
 gate.
 
+## Device tables
+
+    make luts                                    # all seven: build/luts/, checked, signed off, reports/luts.md
+    bondbreak lut build nfet_01v8 pfet_01v8      # some of them
+    bondbreak lut query pfet_01v8 --vgs -0.9 --vds -0.9 --l 0.15 --temp 25
+    bondbreak lut check                          # every table at 200 unseen bias points; exit 1 on a miss
+
+One ngspice session a device sweeps VGS and VDS (nested `.dc`) at every L and temperature of its grid
+and saves the device's own operating point (`@m...[id]`, never a source's current); the run is cached
+by deck. Each table is `build/luts/<device>.npz`: the arrays and a header naming the axes, units, W,
+the kit's model file and section, the ngspice version, the sign convention (VGS and VDS signed,
+negative for a PMOS; id, vth and vdsat positive for both polarities, as ngspice gives them) and the
+flag of each temperature. `id` is interpolated as log(|id| / |VDS|), its limit at VDS = 0 extrapolated
+from the first two nodes beyond 0 (the device's own gds at VDS = 0, the plan's limit, is not that
+limit in the kit's models; docs/review.md), gm likewise, L in 1/L and temperature in 1/T. The exports
+`build/luts/gmid/<device>_<T>C.mat` (-40, 25 and 125 C) are in the gm/ID kit's format that pygmid's
+`Lookup` reads, with VSB at 0 and 0.5 V (pygmid needs two values; both are simulated).
+
+`bondbreak lut check` is an accuracy gate: at 200 fixed-seed bias points a device, off the grid on
+every axis and in each axis's first and last interval, against direct `.op` runs in one session a
+device: id and gm within 5 % wherever |id| >= 1 pA and gm >= 1 nS, vth and vdsat within 5 % or 2 mV.
+`signoff run signoff/devices.toml` runs the same check as a bench command on signoff's own model
+header and netlist and holds each worst share of the bound below 1 with a spec row; it also plants the
+fault `lut_gds_limit` (the plan's limit), which the first VDS interval's points catch. Figures:
+`reports/luts.md` (`make luts` of 2026-12-20: every table within its bounds, worst 0.674 of the bound,
+pfet_g5v0d10v5's id and vdsat; the seven tables built in 212 s at 7 jobs).
+
+## CharLib side by side
+
+    make charlib      # CharLib and `bondbreak char --grid kit` on the library's cells -> reports/charlib_tt_025C_1v80.md
+
+CharLib 1.0.0 runs in its own environment (`.venv-charlib`, from `charlib/requirements.txt`: it pins
+liberty-parser below 0.0.17 and numpy below 2, and uses PySpice 1.5 from the registry) through
+`python -m bondbreak.charlib.launch`, which runs each deck CharLib builds, unchanged, by `ngspice -b`
+and hands ngspice's own `.meas` results back to CharLib (PySpice 1.5 returns none; design review D2).
+Its configuration `charlib/*.yml` and a wrapper netlist per cell that ties the wells (CharLib floats
+every port it does not know, D3) are written by `bondbreak charlib config`; CharLib is given the
+kit's index_1 / 0.6, its ramp being rail to rail (D4). Both tools are timed at one job, from an empty
+cache, one after the other on one core (`CHARLIB_CORE`, default 0). The comparison is reported, not
+gated.
+
 ## Sign-off
 
 bondbreak needs the machine's sign-off tool, `signoff`, which also extracts the cells' netlists.
@@ -127,6 +176,11 @@ in `build/ci/` and sign off with `signoff/ci_fresh.toml` and `signoff/ci_aged.to
 library is built and signed off by `make signoff` (then `make paths`) without `SAMPLE`, on
 `signoff/fresh.toml` and `signoff/aged.toml`; the reports name that run. The corners left out are
 built by `make left-out-corners`, not by CI.
+
+CI also builds two device tables, `nfet_01v8` and `pfet_01v8`, on the same grid as `make luts` (73 x 73
+VGS and VDS nodes, 27 lengths from 0.15 to 0.6 um, 17 temperatures), runs the unseen-point gate on
+them and `signoff run signoff/ci_devices.toml` (`make luts SAMPLE=ci`): one device of each polarity,
+pfet_01v8 being the one design review D6 is about; the other five are built by `make luts`.
 
 Why these cells: the sample holds an arc of each kind the library holds: negative unate (`inv_1`,
 `a2bb2oi_1`'s `B1` and `B2`, `mux2i_2`'s `A0` and `A1`), positive unate (`a2bb2oi_1`'s `A1_N` and
@@ -168,6 +222,11 @@ puts the device tables near 300 s. Earlier: CI on
     src/bondbreak/aging/      profile, walk, stress bench, rates, shifts, ledger, aged netlist, drive gate
     src/bondbreak/liberty/    the Liberty writer and reader
     src/bondbreak/timing/     Yosys and OpenSTA runs, the timed-path chain and its gate
+    src/bondbreak/lut/        device look-up tables: sweeps, interpolation, the unseen-point check, the
+                              pygmid export, the report
+    src/bondbreak/charlib/    CharLib's configuration, the adapter that runs it, the comparison
+    charlib/                  CharLib's requirements, its configuration and wrappers (generated by
+                              `bondbreak charlib config`)
     sta/  synth/              Tcl for OpenSTA; the Yosys mapping script and its small design
     src/bondbreak/report/     reports from a signoff run
     signoff/                  signoff configurations and the pending list

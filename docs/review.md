@@ -13,7 +13,7 @@ here runs in CI.
 | A2 aged at least as slow as fresh, every point | the device-drive gate (`aging/drive.py`: every aged device's \|Idsat\| at \|VGS\| = \|VDS\| = VDD at most the fresh one's; stops the write) and the per-point comparison against fresh with the zero-shift twin's noise on all four tables (`aging/compare.py`); faster points stay in the library and stand in `signoff/pending` as `finding:faster:` rows, which `bondbreak age` compares with its own findings. Tests: `tests/test_aged_checks.py` (the gate and the comparison on unequal values in both orders), `tests/flow/test_aged_one_mechanism.py` (NBTI-only inv_1: cell_fall faster at large slew and small load, listed; HCD-only: cell_rise, listed). On the multi-input cells (run of 2026-12-20, `make full` build): nor3_1, a2bb2oi_1 and mux2i_2 have aged points faster than fresh in most of their transition tables and in some delay tables, each listed as a `finding:faster:` row. |
 | A3 derate ratios at near-zero or negative delays | ratios only where the fresh delay is at least max(2 ps, 10 % of the input slew), differences in ps below it, no derate at or below 0 (`aging/derate.py`). Tests: `tests/test_derate.py` (just below and just above the floor at a small and a large slew; a negative fresh delay never gives a ratio; least and greatest in both orders; a ratio at or below 0 fails), `tests/flow/test_derate_second_sim.py` (inv_1's greatest cell_rise ratio against a second simulation, 2 %). |
 | A4 Gray walk cannot give each input its share | the stress bench walks an Eulerian circuit of the directed input cube (`aging/walk.py`). Tests: `tests/test_walk.py` (every input toggles once each way in every side state, N = 1..4), `tests/flow/test_aged_hand.py::test_nor3_each_nmos_ages_only_on_its_own_gate_pin_rising_from_000` (each NMOS of nor3_1, mapped to its gate pin from the netlist, ages on exactly one edge: its own pin rising from 000). `tests/flow/test_aged_stack.py`: the stacked PMOS of nor3_1 are stressed in the holds where their gate is low and their source node near VDD (the one nearest the output only in 000), the hand NBTI check of that PMOS (t_eff +0.35 %, gate source +0.06 % against the hand figure, hand profile), the series NMOS of a2bb2oi_1 age only while their own VDS > VDSAT, and mux2i_2 has one ledger row a finger with parallel fingers equal within 1e-3. |
-| A5 LUT `id` in log magnitude breaks at VDS = 0 | not built yet (`brief:lut:*`); the second review's case 3 finds the plan's asinh fix short as well (`brief:lut:first-vds-interval`) |
+| A5 LUT `id` in log magnitude breaks at VDS = 0 | `id` is interpolated as log(\|id\| / \|VDS\|), with its limit at VDS = 0 extrapolated linearly in VDS from the first two nodes beyond 0 (`lut/table.py`; the plan's limit, the device's gds, is not it: "Found while building" below). Tests: `tests/test_lut_table.py::test_id_is_exact_at_nodes_and_close_in_the_first_vds_interval`, `tests/flow/test_lut.py::test_first_vds_interval_case_within_5_percent`; the unseen points of `bondbreak lut check` include each table's first VDS interval (`make luts` of 2026-12-20: every table within its bounds, `reports/luts.md`) |
 | A6 cache keyed on deck text and paths | `spice/run.py` keys on the deck with every `.include`/`.lib` resolved, recursively, to its bytes, the ngspice version and `.spiceinit`. Tests: `tests/flow/test_runner.py` (a changed included file misses the cache; a changed `.spiceinit` misses it; a deck with a syntax error raises and leaves nothing in the cache; a missing include raises). A changed ngspice version was not tried (one version on this machine). |
 | A7 planted faults not caught by the named checks | three `[[fault]]` entries in `signoff/aged.toml` with patches in `tests/faults/`, each with its own command: `nbti_on_nmos` and `half_period` by `make hand-checks` (inv_1's PMOS t_eff and gate source against the hand calculation, 2 %; the NMOS source against its ledger entry; the duty 0.25/0.75 ratio 3^0.17 in both orders), `sign_flipped` by `make drive-gate`. `tests/cases/profiles/hand.toml` is in the power-law regime. Run: `signoff run signoff/aged.toml` caught all three on 2026-12-19 (half_period: t_eff 1.51e8 s against the hand calculation's 3.03e8 s). |
 | A8 aged corner and folder names differ | one name, `<profile>__<corner>`, for the folder `build/aged/ci__tt_025C_1v80/`, the EOL library's operating conditions and signoff's corner (`aging/flow.py`, `signoff/aged.toml`). |
@@ -31,7 +31,7 @@ here runs in CI.
 |---|---|---|
 | 1 HCD age ignores signal_probability on multi-input cells: the Eulerian walk gives each side state of nor3_1 an equal share of A's edges (25 % discharge the output) where independent inputs at signal_probability 0.1 give 81 %, so A's NMOS AGE is 3.24x too low | yes, by the plan's text: section 5 weights only the holds by signal_probability | fixed: each edge's age, stress time and duration count 2^(N-1) times its side state's probability, and the holds share the rest of the period (`aging/walk.py`, `aging/ledger.py`). Tests: `tests/test_walk.py` (the weights; 3.24 against the unweighted walk), `tests/flow/test_aged_hand.py` (nor3_1 at 0.1: A's NMOS AGE against the hand-weighted single-edge age, 2 %). nor3_1 itself is not in the library yet (`brief:cell:nor3_1`). |
 | 2 an early derate above 1 assumes every instance aged at least as much as the profile, hiding hold violations on instances that aged less | yes, by the plan's text: section 5 writes `-early` with the least ratio; in the ci run every least ratio of the inverters is above 1 (1.010 to 1.045), so the plan's rule would have written early derates above 1 | fixed: `-early` is min(1, least ratio), and the `.csv` keeps the measured least ratio (`aging/derate.py`). Test: `tests/test_derate.py::test_early_derate_is_at_most_one_when_every_ratio_is_above_one`. |
-| 3 asinh(id / 1 nA) interpolation misses by about ten times in the first VDS interval | yes: one ngspice run on 2026-12-19 (deck `tests/cases/lut_first_vds_interval.sp`, kit tt models) gave id = 12.26, 24.35, 36.25 uA at 10, 20, 30 mV and 6.154 uA at 5 mV; a cubic in asinh(id / 1 nA) through 0, 10, 20, 30 mV gives 0.450 uA at 5 mV, -93 % | not built yet; the rule (interpolate log(id / VDS) with gds at VDS = 0, keep the first-interval test points) is the row `brief:lut:first-vds-interval` |
+| 3 asinh(id / 1 nA) interpolation misses by about ten times in the first VDS interval | yes: one ngspice run on 2026-12-19 (deck `tests/cases/lut_first_vds_interval.sp`, kit tt models) gave id = 12.26, 24.35, 36.25 uA at 10, 20, 30 mV and 6.154 uA at 5 mV; a cubic in asinh(id / 1 nA) through 0, 10, 20, 30 mV gives 0.450 uA at 5 mV, -93 % | fixed: log(id / VDS) is interpolated, its limit at VDS = 0 extrapolated from the nodes at 25 and 50 mV (the plan's gds at VDS = 0 misses, "Found while building"); the table gives id at 5 mV within 1 % of the case's deck (`tests/flow/test_lut.py::test_first_vds_interval_case_within_5_percent`, bound 5 %) |
 
 ## Review of the first landing (design review, section C)
 
@@ -51,8 +51,8 @@ here runs in CI.
 | D2 CharLib gets no delay through PySpice's subprocess simulator | CharLib 1.0.0 runs with PySpice 1.5 from the registry in its own environment (`charlib/requirements.txt`, `make .venv-charlib/installed`), through `bondbreak.charlib.launch`: each deck it builds runs unchanged by the machine's `ngspice -b` in a folder of its own, and the values ngspice prints for the deck's `.meas` lines are handed back (`charlib/meas.py`), an `.ac` deck's waveforms from its raw file (`spice/rawfile.py`). Seen on this machine, 2026-12-20, before it: PySpice's shared-library simulator on the machine's libngspice 45 gave inv_1's decks but no `prop_in_out` (IndexError), and took about 5, 13 and 24 s for the first three decks, more for each; its subprocess simulator failed on ngspice 45's server output ("Expected label Circuit instead of Note"). One inv_1 point (0.1 ns, 5 fF) gave 80.494 ps rise and 46.707 ps fall by both the shared-library route (with the adapter reading its printed `.meas` lines) and the batch route: the same ngspice 45 as the project's runs, so no second version was compared. Tests: `tests/test_charlib_adapter.py` (measures, a missing or failed one fails; the raw file against an RC by hand); the route is printed in `reports/charlib_tt_025C_1v80.md` |
 | D3 CharLib floats the cells' wells | `bondbreak charlib config` writes a wrapper per cell (`charlib/wrappers/`) that ties VPB to VPWR and VNB to VGND inside; `bondbreak charlib compare` reads every deck CharLib ran and fails on a port on a `wfloat` node or a cell not through its wrapper (`charlib/compare.py::check_decks`). Tests: `tests/test_charlib_compare.py::test_the_fixture_decks_pass_d3_and_d4`, `::test_a_floating_well_fails`, `::test_a_cell_without_its_wrapper_fails`; `tests/test_charlib_adapter.py::test_wrapper_ties_each_well_to_its_supply` |
 | D4 CharLib's slew is the whole ramp | CharLib is given the kit's index_1 / 0.6 (`charlib/config.py::RAMP_SHARE`) and its index_1 is relabelled by 0.6 on reading; every delay deck's ramp is checked to start at t = its length and to be a kit index_1 value over 0.6 (`check_decks`). Tests: `tests/test_charlib_compare.py::test_one_charlib_ramp_is_the_kit_slew_over_0_6`, `::test_a_ramp_not_the_kit_slew_over_0_6_fails`, `::test_one_difference_by_hand_from_the_two_files` |
-| D5 LUT floors of 1 nA and 1 uS leave weak inversion unjudged | not built yet: `brief:lut:*` |
-| D6 a PMOS's id is positive in ngspice | not built yet: `brief:lut:*` |
+| D5 LUT floors of 1 nA and 1 uS leave weak inversion unjudged | id and gm are judged 5 % relative down to 1 pA and 1 nS by the direct value, from the device's own `@m[...]` in both the table's sweeps and the direct runs (`lut/check.py`); `make luts` of 2026-12-20 judged id at 146 to 198 of 200 unseen points a device and gm at 125 to 186 (`reports/luts.md`). Tests: `tests/test_lut_table.py::test_floors_just_past_each_limit`, `::test_points_under_the_floors_are_not_judged` |
+| D6 a PMOS's id is positive in ngspice | the table file states its sign convention (VGS, VDS signed; id, vth, vdsat positive for both polarities; `lut/build.py::SIGN_CONVENTION`), a PMOS table is queried with negative VGS and VDS and held as magnitudes, and log(\|id\| / \|VDS\|) is interpolated (`lut/table.py`). Test: `tests/flow/test_lut.py::test_vth_vdsat_and_the_sign_of_id_on_a_pmos` (pfet_01v8 at VGS = VDS = -0.9 V: id +1.134e-5 A, the magnitude of the drain source's current, and vth, vdsat as a second simulation gives them) |
 | D7 CharLib's run time and groups differ from ours by construction | `make charlib` times both tools at one job each (CharLib without `--multithreaded`, so no pool), from an empty cache, one after the other on one core (`taskset -c $(CHARLIB_CORE)`); the comparison covers the groups CharLib writes, matching each to our unconditional group (for a pin whose groups we split by sense, by CharLib's own rule, the larger mean delay per output edge), and lists ours that it lacks by name (`charlib/compare.py`). Tests: `tests/test_charlib_compare.py::test_our_extra_groups_are_listed`, `::test_split_senses_match_by_the_larger_mean_delay_either_order`; the run times are in `reports/charlib_tt_025C_1v80.md` |
 
 ## Found while building
@@ -67,6 +67,8 @@ here runs in CI.
 | pin capacitance of a multi-input cell depends on the side state: nor3_1 `B` 1.78 to 2.76 fF by the small-signal method over its states (probe of 2026-12-20); the characteriser measured the first sensitising state only | each input is measured in every side state that sensitises its arc and each edge takes the largest (`char/pincap.py::largest`); tests `tests/test_char_failures.py` (both orders, missing state), `tests/flow/test_pincap_second_method.py` (nor3_1 `B`, a2bb2oi_1 `B1`, mux2i_2 `S`: each state against the small-signal method, 5 %) |
 | a stack node between two off transistors floats and keeps the charge of its last edge, while a hold's stress comes from one `.op` (nor3_1, state 101 entered from 100) | open: `miss:hold-floating-stack-node` in `signoff/pending`, with the test kept as a listed miss |
 | `stress.parse_ops` kept the last of two values printed for one vector or state | fixed: a vector or state printed twice fails (`tests/flow/test_aged_stack.py`) |
+| the plan's limit of id / VDS at VDS = 0, the device's own `@m[gds]`, is not that limit in the kit's models: nfet_01v8, L 0.15 um, VGS 1.675 V, 10 C gives gds 1.466 mS at VDS = 0 while id / VDS is 1.2019, 1.1979 and 1.1930 mS at 1, 5 and 10 mV (a fine `.dc` of 2026-12-20); with it, nfet_01v8's id missed the first VDS interval at unseen points (1.874 of the bound at VDS 3.1 mV) | the limit is extrapolated from the first two nodes beyond 0 (`lut/table.py`); the plan's limit is the planted fault `lut_gds_limit` (`tests/faults/lut_gds_limit.patch`, signoff/ci_devices.toml and devices.toml: the spec row nfet_01v8_id must fail, and does) |
+| the device tables' first grids missed at unseen points: nfet_g5v0d10v5's id by 4.95 of its bound at VDS 26 mV with 0.1 V steps from 0 (subthreshold id / VDS bends within a few thermal voltages); pfet_01v8's id by up to 0.99 of it off the grid in temperature alone with 25 C steps, and pfet_01v8_hvt's by 0.89 off the grid in L alone with L nodes 1.2 apart in ratio (runs of 2026-12-20 while `lut/` was built) | fixed: 12.5 mV VDS steps to 0.25 V on the 5 V devices, temperature interpolated in 1/T (K) on nodes at most 15 C apart, L in 1/L on nodes at most 1.06 apart in ratio with each bin edge a node (`lut/devices.py`, `lut/table.py`); `make luts` of 2026-12-20: worst share of the bound 0.674 (pfet_g5v0d10v5 id and vdsat, `reports/luts.md`) |
 | `abc -liberty` does not map with these libraries (ABC's &nf crashes without a buffer and a two-input gate) | open: `brief:yosys-abc-mapping`; `abc -g` with a techmap to the library's cells stands in (synth/map.tcl) |
 | the between-point probe split slew intervals only; inv_8 at ss_100C_1v60 and ff_n40C_1v95 still missed after 3 rounds (cell_fall 59.35 ps in the table against 62.02 ps at 4.843 ns, 12.4 fF at ss; 31.70 against 34.36 ps at 1.462 ns, 73.6 fF at ff), each time in the last sub-interval of the slew split before: the bend lies along the load there | fixed: a miss in a slew interval that an earlier round made splits that grid cell's load interval too (`char/cell.py::_load_intervals_to_split`); test `tests/test_probe.py::test_a_miss_in_a_slew_interval_the_probe_made_splits_its_load_interval_too`; inv_8 then passed after 2 rounds at both corners (`bondbreak char --cells sky130_fd_sc_hd__inv_8` at each, 2026-12-20); tt's grids are unchanged, as no tt arc missed twice |
 | the kit's ss_100C_1v60 and ff_n40C_1v95 tables lie further from ngspice on the kit's models than its tt tables: the kit median of the library's four cells is 14.60 % at ss and 14.97 % at ff (bound 10 %; run `make left-out-corners` of 2026-12-20 at commit 6d2d433) while signoff's arcs check passes there. One point in decks written apart from the characteriser (inv_1, 0.0794 ns, 4.68 fF at ss, 2026-12-20): the kit's cell_fall 84.3 ps and cell_rise 98.2 ps; ngspice on the combined models (which signoff requires) 69.9 and 111.3 ps, on the older `libs.tech/ngspice` models 76.6 and 118.9 ps: neither model set gives the kit's tables, and the two edges miss in opposite senses | open: both corners left out (`brief:corner:*` in `signoff/pending`, with the measured figures); `make left-out-corners` builds them fresh and aged and runs `signoff run` on `signoff/corners_fresh.toml` and `corners_aged.toml`; nothing was changed to bring them in |
