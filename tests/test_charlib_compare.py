@@ -146,26 +146,18 @@ def _copy(tmp_path, edit):
     return folder
 
 
-def test_a_floating_well_fails(tmp_path):
-    """CharLib's own way with an unknown port: the well on wfloat0."""
-    folder = _copy(tmp_path, lambda t: t.replace("Xdut vin vss_dyn vdd_dyn vout",
-                                                  "Xdut vin vss_dyn wfloat0 wfloat0 vdd_dyn vout"))
-    with pytest.raises(C.CompareError, match="floating node"):
-        C.check_decks(folder, KIT_INDEX_1)
-
-
-def test_a_cell_without_its_wrapper_fails(tmp_path):
-    folder = _copy(tmp_path, lambda t: t.replace("SKY130_FD_SC_HD__INV_1_WELLS_TIED",
-                                                  "SKY130_FD_SC_HD__INV_1"))
-    with pytest.raises(C.CompareError, match="wrapper"):
-        C.check_decks(folder, KIT_INDEX_1)
-
-
-def test_a_ramp_not_the_kit_slew_over_0_6_fails(tmp_path):
-    """The kit's slew given to CharLib unchanged (the ramp 0.6 of it)."""
-    folder = _copy(tmp_path, lambda t: t.replace("0.08855483333333333ns 0.0V 0.17710966666666667ns",
-                                                  "0.0531329ns 0.0V 0.1062658ns"))
-    with pytest.raises(C.CompareError, match="no kit index_1 value"):
+@pytest.mark.parametrize("old, new, why", [
+    # CharLib's own way with an unknown port: the wells on wfloat0 (D3)
+    ("Xdut vin vss_dyn vdd_dyn vout", "Xdut vin vss_dyn wfloat0 wfloat0 vdd_dyn vout", "floating node"),
+    # the cell itself, not its well-tying wrapper (D3)
+    ("SKY130_FD_SC_HD__INV_1_WELLS_TIED", "SKY130_FD_SC_HD__INV_1", "wrapper"),
+    # the kit's slew given to CharLib unchanged, its 20-80 % time 0.6 of it (D4)
+    ("0.08855483333333333ns 0.0V 0.17710966666666667ns", "0.0531329ns 0.0V 0.1062658ns",
+     "no kit index_1 value"),
+])
+def test_a_deck_that_breaks_d3_or_d4_fails(tmp_path, old, new, why):
+    folder = _copy(tmp_path, lambda t: t.replace(old, new))
+    with pytest.raises(C.CompareError, match=why):
         C.check_decks(folder, KIT_INDEX_1)
 
 

@@ -22,13 +22,13 @@ def test_char_with_an_unknown_cell_exits_2():
     assert main(["char", "--cells", "nokit__inv_1"]) == 2
 
 
-@pytest.mark.parametrize("verb", ["lut", "fit", "study"])
+@pytest.mark.parametrize("verb", ["fit", "study"])
 def test_verbs_not_built_yet_exit_2(verb):
     assert main([verb]) == 2
 
 
 def test_every_verb_has_help(capsys):
-    for verb in ("char", "age", "derate", "paths", "report", "pending"):
+    for verb in ("char", "age", "derate", "paths", "report", "pending", "lut", "charlib"):
         with pytest.raises(SystemExit) as e:
             main([verb, "--help"])
         assert e.value.code == 0

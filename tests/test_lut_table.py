@@ -164,7 +164,7 @@ def test_a_nan_value_fails():
 @pytest.mark.parametrize("log, why", [
     ("p0_id = 1e-6\np0_vth = 0.5\np0_vdsat = 0.1\np0_gm = 1e-5\n", "gds"),   # one missing
     ("p0_id = nan\np0_vth = 0.5\np0_vdsat = 0.1\np0_gm = 1e-5\np0_gds = 1e-6\n", "nan"),
-    ("p0_id = x1\np0_vth = 0.5\np0_vdsat = 0.1\np0_gm = 1e-5\np0_gds = 1e-6\n", "no number"),
+    ("p0_id = x1\np0_vth = 0.5\np0_vdsat = 0.1\np0_gm = 1e-5\np0_gds = 1e-6\n", "no finite number"),
 ])
 def test_a_garbled_direct_output_fails(log, why):
     with pytest.raises(C.CheckError, match=why):

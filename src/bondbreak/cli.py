@@ -27,25 +27,42 @@ LIBRARY_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8", "sky130_fd_
                  "sky130_fd_sc_hd__mux2i_2"]
 
 
-def cmd_char(args) -> int:
-    from .char.library import characterise
-    from .pending import left_out_unlisted
+def _kit_corner(args, verb: str):
+    """The kit and the corner of --kit and --corner; None (the error printed) for a corner it lacks."""
     from .char.corner import CornerError, read_corner
-    from .jobs import default_jobs
-    from .kit import catalogue
-    from .kit.extract import KIT, ExtractError, cell_netlists, netlist_words
     from .kit.paths import open_kit
-
     kit = open_kit(args.kit)
     try:
-        corner = read_corner(kit, args.corner)
+        return kit, read_corner(kit, args.corner)
     except CornerError as err:
-        print(f"bondbreak char: {err}", file=sys.stderr)
-        return 1
+        print(f"bondbreak {verb}: {err}", file=sys.stderr)
+        return None
+
+
+def _cell_names(args, verb: str):
+    """--cells (default: the library's cells); None (the error printed) when one is not in the
+    catalogue."""
+    from .kit import catalogue
     names = args.cells.split(",") if args.cells else LIBRARY_CELLS
     unknown = [n for n in names if n not in catalogue.load()]
     if unknown:
-        print(f"bondbreak char: cells not in the catalogue: {', '.join(unknown)}", file=sys.stderr)
+        print(f"bondbreak {verb}: cells not in the catalogue: {', '.join(unknown)}", file=sys.stderr)
+        return None
+    return names
+
+
+def cmd_char(args) -> int:
+    from .char.library import characterise
+    from .pending import left_out_unlisted
+    from .jobs import default_jobs
+    from .kit.extract import KIT, ExtractError, cell_netlists, netlist_words
+
+    got = _kit_corner(args, "char")
+    if got is None:
+        return 1
+    kit, corner = got
+    names = _cell_names(args, "char")
+    if names is None:
         return 2
     build = Path(args.build)
     library = args.library or f"bondbreak_sky130_fd_sc_hd__{corner.name}"
@@ -167,28 +184,22 @@ def _report(args) -> int:
 
 
 def cmd_charlib(args) -> int:
-    from .char.corner import CornerError, read_corner
     from .kit import catalogue
     from .kit.extract import ExtractError, cell_netlists
     from .kit.header import read_header
-    from .kit.paths import open_kit
     from .spice.run import spiceinit_with_one_thread
 
-    kit = open_kit(args.kit)
-    try:
-        corner = read_corner(kit, args.corner)
-    except CornerError as err:
-        print(f"bondbreak charlib: {err}", file=sys.stderr)
+    got = _kit_corner(args, "charlib")
+    if got is None:
         return 1
-    names = args.cells.split(",") if args.cells else LIBRARY_CELLS
+    kit, corner = got
+    names = _cell_names(args, "charlib")
+    if names is None:
+        return 2
     build = Path(args.build)
     if args.action == "config":
         from .charlib import config
         cells_all = catalogue.load()
-        unknown = [n for n in names if n not in cells_all]
-        if unknown:
-            print(f"bondbreak charlib: cells not in the catalogue: {', '.join(unknown)}", file=sys.stderr)
-            return 2
         try:
             _, netlists, failed = cell_netlists(names, build)
         except ExtractError as err:

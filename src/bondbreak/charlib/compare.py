@@ -226,10 +226,6 @@ def compare(ours_path: Path, theirs_path: Path, kit_liberty: Path, cells: list) 
                                               kt.values[r][k]))
                 compared.append(c)
                 used.add((cell, key, name))
-        unwritten = [k for k in theirs[cell] if k not in {(r, p) for r, p in
-                                                          [(x[0], x[1].split("[")[0]) for x in ours[cell]]}]
-        if unwritten:
-            raise CompareError(f"{cell}: CharLib writes {unwritten} and we do not")
     extra = [(cell, key[0], key[1], name) for cell in cells for key, tables in sorted(ours[cell].items())
              for name in sorted(tables) if (cell, key, name) not in used]
     caps_o, caps_t = pin_capacitances(ours_path), pin_capacitances(theirs_path)

@@ -12,8 +12,9 @@ here. A measure that was asked for and has no number is an error naming it; no v
 
 from __future__ import annotations
 
-import math
 import re
+
+from ..values import finite
 
 _LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
@@ -31,14 +32,11 @@ def parse(lines, names) -> dict:
         m = _LINE.match(line)
         if not m or m.group(1).lower() not in wanted:
             continue
-        name, text = wanted[m.group(1).lower()], m.group(2)
+        name = wanted[m.group(1).lower()]
         try:
-            value = float(text)
+            found[name] = finite(m.group(2))
         except ValueError:
             raise MeasureError(f"measure {name}: ngspice printed '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"measure {name}: ngspice printed '{line.strip()}'")
-        found[name] = value
     missing = [n for n in names if n not in found]
     if missing:
         raise MeasureError(f"measure {', '.join(missing)}: no result in ngspice's output")

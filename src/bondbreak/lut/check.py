@@ -23,6 +23,7 @@ import numpy as np
 
 from ..spice.deck import render
 from ..spice.run import run_deck
+from ..values import finite
 from .devices import W_UM, Device
 from .table import QUANTITIES, Lut
 
@@ -126,12 +127,9 @@ def parse_op(log: str, n: int) -> list:
         if k >= n or q not in QUANTITIES:
             raise CheckError(f"unexpected line 'p{k}_{q} = {text}'")
         try:
-            v = float(text)
+            got[k][q] = finite(text)
         except ValueError:
-            raise CheckError(f"point {k} {q}: '{text}' is no number") from None
-        if not math.isfinite(v):
-            raise CheckError(f"point {k} {q}: {text}")
-        got[k][q] = v
+            raise CheckError(f"point {k} {q}: '{text}' is no finite number") from None
     for k, vals in enumerate(got):
         missing = [q for q in QUANTITIES if q not in vals]
         if missing:

@@ -49,8 +49,8 @@ here runs in CI.
 |---|---|
 | D1 CI's budget does not hold what is planned | `make test` runs the tests on one pytest-xdist worker per core, each worker in its own `build/tests/gwN/` (`tests/flow/build_dir.py`; on cores 4 and 5 with other runs on the machine, 2026-12-20: 628 s one at a time, 456 s on two workers); a point's value no longer depends on its session (the row on the zero-shift twin's noise below; `tests/flow/test_session_independence.py`); the zero-shift twin runs only at the candidate points, aged below fresh (`aging/compare.py::candidates`, `char/cell.py::Characteriser.point_values`; `tests/test_aged_checks.py::test_the_twin_is_needed_at_the_candidates_alone`, `tests/flow/test_aged_one_mechanism.py::test_the_twin_runs_at_the_candidates_alone_with_a_whole_grid_runs_values`): in `make age SAMPLE=ci` of 2026-12-20 (inv_1, inv_8, a2bb2oi_1, 4 jobs) the twin took 49 s at 731 points against 216 s for the EOL library; CI's sample is inv_1, a2bb2oi_1 and mux2i_2, an arc of each kind (README, "CI", with the budget measured); corners are judged by the full run (`make left-out-corners`; both are left out) |
 | D2 CharLib gets no delay through PySpice's subprocess simulator | CharLib 1.0.0 runs with PySpice 1.5 from the registry in its own environment (`charlib/requirements.txt`, `make .venv-charlib/installed`), through `bondbreak.charlib.launch`: each deck it builds runs unchanged by the machine's `ngspice -b` in a folder of its own, and the values ngspice prints for the deck's `.meas` lines are handed back (`charlib/meas.py`), an `.ac` deck's waveforms from its raw file (`spice/rawfile.py`). Seen on this machine, 2026-12-20, before it: PySpice's shared-library simulator on the machine's libngspice 45 gave inv_1's decks but no `prop_in_out` (IndexError), and took about 5, 13 and 24 s for the first three decks, more for each; its subprocess simulator failed on ngspice 45's server output ("Expected label Circuit instead of Note"). One inv_1 point (0.1 ns, 5 fF) gave 80.494 ps rise and 46.707 ps fall by both the shared-library route (with the adapter reading its printed `.meas` lines) and the batch route: the same ngspice 45 as the project's runs, so no second version was compared. Tests: `tests/test_charlib_adapter.py` (measures, a missing or failed one fails; the raw file against an RC by hand); the route is printed in `reports/charlib_tt_025C_1v80.md` |
-| D3 CharLib floats the cells' wells | `bondbreak charlib config` writes a wrapper per cell (`charlib/wrappers/`) that ties VPB to VPWR and VNB to VGND inside; `bondbreak charlib compare` reads every deck CharLib ran and fails on a port on a `wfloat` node or a cell not through its wrapper (`charlib/compare.py::check_decks`). Tests: `tests/test_charlib_compare.py::test_the_fixture_decks_pass_d3_and_d4`, `::test_a_floating_well_fails`, `::test_a_cell_without_its_wrapper_fails`; `tests/test_charlib_adapter.py::test_wrapper_ties_each_well_to_its_supply` |
-| D4 CharLib's slew is the whole ramp | CharLib is given the kit's index_1 / 0.6 (`charlib/config.py::RAMP_SHARE`) and its index_1 is relabelled by 0.6 on reading; every delay deck's ramp is checked to start at t = its length and to be a kit index_1 value over 0.6 (`check_decks`). Tests: `tests/test_charlib_compare.py::test_one_charlib_ramp_is_the_kit_slew_over_0_6`, `::test_a_ramp_not_the_kit_slew_over_0_6_fails`, `::test_one_difference_by_hand_from_the_two_files` |
+| D3 CharLib floats the cells' wells | `bondbreak charlib config` writes a wrapper per cell (`charlib/wrappers/`) that ties VPB to VPWR and VNB to VGND inside; `bondbreak charlib compare` reads every deck CharLib ran and fails on a port on a `wfloat` node or a cell not through its wrapper (`charlib/compare.py::check_decks`). Tests: `tests/test_charlib_compare.py::test_the_fixture_decks_pass_d3_and_d4`, `::test_a_deck_that_breaks_d3_or_d4_fails`; `tests/test_charlib_adapter.py::test_wrapper_ties_each_well_to_its_supply` |
+| D4 CharLib's slew is the whole ramp | CharLib is given the kit's index_1 / 0.6 (`charlib/config.py::RAMP_SHARE`) and its index_1 is relabelled by 0.6 on reading; every delay deck's ramp is checked to start at t = its length and to be a kit index_1 value over 0.6 (`check_decks`). Tests: `tests/test_charlib_compare.py::test_one_charlib_ramp_is_the_kit_slew_over_0_6`, `::test_a_deck_that_breaks_d3_or_d4_fails`, `::test_one_difference_by_hand_from_the_two_files` |
 | D5 LUT floors of 1 nA and 1 uS leave weak inversion unjudged | id and gm are judged 5 % relative down to 1 pA and 1 nS by the direct value, from the device's own `@m[...]` in both the table's sweeps and the direct runs (`lut/check.py`); `make luts` of 2026-12-20 judged id at 146 to 198 of 200 unseen points a device and gm at 125 to 186 (`reports/luts.md`). Tests: `tests/test_lut_table.py::test_floors_just_past_each_limit`, `::test_points_under_the_floors_are_not_judged` |
 | D6 a PMOS's id is positive in ngspice | the table file states its sign convention (VGS, VDS signed; id, vth, vdsat positive for both polarities; `lut/build.py::SIGN_CONVENTION`), a PMOS table is queried with negative VGS and VDS and held as magnitudes, and log(\|id\| / \|VDS\|) is interpolated (`lut/table.py`). Test: `tests/flow/test_lut.py::test_vth_vdsat_and_the_sign_of_id_on_a_pmos` (pfet_01v8 at VGS = VDS = -0.9 V: id +1.134e-5 A, the magnitude of the drain source's current, and vth, vdsat as a second simulation gives them) |
 | D7 CharLib's run time and groups differ from ours by construction | `make charlib` times both tools at one job each (CharLib without `--multithreaded`, so no pool), from an empty cache, one after the other on one core (`taskset -c $(CHARLIB_CORE)`); the comparison covers the groups CharLib writes, matching each to our unconditional group (for a pin whose groups we split by sense, by CharLib's own rule, the larger mean delay per output edge), and lists ours that it lacks by name (`charlib/compare.py`). Tests: `tests/test_charlib_compare.py::test_our_extra_groups_are_listed`, `::test_split_senses_match_by_the_larger_mean_delay_either_order`; the run times are in `reports/charlib_tt_025C_1v80.md` |
