@@ -1,6 +1,7 @@
 * bondbreak device table: {{title}}
 *
-* One device, W = {{w_um}} um, source at 0 V, body at VB (0 V but where below); the gate and drain
+* Measures one device's own operating point over a grid of VGS and VDS at each length and temperature.
+* The device: W = {{w_um}} um, source at 0 V, body at VB (0 V but where below); the gate and drain
 * sources sweep VGS and VDS (nested .dc: VDS inner, VGS outer; {{sign_words}}) for each length L and
 * temperature T in turn (alterparam + reset, then option temp). Written per (L, T) and VDS segment to
 * lut_<l>_<t>_<segment>.raw: v(g) and v(d), and the device's own operating point, @m...[id], [vth], [vdsat], [gm] and [gds]: never a source's current,
