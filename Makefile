@@ -180,6 +180,10 @@ CHARLIB_BUILD := build/charlib
 CHARLIB_CORE ?= 0
 CHARLIB_CORNER := tt_025C_1v80
 CHARLIB_LIB := charlib_sky130_fd_sc_hd__$(CHARLIB_CORNER)
+# the cells, and the explanations of the three largest differences of their run (charlib/explained.md
+# is of the library's cells: a run of others, CHARLIB_CELLS=... CHARLIB_EXPLAINED=, lists the three)
+CHARLIB_CELLS ?= $(LIBRARY_CELLS)
+CHARLIB_EXPLAINED ?= charlib/explained.md
 TIME_TO = /usr/bin/time -f "%e %U %S" -o
 .PHONY: charlib
 $(CHARLIB_VENV)/installed: charlib/requirements.txt pyproject.toml
@@ -189,19 +193,19 @@ $(CHARLIB_VENV)/installed: charlib/requirements.txt pyproject.toml
 	touch $@
 
 charlib: $(VENV)/installed $(CHARLIB_VENV)/installed
-	$(BB) charlib config --corner $(CHARLIB_CORNER) --cells $(LIBRARY_CELLS) --build $(BUILD)
+	$(BB) charlib config --corner $(CHARLIB_CORNER) --cells $(CHARLIB_CELLS) --build $(BUILD)
 	rm -rf $(CHARLIB_BUILD)/charlib $(CHARLIB_BUILD)/ours
 	mkdir -p $(CHARLIB_BUILD)/ours
 	PYTHONHASHSEED=0 $(TIME_TO) $(CHARLIB_BUILD)/charlib.time taskset -c $(CHARLIB_CORE) \
 	  $(CHARLIB_VENV)/bin/python -m bondbreak.charlib.launch --work $(CHARLIB_BUILD)/charlib \
 	  --spiceinit $(BUILD)/charlib/spiceinit charlib/$(CHARLIB_LIB).yml > $(CHARLIB_BUILD)/charlib.out
 	$(TIME_TO) $(CHARLIB_BUILD)/ours.time taskset -c $(CHARLIB_CORE) \
-	  $(BB) char --corner $(CHARLIB_CORNER) --cells $(LIBRARY_CELLS) --grid kit --jobs 1 \
+	  $(BB) char --corner $(CHARLIB_CORNER) --cells $(CHARLIB_CELLS) --grid kit --jobs 1 \
 	  --netlist '$(BUILD)/extracted/{cell}.spice' --build $(CHARLIB_BUILD)/ours \
 	  --out $(CHARLIB_BUILD)/ours/kit_grid.lib
-	$(BB) charlib compare --corner $(CHARLIB_CORNER) --cells $(LIBRARY_CELLS) --build $(BUILD) \
+	$(BB) charlib compare --corner $(CHARLIB_CORNER) --cells $(CHARLIB_CELLS) --build $(BUILD) \
 	  --ours $(CHARLIB_BUILD)/ours/kit_grid.lib \
 	  --theirs $(CHARLIB_BUILD)/charlib/results/$(CHARLIB_LIB).lib \
 	  --times $(CHARLIB_BUILD) --decks $(CHARLIB_BUILD)/charlib/runs \
-	  --report reports/charlib_$(CHARLIB_CORNER).md \
+	  --report reports/charlib_$(CHARLIB_CORNER).md $(if $(CHARLIB_EXPLAINED),--explained $(CHARLIB_EXPLAINED)) \
 	  --run "make charlib of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"

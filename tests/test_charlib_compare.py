@@ -203,3 +203,9 @@ def test_a_garbled_or_missing_charlib_liberty_fails(tmp_path, kit_lib):
         C.compare(OURS, tmp_path / "none.lib", kit_lib, [INV])
     with pytest.raises(C.CompareError, match="CharLib wrote no sky130_fd_sc_hd__inv_8"):
         C.compare(OURS, THEIRS, kit_lib, [INV, "sky130_fd_sc_hd__inv_8"])
+
+
+def test_the_explanations_name_their_cells_on_the_first_line():
+    assert C.explained_cells("Cells: a, b\n### 1. x\n") == ["a", "b"]
+    with pytest.raises(C.CompareError, match="first line"):
+        C.explained_cells("### 1. x\n")

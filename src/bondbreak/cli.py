@@ -336,6 +336,9 @@ def main(argv=None) -> int:
     h.add_argument("--decks", help="compare: CharLib's run folders (each deck is read for D3 and D4)")
     h.add_argument("--report", help="compare: the report to write")
     h.add_argument("--run", help="compare: words naming the run (command and date)")
+    h.add_argument("--explained", help="compare: the explanations of the three largest differences "
+                   "(charlib/explained.md; its first line names the run's cells, its sections must "
+                   "name the three, or the comparison fails)")
     h.set_defaults(fn=cmd_charlib)
     u = sub.add_parser("lut", help="device look-up tables: build, query, check at unseen points, report")
     u.add_argument("action", choices=("build", "query", "check", "report"))

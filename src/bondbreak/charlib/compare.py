@@ -345,6 +345,14 @@ def heading(c: Compared, p: Point) -> str:
             f"{_pct(p.diff)}")
 
 
+def explained_cells(text: str) -> list:
+    """The cells the explanations are of: their first line `Cells: a, b, ...`."""
+    first = text.splitlines()[0] if text.strip() else ""
+    if not first.startswith("Cells: "):
+        raise CompareError("the explanations' first line must be 'Cells: <the run's cells>'")
+    return [c.strip() for c in first[len("Cells: "):].split(",") if c.strip()]
+
+
 def check_explained(text: str, biggest: list) -> None:
     """The explanations must head a section `### N. <heading>` for each of the largest differences,
     in order, and no other."""
@@ -438,8 +446,8 @@ def write_report(out: Path, result: Result, decks: dict, times: dict, route: str
         L.append("- none")
     L += ["", "## The three largest differences", "",
           "The tables with the largest worst difference, each at its worst point, and what made "
-          "it: each explained by one deck, run as written below (charlib/explained.md, written by "
-          "hand and checked here to name these three).", "", explained.strip(), ""]
+          "it: each explained by one deck, run as written below (charlib/explained.md, written "
+          "after the run and checked here to name these three).", "", explained.strip(), ""]
     ch, ou = times["charlib"], times["ours"]
     L += ["## Run times", "",
           "One job each, from an empty cache, one after the other on one core (`taskset`), timed by "
@@ -486,12 +494,22 @@ def main(args, kit, corner, names) -> int:
         if len(route_lines) != 1:
             raise CompareError(f"{folder / 'charlib.out'}: no launch line naming the route")
         route = route_lines[0][len("charlib launch: "):]
-        explained_path = Path("charlib/explained.md")
-        explained = explained_path.read_text() if explained_path.exists() else ""
         biggest = largest(result)
-        write_report(Path(args.report), result, decks, times, route, args.run, corner.name,
-                     explained or "(no explanations yet)", ours_summary)
-        check_explained(explained, biggest)
+        if args.explained:
+            explained = Path(args.explained).read_text()
+            of_cells = explained_cells(explained)
+            if of_cells != list(names):
+                raise CompareError(f"{args.explained} explains a run of {', '.join(of_cells)}, "
+                                   f"not of {', '.join(names)}")
+            body = explained.split("\n", 1)[1] if "\n" in explained else ""
+            write_report(Path(args.report), result, decks, times, route, args.run, corner.name,
+                         body, ours_summary)
+            check_explained(body, biggest)
+        else:
+            want = "\n".join(f"### {i + 1}. {heading(c, p)}" for i, (c, p) in enumerate(biggest))
+            write_report(Path(args.report), result, decks, times, route, args.run, corner.name,
+                         f"Not explained (no --explained file given). The three:\n\n{want}",
+                         ours_summary)
     except (CompareError, ValueError, OSError) as err:
         print(f"bondbreak charlib compare: {err}", file=sys.stderr)
         return 1
