@@ -192,26 +192,29 @@ only.
 
 The budget, measured on clean clones with an empty HOME (`bash .ci/run`), in seconds:
 
-| step | 2 cores, this sample (`taskset -c 0,1`) | 6 cores, this sample (`taskset -c 2-7`) | all 8 cores, this sample | 2 cores, the sample before (inv_1, inv_8, a2bb2oi_1; commit 3b1e0f0) |
-|---|---|---|---|---|
-| install | 0 | 0 | 0 | 0 |
-| tests (`make test`) | 436 | 209 | 184 | 701 (one test at a time) |
-| characterisation | 635 | 252 | 174 | 518 |
-| ageing (aged library, and the zero-shift twin: 130 s and 1026 points on 2 cores now, the whole grid before) | 742 | 368 | 244 | 1201 |
-| derates | 19 | 15 | 15 | 27 |
-| sign-off (`signoff run`, fresh and aged, with the fault copies) | 146 | 102 | 121 | 185 |
-| timed paths | 91 | 59 | 42 | 105 |
-| **CI in all** | **2069** | **1006** | **780** | **2737** |
+| step | 2 cores, with the device tables (`taskset -c 0,1`, commit 11eb358) | 2 cores, before them (commit 582cd47) | 6 cores (`taskset -c 2-7`, 582cd47) | all 8 cores (ba6e2b0) | 2 cores, the sample before (inv_1, inv_8, a2bb2oi_1; commit 3b1e0f0) |
+|---|---|---|---|---|---|
+| install | 0 | 0 | 0 | 0 | 0 |
+| tests (`make test`) | 471 | 436 | 209 | 184 | 701 (one test at a time) |
+| characterisation | 660 | 635 | 252 | 174 | 518 |
+| ageing (aged library, and the zero-shift twin at the points where aged is below fresh; the whole grid before 582cd47) | 871 | 742 | 368 | 244 | 1201 |
+| derates | 15 | 19 | 15 | 15 | 27 |
+| sign-off (`signoff run`, fresh and aged, with the fault copies) | 123 | 146 | 102 | 121 | 185 |
+| timed paths | 84 | 91 | 59 | 42 | 105 |
+| device tables (`make luts`: nfet_01v8 and pfet_01v8 built, the unseen-point gate, `signoff run signoff/ci_devices.toml` with its fault copy) | 106 | - | - | - | - |
+| **CI in all** | **2330** | **2069** | **1006** | **780** | **2737** |
 
-The 2-core and 6-core runs of this sample ran at once on one clean clone each of commit 582cd47
-(2026-12-20), each pinned to its cores; the 8-core run ran alone, on a clean clone of commit ba6e2b0
-(the same code; README and pending list edited); the run before is the README's earlier figure. On 2 cores 1531 s of the
-3600 s CI may take are left for corners and device tables: at ss_100C_1v60 the characterisation of
-inv_1 and a2bb2oi_1 alone took 405 s on 2 cores (`bondbreak char`, cores 6 and 7 with other runs on
-the machine, 2026-12-20, before each point's steps came from the corner spans), and design review D1
-puts the device tables near 300 s. Earlier: CI on
-2 cores with the whole library of four cells passed in 3796 s on a clean clone of commit 4cb4e3e
-(install 0, tests 760, characterisation 942, ageing 1760, derates 26, sign-off 173, timed paths 135).
+The run with the device tables (2026-12-20) ran beside other work on the machine: CharLib's timed run
+on core 7 and a `make charlib` of inv_1 on cores 4 and 5, each on cores of its own; its ageing step
+took 871 s against 742 s in the run before on the same cores, with the same code for that step. The
+2-core and 6-core runs of commit 582cd47 ran at once on one clean clone each, each pinned to its
+cores; the 8-core run ran alone, on a clean clone of commit ba6e2b0 (the same code as 582cd47); the
+run before is the README's earlier figure. On 2 cores 1270 s of the 3600 s CI may take are left. At
+ss_100C_1v60 the characterisation of inv_1 and a2bb2oi_1 alone took 405 s on 2 cores (`bondbreak
+char`, cores 6 and 7 with other runs on the machine, 2026-12-20, before each point's steps came from
+the corner spans). Earlier: CI on 2 cores with the whole library of four cells passed in 3796 s on a
+clean clone of commit 4cb4e3e (install 0, tests 760, characterisation 942, ageing 1760, derates 26,
+sign-off 173, timed paths 135).
 
 ## Layout
 
