@@ -35,7 +35,8 @@ def test_inv_1_compares_every_table_at_49_points(kit_lib):
 
 
 def _values(text, group, row, col):
-    """The value at (row, col) of the first `group` table of a Liberty text, read by hand."""
+    """The value at (row, col) of the first `group` table of a Liberty text, read with a regular
+    expression, not the project's Liberty reader."""
     block = text[text.index(f"{group} ("):]
     rows = re.search(r"values\s*\(([^;]*)\)\s*;", block, re.S).group(1)
     lines = re.findall(r'"([^"]*)"', rows)

@@ -20,7 +20,8 @@ VDS = [0.0, 0.1, 0.2, 0.6, 1.2]
 def test_bilinear_off_the_grid_and_in_the_last_interval_with_all_corners_different():
     x, y = [0.0, 1.0, 3.0], [10.0, 20.0, 50.0]
     g = np.array([[1.0, 2.0, 7.0], [4.0, 3.0, 11.0], [5.0, 13.0, 17.0]])   # every corner differs
-    # off the grid in both axes, first intervals: by hand (1-u)(1-w) g00 + u(1-w) g10 + (1-u) w g01 + u w g11
+    # off the grid in both axes, first intervals: the bilinear formula written out,
+    # (1-u)(1-w) g00 + u(1-w) g10 + (1-u) w g01 + u w g11
     u, w = 0.25, 0.5
     hand = (1 - u) * (1 - w) * 1 + u * (1 - w) * 4 + (1 - u) * w * 2 + u * w * 3
     assert multilinear(g, [x, y], [0.25, 15.0]) == pytest.approx(hand)
