@@ -151,7 +151,18 @@ Its configuration `charlib/*.yml` and a wrapper netlist per cell that ties the w
 every port it does not know, D3) are written by `bondbreak charlib config`; CharLib is given the
 kit's index_1 / 0.6, its ramp being rail to rail (D4). Both tools are timed at one job, from an empty
 cache, one after the other on one core (`CHARLIB_CORE`, default 0). The comparison is reported, not
-gated.
+gated. `make charlib CHARLIB_CELLS=... CHARLIB_EXPLAINED=` runs other cells; `charlib/explained.md`
+explains the three largest differences of the library's four cells, and the comparison fails when it
+does not name them.
+
+Figures (`reports/charlib_tt_025C_1v80.md`, run of 2026-12-20, both on one core while other runs used
+the others): over 1764 points of 36 tables the median difference is +0.00 %, delays within 0.8 % at
+every point; the largest, up to +30.29 %, are mux2i_2's data-input transitions, where CharLib keeps one
+side state for the whole table and our table takes the larger transition at each point (the report
+explains each with one deck). Kit median: ours 7.06 %, CharLib's 7.49 %. Run time: CharLib 11331 s,
+`bondbreak char --grid kit` 475 s, 23.9 times less, for the same 1764 points (1969 decks against 60
+sessions). A `make charlib` of inv_1 alone on a fresh clone (cores 4 and 5, 2026-12-20) wrote its
+report: CharLib 660 s, ours 28 s.
 
 ## Sign-off
 

@@ -53,7 +53,7 @@ here runs in CI.
 | D4 CharLib's slew is the whole ramp | CharLib is given the kit's index_1 / 0.6 (`charlib/config.py::RAMP_SHARE`) and its index_1 is relabelled by 0.6 on reading; every delay deck's ramp is checked to start at t = its length and to be a kit index_1 value over 0.6 (`check_decks`). Tests: `tests/test_charlib_compare.py::test_one_charlib_ramp_is_the_kit_slew_over_0_6`, `::test_a_deck_that_breaks_d3_or_d4_fails`, `::test_one_difference_by_hand_from_the_two_files` |
 | D5 LUT floors of 1 nA and 1 uS leave weak inversion unjudged | id and gm are judged 5 % relative down to 1 pA and 1 nS by the direct value, from the device's own `@m[...]` in both the table's sweeps and the direct runs (`lut/check.py`); `make luts` of 2026-12-20 judged id at 146 to 198 of 200 unseen points a device and gm at 125 to 186 (`reports/luts.md`). Tests: `tests/test_lut_table.py::test_floors_just_past_each_limit`, `::test_points_under_the_floors_are_not_judged` |
 | D6 a PMOS's id is positive in ngspice | the table file states its sign convention (VGS, VDS signed; id, vth, vdsat positive for both polarities; `lut/build.py::SIGN_CONVENTION`), a PMOS table is queried with negative VGS and VDS and held as magnitudes, and log(\|id\| / \|VDS\|) is interpolated (`lut/table.py`). Test: `tests/flow/test_lut.py::test_vth_vdsat_and_the_sign_of_id_on_a_pmos` (pfet_01v8 at VGS = VDS = -0.9 V: id +1.134e-5 A, the magnitude of the drain source's current, and vth, vdsat as a second simulation gives them) |
-| D7 CharLib's run time and groups differ from ours by construction | `make charlib` times both tools at one job each (CharLib without `--multithreaded`, so no pool), from an empty cache, one after the other on one core (`taskset -c $(CHARLIB_CORE)`); the comparison covers the groups CharLib writes, matching each to our unconditional group (for a pin whose groups we split by sense, by CharLib's own rule, the larger mean delay per output edge), and lists ours that it lacks by name (`charlib/compare.py`). Tests: `tests/test_charlib_compare.py::test_our_extra_groups_are_listed`, `::test_split_senses_match_by_the_larger_mean_delay_either_order`; the run times are in `reports/charlib_tt_025C_1v80.md` |
+| D7 CharLib's run time and groups differ from ours by construction | `make charlib` times both tools at one job each (CharLib without `--multithreaded`, so no pool), from an empty cache, one after the other on one core (`taskset -c $(CHARLIB_CORE)`); the comparison covers the groups CharLib writes, matching each to our unconditional group (for a pin whose groups we split by sense, by CharLib's own rule, the larger mean delay per output edge), and lists ours that it lacks by name (`charlib/compare.py`). Tests: `tests/test_charlib_compare.py::test_our_extra_groups_are_listed`, `::test_split_senses_match_by_the_larger_mean_delay_either_order`; the run times are in `reports/charlib_tt_025C_1v80.md` (2026-12-20: CharLib 11331 s, ours 475 s on one core, the same 1764 points); its three largest differences, all on mux2i_2's data-input transitions, come from CharLib's one side state per table (`charlib/explained.md`, one deck each in `tests/cases/charlib/`) |
 
 ## Found while building
 
