@@ -161,11 +161,10 @@ def judge(points: list, tables: list, directs: list) -> tuple:
             b = bound(q, dv)
             if b is None:
                 continue
-            best.judged += 1
             share = abs(tv - dv) / b
             errs.append((tv - dv) / dv if dv else math.inf)
             if best.bias is None or share > best.share:
-                best = Worst(q, share, p, tv, dv, best.judged)
+                best = Worst(q, share, p, tv, dv, 0)
         best.judged = len(errs)
         worst[q], errors[q] = best, errs
     return worst, errors
