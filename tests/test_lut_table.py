@@ -181,3 +181,11 @@ def test_unseen_points_are_off_the_grid_and_reach_every_first_and_last_interval(
         vals = [getattr(p, attr) for p in pts]
         assert not any(math.isclose(v, a, rel_tol=1e-9, abs_tol=1e-12) for v in vals for a in ax)
         assert any(ax[0] < v < ax[1] for v in vals) and any(ax[-2] < v < ax[-1] for v in vals)
+
+
+def test_a_query_outside_the_grid_fails_in_its_own_units(tmp_path):
+    lut = Lut(_table(tmp_path))
+    with pytest.raises(TableError, match=r"temperature \(C\) = 151 is outside the table's -55 to 150"):
+        lut.query(0.7, 0.45, 0.2, 151.0)
+    with pytest.raises(TableError, match=r"L \(um\) = 0.1 is outside the table's 0.15 to 0.6"):
+        lut.query(0.7, 0.45, 0.1, 25.0)

@@ -98,11 +98,11 @@ def _read_segment(path: Path, dev: Device, k: int) -> dict:
     n = len(vgs) * n_vds
     out = {}
     for name, key in [("g", "v(g)"), ("d", "v(d)")] + [(q, f"{dev.instance}[{q}]") for q in QUANTITIES]:
-        k = rawfile.simple_name(key)
-        k = k if k in plot.data else f"i({k})"       # ngspice writes a current as i(...)
-        if k not in plot.data:
+        vec = rawfile.simple_name(key)
+        vec = vec if vec in plot.data else f"i({vec})"   # ngspice writes a current as i(...)
+        if vec not in plot.data:
             raise LutError(f"{path}: no {key} in the sweep's output")
-        arr = np.real(plot.data[k])
+        arr = np.real(plot.data[vec])
         if arr.size != n:
             raise LutError(f"{path}: {key} has {arr.size} points, the grid {n}")
         if not np.all(np.isfinite(arr)):

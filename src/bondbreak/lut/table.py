@@ -114,27 +114,21 @@ class Lut:
                       np.array([self._lx(l) for l in self.l_um]), self.vgs, self.vds]
 
     def _transform(self, raw: dict) -> dict:
-        vds = self.vds
-        zero = np.flatnonzero(vds == 0)
-        if len(zero) != 1:
-            raise TableError(f"{self.path}: VDS = 0 must be a node of the table")
-        z = int(zero[0])
-        avds = np.abs(vds)
-        avds_safe = np.where(avds == 0, 1.0, avds)
+        vds = self.vds                           # magnitudes, increasing
+        if vds[0] != 0 or len(vds) < 3:
+            raise TableError(f"{self.path}: VDS = 0 must be the first node of at least three")
         gds = raw["gds"]
         if np.any(gds <= 0):
             raise TableError(f"{self.path}: gds is not positive everywhere")
         grids = {"gds": np.log(gds), "vth": raw["vth"], "vdsat": raw["vdsat"]}
-        others = [k for k in range(len(vds)) if k != z]
-        if z != 0 or len(vds) < 3:
-            raise TableError(f"{self.path}: VDS = 0 must be the first node of at least three")
+        avds_safe = np.where(vds == 0, 1.0, vds)
         for q in ("id", "gm"):
             per_vds = np.abs(raw[q]) / avds_safe
-            if np.any(per_vds[..., others] <= 0):
+            if np.any(per_vds[..., 1:] <= 0):
                 raise TableError(f"{self.path}: {q} is 0 or less at a node with VDS != 0")
             y = np.log(np.where(per_vds > 0, per_vds, 1.0))
             # the limit at VDS = 0: linear in VDS through the first two nodes beyond 0
-            v1, v2 = avds[1], avds[2]
+            v1, v2 = vds[1], vds[2]
             y[..., 0] = y[..., 1] - (y[..., 2] - y[..., 1]) * v1 / (v2 - v1)
             grids[q] = y
         return grids
@@ -145,14 +139,15 @@ class Lut:
     def query(self, vgs: float, vds: float, l_um: float, temp_c: float) -> Answer:
         if l_um <= 0:
             raise TableError(f"L = {l_um} um is not positive")
-        point = [self._tx(temp_c), self._lx(l_um), self.sign * vgs, self.sign * vds]
-        names = ["temperature (C)", "log L (um)", "VGS (V)", "VDS (V)"]
+        natural = [temp_c, l_um, self.sign * vgs, self.sign * vds]
+        names = ["temperature (C)", "L (um)", "|VGS| (V)", "|VDS| (V)"]
+        for x, axis, name in zip(natural, [self.temp, self.l_um, self.vgs, self.vds], names):
+            _weights(axis, x, name)              # outside the grid fails in the query's own units
+        point = [self._tx(temp_c), self._lx(l_um), natural[2], natural[3]]
         out = {}
         for q in QUANTITIES:
             v = multilinear(self._grids[q], self._axes, point, names)
-            if q == "id":
-                v = math.exp(v) * abs(vds)
-            elif q == "gm":
+            if q in ("id", "gm"):
                 v = math.exp(v) * abs(vds)
             elif q == "gds":
                 v = math.exp(v)
