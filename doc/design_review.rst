@@ -1,0 +1,501 @@
+Design review table
+===================
+
+This table holds every finding of the project's design reviews and every fault we found while
+building, one row each. A row names the finding, the case that fails without the fix, the worst that
+case could do, the fix or the reason there is none, and the test or run that covers the finding in
+what is built now. A test is named by its path, a run by its command and date, and a finding that is
+not built yet by its row in ``signoff/pending``.
+
+The ids A1 to E5 are those of the design review of the architecture, sections A to E. E6 to E11
+number, in their order, the minor findings at the end of its section E. S1 to S3 are the three cases
+of the second review of the plan, found by reading, and W1 to W23 are what we found while building.
+Longer evidence for a row, its figures and the runs that made them, is in the note under
+``docs/findings/`` that the row names.
+
+Severity is high where the failing case could put a wrong figure into a signed-off library, its
+derates or a device table, medium where a check could pass a wrong figure or fail a right one or a
+budget is missed, and low where it costs time or clarity or meets a tool's limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 7 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A1 HCD age from the static on-state
+     - inv_1 with A high for 10 ns of 20 ns took 76-95 % of its NMOS age from the on-state at a VDS
+       of about 5 nV, so a tied-high input aged.
+     - high
+     - Eq. 9 counts only while VDS > VDSAT (``aging/rates.py``).
+     - ``tests/test_aged_checks.py``, ``tests/flow/test_aged_hand.py``
+   * - A2 Aged at least as slow as fresh at every point
+     - With inv_1's PMOS aged 50 mV and its NMOS fresh, cell_fall was faster at all 14 points
+       simulated, so the write would stop and leave an NBTI-dominated EOL library empty.
+     - medium
+     - The gate is each aged device's Idsat at VGS = VDS = VDD, at most the fresh one's
+       (``aging/drive.py``). Faster points stay in the library and stand in ``signoff/pending`` as
+       ``finding:faster:`` rows (``aging/compare.py``).
+     - ``tests/test_aged_checks.py``, ``tests/flow/test_aged_one_mechanism.py``, and the
+       ``make full`` build of 2026-12-20, where nor3_1, a2bb2oi_1 and mux2i_2 have listed faster
+       points.
+   * - A3 Derate ratios at near-zero or negative delays
+     - inv_1's cell_fall of 1.13 ps fresh and 8.48 ps aged made a late fall derate of 7.5, and other
+       shifts gave a negative early derate.
+     - high
+     - A ratio only where the fresh delay is at least max(2 ps, 10 % of the input slew), a
+       difference in ps below it, and no derate at or below 0 (``aging/derate.py``).
+     - ``tests/test_derate.py``, ``tests/flow/test_derate_second_sim.py``
+   * - A4 A Gray walk cannot give each input its share
+     - A cyclic Gray code toggles nor3_1's inputs 4:2:2 and leaves 000 once, so one NMOS took all
+       the switching HCD.
+     - high
+     - The stress bench walks an Eulerian circuit of the directed input cube (``aging/walk.py``).
+     - ``tests/test_walk.py``,
+       ``tests/flow/test_aged_hand.py::test_nor3_each_nmos_ages_only_on_its_own_gate_pin_rising_from_000``,
+       ``tests/flow/test_aged_stack.py`` (nor3_1's stacked PMOS against the hand NBTI figure, t_eff
+       +0.35 % and gate source +0.06 %)
+   * - A5 LUT id in log magnitude breaks at VDS = 0
+     - On nfet_01v8 a cubic in log10 of id gave -100 % at 25 mV, and the NaN of a log of zero passed
+       an "error > bound" test.
+     - high
+     - id is interpolated as log(id / VDS) in magnitudes, its limit at VDS = 0 extrapolated from the
+       first two nodes beyond 0 (``lut/table.py``). Evidence in
+       ``docs/findings/lut_vds_zero_limit.md``.
+     - ``tests/test_lut_table.py::test_id_is_exact_at_nodes_and_close_in_the_first_vds_interval``,
+       ``tests/flow/test_lut.py::test_first_vds_interval_case_within_5_percent``, and ``make luts``
+       of 2026-12-20 with every table within its bounds (``reports/luts.md``).
+   * - A6 Cache keyed on deck text and paths
+     - Taking the ci profile from 10 to 15 years rewrote the aged netlists under the same paths, and
+       the 10-year EOL library came back from the cache.
+     - high
+     - The key is the deck with every ``.include`` and ``.lib`` resolved to its bytes, the ngspice
+       version and ``.spiceinit`` (``spice/run.py``). A changed ngspice version was not tried, as
+       this machine has one.
+     - ``tests/flow/test_runner.py``
+   * - A7 Planted faults not caught by the named checks
+     - NBTI moved onto the NMOS and a halved stress window passed every named check, since signoff's
+       arcs check reads the same corrupted netlist.
+     - medium
+     - Each fault in ``signoff/aged.toml`` has its own command, ``make hand-checks`` for
+       ``nbti_on_nmos`` and ``half_period`` and ``make drive-gate`` for ``sign_flipped``.
+     - ``tests/flow/test_aged_hand.py`` (run by ``make hand-checks``), and
+       ``signoff run signoff/aged.toml`` of 2026-12-19, which caught all three (half_period t_eff
+       1.51e8 s against the hand calculation's 3.03e8 s).
+   * - A8 Aged corner and folder names differ
+     - The aged folder was named by ``{corner}`` and the corner by ``<profile>__<corner>``.
+     - low
+     - One name, ``<profile>__<corner>``, for the folder, the EOL library's operating conditions and
+       signoff's corner (``aging/flow.py``).
+     - No test of its own. ``signoff/aged.toml`` names the corner ``ci__tt_025C_1v80`` and reads the
+       EOL library by it.
+   * - A9 Derates do not scale slews
+     - OpenSTA's derates scale delays and not slews, so the fresh library with the derate Tcl does
+       not bound the EOL library on a path.
+     - medium
+     - No bound is claimed. ``bondbreak paths`` reports the fresh library with the derate Tcl
+       against ngspice on the aged netlists as an ungated figure (``timing/paths.py``).
+     - No test. ``make signoff`` and ``make paths`` of 2026-12-20 at commit 198bcec
+       (``reports/derate_ci_tt_025C_1v80.md``).
+   * - A10 Degenerate profiles
+     - Activity 0 gave an infinite bench period, and a signal probability of 0 or 1 walked through
+       zero-length holds.
+     - medium
+     - The profile reader rejects activity <= 0, signal probability outside (0, 1), years < 0 and S
+       >= 0, and the schedule rejects holds shorter than the edges, each naming the key.
+     - ``tests/test_profile.py``
+   * - B1 Characterisation cost
+     - The plan's cost was half the measured one, about 27.5 CPU-minutes a corner with one stop time
+       and a 1 ps step.
+     - medium
+     - Each point has its own stop time and largest step (``char/delay.py``), and a missed point is
+       retried alone, at most 3 times.
+     - ``tests/test_retry.py``, with the session count and wall time of the sample in
+       ``reports/fresh_tt_025C_1v80.md``.
+   * - B2 Stress bench grew with the bench period
+     - At activity 0.01 and 10 MHz the a2bb2oi_1 bench window is 40 us, about 22 GB.
+     - medium
+     - The bench simulates only the N 2^N edges, each a ramp and a 1 ns settle, and takes each hold
+       from one ``.op`` (``aging/stress.py``). An output not within 2 % of a rail at a window's end
+       fails the run.
+     - ``tests/test_stress_off.py::test_window_ends_driven_within_2_percent_and_floating_within_10_percent``
+       (the settle check)
+   * - B3 Whole-library cost
+     - 345 cells need about 5,300 sessions a corner, about 480 CPU-hours for three corners and three
+       profiles.
+     - medium
+     - Not built yet.
+     - Not built yet (``brief:distributed``).
+   * - B4 The first step did not fit one issue
+     - About 20 modules with their tests in one three-hour issue.
+     - low
+     - The order of work is one issue per capability, each ending in a runnable check.
+     - No test, as it concerns the order of work.
+   * - B5 Kit grid misses the between-point bound
+     - Bilinear interpolation between the kit's 7 x 7 points missed 5 % by about 3x on inv_1 and
+       inv_8 delay.
+     - medium
+     - Every kit interval is split once (13 x 13), every grid-cell centre is simulated, and a slew
+       interval whose centre misses 0.8 of the bound is split, at most 3 rounds (``char/cell.py``,
+       ``char/grid.py``).
+     - ``tests/test_grid.py``, ``tests/test_probe.py``, and ``make signoff``, whose own
+       between-point items pass.
+   * - C1 The plain netlist is not the view the kit's tables come from
+     - On the plain netlist the kit median was 11.77 % against the specification's 10 % bound for
+       extracted netlists.
+     - high
+     - The extracted netlist (``kit/extract.py``) is the default for characterisation, stress
+       benches, aged netlists, the drive gate and both chains, and ``signoff/fresh.toml`` sets
+       ``parasitics = "c"``. Runs in ``docs/findings/extracted_netlist.md``.
+     - ``tests/flow/test_extract.py``, ``tests/flow/test_aged_netlist_extracted.py``, and the runs
+       of 2026-12-19 (kit median 6.125 %, ``reports/fresh_tt_025C_1v80.md``).
+   * - C2 Committed derates compared with nothing
+     - Halving the HCD integral moved inv_1's late fall derate from 1.213 to 1.144, and no check
+       compared it with the committed sample.
+     - medium
+     - ``[[rebuilt]]`` entries in ``signoff/aged.toml`` for the derate ``.tcl`` and ``.csv`` and a
+       committed ledger sample, which ``make signoff`` writes before ``signoff run``.
+     - ``signoff run --only rebuilt signoff/aged.toml`` of 2026-12-19 failed both items with 2 %
+       changed in one committed derate ratio and one committed dVth. The review's halved integral
+       was not run again through the whole flow.
+   * - C3 Finding rows compared by key only
+     - The same mutation took inv_8 cell_fall from 9 faster points to 19 under unchanged keys, and
+       ``bondbreak age`` exited 0.
+     - medium
+     - ``bondbreak age`` compares each ``finding:`` row by its text as well as its key and fails on
+       any difference (``aging/compare.py::stale_rows``).
+     - ``tests/test_aged_checks.py::test_finding_rows_compared_by_their_text``, and the first
+       ``make age`` on the extracted netlists, 2026-12-19, which printed all five old rows as
+       differing and exited 1.
+   * - C4 The HCD age of a switching edge has no second simulation
+     - Under the halved integral only the DC-stress test failed.
+     - medium
+     - ngspice integrates Eq. 9's Rage over one falling edge of inv_1's NMOS with ``let`` vectors in
+       ``.control``, as ngspice 45 cannot read vth or vdsat in a B-source, and the Python integral
+       must agree within 2 %.
+     - ``tests/flow/test_hcd_second_sim.py`` (3.28172e-10 against 3.281766e-10 V^2 s on 2026-12-19,
+       and a ratio of 0.500007 with ``tests/faults/halved_integral.patch``)
+   * - C5 The between-point probe passes by a hair
+     - inv_1 cell_fall's worst probed centre was 0.998 of the bound.
+     - medium
+     - The probe refines slew rows until its worst centre is within 0.8 of the unchanged bound
+       (``char/grid.py::PROBE_SHARE``). New grids in ``docs/findings/probe_refinement.md``.
+     - ``tests/test_probe.py``
+   * - D1 CI's budget does not hold what is planned
+     - The 2-core sample run took 2737 s, and the planned additions would have made it about 3790 s.
+     - medium
+     - One pytest-xdist worker per core, a point's value independent of its session, the zero-shift
+       twin at candidate points alone, and CI's sample inv_1, a2bb2oi_1 and mux2i_2. Corners are
+       judged by the full run. Figures in ``docs/findings/ci_budget.md``.
+     - ``tests/flow/test_session_independence.py``,
+       ``tests/test_aged_checks.py::test_the_twin_is_needed_at_the_candidates_alone``,
+       ``tests/flow/test_aged_one_mechanism.py::test_the_twin_runs_at_the_candidates_alone_with_a_whole_grid_runs_values``,
+       and ``make age SAMPLE=ci`` of 2026-12-20.
+   * - D2 CharLib gets no delay through PySpice's subprocess simulator
+     - PySpice 1.5's subprocess simulator returns the raw file without ``.meas`` values, so inv_1's
+       first delay trial fails.
+     - low
+     - CharLib runs in its own environment through ``bondbreak.charlib.launch``, each deck run
+       unchanged by ``ngspice -b`` and its ``.meas`` values handed back (``charlib/meas.py``,
+       ``spice/rawfile.py``). Evidence in ``docs/findings/charlib_route.md``.
+     - ``tests/test_charlib_adapter.py``, with the route printed in
+       ``reports/charlib_tt_025C_1v80.md``.
+   * - D3 CharLib floats the cells' wells
+     - VNB and VPB share the floating node ``wfloat0`` in every delay deck.
+     - medium
+     - A wrapper per cell ties VPB to VPWR and VNB to VGND, and ``bondbreak charlib compare`` fails
+       on a port on a ``wfloat`` node (``charlib/compare.py::check_decks``).
+     - ``tests/test_charlib_compare.py::test_the_fixture_decks_pass_d3_and_d4``,
+       ``tests/test_charlib_compare.py::test_a_deck_that_breaks_d3_or_d4_fails``,
+       ``tests/test_charlib_adapter.py::test_wrapper_ties_each_well_to_its_supply``
+   * - D4 CharLib's slew is the whole ramp
+     - CharLib's 20-80 % input time is 0.6 of ours at one index_1, which would put inv_1's cell_rise
+       25 % apart.
+     - medium
+     - CharLib is given index_1 / 0.6 and its index_1 is relabelled on reading
+       (``charlib/config.py::RAMP_SHARE``), and every delay deck's ramp is checked.
+     - ``tests/test_charlib_compare.py::test_one_charlib_ramp_is_the_kit_slew_over_0_6``,
+       ``tests/test_charlib_compare.py::test_a_deck_that_breaks_d3_or_d4_fails``,
+       ``tests/test_charlib_compare.py::test_one_difference_by_hand_from_the_two_files``
+   * - D5 LUT floors of 1 nA and 1 uS leave weak inversion unjudged
+     - An id error of 50 pA on 34 pA (147 %) would pass under the 1 nA floor.
+     - medium
+     - id and gm are judged 5 % relative down to 1 pA and 1 nS, read from the device's own
+       ``@m[...]`` (``lut/check.py``).
+     - ``tests/test_lut_table.py::test_floors_just_past_each_limit``,
+       ``tests/test_lut_table.py::test_points_under_the_floors_are_not_judged``, and ``make luts``
+       of 2026-12-20 (counts in ``docs/findings/lut_grids.md``).
+   * - D6 A PMOS's id is positive in ngspice
+     - pfet_01v8's ``@m[id]`` is +1.134e-5 A at VGS = VDS = -0.9 V, so log(id / VDS) is NaN at every
+       PMOS point.
+     - medium
+     - The table file states its sign convention (``lut/build.py::SIGN_CONVENTION``), and a PMOS is
+       queried with signed voltages and held as magnitudes.
+     - ``tests/flow/test_lut.py::test_vth_vdsat_and_the_sign_of_id_on_a_pmos``
+   * - D7 CharLib's run time and groups differ from ours by construction
+     - CharLib's pool ignores taskset and it writes no ``when`` or second unate group, so a test
+       failing on any missing group fails on every a2bb2oi_1 ``when`` group.
+     - low
+     - ``make charlib`` times both tools at one job each on one core, and the comparison covers
+       CharLib's groups and lists ours that it lacks (``charlib/compare.py``).
+     - ``tests/test_charlib_compare.py::test_our_extra_groups_are_listed``,
+       ``tests/test_charlib_compare.py::test_split_senses_match_by_the_larger_mean_delay_either_order``,
+       and the run times of 2026-12-20 in ``reports/charlib_tt_025C_1v80.md``.
+   * - E1 Accelerated stress data cannot reach the fit
+     - The device tables stop at 1.8 V, so Table 1's first row fails, and a 10 mV Vth error at P =
+       20 is 1.49x in Rage.
+     - high
+     - Not built yet. The plan runs one batched ``.op`` session a device at each row's W, L, T and
+       bias.
+     - Not built yet (``brief:fit:chapter-table-1``).
+   * - E2 A fit of typical data writes a fragment no profile loads
+     - Data stopping before the knee leave P2, n2 and S unidentifiable, while the profile reader
+       requires every key.
+     - medium
+     - Not built yet. The plan allows a one-slope profile as an upper bound, said in the EOL header,
+       and flags a mission beyond the data.
+     - Not built yet (``brief:fit:synthetic``).
+   * - E3 The Table 1 fits would compare parameter counts
+     - The AGE_ED fit with Eq. 11 has 7 parameters on 7 points, a zero residual by construction.
+     - medium
+     - Not built yet. The plan fits one slope to both, with residuals, degrees of freedom and
+       leave-one-out residuals as figures.
+     - Not built yet (``brief:fit:chapter-table-1``).
+   * - E4 Pooled Kendall's tau does not decide the finding
+     - Pooled tau(ISUB/ID, dVTH0) is -0.24, while within each VDS the ISUB/ID order is exactly
+       reversed.
+     - medium
+     - Not built yet. The plan checks the finding per VDS, with a shuffled copy that must fail.
+     - Not built yet (``brief:fit:chapter-table-1``).
+   * - E5 The study's P = 1, 2, 20 columns would measure the unit of a
+     - Switching P at fixed a multiplies Rage by 222x at 1.35 V overdrive for P = 20.
+     - medium
+     - Not built yet. The plan sets a_P = a (VDD - Vth)^(P0 - P), the same DC rate at VGS = VDS =
+       VDD for every P.
+     - Not built yet (``brief:driver-study``).
+   * - E6 The driver chain is a single ramp
+     - A single ramp gives the main NMOS no falling output, and ADF scales with T.
+     - low
+     - Not built yet. The plan drives a pulse with both edges and T = 2 / (activity x clock).
+     - Not built yet (``brief:driver-study``).
+   * - E7 The VGS ratio and duty factor have no hand check
+     - Both figures of the study would be compared with nothing.
+     - low
+     - Not built yet. The plan checks both on a hand waveform.
+     - Not built yet (``brief:driver-study``).
+   * - E8 The study's report has no error histogram
+     - The report would give the study's errors without their spread.
+     - low
+     - Not built yet. The plan adds an error histogram to the report.
+     - Not built yet (``brief:driver-study``).
+   * - E9 The driver finding on the PMOS says nothing
+     - Every inverter's PMOS has the same NBTI stress, 41.35 mV at ci.
+     - low
+     - Not built yet. The plan states the finding on the NMOS loss.
+     - Not built yet (``brief:driver-study``).
+   * - E10 CI has no pfet_01v8_hvt table
+     - CI builds the device tables of nfet_01v8 and pfet_01v8 only, and the study's second method
+       needs pfet_01v8_hvt.
+     - low
+     - Not built yet. The plan has CI build pfet_01v8_hvt.
+     - Not built yet (``brief:driver-study``).
+   * - E11 The budget table predates the 2330 s run
+     - The plan's budget table was not restated from the 2330 s CI run.
+     - low
+     - Not built yet for the study. The README's budget (section "CI") gives the 2330 s run.
+     - Not built yet (``brief:driver-study``).
+   * - S1 HCD age ignores signal_probability on multi-input cells
+     - The Eulerian walk gives each side state of nor3_1 an equal share of A's edges (25 % discharge
+       the output) where inputs at probability 0.1 give 81 %, so A's NMOS AGE is 3.24x too low.
+     - high
+     - Each edge's age, stress time and duration count 2^(N-1) times its side state's probability,
+       and the holds share the rest of the period (``aging/walk.py``, ``aging/ledger.py``). nor3_1
+       is not in the library yet (``brief:cell:nor3_1``).
+     - ``tests/test_walk.py``, ``tests/flow/test_aged_hand.py``
+   * - S2 An early derate above 1
+     - An early derate above 1 assumes every instance aged at least as much as the profile and hides
+       hold violations. Every least ratio of the inverters in the ci run was above 1 (1.010 to
+       1.045).
+     - high
+     - ``-early`` is min(1, least ratio), and the ``.csv`` keeps the measured least ratio
+       (``aging/derate.py``).
+     - ``tests/test_derate.py::test_early_derate_is_at_most_one_when_every_ratio_is_above_one``
+   * - S3 asinh(id / 1 nA) misses the first VDS interval
+     - A cubic in asinh(id / 1 nA) gives 0.450 uA at 5 mV where ngspice gives 6.154 uA, -93 % (one
+       ngspice run of 2026-12-19).
+     - high
+     - log(id / VDS) is interpolated, its limit at VDS = 0 extrapolated from the nodes at 25 and 50
+       mV, and the table gives id at 5 mV within 1 % of the case's deck. Evidence in
+       ``docs/findings/lut_vds_zero_limit.md``.
+     - ``tests/flow/test_lut.py::test_first_vds_interval_case_within_5_percent`` (bound 5 %) on the
+       deck ``tests/cases/lut_first_vds_interval.sp``
+   * - W1 ngspice runs two OpenMP threads per process
+     - With more runs than cores the spinning threads stalled a clean CI run on two cores, an inv_1
+       session of about 16 s still running after 12 minutes.
+     - medium
+     - Every ``.spiceinit`` that ``spice/run.py`` writes ends in ``set num_threads=1``.
+     - ``tests/flow/test_runner.py::test_every_run_asks_ngspice_for_one_thread``
+   * - W2 A point's value depended on its session
+     - The zero-shift twin's noise measured only the aged netlist's extra nodes, and a point moved
+       by up to 0.035 ps with the other points of its session, as its stop time and step came from
+       the point before.
+     - medium
+     - Stop times and largest steps come from the spans at the grid's four corners, measured at the
+       start of every fresh session, and the aged and twin runs take the fresh spans
+       (``char/delay.py``). Figures in ``docs/findings/twin_noise_sessions.md``.
+     - ``tests/flow/test_session_independence.py``, and ``make age SAMPLE=ci`` of 2026-12-20 (twin
+       noise 0 to 0.0012 ps).
+   * - W3 The library has no ``when``
+     - Each table point holds the slowest side state, so OpenSTA timed mux2i_2's ``S`` path up to
+       +157.80 % too slowly (``bondbreak paths``, 2026-12-20).
+     - medium
+     - A non-unate input is written as a ``positive_unate`` and a ``negative_unate`` group, and a
+       multi-state arc gets one group per state with ``when`` and ``sdf_cond`` beside its
+       unconditional group (``char/arcs.py``, ``char/cell.py::_assemble``, ``liberty/writer.py``).
+       Figures in ``docs/findings/mux2i_2_when_groups.md``.
+     - ``tests/test_arcs.py``, ``tests/test_probe.py``, ``tests/test_writer.py``,
+       ``tests/test_reader.py``, ``tests/test_paths_gate.py``, and ``make left-out`` of 2026-12-20.
+   * - W4 nor3_1's timed paths miss at the largest slew
+     - The chain through nor3_1 A misses the 10 % gate at 1.5 ns and 0.5 fF, rise input, by +11.33 %
+       fresh.
+     - medium
+     - Not fixed. nor3_1's output under a slow input is no ramp, which NLDM tables do not carry, so
+       nor3_1 is left out (``brief:cell:nor3_1``).
+     - ``make left-out`` of 2026-12-20 and a per-stage probe, figures in
+       ``docs/findings/nor3_1_chain.md``.
+   * - W5 The fresh report took the fastest side state as its reference
+     - A mux2i_2 ``S`` item read 131 % off while signoff passed it.
+     - low
+     - The report compares the table with the slowest value, as signoff does
+       (``report/fresh.py::arc_errors``).
+     - ``tests/test_report_fresh.py::test_the_slowest_side_state_is_the_reference_in_either_order``
+   * - W6 Pin capacitance from one side state
+     - nor3_1 ``B`` is 1.78 to 2.76 fF over its states (probe of 2026-12-20), and the first
+       sensitising state alone was measured.
+     - high
+     - Each input is measured in every side state that sensitises its arc, and each edge takes the
+       largest (``char/pincap.py::largest``).
+     - ``tests/test_char_failures.py``, ``tests/flow/test_pincap_second_method.py``
+   * - W7 A floating stack node keeps its last edge's charge
+     - nor3_1's node between the A and B PMOS floats in state 101 entered from 100, while the hold's
+       stress comes from one ``.op``.
+     - medium
+     - Open, as ``miss:hold-floating-stack-node`` in ``signoff/pending``.
+     - ``tests/flow/test_aged_stack.py::test_each_hold_stress_matches_the_settled_end_of_every_window_entering_it``,
+       kept as a listed miss.
+   * - W8 ``stress.parse_ops`` kept the last of two values
+     - A vector or state printed twice took its last value without a word.
+     - medium
+     - A vector or state printed twice fails.
+     - ``tests/flow/test_aged_stack.py::test_op_log_with_a_vector_printed_twice_in_one_state_fails``,
+       ``tests/flow/test_aged_stack.py::test_op_log_with_a_state_printed_twice_fails``
+   * - W9 The device's gds is not the limit of id / VDS at VDS = 0
+     - With the plan's limit nfet_01v8's id missed the first VDS interval at unseen points, 1.874 of
+       the bound at VDS 3.1 mV.
+     - medium
+     - The limit is extrapolated from the first two nodes beyond 0 (``lut/table.py``), and the
+       plan's limit is the planted fault ``lut_gds_limit``. Figures in
+       ``docs/findings/lut_vds_zero_limit.md``.
+     - ``tests/faults/lut_gds_limit.patch`` in ``signoff/ci_devices.toml`` and
+       ``signoff/devices.toml``, where the spec row ``nfet_01v8_id`` must fail, and does.
+   * - W10 The device tables' first grids missed at unseen points
+     - nfet_g5v0d10v5's id missed by 4.95 of its bound at VDS 26 mV with 0.1 V steps from 0.
+     - medium
+     - 12.5 mV VDS steps to 0.25 V on the 5 V devices, temperature in 1/T on nodes at most 15 C
+       apart, and L in 1/L on nodes at most 1.06 apart in ratio (``lut/devices.py``,
+       ``lut/table.py``). Figures in ``docs/findings/lut_grids.md``.
+     - ``make luts`` of 2026-12-20, worst share of the bound 0.674 (``reports/luts.md``).
+   * - W11 ``abc -liberty`` does not map with these libraries
+     - ABC's &nf crashes without a buffer and a two-input gate in the library.
+     - low
+     - Open (``brief:yosys-abc-mapping``). ``abc -g`` with a techmap to the library's cells stands
+       in (``synth/map.tcl``).
+     - ``tests/flow/test_timing_tools.py``
+   * - W12 The probe split slew intervals only
+     - inv_8 at ss_100C_1v60 and ff_n40C_1v95 still missed after 3 rounds, the bend lying along the
+       load.
+     - medium
+     - A miss in a slew interval that an earlier round made splits that grid cell's load interval
+       too (``char/cell.py::_load_intervals_to_split``). Figures in
+       ``docs/findings/probe_refinement.md``.
+     - ``tests/test_probe.py::test_a_miss_in_a_slew_interval_the_probe_made_splits_its_load_interval_too``,
+       and ``bondbreak char --cells sky130_fd_sc_hd__inv_8`` at each corner, 2026-12-20.
+   * - W13 The kit's ss and ff tables lie further from ngspice
+     - The kit median is 14.60 % at ss and 14.97 % at ff against the 10 % bound, while signoff's
+       arcs check passes there.
+     - medium
+     - Open. Both corners are left out (``brief:corner:ss_100C_1v60``,
+       ``brief:corner:ff_n40C_1v95``), and nothing was changed to bring them in. Figures in
+       ``docs/findings/ss_ff_corner_models.md``.
+     - ``make left-out-corners`` of 2026-12-20 at commit 6d2d433.
+   * - W14 signoff does not simulate ``three_state_disable``
+     - A wrong disable table would pass signoff.
+     - high
+     - The disable definition is the project's own (``spice/decks/disable.sp``), checked on a switch
+       stage by hand and on ebufn_2 against a deck written apart. Figures in
+       ``docs/findings/ebufn_2_three_state.md``.
+     - ``tests/flow/test_tristate_hand.py``, run of 2026-12-20.
+   * - W15 R_PULL sets the disable delay
+     - Against 1 Mohm the delay is mostly R x C, and against 10 kohm ebufn_2 cannot hold Z near A's
+       level before the edge.
+     - medium
+     - 100 kohm chosen (``char/tristate.py``). Not compared with the kit, as signoff's reference
+       check takes no disable table.
+     - ``tests/flow/test_tristate_hand.py::test_ebufn_2_is_not_driven_to_a_against_10_kohm_but_is_against_r_pull``
+   * - W16 OpenSTA warns on a disable group without transitions
+     - signoff's liberty check warned on the first ebufn_2 library (2026-12-20).
+     - low
+     - The disable group's transition tables hold the time Z takes from 10 % to 30 % of VDD through
+       R_PULL (``char/cell.py``, ``char/tristate.py``). No 20-80 % transition of a released output
+       is claimed.
+     - No test of its own. signoff's liberty check in ``signoff run`` on the fresh and the aged
+       library with ebufn_2, SIGNOFF PASS on 2026-12-20 (``brief:cell:ebufn_2``).
+   * - W17 ebufn_2's Z floats in the stress bench's holds
+     - With TE_B = 1 one ``.op`` does not define the output devices' bias in a hold.
+     - high
+     - A keeper holds Z at 0 and then at VDD in the off holds, weighted by the probability that Z
+       was last driven to 1, and an off output is held to 10 % of VDD at a window's end
+       (``aging/stress.py``, ``spice/decks/stress.sp``).
+     - ``tests/test_stress_off.py``
+   * - W18 Ageing makes ebufn_2's disable faster
+     - The aged cell_fall (1 -> Z) is faster at 166 points, by up to 54.2 ps (run of 2026-12-20).
+     - low
+     - A finding row in ``signoff/pending`` and not an accuracy miss (design review A2).
+     - ``bondbreak age`` with the ``finding:faster:`` rows of ebufn_2 in ``signoff/pending``, run of
+       2026-12-20.
+   * - W19 Whether OpenSTA derates three-state arcs
+     - Had ``set_timing_derate -cell_delay`` passed over three-state arcs, ebufn_2's enable and
+       disable would stay fresh under the derate Tcl.
+     - medium
+     - None needed. OpenSTA scales them.
+     - OpenSTA 3.1 on a path into ebufn_2's TE_B, 2026-12-20, where a late derate of 2 doubled each
+       enable and disable arrival.
+   * - W20 The kit-header reader failed on ebufn_2
+     - The kit's disable transitions are ``scalar`` tables without axes.
+     - low
+     - A ``scalar`` table is passed over, and any other table without axes still fails
+       (``kit/header.py``).
+     - ``tests/flow/test_tristate_hand.py``, which reads ebufn_2's header.
+   * - W21 ebufn_2's tables lie further from the kit's
+     - A -> Z cell_fall is 14.1 % and enable cell_fall 14.8 % from the kit, while signoff's arcs
+       check passes every ebufn_2 table.
+     - medium
+     - Not explained and not looked into further.
+     - signoff's reference CSV of the ebufn_2-only library, 2026-12-20, figures in
+       ``docs/findings/ebufn_2_three_state.md``.
+   * - W22 OpenSTA adds a three-state output's own capacitance to its net
+     - The timed path through ebufn_2 misses by up to +29.07 %.
+     - high
+     - ebufn_2 is left out, as no one set of tables satisfies both signoff and OpenSTA
+       (``brief:cell:ebufn_2``, a reason starting ``tool:``).
+     - The run of 2026-12-20 and scratch copies of the library, figures in
+       ``docs/findings/ebufn_2_three_state.md``.
+   * - W23 The stress bench ran once per timing corner
+     - A second corner would have aged its netlists by other shifts than the mission's.
+     - high
+     - The benches run once at the profile's supply and temperature on the kit's typical section,
+       and each corner's aged netlists carry the same shifts (``aging/flow.py``, MISSION_SECTION).
+     - ``tests/flow/test_corners.py``
