@@ -1,15 +1,3 @@
-"""`bondbreak lut build | query | check | report`: the device tables from sweep to report.
-
-build: each device's table (lut/build.py) in OUT/<device>.npz, its pygmid exports in
-OUT/gmid/<device>_<T>C.mat, and OUT/build.json (time, points and points per second of each).
-check: each table at its unseen points against direct runs (lut/check.py), OUT/check.json, and one
-line a device and quantity; exit 1 when a table misses (the accuracy gate; a device that misses is
-left out and named in signoff/pending with its error). With --figures (the bench command of
-signoff/devices.toml) it prints each worst share of the bound as `DEVICE_QUANTITY_share = value` and
-leaves the verdict to signoff's spec rows, exiting 0 when every figure was measured.
-report: reports/luts.md from build.json and check.json, naming its run.
-"""
-
 from __future__ import annotations
 
 import json
@@ -18,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from ..jobs import run_all
+from ..jobs import default_jobs, run_all
 from . import check as chk
 from .build import build
 from .devices import DEVICES, EXPORT_TEMPS_C, device
@@ -54,20 +42,25 @@ def cmd_build(args, kit, section: str) -> int:
                     "points_per_s": round(h["points"] / h["build_s"]) if h["simulated"] else None,
                     "simulated": h["simulated"], "gmid": mats}
         return run
-    got = run_all({n: task(n) for n in names}, args.jobs, desc="device tables")
+
+    jobs = args.jobs or default_jobs()
+    got = run_all({n: task(n) for n in names}, jobs, desc="device tables")
     summary = {"devices": {n: got[n] for n in names}, "jobs": args.jobs, "wall_s": round(time.time() - t0, 1),
                "command": "bondbreak lut build " + " ".join(names)}
+
     old = out / "build.json"
     if old.exists():   # a build of some devices keeps the figures of the others
         earlier = json.loads(old.read_text()).get("devices", {})
         summary["devices"] = {**{k: v for k, v in earlier.items() if k not in names}, **summary["devices"]}
     old.write_text(json.dumps(summary, indent=1))
+
     for n in names:
         g = got[n]
         print(f"{n}: {g['points']} points, sweeps {g['sweep_s']} s "
               f"({g['points_per_s']} points/s{'' if g['simulated'] else ', from the cache'}), "
               f"with exports {g['wall_s']} s")
-    print(f"wrote {len(names)} tables in {out} ({summary['wall_s']} s at {args.jobs or 'all'} jobs)")
+    print(f"wrote {len(names)} tables in {out} "
+          f"({summary['wall_s']} s at {jobs} job{'' if jobs == 1 else 's'})")
     return 0
 
 
@@ -108,6 +101,7 @@ def cmd_check(args, kit, section: str) -> int:
                           args.points, header=args.header, netlist=args.netlist)
             return r, round(time.time() - t, 1)
         return run
+
     got = run_all({n: task(n) for n in names}, args.jobs, desc="unseen points")
     result = {"points": args.points, "seed": chk.SEED, "devices": {}}
     missed = []
@@ -131,10 +125,12 @@ def cmd_check(args, kit, section: str) -> int:
             if w.share > 1.0:
                 missed.append(f"{n} {q} ({w.share:.3f} of the bound{where})")
         result["devices"][n] = entry
+
     path = out / "check.json"
     old = json.loads(path.read_text()).get("devices", {}) if path.exists() else {}
     result["devices"] = {**{k: v for k, v in old.items() if k not in names}, **result["devices"]}
     path.write_text(json.dumps(result, indent=1))
+
     if missed:
         print("bondbreak lut check: tables miss at unseen points: " + "; ".join(missed), file=sys.stderr)
         # with --figures, signoff's spec rows judge the printed figures (signoff/devices.toml)
