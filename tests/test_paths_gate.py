@@ -105,6 +105,16 @@ def test_settle_figures_take_the_largest_in_both_orders():
         paths.settle_figures({})
 
 
+def test_settle_figures_leave_out_the_kit_reference():
+    ours = {"rise": {"ns": 0.5, "slew_ns": 0.1}, "fall": {"ns": 0.3, "slew_ns": 0.4}}
+    kit = {"rise": {"ns": 0.9, "slew_ns": 0.7}, "fall": {"ns": 0.2, "slew_ns": 0.1}}
+    cases = {"fresh": {"gated": True}, "kit": {"gated": False, "reference": True}}
+    assert paths.settle_figures({"fresh": ours, "kit": kit}, cases) == (0.5, 0.4)
+    assert paths.settle_figures({"kit": kit, "fresh": ours}, cases) == (0.5, 0.4)
+    with pytest.raises(ValueError):
+        paths.settle_figures({"kit": kit}, cases)
+
+
 CLASSES_LIB = Path(__file__).parent / "cases" / "classes_five_cells.lib"
 
 

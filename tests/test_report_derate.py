@@ -67,6 +67,10 @@ def _paths(build, failed=(), drop=0):
             _case(build, point, "fresh_derate", f"fresh/{CORNER}.lib",
                   str(build / "derate" / f"{NAME}.tcl"), False, (0.132, 0.112), (0.120, 0.100),
                   (10.0, 12.0), "fall")]
+    # the kit's Liberty on the fresh case's ngspice run: 111/100 -> +11 % (beyond the bound, not
+    # gated), 93/100 -> -7 %
+    entries += [_case(build, point, "kit", f"sky130_fd_sc_hd__{CORNER}.lib", "", False,
+                      (0.111, 0.093), (0.100, 0.100), (11.0, -7.0), "rise") for point in POINTS]
     return {"bound_pct": 10.0, "profile_point": {"slew_ns": 0.1, "load_pf": 0.01},
             "cells": [CELL], "not_run": {"nor3_A": ["sky130_fd_sc_hd__nor3_1"]},
             "chains": {"inv2": {"cells": [CELL], "output_edge": {"rise": "rise", "fall": "fall"},
@@ -98,6 +102,10 @@ def test_report_holds_hand_computed_path_error(tmp_path):
     assert ("| inv2 | max_slew_min_load | (0.1 ns, 0.001 pF) | fresh | fresh | extracted netlists | "
             "105.000 | 98.000 | 100.000 | 100.000 | +5.00 | -2.00 | +5.00 (rise) | within |") in text
     assert "the worst -10.00 % (inv2, profile, eol, rise input)" in text
+    # the kit's error beside ours, per chain and point; the kit's +11 % gates nothing
+    assert "| inv2 | max_slew_min_load | (0.1 ns, 0.001 pF) | +5.00 | -2.00 | +11.00 | -7.00 |" in text
+    assert "| kit | kit's own | extracted netlists | 111.000 | 93.000 | 100.000 | 100.000 | +11.00 | " \
+           "-7.00 | +11.00 (rise) | figure |" in text
     assert "- nor3_A: not part of this run (nor3_1 not characterised)" in text
     assert ("| fall | 0.9800 at (0.01 ns, 0.001 pF) | 1.1000 at (0.01 ns, 0.01 pF) | 1.0400 | 3 "
             "| 1 (worst 3.00 ps) | 0.980000 | 1.100000 |") in text
@@ -147,3 +155,21 @@ def test_path_error_disagreeing_with_its_delays_fails(tmp_path):
     with pytest.raises(ReportInputError, match=r"paths\[3\] \(inv2 min_slew_min_load fresh\)"
                                                r"\.error_pct\.fall: -2.5"):
         write_derate_report(build, PROFILE, CORNER, out, "run")
+
+
+def test_kit_case_on_another_library_or_gated_fails(tmp_path):
+    build, out = _inputs(tmp_path)
+    p = build / "paths" / f"{NAME}.json"
+    data = json.loads(p.read_text())
+    kit = next(i for i, e in enumerate(data["paths"]) if e["case"] == "kit")
+    data["paths"][kit]["lib"] = str(build / "lib" / "fresh" / f"{CORNER}.lib")
+    p.write_text(json.dumps(data))
+    with pytest.raises(ReportInputError, match=rf"paths\[{kit}\].*kit\)\.lib: .*not lib/sky130_fd_sc_hd__{CORNER}\.lib"):
+        write_derate_report(build, PROFILE, CORNER, out, "run")
+    data = json.loads(p.read_text())
+    data["paths"][kit]["lib"] = f"/kit/lib/sky130_fd_sc_hd__{CORNER}.lib"
+    data["paths"][kit]["gated"] = True
+    p.write_text(json.dumps(data))
+    with pytest.raises(ReportInputError, match=r"gated: True; the kit case is a figure, not gated"):
+        write_derate_report(build, PROFILE, CORNER, out, "run")
+    assert not out.parent.exists()

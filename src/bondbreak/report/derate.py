@@ -42,8 +42,8 @@ CSV_COLUMNS = ("cell", "arc", "edge", "least_ratio", "least_at_slew_ns", "least_
                "points_below_floor", "below_floor_worst_diff_ps", "ratio_at_profile",
                "early_derate", "late_derate", "aged_points_not_on_fresh_grid")
 BELOW_FLOOR = "below floor"      # ratio_at_profile where the fresh delay is below the floor there
-CASES = ("fresh", "eol", "fresh_derate")
-GATED = {"fresh": True, "eol": True, "fresh_derate": False}
+CASES = ("fresh", "eol", "fresh_derate", "kit")
+GATED = {"fresh": True, "eol": True, "fresh_derate": False, "kit": False}
 EDGES = ("rise", "fall")
 TABLE_OF = {edge: table for table, edge in EDGE_OF.items()}   # rise -> cell_rise
 RATIO_TOL = 1e-6        # the CSV and the Tcl print ratios with 6 decimals
@@ -255,7 +255,7 @@ class PathCase:
     point: str
     slew_ns: float
     load_pf: float
-    name: str               # the case: fresh, eol or fresh_derate
+    name: str               # the case: fresh, eol, fresh_derate or kit
     lib: str
     derate: str
     gated: bool
@@ -329,7 +329,8 @@ def _read_chains(data: dict, w: str) -> dict:
 
 def _read_entry(c, at: str, chains: dict, corner: str, name: str) -> PathCase:
     libs = {"fresh": ("lib", "fresh", f"{corner}.lib"), "eol": ("lib", "eol", f"{name}.lib"),
-            "fresh_derate": ("lib", "fresh", f"{corner}.lib")}
+            "fresh_derate": ("lib", "fresh", f"{corner}.lib"),
+            "kit": ("lib", f"sky130_fd_sc_hd__{corner}.lib")}
     chain = _text(_get(c, "chain", at), f"{at}.chain")
     point = _text(_get(c, "point", at), f"{at}.point")
     case = _text(_get(c, "case", at), f"{at}.case")
@@ -483,7 +484,8 @@ def _derate_rows(rows: list[ArcDerate]) -> list[list[str]]:
 def _path_rows(paths: Paths) -> list[list[str]]:
     out = []
     for c in paths.entries:
-        lib = "fresh" if c.name == "fresh" else "EOL" if c.name == "eol" else "fresh + derate Tcl"
+        lib = {"fresh": "fresh", "eol": "EOL", "fresh_derate": "fresh + derate Tcl",
+               "kit": "kit's own"}[c.name]
         if c.gated:
             gate = f"{'within' if abs(c.worst_pct) <= paths.bound_pct else '**beyond**'}"
         else:
@@ -493,6 +495,19 @@ def _path_rows(paths: Paths) -> list[list[str]]:
                     f"{c.ngspice_ns['rise'] * 1e3:.3f}", f"{c.ngspice_ns['fall'] * 1e3:.3f}",
                     f"{c.error_pct['rise']:+.2f}", f"{c.error_pct['fall']:+.2f}",
                     f"{c.worst_pct:+.2f} ({c.worst_edge})", gate])
+    return out
+
+
+def _kit_rows(paths: Paths) -> list[list[str]]:
+    """Per chain and point, the fresh case's errors beside the kit case's."""
+    of = {(c.chain, c.point, c.name): c for c in paths.entries}
+    out = []
+    for ch in paths.chains:
+        for p in POINTS:
+            ours, kit = of[(ch, p, "fresh")], of[(ch, p, "kit")]
+            out.append([ch, p, _at(ours.slew_ns, ours.load_pf),
+                        f"{ours.error_pct['rise']:+.2f}", f"{ours.error_pct['fall']:+.2f}",
+                        f"{kit.error_pct['rise']:+.2f}", f"{kit.error_pct['fall']:+.2f}"])
     return out
 
 
@@ -602,6 +617,13 @@ def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, 
            f"`{tcl_path.name}` against ngspice on the aged netlists, is reported as a figure and is not "
            f"claimed as a bound: set_timing_derate scales cell delays and does not scale slews. Rise "
            f"and fall name the input edge."]
+    md += ["", "### The kit's tables on the same chains", "",
+           "The kit case times each chain with the kit's own Liberty of this corner (OpenSTA, the same "
+           "slews and loads) against the same ngspice run as the fresh case. It gates nothing. Where "
+           "the kit's tables miss by about as much as ours, the miss is the NLDM model's; where only "
+           "ours miss, it is ours.", ""]
+    md += _md_table(["chain", "point", "slew, load", "ours rise (%)", "ours fall (%)", "kit rise (%)",
+                     "kit fall (%)"], _kit_rows(paths))
 
     md += ["", "## Aged / fresh, every point above the floor", "",
            "From the two Liberty files: one panel per table (cell_rise, cell_fall), cells overlaid "

@@ -93,9 +93,12 @@ def chain_points(ch, fresh_tables: dict, fresh_lib: Path, slew_ns: float, load_p
             "max_slew_max_load": (s[1], l[1])}
 
 
-def settle_figures(sta: dict) -> tuple:
+def settle_figures(sta: dict, cases: dict | None = None) -> tuple:
     """(arrival ns, output transition ns): the largest of OpenSTA's over the cases and edges of one
-    point ({case: {edge: {"ns", "slew_ns", ...}}}), from which the deck takes its edge times."""
+    point ({case: {edge: {"ns", "slew_ns", ...}}}), from which the deck takes its edge times. A case
+    marked `reference` in `cases` (the kit's own Liberty) is left out, so that it never moves our
+    decks."""
+    sta = {n: v for n, v in sta.items() if not (cases or {}).get(n, {}).get("reference")}
     if not sta or not all(sta.values()):
         raise ValueError("no OpenSTA figure to set the edge times from")
     return (max(x["ns"] for v in sta.values() for x in v.values()),
@@ -150,7 +153,7 @@ def time_paths(chains, cases: dict, kit, corner, header_attrs, fresh_tables: dic
                                "error": str(err).splitlines()[0]})
                 continue
             timed[(ch.name, point)] = sta
-            spice_points.append(chain_mod.Point(point, s, l, *settle_figures(sta)))
+            spice_points.append(chain_mod.Point(point, s, l, *settle_figures(sta, cases)))
         if not spice_points:
             continue
         for c in cases.values():
@@ -195,8 +198,10 @@ def time_paths(chains, cases: dict, kit, corner, header_attrs, fresh_tables: dic
                     "sta_slew_ns": {e: sta[e]["slew_ns"] for e in chain_mod.EDGES},
                     "ngspice_ns": sp, "error_pct": errs, "worst_edge": edge, "worst_pct": w})
     summary = {}
-    for label, sel in (("gated", True), ("not_gated", False)):
-        w = worst_entry([e for e in entries if e["gated"] is sel])
+    picks = [("gated", lambda e: e["gated"])] + [
+        (n, lambda e, n=n: e["case"] == n) for n, c in cases.items() if not c["gated"]]
+    for label, sel in picks:
+        w = worst_entry([e for e in entries if sel(e)])
         if w is not None:
             summary[label] = {k: w[k] for k in ("chain", "point", "case", "worst_edge", "worst_pct")}
     data = {"bound_pct": GATE_PCT, "profile_point": {"slew_ns": slew_ns, "load_pf": load_pf},
@@ -312,6 +317,10 @@ def run_for_profile(prof, build: Path, cells: list, jobs: int | None = None) -> 
                              "netset": "aged", "netlists": "aged netlists", "gated": False,
                              "derate": derate_tcl},
         }
+        # the kit's own tables against the same ngspice run as the fresh case: whether a miss is
+        # the NLDM model's or ours
+        cases["kit"] = {**cases["fresh"], "lib": kit.liberty(corner_name), "gated": False,
+                        "reference": True}
         absent = sorted({f"{c['netlist_of'](x)}" for c in cases.values() for ch in run
                          for x in ch.cells if not Path(c["netlist_of"](x)).is_file()})
         if absent:
