@@ -1,51 +1,17 @@
-# bondbreak: thin targets over the `bondbreak` command and the machine's `signoff`.
-#   make char     characterise the library's cells (CELLS: inv_1, inv_8, a2bb2oi_1, mux2i_2) at each
-#                 of the library's corners (CORNERS: tt_025C_1v80) on the kit layouts extracted by
-#                 `signoff extract` (build/extracted/) -> build/lib/fresh/<corner>.lib
-#   make age      age them by profiles/$(PROFILE).toml at each corner -> build/aged/, build/lib/eol/
-#   make derate   aged/fresh derates for OpenSTA, per corner -> build/derate/
-#   make paths    Yosys mapping and OpenSTA with SDF on each library, and the timed-path accuracy
-#                 gate (fresh and EOL chains against ngspice, 10 %), per corner
-#   make test     unit and flow tests
-#   make signoff  characterise, age and derate, then `signoff run` (-j $(JOBS) when set) on
-#                 signoff/fresh.toml and signoff/aged.toml (only SIGNOFF PASS is signed off); with
-#                 SAMPLE=ci, CI's sample of the library in build/ci/, on signoff/ci_*.toml
-#   make left-out characterise, age and derate the library's cells with the cells left out of it
-#                 (LEFT_OUT), at tt_025C_1v80, in build/left_out/, and run the timed-path gate there:
-#                 it fails while their paths miss (signoff/pending names each with its error)
-#   make left-out-corners  the library's cells fresh and aged at the corners left out of it
-#                 (LEFT_OUT_CORNERS: ss_100C_1v60, ff_n40C_1v95) in build/corners/, derates, timed
-#                 paths, and `signoff run` on signoff/corners_*.toml (the fresh one fails while the
-#                 kit median misses there)
-#   make liberty  refresh the committed samples (fresh and EOL Liberty, derates, the ledger) from
-#                 CI's sample: make liberty SAMPLE=ci
-#   make report   reports/fresh_<corner>.md, eol_<profile>_<corner>.md and derate_<profile>_<corner>.md
-#                 of each corner from the last runs; `make report-corners`, the same of the corners
-#                 left out, from the last `make left-out-corners`
-#   make pending  print signoff/pending; fails if an accuracy gate stands on it
-#   make luts     the device look-up tables (LUT_DEVICES, or CI's two with SAMPLE=ci) in build/luts/,
-#                 their check at unseen points (the accuracy gate, `bondbreak lut check`), `signoff run`
-#                 on signoff/devices.toml (ci_devices.toml), and without SAMPLE reports/luts.md
-#   make charlib  CharLib 1.0.0 beside `bondbreak char` on the library's cells at the kit's points,
-#                 both timed at one job on one core -> reports/charlib_tt_025C_1v80.md
-
 PYTHON ?= python3
 VENV   := .venv
 BB     := $(VENV)/bin/bondbreak
-# The library's corners, and the corners left out of it while the kit median misses there
-# (signoff/pending, brief:corner:*; `make left-out-corners` builds them).
+# the library's corners, and those left out while the kit median misses there
 LIB_CORNERS := tt_025C_1v80
 LEFT_OUT_CORNERS := ss_100C_1v60 ff_n40C_1v95
-# The library's cells (signoff/fresh.toml and aged.toml list the same), and the cells left out of it
-# while their timed paths miss (README, "Cells left out").
+# The library's cells, and those left out while their timed paths miss. Keep the list in step with
+# signoff/fresh.toml and aged.toml, which name the same cells.
 LIBRARY_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2
 LEFT_OUT := sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__ebufn_2
-# CI's fixed sample of the library (README, "CI"): with SAMPLE=ci every target builds these cells at
-# these corners in build/ci/ and `make signoff` judges them by signoff/ci_*.toml, whose [[rebuilt]]
-# entries compare the committed samples (liberty/) with them.
+# CI's fixed sample of the library, built in build/ci/ with SAMPLE=ci. The [[rebuilt]] entries of
+# signoff/ci_*.toml compare the committed samples in liberty/ with it.
 CI_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2
-# The device tables (`make luts`): all seven devices, or CI's sample of them (README, "CI"); the
-# tables are in build/luts/ either way, where signoff/devices.toml and ci_devices.toml read them.
+# device tables, all seven or CI's two, both in build/luts/ where the signoff configs read them
 LUT_DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
 CI_LUT_DEVICES := nfet_01v8 pfet_01v8
 ifeq ($(SAMPLE),ci)
@@ -65,7 +31,7 @@ LUT_SIGNOFF := signoff/devices.toml
 else
 $(error SAMPLE is 'ci' or unset, not '$(SAMPLE)')
 endif
-# each run is CORNER:CELLS; a recipe line `$(EACH) <command using $$c and $$cells>` runs it for each
+# each run is CORNER:CELLS, and a recipe line `$(EACH) <command using $$c and $$cells>` runs for each
 EACH = for r in $(RUNS); do c=$${r%%:*}; cells=$${r\#*:}; 
 DONE = || exit 1; done
 PROFILE ?= ci
@@ -83,6 +49,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
 	touch $@
 
+# THE LIBRARY
 char: $(VENV)/installed
 	$(EACH) $(BB) char --corner $$c --cells $$cells --build $(BUILD) $(if $(JOBS),--jobs $(JOBS)) $(DONE)
 
@@ -105,7 +72,8 @@ test: $(VENV)/installed
 signoff: derate
 	for c in $(SIGNOFF_CONFIGS); do signoff run $(if $(JOBS),-j $(JOBS)) $$c || exit 1; done
 
-# `bondbreak age` there exits 1 while the left-out cells' findings are not rows of signoff/pending
+# CELLS AND CORNERS LEFT OUT
+# `bondbreak age` exits 1 here while the left-out cells' findings are not rows of signoff/pending
 LEFT_OUT_BUILD := build/left_out
 LEFT_OUT_CORNER := tt_025C_1v80
 left-out: $(VENV)/installed
@@ -114,10 +82,8 @@ left-out: $(VENV)/installed
 	$(BB) derate --profile profiles/$(PROFILE).toml --corners $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD)
 	$(BB) paths --profile profiles/$(PROFILE).toml --corners $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
 
-# The corners left out: the library's cells fresh and aged at each, in build/corners/, derates and
-# timed paths, then `signoff run` on signoff/corners_fresh.toml (it fails while the kit median misses
-# there) and corners_aged.toml. `bondbreak age` there exits 1 while its findings are not rows of
-# signoff/pending: the corners' findings are not listed, as the corners are not in the library.
+# `bondbreak age` exits 1 here, as the corners are not in the library and their findings are not rows
+# of signoff/pending. The fresh sign-off fails while the kit median misses there.
 CORNERS_BUILD := build/corners
 left-out-corners: $(VENV)/installed
 	for c in $(LEFT_OUT_CORNERS); do $(BB) char --corner $$c --cells $(LIBRARY_CELLS) --build $(CORNERS_BUILD) $(if $(JOBS),--jobs $(JOBS)) || exit 1; done
@@ -127,8 +93,9 @@ left-out-corners: $(VENV)/installed
 	-signoff run $(if $(JOBS),-j $(JOBS)) signoff/corners_fresh.toml
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/corners_aged.toml
 
-# Builds and own checks that signoff's [[fault]] entries of signoff/aged.toml run in a copy of the
-# project: the builds remake the ledgers and aged netlists of the test profiles, the checks read them.
+# SIGNOFF'S FAULT COPIES
+# The [[fault]] entries of signoff/aged.toml run these in a copy of the project. The builds remake the
+# test profiles' ledgers and aged netlists, and the checks read them.
 HAND_PROFILES := hand duty25 duty75
 hand-ledger: $(VENV)/installed
 	for p in $(HAND_PROFILES); do $(BB) age --profile tests/cases/profiles/$$p.toml --build build/tests \
@@ -138,6 +105,7 @@ drive-gate: $(VENV)/installed
 hand-checks: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q tests/flow/test_aged_hand.py -k "source or duty"
 
+# COMMITTED SAMPLES, REPORTS AND THE PENDING LIST
 liberty: paths
 	@test "$(SAMPLE)" = ci || { echo "make liberty: the committed samples are CI's sample: make liberty SAMPLE=ci"; exit 1; }
 	$(EACH) cp $(BUILD)/lib/fresh/$$c.lib liberty/bondbreak_sky130_fd_sc_hd__$$c.lib && \
@@ -163,27 +131,28 @@ report-corners: $(VENV)/installed
 pending: $(VENV)/installed
 	$(BB) pending
 
+# DEVICE TABLES
 luts: $(VENV)/installed
 	$(BB) lut build $(LUTS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
 	$(BB) lut check $(LUTS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
 	signoff run $(if $(JOBS),-j $(JOBS)) $(LUT_SIGNOFF)
 	$(if $(SAMPLE),,$(BB) lut report --run "make luts of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)")
 
-# CharLib side by side (reports/charlib_tt_025C_1v80.md). CharLib 1.0.0 runs in its own environment
-# from charlib/requirements.txt, through bondbreak.charlib.launch (its decks each run by `ngspice -b`,
-# their .meas results handed back; design review D2). `bondbreak charlib config` regenerates the
-# committed configuration charlib/*.yml and its wrappers. Both tools then characterise the library's
-# cells at the kit's 7 x 7 points, one job each, from an empty cache, one after the other on core
-# CHARLIB_CORE, each timed by /usr/bin/time (wall, user and system seconds, children included).
+# CHARLIB SIDE BY SIDE
+# CharLib 1.0.0 runs in its own environment through bondbreak.charlib.launch, which runs each of its
+# decks by `ngspice -b` and hands the .meas results back. `bondbreak charlib config` regenerates the
+# committed charlib/*.yml and wrappers. Both tools then characterise the cells at the kit's 7 x 7
+# points, one job each, from an empty cache, one after the other on core CHARLIB_CORE.
 CHARLIB_VENV := .venv-charlib
 CHARLIB_BUILD := build/charlib
 CHARLIB_CORE ?= 0
 CHARLIB_CORNER := tt_025C_1v80
 CHARLIB_LIB := charlib_sky130_fd_sc_hd__$(CHARLIB_CORNER)
-# the cells, and the explanations of the three largest differences of their run (charlib/explained.md
-# is of the library's cells: a run of others, CHARLIB_CELLS=... CHARLIB_EXPLAINED=, lists the three)
+# charlib/explained.md explains the three largest differences of a run of the library's cells. A run
+# of other cells sets CHARLIB_EXPLAINED= and its report lists the three unexplained.
 CHARLIB_CELLS ?= $(LIBRARY_CELLS)
 CHARLIB_EXPLAINED ?= charlib/explained.md
+# wall, user and system seconds, children included
 TIME_TO = /usr/bin/time -f "%e %U %S" -o
 .PHONY: charlib
 $(CHARLIB_VENV)/installed: charlib/requirements.txt pyproject.toml

@@ -1,4 +1,3 @@
-# Shared by the bondbreak OpenSTA scripts: required environment, readable files, constraints.
 proc bb_need {vars} {
   foreach var $vars {
     if {![info exists ::env($var)] || $::env($var) eq ""} {
@@ -15,7 +14,7 @@ proc bb_readable {path} {
   }
 }
 
-# A combinational design timed against a virtual clock, from its inputs' fixed slew to its outputs' load.
+# a combinational design against a virtual clock, with input slew and output load
 proc bb_constrain {slew_ns load_pf} {
   create_clock -name vclk -period 10
   set_input_delay 0 -clock vclk [all_inputs]
@@ -24,10 +23,10 @@ proc bb_constrain {slew_ns load_pf} {
   set_load $load_pf [all_outputs]
 }
 
-# One line per input and output edge that OpenSTA finds a path for, from port `from` to port `to`:
+# one line per input and output edge with a path from port `from` to port `to`:
 #   BBPATH <input edge> <output edge> <arrival at `to`, ns> <largest transition at `to`, ns>
-# OpenSTA's constant propagation (tie-offs of 1'b0/1'b1 in the netlist) decides which output edges an
-# input edge reaches through a non_unate arc; an input edge that reaches none fails.
+# OpenSTA's constant propagation of the netlist's tie-offs decides which output edges an input edge
+# reaches through a non_unate arc. An input edge that reaches none fails.
 proc bb_report_paths {from to} {
   foreach edge {rise fall} {
     set found 0

@@ -1,5 +1,3 @@
-"""Gate sources, the device-drive gate, aged against fresh, and the age rates (no simulation)."""
-
 import math
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Arcs from Liberty functions by boolean evaluation, and the slowest-side-state pick."""
-
 import tomllib
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""The ngspice cache under concurrent writers of one key: one whole entry, never a torn file."""
-
 import threading
 from concurrent.futures import ProcessPoolExecutor
 

@@ -1,7 +1,3 @@
-"""The chain writer: Verilog and deck for a nor3 stage and a mux2i select stage (side inputs tied to the
-constants that sensitise the path, ports in the subcircuit's order), edge times and stop from slew and
-OpenSTA's arrival, the log parse; stages that do not sensitise, and missing or garbled logs, fail."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""A cell that cannot be characterised is reported with its error and left out; nothing crashes."""
-
 from pathlib import Path
 
 import pytest

@@ -1,6 +1,3 @@
-"""The CharLib adapter's parts that run in the project's environment: ngspice's `.meas` lines, its raw
-file, and the configuration (functions CharLib can evaluate, the well-tying wrapper)."""
-
 import math
 import shutil
 import subprocess
@@ -35,7 +32,7 @@ def test_meas_fails_naming_the_measure(lines, why):
 
 
 def test_rawfile_matches_the_rc_by_hand(tmp_path):
-    """ngspice's own raw file of an RC low-pass: |v(out)| at 159.155 kHz (the corner) is 1/sqrt(2)."""
+    """ngspice's raw file of an RC low-pass: |v(out)| against 1 / sqrt(1 + (f / fc)^2) at four frequencies."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not on PATH")
     shutil.copy(CASES / "rc_ac.sp", tmp_path / "rc.sp")
@@ -69,8 +66,8 @@ def test_rawfile_garbled_and_short_fail(tmp_path):
 @pytest.mark.parametrize("function", ["(!A)", "((A1_N|A2_N)&!(B1&B2))", "((!A0&!S)|(!A1&S))",
                                       "!(A^B)'", "A B | !C"])
 def test_charlib_function_is_python_after_charlib_turns_not_into_not(function):
-    """CharLib 1.0.0 evaluates `expr.replace('!', '~').replace('~', ' not ')` as Python; the text we
-    give it must compile so and agree with the function on every input."""
+    # CharLib 1.0.0 evaluates `expr.replace('!', '~').replace('~', ' not ')` as Python, so the text we
+    # give it must compile after that and agree with the function on every input
     text = config.charlib_function(function)
     tree = boolexpr.parse(function)
     names = sorted(boolexpr.variables(tree))

@@ -1,7 +1,3 @@
-"""CharLib's Liberty against ours: matching, differences, the decks' checks (design review D3, D4)
-and run times, on a committed CharLib Liberty of inv_1 and our kit-grid Liberty of it
-(tests/fixtures/README.md says how each was made). CI does not run CharLib."""
-
 import math
 import re
 import shutil
@@ -13,6 +9,7 @@ from bondbreak.char.cell import Table
 from bondbreak.charlib import compare as C
 from bondbreak.kit.paths import open_kit
 
+# CI does not run CharLib, so its Liberty and decks of inv_1 are committed beside our kit-grid Liberty
 FIX = Path(__file__).parent / "fixtures"
 OURS = FIX / "bondbreak_tt_025C_1v80_inv_1_kit_grid.lib"
 THEIRS = FIX / "charlib_tt_025C_1v80_inv_1.lib"
@@ -35,8 +32,7 @@ def test_inv_1_compares_every_table_at_49_points(kit_lib):
 
 
 def _values(text, group, row, col):
-    """The value at (row, col) of the first `group` table of a Liberty text, read with a regular
-    expression, not the project's Liberty reader."""
+    """The value at (row, col) of the first `group` table, by regular expression, not the project's reader."""
     block = text[text.index(f"{group} ("):]
     rows = re.search(r"values\s*\(([^;]*)\)\s*;", block, re.S).group(1)
     lines = re.findall(r'"([^"]*)"', rows)
@@ -44,8 +40,8 @@ def _values(text, group, row, col):
 
 
 def test_one_difference_by_hand_from_the_two_files(kit_lib):
-    """cell_rise at the third slew and third load: (ours - CharLib) / CharLib from the files' text,
-    and CharLib's index_1 there times 0.6 is the kit's 0.0531329 ns."""
+    """cell_rise at the third slew and load: (ours - CharLib) / CharLib from the two files' text."""
+    # CharLib's index_1 there, times 0.6, is the kit's 0.0531329 ns
     ours = _values(OURS.read_text(), "cell_rise", 2, 2)
     theirs = _values(THEIRS.read_text(), "cell_rise", 2, 2)
     assert theirs == pytest.approx(0.067284)
@@ -129,6 +125,7 @@ def test_kit_error_by_hand():
 
 
 def test_the_fixture_decks_pass_d3_and_d4():
+    """No committed deck floats a port, each runs the cell's wrapper, and its ramp is a kit slew over 0.6."""
     got = C.check_decks(DECKS, KIT_INDEX_1)
     assert got == {"decks": 2, "delay_decks": 1, "ramps_ns": [0.0531329]}
 
@@ -148,11 +145,11 @@ def _copy(tmp_path, edit):
 
 
 @pytest.mark.parametrize("old, new, why", [
-    # CharLib's own way with an unknown port: the wells on wfloat0 (D3)
+    # CharLib's own way with an unknown port: the wells on wfloat0
     ("Xdut vin vss_dyn vdd_dyn vout", "Xdut vin vss_dyn wfloat0 wfloat0 vdd_dyn vout", "floating node"),
-    # the cell itself, not its well-tying wrapper (D3)
+    # the cell itself, not its well-tying wrapper
     ("SKY130_FD_SC_HD__INV_1_WELLS_TIED", "SKY130_FD_SC_HD__INV_1", "wrapper"),
-    # the kit's slew given to CharLib unchanged, its 20-80 % time 0.6 of it (D4)
+    # the kit's slew given to CharLib unchanged, its 20-80 % time 0.6 of it
     ("0.08855483333333333ns 0.0V 0.17710966666666667ns", "0.0531329ns 0.0V 0.1062658ns",
      "no kit index_1 value"),
 ])

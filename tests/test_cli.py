@@ -1,5 +1,3 @@
-"""The command line parses every verb and fails cleanly on bad input (no simulation)."""
-
 import pytest
 
 from bondbreak.cli import main

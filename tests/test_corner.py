@@ -1,6 +1,3 @@
-"""Corners from their kit Liberty: the model section, supply and temperature, and a corner with no kit
-Liberty failing with its name."""
-
 import pytest
 
 from bondbreak.char.corner import CornerError, read_corner

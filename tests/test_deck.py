@@ -1,5 +1,3 @@
-"""Deck templates: every placeholder filled, nothing extra."""
-
 import pytest
 
 from bondbreak.spice.deck import render

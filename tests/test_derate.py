@@ -1,5 +1,3 @@
-"""Derates: the floor, the least and greatest ratio, the early derate's cap at 1, the profile point."""
-
 import tomllib
 from pathlib import Path
 
@@ -50,7 +48,7 @@ def test_least_and_greatest_on_unequal_values_in_both_orders():
 
 
 def test_early_derate_is_at_most_one_when_every_ratio_is_above_one():
-    # second review, case 2: an instance that aged less than the profile keeps its fresh delay
+    # an instance that aged less than the profile keeps its fresh delay, so -early is at most 1
     idx1, idx2 = [0.01, 0.02], [0.001, 0.002]
     fresh = Table(idx1, idx2, [[0.1, 0.1], [0.1, 0.1]])
     aged = Table(idx1, idx2, [[0.105, 0.112], [0.108, 0.109]])

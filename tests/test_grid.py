@@ -1,5 +1,3 @@
-"""Grid refinement, bilinear interpolation and the between-point bound."""
-
 import math
 import tomllib
 from pathlib import Path
@@ -37,7 +35,7 @@ def test_bilinear_off_the_grid(x, y, r, c):
 
 
 def test_bilinear_swapped_axes_would_differ():
-    # the table is not symmetric, so taking rows for columns gives another value
+    # the table transposed with its axes gives the same value, and the wrong grid cell another
     x, y = 0.12, 0.011
     swapped = grid.bilinear(I2, I1, [list(r) for r in zip(*V)], y, x)
     assert swapped == pytest.approx(grid.bilinear(I1, I2, V, x, y))

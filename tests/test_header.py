@@ -1,5 +1,3 @@
-"""The kit-header reader: what it carries, and clear failures on bad input."""
-
 from pathlib import Path
 
 import pytest

@@ -1,7 +1,3 @@
-"""Device tables without ngspice: interpolation on synthetic grids whose corners all differ, the
-transforms that make id and gm exact where they are exponential or linear, the temperature flag, the
-check's bounds and floors, its worst pick, and failing inputs."""
-
 import json
 import math
 
@@ -119,7 +115,7 @@ def test_a_garbled_table_file_fails(tmp_path):
         Lut(bad)
 
 
-# -- the check's bounds, floors and worst ------------------------------------------------------
+# CHECK BOUNDS, FLOORS AND WORST
 def test_floors_just_past_each_limit():
     assert C.bound("id", 1.0e-12) == pytest.approx(0.05e-12)
     assert C.bound("id", -1.0e-12) == pytest.approx(0.05e-12)       # a magnitude

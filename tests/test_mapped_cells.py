@@ -1,6 +1,3 @@
-"""The mapped-netlist check: cell classes by function under any pin order, only library cells, one cell
-of each class the library holds; one-class, missing and garbled inputs fail."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""The pending list: rows read, gates refused, garbled or missing lists fail."""
-
 import pytest
 
 from bondbreak.pending import PendingError, check, read

@@ -1,5 +1,3 @@
-"""The between-point probe on synthetic sessions: which slew intervals it splits, and the slowest pick."""
-
 import math
 
 import pytest

@@ -1,5 +1,3 @@
-"""The mission-profile reader: every key required, each limit just past its edge, extrapolation flagged."""
-
 import re
 from pathlib import Path
 

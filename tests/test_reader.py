@@ -1,6 +1,3 @@
-"""The Liberty reader: an input with a positive and a negative group is read as two arcs, and a group
-with a `when` is keyed by it."""
-
 from pathlib import Path
 
 import pytest

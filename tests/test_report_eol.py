@@ -1,5 +1,3 @@
-"""The EOL report from tiny inputs: least/greatest ratio, the floor at its limits, failures."""
-
 import hashlib
 import json
 

@@ -1,6 +1,3 @@
-"""The fresh report from tiny signoff and summary inputs: worst arc per table, kit median per cell and
-table, the netlist kind and its bound, index_1 per arc, findings, failures."""
-
 import json
 
 import pytest

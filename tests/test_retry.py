@@ -1,5 +1,3 @@
-"""The retry count of missed points, with a stand-in for ngspice that prints BBPOINT lines."""
-
 import re
 
 import pytest

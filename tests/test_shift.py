@@ -1,5 +1,3 @@
-"""Eq. 11 and the NBTI saturation toward N0: the two slopes, and the shape factor's limit."""
-
 import math
 
 import pytest

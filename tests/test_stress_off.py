@@ -1,6 +1,3 @@
-"""The stress bench's holds of a three-state output that is off: which states, the keeper's .op lines,
-their parsing, and the probability that the floating output holds a 1."""
-
 import pytest
 
 from bondbreak.aging import stress

@@ -1,5 +1,3 @@
-"""A replay of a characterisation wholly from the cache keeps the figures of the run that simulated."""
-
 import json
 
 from bondbreak.char.library import _earlier_summary, simulating_run

@@ -1,6 +1,3 @@
-"""Three-state decks and parsers without ngspice: what each deck drives and holds, the parsers failing
-on a missing or garbled line, each limit and a value just past it, and swapped edges caught."""
-
 import dataclasses
 import re
 
@@ -21,7 +18,7 @@ def st(kind, a):
     return ts.stimulus(kind, a, **COMMON)
 
 
-# -- decks -----------------------------------------------------------------------------------------
+# DECKS
 @pytest.mark.parametrize("a,start", [(1, "0"), (0, "1.8")])
 def test_enable_deck_holds_z_at_the_other_rail_and_te_b_falls(a, start):
     deck = ts.enable_deck(st(ts.ENABLE, a), P)
@@ -54,7 +51,7 @@ def test_zcap_decks_hold_te_b_off_and_drive_z_with_no_load():
         ts.zcap_deck(dataclasses.replace(s, side=(("A", 0), ("TE_B", 0))), 0.01)
 
 
-# -- Liberty names: rise/fall and 0->Z/1->Z ------------------------------------------------------
+# LIBERTY NAMES, RISE/FALL AND 0->Z/1->Z
 def test_table_names_and_swapped_edges():
     assert ts.table_names(ts.ENABLE, st(ts.ENABLE, 1)) == ("cell_rise", "rise_transition")
     assert ts.table_names(ts.ENABLE, st(ts.ENABLE, 0)) == ("cell_fall", "fall_transition")
@@ -64,7 +61,7 @@ def test_table_names_and_swapped_edges():
         ts.table_names(ts.DISABLE, dataclasses.replace(st(ts.DISABLE, 0), output_edge="fall"))
 
 
-# -- enable parser -----------------------------------------------------------------------------------
+# ENABLE PARSER
 def enable_log(z0, d="1.2e-10", t="8e-11", n=1):
     return "".join(f"BBZSTART {k} {z0}\nBBPOINT {k} {d} {t} 7e-10\n" for k in range(n))
 
@@ -99,7 +96,7 @@ def test_enable_that_started_where_it_goes_is_caught():
         ts.parse_enable(enable_log("1.8"), st(ts.ENABLE, 1), 1)
 
 
-# -- disable parser ----------------------------------------------------------------------------------
+# DISABLE PARSER
 def test_disable_parse_reads_delay_moved_and_driven_level():
     found, _ = ts.parse_disable("BBDISABLE 0 0.0025 1.8e-09 2.7e-09 9e-09\n", st(ts.DISABLE, 0), 1)
     assert found[0] == pytest.approx((1.8, 2.7, 0.0025))
@@ -147,7 +144,7 @@ def test_disable_point_missing_on_every_retry_fails_with_twice_the_stop_each_tim
     assert stops[1:] == pytest.approx([stops[0] * 2, stops[0] * 4, stops[0] * 8], rel=1e-5)
 
 
-# -- Z capacitance ----------------------------------------------------------------------------------
+# Z CAPACITANCE
 @pytest.mark.parametrize("log,match", [("ZCAP rise -8e-15\n", "no fall value"),
                                        ("ZCAP rise -8e-15\nZCAP fall 0\n", "not positive"),
                                        ("ZCAP rise -8e-15\nZCAP fall 8e-15x\n", "could not convert")])

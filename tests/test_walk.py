@@ -1,5 +1,3 @@
-"""The Eulerian walk of the input cube and its weights (design review A4; second review, case 1)."""
-
 import itertools
 import math
 

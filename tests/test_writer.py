@@ -1,6 +1,3 @@
-"""The Liberty writer's timing groups: a non-unate input as a positive and a negative group, an arc of
-several side states as its unconditional group and one `when` group per state, read back by the reader."""
-
 import pytest
 
 from bondbreak.char.arcs import cell_arcs

@@ -1,4 +1,12 @@
-"""bondbreak: one entry point with verbs.
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .pending import PENDING
+
+DESCRIPTION = """bondbreak: one entry point with verbs.
 
   bondbreak char     characterise cells at a corner and write Liberty
   bondbreak age      age cells by a mission profile: ledger, aged netlists, EOL Liberty
@@ -12,15 +20,6 @@
 
 The verbs fit and study of the plan are not built yet; each stands in signoff/pending.
 """
-
-from __future__ import annotations
-
-import argparse
-import sys
-from pathlib import Path
-
-from .pending import PENDING
-
 DEFAULT_CORNER = "tt_025C_1v80"
 # the library's cells (the Makefile's CELLS; the README says why nor3_1 is left out)
 LIBRARY_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a2bb2oi_1",
@@ -254,7 +253,7 @@ def cmd_lut(args) -> int:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="bondbreak", description=__doc__,
+    ap = argparse.ArgumentParser(prog="bondbreak", description=DESCRIPTION,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="verb", required=True)
     c = sub.add_parser("char", help="characterise cells and write Liberty")

@@ -1,5 +1,3 @@
-"""The executor: a local pool of `--jobs` workers, each running one ngspice process at a time."""
-
 from __future__ import annotations
 
 import os

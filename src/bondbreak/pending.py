@@ -1,12 +1,3 @@
-"""signoff/pending, the one list of unmet figures: read it, print it, refuse an accuracy gate on it.
-
-One row a line: a key, white space, the reason. Keys NAME:CHECK[:ITEM] belong to signoff's
-configurations; keys starting `brief:` are parts of the brief not built yet, `finding:` keys are
-measured findings that are no accuracy miss (aged points faster than fresh), and `miss:` keys are
-measured misses of our own figures. An accuracy gate (the kit median, the LUT's unseen points, the
-timed paths) may never stand on the list: its key is `gate:...` or a signoff `reference` check.
-"""
-
 from __future__ import annotations
 
 import re
@@ -14,6 +5,8 @@ import sys
 from pathlib import Path
 
 PENDING = Path("signoff/pending")
+# One row a line: KEY reason. An accuracy gate (the kit median, the LUT's unseen points, the timed
+# paths) may never stand on the list: its key is `gate:...` or a signoff `reference` check.
 GATE_KEYS = (re.compile(r"^gate:"), re.compile(r"^[^:]+:reference(:|$)"))
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 

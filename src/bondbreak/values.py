@@ -1,5 +1,3 @@
-"""A number read from a tool's printed text: finite, or an error."""
-
 from __future__ import annotations
 
 import math

@@ -1,7 +1,3 @@
-"""Shared by the flow tests: the fresh library of a few cells on their extracted netlists (the
-default of `bondbreak char` and `bondbreak age`), written in build/tests/ with its summary, whose
-ngspice cache persists between runs."""
-
 from pathlib import Path
 
 import pytest

@@ -1,9 +1,3 @@
-"""Ageing against hand calculations, on inv_1 (and nor3_1's walk), with the profiles in tests/cases.
-
-Each test runs the stress bench, ledger and aged-netlist writer (`bondbreak age --stage netlists`) on the
-extracted netlists in build/tests/, whose ngspice cache persists between runs.
-"""
-
 import math
 from pathlib import Path
 
@@ -55,7 +49,7 @@ def test_inv1_nmos_source_against_its_hcd_ledger_entry():
     s, age = p.hci_shift, float(row["mission"])
     dvth = ((s["P1"] * age ** s["n1"]) ** s["S"] + (s["P2"] * age ** s["n2"]) ** s["S"]) ** (1 / s["S"])
     assert age > 0 and sources[INV1]["X0"][2] == pytest.approx(-dvth, rel=1e-6)
-    assert float(row["hold_share"]) == 0.0     # the static states add no HCD (design review A1)
+    assert float(row["hold_share"]) == 0.0     # the static states add no HCD
 
 
 def test_twice_the_activity_gives_twice_the_age():
@@ -108,8 +102,8 @@ def test_nor3_each_nmos_ages_only_on_its_own_gate_pin_rising_from_000(extracted)
 
 
 def test_nor3_a_age_at_probability_0_1_against_a_hand_weighted_sum(extracted):
-    # second review, case 1: A's NMOS ages only on A rising from 000, which independent inputs at
-    # signal probability 0.1 give 0.9 x 0.9 = 81 % of A's rising toggles (4 of the 8 toggles a walk)
+    # A's NMOS ages only on A rising from 000, which independent inputs at signal probability 0.1 give
+    # 0.9 x 0.9 = 81 % of A's rising toggles (4 of the 8 toggles a walk)
     kit = open_kit()
     p = profile.load(PROFILES / "sp01.toml")
     cell = catalogue.load()["sky130_fd_sc_hd__nor3_1"]

@@ -1,7 +1,3 @@
-"""The aged netlist written from an extracted subcircuit, compared line by line with its source: each
-transistor gets its own gate source with the ledger's sign and size, every other line (the wiring
-capacitors among them) is unchanged and in place."""
-
 from pathlib import Path
 
 import pytest

@@ -1,10 +1,3 @@
-"""NBTI alone and HCD alone on inv_1: aged arcs that get faster are expected, and listed (design review A2).
-
-With only the PMOS aged, the weaker pull-up fights the pull-down less, so cell_fall gets faster at large
-slew and small load; with only the NMOS aged, cell_rise does. Each run characterises inv_1 (its extracted
-netlist) fresh, aged and as the zero-shift twin in build/tests/ (the ngspice cache persists there).
-"""
-
 import json
 from pathlib import Path
 
@@ -28,6 +21,8 @@ def faster_after(profile: str, fresh_extracted):
 
 
 def test_nbti_alone_makes_cell_fall_faster_at_large_slew_and_is_listed(fresh_extracted):
+    # With only the PMOS aged, the weaker pull-up fights the pull-down less, so cell_fall gets faster at
+    # large slew and small load. Such points are expected and must be listed.
     found, rows = faster_after("nbti_only", fresh_extracted)
     fall = [f for f in found if f["table"] == "cell_fall"]
     assert fall, "expected faster cell_fall points under NBTI alone"
@@ -37,6 +32,7 @@ def test_nbti_alone_makes_cell_fall_faster_at_large_slew_and_is_listed(fresh_ext
 
 
 def test_hcd_alone_makes_cell_rise_faster_at_large_slew_and_is_listed(fresh_extracted):
+    # with only the NMOS aged, the same holds for cell_rise
     found, rows = faster_after("hcd_only", fresh_extracted)
     rise = [f for f in found if f["table"] == "cell_rise"]
     assert rise, "expected faster cell_rise points under HCD alone"

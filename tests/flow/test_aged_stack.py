@@ -1,12 +1,3 @@
-"""The stress bench on stacked multi-input cells, against what each device's own terminals say, and a
-hand check: nor3_1 (three PMOS in series), a2bb2oi_1 (the series NMOS of B1 and B2) and mux2i_2 (two
-parallel fingers at most stack positions), on their extracted netlists, by
-tests/cases/profiles/hand.toml (signal probability 0.5, 85 C, 10 years).
-
-Each bench runs once per module; its ngspice run comes from build/tests/'s cache. The .op values of
-the holds and the saved waveforms are read from the same cached run as the bench's own figures.
-"""
-
 import math
 import re
 from dataclasses import dataclass
@@ -110,7 +101,7 @@ def op(values: dict, dev, ports, quantity: str) -> float:
 
 
 def pmos_source_v(values: dict, dev, ports) -> float:
-    """A PMOS's source: its higher-potential terminal (section 5 of the plan, Integration)."""
+    """A PMOS's source: its higher-potential terminal."""
     return max(op(values, dev, ports, "vd"), op(values, dev, ports, "vs"))
 
 
@@ -132,7 +123,7 @@ def window(b: Bench, k: int):
     return (b.t >= k * b.edge_s) & (b.t <= (k + 1) * b.edge_s)
 
 
-# -- nor3_1, NBTI on the series PMOS stack ----------------------------------------------------------
+# NOR3_1, NBTI ON THE SERIES PMOS STACK
 
 def test_nor3_stacked_pmos_hold_stress_where_gate_low_and_source_near_vdd(bench, hand):
     # each PMOS of the series stack is stressed in a hold exactly where its gate is low and its source
@@ -188,7 +179,7 @@ def test_nor3_stacked_pmos_edge_stress_is_the_time_its_own_source_is_vth_above_i
 
 
 def test_nor3_pmos_nearest_output_t_eff_and_gate_source_against_hand(aged, bench, hand):
-    # By hand, hand.toml: p = 0.5, 10 years at 85 C, Ea 0.1 eV against T_ref 25 C.
+    # The hand calculation, from hand.toml: p = 0.5, 10 years at 85 C, Ea 0.1 eV against T_ref 25 C.
     # The PMOS nearest the output (its gate is C) is stressed while its gate is low and its source,
     # the node between it and the PMOS above, is above |Vth|:
     #   holds: 000: the whole stack conducts, the source is at VDD: stressed.
@@ -213,7 +204,7 @@ def test_nor3_pmos_nearest_output_t_eff_and_gate_source_against_hand(aged, bench
     assert sources[NOR3][dev.name][2] == pytest.approx(+dvth, rel=HAND_REL)
 
 
-# -- a2bb2oi_1, HCD on the series NMOS of B1 and B2 ---------------------------------------------------
+# A2BB2OI_1, HCD ON THE SERIES NMOS OF B1 AND B2
 
 def b_stack(b: Bench):
     """(upper, lower): the NMOS whose gates are B2 and B1, the upper one on the output, the lower one
@@ -283,7 +274,7 @@ def test_a2bb2oi_upper_and_lower_series_nmos_age_as_their_own_vds_says(bench, ha
         assert age[lower.name][k] > 0.0 and hot(lower, k)
 
 
-# -- mux2i_2, one ledger row per finger -----------------------------------------------------------------
+# MUX2I_2, ONE LEDGER ROW PER FINGER
 
 def test_mux2i_every_finger_has_its_own_ledger_row_and_parallel_fingers_agree(aged, netlists):
     rows, _ = aged
@@ -303,7 +294,7 @@ def test_mux2i_every_finger_has_its_own_ledger_row_and_parallel_fingers_agree(ag
                 (first, second, column)
 
 
-# -- the holds' .op against the settled transient (a listed miss) --------------------------------------
+# HOLD .OP AGAINST THE SETTLED TRANSIENT
 
 HISTORY = ("listed miss: nor3_1's stack node between the A and B PMOS floats in 101; entered from 100 (C "
            "rising) it ends the window at 0.84 V, below the B PMOS's |Vth| there (0.90 V), while the .op of "
@@ -314,7 +305,7 @@ HISTORY = ("listed miss: nor3_1's stack node between the A and B PMOS floats in 
 @pytest.mark.parametrize("name", [pytest.param(NOR3, marks=pytest.mark.xfail(strict=True, reason=HISTORY)),
                                   A2BB2OI, MUX2I])
 def test_each_hold_stress_matches_the_settled_end_of_every_window_entering_it(name, bench, hand):
-    # quasi-static holds (section 5 of the plan): a hold's .op must give each device the same stress
+    # quasi-static holds: a hold's .op must give each device the same stress
     # (NBTI on or off, HCD zero or not) as the transient at the end of each window that enters it
     b = bench(name)
     ends = np.arange(1, len(b.result.edges) + 1) * b.edge_s
@@ -329,7 +320,7 @@ def test_each_hold_stress_matches_the_settled_end_of_every_window_entering_it(na
     assert not differ, differ
 
 
-# -- the .op log of the holds: missing or garbled must fail -------------------------------------------
+# HOLD .OP LOG
 
 VECS = ["v(y)", "v(a)"]
 STATES = [(0,), (1,)]
@@ -378,7 +369,7 @@ def test_op_log_with_a_state_printed_twice_fails():
         stress.parse_ops(log, STATES, VECS)
 
 
-# -- the waveform file of the walk: garbled must fail -------------------------------------------------
+# WAVEFORM FILE OF THE WALK
 
 def test_waveform_file_with_a_missing_column_fails(tmp_path):
     (tmp_path / "stress.data").write_text("0 1.8 0\n1e-12 1.8 0\n")

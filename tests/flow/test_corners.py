@@ -1,7 +1,3 @@
-"""Corners: the aged netlists of every timing corner carry the same shifts (the stress is the
-mission's, not the corner's), a corner's supply and temperature reach the deck, and one delay at
-ss_100C_1v60 against a second simulation that a 1.80 V deck fails."""
-
 import re
 import shutil
 from pathlib import Path
@@ -31,6 +27,7 @@ def _sources(path: Path) -> dict:
 
 
 def test_every_corner_gets_the_same_shifts(monkeypatch):
+    # the stress is the mission's, not the timing corner's
     monkeypatch.chdir(ROOT)
     shutil.rmtree(BUILD / "aged" / "two_corners__tt_025C_1v80", ignore_errors=True)
     shutil.rmtree(BUILD / "aged" / f"two_corners__{SS}", ignore_errors=True)

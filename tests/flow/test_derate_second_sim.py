@@ -1,6 +1,3 @@
-"""One derate ratio against a second simulation: inv_1's greatest cell_rise ratio, simulated again at
-its point on the extracted netlist and on the aged netlist, each alone in its own ngspice session (2 %)."""
-
 from pathlib import Path
 
 import pytest
@@ -23,6 +20,8 @@ CORNER = "tt_025C_1v80"
 
 
 def test_greatest_rise_ratio_against_a_second_simulation(tmp_path, fresh_extracted, extracted):
+    # inv_1's greatest cell_rise ratio, its point simulated again on the extracted and on the aged
+    # netlist, each alone in its own ngspice session (2 %)
     kit, corner = open_kit(), parse_corner(CORNER)
     fresh_lib = fresh_extracted([INV1])
     assert flow.age(ROOT / "tests/cases/profiles/hand.toml", [INV1], BUILD, 2, pending_check=False) == 0

@@ -1,6 +1,3 @@
-"""The device-drive figures against a second simulation: inv_1's NMOS and PMOS |Idsat| fresh, and aged
-with the gate source replaced by the gate voltage moved by the same amount (1 %)."""
-
 import re
 from pathlib import Path
 
@@ -34,6 +31,8 @@ def bench(k, model, params, polarity, overdrive):
 
 
 def test_drive_figures_against_a_second_simulation(tmp_path, extracted):
+    # inv_1's NMOS and PMOS |Idsat| fresh, and aged with the gate source replaced by the gate voltage
+    # moved by the same amount (1 %)
     kit = open_kit()
     assert flow.age(ROOT / "tests/cases/profiles/hand.toml", [INV1], BUILD, 2, stage="netlists") == 0
     aged = BUILD / "aged" / f"hand__{CORNER}" / f"{INV1}.sp"

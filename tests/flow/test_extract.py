@@ -1,6 +1,3 @@
-"""Extracted netlists by `signoff extract`: a cell it cannot extract is left out with signoff's words,
-no earlier netlist stands in for it, and no library is written without a cell."""
-
 from pathlib import Path
 
 import pytest
@@ -21,6 +18,7 @@ def test_a_cell_that_does_not_exist_fails_with_signoffs_words(tmp_path, monkeypa
     stale = tmp_path / "extracted" / f"{NOKIT}.spice"
     stale.parent.mkdir()
     stale.write_text("* a netlist of an earlier run\n")
+    # a netlist of an earlier run must not stand in for the cell
     got = extract([INV1, NOKIT], tmp_path)
     assert isinstance(got[INV1], Path) and ".subckt sky130_fd_sc_hd__inv_1 " in got[INV1].read_text()
     assert "Cw" in got[INV1].read_text()            # C-only extraction: wiring capacitors

@@ -1,8 +1,3 @@
-"""inv_1's NMOS HCD age over one falling edge, integrated twice from one ngspice run: by ngspice itself
-(`meas tran ... integ` of Eq. 9's Rage, tests/cases/hcd_edge_inv1.sp) and by rates.hcd_rate +
-rates.integrate on the vectors the same run wrote (2 %). A copy of the project whose Python integral is
-halved (tests/faults/halved_integral.patch) must fail that comparison with a ratio near 0.5."""
-
 import math
 import os
 import re
@@ -92,6 +87,8 @@ def compare(root: Path, netlist: Path, build: Path) -> EdgeAges:
 
 @pytest.mark.flow
 def test_edge_age_against_ngspice_integral():
+    # inv_1's NMOS over one falling edge: Eq. 9's Rage integrated by ngspice's `meas tran ... integ` and
+    # by rates.integrate on the vectors the same run wrote
     ages = compare(ROOT, extracted_inv1(), BUILD)
     print(f"AGE_edge ngspice {ages.ngspice:.7g}, python {ages.python:.7g}, "
           f"ratio {ages.python / ages.ngspice:.7g}, saturated at {ages.saturated_points} points")
@@ -99,6 +96,7 @@ def test_edge_age_against_ngspice_integral():
 
 @pytest.mark.flow
 def test_halved_python_integral_fails_the_comparison(tmp_path):
+    # a copy of the project with tests/faults/halved_integral.patch must fail with a ratio near 0.5
     netlist = extracted_inv1()
     copy = tmp_path / "project"
     shutil.copytree(ROOT / "src", copy / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))

@@ -1,7 +1,3 @@
-"""`bondbreak char --grid kit` (the points CharLib is given): the kit's own 7 x 7 axes alone, and at
-each of them the value the library's refined grid has there (each point's stop time and step come
-from the spans at the grid's four corners, which both grids share)."""
-
 import json
 
 from bondbreak.char.corner import parse_corner
@@ -18,6 +14,8 @@ CORNER = "tt_025C_1v80"
 
 
 def test_kit_grid_axes_and_values_are_the_refined_grids_at_the_kit_points(fresh_extracted):
+    # `--grid kit` gives CharLib's points. The values must be equal as written, as each point's stop
+    # time and step come from the spans at the grid's four corners, which both grids share.
     refined = read_tables(fresh_extracted([INV1]))[INV1]
     template, _, failed = cell_netlists([INV1], BUILD)
     assert not failed

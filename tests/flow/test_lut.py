@@ -1,7 +1,3 @@
-"""Device tables with ngspice, on small grids (two lengths, three temperatures): the first VDS interval
-against the second review's case, the PMOS sign convention (design review D6), one figure of each
-kind against a second simulation written here, pygmid reading the export back, and the failures."""
-
 import json
 import re
 import shutil
@@ -58,8 +54,9 @@ def _printed(log, name):
 
 
 def test_first_vds_interval_case_within_5_percent(tables, kit, tmp_path):
-    """The second review's case 3 (an asinh cubic missed it by -93 %): id at VDS = 5 mV, VGS 1.8 V,
-    L 0.15 um, 25 C, from the case's own deck, against the table, whose first interval is 0 to 25 mV."""
+    """id at VDS = 5 mV, VGS 1.8 V, L 0.15 um, 25 C: the case's own deck against the table."""
+    # The table's first VDS interval is 0 to 25 mV. A cubic in asinh(id / 1 nA) missed this point by
+    # -93 %, which is why the table interpolates log(id / VDS).
     log = _run(CASE.read_text().replace("MODELS", str(kit.model_lib)), tmp_path, kit)
     rows = {round(float(v), 6): float(i) for _, _sweep, v, i in          # index, v-sweep, v(d), id
             re.findall(r"^(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", log, re.M)}
@@ -103,8 +100,7 @@ def _hand(kit, tmp_path, dev, vgs, vds, l, t, dv=0.002):
 
 
 def test_id_and_gm_on_an_nmos_against_a_second_simulation(tables, kit, tmp_path):
-    """At VGS 0.8123 V (off the grid), VDS 0.6 V, L 0.15 um, 25 C: id against the drain source's
-    current, gm against a central difference of two more operating points (2 mV apart)."""
+    """At VGS 0.8123 V (off the grid), VDS 0.6 V, L 0.15 um, 25 C: id and gm (central difference, 2 mV)."""
     hand = _hand(kit, tmp_path, "nfet_01v8", 0.8123, 0.6, 0.15, 25.0)
     got = Lut(tables["nfet_01v8"]).query(0.8123, 0.6, 0.15, 25.0).values
     assert got["id"] == pytest.approx(hand["idd"], rel=0.01)
@@ -112,14 +108,13 @@ def test_id_and_gm_on_an_nmos_against_a_second_simulation(tables, kit, tmp_path)
 
 
 def test_vth_vdsat_and_the_sign_of_id_on_a_pmos(tables, kit, tmp_path):
-    """pfet_01v8 at VGS = VDS = -0.9 V, L 0.15 um, 25 C (design review D6's case): the table's id is
-    positive, the magnitude of the drain source's current; vth and vdsat are ngspice's, positive."""
+    """pfet_01v8 at VGS = VDS = -0.9 V, L 0.15 um, 25 C: id, vth and vdsat as positive magnitudes."""
     hand = _hand(kit, tmp_path, "pfet_01v8", -0.9, -0.9, 0.15, 25.0)
     lut = Lut(tables["pfet_01v8"])
     got = lut.query(-0.9, -0.9, 0.15, 25.0).values
     assert hand["idd"] < 0 < got["id"]                        # the source sees current leave the drain
     assert got["id"] == pytest.approx(-hand["idd"], rel=1e-4)
-    assert got["id"] == pytest.approx(1.134e-5, rel=1e-3)     # D6's figure
+    assert got["id"] == pytest.approx(1.134e-5, rel=1e-3)
     assert got["vth"] == pytest.approx(hand["vth"], rel=1e-6) and got["vth"] > 0
     assert got["vdsat"] == pytest.approx(hand["vdsat"], rel=1e-6) and got["vdsat"] > 0
     assert "positive for both polarities" in lut.header["sign_convention"]
@@ -168,8 +163,7 @@ def _cli(*args, cwd=ROOT):
 
 
 def test_the_check_fails_a_table_that_misses(tables, tmp_path):
-    """The accuracy gate: a copy of the table with id 10 % high fails `bondbreak lut check`, naming
-    the device and quantity; the true table passes."""
+    """`bondbreak lut check` passes the table and fails a copy with id 10 % high, naming device and id."""
     good = tmp_path / "good"
     good.mkdir()
     shutil.copy(tables["nfet_01v8"], good / "nfet_01v8.npz")

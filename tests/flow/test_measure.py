@@ -1,10 +1,3 @@
-"""The delay, transition and pin-capacitance measurements on circuits whose answers are known.
-
-An RC stage driven by a straight ramp has a closed-form response; its 50 % delay and 20-80 %
-transition are solved here from that formula and compared with the deck's measurement (1 %): a swapped
-edge, a wrong threshold or a factor of 2 in the ramp would each miss by far more.
-"""
-
 import math
 from pathlib import Path
 
@@ -43,6 +36,8 @@ def crossing(level, ramp, tau):
 @pytest.mark.parametrize("slew_ns,load_pf", [(0.1, 0.01), (1.0, 0.005)])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_rc_stage_delay_and_transition_by_formula(tmp_path, slew_ns, load_pf, edge):
+    # An RC stage driven by a straight ramp has a closed-form response. A swapped edge, a wrong
+    # threshold or a factor of 2 in the ramp would each miss the 1 % by far.
     st = stimulus("rc_stage", edge)
     run = lambda deck, attempt: run_deck(deck, f"rc{attempt}", tmp_path, "").log  # noqa: E731
     p = delay.Point(slew_ns, load_pf)

@@ -1,11 +1,3 @@
-"""Input pin capacitance against a second method: the mean of small-signal C(V) over the swing.
-
-The charge over a full ramp between settled states equals the integral of the quasi-static C(V), so
-both methods must agree within 5 % on inv_1's extracted netlist (the plan's bound for this figure) and
-on one pin of each stacked cell, with the side inputs the characteriser holds; on a known 5 fF
-capacitor both must give 5 fF.
-"""
-
 from pathlib import Path
 
 import pytest
@@ -36,6 +28,8 @@ def inv1_stimulus(netlist):
 
 
 def test_inv_1_charge_over_swing_matches_small_signal_mean(extracted):
+    # The charge over a full ramp between settled states is the integral of the quasi-static C(V), so
+    # the charge and the mean small-signal C(V) over the swing agree, here within 5 %.
     kit, st = inv1_stimulus(extracted("sky130_fd_sc_hd__inv_1"))
     init = kit.spinit.read_text()
     charge = pincap.parse(run_deck(pincap.deck(st, 0.01, 0.0005), "tran/inv_1", BUILD, init).log, 1.8)

@@ -1,5 +1,3 @@
-"""The ngspice runner: failures raise and are not cached; the cache key follows included bytes."""
-
 from pathlib import Path
 
 import pytest

@@ -1,7 +1,3 @@
-"""A point's value does not depend on the other points of its ngspice session (design review D1):
-with the grid's reference corners, each point's stop time and largest step follow from the point
-alone, so one (cell, arc, side state, slew, load) gives the same value in any session."""
-
 import pytest
 
 from bondbreak.char import delay
@@ -36,6 +32,8 @@ def _measure(points, refs, job):
 
 
 def test_one_point_in_two_sessions_of_other_composition_gives_the_same_value():
+    # with the grid's reference corners, a point's stop time and largest step follow from the point
+    # alone, not from the other points of its ngspice session
     refs = delay.reference_points(SLEWS, LOADS)
     alone = _measure([P], refs, "session_independence/alone")[P]
     among = _measure(OTHERS + [P], refs, "session_independence/among")[P]

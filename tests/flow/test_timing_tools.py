@@ -1,12 +1,3 @@
-"""Yosys maps synth/nor_aoi_mux.v by ABC (to the gate types of the library's classes, then techmapped
-to its cells; synth/map.tcl says why not `abc -liberty`) with a library of the five cells, with the
-library's four (inv_1, inv_8, a2bb2oi_1, mux2i_2) and with each committed sample; the mapped netlist holds one
-cell of each class the library holds, and OpenSTA times it, reading its own SDF back, with no warning;
-the check fails with a class missing; a one-class library fails clearly; OpenSTA times a chain
-through the mux2i select with only the output edges its tie-offs allow; missing or garbled inputs fail.
-
-The five-cell library is tests/fixtures/bondbreak_tt_025C_1v80_five_cells.lib (tests/fixtures/README.md)."""
-
 import re
 from pathlib import Path
 
@@ -45,6 +36,8 @@ def without(lib: Path, cells: list, out: Path) -> Path:
                                          ([P + "nor3_1"], ["INV", "A2BB2OI", "MUX2I"])],
                          ids=["five_cells", "library_cells"])
 def test_abc_maps_with_each_class_and_opensta_times_it(tmp_path, cut, classes):
+    # ABC maps to the gate types of the library's classes and a techmap puts its cells in them, as
+    # `abc -liberty` does not map with these libraries
     lib = without(FIVE, cut, tmp_path / "lib.lib")
     assert sorted(mapped_cells.library_classes(lib)) == sorted(classes)
     out = tmp_path / "mapped.v"

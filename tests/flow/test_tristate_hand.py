@@ -1,17 +1,3 @@
-"""Three-state measurements in ngspice, against answers known by hand or by a second method.
-
-(a) the disable deck on a switch stage (tests/cases/tristate_switch_stage.sp) that holds Z at A's level
-    until TE_B crosses VDD / 2, then lets Z relax through R_PULL into the load C: Z has moved 10 % of
-    VDD R C ln(1 / 0.9) after TE_B's 50 %, and 30 % R C ln(1 / 0.7); 2 % (a factor of 2 misses by 50 %);
-    a 0 -> Z stage measured as 1 -> Z fails;
-(b) the extracted ebufn_2's Z capacitance with the driver off, charge over swing against the mean of
-    small-signal C(V), 5 %, with A at 0 and at 1;
-(c) one three_state_enable point of the extracted ebufn_2 for each A: Z starts within 1 % of VDD of
-    the other rail;
-(d) the pull resistor: against 10 kohm the extracted ebufn_2 does not hold Z within DRIVEN_SHARE (10 %)
-    of VDD of A's rail, so the disable measurement refuses it; against R_PULL_OHM (100 kohm) it does.
-"""
-
 import dataclasses
 import math
 from pathlib import Path
@@ -57,6 +43,9 @@ def cell_common(extracted):
 
 @pytest.mark.parametrize("a,table", [(0, "cell_rise"), (1, "cell_fall")])
 def test_disable_time_of_a_switch_stage_by_hand(tmp_path, a, table):
+    # The switch stage holds Z at A's level until TE_B crosses VDD / 2, then lets Z relax through R_PULL
+    # into the load C. Z has moved 10 % of VDD at R C ln(1 / 0.9) after TE_B's 50 %, and 30 % at
+    # R C ln(1 / 0.7). A factor of 2 misses the 2 % by 50 %.
     st = hand_stimulus(a)
     assert ts.table_names(ts.DISABLE, st)[0] == table
     p = Point(0.1, 0.02)

@@ -1,15 +1,3 @@
-"""Aged against fresh at every table point (design review A2).
-
-Physics guarantees the device, not every arc: a weaker opposing network fights a switching one less, so
-an aged arc can be faster. The mission's rule, "every aged arc at least as slow as the fresh one", is
-checked on every delay and transition table at every point of the aged table that the fresh table
-also holds. A point where the aged value is below the fresh one is a candidate; the zero-shift twin is
-simulated at the candidates alone (each point's value is independent of its session, char/delay.py),
-and a candidate below the fresh value by more than the twin's noise (the largest |twin - fresh| over
-that table's candidates) is a finding: it stays in the library and is listed. A table with no
-candidate has no twin point and no noise.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -78,6 +66,7 @@ def compare(fresh: dict, aged: dict, twin: dict, cells) -> tuple[list[Faster], d
     at every candidate point. Returns the faster points and, per (cell, arc, table), the count of
     aged points compared, of those not compared (not on the fresh grid), and the twin's noise (None
     where no point is a candidate)."""
+    # an aged arc can be faster than fresh: a weaker opposing network fights the switching one less
     found, counts = [], {}
     cand = candidates(fresh, aged, cells)
     for cell, arc, name, f, a in _pairs(fresh, aged, cells):
@@ -117,7 +106,7 @@ def pending_rows(found: list[Faster], corner_name: str) -> dict:
 def stale_rows(found_rows: dict, listed: dict) -> list[str]:
     """How the finding rows of signoff/pending (`listed`, key -> reason) differ from this run's
     (`found_rows`): a row found and not listed, a row listed and not found, and a row whose text (its
-    points, sizes, worst) differs. Empty when they agree row for row (design review C3)."""
+    points, sizes, worst) differs. Empty when they agree row for row."""
     out = []
     for k in sorted(set(found_rows) - set(listed)):
         out.append(f"not on signoff/pending: {k}  {found_rows[k]}")

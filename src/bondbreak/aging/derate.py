@@ -1,19 +1,3 @@
-"""Derates for OpenSTA: aged / fresh per arc, output edge and table point (section 5 of the plan).
-
-A ratio is taken only where the fresh delay is at least max(2 ps, 10 % of the input slew); below that
-floor a ratio is meaningless (a 1 ps delay becoming 8 ps is 7.5x; a negative one flips sign; design
-review A3), and the .csv gives the difference in ps instead. Per arc and edge the .csv holds the least
-and greatest ratio above the floor, the points below it, and the ratio at the profile's slew and load
-(bilinear in both tables). The .tcl holds, per lib cell and output edge:
-  set_timing_derate -late  -cell_delay -rise|-fall <greatest ratio>
-  set_timing_derate -early -cell_delay -rise|-fall <min(1, least ratio)>
-The early derate never exceeds 1: the profile gives every instance one activity and one signal
-probability, and an instance that aged less than the profile (an input resting high) keeps its fresh
-delay, which an early derate above 1 would hide from a hold check (second review, case 2).
-No derate is written at or below 0. set_timing_derate does not touch slews, so the fresh library with
-this .tcl is not claimed to bound the EOL library on a path (design review A9).
-"""
-
 from __future__ import annotations
 
 import csv
@@ -22,6 +6,9 @@ from pathlib import Path
 
 from ..char.grid import bilinear
 
+# A ratio is taken only where the fresh delay is at least max(2 ps, 10 % of the input slew): below it
+# a ratio is meaningless (1 ps becoming 8 ps is 7.5x; a negative delay flips its sign), and the .csv
+# gives the difference in ps instead.
 FLOOR_PS = 2.0
 FLOOR_SLEW_SHARE = 0.10
 EDGE_OF = {"cell_rise": "rise", "cell_fall": "fall"}
@@ -50,6 +37,8 @@ class ArcDerate:
     at_profile: float | None   # ratio at the profile's slew and load (None: fresh below the floor there)
     not_compared: int = 0      # aged points not on the fresh grid
 
+    # never above 1: an instance that aged less than the profile (an input resting high) keeps its
+    # fresh delay, which an early derate above 1 would hide from a hold check
     @property
     def early(self) -> float:
         return min(1.0, self.least)
@@ -127,6 +116,7 @@ def write_csv(path: Path, rows: list[ArcDerate]) -> None:
 
 def tcl_text(rows: list[ArcDerate], library: str, comment: str) -> str:
     """Per lib cell and output edge, the greatest late and the least early ratio over its arcs."""
+    # set_timing_derate does not scale slews: these derates do not bound the EOL library on a path
     per = {}
     for r in rows:
         late, early = per.get((r.cell, r.edge), (0.0, float("inf")))

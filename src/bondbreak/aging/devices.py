@@ -1,6 +1,3 @@
-"""The transistors of a cell subcircuit (the kit's plain netlist or the extracted one, whose wiring
-capacitors are passed over), and the ngspice vectors that describe them."""
-
 from __future__ import annotations
 
 import re

@@ -1,10 +1,3 @@
-"""The device-drive gate: every aged transistor drives no more than its fresh twin.
-
-|Idsat| at |VGS| = |VDS| = VDD through the device's own gate source, as the aged netlist holds it. A
-device whose aged drive exceeds the fresh one (exactly; no tolerance) fails the gate, which stops the
-EOL write.
-"""
-
 from __future__ import annotations
 
 import re
@@ -32,10 +25,13 @@ class Drive:
 
     @property
     def ok(self) -> bool:
+        # exact: no tolerance
         return self.aged_a <= self.fresh_a
 
 
 def deck(cell: str, aged_netlist: Path, kit_netlist: Path, model_lib: Path, corner) -> str:
+    # |Id| at |VGS| = |VDS| = VDD: drain and gate at the `on` rail, source and bulk at the other; the
+    # aged copy's gate through its own source, at the value the aged netlist holds
     sources = read_sources(aged_netlist)
     lines, prints = [], []
     for d in devices(kit_netlist, cell):

@@ -1,9 +1,3 @@
-"""`bondbreak age`: profile -> stress benches -> ledger -> aged netlists -> device-drive gate -> EOL
-Liberty through the same characteriser -> aged against fresh, with the zero-shift twin's noise.
-
-The aged corner and its folder share one name, <profile>__<corner> (design review A8).
-"""
-
 from __future__ import annotations
 
 import json
@@ -28,6 +22,7 @@ FINDING = "finding:faster:"
 
 
 def aged_name(profile_name: str, corner: str) -> str:
+    # the aged corner and its folder share this name
     return f"{profile_name}__{corner}"
 
 
@@ -113,9 +108,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         folder.mkdir(parents=True, exist_ok=True)
         twin_folder.mkdir(parents=True, exist_ok=True)
         header = read_header(kit.liberty(corner_name), names)
-        # 1. stress benches, once for all timing corners: the mission's own supply and temperature
-        #    (the profile's) on the kit's typical section; each corner's aged netlists then carry the
-        #    same shifts, characterised at that corner's models, supply and temperature
+        # stress benches, once: every corner's aged netlists carry the same shifts
         if stressed is None:
             tasks = {n: (lambda n=n: stress.run(cells_all[n], netlists[n], kit.model_lib,
                                                 MISSION_SECTION, prof, header.attrs, build, spiceinit))
@@ -123,13 +116,13 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             stressed = run_all(tasks, jobs, desc=f"stress {prof.name}")
         rows = [e for n in names for e in ledger.entries(stressed[n], prof)]
         ledger.write(folder / "ledger.csv", rows)
-        # 2. aged netlists and their zero-shift twins
+        # aged netlists and twins
         write_netlists(netlists, names, rows, folder, twin_folder, prof, name)
         if stage == "ledger":
             print(f"{name}: ledger and aged netlists written in {time.time() - t0:.1f} s "
                   f"(the device-drive gate not run: --stage ledger)")
             continue
-        # 3. the device-drive gate: stops the write
+        # device-drive gate
         drives = {}
         for n in names:
             drives[n] = drive.run(n, folder / f"{n}.sp", netlists[n], kit.model_lib, corner,
@@ -149,7 +142,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
               f"devices) done in {time.time() - t0:.1f} s")
         if stage == "netlists":
             continue
-        # 4. the EOL library, starting from the fresh library's grids
+        # EOL library on fresh grids
         fresh_lib = build / "lib" / "fresh" / f"{corner_name}.lib"
         if not fresh_lib.is_file():
             print(f"bondbreak age: {name}: no fresh library {fresh_lib}: characterise the corner first "
@@ -178,8 +171,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             summary_path=folder / "summary.json", command=command, reference_spans=spans)
         if left_out_unlisted(failed, name):
             status = 1
-        # 5. aged against fresh: the zero-shift twin at the candidate points alone (aged below fresh
-        #    on the fresh grid), each of which gives the value a whole-grid run would (char/delay.py)
+        # aged against fresh; the twin runs the candidates alone (a point's value is session-free)
         good = [c for c in names if c not in failed]
         eol = read_tables(eol_lib)
         wanted = compare.candidates(fresh, eol, good)

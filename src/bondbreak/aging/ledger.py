@@ -1,11 +1,3 @@
-"""Mission scaling and shifts per transistor, and the ledger (ledger.csv).
-
-Per walk:  age_w = sum over edges of w_e x age_e + sum over states of Rage(state) x hold(state)  (HCD)
-           tstress_w likewise with the 0/1 stress indicator, times the Arrhenius factor      (NBTI)
-Mission:   AGE = age_w x t_mission / Tw;   t_eff = tstress_w x t_mission / Tw
-Shift:     dVth_n = Eq. 11 (AGE);   dVth_p = [(A t_eff^n)^S + N0^S]^(1/S)
-"""
-
 from __future__ import annotations
 
 import csv
@@ -37,7 +29,7 @@ class Entry:
 
 def entries(stress_result, profile) -> list[Entry]:
     sched = stress_result.schedule
-    scale = profile.mission_s / sched.tw_s
+    scale = profile.mission_s / sched.tw_s     # one walk is one bench period Tw
     arr = shift.arrhenius(profile.mission["temp_c"], profile.nbti["Ea_eV"], profile.nbti["T_ref_c"])
     out = []
     for d in stress_result.devices:

@@ -1,11 +1,3 @@
-"""The aged netlist: each transistor's gate fed through its own DC source, inside an otherwise unchanged
-copy of the kit subcircuit (same name, same ports).
-
-| device | mechanism | source V(G_k) - V(G) | effect                              |
-| NMOS   | HCD       | -dVth_n              | less overdrive, slower pull-down    |
-| PMOS   | NBTI      | +dVth_p              | less overdrive, slower pull-up      |
-"""
-
 from __future__ import annotations
 
 import re

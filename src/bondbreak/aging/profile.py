@@ -1,12 +1,3 @@
-"""Mission profiles (TOML): every key required, ranges checked, extrapolated temperatures flagged.
-
-[mission]  vdd, temp_c, years, clock_mhz, activity (toggles per input per clock cycle),
-           signal_probability, input_slew_ns, load_pf, timing_corners
-[hci]      a, P, B             (Eq. 9: Rage = a (VGS - Vth)^P exp(B (VDS - VDSAT)))
-[hci.shift] P1, n1, P2, n2, S  (Eq. 11)
-[nbti]     A, n, N0, S, Ea_eV, T_ref_c
-"""
-
 from __future__ import annotations
 
 import tomllib
@@ -17,6 +8,7 @@ KIT_TEMP_RANGE_C = (-40.0, 125.0)
 EXTRAPOLATED = "outside the kit models' -40..125 C range: extrapolated"
 SECONDS_PER_YEAR = 365.25 * 24 * 3600
 
+# mission.activity: toggles per input per clock cycle
 KEYS = {
     "mission": ("vdd", "temp_c", "years", "clock_mhz", "activity", "signal_probability",
                 "input_slew_ns", "load_pf", "timing_corners"),

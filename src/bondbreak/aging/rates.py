@@ -1,17 +1,10 @@
-"""Age rates at each time point, with terminals ordered per point (section 5 of the plan).
-
-NMOS, HCD, Eq. 9 without its b VG^C term: Rage = a max(VGS - Vth, 0)^P exp(B (VDS - VDSAT)), counted only
-while VDS > VDSAT (a saturation-region rate: in the linear region there is no drain-side field to heat
-carriers, and a static on-state ages nothing; design review A1). The drain is the higher-potential
-terminal.
-PMOS, NBTI: stressed while -VGS > |Vth|, the source being the higher-potential terminal.
-"""
-
 from __future__ import annotations
 
 import numpy as np
 
 
+# Eq. 9 without its b VG^C term: Rage = a max(VGS - Vth, 0)^P exp(B (VDS - VDSAT)), the drain being
+# the higher-potential terminal at each point
 def hcd_rate(vg, vd, vs, vth, vdsat, a: float, P: float, B: float):
     vg, vd, vs = np.asarray(vg, float), np.asarray(vd, float), np.asarray(vs, float)
     vth, vdsat = np.abs(np.asarray(vth, float)), np.abs(np.asarray(vdsat, float))
@@ -19,12 +12,15 @@ def hcd_rate(vg, vd, vs, vth, vdsat, a: float, P: float, B: float):
     vgs = vg - low
     vds = np.maximum(vd, vs) - low
     over = np.maximum(vgs - vth, 0.0)
+    # counted only in saturation: the linear region has no drain-side field to heat carriers, and a
+    # static on-state ages nothing
     saturated = vds > vdsat
     with np.errstate(over="ignore"):
         rate = a * over ** P * np.exp(B * (vds - vdsat))
     return np.where(saturated, rate, 0.0)
 
 
+# stressed while -VGS > |Vth|, the source being the higher-potential terminal
 def nbti_stressed(vg, vd, vs, vth):
     vg, vd, vs = np.asarray(vg, float), np.asarray(vd, float), np.asarray(vs, float)
     vgs = vg - np.maximum(vd, vs)

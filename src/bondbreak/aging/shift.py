@@ -1,10 +1,3 @@
-"""Parameter shifts from age: Eq. 11 of the chapter for HCD, and the N0 saturation for NBTI.
-
-Eq. 11:  dP(AGE) = [ (P1 AGE^n1)^S + (P2 AGE^n2)^S ]^(1/S),  S < 0  (two slopes; the smaller term rules)
-NBTI:    dVth_p(t) = [ (A t^n)^S + N0^S ]^(1/S)                     (Eq. 11 with n2 = 0, P2 = N0)
-Arrhenius factor of the NBTI stress time: exp(-Ea / k (1/T - 1/T_ref)).
-"""
-
 from __future__ import annotations
 
 import math
@@ -17,6 +10,7 @@ def _check_shape(S: float) -> None:
         raise ValueError(f"the shape factor S must be negative (Eq. 11), got {S}")
 
 
+# Eq. 11: dP(AGE) = [(P1 AGE^n1)^S + (P2 AGE^n2)^S]^(1/S), S < 0, so the smaller term rules
 def eq11(age: float, P1: float, n1: float, P2: float, n2: float, S: float) -> float:
     _check_shape(S)
     if age < 0:
@@ -29,6 +23,7 @@ def eq11(age: float, P1: float, n1: float, P2: float, n2: float, S: float) -> fl
     return (a ** S + b ** S) ** (1 / S)
 
 
+# Eq. 11 with n2 = 0 and P2 = N0: the shift saturates at N0
 def nbti(t_eff_s: float, A: float, n: float, N0: float, S: float) -> float:
     _check_shape(S)
     if t_eff_s < 0:

@@ -1,14 +1,3 @@
-"""The stress bench: deck, run, and the walk's integrals per transistor (section 5 of the plan).
-
-Per walk (one bench period Tw): the sum over the edges (simulated; each weighted, see walk.py) and over
-the holds (each state's .op rate times its hold time). Never a part of the period.
-
-A three-state output that is off floats. In the walk the load capacitor holds it at the level it was
-last driven to (a keeper resistor is there, open); in a hold of a state in which it is off, the keeper
-holds it at 0 and at 1 in two .ops, and the hold's rate is their mean weighted by the probability that
-the output was 1 when it was last on (held_high_probability), so every transistor's bias is defined.
-"""
-
 from __future__ import annotations
 
 import itertools
@@ -255,6 +244,7 @@ def run(cell, netlist: Path, model_lib: Path, section: str, profile, header_attr
         y = device_rate(d, lambda q: series[vv[q]], profile.hci)
         for k in range(len(edges)):
             ds.edge.append(rates.integrate(t, y, k * edge_ns * 1e-9, (k + 1) * edge_ns * 1e-9))
+        # holds: each state's .op rate, taken quasi-statically
         for s in states:
             if s in off:
                 # the output, off, holds the level it was last driven to: 1 with probability p_high

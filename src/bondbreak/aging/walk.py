@@ -1,15 +1,3 @@
-"""The stress walk: an Eulerian circuit of the directed input cube, its edge weights and holds.
-
-Every input toggles once in each direction in every side state: N 2^N directed edges for N inputs (a
-Gray walk cannot give each input its share; design review A4). Physically each input toggles
-2^N times per walk, so the bench period is Tw = 2^N / (activity x clock).
-
-Edge weights (second review, case 1): with independent inputs at signal_probability p, a share P(side)
-of an input's toggles happen in each side state, while the walk gives every side state the same count.
-So each edge's age, stress time and duration count 2^(N-1) P(side) times; for an inverter the weight is 1.
-Holds: the bench period less the weighted edge time, shared among the states by their probability.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -30,6 +18,8 @@ class Edge:
 
 def eulerian_walk(n: int) -> list[Edge]:
     """Hierholzer's circuit over the directed n-cube, from the all-zero state, inputs in order."""
+    # every input toggles once each way in every side state: a Gray walk would not give each input
+    # its share
     if n < 1:
         raise ValueError("a cell needs at least one input")
     unused = {s: list(range(n)) for s in range(2 ** n)}
@@ -58,6 +48,8 @@ def state_probability(state: tuple, p: float, skip: int | None = None) -> float:
     return prob
 
 
+# With independent inputs at probability p, a share P(side) of an input's toggles happen in each side
+# state, while the walk gives every side state the same count: each edge counts 2^(N-1) P(side) times.
 def edge_weight(edge: Edge, p: float) -> float:
     n = len(edge.before)
     return 2 ** (n - 1) * state_probability(edge.before, p, skip=edge.pin)
@@ -73,8 +65,10 @@ class Schedule:
 
 def schedule(n: int, edges: list[Edge], activity: float, clock_mhz: float,
              signal_probability: float, edge_s: float) -> Schedule:
+    # each input toggles 2^n times per walk
     tw = 2 ** n / (activity * clock_mhz * 1e6)
     weights = tuple(edge_weight(e, signal_probability) for e in edges)
+    # the holds share what the weighted edges leave of the period, by state probability
     busy = sum(w * edge_s for w in weights)
     if busy >= tw:
         raise ProfileError(

@@ -1,22 +1,3 @@
-"""Timing arcs from `function` and `three_state`, by boolean evaluation (no simulation).
-
-For each input and output: every side-input assignment under which toggling the input toggles the
-output. Each such (side state, input edge) is one characterisation session; a table point is the
-slowest of the sessions that give that output edge.
-
-An arc with more than one side state for an output edge is also written once per side state, with
-Liberty's `when` (and `sdf_cond`), its tables from that state's sessions alone, beside the
-unconditional group that holds the slowest state: OpenSTA disables the unconditional group where
-constants enable one of its conditional groups, so a path with its side inputs tied is timed in its
-own state.
-
-An input that is non-unate by the function (mux2i's `S`) gets two timing groups, as the kit's own
-Liberty writes it: a `positive_unate` one from the side states in which the output follows the input
-and a `negative_unate` one from those in which it inverts it. OpenSTA then times an input edge with
-the table of the output edge that this edge really gives; one `non_unate` group would hold, at each
-output edge, the slower of the two input edges, and time every path through the pin by it.
-"""
-
 from __future__ import annotations
 
 import itertools
@@ -74,6 +55,8 @@ def _add_toggle(by_sense: dict, low: bool, high: bool, side) -> None:
 
 def _combinational(pin, output, by_sense: dict) -> list[Arc]:
     """One combinational arc per sense; two (split) when the input is non-unate by the function."""
+    # two groups, as the kit's Liberty writes them: OpenSTA then times each input edge with the table of
+    # the output edge it gives, where one non_unate group would time every path by the slower edge
     split = len(by_sense) == 2
     return [Arc(pin, output, sense, "combinational", tuple(by_sense[sense]), split)
             for sense in ("positive_unate", "negative_unate") if sense in by_sense]
@@ -107,6 +90,8 @@ def needs_when(arc) -> bool:
     """True when some output edge of the arc comes from more than one side state: its tables are the
     slowest of them, and each state gets a conditional group (an enable arc, whose rise comes from
     A = 1 alone and fall from A = 0 alone, needs none)."""
+    # OpenSTA disables the unconditional group where constants enable one of its conditional groups,
+    # so a path with its side inputs tied is timed in its own state
     for edge in ("rise", "fall"):
         if len({s.side for s in arc.sessions if s.output_edge == edge}) > 1:
             return True
@@ -136,15 +121,12 @@ def pin_senses(arcs, pin: str) -> str:
 
 
 def three_state_arcs(inputs, output: str, function: str, three_state: str) -> list[Arc]:
-    """The arcs of a three-state output: `three_state` true turns the output off (Z floats).
+    """The arcs of a three-state output, which `three_state` true turns off (Z floats).
 
-    Combinational arcs are those of `function` in the side states where the output is on for both
-    levels of the input. An input that turns the output on and off gets a `three_state_enable` arc
-    (its edge that turns the output on; the output goes from the other rail to the function's level:
-    `rise` to 1, `fall` to 0) and a `three_state_disable` arc (its edge that turns it off; by
-    Liberty's naming the output edge is `rise` for 0 -> Z and `fall` for 1 -> Z). The enable arc's
-    sense is that of the input in !three_state, the disable arc's the opposite, as Liberty readers
-    take them (the kit's ebufn: enable negative_unate, disable positive_unate)."""
+    Combinational arcs come from the side states where the output is on at both input levels. An
+    input that turns the output on and off gets a `three_state_enable` arc (output `rise` to 1, `fall`
+    to 0) and a `three_state_disable` arc (`rise` for 0 -> Z, `fall` for 1 -> Z); the enable sense is
+    the input's in !three_state, the disable's the opposite (the kit's ebufn: negative, positive)."""
     tree, off_tree = boolexpr.parse(function), boolexpr.parse(three_state)
     unknown = (boolexpr.variables(tree) | boolexpr.variables(off_tree)) - set(inputs)
     if unknown:

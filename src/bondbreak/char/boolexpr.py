@@ -1,9 +1,3 @@
-"""Liberty boolean functions: parse once, evaluate on assignments.
-
-Operators, by Liberty's precedence from loosest: `|` and `+` (or), `^` (xor), `&`, `*` and a space
-(and), prefix `!` and postfix `'` (not); parentheses; the constants 0 and 1.
-"""
-
 from __future__ import annotations
 
 import re
@@ -36,6 +30,7 @@ def _tokens(text: str) -> list[str]:
     return out
 
 
+# Liberty's precedence, loosest first: | +, ^, & * and juxtaposition, then prefix ! and postfix '
 class _Parser:
     def __init__(self, text: str):
         self.text = text

@@ -1,16 +1,3 @@
-"""Characterise cells: arcs, grids, sessions, the slowest side state, the between-point probe.
-
-Every table point of an arc's unconditional group is the slowest side state (largest delay; largest
-transition, separately); an arc with more than one side state for an output edge also gets one set of
-tables per state, for its conditional (`when`) groups. The grid is the kit cell's axes with every
-interval split once; the probe then simulates the centre of every grid cell and splits each slew
-interval whose centre misses 0.8 of the bound (grid.PROBE_SHARE), at most MAX_REFINE rounds. A miss in
-a slew interval that an earlier round made (its slew split did not bring the centre within) splits
-that cell's load interval too: the bend lies along the load there (inv_8 under a slow input at
-ss_100C_1v60 and ff_n40C_1v95).
-A cell with any failed or missed figure is reported as failed, with its error, and left out.
-"""
-
 from __future__ import annotations
 
 import re
@@ -124,10 +111,8 @@ class Characteriser:
     # -- one round of sessions ------------------------------------------------------------
     def _measure_round(self, work: dict) -> dict:
         """work: (cell, arc_i, session) -> (stimulus, points, timing_type, reference points). Returns
-        the same keys ->
-        {Point: (delay_ns, second)}: `second` is the transition, or for a three_state_disable arc the
-        time Z takes between the two moved levels of its definition (char/tristate.py), which its
-        transition tables hold."""
+        the same keys -> {Point: (delay_ns, second)}: `second` is the transition, or a disable arc's
+        moved time (char/tristate.py)."""
         tasks = {}
         for key, (st, points, kind, refs) in work.items():
             cell, ai, sess = key
@@ -335,6 +320,8 @@ class Characteriser:
                     res.refinements += 1
                     slews, loads = plan["grids"][ai]
                     added = plan.setdefault("added_slews", {}).setdefault(ai, set())
+                    # the bend lies along the load there (inv_8 under a slow input at ss_100C_1v60
+                    # and ff_n40C_1v95)
                     cols = self._load_intervals_to_split(res, slews, added)
                     mids = {(slews[i] * slews[i + 1]) ** 0.5 for i in split}
                     added |= mids

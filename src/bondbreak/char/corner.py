@@ -1,15 +1,9 @@
-"""Timing corners by their Liberty names: tt_025C_1v80 is the tt model section, 25 C, 1.80 V.
-
-read_corner takes a corner from its kit Liberty: the operating_conditions group of that name gives
-the supply and the temperature, which must agree with the name; the name's process letters are the
-section of the kit's model file, which must hold it. A corner without a kit Liberty fails with its
-name."""
-
 from __future__ import annotations
 
 import re
 from dataclasses import dataclass
 
+# tt_025C_1v80: section tt, 25 C, 1.80 V; n40C is -40 C
 _NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)$")
 
 

@@ -1,16 +1,3 @@
-"""Delay and transition of one arc, one input edge, one side state, over a list of (slew, load) points.
-
-One ngspice session loops over the points with `alterparam` and `reset`. With reference points (the
-characteriser passes the four corners of the arc's grid), each point's stop time and largest step
-follow from that point alone: the session first measures the span (|delay| + transition) at the four
-references, each from a fixed first estimate doubled until its output passes (REF_TRIES), and each
-point then takes its estimate from the references' spans, bilinear in its slew and load; so one
-(cell, arc, side state, slew, load) gives the same value in any session. Without references (the
-three-state decks), each point's estimate comes from the previous point's span (scaled by the load
-ratio). A point retried has twice its last stop time. A point that misses is retried alone with twice
-the stop time, at most MAX_RETRIES times; then the job fails.
-"""
-
 from __future__ import annotations
 
 import re
@@ -140,6 +127,8 @@ def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None,
     take their estimate from the references' spans, measured first in the session or, with `spans`,
     given (the fresh run's, for an aged or twin run: so each point has the fresh run's stop time and
     step); without `refs`, from the point before."""
+    # with `refs`, a point's stop time and step follow from that point alone, so a (cell, arc, side
+    # state, slew, load) gives the same value in any session
     ramp_share = ramp_share_of(st)
     lines = [f"set bb_span = {FIRST_SPAN_S:.6g}", f"set bb_row_span = {FIRST_SPAN_S:.6g}"]
     if refs is not None and not (fixed and len(fixed) == len(points)):
@@ -193,6 +182,7 @@ def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None,
 
 def deck(st: Stimulus, points: list[Point], fixed: dict | None = None,
          refs: list[Point] | None = None, spans: list[float] | None = None) -> str:
+    # the input: a straight rail-to-rail ramp, the "ramp" normalized_driver_waveform
     v_start, v_end = (0, st.vdd) if st.input_edge == "rise" else (st.vdd, 0)
     return render("delay.sp", title=st.title, out_pct=st.out_pct, in_pct=st.in_pct,
                   lo_pct=st.lo_pct, hi_pct=st.hi_pct, derate=st.derate,
@@ -249,7 +239,7 @@ def measure(run, st: Stimulus, points: list[Point], max_retries: int = MAX_RETRI
 
     Missed points are retried together in one session, each with twice its last stop time, at most
     `max_retries` times; a point still missed then raises MissedPoint. With `refs`, each point's
-    first stop time and step follow from the references' spans (see the module's text), measured in
+    first stop time and step follow from the references' spans (see control_block), measured in
     the session (then put in spans_out["spans"]) or given as `spans`.
     """
     def first(log, n):

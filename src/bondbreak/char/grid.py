@@ -1,11 +1,3 @@
-"""Table grids: the kit axes refined, bilinear interpolation as STA tools do it, the between-point probe.
-
-The kit's 7 x 7 grid misses 5 % between points on inverters (design review B5), so each kit interval is
-split at its geometric mid-point (13 x 13), and the probe compares the bilinear value at the centre of
-each grid cell with a direct simulation there; a slew interval whose centre misses 0.8 of the bound is
-split again.
-"""
-
 from __future__ import annotations
 
 import bisect
@@ -13,15 +5,16 @@ import math
 
 import numpy as np
 
-ARC_PCT = 5.0      # the specification's arc bound: 5 % ...
+ARC_PCT = 5.0      # the arc bound: 5 % ...
 ARC_PS = 2.0       # ... or 2 ps, whichever is larger
 PROBE_SHARE = 0.8  # the probe refines until its worst grid-cell centre is within this share of the
                    # bound, so that signoff's own between-point choice, near it, does not land on a
-                   # point that passes by a hair (design review C5); the bound itself is unchanged
+                   # point that passes by a hair; the bound itself is unchanged
 
 
 def split_geometric(axis) -> list[float]:
     """Every interval of `axis` split once at its geometric mid-point."""
+    # the kit's 7 x 7 grid misses 5 % between points on inverters; split once, it is 13 x 13
     axis = [float(a) for a in axis]
     if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
         raise ValueError(f"axis must be positive and strictly increasing: {axis}")
@@ -55,12 +48,12 @@ def bilinear(index_1, index_2, values, x, y) -> float:
 
 
 def bound_ns(direct_ns: float) -> float:
-    """The specification's arc bound at a value: 5 % of it, or 2 ps, whichever is larger."""
+    """The arc bound at a value: 5 % of it, or 2 ps, whichever is larger."""
     return max(ARC_PCT / 100 * abs(direct_ns), ARC_PS * 1e-3)
 
 
 def within_bound(table_value_ns: float, direct_ns: float, share: float = 1.0) -> bool:
-    """Within `share` of the specification's arc bound (5 % of the direct value, or 2 ps)."""
+    """Within `share` of the arc bound (5 % of the direct value, or 2 ps)."""
     return abs(table_value_ns - direct_ns) <= share * bound_ns(direct_ns)
 
 

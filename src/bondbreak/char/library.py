@@ -1,5 +1,3 @@
-"""Characterise cells at a corner and write their Liberty library, with a summary of the run."""
-
 from __future__ import annotations
 
 import json

@@ -1,8 +1,3 @@
-"""Input pin capacitance: charge drawn from the pin's source over a full ramp, divided by the swing,
-rise and fall apart; `capacitance` is their mean. A pin of a multi-input cell is measured in every
-side state that sensitises its arc (where the output switches with it), and each of rise and fall is
-the largest over those states."""
-
 from __future__ import annotations
 
 import re
@@ -18,6 +13,7 @@ _LINE = re.compile(r"^PINCAP (rise|fall) (\S+)\s*$", re.M)
 
 def deck(st, slew_ns: float, load_pf: float) -> str:
     """`st` is a delay Stimulus; its input_edge is the first ramp's edge."""
+    # the second ramp starts where the first one's window ends
     first = st.input_edge
     second = "fall" if first == "rise" else "rise"
     v_start, v_end = (0, st.vdd) if first == "rise" else (st.vdd, 0)

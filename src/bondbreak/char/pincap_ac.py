@@ -1,9 +1,3 @@
-"""Input pin capacitance by a second method: small-signal C(V) averaged over the swing.
-
-The charge drawn over a full ramp between two settled states equals the integral of the quasi-static
-C(V) over the swing, so the mean of C(V) from `.ac` runs must agree with the transient deck's value.
-"""
-
 from __future__ import annotations
 
 import math
@@ -39,6 +33,7 @@ def deck(st, load_pf: float, steps: int = STEPS) -> str:
 
 def mean_capacitance_pf(log: str, vdd: float, steps: int = STEPS) -> float:
     """Trapezoid mean of C(V) over 0..VDD, in pF. Every bias step must be present and finite."""
+    # the quasi-static charge over swing: it must agree with the transient deck's (pincap.py)
     pts = sorted((float(v), float(c)) for v, c in _LINE.findall(log))
     if len(pts) != steps + 1:
         raise ValueError(f"small-signal capacitance log has {len(pts)} of {steps + 1} bias points")

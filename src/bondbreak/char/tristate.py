@@ -1,39 +1,3 @@
-"""Three-state arcs and the off-state output capacitance of a three-state cell (ebufn: Z = A while
-TE_B = 0, Z high impedance while TE_B = 1).
-
-- `three_state_enable`: the enable pin turns the driver on (TE_B falls, a ramp as in char/delay.py);
-  Z starts at the other rail from where it goes, held there by `.ic` through the load capacitor, and
-  must sit within AT_RAIL_SHARE of VDD of that rail just before the edge. Delay and transition are
-  measured exactly as char/delay.py measures a combinational arc (its thresholds, its loop over points
-  with `alterparam` + `reset`, its stop times); A = 1 gives `cell_rise` / `rise_transition`, A = 0
-  `cell_fall` / `fall_transition`.
-- `three_state_disable`: the enable pin turns the driver off (TE_B rises); before it Z is driven to A's
-  level, which must be within DRIVEN_SHARE of VDD of A's rail; the load is the index_2 capacitance to
-  ground in parallel with R_PULL_OHM to the other rail. Delay = enable pin at its input threshold to Z
-  having moved DISABLE_SHARE of VDD from its driven level toward the other rail. Liberty's convention:
-  `cell_rise` is 0 -> Z (A = 0, Z pulled up), `cell_fall` is 1 -> Z (A = 1, Z pulled down): the
-  Liberty Reference Manual (R-2020.09), timing group, `timing_type`, table of combinational timing
-  arcs (three_state_disable: 0Z and 1Z; three_state_disable_rise: 0Z; three_state_disable_fall: 1Z),
-  read as the liberty-db crate's documentation reproduces it; OpenSTA's Liberty reader makes the
-  cell_rise model of a three_state_disable group the 0Z arc and the cell_fall model the 1Z arc. Also
-  measured: the time Z takes from DISABLE_SHARE to DISABLE_FAR_SHARE of VDD moved (`moved_ns`, not
-  divided by slew_derate_from_library), which the arc's rise_transition and fall_transition tables
-  hold (OpenSTA asks for both; no 20-80 % transition of a released output through R_PULL is made).
-- Z's capacitance with the driver off, two methods: charge drawn from a source that ramps Z rail to
-  rail and back, over the swing (zcap.sp, rise and fall apart), and the mean of small-signal C(V) over
-  0..VDD (zcap_ac.sp, as char/pincap_ac.py does for an input); each with A held at 0 and at 1. The
-  figure written is the larger state's, and which state it came from is returned with it.
-
-R_PULL_OHM: 100 kohm. The resistor stands for the bus that pulls Z away once the driver lets go; the
-disable delay is the driver's turn-off plus R_PULL x (load + Z's own capacitance) x ln(1 / 0.9), so a
-larger R gives a delay made mostly of that RC time (1 Mohm: about 1.7 ns at 5 fF, 13 ns at the largest
-load of the kit's axes) and a smaller one drags Z off A's level before the edge: the extracted ebufn_2 at
-tt_025C_1v80 holds Z at 1.027 V against 10 kohm to ground (A = 1) and 0.250 V against 10 kohm to VDD
-(A = 0) (tests/flow/test_tristate_hand.py); against 100 kohm, 1.7229 V and 0.0252 V (operating points
-run while choosing). The driven level must lie within DISABLE_SHARE of VDD of A's rail (DRIVEN_SHARE):
-a level further off would start the measured move from beyond the share it measures.
-"""
-
 from __future__ import annotations
 
 import math
@@ -48,9 +12,16 @@ from .delay import MAX_RETRIES, MIN_STEP_S, SPAN_MARGIN, STEP_SHARE, TD_PS, Poin
 ENABLE, DISABLE = "three_state_enable", "three_state_disable"
 AT_RAIL_SHARE = 0.01      # Z "at a rail": within 1 % of VDD (the enable's start)
 DISABLE_SHARE = 0.10      # disable delay: Z has moved 10 % of VDD from its driven level
-DRIVEN_SHARE = DISABLE_SHARE  # the disable's driven level: within this share of VDD of A's rail
+# the disable's driven level lies within this share of VDD of A's rail: a level further off would
+# start the measured move from beyond the share it measures
+DRIVEN_SHARE = DISABLE_SHARE
 DISABLE_FAR_SHARE = 0.30  # second level of the disable's moved time (10 % -> 30 % of VDD moved)
-R_PULL_OHM = 1e5          # see the module docstring
+# R_PULL stands for the bus that pulls Z away once the driver lets go. The disable delay is the turn-off
+# plus R_PULL x (load + Z's own C) x ln(1 / 0.9): 1 Mohm makes it mostly that RC time (about 1.7 ns at
+# 5 fF, 13 ns at the kit's largest load), and 10 kohm drags the extracted ebufn_2's Z off A's level
+# before the edge (1.027 V for A = 1, 0.250 V for A = 0 at tt_025C_1v80; 1.7229 V and 0.0252 V against
+# 100 kohm).
+R_PULL_OHM = 1e5
 CZ_GUESS_PF = 0.005       # Z's own capacitance, for the disable's first stop time only
 BEFORE_EDGE_PS = 1.0      # Z's start (enable) or driven level (disable) is read at td - 1 ps
 ZCAP_TD_PS = 20.0
@@ -69,6 +40,8 @@ class Enabled(NamedTuple):
 
 
 class Disabled(NamedTuple):
+    # moved_ns fills the arc's transition tables, which OpenSTA asks for: no 20-80 % transition of a
+    # released output through R_PULL is made
     delay_ns: float
     moved_ns: float          # time from DISABLE_SHARE to DISABLE_FAR_SHARE of VDD moved, not derated
     z_driven_v: float        # Z just before the edge
@@ -119,6 +92,7 @@ def zcap_stimulus(a: int, *, cell: str, model_lib: str, section: str, netlist: s
 def table_names(kind: str, st: Stimulus) -> tuple[str, str]:
     """Liberty's delay and transition table names of a three-state arc's stimulus. For a disable arc,
     rise is 0 -> Z (Z starts low) and fall is 1 -> Z; the stimulus's output edge is the way Z moves."""
+    # as the Liberty Reference Manual's timing_type table (0Z, 1Z) and OpenSTA's reader take them
     if kind not in (ENABLE, DISABLE):
         raise ValueError(f"unknown three-state arc {kind!r}")
     a = dict(st.side).get("A")
@@ -159,6 +133,7 @@ def enable_block(st: Stimulus, points: list, fixed: dict | None = None) -> str:
 
 
 def enable_deck(st: Stimulus, points: list, fixed: dict | None = None) -> str:
+    # Z is held at the other rail by `.ic` through the load capacitor until the edge
     v_start, v_end = _ramp_ends(st)
     return render("enable.sp", title=st.title, pin=st.pin, input_edge=st.input_edge,
                   output=st.output, out_pct=st.out_pct, in_pct=st.in_pct, lo_pct=st.lo_pct,
@@ -315,6 +290,7 @@ def _held_off(st: Stimulus) -> str:
 
 def zcap_deck(st: Stimulus, slew_ns: float) -> str:
     """`st` from zcap_stimulus; Z ramps 0 -> VDD, then back, each edge slew / ramp share long."""
+    # no load capacitor: the source alone drives Z
     return render("zcap.sp", title=st.title, output=st.output, enable=_held_off(st),
                   derate=st.derate, hi_pct=st.hi_pct, lo_pct=st.lo_pct, model_lib=st.model_lib,
                   section=st.section, netlist=st.netlist, temp_c=st.temp_c, vdd=st.vdd,

@@ -1,24 +1,3 @@
-"""CharLib's Liberty against ours and the kit's, at the same cells and points; its decks and run times.
-
-Both Liberty files are read by the project's reader (liberty.reader). CharLib's index_1 is its slew,
-the whole rail-to-rail ramp, which config.py set to the kit's index_1 / 0.6; it is relabelled here by
-0.6 to the 20-80 % time our tables and the kit's are indexed by (design review D4). Then:
-
-- every group and table CharLib writes must have ours beside it, on the same axes; one that does not,
-  or axes that differ, fails with its names (CompareError);
-- CharLib writes one group per input pin and no `when` (design review D7): it keeps, per output edge,
-  the side state whose mean delay over the table is the largest. Our match for it is our unconditional
-  group of that pin, whose every point is the slowest side state there. Where ours holds two
-  unconditional groups of the pin (one positive_unate, one negative_unate: mux2i's S), the match per
-  output edge is CharLib's own rule applied to them: the group whose mean cell_rise (cell_fall) is the
-  larger, with its transition table. The kit's group is picked by the same key as ours;
-- a difference is (ours - CharLib) / CharLib at a point; a kit error is |tool - kit| / kit;
-- the worst of a set of differences is the one of largest magnitude, its sign kept;
-- our groups and tables that CharLib does not write are listed by name, never dropped;
-- input pin capacitance: ours (`capacitance`, the mean of rise and fall) against CharLib's (an `.ac`
-  slope with the other pins on 1 pF).
-"""
-
 from __future__ import annotations
 
 import json
@@ -115,7 +94,8 @@ def _same_axis(a, b) -> bool:
 
 
 def read_charlib(path: Path) -> dict:
-    """CharLib's tables by our cell names (lower case), index_1 relabelled to the 20-80 % time."""
+    """CharLib's tables by our cell names (lower case), index_1 relabelled to the 20-80 % time.
+    CharLib's index_1 is the slew of its whole rail-to-rail ramp, so it is taken times RAMP_SHARE."""
     out = {}
     for cname, arcs in reader.read_tables(path).items():
         out[cname.lower()] = {key: {name: Table([x * RAMP_SHARE for x in t.index_1], list(t.index_2),
@@ -171,7 +151,10 @@ def _candidates(ours_cell: dict, related: str, pin: str) -> list:
 
 
 def match(ours_cell: dict, cell: str, related: str, pin: str, table: str) -> tuple:
-    """Our group key for CharLib's (related, pin) table `table` (module docstring)."""
+    """Our group key for CharLib's (related, pin) table `table`. CharLib writes one group per input
+    pin and no `when`, keeping per output edge the side state of the largest mean delay; ours is
+    our unconditional group of the pin, each point its slowest side state. Where we hold two, split
+    by sense (mux2i's S), CharLib's own rule picks the one of the larger mean cell_rise (cell_fall)."""
     keys = _candidates(ours_cell, related, pin)
     if not keys:
         raise CompareError(f"{cell} {related}->{pin}: CharLib writes this arc and we do not")
@@ -191,6 +174,8 @@ def match(ours_cell: dict, cell: str, related: str, pin: str, table: str) -> tup
 
 
 def compare(ours_path: Path, theirs_path: Path, kit_liberty: Path, cells: list) -> Result:
+    """Every table CharLib writes beside ours and the kit's on the same axes, or CompareError naming
+    it; our tables that CharLib does not write are listed in `extra`."""
     ours = reader.read_tables(ours_path)
     theirs = read_charlib(theirs_path)
     kit = read_kit_cells(kit_liberty, cells)
@@ -238,7 +223,7 @@ def compare(ours_path: Path, theirs_path: Path, kit_liberty: Path, cells: list) 
     return Result(compared, extra, caps)
 
 
-# -- CharLib's decks (D3, D4) ----------------------------------------------------------------
+# CHARLIB'S DECKS
 _UNIT = {"": 1.0, "s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
 
@@ -298,7 +283,7 @@ def check_decks(folder: Path, kit_index_1: list) -> dict:
     return {"decks": len(decks), "delay_decks": delay_decks, "ramps_ns": sorted(ramps)}
 
 
-# -- run times -----------------------------------------------------------------------------------
+# RUN TIMES
 def read_time(path: Path) -> dict:
     """/usr/bin/time -f "%e %U %S": wall, user and system seconds; a run that failed fails."""
     try:
@@ -314,7 +299,7 @@ def read_time(path: Path) -> dict:
     return {"wall_s": wall, "cpu_s": user + system}
 
 
-# -- the report ----------------------------------------------------------------------------------
+# REPORT
 def _pct(x: float) -> str:
     return f"{100 * x:+.2f} %"
 

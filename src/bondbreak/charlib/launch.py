@@ -1,26 +1,3 @@
-"""Run CharLib 1.0.0 on its configuration, each of its decks run by ngspice in batch mode, with
-ngspice's own `.meas` results handed back.
-
-Run with CharLib's own Python (.venv-charlib; the Makefile's `charlib` target):
-
-    .venv-charlib/bin/python -m bondbreak.charlib.launch --work DIR --spiceinit FILE CONFIG.yml
-
-CharLib reads each delay from `analysis['prop_in_out']`. PySpice 1.5 (the registry's PySpice, not
-CharLib's own fork) returns no `.meas` result from either of its ngspice simulators (design review
-D2), its subprocess simulator cannot parse ngspice 45's server output ("Expected label Circuit
-instead of Note"), and its shared-library simulator on this machine's libngspice 45 took longer for
-each deck than the one before (about 5, 13 and 24 s for inv_1's first three decks, run
-2026-12-20), which would not finish CharLib's 1,960 decks. So the adapter replaces the subprocess
-simulator's run alone: the deck that CharLib built (`str(simulator)`, analysis line included) is
-written unchanged to a run folder of its own beside the project's `.spiceinit`, run by the machine's
-`ngspice -b`, and CharLib gets back the values that ngspice printed for the deck's `.meas` lines
-(charlib/meas.py), or, for a deck without them (its input-capacitance `.ac`), the waveforms of the raw
-file that `-r` writes (spice/rawfile.py) as PySpice waveforms: ngspice makes no `.meas` in batch
-mode with a raw file. A failed
-run raises with the deck's path; no value is made up. Each run folder keeps its deck and ngspice's
-output; the raw file is removed once read.
-"""
-
 from __future__ import annotations
 
 import argparse
@@ -76,7 +53,9 @@ def _waves(plot) -> dict:
 
 
 def run_deck(deck: str, names: list, runs: Path, spiceinit: str, ngspice: str = "ngspice") -> Analysis:
-    """Run one deck in a folder of its own; its `.meas` values and waveforms."""
+    """Run one deck in a folder of its own; its `.meas` values and waveforms. A failed run raises with
+    the deck's path. The folder keeps the deck and ngspice's output, and the raw file is removed once
+    read."""
     folder = runs / f"{os.getpid()}_{next(_count):05d}"
     folder.mkdir(parents=True, exist_ok=False)
     (folder / "deck.sp").write_text(deck)
@@ -102,6 +81,13 @@ def run_deck(deck: str, names: list, runs: Path, spiceinit: str, ngspice: str = 
     return Analysis(_waves(plot), {})
 
 
+# PySpice 1.5 (the registry's, not CharLib's own fork) returns no `.meas` result from either of its
+# ngspice simulators. Its subprocess simulator cannot parse ngspice 45's server output ("Expected label
+# Circuit instead of Note"), and its shared-library simulator on libngspice 45 took longer for each deck
+# than the one before (about 5, 13 and 24 s for inv_1's first three decks, run of 2026-12-20), which
+# would not finish CharLib's 1,960 decks. So only the subprocess simulator's run is replaced. The deck
+# CharLib built is run unchanged by `ngspice -b`, and CharLib gets back the `.meas` values ngspice
+# printed, or the raw file's waveforms for a deck without `.meas` lines.
 def install(runs: Path, spiceinit: str, ngspice: str = "ngspice") -> str:
     """Replace PySpice's subprocess simulator's run; return `ngspice -v`'s version line."""
     from PySpice.Spice.NgSpice.Simulation import NgSpiceSubprocessCircuitSimulator
@@ -150,6 +136,8 @@ def resolve(config: Path, work: Path) -> Path:
 
 
 def main(argv=None) -> int:
+    """CharLib's `charlib run` with the adapter installed, under CharLib's own Python (.venv-charlib,
+    which `make charlib` builds)."""
     ap = argparse.ArgumentParser(prog="python -m bondbreak.charlib.launch")
     ap.add_argument("--work", required=True, help="CharLib's work folder: config/, runs/ (one "
                     "folder per deck) and results/; emptied first")

@@ -1,21 +1,13 @@
-"""ngspice's own `.meas` results, read from the lines it prints after a run.
-
-ngspice prints, after a transient analysis with `.meas` lines,
-
-    Measurements for Transient Analysis
-    prop_in_out         =  4.670732e-11 targ=  1.967073e-10 trig=  1.500000e-10
-
-and `name = failed` (or no line at all) for a measure whose condition never came. PySpice 1.5 does not
-return these values (design review D2), so the adapter (charlib/launch.py) hands them to CharLib from
-here. A measure that was asked for and has no number is an error naming it; no value is made up.
-"""
-
 from __future__ import annotations
 
 import re
 
 from ..values import finite
 
+# ngspice prints, after a transient analysis with `.meas` lines,
+#     Measurements for Transient Analysis
+#     prop_in_out         =  4.670732e-11 targ=  1.967073e-10 trig=  1.500000e-10
+# and `name = failed`, or no line at all, for a measure whose condition never came.
 _LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 

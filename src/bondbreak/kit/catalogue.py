@@ -1,5 +1,3 @@
-"""The cell catalogue, kit/cells.toml: pins, directions, function and three_state in Liberty syntax."""
-
 from __future__ import annotations
 
 import tomllib

@@ -1,12 +1,3 @@
-"""Extracted cell netlists: the kit's layout extracted by `signoff extract` (C only, flat, the schematic's
-ports and net names), the very netlist that `signoff run` simulates with `parasitics = "c"`.
-
-`signoff extract CONFIG CELL...` writes build/extracted/CELL.spice under its working folder. It runs
-here in a folder of its own inside the build, and each netlist it writes is moved to
-BUILD/extracted/CELL.spice. A cell it does not extract is reported with signoff's own words; there is
-no fallback to the kit's plain netlist (that stays selectable by an explicit option).
-"""
-
 from __future__ import annotations
 
 import re
@@ -40,6 +31,7 @@ def extract(cells, build: Path, config: Path = CONFIG) -> dict:
     exe = shutil.which(SIGNOFF)
     if not exe:
         raise ExtractError("signoff is not on PATH: the extracted netlists come from `signoff extract`")
+    # signoff extract writes build/extracted/CELL.spice under its working folder: a folder of its own
     work = build / "runs" / "extract"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
@@ -80,7 +72,9 @@ def extract(cells, build: Path, config: Path = CONFIG) -> dict:
     return out
 
 
-EXTRACTED = "extracted"     # the default netlist source: signoff extract's C-only netlists
+# the default netlist source: signoff extract's C-only, flat netlists with the schematic's ports and
+# net names, the very netlists `signoff run` simulates with parasitics = "c"
+EXTRACTED = "extracted"
 KIT = "kit"                 # the kit's plain netlist (sky130_fd_sc_hd.spice), by explicit choice
 
 

@@ -1,11 +1,3 @@
-"""The kit Liberty's header, read with liberty-parser, and each cell's index_1/index_2 axes.
-
-Read from the kit file: units, thresholds, slew_derate_from_library, lu_table_template groups,
-normalized_driver_waveform, voltage_map, operating_conditions, and the axes of each cell's timing
-tables. Never a table
-value, capacitance, power or area.
-"""
-
 from __future__ import annotations
 
 import re
@@ -87,6 +79,7 @@ def _floats(value) -> list[float]:
     return [float(x) for x in str(value).replace('"', "").split(",") if x.strip()]
 
 
+# from the kit: header attributes and table axes, never a table value, capacitance, power or area
 def read_header(path: Path, cells: list[str] | tuple[str, ...] = ()) -> Header:
     path = Path(path)
     try:

@@ -1,5 +1,3 @@
-"""Cell area from the kit LEF's SIZE statement (um x um)."""
-
 from __future__ import annotations
 
 import re

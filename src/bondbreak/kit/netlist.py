@@ -1,5 +1,3 @@
-"""Subcircuits of the kit's cell netlist: ports and text."""
-
 from __future__ import annotations
 
 import re

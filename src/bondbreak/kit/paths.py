@@ -1,8 +1,3 @@
-"""Where the kit's files lie under $PDK_ROOT.
-
-Only sky130A with its hd library is known; any other kit name is refused with a clear message.
-"""
-
 from __future__ import annotations
 
 import os

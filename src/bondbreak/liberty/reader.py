@@ -1,5 +1,3 @@
-"""Read the timing tables of a Liberty file bondbreak wrote (liberty-parser)."""
-
 from __future__ import annotations
 
 from pathlib import Path
@@ -39,14 +37,12 @@ def _kind(timing) -> str:
 
 
 def read_tables(path: Path) -> dict:
-    """cell -> {(related_pin, pin): {table name: Table}}.
+    """cell -> {(related_pin, pin): {table name: Table}}, keyed as char.arcs.Arc.key does.
 
-    A related pin with two unconditional timing groups, one positive_unate and one negative_unate (an
-    input that is non-unate by the function, char.arcs), keys each group by the pin named with its
-    sense, as char.arcs.Arc.key does: ("S", "Y[positive_unate]"). A group with a `when` keys by the pin
-    named with its sense (where the pin has two) and its `when`: ("A0", "Y[A1&!S]"). A three-state
-    group keys by its timing_type: ("TE_B", "Z[three_state_enable]"). Two unconditional combinational
-    groups of one related pin in any other way, or two groups of one key, fail."""
+    The pin takes the group's sense where its related pin has a positive_unate and a negative_unate
+    group ("Y[positive_unate]"), its timing_type in a three-state group ("Z[three_state_enable]"), and
+    then its `when` ("Y[A1&!S]"). Any other two unconditional combinational groups of one related pin,
+    or two groups of one key, fail."""
     path = Path(path)
     return _tables(parse(path), path)
 

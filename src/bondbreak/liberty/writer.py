@@ -1,9 +1,3 @@
-"""The Liberty writer: header carried from the kit header by Liberty names, cells from our own runs.
-
-Nothing in a cell group is copied from a shipped library: tables, capacitances and areas come from
-bondbreak's ngspice runs and the kit LEF.
-"""
-
 from __future__ import annotations
 
 from ..char.arcs import needs_when, sdf_cond_text, side_states_of, when_text
@@ -82,6 +76,8 @@ def _timing_group(arc, tables: dict, when: str | None = None, sdf_cond: str | No
     return out
 
 
+# nothing is copied from a shipped library: tables, capacitances and areas come from bondbreak's own
+# ngspice runs and the kit LEF
 def cell_text(cell, result, pg_pins) -> list[str]:
     out = [f'  cell ("{cell.name}") {{', f"    area : {_num(result.area)};"]
     for name, spec in pg_pins.items():

@@ -1,14 +1,3 @@
-"""Sweep one device in one ngspice session and write its table file.
-
-The deck (spice/decks/lut_sweep.sp) runs, for each (L, T) of the device's grid, a nested `.dc` of VDS
-(inner) and VGS (outer), one per VDS segment, and writes the device's own operating point to
-lut_<i>_<j>_<segment>.raw; the run is
-cached by deck like the cell decks (spice/run.py). The table file (`<device>.npz`, lut/table.py reads
-it) holds the axes, the five quantities on the grid [temperature, L, VGS, VDS], and a JSON header
-naming the units, W, the kit's model file and section, the ngspice version, the sign convention and
-the flag of each temperature.
-"""
-
 from __future__ import annotations
 
 import json
@@ -116,16 +105,22 @@ def build(dev: Device, kit, section: str, build_dir: Path, out: Path, temps=TEMP
     """Sweep `dev`, write its table file `out`; returns the file's header."""
     lengths = dev.lengths_um if lengths is None else tuple(lengths)
     t0 = time.time()
+
+    # one session, cached by deck
     deck, outputs, vsb_outputs = sweep_deck(dev, kit.model_lib, section, temps, lengths,
                                             export_temps)
     names = [n for group in (outputs, vsb_outputs) for ns in group.values() for n in ns]
     res = run_deck(deck, f"lut/{dev.name}", build_dir, kit.spinit.read_text(), outputs=tuple(names))
+
+    # grids at VSB = 0
     shape = (len(temps), len(lengths), len(dev.vgs), len(dev.vds))
     data = {q: np.empty(shape) for q in QUANTITIES}
     for (i, j), files in outputs.items():
         sweep = read_sweep([res.files[n] for n in files], dev)
         for q in QUANTITIES:
             data[q][j, i] = sweep[q]
+
+    # reverse body bias slices
     exported = [t for t in temps if t in export_temps]
     vsb_shape = (len(exported), len(lengths), len(dev.vgs), len(dev.vds))
     for q in QUANTITIES:
@@ -134,6 +129,8 @@ def build(dev: Device, kit, section: str, build_dir: Path, out: Path, temps=TEMP
         sweep = read_sweep([res.files[n] for n in files], dev)
         for q in QUANTITIES:
             data[f"{q}_vsb"][exported.index(temps[j]), i] = sweep[q]
+
+    # table file
     header = {
         "device": f"sky130_fd_pr__{dev.name}", "polarity": dev.polarity, "w_um": W_UM,
         "model_lib": str(kit.model_lib), "section": section, "ngspice": ngspice_version(),

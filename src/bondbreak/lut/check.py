@@ -1,18 +1,3 @@
-"""The device tables at unseen bias points against direct `.op` runs (architecture section 8).
-
-Points: a fixed-seed set per device, off the grid on every axis (each coordinate inside an interval,
-between 10 % and 90 % of it), and in each axis's first and last interval: point k takes, on axis a,
-the first interval when (k + a) % 4 == 0, the last when (k + a) % 4 == 1, and a random one otherwise.
-VGS is drawn uniformly over its interval, so weak inversion (below vth) is among the points. The
-direct runs are batched in one ngspice session per device (spice/decks/lut_op.sp) and read from the
-device's own @m...[quantity], as the table's sweeps are.
-
-Bounds (design review D5): id and gm within 5 % relative, judged where |id| >= 1 pA and where
-gm >= 1 nS, each by its own direct value; vth and vdsat within 5 % or 2 mV, whichever is larger. A
-point's error is |table - direct| over its bound; the worst of each quantity is the largest such share
-(the first, on a tie). A NaN or infinite value fails.
-"""
-
 from __future__ import annotations
 
 import math
@@ -28,6 +13,9 @@ from .devices import W_UM, Device
 from .table import QUANTITIES, Lut
 
 SEED = 20261220
+
+# bounds: id and gm relative above their floors (by the direct value), vth and vdsat relative or
+# absolute, whichever is larger
 ID_FLOOR_A = 1e-12
 GM_FLOOR_S = 1e-9
 REL = 0.05
@@ -70,8 +58,9 @@ class DeviceCheck:
 
 
 def unseen_points(axes: dict, n: int, seed: int = SEED) -> list:
-    """`n` points off the grid of `axes` (temp_c, l_um, vgs, vds: node lists), first and last interval
-    of each axis among them (module docstring). L is drawn in log L."""
+    """`n` points off the grid of `axes` (temp_c, l_um, vgs, vds: node lists), each coordinate between
+    10 % and 90 % of its interval. Point k takes, on axis a, the first interval when (k + a) % 4 == 0,
+    the last when it is 1, and a random one otherwise. L is drawn in log L."""
     rng = np.random.default_rng(seed)
     names = ["temp_c", "l_um", "vgs", "vds"]
     nodes = {k: sorted(axes[k]) for k in names}
@@ -149,7 +138,9 @@ def bound(quantity: str, direct: float) -> float | None:
 
 
 def judge(points: list, tables: list, directs: list) -> tuple:
-    """(worst by quantity, relative errors by quantity) of tables against directs at points."""
+    """(worst by quantity, relative errors by quantity) of tables against directs at points. A
+    point's share is |table - direct| over its bound; the worst is the largest share, the first on a
+    tie. A NaN or infinite value fails."""
     worst, errors = {}, {}
     for q in JUDGED:
         best = Worst(q, 0.0, None, None, None, 0)

@@ -1,22 +1,11 @@
-"""The seven devices of the brief, each at W = 1 um, and the grid each table is swept on.
-
-VGS and VDS run from 0 to the device's rated voltages (gate and drain: 1.8 V for the 01v8 devices;
-5.0 V and 10.5 V for g5v0d10v5, as its name gives them), negative for a PMOS. L runs from the
-device's least length in the kit's model bins at W = 1 um to at least four times it, with a node at
-each bin edge in between (libs.tech/combined/continuous/models_fet.spice: a table interval that
-straddled an edge would interpolate across two model cards). Temperature runs from -55 to 150 C in
-steps of 15 C or less (12.5 C but for -55 to -40 and 10 to 25 C; 25 C steps left pfet_01v8's id
-within 0.99 of its bound with only the temperature off the grid), with -40, 25 and 125 C among the
-nodes: the kit's models are for -40 to 125 C, and a query
-outside that range is flagged (lut/table.py).
-"""
-
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
 
 W_UM = 1.0
+# Steps of 12.5 C but for -55 to -40 and 10 to 25 C, as 25 C steps left pfet_01v8's id within 0.99 of
+# its bound with only the temperature off the grid.
 TEMPS_C = (-55.0, -40.0, -27.5, -15.0, -2.5, 10.0, 25.0, 37.5, 50.0, 62.5, 75.0, 87.5, 100.0, 112.5,
            125.0, 137.5, 150.0)
 RATED_TEMP_C = (-40.0, 125.0)   # outside this, a value is an extrapolation of the kit's models
@@ -76,15 +65,15 @@ class Device:
         return out
 
 
+# With at most 1.2 (a node at each edge and one between), pfet_01v8_hvt's id missed by 0.89 of its
+# bound at unseen points off the grid in L alone, its subthreshold current changing 30 % from 0.17 to
+# 0.18 um at 125 C (runs of 2026-12-20).
 L_RATIO = 1.06    # the largest ratio of two neighbouring L nodes within a bin
 
 
 def lengths(l_min: float, edges: tuple, ratio: float = L_RATIO) -> tuple:
     """L nodes from l_min to 4 x l_min: the kit's bin edges of W = 1 um in between, and each bin's
-    span cut into equal ratios of at most `ratio`. With at most 1.2 (a node at each edge and one
-    between), pfet_01v8_hvt's id missed by 0.89 of its bound at unseen points off the grid in L
-    alone, its subthreshold current changing 30 % from 0.17 to 0.18 um at 125 C (runs of 2026-12-20
-    while lut/ was built)."""
+    span cut into equal ratios of at most `ratio`."""
     top = 4 * l_min
     cuts = [l_min] + [e for e in edges if l_min < e < top] + [top]
     out = []
@@ -94,6 +83,8 @@ def lengths(l_min: float, edges: tuple, ratio: float = L_RATIO) -> tuple:
     return tuple(out + [top])
 
 
+# A node sits at each edge of the kit's model bins at W = 1 um within the span, as a table interval
+# that straddled an edge would interpolate across two model cards.
 _BINS_LV = (0.18, 0.25, 0.5, 1.0, 2.0)          # nfet_01v8, _lvt, pfet_01v8, _hvt
 _BINS_PLVT = (0.5, 1.0, 1.5, 2.0)               # pfet_01v8_lvt
 _BINS_HV = (0.6, 0.8, 1.0, 2.0)                 # nfet_g5v0d10v5, pfet_g5v0d10v5

@@ -1,14 +1,3 @@
-"""A device table in the gm/ID kit's format, as pygmid's Lookup reads it (one .mat file a temperature).
-
-The file holds one MATLAB struct named by the polarity (nch or pch) with the fields pygmid reads: L
-(um), VGS, VDS and VSB (V), each a vector, and ID, GM, GDS, VT and VDSAT as arrays [L, VGS, VDS, VSB];
-W (um), NFING, TEMP (K) and INFO. VGS, VDS and VSB are magnitudes, as the kit writes a PMOS's; ID,
-VT and VDSAT are positive for both polarities (ngspice's own sign, lut/build.py's convention). VSB
-takes two values, 0 and the table's reverse body bias, because pygmid interpolates over VSB and
-needs two values of it; both slices come from the table's own sweeps. INFO names the device, its
-kit section, the ngspice version, the table file it came from and the temperature's flag.
-"""
-
 from __future__ import annotations
 
 import json
@@ -24,6 +13,8 @@ class ExportError(ValueError):
 
 
 def write_mat(table: Path, temp_c: float, out: Path) -> Path:
+    """One temperature of `table` as the gm/ID kit's .mat file that pygmid's Lookup reads: a struct
+    named nch or pch, ID, GM, GDS, VT and VDSAT as arrays [L, VGS, VDS, VSB]."""
     import scipy.io
     z = np.load(table)
     h = json.loads(str(z["header"]))
@@ -33,7 +24,9 @@ def write_mat(table: Path, temp_c: float, out: Path) -> Path:
         raise ExportError(f"{table}: no body-bias slice at {temp_c} C (exported: {temps})")
     j = h["axes"]["temp_c"].index(temp_c)
     k = temps.index(temp_c)
+    # VGS, VDS and VSB as magnitudes, as the kit writes a PMOS's
     sign = -1.0 if h["polarity"] == "p" else 1.0
+    # pygmid interpolates over VSB and needs two values of it: 0 and the table's reverse body bias
     rec = {"L": np.asarray(h["axes"]["l_um"], float),
            "VGS": sign * np.asarray(h["axes"]["vgs"], float),
            "VDS": sign * np.asarray(h["axes"]["vds"], float),

@@ -1,7 +1,3 @@
-"""reports/luts.md from the tables' build.json and check.json (lut/flow.py): per device and quantity
-the worst error at the unseen points with its bias point and a histogram, the build time and points
-per second, naming the run."""
-
 from __future__ import annotations
 
 import json
@@ -27,6 +23,7 @@ def _load(path: Path) -> dict:
 
 
 def write_report(folder: Path, out: Path, run: str) -> None:
+    """reports/luts.md from the tables' build.json and check.json in `folder`, naming the run."""
     build_run = _load(folder / "build.json")
     built = build_run["devices"]
     checked = _load(folder / "check.json")

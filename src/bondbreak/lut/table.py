@@ -1,24 +1,3 @@
-"""A device table file and its interpolation.
-
-Each quantity is interpolated multilinearly over (temperature, log L, VGS, VDS) in a form in which it
-is nearly linear between nodes:
-
-- id as log(|id| / |VDS|), id being 0 at VDS = 0; its limit there is extrapolated linearly in VDS
-  from the first two nodes beyond 0 (id = a VDS - b VDS^2 near 0 makes id / VDS linear there), so the
-  first VDS interval holds (an asinh(id / 1 nA) cubic missed it by -93 % at 5 mV; the project's review
-  table, "first VDS interval"). The plan's limit, the device's own gds at VDS = 0, is not that limit
-  in the kit's models: on nfet_01v8 (L 0.15 um, VGS 1.675 V, 10 C) @m[gds] is 1.466 mS at VDS = 0
-  while id / VDS tends to 1.203 mS (docs/review.md); id is exp(.) x |VDS|;
-- gm as log(gm / |VDS|), gm being 0 at VDS = 0, its limit extrapolated in the same way;
-- gds as log(gds);
-- vth and vdsat as they are.
-
-VGS and VDS are given signed (negative for a PMOS) and held as magnitudes. A query must lie inside the
-grid on every axis (a table does not extrapolate in bias or length);
-between -55 and 150 C it is answered, and outside the kit's -40 to 125 C it carries the flag
-"extrapolated" (architecture section 6).
-"""
-
 from __future__ import annotations
 
 import bisect
@@ -81,6 +60,7 @@ def increasing(values) -> np.ndarray:
     return a
 
 
+# interpolation axes for L and temperature, 1/L and 1/T unless asked otherwise
 L_AXES = {"log": lambda l: math.log(l), "inv": lambda l: -1.0 / l}
 T_AXES = {"lin": lambda t: t, "inv": lambda t: -1000.0 / (t + 273.15)}
 
@@ -114,6 +94,8 @@ class Lut:
                       np.array([self._lx(l) for l in self.l_um]), self.vgs, self.vds]
 
     def _transform(self, raw: dict) -> dict:
+        """Each quantity in a form nearly linear between nodes: id and gm as log(|q| / |VDS|), gds as
+        log(gds), vth and vdsat as they are."""
         vds = self.vds                           # magnitudes, increasing
         if vds[0] != 0 or len(vds) < 3:
             raise TableError(f"{self.path}: VDS = 0 must be the first node of at least three")
@@ -127,7 +109,11 @@ class Lut:
             if np.any(per_vds[..., 1:] <= 0):
                 raise TableError(f"{self.path}: {q} is 0 or less at a node with VDS != 0")
             y = np.log(np.where(per_vds > 0, per_vds, 1.0))
-            # the limit at VDS = 0: linear in VDS through the first two nodes beyond 0
+            # The limit at VDS = 0 is extrapolated linearly in VDS through the first two nodes beyond 0,
+            # as id = a VDS - b VDS^2 near 0 makes id / VDS linear there; an asinh(id / 1 nA) cubic
+            # missed the first VDS interval by -93 % at 5 mV. The device's own gds at VDS = 0 is not
+            # that limit in the kit's models: on nfet_01v8 (L 0.15 um, VGS 1.675 V, 10 C) @m[gds] is
+            # 1.466 mS at VDS = 0 while id / VDS tends to 1.203 mS.
             v1, v2 = vds[1], vds[2]
             y[..., 0] = y[..., 1] - (y[..., 2] - y[..., 1]) * v1 / (v2 - v1)
             grids[q] = y
@@ -137,6 +123,8 @@ class Lut:
         return "" if self.rated[0] <= temp_c <= self.rated[1] else EXTRAPOLATED
 
     def query(self, vgs: float, vds: float, l_um: float, temp_c: float) -> Answer:
+        """The quantities at a bias, VGS and VDS signed; a point outside the grid on any axis fails,
+        and a temperature outside the kit's rated range carries the flag "extrapolated"."""
         if l_um <= 0:
             raise TableError(f"L = {l_um} um is not positive")
         natural = [temp_c, l_um, self.sign * vgs, self.sign * vds]

@@ -1,23 +1,3 @@
-"""The end-of-life report: ledger, aged/fresh ratios per table, faster points, sign-off verdict.
-
-Inputs, for profile PROFILE at timing corner CORNER (aged corner NAME = PROFILE__CORNER), all of which
-must be present and complete:
-  BUILD/aged/NAME/ledger.csv       one row per transistor (aging.ledger.COLUMNS)
-  BUILD/aged/NAME/compare.json     counts per "cell arc table" and the faster points (aging.compare)
-  BUILD/aged/NAME/faster.txt       the rows the faster points put on the pending list
-  BUILD/aged/NAME/summary.json     `bondbreak char`'s summary of the EOL library
-  BUILD/lib/fresh/CORNER.lib       the fresh Liberty
-  BUILD/lib/eol/NAME.lib           the EOL Liberty
-  BUILD/signoff/aged/report.json   signoff's report of the EOL library (its inputs name the EOL
-                                   Liberty by sha256)
-
-Output: a Markdown file and, beside it, OUT_STEM_ratios.png, a histogram of aged/fresh per point.
-
-Ratio of a point: aged / fresh at the same (index_1, index_2) pair of both tables, taken only where the
-fresh value is at least max(FLOOR_PS, FLOOR_SLEW_PCT % of the input slew): a ratio of a near-zero or
-negative delay says nothing (design review A3). Below that floor the point gives |aged - fresh| in ps.
-"""
-
 from __future__ import annotations
 
 import hashlib
@@ -32,6 +12,8 @@ from .inputs import ReportInputError, _at, _count, _count_field, _csv_rows, _flo
     _md_table, _need_file, _number, _read_json, _short, _text
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# A ratio of a near-zero or negative delay says nothing, so a point below the floor gives
+# |aged - fresh| in ps instead.
 FLOOR_PS = 2.0           # a fresh value below this gives no ratio
 FLOOR_SLEW_PCT = 10.0    # ... nor one below this share of the input slew (index_1)
 MECHANISM = {"nmos": "HCD", "pmos": "NBTI"}
@@ -40,10 +22,10 @@ HIST_MAX_BINS = 100
 FIGSIZE_IN = (8.0, 6.0)
 DPI = 100
 MATCH_NS = 1e-9          # compare.json figures against the Liberty values they were read from
-REVIEW = "design review A2 (\"The project's review table\", section \"Design review of the architecture\")"
+REVIEW = "the design review table, row A2"
 
 
-# ---------------------------------------------------------------- ledger
+# LEDGER
 
 @dataclass(frozen=True)
 class Device:
@@ -113,7 +95,7 @@ def group_devices(devices: list[Device]) -> list[list[Device]]:
     return list(groups.values())
 
 
-# ---------------------------------------------------------------- aged / fresh per point
+# AGED / FRESH PER POINT
 
 @dataclass(frozen=True)
 class Point:
@@ -214,7 +196,7 @@ def all_ratios(fresh_lib: Path, eol_lib: Path, cells: list[str]) -> list[TableRa
     return out
 
 
-# ---------------------------------------------------------------- compare.json and faster.txt
+# COMPARE.JSON AND FASTER.TXT
 
 @dataclass(frozen=True)
 class Compared:
@@ -307,7 +289,7 @@ def finding_key(name: str, c: Compared) -> str:
     return f"{FINDING}{name}:{c.cell}:{c.arc}:{c.table}"
 
 
-# ---------------------------------------------------------------- sign-off and summary
+# SIGN-OFF AND SUMMARY
 
 def read_signoff(path: Path, eol_lib: Path) -> str:
     """The verdict, once the report's inputs name the EOL Liberty by the sha256 of the file read."""
@@ -362,7 +344,7 @@ def read_summary(path: Path, name: str, eol_lib: Path) -> CharRun:
                    _number(_get(run_s, "wall_s", rw), f"{rw}: wall_s"), good, left_out)
 
 
-# ---------------------------------------------------------------- histogram
+# HISTOGRAM
 
 def write_histogram(ratios: list[TableRatios], png: Path) -> None:
     """aged/fresh of every point above the floor, one panel per Liberty table, cells stacked."""
@@ -409,7 +391,7 @@ def write_histogram(ratios: list[TableRatios], png: Path) -> None:
     fig.savefig(png, format="png", metadata={"Software": None})
 
 
-# ---------------------------------------------------------------- report
+# REPORT
 
 def _ledger_rows(devices: list[Device]) -> list[list[str]]:
     rows = []

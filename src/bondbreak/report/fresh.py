@@ -1,24 +1,3 @@
-"""The fresh report: signoff's arcs and kit-reference figures with the characterisation summary.
-
-Inputs, all of which must be present and complete:
-  SIGNOFF_DIR/report.json                 signoff's report (verdict, checks.arcs, checks.reference, figures)
-  SIGNOFF_DIR/models/reference.CORNER.csv  one row per table entry: own_ps and kit_ps at the same entry
-  SUMMARY                                 `bondbreak char`'s summary.json ("netlist", per arc "index_1")
-  FINDINGS (optional)                     a Markdown file, printed verbatim under "## Findings"
-
-Output: a Markdown file and, beside it, OUT_STEM_errors.png, a histogram of (own - kit) / kit per entry.
-
-Netlist kind: signoff's figures hold exactly one of kit_median_error_CORNER_extracted_pct (the kit layouts
-extracted by `signoff extract`, C only) and kit_median_error_CORNER_plain_pct (the kit's plain netlists);
-its reference item is CORNER/extracted or CORNER/plain. The summary's "netlist" (a path template for
-extracted netlists, null for the kit's plain netlist) must name the same kind.
-
-Arc error of a signoff item: |table_ps - ngspice_ps|, with ngspice_ps the element of signoff's list that
-lies furthest from table_ps. The arc bound is the specification's: 5 % of the ngspice value or 2 ps,
-whichever is larger (char.grid.ARC_PCT, ARC_PS). The worst item of a table is the one with the largest
-error as a share of that bound.
-"""
-
 from __future__ import annotations
 
 import re
@@ -34,7 +13,7 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # signoff's quantity/edge in an arcs item name -> Liberty table name
 SIGNOFF_TABLE = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
                  ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
-# the specification's bounds on the kit median error, per netlist kind
+# kit median error bounds, per netlist kind
 KIT_MEDIAN_BOUND_EXTRACTED_PCT = 10.0
 KIT_MEDIAN_BOUND_PLAIN_PCT = 25.0
 EXTRACTED, PLAIN = "extracted", "plain"     # signoff's words in the figure and the reference item name
@@ -76,7 +55,7 @@ class ArcError:
         return self.error_ps / self.bound_ps
 
 
-# ---------------------------------------------------------------- reading
+# READING
 
 def arc_errors(report: dict, corner: str, where: str) -> list[ArcError]:
     """Every delay and slew item of signoff's arcs check at `corner`; capacitance items are not tables."""
@@ -267,7 +246,7 @@ def read_findings(path: Path) -> str:
     return "\n".join(lines)
 
 
-# ---------------------------------------------------------------- histogram
+# HISTOGRAM
 
 def write_histogram(entries: list[KitEntry], png: Path) -> dict[str, int]:
     """(own - kit) / kit in % per entry, one panel per Liberty table; returns, per table, how many
@@ -302,7 +281,7 @@ def write_histogram(entries: list[KitEntry], png: Path) -> dict[str, int]:
     return beyond
 
 
-# ---------------------------------------------------------------- report
+# REPORT
 
 def _cell_rows(summary: dict, where: str) -> tuple[list[list[str]], set[str]]:
     """Rows per arc of every cell in the summary, and the set of cells without an error."""
@@ -368,8 +347,9 @@ def _same_cells(cells: set[str], good: set[str], what: str, summary_path: Path) 
 def write_fresh_report(signoff_dir: Path, summary: Path, out: Path, corner: str, run: str,
                        findings: Path | None = None) -> None:
     """Write the Markdown report `out` and `<out stem>_errors.png` beside it, ending with the findings
-    file's text if one is given; every figure must be found in the inputs, or this raises before
-    anything is written."""
+    file's text if one is given. The inputs are signoff's report.json and models/reference.CORNER.csv
+    in `signoff_dir`, and `bondbreak char`'s summary.json; every figure must be found in them, or this
+    raises before anything is written."""
     run = _text(run, "run (words naming the command and date)")
     findings_md = None if findings is None else read_findings(Path(findings))
     report_path = Path(signoff_dir) / "report.json"

@@ -1,10 +1,3 @@
-"""Reading and checking report inputs: every missing or garbled input raises, naming the file.
-
-Shared by the fresh, EOL and derate reports, as are the Markdown table and the point formatting at the
-end. A missing file raises FileNotFoundError; a figure that is absent, cannot be read or disagrees with
-another input raises ReportInputError.
-"""
-
 from __future__ import annotations
 
 import csv
@@ -15,10 +8,10 @@ from pathlib import Path
 
 class ReportInputError(ValueError):
     """An input of a report is missing a figure, holds one that cannot be read, or disagrees with
-    another input."""
+    another input. A missing file raises FileNotFoundError instead."""
 
 
-# ---------------------------------------------------------------- files
+# FILES
 
 def _need_file(path: Path, what: str) -> Path:
     if not path.is_file():
@@ -54,7 +47,7 @@ def _csv_rows(path: Path, what: str, columns: tuple) -> list[tuple[str, dict]]:
     return rows
 
 
-# ---------------------------------------------------------------- JSON values
+# JSON VALUES
 # `where` names the file and the key.
 
 def _get(obj, key, where: str):
@@ -82,7 +75,7 @@ def _text(x, where: str, empty: bool = False) -> str:
     return x
 
 
-# ---------------------------------------------------------------- text fields
+# TEXT FIELDS
 # `field` names file, line and column as the message prints them, e.g. "ledger.csv:3: dvth_v".
 
 def _float_field(text: str, field: str) -> float:
@@ -105,7 +98,7 @@ def _count_field(text: str, field: str) -> int:
     return n
 
 
-# ---------------------------------------------------------------- Markdown
+# MARKDOWN
 
 def _md_table(header: list[str], rows: list[list[str]]) -> list[str]:
     lines = ["| " + " | ".join(header) + " |", "|" + "|".join("---" for _ in header) + "|"]

@@ -1,15 +1,10 @@
-"""SPICE deck templates: `{{name}}` placeholders filled from keyword values.
-
-Single braces are SPICE's own expressions and are left alone. A placeholder left unfilled, or a value
-given for no placeholder, is an error.
-"""
-
 from __future__ import annotations
 
 import re
 from pathlib import Path
 
 DECKS = Path(__file__).with_name("decks")
+# {{name}}; single braces are SPICE's own expressions, left alone
 _SLOT = re.compile(r"\{\{(\w+)\}\}")
 
 

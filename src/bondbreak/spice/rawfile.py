@@ -1,12 +1,3 @@
-"""ngspice's raw file (`ngspice -b -r FILE`), binary or ASCII: the first plot's variables as arrays.
-
-Header lines (`Title:`, `Plotname:`, `Flags: real|complex`, `No. Variables:`, `No. Points:`,
-`Variables:` and one line per variable: index, name, type), then `Binary:` and the points, each the
-variables in order as 8-byte doubles (two for a complex value), or `Values:` and the same as text.
-Names are given as ngspice writes them, lowered, with `v(...)` taken off a voltage: `v(vin)` is `vin`.
-A header that lacks a field, or data shorter than its points, raises naming the file.
-"""
-
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -42,6 +33,7 @@ def read(path) -> Plot:
     pos = 0
     in_vars = False
     n_vars = None
+    # header lines, then `Binary:` (8-byte doubles, two for a complex value) or `Values:` (text)
     while True:
         end = blob.find(b"\n", pos)
         if end < 0:

@@ -1,11 +1,3 @@
-"""One ngspice process per job: its own run folder, OMP_NUM_THREADS=1, a cache keyed on what it reads.
-
-The cache key (design review A6) is a sha256 of the deck with every `.include` and `.lib` resolved,
-recursively, to its file's bytes, of the ngspice version and of `.spiceinit`. A failed run (non-zero
-exit, an error line, a failed measure, a NaN) raises with the deck path and the log's tail and is
-never cached.
-"""
-
 from __future__ import annotations
 
 import functools
@@ -81,6 +73,7 @@ def _included(text: str, base: Path) -> list[Path]:
 
 
 def cache_key(deck: str, spiceinit: str, base: Path) -> str:
+    # the deck, every file it includes (recursively, by its bytes), the ngspice version, .spiceinit
     h = hashlib.sha256(deck.encode())
     for inc in _included(deck, base):
         h.update(_digest_of(inc).encode())
@@ -132,7 +125,7 @@ def run_deck(deck: str, job: str, build: Path, spiceinit: str, outputs: tuple = 
         raise NgspiceError(f"{deck_path}: timed out after {TIMEOUT_S} s") from err
     log = proc.stdout + proc.stderr
     (run_dir / "ngspice.out").write_text(log)
-    check_log(log, proc.returncode, deck_path)
+    check_log(log, proc.returncode, deck_path)     # a failed run is never cached
     missing = [o for o in outputs if not (run_dir / o).is_file()]
     if missing:
         raise NgspiceError(f"{deck_path}: wrote no {', '.join(missing)}")

@@ -1,11 +1,3 @@
-"""Timed-path chains: stages of characterised cells, each from one input pin to its output with the other
-inputs held at constants that sensitise the path (and keep a three-state output on), written as a Verilog netlist for OpenSTA (side inputs
-tied to 1'b0 / 1'b1) and as an ngspice deck (side inputs tied to VPWR / VGND).
-
-The sense of each stage comes from the cell's `function` in the catalogue with its side inputs set:
-toggling the path pin must toggle the output, or the stage does not sensitise and is refused.
-"""
-
 from __future__ import annotations
 
 import re
@@ -133,6 +125,7 @@ def nets(n: int) -> list[str]:
 
 
 def verilog(chain: Chain, cells: dict | None = None) -> str:
+    """The chain as a Verilog module for OpenSTA, side inputs tied to 1'b0 and 1'b1."""
     for s in chain.stages:
         stage_sense(s, cells)
     w = nets(len(chain.stages))
@@ -197,8 +190,8 @@ def _control(points, share: float, out_edges: dict, vdd: float) -> str:
 
 def deck(chain: Chain, netlist_of, model_lib, corner, header_attrs, points, title: str,
          cells: dict | None = None) -> str:
-    """One ngspice session over `points` (Point). `netlist_of(cell)` gives the file holding that
-    cell's subcircuit (extracted, kit or aged)."""
+    """One ngspice session over `points` (Point), side inputs tied to VPWR or VGND. `netlist_of(cell)`
+    gives the file holding that cell's subcircuit (extracted, kit or aged)."""
     if not points:
         raise ValueError(f"{chain.name}: no point to simulate")
     edges = output_edges(chain, cells)

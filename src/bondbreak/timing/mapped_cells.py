@@ -1,12 +1,3 @@
-"""Cell classes by function, and the check of a netlist mapped with one Liberty library: it instantiates
-only that library's cells, and at least one cell of each class the library holds among the inverter,
-NOR3, AOI (a2bb2oi) and MUX2I.
-
-A cell's class is the reference function below that equals its `function` for some one-to-one
-assignment of its input pins to the reference's pins (truth tables compared, no simulation); a cell
-that matches none is of a class of its own, named by its function.
-"""
-
 from __future__ import annotations
 
 import itertools
@@ -39,7 +30,9 @@ _REF = {name: _truth(boolexpr.parse(f), ins) for name, (ins, f) in CLASSES.items
 
 
 def cell_class(inputs, function: str) -> str:
-    """The class of a single-output cell with these input pins and this Liberty function."""
+    """The class of a single-output cell with these input pins and this Liberty function: the class
+    whose reference function equals it for some one-to-one assignment of its pins to the reference's
+    (truth tables compared), or a class of its own named by its function."""
     tree = boolexpr.parse(function)
     inputs = tuple(inputs)
     unknown = boolexpr.variables(tree) - set(inputs)

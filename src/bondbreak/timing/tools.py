@@ -1,5 +1,3 @@
-"""Running Yosys and OpenSTA on our Tcl: a non-zero exit, or any warning or error line, fails."""
-
 from __future__ import annotations
 
 import os
@@ -13,6 +11,7 @@ STA_TCL = ROOT / "sta"
 SYNTH_TCL = ROOT / "synth"
 TIMEOUT_S = 600
 EDGES = ("rise", "fall")
+# any warning or error line fails a run
 _BAD = re.compile(r"\bwarnings?\b|\berrors?\b", re.I)
 _PATH = re.compile(r"^BBPATH (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 _SDF_MARK = "BBSDF read back"

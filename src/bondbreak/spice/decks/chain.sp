@@ -1,14 +1,5 @@
 * bondbreak timed path: {{title}}
-*
-* Measures, at each (input slew, load) point, the path delay of a chain of stages:
-*   delay = t(out crosses 50 % of VDD) - t(in crosses 50 % of VDD),
-* for a rising and then a falling input edge, each a straight ramp, rail to rail, lasting
-* slew x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %); the output carries the load, an ideal capacitor.
-* Each stage's side inputs are tied to VPWR or VGND, the constants that sensitise the path: the same
-* chain, slews and loads as the OpenSTA runs it is compared with. The output level is also read just
-* before each input edge and at the end of each point: it must have settled at the rail the chain's
-* sense gives, or the caller fails the run. Each point has its own edge times and stop time (from the
-* OpenSTA arrival and output transition at that point).
+* Measures delay = t(out 50 % of VDD) - t(in 50 % of VDD), for a rising then a falling input, each a rail-to-rail ramp of slew x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %)
 .lib "{{model_lib}}" {{section}}
 {{includes}}
 .temp {{temp_c}}

@@ -1,14 +1,5 @@
 * bondbreak delay and transition: {{title}}
-*
-* Measures, at each (input slew, load) point:
-*   delay      = t(output crosses {{out_pct}} % of VDD) - t(input crosses {{in_pct}} % of VDD)
-*   transition = t(output crosses the far threshold) - t(output crosses the near threshold),
-*                thresholds {{lo_pct}} % and {{hi_pct}} % of VDD, over slew_derate_from_library = {{derate}}
-* Input: a straight ramp, rail to rail, starting at td and lasting slew x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %)
-* ("ramp" normalized_driver_waveform). Load: an ideal capacitor from the output to ground.
-* Side inputs are held at the rails of the side state named in the title.
-* Each point has its own stop time and largest step; a point whose output has not passed the far
-* threshold by its stop time prints "miss" and is retried by the caller.
+* Measures delay = t(out {{out_pct}} %) - t(in {{in_pct}} %); transition = {{lo_pct}}-{{hi_pct}} % output time / {{derate}}; ramp slew x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %)
 .lib "{{model_lib}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp_c}}

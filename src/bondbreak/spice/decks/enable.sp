@@ -1,18 +1,5 @@
 * bondbreak three_state_enable: {{title}}
-*
-* Measures, at each ({{pin}} slew, load) point, as {{pin}} turns the driver on ({{pin}} {{input_edge}}s):
-*   delay      = t({{output}} crosses {{out_pct}} % of VDD) - t({{pin}} crosses {{in_pct}} % of VDD)
-*   transition = t({{output}} crosses the far threshold) - t({{output}} crosses the near threshold),
-*                thresholds {{lo_pct}} % and {{hi_pct}} % of VDD, over slew_derate_from_library = {{derate}}
-* Before the edge {{output}} is off (high impedance) and starts at the other rail from where it goes:
-* `.ic v({{output}})={{z_start}}` holds it there through the load capacitor at the operating point, and
-* the level {{output}} has just before the edge is printed (BBZSTART); the caller fails a start that is
-* not within {{start_pct}} % of VDD of that rail.
-* Input: a straight ramp, rail to rail, starting at td and lasting slew x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %)
-* ("ramp" normalized_driver_waveform). Load: an ideal capacitor from the output to ground.
-* The data input is held at the rail named in the title.
-* Each point has its own stop time and largest step; a point whose output has not passed the far
-* threshold by its stop time prints "miss" and is retried by the caller.
+* Measures, {{pin}} {{input_edge}}: delay = t({{output}} {{out_pct}} %) - t({{pin}} {{in_pct}} %); transition = {{lo_pct}}-{{hi_pct}} % output time / {{derate}}; {{output}} starts within {{start_pct}} % of VDD of the other rail; ramp slew x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %)
 .lib "{{model_lib}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp_c}}

@@ -1,13 +1,5 @@
 * bondbreak device table: {{title}}
-*
-* Measures one device's own operating point over a grid of VGS and VDS at each length and temperature.
-* The device: W = {{w_um}} um, source at 0 V, body at VB (0 V but where below); the gate and drain
-* sources sweep VGS and VDS (nested .dc: VDS inner, VGS outer; {{sign_words}}) for each length L and
-* temperature T in turn (alterparam + reset, then option temp). Written per (L, T) and VDS segment to
-* lut_<l>_<t>_<segment>.raw: v(g) and v(d), and the device's own operating point, @m...[id], [vth], [vdsat], [gm] and [gds]: never a source's current,
-* which carries gmin's (design review D5). ngspice gives a PMOS's id, vth and vdsat positive (D6).
-* At the temperatures exported for pygmid, the same sweeps are run again with the body moved by
-* {{vsb}} V away from the source (reverse bias) to lut_<l>_<t>_<segment>_vsb.raw.
+* Measures the device's own @m...[id], [vth], [vdsat], [gm], [gds] (never a source's current, which carries gmin's) over VGS x VDS ({{sign_words}}) at each L and T, and at the exported temperatures again with the body {{vsb}} V reverse-biased
 .lib "{{model_lib}}" {{section}}
 .param lval={{l0_um}}
 VG g 0 0

@@ -1,10 +1,5 @@
 * bondbreak input pin capacitance: {{title}}
-*
-* Measures, for a rising and a falling ramp on the pin:
-*   C = |charge drawn from the pin's source from a ramp's start to its end plus settle| / VDD
-* The second ramp starts where the first one's window ends.
-* Input: a straight ramp, rail to rail, lasting slew / ({{hi_pct}} % - {{lo_pct}} %), at the smallest
-* table slew. Output loaded with the smallest table load. Side inputs held at the rails named above.
+* Measures C = |charge from the pin's source over a ramp plus settle| / VDD, rise and fall, each ramp slew x derate / ({{hi_pct}} % - {{lo_pct}} %)
 .lib "{{model_lib}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp_c}}

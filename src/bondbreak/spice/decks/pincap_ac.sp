@@ -1,9 +1,5 @@
 * bondbreak input pin capacitance by small signal (second method): {{title}}
-*
-* Measures C(V) = |Im(I(VIN))| / (2 pi f x 1 V) at f = {{freq_hz}} Hz with the pin biased at V, for
-* V from 0 to VDD in {{steps}} equal steps; the caller averages C(V) over the swing (trapezoid rule),
-* which is the quasi-static charge over swing that the transient deck measures.
-* Output loaded with {{load_pf}} pF. Side inputs held at the rails named above.
+* Measures C(V) = |Im(I(VIN))| / (2 pi f x 1 V) at f = {{freq_hz}} Hz, the pin biased at V from 0 to VDD in {{steps}} steps
 .lib "{{model_lib}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp_c}}

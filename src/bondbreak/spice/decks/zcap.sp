@@ -1,11 +1,5 @@
 * bondbreak three-state output capacitance, driver off, by charge over swing: {{title}}
-*
-* Measures, for a rising and then a falling ramp that a source drives onto {{output}} while it is off:
-*   C = |charge drawn from {{output}}'s source from a ramp's start to its end plus settle| / VDD
-* {{enable}} is held at the rail that turns the driver off ({{output}} high impedance) and the data input at
-* the rail named in the title. The source is a straight ramp from 0 to VDD and back, each edge lasting
-* slew x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %) at the smallest table slew; the second ramp starts where the first
-* one's window ends. No load capacitor: the source alone drives the pin.
+* Measures C = |charge from {{output}}'s source over a ramp plus settle| / VDD, rise and fall, {{enable}} holding the driver off, each ramp slew x {{derate}} / ({{hi_pct}} % - {{lo_pct}} %)
 .lib "{{model_lib}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp_c}}

@@ -1,10 +1,5 @@
 * bondbreak three-state output capacitance, driver off, by small signal (second method): {{title}}
-*
-* Measures C(V) = |Im(I(VZ))| / (2 pi f x 1 V) at f = {{freq_hz}} Hz with {{output}} biased at V, for
-* V from 0 to VDD in {{steps}} equal steps; the caller averages C(V) over the swing (trapezoid rule),
-* which is the quasi-static charge over swing that the transient deck (zcap.sp) measures.
-* {{enable}} is held at the rail that turns the driver off ({{output}} high impedance) and the data input
-* at the rail named in the title. No load capacitor: the source alone drives the pin.
+* Measures C(V) = |Im(I(VZ))| / (2 pi f x 1 V) at f = {{freq_hz}} Hz, {{output}} biased at V from 0 to VDD in {{steps}} steps, {{enable}} holding the driver off
 .lib "{{model_lib}}" {{section}}
 .include "{{netlist}}"
 .temp {{temp_c}}
