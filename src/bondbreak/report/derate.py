@@ -1,27 +1,3 @@
-"""The derate report: aged/fresh derates per arc and output edge, the Tcl they go to, the timed paths.
-
-Inputs, for profile PROFILE at timing corner CORNER (aged corner NAME = PROFILE__CORNER), all of which
-must be present and complete:
-  BUILD/derate/NAME.csv     per cell, arc and output edge: least and greatest aged/fresh ratio above the
-                            floor, points below it, ratio at the profile's slew and load, early and late
-                            derate (aging.derate.write_csv)
-  BUILD/derate/NAME.tcl     the set_timing_derate lines (aging.derate.tcl_text)
-  BUILD/paths/NAME.json     the timed paths (timing.paths.time_paths)
-  BUILD/lib/fresh/CORNER.lib, BUILD/lib/eol/NAME.lib   the two Liberty files the ratios come from
-
-Output: a Markdown file and, beside it, OUT_STEM_ratios.png, a histogram of aged/fresh cell_rise and
-cell_fall per table point above the floor, with each cell's late derate marked.
-
-Ratio of a point: aged / fresh cell delay at the same (index_1, index_2) pair, taken only where the fresh
-delay is at least max(FLOOR_PS, FLOOR_SLEW_SHARE x input slew) (aging.derate.above_floor). The CSV is
-read back against aging.derate.derates run again on the two Liberty files at the timed paths' slew and
-load (the profile's): that shows the CSV is of these files and this profile; the ratios themselves
-are tested in tests/test_derate.py. The Tcl is read against the CSV: per lib cell and output edge,
--late is the greatest late derate over the cell's arcs and -early the least early one. Path error:
-(STA - ngspice) / ngspice per input edge, STA without SDF, per chain, point and case
-(timing.paths).
-"""
-
 from __future__ import annotations
 
 import math
@@ -58,7 +34,7 @@ TCL_LINE = re.compile(r"set_timing_derate\s+-(late|early)\s+-cell_delay\s+-(rise
 LIBRARY_LINE = re.compile(r'^\s*library\s*\(\s*"?([^")\s]+)"?\s*\)', re.MULTILINE)
 
 
-# ---------------------------------------------------------------- the CSV
+# THE CSV
 
 def read_derate_csv(path: Path) -> list[ArcDerate]:
     """Rows of the derate CSV; a row that cannot be read raises, naming file, line and column."""
@@ -112,7 +88,7 @@ def read_derate_csv(path: Path) -> list[ArcDerate]:
     return out
 
 
-# ---------------------------------------------------------------- the Tcl
+# THE TCL
 
 def read_tcl(path: Path) -> tuple[str, dict]:
     """(library, {(cell, edge): {"late": x, "early": x}}) from the set_timing_derate lines; a line that
@@ -175,7 +151,7 @@ def library_name(path: Path) -> str:
     return m.group(1)
 
 
-# ---------------------------------------------------------------- the CSV against the Liberty files
+# THE CSV AGAINST THE LIBERTY FILES
 
 def library_derates(fresh: dict, aged: dict, cells: list[str], slew_ns: float, load_pf: float,
                     fresh_lib: Path, eol_lib: Path) -> list[ArcDerate]:
@@ -247,7 +223,7 @@ def point_ratios(fresh, aged, where: str) -> list[float]:
     return out
 
 
-# ---------------------------------------------------------------- the timed paths
+# THE TIMED PATHS
 
 @dataclass(frozen=True)
 class PathCase:
@@ -422,7 +398,7 @@ def read_paths(path: Path, corner: str, name: str) -> Paths:
     return Paths(slew_ns, load_pf, bound, chains, not_run, entries)
 
 
-# ---------------------------------------------------------------- histogram
+# HISTOGRAM
 
 def write_histogram(points: dict, late: dict, png: Path) -> None:
     """aged/fresh of every point above the floor ({(cell, arc, edge): ratios}), one panel per table
@@ -466,7 +442,7 @@ def write_histogram(points: dict, late: dict, png: Path) -> None:
     fig.savefig(png, format="png", metadata={"Software": None})
 
 
-# ---------------------------------------------------------------- report
+# REPORT
 
 def _derate_rows(rows: list[ArcDerate]) -> list[list[str]]:
     out = []

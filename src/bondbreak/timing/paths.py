@@ -1,15 +1,3 @@
-"""Timed paths, an accuracy gate: each chain of timing/chain.py timed by OpenSTA with each library
-against ngspice on the matching transistor netlists (for fresh, the netlists the fresh library came
-from, by default the extracted ones; for EOL, the aged netlists), at the profile's input slew and load
-and at the four corners of the tables (the smallest and largest index_1 of the first stage's arc, the
-smallest and largest index_2 of the last stage's arc, both in the fresh library). Every path-delay
-error of the fresh and EOL cases at most 10 % in magnitude; fresh plus the derate Tcl against the aged
-netlists is a figure, not a bound (set_timing_derate does not touch slews; design review A9).
-
-Error of a path: (STA - ngspice) / ngspice per input edge, STA without SDF; its worst: the error of
-largest magnitude over the two edges.
-"""
-
 from __future__ import annotations
 
 import json
@@ -20,7 +8,7 @@ from ..jobs import default_jobs, run_all
 from ..spice.run import run_deck
 from . import chain as chain_mod, mapped_cells, tools
 
-GATE_PCT = 10.0
+GATE_PCT = 10.0         # every fresh and EOL path error, in magnitude
 POINTS = ("profile", "min_slew_min_load", "min_slew_max_load", "max_slew_min_load", "max_slew_max_load")
 # the mapped design is timed from this input to this output (through the multiplexer's select)
 SYNTH_TOP, SYNTH_FROM, SYNTH_TO = "nor_aoi_mux", "s", "y_mux"
@@ -35,6 +23,7 @@ class PathRunError(RuntimeError):
 
 
 def error_pct(sta_ns: float, spice_ns: float) -> float:
+    """(STA - ngspice) / ngspice in %, STA without SDF."""
     if not spice_ns > 0:
         raise ValueError(f"an ngspice path delay of {spice_ns} ns is no delay to compare with")
     return (sta_ns - spice_ns) / spice_ns * 100
@@ -313,6 +302,7 @@ def run_for_profile(prof, build: Path, cells: list, jobs: int | None = None) -> 
                                                            else Path(t.format(cell=c)).resolve())},
             "eol": {"lib": eol_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp", "gated": True,
                     "netset": "aged", "netlists": "aged netlists"},
+            # a figure, not a bound: set_timing_derate scales cell delays and leaves slews alone
             "fresh_derate": {"lib": fresh_lib, "netlist_of": lambda c, a=aged: a / f"{c}.sp",
                              "netset": "aged", "netlists": "aged netlists", "gated": False,
                              "derate": derate_tcl},
