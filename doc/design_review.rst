@@ -499,3 +499,12 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - The benches run once at the profile's supply and temperature on the kit's typical section,
        and each corner's aged netlists carry the same shifts (``aging/flow.py``, MISSION_SECTION).
      - ``tests/flow/test_corners.py``
+   * - W24 The SDF round trip changes the paths through mux2i_2's S
+     - write_sdf writes the positive_unate and negative_unate S->Y groups as two IOPATH S Y entries
+       with no condition, and read_sdf gives both arcs one entry's delays: s -> y_mux rise->fall
+       90.6 ps before, 180.1 ps after, and the kit's Liberty changes too.
+     - medium
+     - Not built: a ``when`` and ``sdf_cond`` on each S group would make the entries distinct
+       (``miss:sdf-select-round-trip``). The timed-path gate judges delays without SDF.
+     - ``tests/flow/test_timing_tools.py::test_sdf_round_trip_keeps_every_path_of_the_committed_fresh_sample``
+       (a listed miss); probe of 2026-12-20 at commit e643305.

@@ -102,6 +102,22 @@ def test_each_committed_library_maps_with_every_class_it_holds(tmp_path, lib):
     assert sorted(mapped_cells.check_mapped(out, lib)) == sorted(mapped_cells.library_classes(lib))
 
 
+SDF_MISS = ("listed miss (signoff/pending, miss:sdf-select-round-trip): write_sdf puts mux2i_2's "
+            "positive_unate and negative_unate S->Y groups in two IOPATH S Y entries with no condition, "
+            "and read_sdf gives both arcs one entry's delays")
+
+
+@pytest.mark.xfail(strict=True, reason=SDF_MISS)
+def test_sdf_round_trip_keeps_every_path_of_the_committed_fresh_sample(tmp_path):
+    lib = ROOT / "liberty" / f"bondbreak_{P}tt_025C_1v80.lib"
+    out = tmp_path / "mapped.v"
+    tools.yosys_map(lib, out, tmp_path / "yosys.log")
+    t = tools.sta_time(lib, out, "nor_aoi_mux", "s", "y_mux", 0.1, 0.01, tmp_path / "x.sdf",
+                       tmp_path / "sta.log")
+    assert {k: v["sdf_ns"] for k, v in t.items()} == pytest.approx({k: v["ns"] for k, v in t.items()},
+                                                                   abs=1e-5)
+
+
 MUX_S = next(c for c in chain.CHAINS if c.name == "mux2i_S")
 
 
