@@ -116,6 +116,9 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             stressed = run_all(tasks, jobs, desc=f"stress {prof.name}")
         rows = [e for n in names for e in ledger.entries(stressed[n], prof)]
         ledger.write(folder / "ledger.csv", rows)
+        beyond = ledger.beyond_data(rows, prof)
+        for flag in beyond:
+            print(f"bondbreak age: {name}: {flag}", file=sys.stderr)
         # aged netlists and twins
         write_netlists(netlists, names, rows, folder, twin_folder, prof, name)
         if stage == "ledger":
@@ -163,7 +166,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         words = {EXTRACTED: "extracted netlists", KIT: "kit's plain netlists"}.get(source, source)
         more = (f"End-of-life library: the {words} aged by profile {prof.name} ({prof.path}); "
                 f"it ages the fresh library bondbreak_sky130_fd_sc_hd__{corner_name} ({fresh_lib}).")
-        more += "".join(f"\n{flag}" for flag in prof.flags)
+        more += "".join(f"\n{flag}" for flag in (*prof.flags, *beyond))
         _, failed, summary = characterise(
             kit, aged_corner, names, build, jobs, eol_lib,
             f"bondbreak_sky130_fd_sc_hd__{corner_name}_eol_{prof.name}", corner_name,

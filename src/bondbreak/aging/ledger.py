@@ -39,20 +39,35 @@ def entries(stress_result, profile) -> list[Entry]:
         if d.mechanism == "HCD":
             per_walk = edge + hold
             age = per_walk * scale
-            s = profile.hci_shift
-            dvth = shift.eq11(age, s["P1"], s["n1"], s["P2"], s["n2"], s["S"])
+            dvth = shift.hcd_shift(age, profile.hci_shift)
             units = (f"V^{profile.hci['P']:g} s",) * 2     # AGE has the unit of age_w
         else:
             edge, hold = edge * arr, hold * arr
             per_walk = edge + hold
             age = per_walk * scale
-            nb = profile.nbti
-            dvth = shift.nbti(age, nb["A"], nb["n"], nb["N0"], nb["S"])
+            dvth = shift.nbti_shift(age, profile.nbti)
             units = ("s", "s")
         total = edge + hold
         out.append(Entry(stress_result.cell, d.name, d.model, d.polarity, d.mechanism, per_walk,
                          units[0], age, units[1], dvth, edge / total if total else 0.0,
                          hold / total if total else 0.0, events))
+    return out
+
+
+def beyond_data(rows: list[Entry], profile) -> list[str]:
+    """Flags of the devices whose mission AGE or stress time lies beyond the largest of the stress data
+    the profile's parameters were fitted to (AGE_max, t_max_s); none where the profile gives no such
+    figure."""
+    limits = {"HCD": ("hci.shift", profile.hci_shift.get("AGE_max")),
+              "NBTI": ("nbti", profile.nbti.get("t_max_s"))}
+    out = []
+    for r in rows:
+        section, limit = limits[r.mechanism]
+        key = "AGE_max" if r.mechanism == "HCD" else "t_max_s"
+        if limit is not None and r.mission > limit:
+            out.append(f"{r.cell} {r.device}: mission {'AGE' if r.mechanism == 'HCD' else 't_eff'} "
+                       f"{r.mission:.4g} {r.mission_unit} beyond the fit data's largest "
+                       f"({section}.{key} = {limit:.4g}): extrapolated")
     return out
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 KIT_TEMP_RANGE_C = (-40.0, 125.0)
 EXTRAPOLATED = "outside the kit models' -40..125 C range: extrapolated"
 SECONDS_PER_YEAR = 365.25 * 24 * 3600
+ONE_SLOPE_WORDS = "the shift is Eq. 11's first term alone, an upper bound"
+VOLT_TOL = 1e-9
 
 # mission.activity: toggles per input per clock cycle
 KEYS = {
@@ -16,6 +18,11 @@ KEYS = {
     "hci.shift": ("P1", "n1", "P2", "n2", "S"),
     "nbti": ("A", "n", "N0", "S", "Ea_eV", "T_ref_c"),
 }
+# A fit whose data do not reach the second slope leaves these keys out together: the shift is then
+# Eq. 11's first term alone, an upper bound, since with S < 0 Eq. 11 never exceeds its smaller term.
+SECOND_SLOPE = {"hci.shift": ("P2", "n2", "S"), "nbti": ("N0", "S")}
+# the stress data a fit came from: its largest AGE and stress time, and the NBTI file's stress VGS
+DATA_KEYS = {"hci.shift": ("AGE_max",), "nbti": ("t_max_s", "vgs_v")}
 
 
 class ProfileError(ValueError):
@@ -31,6 +38,11 @@ class Profile:
     hci_shift: dict
     nbti: dict
     flags: tuple          # e.g. ("mission.temp_c = 150: outside the kit models' ...",)
+
+    def one_slope(self, section: str) -> bool:
+        """True where the profile gives no second slope for `section` ("hci.shift" or "nbti")."""
+        values = self.hci_shift if section == "hci.shift" else self.nbti
+        return not any(k in values for k in SECOND_SLOPE[section])
 
     @property
     def mission_s(self) -> float:
@@ -67,7 +79,14 @@ def load(path: Path) -> Profile:
     for dotted, keys in KEYS.items():
         sec = _section(data, dotted, path)
         vals = {}
+        second = SECOND_SLOPE.get(dotted, ())
+        one_slope = not any(k in sec for k in second)
         for key in keys:
+            if key in second and one_slope:
+                continue
+            if key in second and key not in sec:
+                raise ProfileError(f"{path}: missing key {dotted}.{key} ({', '.join(second)} go "
+                                   f"together; a one-slope [{dotted}] has none of them)")
             if key == "timing_corners":
                 v = sec.get(key)
                 if v is None:
@@ -77,7 +96,11 @@ def load(path: Path) -> Profile:
                 vals[key] = list(v)
             else:
                 vals[key] = _number(sec, dotted, key, path)
-        extra = set(k for k, v in sec.items() if not isinstance(v, dict)) - set(keys)
+        for key in DATA_KEYS.get(dotted, ()):
+            if key in sec:
+                vals[key] = _number(sec, dotted, key, path)
+        extra = (set(k for k, v in sec.items() if not isinstance(v, dict)) - set(keys)
+                 - set(DATA_KEYS.get(dotted, ())))
         if extra:
             raise ProfileError(f"{path}: unknown key(s) in [{dotted}]: {', '.join(sorted(extra))}")
         parsed[dotted] = vals
@@ -91,12 +114,14 @@ def load(path: Path) -> Profile:
         (m["input_slew_ns"] > 0, "mission.input_slew_ns must be > 0"),
         (m["load_pf"] > 0, "mission.load_pf must be > 0"),
         (h["a"] >= 0, "hci.a must be >= 0"),
-        (s["S"] < 0, "hci.shift.S must be < 0 (Eq. 11)"),
-        (nb["S"] < 0, "nbti.S must be < 0"),
-        (nb["N0"] > 0, "nbti.N0 must be > 0"),
+        (s.get("S", -1) < 0, "hci.shift.S must be < 0 (Eq. 11)"),
+        (nb.get("S", -1) < 0, "nbti.S must be < 0"),
+        (nb.get("N0", 1) > 0, "nbti.N0 must be > 0"),
         (nb["A"] >= 0, "nbti.A must be >= 0"),
         (nb["n"] > 0, "nbti.n must be > 0"),
-        (s["P1"] >= 0 and s["P2"] >= 0, "hci.shift.P1 and P2 must be >= 0"),
+        (s["P1"] >= 0 and s.get("P2", 0) >= 0, "hci.shift.P1 and P2 must be >= 0"),
+        (s.get("AGE_max", 1) > 0, "hci.shift.AGE_max must be > 0"),
+        (nb.get("t_max_s", 1) > 0, "nbti.t_max_s must be > 0"),
     ]
     for ok, what in checks:
         if not ok:
@@ -105,6 +130,13 @@ def load(path: Path) -> Profile:
     for where, t in (("mission.temp_c", m["temp_c"]), ("nbti.T_ref_c", nb["T_ref_c"])):
         if not KIT_TEMP_RANGE_C[0] <= t <= KIT_TEMP_RANGE_C[1]:
             flags.append(f"{where} = {t:g} C: {EXTRAPOLATED}")
+    for dotted, values in (("hci.shift", s), ("nbti", nb)):
+        if not any(k in values for k in SECOND_SLOPE[dotted]):
+            flags.append(f"[{dotted}] has one slope (no {', '.join(SECOND_SLOPE[dotted])}): "
+                         f"{ONE_SLOPE_WORDS}")
+    if "vgs_v" in nb and abs(abs(nb["vgs_v"]) - m["vdd"]) > VOLT_TOL:
+        flags.append(f"nbti.vgs_v = {nb['vgs_v']:g} V, the stress VGS of the fit's data, differs from "
+                     f"mission.vdd = {m['vdd']:g} V: the NBTI model has no voltage term")
     return Profile(path.stem, path, m, h, s, nb, tuple(flags))
 
 

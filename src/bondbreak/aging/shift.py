@@ -23,6 +23,26 @@ def eq11(age: float, P1: float, n1: float, P2: float, n2: float, S: float) -> fl
     return (a ** S + b ** S) ** (1 / S)
 
 
+def hcd_shift(age: float, shift: dict) -> float:
+    """dVth of an NMOS at `age` by a profile's [hci.shift]: Eq. 11, or its first term alone where the
+    profile has one slope."""
+    if "P2" not in shift:
+        if age < 0:
+            raise ValueError(f"AGE must not be negative, got {age}")
+        return shift["P1"] * age ** shift["n1"] if age > 0 else 0.0
+    return eq11(age, shift["P1"], shift["n1"], shift["P2"], shift["n2"], shift["S"])
+
+
+def nbti_shift(t_eff_s: float, nbti_params: dict) -> float:
+    """dVth of a PMOS after `t_eff_s` by a profile's [nbti]: saturating toward N0, or the power law
+    alone where the profile has one slope."""
+    if "N0" not in nbti_params:
+        if t_eff_s < 0:
+            raise ValueError(f"stress time must not be negative, got {t_eff_s}")
+        return nbti_params["A"] * t_eff_s ** nbti_params["n"] if t_eff_s > 0 else 0.0
+    return nbti(t_eff_s, nbti_params["A"], nbti_params["n"], nbti_params["N0"], nbti_params["S"])
+
+
 # Eq. 11 with n2 = 0 and P2 = N0: the shift saturates at N0
 def nbti(t_eff_s: float, A: float, n: float, N0: float, S: float) -> float:
     _check_shape(S)
