@@ -248,9 +248,11 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - The device tables stop at 1.8 V, so Table 1's first row fails, and a 10 mV Vth error at P =
        20 is 1.49x in Rage.
      - high
-     - Not built yet. The plan runs one batched ``.op`` session a device at each row's W, L, T and
-       bias.
-     - Not built yet (``brief:fit:chapter-table-1``).
+     - One batched ``.op`` session a device at each row's W, L, T and bias reads the device's own
+       vth and vdsat (``fit/devices.py``); rows above the rated voltage or outside -40 to 125 C
+       are flagged (``fit/data.py``).
+     - ``tests/flow/test_fit_devices.py::test_hot_rows_against_a_second_simulation``,
+       ``tests/test_fit_data.py::test_hcd_flags_just_past_each_limit_and_not_at_it``
    * - E2 A fit of typical data writes a fragment no profile loads
      - Data stopping before the knee leave P2, n2 and S unidentifiable, while the profile reader
        requires every key.
@@ -261,15 +263,18 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
    * - E3 The Table 1 fits would compare parameter counts
      - The AGE_ED fit with Eq. 11 has 7 parameters on 7 points, a zero residual by construction.
      - medium
-     - Not built yet. The plan fits one slope to both, with residuals, degrees of freedom and
-       leave-one-out residuals as figures.
-     - Not built yet (``brief:fit:chapter-table-1``).
+     - Both fits have one slope, with residuals, degrees of freedom and leave-one-out residuals as
+       figures (``fit/chapter.py``): Eq. 8 keeps 4 degrees of freedom and Eq. 10 keeps 3.
+     - ``tests/test_fit_chapter.py::test_eq8_fit_and_its_loo_match_a_linear_fit_in_log_space``,
+       ``reports/fit_chapter.md``
    * - E4 Pooled Kendall's tau does not decide the finding
      - Pooled tau(ISUB/ID, dVTH0) is -0.24, while within each VDS the ISUB/ID order is exactly
        reversed.
      - medium
-     - Not built yet. The plan checks the finding per VDS, with a shuffled copy that must fail.
-     - Not built yet (``brief:fit:chapter-table-1``).
+     - The finding is checked per VDS and holds at 2.2 V and 2.3 V; pooled tau is a figure
+       (``fit/chapter.py``).
+     - ``tests/test_fit_chapter.py::test_shuffled_dvth0_fails_the_finding``,
+       ``tests/test_fit_chapter.py::test_committed_table_taus_from_their_pair_counts``
    * - E5 The study's P = 1, 2, 20 columns would measure the unit of a
      - Switching P at fixed a multiplies Rage by 222x at 1.35 V overdrive for P = 20.
      - medium
