@@ -42,7 +42,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/src
 
 comma := ,
-.PHONY: luts char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks
+.PHONY: fit fit-loop luts char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -137,6 +137,30 @@ luts: $(VENV)/installed
 	$(BB) lut check $(LUTS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
 	signoff run $(if $(JOBS),-j $(JOBS)) $(LUT_SIGNOFF)
 	$(if $(SAMPLE),,$(BB) lut report --run "make luts of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)")
+
+# FITTING
+# CI judges the synthetic refit by signoff/fit.toml and runs the chapter's case; without SAMPLE the
+# reports in reports/ are written anew
+FIT_CASES := hcd_both hcd_p20 nbti_both knee_short
+FIT_SEED := 1
+FIT_RUN = make fit of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)
+fit: $(VENV)/installed
+	$(BB) fit chapter --report $(if $(SAMPLE),$(BUILD)/fit/fit_chapter.md,reports/fit_chapter.md) --run "$(FIT_RUN)"
+	$(if $(SAMPLE),,for c in $(FIT_CASES); do $(BB) fit synthetic tests/cases/fit/$$c.toml --seed $(FIT_SEED) \
+	  --build $(BUILD) --report reports/fit_$$c.md --run "$(FIT_RUN)" || exit 1; done)
+	signoff run $(if $(JOBS),-j $(JOBS)) signoff/fit.toml
+
+# The loop from data to an EOL library: the knee-short case's one-slope profile ages inv_1, whose EOL
+# library signoff/loop_aged.toml judges. `bondbreak age` there exits 1 while its findings are not rows
+# of signoff/pending: the loop's findings are not listed, as its profile is no mission's.
+LOOP_BUILD := build/loop
+LOOP_PROFILE := $(LOOP_BUILD)/fit_knee_short.toml
+fit-loop: $(VENV)/installed
+	$(BB) fit synthetic tests/cases/fit/knee_short.toml --seed $(FIT_SEED) --build $(LOOP_BUILD) \
+	  --profile profiles/ci.toml --out $(LOOP_PROFILE)
+	$(BB) char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 --build $(LOOP_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	-$(BB) age --profile $(LOOP_PROFILE) --corners tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 --build $(LOOP_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	signoff run $(if $(JOBS),-j $(JOBS)) signoff/loop_aged.toml
 
 # CHARLIB SIDE BY SIDE
 # CharLib 1.0.0 runs in its own environment through bondbreak.charlib.launch, which runs each of its

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from bondbreak.cli import main
@@ -20,13 +22,30 @@ def test_char_with_an_unknown_cell_exits_2():
     assert main(["char", "--cells", "nokit__inv_1"]) == 2
 
 
-@pytest.mark.parametrize("verb", ["fit", "study"])
-def test_verbs_not_built_yet_exit_2(verb):
-    assert main([verb]) == 2
+def test_study_not_built_yet_exits_2():
+    assert main(["study"]) == 2
+
+
+def test_fit_with_no_input_or_no_seed_exits_2(tmp_path):
+    assert main(["fit", "hcd", "--build", str(tmp_path)]) == 2
+    case = Path(__file__).parent / "cases" / "fit" / "hcd_both.toml"
+    assert main(["fit", "synthetic", str(case), "--build", str(tmp_path)]) == 2
+
+
+def test_fit_hcd_of_a_garbled_file_exits_2_naming_it(tmp_path, capsys):
+    data = Path(__file__).parent / "cases" / "fit" / "data_hcd_garbled.csv"
+    assert main(["fit", "hcd", str(data), "--a", "1", "--build", str(tmp_path)]) == 2
+    assert "data_hcd_garbled.csv" in capsys.readouterr().err
+
+
+def test_fit_chapter_of_a_missing_table_exits_1(tmp_path, capsys):
+    assert main(["fit", "chapter", "--table", str(tmp_path / "none.csv"),
+                 "--report", str(tmp_path / "r.md")]) == 1
+    assert "none.csv" in capsys.readouterr().err
 
 
 def test_every_verb_has_help(capsys):
-    for verb in ("char", "age", "derate", "paths", "report", "pending", "lut", "charlib"):
+    for verb in ("char", "age", "derate", "paths", "report", "pending", "lut", "charlib", "fit"):
         with pytest.raises(SystemExit) as e:
             main([verb, "--help"])
         assert e.value.code == 0

@@ -17,10 +17,12 @@ DESCRIPTION = """bondbreak: one entry point with verbs.
 
   bondbreak charlib  CharLib side by side: its configuration, then the comparison and report
   bondbreak lut      device look-up tables: build, query, check at unseen points, report
+  bondbreak fit      profile parameters from stress data; the synthetic refit; the chapter's Table 1
 
-The verbs fit and study of the plan are not built yet; each stands in signoff/pending.
+The verb study is not built yet; it stands in signoff/pending.
 """
 DEFAULT_CORNER = "tt_025C_1v80"
+CHAPTER_TABLE = Path(__file__).resolve().parents[2] / "tests" / "fixtures" / "chapter_table1.csv"
 # the library's cells (the Makefile's CELLS; the README says why nor3_1 is left out)
 LIBRARY_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a2bb2oi_1",
                  "sky130_fd_sc_hd__mux2i_2"]
@@ -362,10 +364,63 @@ def main(argv=None) -> int:
     u.add_argument("--report", default="reports/luts.md")
     u.add_argument("--run", help="report: words naming the run (command and date)")
     u.set_defaults(fn=cmd_lut)
-    for verb in ("fit", "study"):
-        sub.add_parser(verb, help="not built yet (signoff/pending)").set_defaults(fn=_not_built)
+    f = sub.add_parser("fit", help="fit profile parameters to stress data; the synthetic refit; the "
+                       "chapter's Table 1")
+    f.add_argument("action", choices=("hcd", "nbti", "synthetic", "chapter"))
+    f.add_argument("input", nargs="?", help="hcd, nbti: the stress data CSV; synthetic: the case file")
+    f.add_argument("--seed", type=int, help="synthetic: the noise's seed")
+    f.add_argument("--a", type=float, help="hcd: Eq. 9's a, held (else the --profile's [hci] a)")
+    f.add_argument("--ea-ev", type=float, help="nbti: Ea_eV, held (else the --profile's)")
+    f.add_argument("--t-ref-c", type=float, help="nbti: T_ref_c (else the --profile's, else the data's "
+                   "one temperature)")
+    f.add_argument("--free-n", action="store_true", help="nbti: fit n too (held at 0.17 otherwise)")
+    f.add_argument("--profile", help="a base profile: its inputs, and with --out the profile to rewrite")
+    f.add_argument("--out", help="write the fragment, or with --profile a whole profile, to this file")
+    f.add_argument("--report", help="write a report (markdown, a PNG beside it)")
+    f.add_argument("--run", help="words naming the run (command and date) for the report")
+    f.add_argument("--figures", action="store_true", help="synthetic: print name = number lines alone, "
+                   "for signoff's spec rows")
+    f.add_argument("--header", help="a model header in place of the kit's section (signoff's "
+                   "$SIGNOFF_HEADER)")
+    f.add_argument("--netlist", help="signoff's $SIGNOFF_NETLIST, whose cell fit_DEVICE the .op runs "
+                   "instantiate (with --header)")
+    f.add_argument("--table", default=str(CHAPTER_TABLE), help="chapter: the Table 1 CSV")
+    f.add_argument("--build", default="build", help="runs and cache")
+    f.set_defaults(fn=cmd_fit)
+    sub.add_parser("study", help="not built yet (signoff/pending)").set_defaults(fn=_not_built)
     args = ap.parse_args(argv)
     return args.fn(args)
+
+
+def cmd_fit(args) -> int:
+    from .fit import command
+
+    run = args.run or f"bondbreak fit {args.action}"
+    if args.action == "chapter":
+        from .fit.chapter import ChapterError, ChapterFitError
+        from .fit.chapter_report import run_chapter
+        try:
+            got = run_chapter(args.table, args.report or "build/fit/fit_chapter.md", run)
+        except (ChapterError, ChapterFitError, OSError) as err:
+            print(f"bondbreak fit chapter: {err}", file=sys.stderr)
+            return 1
+        print(f"bondbreak fit chapter: {got['md']}")
+        return 0
+    if not args.input:
+        print(f"bondbreak fit {args.action}: no input file", file=sys.stderr)
+        return 2
+    common = dict(report=args.report, run_words=run, base_profile=args.profile, out=args.out)
+    if args.action == "hcd":
+        return command.fit_hcd(args.input, args.build, a=args.a, header=args.header,
+                               netlist=args.netlist, **common)
+    if args.action == "nbti":
+        return command.fit_nbti(args.input, args.build, ea_ev=args.ea_ev, t_ref_c=args.t_ref_c,
+                                n_free=args.free_n, header=args.header, netlist=args.netlist, **common)
+    if args.seed is None:
+        print("bondbreak fit synthetic: no --seed", file=sys.stderr)
+        return 2
+    return command.synthetic(args.input, args.seed, args.build, figures=args.figures,
+                             header=args.header, netlist=args.netlist, **common)
 
 
 def _not_built(args) -> int:
