@@ -257,9 +257,12 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - Data stopping before the knee leave P2, n2 and S unidentifiable, while the profile reader
        requires every key.
      - medium
-     - Not built yet. The plan allows a one-slope profile as an upper bound, said in the EOL header,
-       and flags a mission beyond the data.
-     - Not built yet (``brief:fit:synthetic``).
+     - A second slope the data do not reach is left out and the fit refitted with one slope
+       (``fit/identify.py``); the profile reader takes a one-slope profile, flags it as an upper
+       bound in the EOL header, and flags a mission beyond the data's AGE_max or t_max_s.
+     - ``tests/test_fit_synthetic.py::test_knee_short_reports_the_second_slopes_unidentifiable``,
+       ``tests/test_profile_one_slope.py``, ``signoff/fit.toml``, and the loop run of ``make
+       fit-loop`` named in the README
    * - E3 The Table 1 fits would compare parameter counts
      - The AGE_ED fit with Eq. 11 has 7 parameters on 7 points, a zero residual by construction.
      - medium
