@@ -135,3 +135,10 @@ def test_one_slope_data_are_recovered_exactly():
     assert fit.values["P1"] == pytest.approx(0.01, rel=1e-9)
     assert fit.values["n1"] == pytest.approx(0.4, rel=1e-9)
     assert np.max(np.abs(fit.residual)) < 1e-9
+
+
+def test_a_near_tie_of_reduced_chi_square_is_a_tie_just_inside_and_not_just_outside():
+    with pytest.raises(models.FitError, match="tie"):
+        models.pick_mechanism({1: 0.0866, 2: 0.0866 * (1 + 0.9e-6), 20: 0.5})
+    assert models.pick_mechanism({1: 0.0866, 2: 0.0866 * (1 + 1.1e-6), 20: 0.5}) == 1
+    assert models.pick_mechanism({2: 0.0866 * (1 + 1.1e-6), 1: 0.0866, 20: 0.5}) == 1

@@ -10,6 +10,7 @@ from . import data, devices, models
 from .models import Fit
 
 CORRELATION_LIMIT = 0.99
+ONE_SLOPE = {"HCD": ("B", "P1", "n1"), "NBTI": ("A",)}     # fitted, and NBTI's n where freed
 SECOND_SLOPE = {"HCD": ("P2", "n2", "S"), "NBTI": ("N0", "S")}
 ONE_SLOPE_BOUND = ("one slope: an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its "
                    "smaller term")
@@ -18,7 +19,7 @@ ONE_SLOPE_BOUND = ("one slope: an upper bound on the shift, since Eq. 11 with S 
 @dataclass
 class Settled:
     mechanism: str          # HCD or NBTI
-    two: Fit
+    two: Fit | None         # None where the rows are too few for it
     one: Fit | None         # the one-slope refit, where the second slope was left out
     left_out: dict          # second-slope parameter -> why it is unidentifiable
     unidentifiable: dict    # parameter of the final fit -> why
@@ -77,6 +78,20 @@ def second_slope_left_out(mechanism: str, judged: dict) -> dict:
     return {n: judged.get(n, "left out with the rest of the second slope") for n in names}
 
 
+def few_rows(mechanism: str, rows: int, n_free: bool = False) -> dict:
+    """The second slope's parameters with their reason, where the stressed rows are no more than the
+    two-slope fit's parameters; FitError where they are no more than the one-slope fit's either."""
+    one = len(ONE_SLOPE[mechanism]) + (1 if n_free else 0)
+    two = one + len(SECOND_SLOPE[mechanism])
+    if rows <= one:
+        raise models.FitError(f"{mechanism}, one slope: {rows} stressed rows, no more than the one-slope "
+                              f"fit's {one} parameters; no degree of freedom left")
+    if rows > two:
+        return {}
+    why = f"{rows} stressed rows, no more than the two-slope fit's {two} parameters"
+    return {name: why for name in SECOND_SLOPE[mechanism]}
+
+
 def settle(mechanism: str, two: Fit, refit_one) -> Settled:
     """The two-slope fit judged; where the data do not reach the second slope, the one-slope refit
     (refit_one() -> Fit) judged again."""
@@ -91,7 +106,11 @@ def settle(mechanism: str, two: Fit, refit_one) -> Settled:
 # FITS
 
 def hcd_at(frame: pd.DataFrame, a: float, P: float) -> Settled:
+    models.check_hcd_rows(frame)
+    left_out = few_rows("HCD", len(frame))
     one = models.fit_hcd_one(frame, a, P)
+    if left_out:
+        return Settled("HCD", None, one, left_out, unidentifiable(one), {})
     two = models.fit_hcd_two(frame, a, P, one)
     return settle("HCD", two, lambda: one)
 
@@ -104,7 +123,11 @@ def hcd(frame: pd.DataFrame, a: float, P_values=tuple(models.MECHANISMS)) -> Hcd
 
 def nbti(frame: pd.DataFrame, Ea_eV: float, T_ref_c: float, n: float = models.N_NBTI,
          n_free: bool = False) -> Settled:
+    models.check_nbti_rows(frame)
+    left_out = few_rows("NBTI", len(frame), n_free)
     one = models.fit_nbti_one(frame, Ea_eV, T_ref_c, n, n_free)
+    if left_out:
+        return Settled("NBTI", None, one, left_out, unidentifiable(one), {})
     two = models.fit_nbti_two(frame, Ea_eV, T_ref_c, n, n_free, one)
     return settle("NBTI", two, lambda: one)
 

@@ -372,6 +372,9 @@ def fit_nbti_two(frame: pd.DataFrame, Ea_eV: float, T_ref_c: float, n: float = N
 
 # MECHANISM PICK
 
+TIE_REL = 1e-6
+
+
 def pick_mechanism(redchi: dict) -> int:
     """The P of the least reduced chi-square; a tie or a figure that is not finite fails."""
     if not redchi:
@@ -380,7 +383,8 @@ def pick_mechanism(redchi: dict) -> int:
         if x is None or not math.isfinite(x):
             raise FitError(f"mechanism pick: P = {P:g} has reduced chi-square {x!r}")
     ranked = sorted(redchi, key=lambda P: redchi[P])
-    if len(ranked) > 1 and redchi[ranked[0]] == redchi[ranked[1]]:
+    # data at one VGS give every P the same fit but for rounding: such a near tie is a tie
+    if len(ranked) > 1 and redchi[ranked[1]] - redchi[ranked[0]] <= TIE_REL * redchi[ranked[1]]:
         raise FitError(f"mechanism pick: P = {ranked[0]:g} and P = {ranked[1]:g} tie at reduced "
                        f"chi-square {redchi[ranked[0]]:.6g}")
     return ranked[0]

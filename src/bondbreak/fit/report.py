@@ -84,10 +84,13 @@ def _correlations(settled: Settled) -> list[str]:
 def _hcd(fit: FileFit) -> list[str]:
     outcome: HcdOutcome = fit.outcome
     a = outcome.picked.final.values["a"]
+    if outcome.picked.two is None:
+        how = "with one slope only, as the rows are too few for the two-slope fit"
+    else:
+        how = "first with two slopes, then with one where the data do not reach the second"
     md = [f"We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = {a:g} held) to the "
-          f"{len(fit.frame)} rows at each P, first with two slopes, then with one where the data do "
-          "not reach the second. The residual of a row is ln(fitted / measured), in which "
-          "multiplicative noise is the same at every size of shift.", ""]
+          f"{len(fit.frame)} rows at each P, {how}. The residual of a row is ln(fitted / measured), in "
+          "which multiplicative noise is the same at every size of shift.", ""]
     rows = []
     for P, s in outcome.by_P.items():
         rows.append([f"{P:g}", MECHANISMS.get(P, "-"), str(s.final.slopes), f"{s.final.redchi:.4g}",
@@ -105,22 +108,32 @@ def _nbti(fit: FileFit) -> list[str]:
     s: Settled = fit.outcome
     v = s.final.values
     n_text = "n fitted" if "n" in s.final.stderr else f"n = {v['n']:g} held"
+    if s.two is None:
+        how = "A t_eff^n alone, as the rows are too few for the two-slope fit"
+    else:
+        how = "then A t_eff^n alone where the data do not reach N0"
     md = [f"We fitted [(A t_eff^n)^S + N0^S]^(1/S), t_eff the stress time scaled to {v['T_ref_c']:g} C "
-          f"by Arrhenius with Ea = {v['Ea_eV']:g} eV, {n_text}, to the {len(fit.frame)} rows, then "
-          "A t_eff^n alone where the data do not reach N0. The residual is ln(fitted / measured).", "",
+          f"by Arrhenius with Ea = {v['Ea_eV']:g} eV, {n_text}, to the {len(fit.frame)} rows, {how}. "
+          "The residual is ln(fitted / measured).", "",
           f"Reduced chi-square of the {s.final.name} fit: {s.final.redchi:.4g}.", ""]
     return md + _settled(s)
 
 
 def _settled(s: Settled) -> list[str]:
     md = _params(s) + [""]
-    if s.one is not None:
-        md += [f"The second slope is left out: one slope is an upper bound on the shift, since Eq. 11 "
-               f"with S < 0 never exceeds its smaller term. The two-slope fit's reduced chi-square was "
-               f"{s.two.redchi:.4g}.", ""]
-    judged = ", ".join(f"{k} ({why})" for k, why in s.two_judged.items())
-    md += [f"Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a correlation "
-           f"above {CORRELATION_LIMIT:g}): {judged or 'none'}.", ""]
+    if s.two is None:
+        why = next(iter(s.left_out.values()))
+        md += [f"No two-slope fit was made, and its second slope is left out as unidentifiable. The data "
+               f"hold {why}. One slope is an upper bound on the shift, since Eq. 11 with S < 0 never "
+               f"exceeds its smaller term.", ""]
+    else:
+        if s.one is not None:
+            md += [f"The second slope is left out: one slope is an upper bound on the shift, since "
+                   f"Eq. 11 with S < 0 never exceeds its smaller term. The two-slope fit's reduced "
+                   f"chi-square was {s.two.redchi:.4g}.", ""]
+        judged = ", ".join(f"{k} ({why})" for k, why in s.two_judged.items())
+        md += [f"Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a "
+               f"correlation above {CORRELATION_LIMIT:g}): {judged or 'none'}.", ""]
     md += ["Correlations above 0.9:", ""] + _correlations(s) + [""]
     return md
 
