@@ -26,3 +26,12 @@ is not a ramp, and NLDM tables do not carry its shape.
 
 The `when` groups that brought mux2i_2 into the library do not help here, as nor3_1 has one side
 state per input. The miss is not fixed.
+
+## The kit's tables on the same chain
+
+`bondbreak paths` also times each chain with the kit's own Liberty of the corner, against the same
+ngspice run. At 1.5 ns and 0.5 fF the kit's tables give +4.26 % (rise input) and -10.19 % (fall
+input), against our +11.33 % and +3.92 %. Through C they give -2.53 % and -13.97 %, against our
++10.75 % and +1.48 %. The kit's NLDM tables miss this chain as well, on the other edge. These figures
+are from the run `make left-out` of 2026-12-20, characterised and aged at commit d6c40e4, with
+`bondbreak paths` run again at commit f6bb568.
