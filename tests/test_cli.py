@@ -22,8 +22,13 @@ def test_char_with_an_unknown_cell_exits_2():
     assert main(["char", "--cells", "nokit__inv_1"]) == 2
 
 
-def test_study_not_built_yet_exits_2():
-    assert main(["study"]) == 2
+def test_study_without_a_profile_or_with_a_bad_load_exits_2(tmp_path):
+    with pytest.raises(SystemExit) as e:
+        main(["study", "drivers"])
+    assert e.value.code == 2
+    profile = Path(__file__).resolve().parents[1] / "profiles" / "ci.toml"
+    assert main(["study", "drivers", "--profile", str(profile), "--load-pf", "-0.01",
+                 "--build", str(tmp_path)]) == 2
 
 
 def test_fit_with_no_input_or_no_seed_exits_2(tmp_path):
@@ -45,7 +50,7 @@ def test_fit_chapter_of_a_missing_table_exits_1(tmp_path, capsys):
 
 
 def test_every_verb_has_help(capsys):
-    for verb in ("char", "age", "derate", "paths", "report", "pending", "lut", "charlib", "fit"):
+    for verb in ("char", "age", "derate", "paths", "report", "pending", "lut", "charlib", "fit", "study"):
         with pytest.raises(SystemExit) as e:
             main([verb, "--help"])
         assert e.value.code == 0

@@ -18,8 +18,7 @@ DESCRIPTION = """bondbreak: one entry point with verbs.
   bondbreak charlib  CharLib side by side: its configuration, then the comparison and report
   bondbreak lut      device look-up tables: build, query, check at unseen points, report
   bondbreak fit      profile parameters from stress data; the synthetic refit; the chapter's Table 1
-
-The verb study is not built yet; it stands in signoff/pending.
+  bondbreak study    the driver-sizing study of the chapter's pre-driver and main-driver chain
 """
 DEFAULT_CORNER = "tt_025C_1v80"
 CHAPTER_TABLE = Path(__file__).resolve().parents[2] / "tests" / "fixtures" / "chapter_table1.csv"
@@ -387,7 +386,17 @@ def main(argv=None) -> int:
     f.add_argument("--table", default=str(CHAPTER_TABLE), help="chapter: the Table 1 CSV")
     f.add_argument("--build", default="build", help="runs and cache")
     f.set_defaults(fn=cmd_fit)
-    sub.add_parser("study", help="not built yet (signoff/pending)").set_defaults(fn=_not_built)
+    s = sub.add_parser("study", help="the driver-sizing study: pre-driver and main driver inv_1 to inv_8")
+    s.add_argument("action", choices=("drivers",))
+    s.add_argument("--profile", required=True, help="profiles/NAME.toml")
+    s.add_argument("--load-pf", type=float, help="the load (default: the profile's load_pf)")
+    s.add_argument("--both-loads", action="store_true", help="also four times the load, as the "
+                   "report's full run does")
+    s.add_argument("--report", help="write the report here (default: reports/study_drivers_NAME.md)")
+    s.add_argument("--run", help="words naming the run (command and date) for the report")
+    s.add_argument("--build", default="build", help="runs, cache, extracted netlists and device tables")
+    s.add_argument("--jobs", type=int, default=None)
+    s.set_defaults(fn=cmd_study)
     args = ap.parse_args(argv)
     return args.fn(args)
 
@@ -423,9 +432,11 @@ def cmd_fit(args) -> int:
                              header=args.header, netlist=args.netlist, **common)
 
 
-def _not_built(args) -> int:
-    print(f"bondbreak {args.verb}: not built yet; see signoff/pending", file=sys.stderr)
-    return 2
+def cmd_study(args) -> int:
+    from .study import command
+    return command.drivers(args.profile, args.build, load_pf=args.load_pf, both_loads=args.both_loads,
+                           out_md=args.report, run_words=args.run or "bondbreak study drivers",
+                           jobs=args.jobs)
 
 
 if __name__ == "__main__":
