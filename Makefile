@@ -13,7 +13,7 @@ LEFT_OUT := sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__ebufn_2
 CI_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2
 # device tables, all seven or CI's two, both in build/luts/ where the signoff configs read them
 LUT_DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
-CI_LUT_DEVICES := nfet_01v8 pfet_01v8
+CI_LUT_DEVICES := nfet_01v8 pfet_01v8 pfet_01v8_hvt
 ifeq ($(SAMPLE),ci)
 RUNS   := tt_025C_1v80:$(CI_CELLS)
 BUILD  := build/ci
@@ -42,7 +42,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/src
 
 comma := ,
-.PHONY: fit fit-loop luts char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks
+.PHONY: fit fit-loop study luts char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -161,6 +161,14 @@ fit-loop: $(VENV)/installed
 	$(BB) char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 --build $(LOOP_BUILD) $(if $(JOBS),--jobs $(JOBS))
 	-$(BB) age --profile $(LOOP_PROFILE) --corners tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 --build $(LOOP_BUILD) $(if $(JOBS),--jobs $(JOBS))
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/loop_aged.toml
+
+# DRIVER STUDY
+# It reads the device tables of nfet_01v8 and pfet_01v8_hvt in build/luts/ (make luts). CI runs the
+# default load into build/; without SAMPLE both loads go into reports/.
+STUDY_RUN = make study of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)
+study: $(VENV)/installed
+	$(BB) study drivers --profile profiles/$(PROFILE).toml --build $(BUILD) --run "$(STUDY_RUN)" \
+	  $(if $(SAMPLE),--report $(BUILD)/study/study_drivers_$(PROFILE).md,--both-loads) $(if $(JOBS),--jobs $(JOBS))
 
 # CHARLIB SIDE BY SIDE
 # CharLib 1.0.0 runs in its own environment through bondbreak.charlib.launch, which runs each of its
