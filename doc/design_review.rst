@@ -281,40 +281,46 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
    * - E5 The study's P = 1, 2, 20 columns would measure the unit of a
      - Switching P at fixed a multiplies Rage by 222x at 1.35 V overdrive for P = 20.
      - medium
-     - Not built yet. The plan sets a_P = a (VDD - Vth)^(P0 - P), the same DC rate at VGS = VDS =
-       VDD for every P.
-     - Not built yet (``brief:driver-study``).
+     - Each P takes a_P = a (VDD - Vth)^(P0 - P), the same DC rate at VGS = VDS = VDD
+       (``study/figures.py``); a device past its knee is named in the report.
+     - ``tests/test_study_figures.py::test_a_for_P_keeps_the_dc_rate``,
+       ``reports/study_drivers_ci.md``
    * - E6 The driver chain is a single ramp
      - A single ramp gives the main NMOS no falling output, and ADF scales with T.
      - low
-     - Not built yet. The plan drives a pulse with both edges and T = 2 / (activity x clock).
-     - Not built yet (``brief:driver-study``).
+     - The chain is driven by a pulse with both edges and T = 2 / (activity x clock)
+       (``study/chain.py``).
+     - ``tests/test_study_chain.py::test_deck_holds_the_period_both_edges_the_cells_and_the_load``
    * - E7 The VGS ratio and duty factor have no hand check
      - Both figures of the study would be compared with nothing.
      - low
-     - Not built yet. The plan checks both on a hand waveform.
-     - Not built yet (``brief:driver-study``).
+     - Both are checked on a hand waveform whose peak and integral are known.
+     - ``tests/test_study_figures.py::test_vgs_ratio_at_the_triangle_peak``,
+       ``tests/test_study_figures.py::test_duty_factor_on_the_triangle``
    * - E8 The study's report has no error histogram
      - The report would give the study's errors without their spread.
      - low
-     - Not built yet. The plan adds an error histogram to the report.
-     - Not built yet (``brief:driver-study``).
+     - The report holds the histogram of the second method's errors, the device tables queried at
+       VGS - dVth.
+     - ``tests/test_study_report.py::test_report_rows_finding_and_plots``,
+       ``tests/flow/test_study_flow.py::test_drive_loss_against_the_device_table``
    * - E9 The driver finding on the PMOS says nothing
      - Every inverter's PMOS has the same NBTI stress, 41.35 mV at ci.
      - low
-     - Not built yet. The plan states the finding on the NMOS loss.
-     - Not built yet (``brief:driver-study``).
+     - The finding is stated on the NMOS loss (``study/figures.py``).
+     - ``tests/test_study_figures.py::test_finding_on_a_trade_off``
    * - E10 CI has no pfet_01v8_hvt table
      - CI builds the device tables of nfet_01v8 and pfet_01v8 only, and the study's second method
        needs pfet_01v8_hvt.
      - low
-     - Not built yet. The plan has CI build pfet_01v8_hvt.
-     - Not built yet (``brief:driver-study``).
+     - CI builds pfet_01v8_hvt with nfet_01v8 and pfet_01v8 and signs it off
+       (``signoff/ci_devices.toml``).
+     - ``.ci/run`` step ``make luts``
    * - E11 The budget table predates the 2330 s run
      - The plan's budget table was not restated from the 2330 s CI run.
      - low
-     - Not built yet for the study. The README's budget (section "CI") gives the 2330 s run.
-     - Not built yet (``brief:driver-study``).
+     - The README's CI section gives the 2-core time by step of the run with fitting and the study.
+     - The README's CI table
    * - S1 HCD age ignores signal_probability on multi-input cells
      - The Eulerian walk gives each side state of nor3_1 an equal share of A's edges (25 % discharge
        the output) where inputs at probability 0.1 give 81 %, so A's NMOS AGE is 3.24x too low.
