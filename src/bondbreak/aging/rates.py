@@ -27,8 +27,8 @@ def nbti_stressed(vg, vd, vs, vth):
     return np.where(-vgs > np.abs(np.asarray(vth, float)), 1.0, 0.0)
 
 
-def integrate(t, y, t0: float, t1: float) -> float:
-    """Trapezoid integral of samples y(t) over [t0, t1], the ends interpolated."""
+def window(t, y, t0: float, t1: float) -> tuple:
+    """The samples of y(t) in [t0, t1], both ends interpolated."""
     t, y = np.asarray(t, float), np.asarray(y, float)
     slack = 1e-6 * (t[-1] - t[0])  # wrdata prints 9 significant digits
     if not (t[0] - slack <= t0 < t1 <= t[-1] + slack):
@@ -37,4 +37,10 @@ def integrate(t, y, t0: float, t1: float) -> float:
     inside = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[inside], [t1]))
     yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return tt, yy
+
+
+def integrate(t, y, t0: float, t1: float) -> float:
+    """Trapezoid integral of samples y(t) over [t0, t1], the ends interpolated."""
+    tt, yy = window(t, y, t0, t1)
     return float(np.trapezoid(yy, tt))

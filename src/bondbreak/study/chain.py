@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..aging import shift
+from ..aging import rates, shift
 from ..aging.bench import (PRE_PS, SETTLE_NS, STEP_PS, check_settled, input_sources, op_lines, parse_ops,
                            ramp_ns, read_data)
 from ..aging.device_rates import device_rate
@@ -218,15 +218,10 @@ def run_dc(dev: Device, model_lib: Path, section: str, profile, build: Path, spi
 # ONE PERIOD: TWO EDGE WINDOWS AND TWO HOLDS
 
 def _clip(t, y, t0: float, t1: float) -> tuple:
-    """The samples of [t0, t1] with both ends interpolated, as rates.integrate takes them."""
-    slack = 1e-6 * (t[-1] - t[0])      # wrdata prints 9 significant digits
-    if not (t[0] - slack <= t0 < t1 <= t[-1] + slack):
-        raise StudyError(f"window [{t0}, {t1}] s lies outside the samples [{t[0]}, {t[-1]}] s")
-    t1 = min(t1, t[-1])
-    inside = (t > t0) & (t < t1)
-    tt = np.concatenate(([t0], t[inside], [t1]))
-    yy = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
-    return tt, yy
+    try:
+        return rates.window(t, y, t0, t1)
+    except ValueError as err:
+        raise StudyError(str(err)) from None
 
 
 def period_waveform(t, y, window_s: float, holds: tuple, period: float) -> tuple:
