@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 198bcec
+# Derates and timed paths, ci__tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 1bde66d
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| make signoff and make paths of 2026-12-20 at commit 198bcec | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
+| make signoff and make paths of 2026-12-20 at commit 1bde66d | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
 
 ## Derates per arc and output edge
 
@@ -89,80 +89,137 @@ Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +8.21 % (a2bb
 | inv6 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 486.304 | 467.631 | 477.844 | 464.781 | +1.77 | +0.61 | +1.77 (rise) | within |
 | inv6 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 511.490 | 491.502 | 503.547 | 489.086 | +1.58 | +0.49 | +1.58 (rise) | within |
 | inv6 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 567.548 | 544.710 | 503.547 | 489.086 | +12.71 | +11.37 | +12.71 (rise) | figure |
+| inv6 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 413.762 | 404.020 | 477.844 | 464.781 | -13.41 | -13.07 | -13.41 (rise) | figure |
 | inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 379.018 | 395.350 | 370.516 | 389.379 | +2.29 | +1.53 | +2.29 (rise) | within |
 | inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 398.805 | 416.646 | 390.732 | 410.950 | +2.07 | +1.39 | +2.07 (rise) | within |
 | inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 441.018 | 460.382 | 390.732 | 410.950 | +12.87 | +12.03 | +12.87 (rise) | figure |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 322.352 | 332.414 | 370.516 | 389.379 | -13.00 | -14.63 | -14.63 (fall) | figure |
 | inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh | fresh | extracted netlists | 1711.510 | 976.797 | 1706.520 | 975.530 | +0.29 | +0.13 | +0.29 (rise) | within |
 | inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | eol | EOL | aged netlists | 1810.104 | 1018.440 | 1805.640 | 1017.580 | +0.25 | +0.08 | +0.25 (rise) | within |
 | inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2062.731 | 1101.352 | 1805.640 | 1017.580 | +14.24 | +8.23 | +14.24 (rise) | figure |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | kit | kit's own | extracted netlists | 1340.407 | 935.002 | 1706.520 | 975.530 | -21.45 | -4.15 | -21.45 (rise) | figure |
 | inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 679.969 | 963.953 | 647.573 | 972.898 | +5.00 | -0.92 | +5.00 (rise) | within |
 | inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 744.753 | 1028.632 | 709.943 | 1036.700 | +4.90 | -0.78 | +4.90 (rise) | within |
 | inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 772.643 | 1152.955 | 709.943 | 1036.700 | +8.83 | +11.21 | +11.21 (fall) | figure |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 628.204 | 776.922 | 647.573 | 972.898 | -2.99 | -20.14 | -20.14 (fall) | figure |
 | inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh | fresh | extracted netlists | 2012.461 | 1545.400 | 1983.580 | 1559.060 | +1.46 | -0.88 | +1.46 (rise) | within |
 | inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | eol | EOL | aged netlists | 2156.053 | 1630.426 | 2124.850 | 1643.350 | +1.47 | -0.79 | +1.47 (rise) | within |
 | inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2394.356 | 1793.925 | 2124.850 | 1643.350 | +12.68 | +9.16 | +12.68 (rise) | figure |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | kit | kit's own | extracted netlists | 1646.251 | 1379.510 | 1983.580 | 1559.060 | -17.01 | -11.52 | -17.01 (rise) | figure |
 | a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 395.731 | 493.615 | 390.615 | 495.238 | +1.31 | -0.33 | +1.31 (rise) | within |
 | a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 418.198 | 523.879 | 412.423 | 525.740 | +1.40 | -0.35 | +1.40 (rise) | within |
 | a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 447.449 | 564.710 | 412.423 | 525.740 | +8.49 | +7.41 | +8.49 (rise) | figure |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 369.819 | 454.977 | 390.615 | 495.238 | -5.32 | -8.13 | -8.13 (fall) | figure |
 | a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 317.791 | 309.201 | 312.125 | 310.655 | +1.82 | -0.47 | +1.82 (rise) | within |
 | a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 337.934 | 326.885 | 331.594 | 328.532 | +1.91 | -0.50 | +1.91 (rise) | within |
 | a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 359.072 | 355.173 | 331.594 | 328.532 | +8.29 | +8.11 | +8.29 (rise) | figure |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 297.390 | 274.543 | 312.125 | 310.655 | -4.72 | -11.62 | -11.62 (fall) | figure |
 | a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 567.556 | 1361.835 | 562.051 | 1365.540 | +0.98 | -0.27 | +0.98 (rise) | within |
 | a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 595.517 | 1455.080 | 589.362 | 1459.110 | +1.04 | -0.28 | +1.04 (rise) | within |
 | a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 641.789 | 1552.266 | 589.362 | 1459.110 | +8.90 | +6.38 | +8.90 (rise) | figure |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 531.464 | 1306.666 | 562.051 | 1365.540 | -5.44 | -4.31 | -5.44 (rise) | figure |
 | a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 422.002 | 709.405 | 415.921 | 708.366 | +1.46 | +0.15 | +1.46 (rise) | within |
 | a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 455.912 | 775.481 | 449.143 | 773.544 | +1.51 | +0.25 | +1.51 (rise) | within |
 | a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 477.562 | 809.258 | 449.143 | 773.544 | +6.33 | +4.62 | +6.33 (rise) | figure |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 408.481 | 607.379 | 415.921 | 708.366 | -1.79 | -14.26 | -14.26 (fall) | figure |
 | a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 671.766 | 1761.903 | 665.841 | 1762.720 | +0.89 | -0.05 | +0.89 (rise) | within |
 | a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 713.494 | 1903.608 | 706.909 | 1903.860 | +0.93 | -0.01 | +0.93 (rise) | within |
 | a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 760.279 | 2006.196 | 706.909 | 1903.860 | +7.55 | +5.38 | +7.55 (rise) | figure |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 642.564 | 1639.975 | 665.841 | 1762.720 | -3.50 | -6.96 | -6.96 (fall) | figure |
 | a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 225.960 | 459.333 | 228.505 | 446.249 | -1.11 | +2.93 | +2.93 (fall) | within |
 | a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 230.854 | 489.755 | 233.911 | 475.548 | -1.31 | +2.99 | +2.99 (fall) | within |
 | a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 261.337 | 518.583 | 233.911 | 475.548 | +11.72 | +9.05 | +11.72 (rise) | figure |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 202.328 | 449.513 | 228.505 | 446.249 | -11.46 | +0.73 | -11.46 (rise) | figure |
 | a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 143.055 | 275.003 | 146.103 | 261.006 | -2.09 | +5.36 | +5.36 (fall) | within |
 | a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 146.664 | 292.998 | 150.123 | 277.719 | -2.30 | +5.50 | +5.50 (fall) | within |
 | a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 166.919 | 309.934 | 150.123 | 277.719 | +11.19 | +11.60 | +11.60 (fall) | figure |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 123.985 | 270.782 | 146.103 | 261.006 | -15.14 | +3.75 | -15.14 (rise) | figure |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 518.675 | 1322.785 | 522.908 | 1313.570 | -0.81 | +0.70 | -0.81 (rise) | within |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 530.665 | 1416.348 | 535.364 | 1406.110 | -0.88 | +0.73 | -0.88 (rise) | within |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 594.087 | 1495.953 | 535.364 | 1406.110 | +10.97 | +6.39 | +10.97 (rise) | figure |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 458.808 | 1297.369 | 522.908 | 1313.570 | -12.26 | -1.23 | -12.26 (rise) | figure |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 321.310 | 710.455 | 297.069 | 687.887 | +8.16 | +3.28 | +8.16 (rise) | within |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 331.712 | 781.983 | 306.553 | 755.297 | +8.21 | +3.53 | +8.21 (rise) | within |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 374.310 | 802.437 | 306.553 | 755.297 | +22.10 | +6.24 | +22.10 (rise) | figure |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 288.545 | 645.648 | 297.069 | 687.887 | -2.87 | -6.14 | -6.14 (fall) | figure |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 697.257 | 1758.482 | 674.386 | 1739.630 | +3.39 | +1.08 | +3.39 (rise) | within |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 715.999 | 1905.488 | 692.269 | 1883.080 | +3.43 | +1.19 | +3.43 (rise) | within |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 801.850 | 1988.734 | 692.269 | 1883.080 | +15.83 | +5.61 | +15.83 (rise) | figure |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 623.721 | 1672.716 | 674.386 | 1739.630 | -7.51 | -3.85 | -7.51 (rise) | figure |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 202.147 | 361.758 | 208.619 | 351.596 | -3.10 | +2.89 | -3.10 (rise) | within |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 209.514 | 383.865 | 216.349 | 373.547 | -3.16 | +2.76 | -3.16 (rise) | within |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 234.580 | 401.383 | 216.349 | 373.547 | +8.43 | +7.45 | +8.43 (rise) | figure |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 212.442 | 404.569 | 208.619 | 351.596 | +1.83 | +15.07 | +15.07 (fall) | figure |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 141.565 | 254.077 | 147.878 | 244.274 | -4.27 | +4.01 | -4.27 (rise) | within |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 147.186 | 270.213 | 153.966 | 260.093 | -4.40 | +3.89 | -4.40 (rise) | within |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 165.805 | 281.756 | 153.966 | 260.093 | +7.69 | +8.33 | +8.33 (fall) | figure |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 148.662 | 286.460 | 147.878 | 244.274 | +0.53 | +17.27 | +17.27 (fall) | figure |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh | fresh | extracted netlists | 433.390 | 1074.841 | 444.637 | 1066.510 | -2.53 | +0.78 | -2.53 (rise) | within |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 444.383 | 1147.077 | 456.248 | 1138.490 | -2.60 | +0.75 | -2.60 (rise) | within |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 494.617 | 1193.594 | 456.248 | 1138.490 | +8.41 | +4.84 | +8.41 (rise) | figure |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | kit | kit's own | extracted netlists | 477.439 | 1269.508 | 444.637 | 1066.510 | +7.38 | +19.03 | +19.03 (fall) | figure |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 276.861 | 703.928 | 274.504 | 676.426 | +0.86 | +4.07 | +4.07 (fall) | within |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 302.496 | 763.476 | 299.346 | 731.486 | +1.05 | +4.37 | +4.37 (fall) | within |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.268 | 781.277 | 299.346 | 731.486 | +8.99 | +6.81 | +8.99 (rise) | figure |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 305.717 | 718.204 | 274.504 | 676.426 | +11.37 | +6.18 | +11.37 (rise) | figure |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh | fresh | extracted netlists | 573.449 | 1526.334 | 572.618 | 1499.380 | +0.15 | +1.80 | +1.80 (fall) | within |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 604.070 | 1642.112 | 602.883 | 1610.580 | +0.20 | +1.96 | +1.96 (fall) | within |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 660.445 | 1694.939 | 602.883 | 1610.580 | +9.55 | +5.24 | +9.55 (rise) | figure |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | kit | kit's own | extracted netlists | 636.012 | 1701.954 | 572.618 | 1499.380 | +11.07 | +13.51 | +13.51 (fall) | figure |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 241.610 | 396.474 | 244.977 | 386.328 | -1.37 | +2.63 | +2.63 (fall) | within |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 247.996 | 420.683 | 251.373 | 410.141 | -1.34 | +2.57 | +2.57 (fall) | within |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 280.032 | 439.901 | 251.373 | 410.141 | +11.40 | +7.26 | +11.40 (rise) | figure |
+| mux2i_S | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 225.319 | 463.432 | 244.977 | 386.328 | -8.02 | +19.96 | +19.96 (fall) | figure |
 | mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 186.429 | 286.162 | 187.459 | 275.587 | -0.55 | +3.84 | +3.84 (fall) | within |
 | mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 192.097 | 303.384 | 193.071 | 292.283 | -0.50 | +3.80 | +3.80 (fall) | within |
 | mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 217.808 | 317.350 | 193.071 | 292.283 | +12.81 | +8.58 | +12.81 (rise) | figure |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 171.968 | 339.474 | 187.459 | 275.587 | -8.26 | +23.18 | +23.18 (fall) | figure |
 | mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh | fresh | extracted netlists | 479.122 | 1102.358 | 485.128 | 1095.690 | -1.24 | +0.61 | -1.24 (rise) | within |
 | mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 490.373 | 1175.619 | 496.432 | 1168.590 | -1.22 | +0.60 | -1.22 (rise) | within |
 | mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 547.597 | 1224.113 | 496.432 | 1168.590 | +10.31 | +4.75 | +10.31 (rise) | figure |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | kit | kit's own | extracted netlists | 483.249 | 1318.039 | 485.128 | 1095.690 | -0.39 | +20.29 | +20.29 (fall) | figure |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 345.610 | 723.252 | 327.177 | 695.833 | +5.63 | +3.94 | +5.63 (rise) | within |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 355.146 | 792.966 | 337.166 | 761.775 | +5.33 | +4.09 | +5.33 (rise) | within |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 402.838 | 802.689 | 337.166 | 761.775 | +19.48 | +5.37 | +19.48 (rise) | figure |
+| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 298.167 | 756.111 | 327.177 | 695.833 | -8.87 | +8.66 | -8.87 (rise) | figure |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh | fresh | extracted netlists | 639.087 | 1540.727 | 625.124 | 1515.030 | +2.23 | +1.70 | +2.23 (rise) | within |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 654.026 | 1666.203 | 640.810 | 1637.360 | +2.06 | +1.76 | +2.06 (rise) | within |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 733.511 | 1710.874 | 640.810 | 1637.360 | +14.47 | +4.49 | +14.47 (rise) | figure |
+| mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | kit | kit's own | extracted netlists | 610.462 | 1735.084 | 625.124 | 1515.030 | -2.35 | +14.52 | +14.52 (fall) | figure |
 
 The fresh and eol cases are an accuracy gate: worst error at most 10 % in magnitude. The fresh_derate case, the fresh library with `ci__tt_025C_1v80.tcl` against ngspice on the aged netlists, is reported as a figure and is not claimed as a bound: set_timing_derate scales cell delays and does not scale slews. Rise and fall name the input edge.
+
+### The kit's tables on the same chains
+
+The kit case times each chain with the kit's own Liberty of this corner (OpenSTA, the same slews and loads) against the same ngspice run as the fresh case. It gates nothing. Where the kit's tables miss by about as much as ours, the miss is the NLDM model's; where only ours miss, it is ours.
+
+| chain | point | slew, load | ours rise (%) | ours fall (%) | kit rise (%) | kit fall (%) |
+|---|---|---|---|---|---|---|
+| inv6 | profile | (0.1 ns, 0.01 pF) | +1.77 | +0.61 | -13.41 | -13.07 |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | +2.29 | +1.53 | -13.00 | -14.63 |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | +0.29 | +0.13 | -21.45 | -4.15 |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +5.00 | -0.92 | -2.99 | -20.14 |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | +1.46 | -0.88 | -17.01 | -11.52 |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | +1.31 | -0.33 | -5.32 | -8.13 |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | +1.82 | -0.47 | -4.72 | -11.62 |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | +0.98 | -0.27 | -5.44 | -4.31 |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | +1.46 | +0.15 | -1.79 | -14.26 |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | +0.89 | -0.05 | -3.50 | -6.96 |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | -1.11 | +2.93 | -11.46 | +0.73 |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | -2.09 | +5.36 | -15.14 | +3.75 |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | -0.81 | +0.70 | -12.26 | -1.23 |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +8.16 | +3.28 | -2.87 | -6.14 |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | +3.39 | +1.08 | -7.51 | -3.85 |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | -3.10 | +2.89 | +1.83 | +15.07 |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | -4.27 | +4.01 | +0.53 | +17.27 |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | -2.53 | +0.78 | +7.38 | +19.03 |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +0.86 | +4.07 | +11.37 | +6.18 |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | +0.15 | +1.80 | +11.07 | +13.51 |
+| mux2i_S | profile | (0.1 ns, 0.01 pF) | -1.37 | +2.63 | -8.02 | +19.96 |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | -0.55 | +3.84 | -8.26 | +23.18 |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | -1.24 | +0.61 | -0.39 | +20.29 |
+| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | +5.63 | +3.94 | -8.87 | +8.66 |
+| mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | +2.23 | +1.70 | -2.35 | +14.52 |
 
 ## Aged / fresh, every point above the floor
 

@@ -1,8 +1,8 @@
-# EOL library ci__tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 198bcec; sign-off verdict PASS
+# EOL library ci__tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 1bde66d; sign-off verdict PASS
 
 | run | profile | timing corner | EOL Liberty | fresh Liberty | sign-off report | verdict |
 |---|---|---|---|---|---|---|
-| make signoff and make paths of 2026-12-20 at commit 198bcec | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
+| make signoff and make paths of 2026-12-20 at commit 1bde66d | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
 
 ## Ledger
 
@@ -152,7 +152,7 @@ Over the points whose (index_1, index_2) pair both tables hold: aged / fresh whe
 
 ## Aged faster than fresh
 
-From `build/aged/ci__tt_025C_1v80/compare.json`: points of the delay and transition tables where the aged value is below the fresh one by more than the zero-shift twin's noise (the largest |twin - fresh| over that table's candidate points, those where aged is below fresh: the twin runs there alone). 1072 such points in 43 of 104 tables. These are findings of design review A2 ("The project's review table", section "Design review of the architecture"), not accuracy misses: the points stay in the EOL library, and `faster.txt` puts one row per table on the pending list (`signoff/pending`).
+From `build/aged/ci__tt_025C_1v80/compare.json`: points of the delay and transition tables where the aged value is below the fresh one by more than the zero-shift twin's noise (the largest |twin - fresh| over that table's candidate points, those where aged is below fresh: the twin runs there alone). 1072 such points in 43 of 104 tables. These are findings of the design review table, row A2, not accuracy misses: the points stay in the EOL library, and `faster.txt` puts one row per table on the pending list (`signoff/pending`).
 
 | cell | arc | table | points compared | faster points | of them below the floor | worst fresh - aged (ps) | twin noise (ps) |
 |---|---|---|---|---|---|---|---|
@@ -271,4 +271,4 @@ One panel per table; cells stacked, with their point counts in the legend.
 
 | command | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|
-| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2` | 60 | 40 | 265.9 |
+| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2` | 60 | 60 | 551.5 |
