@@ -42,8 +42,9 @@ kit`). While working on one cell, `make char CELLS=sky130_fd_sc_hd__inv_1` takes
 
 ### Ageing
 
-`make age` ages the library by `profiles/ci.toml` (`make age PROFILE=leo-10y` takes another profile).
-The model parameters in `profiles/` are illustrative, since the kit ships no ageing data.
+`make age` ages the library by `profiles/ci.toml`. `make age PROFILE=leo-10y` takes another profile;
+it writes everything, then exits 1 while its findings are not rows of `signoff/pending`, and prints
+the rows. The model parameters in `profiles/` are illustrative, since the kit ships no ageing data.
 
 - A stress bench walks every input edge in every side state at the mission's supply and temperature.
 - Each NMOS gets an HCD age by Eq. 9, counted only while VDS > VDSAT, and each PMOS an NBTI stress
@@ -64,6 +65,9 @@ with each library in Yosys, times it in OpenSTA with its SDF read back, and runs
 Each chain of the library's cells, side inputs tied to the values that sensitise it, is timed by
 OpenSTA and simulated by ngspice on the same transistor netlists at the profile's slew and load and at
 the tables' smallest and largest slew and load. Every fresh and EOL path must agree within 10 %.
+
+Yosys's `abc -liberty` does not map with these libraries (`signoff/pending` says why), so ABC maps
+to the gate types of the library's cell classes and a techmap puts its cells in them.
 
 Each chain is also timed with the kit's own Liberty of the corner, against the same ngspice run. That
 figure gates nothing. It tells, per chain, whether a miss is the NLDM model's or ours.
