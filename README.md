@@ -225,7 +225,26 @@ built by the whole-library run only.
 
 CI's time by step on clean clones with an empty HOME, in seconds:
 
-KITFIG_CI_TABLE
+| step | 2 cores, commit 2942c8a, machine otherwise idle | 2 cores, commit d6c40e4, same machine beside six other jobs | 2 cores, commit 11eb358, an earlier session's machine |
+|---|---|---|---|
+| install | 1 | 0 | 0 |
+| tests (`make test`) | 780 | 704 | 471 |
+| characterisation | 952 | 1041 | 660 |
+| ageing (aged library, zero-shift twin at the candidate points) | 1348 | 1366 | 871 |
+| derates | 27 | 28 | 15 |
+| sign-off (`signoff run`, fresh and aged, with the fault copies) | 221 | 253 | 123 |
+| timed paths | 153 | 268 | 84 |
+| device tables (`make luts`; three devices at 2942c8a, two before) | 357 | 342 | 106 |
+| fitting (`make fit`) | 55 | - | - |
+| driver study (`make study`) | 47 | - | - |
+| **CI in all** | **3942** | **4002** | **2330** |
+
+Each run was `bash .ci/run` on a clean clone with an empty HOME, pinned by `taskset -c 0,1`. The
+first column is the run of 2026-12-21 with nothing else on the machine. The same decks ran about 1.45
+times slower there than in the earlier session's run (characterisation 952 s against 660 s), and the
+run took 3942 s, over the 60 minutes CI may take on 2 cores. `signoff/pending` lists that as
+`miss:ci-time-2-cores`. The built samples of the first two runs are byte-identical (fresh and EOL
+Liberty, derates and ledger).
 
 ## Cells left out
 
