@@ -5,7 +5,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from bondbreak.fit import command, data, devices, identify, models
+from bondbreak.fit import command, data, devices, identify, models, slopes
 
 from fit_stub import stub_op_quantities  # tests/fit_stub.py
 
@@ -32,7 +32,7 @@ def hcd_rows(count):
 
 
 def nbti_rows(count):
-    frame = pd.DataFrame(dict(device="pfet_01v8", w_um=1.0, l_um=0.15, vgs_v=1.8,
+    frame = pd.DataFrame(dict(device="pfet_01v8", w_um=1.0, l_um=0.15, vgs_v=1.8, vth_v=0.86,
                               temp_c=np.resize([25.0, 125.0], count), t_s=np.logspace(1, 5, count)))
     shift = models.nbti_shift(models.t_eff(frame, 0.1, 25.0), 1.5e-3, 0.17)
     return frame.assign(dvth_v=shift * noise(count))
@@ -51,39 +51,40 @@ def no_two_slope_fit(*args, **kwargs):
 # HCD
 
 def test_hcd_at_6_stressed_rows_leaves_out_the_second_slope_unfitted(monkeypatch):
-    monkeypatch.setattr(models, "fit_hcd_two", no_two_slope_fit)
-    settled = identify.hcd_at(hcd_rows(6), 1e-4, 2)
-    assert settled.two is None and settled.final.slopes == 1
+    monkeypatch.setattr(slopes, "fit_two", no_two_slope_fit)
+    settled = identify.hcd_at(hcd_rows(6), 1e-4, 2, None)
+    assert settled.two is None and settled.final.slopes == 1 and settled.rule == "count"
     assert settled.left_out == {name: "6 stressed rows, no more than the two-slope fit's 6 parameters"
                                 for name in ("P2", "n2", "S")}
     assert set(settled.final.stderr) == {"B", "P1", "n1"} and settled.unidentifiable == {}
 
 
 def test_hcd_at_7_stressed_rows_makes_the_two_slope_fit():
-    settled = identify.hcd_at(hcd_rows(7), 1e-4, 2)
-    assert settled.two is not None and settled.two.ndata == 7 and settled.two.nvarys == 6
+    settled = identify.hcd_at(hcd_rows(7), 1e-4, 2, -2.0)
+    # S held here: the fitted knee lies within a decade of the last row
+    assert settled.two is not None and settled.two.ndata == 7 and settled.two.nvarys == 5
     assert not any("stressed rows" in why for why in settled.left_out.values())
 
 
 def test_hcd_at_3_stressed_rows_fails_naming_the_count():
     with pytest.raises(models.FitError, match="HCD, one slope: 3 stressed rows, no more than the one-slope "
                                               "fit's 3 parameters"):
-        identify.hcd_at(hcd_rows(3), 1e-4, 2)
+        identify.hcd_at(hcd_rows(3), 1e-4, 2, None)
 
 
 def test_a_garbled_row_of_a_short_file_is_named_before_the_count():
     frame = hcd_rows(3)
     frame.loc[1, "dvth_v"] = 0.0
     with pytest.raises(models.RowError, match="HCD row 2: dvth_v = 0"):
-        identify.hcd_at(frame, 1e-4, 2)
+        identify.hcd_at(frame, 1e-4, 2, None)
 
 
 # NBTI
 
 @pytest.mark.parametrize("n_free, rows", [(False, 3), (True, 4)])
 def test_nbti_at_as_many_rows_as_the_two_slope_fit_has_parameters_fits_one_slope(monkeypatch, n_free, rows):
-    monkeypatch.setattr(models, "fit_nbti_two", no_two_slope_fit)
-    settled = identify.nbti(nbti_rows(rows), 0.1, 25.0, n_free=n_free)
+    monkeypatch.setattr(slopes, "fit_two", no_two_slope_fit)
+    settled = identify.nbti(nbti_rows(rows), 0.1, 25.0, -4.0, n_free=n_free)
     assert settled.two is None and settled.final.slopes == 1
     why = f"{rows} stressed rows, no more than the two-slope fit's {rows} parameters"
     assert settled.left_out == {"N0": why, "S": why}
@@ -92,16 +93,16 @@ def test_nbti_at_as_many_rows_as_the_two_slope_fit_has_parameters_fits_one_slope
 
 @pytest.mark.parametrize("n_free, rows", [(False, 4), (True, 5)])
 def test_nbti_at_one_row_more_makes_the_two_slope_fit(n_free, rows):
-    settled = identify.nbti(nbti_rows(rows), 0.1, 25.0, n_free=n_free)
+    settled = identify.nbti(nbti_rows(rows), 0.1, 25.0, -4.0, n_free=n_free)
     assert settled.two is not None and settled.two.ndata == rows
-    assert settled.two.nvarys == (4 if n_free else 3)
+    assert settled.two.nvarys == (3 if n_free else 2)        # A, the knee and n where freed; S held
 
 
 @pytest.mark.parametrize("n_free, rows", [(False, 1), (True, 2)])
 def test_nbti_at_as_many_rows_as_the_one_slope_fit_has_parameters_fails_naming_the_count(n_free, rows):
     with pytest.raises(models.FitError, match=f"NBTI, one slope: {rows} stressed rows, no more than the "
                                               f"one-slope fit's {rows} parameters"):
-        identify.nbti(nbti_rows(rows), 0.1, 25.0, n_free=n_free)
+        identify.nbti(nbti_rows(rows), 0.1, 25.0, -4.0, n_free=n_free)
 
 
 # COMMANDS
@@ -132,13 +133,15 @@ def test_fit_hcd_of_data_hcd_csv_fails_at_the_pick_of_P_not_at_the_two_slope_fit
     # The file's rows share one VGS, at which (VGS - Vth)^P only scales P1: every P fits alike.
     assert command.fit_hcd(DATA_HCD, tmp_path, a=1e-4) == 1
     err = capsys.readouterr().err
-    assert "mechanism pick: P = 1 and P = 2 tie" in err and "two slopes" not in err
+    assert "mechanism pick: P = 1, 2 and 20 tie" in err and "two slopes" not in err
 
 
-def test_data_hcd_csv_gives_one_slope_with_P1_unidentifiable():
+def test_data_hcd_csv_gives_one_slope_identifiable_at_its_centre():
+    # P1 read at AGE = 1 V^2 s, far below these rows, had a stderr above its value; slope 1 judged at
+    # the rows' centre has ln Q1 within 0.15
     frame, _ = data.read_hcd(DATA_HCD)
     frame = stub_op_quantities(frame[frame["t_s"] > 0].reset_index(drop=True), None)
-    settled = identify.hcd_at(frame, 1e-4, 2)
+    settled = identify.hcd_at(frame, 1e-4, 2, None)
     assert settled.two is None and set(settled.left_out) == {"P2", "n2", "S"}
-    assert set(settled.unidentifiable) == {"P1"}
-    assert settled.unidentifiable["P1"].startswith("stderr 0.00052 exceeds the value 0.000327")
+    assert settled.unidentifiable == {}
+    assert settled.final.fitted_stderr["ln_Q1"] < 0.15

@@ -4,7 +4,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from bondbreak.fit import models
+from bondbreak.fit import models, slopes
 
 
 def one_row(**over):
@@ -21,14 +21,53 @@ def test_age_of_one_row_against_a_hand_calculation():
     assert age[0] == pytest.approx(1.07036, rel=1e-5)
 
 
+def two_rows(age, other=1.0, **over):
+    """An axis of two rows at AGE `age` and `other` (B = 0 spans nothing: one VDS - VDSAT)."""
+    base = np.log([age, other])
+    return slopes.Axis("HCD", base, np.array([1.0, 1.0]), np.log([0.01, 0.01]))
+
+
+def centred(axis, P1, n1, P2=None, n2=None, S=None):
+    """Profile parameters in the fit's centred ones, by hand: ln Q1 = ln P1 + n1 L, the knee where
+    P1 AGE^n1 = P2 AGE^n2, both taken from the centre L of the rows' ln AGE."""
+    L = axis.centre(0.0)
+    v = {"B": 0.0, "ln_Q1": math.log(P1) + n1 * L, "n1": n1}
+    if P2 is not None:
+        v.update(ln_knee=math.log(P2 / P1) / (n1 - n2) - L, n2=n2, S=S)
+    return v
+
+
 def test_shift_of_one_row_on_the_fit_path_against_a_hand_calculation():
     # Eq. 11 at AGE 1.07036: 0.02 x 1.07036^0.5 = 0.020692 and 0.03 x 1.07036^0.1 = 0.030205,
-    # (0.020692^-2 + 0.030205^-2)^-1/2 = 0.017070 V
-    model = models._hcd_model(one_row(), a=1e-4, P=2)
-    v = dict(B=2.0, log10_P1=math.log10(0.02), n1=0.5, log10_P2=math.log10(0.03), n2=0.1, S=-2.0)
-    assert model(v)[0] == pytest.approx(0.017070, rel=1e-4)
-    one = dict(B=2.0, log10_P1=math.log10(0.02), n1=0.5)
-    assert model(one)[0] == pytest.approx(0.020692, rel=1e-4)
+    # (0.020692^-2 + 0.030205^-2)^-1/2 = 0.017070 V; the second row, at AGE 50, moves the centre
+    axis = two_rows(1.07036, 50.0)
+    two, _ = slopes.log_shift(centred(axis, 0.02, 0.5, 0.03, 0.1, -2.0), axis, True)
+    assert math.exp(two[0]) == pytest.approx(0.017070, rel=1e-4)
+    one, _ = slopes.log_shift(centred(axis, 0.02, 0.5), axis, False)
+    assert math.exp(one[0]) == pytest.approx(0.020692, rel=1e-4)
+
+
+def test_profile_parameters_come_back_from_the_centred_ones():
+    axis = two_rows(1.07036, 50.0)
+    v = centred(axis, 0.02, 0.5, 0.03, 0.1, -2.0)
+    s = slopes.solved(axis, v, ("ln_Q1", "n1", "ln_knee", "n2", "S"), True)
+    values, _ = slopes.profile_values("HCD", axis, s)
+    for name, want in dict(P1=0.02, n1=0.5, P2=0.03, n2=0.1, S=-2.0).items():
+        assert values[name] == pytest.approx(want, rel=1e-12), name
+    # the knee (0.03 / 0.02)^(1 / 0.4) = 2.7557 V^2 s
+    assert slopes.knee_age(axis, s) == pytest.approx(1.5 ** 2.5, rel=1e-12)
+
+
+def test_analytic_derivatives_match_central_differences():
+    base = np.log([1e-3, 0.2, 3.0, 40.0, 900.0])
+    axis = slopes.Axis("HCD", base, np.array([0.9, 1.1, 1.3, 1.0, 1.5]), np.zeros(5))
+    v = {"B": 1.7, "ln_Q1": -4.0, "n1": 0.45, "ln_knee": 1.3, "n2": 0.12, "S": -2.5}
+    _, d = slopes.log_shift(v, axis, True)
+    for name in slopes.NAMES:
+        h = 1e-6 * max(1.0, abs(v[name]))
+        up, _ = slopes.log_shift({**v, name: v[name] + h}, axis, True)
+        down, _ = slopes.log_shift({**v, name: v[name] - h}, axis, True)
+        assert np.allclose(d[name], (up - down) / (2 * h), rtol=1e-6, atol=1e-9), name
 
 
 def test_nbti_of_one_row_against_a_hand_calculation():
@@ -37,27 +76,53 @@ def test_nbti_of_one_row_against_a_hand_calculation():
     row = one_row(temp_c=85.0)
     t = models.t_eff(row, Ea_eV=0.1, T_ref_c=25.0)
     assert t[0] == pytest.approx(1919.47, rel=1e-5)
-    model = models._nbti_model(t)
-    assert model(dict(log10_A=math.log10(5e-3), n=0.17, log10_N0=math.log10(0.03), S=-2.0))[0] \
-        == pytest.approx(0.015483, rel=1e-4)
-    assert model(dict(log10_A=math.log10(5e-3), n=0.17))[0] == pytest.approx(0.018076, rel=1e-4)
+    axis = slopes.Axis("NBTI", np.log([t[0], 10.0]), None, np.log([0.01, 0.01]))
+    L = axis.centre()
+    knee = math.log((0.03 / 5e-3) ** (1 / 0.17)) - L
+    v = {"B": 0.0, "ln_Q1": math.log(5e-3) + 0.17 * L, "n1": 0.17, "ln_knee": knee, "n2": 0.0, "S": -2.0}
+    assert math.exp(slopes.log_shift(v, axis, True)[0][0]) == pytest.approx(0.015483, rel=1e-4)
+    assert math.exp(slopes.log_shift(v, axis, False)[0][0]) == pytest.approx(0.018076, rel=1e-4)
+    values, _ = slopes.profile_values("NBTI", axis, slopes.solved(axis, v, ("ln_Q1", "ln_knee"), True))
+    assert values["A"] == pytest.approx(5e-3, rel=1e-12) and values["N0"] == pytest.approx(0.03, rel=1e-12)
+
+
+def test_a_profile_parameter_s_stderr_by_the_delta_method_against_a_hand_calculation():
+    # one slope, n1 held: ln P1 = ln Q1 - n1 L, so se(P1) = P1 se(ln Q1)
+    axis = slopes.Axis("NBTI", np.log([1.0, 100.0, 1e4]), None, np.log([0.010, 0.022, 0.045]))
+    s = slopes.fit_one(axis, n_held=0.17)
+    values, stderr = slopes.profile_values("NBTI", axis, s)
+    assert stderr["A"] == pytest.approx(values["A"] * s.stderr["ln_Q1"], rel=1e-12)
+    # ln Q1 is the mean of ln dVth - 0.17 u; its stderr is the residuals' spread over sqrt(3)
+    r = s.log_fitted - axis.log_y
+    assert s.stderr["ln_Q1"] == pytest.approx(math.sqrt(r @ r / 2) / math.sqrt(3), rel=1e-12)
 
 
 # BOUNDS
 
+def full_start(**over):
+    return {"B": 2.0, "ln_Q1": -4.0, "n1": 0.5, "ln_knee": 1.0, "n2": 0.1, "S": -2.0, **over}
+
+
+AXIS = slopes.Axis("HCD", np.log([1e-2, 1.0, 1e2]), np.array([1.0, 1.2, 1.4]), np.zeros(3))
+
+
 @pytest.mark.parametrize("start", [1.0, 0.0, -1e-9, -50.0])
 def test_bounds_keep_S_negative(start):
-    hcd = models._hcd_params(2.0, -2.0, 0.5, (-1.5, 0.1, start))["S"]
-    nbti = models._nbti_params(-2.0, 0.17, False, (-1.5, start))["S"]
-    for p in (hcd, nbti):
-        assert p.max < 0
-        assert p.min <= p.value <= p.max
+    p = slopes._parameters(AXIS, full_start(S=start), slopes.NAMES)["S"]
+    assert p.max < 0
+    assert p.min <= p.value <= p.max
 
 
 def test_exponents_are_bounded_above_zero():
-    p = models._hcd_params(2.0, -2.0, -0.3, (-1.5, 0.0, -2.0))
+    p = slopes._parameters(AXIS, full_start(n1=-0.3, n2=0.0), slopes.NAMES)
     assert p["n1"].min > 0 and p["n2"].min > 0
     assert p["n1"].value > 0 and p["n2"].value > 0
+
+
+def test_the_knee_may_lie_ten_decades_beyond_the_rows_and_no_further():
+    p = slopes._parameters(AXIS, full_start(), slopes.NAMES)["ln_knee"]
+    u = AXIS.u(2.0)
+    assert p.min == pytest.approx(u.min() - 10 * math.log(10)) and p.max == pytest.approx(u.max() + 10 * math.log(10))
 
 
 # ROWS THE MODEL CANNOT TAKE
@@ -65,7 +130,7 @@ def test_exponents_are_bounded_above_zero():
 def test_a_row_in_the_linear_region_fails_naming_its_line():
     frame = pd.concat([one_row(), one_row(vds_v=0.25)], ignore_index=True).assign(line=[2, 3])
     with pytest.raises(models.RowError, match="line 3: VDS 0.25 V is not above VDSAT"):
-        models.fit_hcd_one(frame, 1e-4, 2)
+        models.check_hcd_rows(frame)
 
 
 def test_a_row_below_threshold_fails_naming_its_row():
@@ -88,21 +153,48 @@ def test_a_missing_column_fails_naming_it():
         models.check_hcd_rows(one_row().drop(columns="vdsat_v"))
 
 
+# NBTI ROWS
+
+def nbti_row(vgs_v, vth_v=0.9):
+    return pd.DataFrame([dict(vgs_v=vgs_v, temp_c=25.0, t_s=100.0, dvth_v=0.01, vth_v=vth_v)])
+
+
+def test_an_nbti_row_just_above_vth_passes_and_just_below_fails_naming_it():
+    models.check_nbti_rows(nbti_row(0.9 * (1 + 1e-6)))
+    with pytest.raises(models.RowError, match=r"row 1: \|VGS\| 0.899999 V is not above \|Vth\| 0.9 V"):
+        models.check_nbti_rows(nbti_row(0.9 * (1 - 1e-6)))
+
+
+def test_an_nbti_row_is_judged_on_magnitudes():
+    models.check_nbti_rows(nbti_row(-0.9 * (1 + 1e-6), vth_v=0.9))
+    with pytest.raises(models.RowError, match="is not above"):
+        models.check_nbti_rows(nbti_row(0.9 * (1 - 1e-6), vth_v=-0.9))
+
+
+def test_nbti_rows_without_vth_fail():
+    with pytest.raises(models.RowError, match="NBTI rows have no column vth_v"):
+        models.check_nbti_rows(nbti_row(1.8).drop(columns="vth_v"))
+
+
 # CONVERGENCE
 
 def test_a_fit_that_does_not_converge_raises_naming_the_fit(monkeypatch):
-    monkeypatch.setattr(models, "_minimize", lambda *args: None)
-    frame = pd.concat([one_row(t_s=t, dvth_v=1e-3 * t ** 0.5) for t in (1, 10, 100, 1000)])
-    with pytest.raises(models.FitError, match="HCD P = 2, one slope: did not converge"):
-        models.fit_hcd_one(frame, 1e-4, 2)
-    with pytest.raises(models.FitError, match="NBTI, one slope: did not converge"):
-        models.fit_nbti_one(frame, 0.1, 25.0)
+    monkeypatch.setattr(slopes, "_solve", lambda *args: None)
+    one = slopes.fit_one(AXIS.with_log_y(np.log([1e-3, 1e-2, 0.1])))
+    with pytest.raises(models.FitError, match="HCD P = 2, two slopes: did not converge from any of 4 starts"):
+        slopes.fit_two("HCD P = 2, two slopes", AXIS, one, -2.0, False)
 
 
-def test_too_few_rows_for_two_slopes_fail_naming_the_fit():
-    frame = pd.concat([one_row(t_s=t, dvth_v=1e-3 * t ** 0.5) for t in (1, 10, 100, 1000, 1e4)])
-    with pytest.raises(models.FitError, match="HCD P = 2, two slopes: 5 rows for 6 parameters"):
-        models.fit_hcd_two(frame, 1e-4, 2)
+def test_a_fit_with_no_degree_of_freedom_fails_naming_it():
+    axis = AXIS.with_log_y(np.log([1e-3, 1e-2, 0.1]))
+    with pytest.raises(models.FitError, match="HCD P = 2, one slope: 3 rows for 3 parameters"):
+        slopes.as_fit("HCD P = 2, one slope", axis, slopes.fit_one(axis), {})
+
+
+def test_one_slope_data_that_do_not_grow_fail_naming_the_fit():
+    with pytest.raises(models.FitError, match="NBTI, one slope: the fitted exponent -0.5 is not above 0"):
+        slopes.fit_one(slopes.Axis("NBTI", np.log([1.0, 100.0]), None, np.log([0.1, 0.01])),
+                       name="NBTI, one slope")
 
 
 # MECHANISM PICK
@@ -114,7 +206,7 @@ def test_pick_is_the_least_reduced_chi_square_in_both_orders():
 
 
 def test_pick_fails_on_a_tie_or_a_figure_that_is_not_finite():
-    with pytest.raises(models.FitError, match="tie"):
+    with pytest.raises(models.FitError, match="P = 2 and 20 tie at reduced chi-square 0.01$"):
         models.pick_mechanism({1: 0.5, 2: 0.01, 20: 0.01})
     with pytest.raises(models.FitError, match="P = 20 has reduced chi-square nan"):
         models.pick_mechanism({1: 0.5, 2: 0.01, 20: float("nan")})
@@ -130,7 +222,8 @@ def test_one_slope_data_are_recovered_exactly():
     frame = pd.concat(rows, ignore_index=True)
     age = models.hcd_age(frame, 1e-4, 2, 1.5)
     frame["dvth_v"] = 0.01 * age ** 0.4
-    fit = models.fit_hcd_one(frame, 1e-4, 2)
+    axis = slopes.hcd_axis(frame, 1e-4, 2)
+    fit = slopes.as_fit("HCD P = 2, one slope", axis, slopes.fit_one(axis), {"a": 1e-4, "P": 2})
     assert fit.values["B"] == pytest.approx(1.5, rel=1e-9)
     assert fit.values["P1"] == pytest.approx(0.01, rel=1e-9)
     assert fit.values["n1"] == pytest.approx(0.4, rel=1e-9)
@@ -142,3 +235,16 @@ def test_a_near_tie_of_reduced_chi_square_is_a_tie_just_inside_and_not_just_outs
         models.pick_mechanism({1: 0.0866, 2: 0.0866 * (1 + 0.9e-6), 20: 0.5})
     assert models.pick_mechanism({1: 0.0866, 2: 0.0866 * (1 + 1.1e-6), 20: 0.5}) == 1
     assert models.pick_mechanism({2: 0.0866 * (1 + 1.1e-6), 1: 0.0866, 20: 0.5}) == 1
+
+
+@pytest.mark.parametrize("order", [(1, 2, 20), (20, 2, 1), (2, 20, 1)])
+def test_a_tie_of_three_equal_fits_names_every_P_in_ascending_order(order):
+    with pytest.raises(models.FitError, match="P = 1, 2 and 20 tie at reduced chi-square 0.0866$"):
+        models.pick_mechanism({P: 0.0866 for P in order})
+
+
+def test_a_near_tie_names_only_the_P_within_the_limit_of_the_least():
+    redchi = {20: 0.0866 * (1 + 1.1e-6), 2: 0.0866 * (1 + 0.9e-6), 1: 0.0866}
+    with pytest.raises(models.FitError, match="P = 1 and 2 tie"):
+        models.pick_mechanism(redchi)
+    assert models.pick_mechanism({20: 0.0866 * (1 + 1.1e-6), 1: 0.0866}) == 1

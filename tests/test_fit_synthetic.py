@@ -7,14 +7,15 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from bondbreak.fit import command, devices, identify, models, synthetic
+from bondbreak.fit import command, devices, identify, models, slopes, synthetic
 from bondbreak.fit.models import Fit
 
 from fit_stub import stub_op_quantities  # tests/fit_stub.py
 
 CASES = Path(__file__).resolve().parent / "cases" / "fit"
 SEED = 1
-RUNS = ("hcd_both", "hcd_p20", "nbti_both", "knee_short")
+RUNS = ("hcd_both", "hcd_p20", "nbti_both", "knee_short", "hcd_both_units", "hcd_p1_knee_inside",
+        "knee_half_decade")
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +38,10 @@ FITTED = {("hcd_both", "HCD"): {"B", "P1", "n1", "P2", "n2", "S"},
           ("hcd_p20", "HCD"): {"B", "P1", "n1", "P2", "n2", "S"},
           ("nbti_both", "NBTI"): {"A", "N0", "S"},
           ("knee_short", "HCD"): {"B", "P1", "n1"},
-          ("knee_short", "NBTI"): {"A"}}
+          ("knee_short", "NBTI"): {"A"},
+          ("hcd_both_units", "HCD"): {"B", "P1", "n1", "P2", "n2", "S"},
+          ("hcd_p1_knee_inside", "HCD"): {"B", "P1", "n1", "P2", "n2", "S"},
+          ("knee_half_decade", "HCD"): {"B", "P1", "n1", "P2", "n2"}}       # S held
 
 
 @pytest.mark.parametrize("name", RUNS)
@@ -96,6 +100,41 @@ def test_knee_short_writes_a_one_slope_profile_figures_and_a_report(stubbed, tmp
     assert "## Recovered against true" in text and (md.parent / "fit_knee_short_residuals.png").is_file()
 
 
+# UNITS, AND THE KNEE NEAR THE LAST ROW
+
+def test_the_same_curve_in_other_units_gives_the_same_slopes_and_shift_at_every_row(results):
+    same, = results["hcd_both_units"].same
+    assert same.other == "hcd_both" and same.slopes_equal and same.picks_equal
+    assert same.shift_rel <= 1e-6
+    units, both = results["hcd_both_units"].parts[0], results["hcd_both"].parts[0]
+    for a, b in ((units.clean, both.clean), (units.noisy, both.noisy)):
+        assert a.settled.final.fitted == pytest.approx(b.settled.final.fitted, rel=1e-6)
+        assert a.settled.rule == b.settled.rule == "nested test"
+
+
+def test_a_knee_half_a_decade_below_the_last_row_is_kept_with_S_held(results):
+    part = results["knee_half_decade"].parts[0]
+    for run in (part.clean, part.noisy):
+        s = run.settled
+        assert s.kept and s.rule == "nested test" and s.S_held and s.nested.exceed == 0
+        top = models.hcd_age(run.frame, 1e-4, 2, s.final.values["B"]).max()
+        assert top / 10 < s.final.knee < top
+        assert set(s.S_sensitivity) == {0.5, 2.0}
+
+
+def test_a_knee_inside_the_rows_at_P_1_is_picked_and_kept_with_S_fitted(results):
+    part = results["hcd_p1_knee_inside"].parts[0]
+    for run in (part.clean, part.noisy):
+        assert run.outcome.pick == 1 and run.settled.kept and run.settled.S_held is False
+
+
+def test_a_case_naming_a_missing_same_curve_fails(tmp_path):
+    bad = tmp_path / "units.toml"
+    bad.write_text((CASES / "hcd_both_units.toml").read_text().replace('"hcd_both.toml"', '"nokit.toml"'))
+    with pytest.raises(synthetic.CaseError, match="same_curve_as names 'nokit.toml', no other case file"):
+        synthetic.read_case(bad)
+
+
 # MECHANISM PICK
 
 def test_the_pick_finds_P_2_when_the_data_were_made_with_P_2(results):
@@ -137,11 +176,12 @@ def fake_part(clean_A, noisy_A, stderr, slopes=1, reached=False):
     true = {"A": 1.5e-3, "n": 0.17, "N0": 0.5, "S": -4.0, "Ea_eV": 0.1, "T_ref_c": 25.0}
 
     def file_fit(A):
-        fit = Fit("NBTI, one slope", slopes, {"A": A, "n": 0.17}, {"A": stderr}, {}, {"n": 0.17}, 1e-3,
-                  10, 1, np.ones(10), np.zeros(10))
+        fit = Fit("NBTI, one slope", "NBTI", slopes, {"A": A, "n": 0.17}, {"A": stderr}, {"ln_Q1": -6.5},
+                  {"ln_Q1": 0.01}, {}, {"n": 0.17}, 1e-3, 10, 1, np.ones(10), np.zeros(10), 0.0, None)
         left = {} if slopes == 2 else {"N0": "x", "S": "x"}
+        rule = "nested test" if slopes == 2 else "knee"
         return identify.FileFit("run", Path("x.csv"), pd.DataFrame(), [],
-                                identify.Settled("NBTI", fit, fit if slopes == 1 else None, left, {}, {}))
+                                identify.Settled("NBTI", fit, fit, slopes == 2, rule, "x", left, {}, {}))
 
     stress = synthetic.Stress("nbti", {"second_slope_reached": reached}, true)
     part = synthetic.Part("NBTI", "case_", stress, file_fit(clean_A), file_fit(noisy_A))
@@ -179,7 +219,8 @@ def test_reduced_chi_square_against_a_hand_calculation():
     # (0.01 + 0.01) / (2 rows - 1 parameter) = 0.02
     frame = pd.DataFrame({"vgs_v": [1.8, 1.8], "temp_c": [25.0, 25.0], "t_s": [1.0, 1.0],
                           "dvth_v": [0.01 * math.exp(0.1), 0.01 * math.exp(-0.1)]})
-    fit = models.fit_nbti_one(frame, 0.1, 25.0)
+    axis = slopes.nbti_axis(frame, 0.1, 25.0)
+    fit = slopes.as_fit("NBTI, one slope", axis, slopes.fit_one(axis, n_held=0.17), {"n": 0.17})
     assert fit.values["A"] == pytest.approx(0.01, rel=1e-9)
     assert fit.redchi == pytest.approx(0.02, rel=1e-6)
 
@@ -207,7 +248,21 @@ def test_fit_hcd_with_an_a_that_differs_from_the_base_profile_is_bad_input(resul
 def test_fit_nbti_prints_a_one_slope_fragment_of_data_short_of_saturation(results, stubbed, tmp_path,
                                                                           capsys):
     csv = results["knee_short"].parts[1].noisy.csv
-    assert command.fit_nbti(csv, tmp_path, ea_ev=0.1, t_ref_c=25.0) == 0
+    assert command.fit_nbti(csv, tmp_path, ea_ev=0.1, t_ref_c=25.0, s_held=-4.0) == 0
     nbti = tomllib.loads(capsys.readouterr().out)["nbti"]
     assert set(nbti) == {"A", "n", "Ea_eV", "T_ref_c", "t_max_s", "vgs_v"}
-    assert command.fit_nbti(csv, tmp_path, t_ref_c=25.0) == 2
+    assert command.fit_nbti(csv, tmp_path, t_ref_c=25.0, s_held=-4.0) == 2
+
+
+def test_fit_without_an_S_to_hold_is_bad_input_naming_it(results, stubbed, tmp_path, capsys):
+    csv = results["knee_short"].parts[1].noisy.csv
+    assert command.fit_nbti(csv, tmp_path, ea_ev=0.1, t_ref_c=25.0) == 2
+    assert "NBTI, two slopes: no S to hold" in capsys.readouterr().err
+    assert command.fit_hcd(results["knee_short"].parts[0].noisy.csv, tmp_path, a=1e-4) == 2
+    assert "HCD P = 1, two slopes: no S to hold" in capsys.readouterr().err
+
+
+def test_an_S_that_differs_from_the_base_profile_s_is_bad_input(results, stubbed, tmp_path, capsys):
+    csv = results["knee_short"].parts[0].noisy.csv
+    assert command.fit_hcd(csv, tmp_path, s_held=-2.0, base_profile=CASES / "base_profile.toml") == 2
+    assert "S = -2 differs" in capsys.readouterr().err

@@ -373,6 +373,8 @@ def main(argv=None) -> int:
     f.add_argument("--t-ref-c", type=float, help="nbti: T_ref_c (else the --profile's, else the data's "
                    "one temperature)")
     f.add_argument("--free-n", action="store_true", help="nbti: fit n too (held at 0.17 otherwise)")
+    f.add_argument("--s-held", type=float, help="hcd, nbti: Eq. 11's S, held where the rows stop within "
+                   "a decade of the knee (else the --profile's)")
     f.add_argument("--profile", help="a base profile: its inputs, and with --out the profile to rewrite")
     f.add_argument("--out", help="write the fragment, or with --profile a whole profile, to this file")
     f.add_argument("--report", help="write a report (markdown, a PNG beside it)")
@@ -420,11 +422,12 @@ def cmd_fit(args) -> int:
         return 2
     common = dict(report=args.report, run_words=run, base_profile=args.profile, out=args.out)
     if args.action == "hcd":
-        return command.fit_hcd(args.input, args.build, a=args.a, header=args.header,
-                               netlist=args.netlist, **common)
+        return command.fit_hcd(args.input, args.build, a=args.a, s_held=args.s_held,
+                               header=args.header, netlist=args.netlist, **common)
     if args.action == "nbti":
         return command.fit_nbti(args.input, args.build, ea_ev=args.ea_ev, t_ref_c=args.t_ref_c,
-                                n_free=args.free_n, header=args.header, netlist=args.netlist, **common)
+                                s_held=args.s_held, n_free=args.free_n, header=args.header,
+                                netlist=args.netlist, **common)
     if args.seed is None:
         print("bondbreak fit synthetic: no --seed", file=sys.stderr)
         return 2

@@ -8,11 +8,12 @@ from pathlib import Path
 from . import fragment, identify, synthetic as synthetic_case
 from .data import FitDataError
 from .devices import FitOpError
-from .models import FitError, RowError
+from .models import FitError, InputError, RowError
 from .report import FitReportError, write_report
 
 OK, FAILED, BAD_INPUT = 0, 1, 2
-BAD = (FitDataError, RowError, synthetic_case.CaseError, fragment.FragmentError, FitReportError)
+BAD = (FitDataError, RowError, InputError, synthetic_case.CaseError, fragment.FragmentError,
+       FitReportError)
 BROKEN = (FitError, FitOpError)
 
 
@@ -20,8 +21,9 @@ def _say(verb: str, text: str) -> None:
     print(f"bondbreak fit {verb}: {text}", file=sys.stderr)
 
 
-def _base(path, section: str, keys: tuple) -> dict:
-    """The keys of one section of a base profile, each a finite number."""
+def _base(path, section: str, keys: tuple, optional: tuple = ()) -> dict:
+    """The keys of one section of a base profile, each a finite number; an optional key the section
+    lacks is left out."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -35,8 +37,10 @@ def _base(path, section: str, keys: tuple) -> dict:
             raise fragment.FragmentError(f"{path}: missing section [{section}]")
         node = node[part]
     out = {}
-    for key in keys:
+    for key in (*keys, *optional):
         if key not in node:
+            if key in optional:
+                continue
             raise fragment.FragmentError(f"{path}: missing key {section}.{key}")
         v = node[key]
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
@@ -83,15 +87,19 @@ def _unidentified(verb: str, fits) -> bool:
 
 # COMMANDS
 
-def fit_hcd(csv, build, a=None, base_profile=None, out=None, report=None, run_words=None, kit=None,
-            header=None, netlist=None) -> int:
-    """bondbreak fit hcd: Eq. 9 and Eq. 11 fitted to an HCD stress file at P = 1, 2 and 20."""
+def fit_hcd(csv, build, a=None, s_held=None, base_profile=None, out=None, report=None, run_words=None,
+            kit=None, header=None, netlist=None) -> int:
+    """bondbreak fit hcd: Eq. 9 and Eq. 11 fitted to an HCD stress file at P = 1, 2 and 20. S is held
+    at s_held, else at the base profile's [hci.shift] S, where the rows stop within a decade of the
+    knee."""
     try:
         base = _base(base_profile, "hci", ("a",)) if base_profile else {}
+        shift = _base(base_profile, "hci.shift", (), ("S",)) if base_profile else {}
         a = _input("a", a, base, "a", base_profile)
+        s_held = _input("S", s_held, shift, "S", base_profile)
         if a is None:
             raise fragment.FragmentError("no a: give it, or a base profile with [hci] a")
-        fit = identify.hcd_file(csv, build, a, kit=kit, header=header, netlist=netlist)
+        fit = identify.hcd_file(csv, build, a, s_held, kit=kit, header=header, netlist=netlist)
         _flags("hcd", [fit])
         _emit(fragment.hcd_sections(fit.outcome, fit.frame), base_profile, out)
         if report is not None:
@@ -105,14 +113,16 @@ def fit_hcd(csv, build, a=None, base_profile=None, out=None, report=None, run_wo
     return FAILED if _unidentified("hcd", [fit]) else OK
 
 
-def fit_nbti(csv, build, ea_ev=None, t_ref_c=None, n_free=False, base_profile=None, out=None,
-             report=None, run_words=None, kit=None, header=None, netlist=None) -> int:
+def fit_nbti(csv, build, ea_ev=None, t_ref_c=None, s_held=None, n_free=False, base_profile=None,
+             out=None, report=None, run_words=None, kit=None, header=None, netlist=None) -> int:
     """bondbreak fit nbti: the NBTI power law and its saturation fitted to an NBTI stress file. With
-    no T_ref_c from the flags or a base profile, the data's one temperature is taken."""
+    no T_ref_c from the flags or a base profile, the data's one temperature is taken. S is held at
+    s_held, else at the base profile's [nbti] S, where the rows stop within a decade of the knee."""
     try:
-        base = _base(base_profile, "nbti", ("Ea_eV", "T_ref_c")) if base_profile else {}
+        base = _base(base_profile, "nbti", ("Ea_eV", "T_ref_c"), ("S",)) if base_profile else {}
         ea_ev = _input("Ea_eV", ea_ev, base, "Ea_eV", base_profile)
         t_ref_c = _input("T_ref_c", t_ref_c, base, "T_ref_c", base_profile)
+        s_held = _input("S", s_held, base, "S", base_profile)
         if ea_ev is None:
             raise fragment.FragmentError("no Ea_eV: give it, or a base profile with [nbti] Ea_eV")
         if t_ref_c is None:
@@ -123,7 +133,7 @@ def fit_nbti(csv, build, ea_ev=None, t_ref_c=None, n_free=False, base_profile=No
                                              f"temperatures; give T_ref_c")
             t_ref_c = temps[0]
             _say("nbti", f"T_ref_c = {t_ref_c:g} C, the data's temperature")
-        fit = identify.nbti_file(csv, build, ea_ev, t_ref_c, n_free, kit=kit, header=header,
+        fit = identify.nbti_file(csv, build, ea_ev, t_ref_c, s_held, n_free, kit=kit, header=header,
                                  netlist=netlist)
         _flags("nbti", [fit])
         if base_profile:

@@ -48,7 +48,22 @@ def _param_lines(settled: Settled, names: tuple, held: dict) -> list[str]:
             lines.append(f"# {name} unidentifiable: {settled.unidentifiable[name]}")
         elif name in final.stderr:
             lines.append(_line(name, final.values[name], f"stderr {final.stderr[name]:.2g}"))
+        elif name == "S" and "S" in final.fixed:
+            lines.append(_line(name, final.values[name], "held: the rows stop within a decade of the knee"))
     return lines
+
+
+def _second_slope_notes(settled: Settled, unit: str, axis: str) -> list[str]:
+    """Comment lines on the second slope: the bound where it was left out, else the knee and S's
+    sensitivity."""
+    if not settled.kept:
+        return [f"# {ONE_SLOPE_BOUND}"]
+    notes = [f"# knee at {settled.final.knee:.6g} {unit}; second slope kept by the {settled.rule}"]
+    if settled.S_sensitivity:
+        moves = ", ".join(f"{100 * change:+.3g} % with S at {factor:g} times"
+                          for factor, change in settled.S_sensitivity.items())
+        notes.append(f"# shift at the data's largest {axis}: {moves}")
+    return notes
 
 
 # SECTIONS
@@ -62,9 +77,7 @@ def hcd_sections(outcome: HcdOutcome, frame: pd.DataFrame) -> dict:
             "P": f"{MECHANISMS[P]}: the least reduced chi-square of P = "
                  f"{', '.join(f'{p:g}' for p in outcome.by_P)}"}
     hci = ["[hci]", *_param_lines(settled, HCD_ORDER["hci"], held)]
-    shift = ["[hci.shift]"]
-    if settled.one is not None:
-        shift.append(f"# {ONE_SLOPE_BOUND}")
+    shift = ["[hci.shift]", *_second_slope_notes(settled, f"V^{P:g} s", "AGE")]
     shift += _param_lines(settled, HCD_ORDER["hci.shift"], {})
     age = hcd_age(frame, final.values["a"], P, final.values["B"])
     shift.append(_line("AGE_max", float(age.max()), f"the data's largest AGE, V^{P:g} s"))
@@ -78,9 +91,7 @@ def nbti_sections(settled: Settled, frame: pd.DataFrame) -> dict:
     held = {"Ea_eV": "held, not fitted", "T_ref_c": "held, not fitted"}
     if "n" not in final.stderr:
         held["n"] = "held, not fitted (Section 3.2)"
-    lines = ["[nbti]"]
-    if settled.one is not None:
-        lines.append(f"# {ONE_SLOPE_BOUND}")
+    lines = ["[nbti]", *_second_slope_notes(settled, "s at T_ref_c", "t_eff")]
     lines += _param_lines(settled, NBTI_ORDER, held)
     t = t_eff(frame, final.values["Ea_eV"], final.values["T_ref_c"])
     lines.append(_line("t_max_s", float(t.max()),

@@ -1,11 +1,14 @@
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 import numpy as np
 
-from .identify import CORRELATION_LIMIT, FileFit, HcdOutcome, Settled
+from . import nested
+from .identify import CORRELATION_LIMIT, LOG_STDERR_LIMIT, FileFit, HcdOutcome, Settled
 from .models import MECHANISMS
+from .slopes import MEANING
 
 FIGSIZE_IN = (8.0, 3.0)      # per panel
 DPI = 100
@@ -66,8 +69,22 @@ def _params(settled: Settled) -> list[str]:
         else:
             rows.append([name, _g(value, 10), _g(final.stderr.get(name), 2), "fitted"])
     for name, why in settled.left_out.items():
-        rows.append([name, "-", "-", f"left out: {why}"])
+        if name not in final.values:
+            rows.append([name, "-", "-", f"left out: {why}"])
     return _table(["parameter", "value", "stderr", "status"], rows)
+
+
+def _fitted(settled: Settled) -> list[str]:
+    """The parameters as fitted, on which the identifiability rule is judged."""
+    md = []
+    for fit in (settled.two, settled.one):
+        if fit is None:
+            continue
+        rows = [[p, MEANING[p], _g(v, 8), _g(fit.fitted_stderr.get(p), 2)] for p, v in fit.fitted.items()]
+        axis = "AGE" if fit.mechanism == "HCD" else "t_eff"
+        md += [f"{fit.name}, as fitted (the centre of the rows' {axis} at {_g(math.exp(fit.centre), 4)}):",
+               ""] + _table(["fitted", "meaning", "value", "stderr"], rows) + [""]
+    return md
 
 
 def _correlations(settled: Settled) -> list[str]:
@@ -81,25 +98,72 @@ def _correlations(settled: Settled) -> list[str]:
     return out
 
 
+RULE_WORDS = {"count": "the count of rows", "knee": "the knee's place",
+              "identifiability": "the identifiability rule", "nested test": "the nested-model test"}
+
+
+def _decision(s: Settled) -> list[str]:
+    """Which rule decided the second slope, in the rules' order."""
+    if s.two is None:
+        return [f"No two-slope fit was made, and its second slope is left out. The data hold {s.why}. "
+                f"The count of rows decided. One slope is an upper bound on the shift, since Eq. 11 "
+                f"with S < 0 never exceeds its smaller term.", ""]
+    held = ("S held at the base profile's value, as the rows stop within a decade of the knee"
+            if s.S_held else "S fitted, as the rows reach a decade past the knee")
+    unit = f"V^{s.two.fixed['P']:g} s" if s.mechanism == "HCD" else "s"
+    md = [f"The two-slope fit ({held}) put the knee at {_g(s.two.knee, 4)} {unit}. Its reduced chi-square is "
+          f"{s.two.redchi:.4g}, the one-slope fit's {s.one.redchi:.4g}.", ""]
+    if not s.tested:
+        md += ["The knee lies inside the rows and every fitted parameter is identifiable. The "
+               "nested-model test runs on the picked P only, and this P is not the pick.", ""]
+    elif s.kept:
+        md += [f"Decided by {RULE_WORDS[s.rule]}: {s.why}.", ""]
+    else:
+        md += [f"Decided by {RULE_WORDS[s.rule]}: {s.why}. The second slope is left out, and one slope "
+               f"is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller "
+               f"term.", ""]
+    if s.S_sensitivity:
+        moves = ", ".join(f"{100 * change:+.3g} % with S at {factor:g} times its value"
+                          for factor, change in s.S_sensitivity.items())
+        largest = "AGE" if s.mechanism == "HCD" else "t_eff"
+        md += [f"Sensitivity to S: the fitted shift at the data's largest {largest} moves {moves}, the "
+               f"other parameters refitted.", ""]
+    return md
+
+
+def _settled(s: Settled) -> list[str]:
+    md = _params(s) + [""] + _decision(s)
+    if s.two is not None:
+        judged = ", ".join(f"{k} ({why})" for k, why in s.two_judged.items())
+        md += [f"Unidentifiable in the two-slope fit (a fitted stderr above the value, or above "
+               f"{LOG_STDERR_LIMIT:g} for a fitted logarithm, no stderr, starts of equal chi-square "
+               f"apart, or a correlation above {CORRELATION_LIMIT:g}): {judged or 'none'}.", ""]
+    md += _fitted(s)
+    md += ["Correlations above 0.9 between fitted parameters:", ""] + _correlations(s) + [""]
+    return md
+
+
 def _hcd(fit: FileFit) -> list[str]:
     outcome: HcdOutcome = fit.outcome
     a = outcome.picked.final.values["a"]
-    if outcome.picked.two is None:
-        how = "with one slope only, as the rows are too few for the two-slope fit"
-    else:
-        how = "first with two slopes, then with one where the data do not reach the second"
     md = [f"We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = {a:g} held) to the "
-          f"{len(fit.frame)} rows at each P, {how}. The residual of a row is ln(fitted / measured), in "
-          "which multiplicative noise is the same at every size of shift.", ""]
+          f"{len(fit.frame)} rows at each P. Slope 1 is fitted as its shift at the geometric centre of "
+          "the rows' AGE and slope 2 as its knee and exponent, so that no verdict depends on the unit "
+          "of AGE. The residual of a row is ln(fitted / measured), in which multiplicative noise is "
+          "the same at every size of shift.", ""]
     rows = []
     for P, s in outcome.by_P.items():
-        rows.append([f"{P:g}", MECHANISMS.get(P, "-"), str(s.final.slopes), f"{s.final.redchi:.4g}",
+        slopes = f"{s.final.slopes}" + ("" if s.tested else " (not tested)")
+        rule = s.rule if s.tested else "-"
+        rows.append([f"{P:g}", MECHANISMS.get(P, "-"), slopes, rule, f"{outcome.redchi[P]:.4g}",
                      "yes" if P == outcome.pick else ""])
-    md += _table(["P", "mechanism", "slopes", "reduced chi-square", "pick"], rows) + [""]
+    md += _table(["P", "mechanism", "slopes", "decided by", "reduced chi-square", "pick"], rows) + [""]
     ranked = sorted(outcome.redchi.values())
     if len(ranked) > 1:
         md += [f"The pick, P = {outcome.pick:g} ({MECHANISMS.get(outcome.pick, '-')}), has the least "
-               f"reduced chi-square, {ranked[1] / ranked[0]:.3g} times below the next.", ""]
+               f"reduced chi-square, {ranked[1] / ranked[0]:.3g} times below the next, taken before the "
+               f"nested-model test, which runs on the pick alone ({nested.BOOTSTRAP_DRAWS} bootstrap "
+               f"draws, level {nested.LEVEL:g}).", ""]
     md += _settled(outcome.picked)
     return md
 
@@ -108,34 +172,12 @@ def _nbti(fit: FileFit) -> list[str]:
     s: Settled = fit.outcome
     v = s.final.values
     n_text = "n fitted" if "n" in s.final.stderr else f"n = {v['n']:g} held"
-    if s.two is None:
-        how = "A t_eff^n alone, as the rows are too few for the two-slope fit"
-    else:
-        how = "then A t_eff^n alone where the data do not reach N0"
     md = [f"We fitted [(A t_eff^n)^S + N0^S]^(1/S), t_eff the stress time scaled to {v['T_ref_c']:g} C "
-          f"by Arrhenius with Ea = {v['Ea_eV']:g} eV, {n_text}, to the {len(fit.frame)} rows, {how}. "
-          "The residual is ln(fitted / measured).", "",
+          f"by Arrhenius with Ea = {v['Ea_eV']:g} eV, {n_text}, to the {len(fit.frame)} rows. A is "
+          "fitted as the shift at the geometric centre of the rows' t_eff and N0 as the knee where "
+          "A t_eff^n meets it. The residual is ln(fitted / measured).", "",
           f"Reduced chi-square of the {s.final.name} fit: {s.final.redchi:.4g}.", ""]
     return md + _settled(s)
-
-
-def _settled(s: Settled) -> list[str]:
-    md = _params(s) + [""]
-    if s.two is None:
-        why = next(iter(s.left_out.values()))
-        md += [f"No two-slope fit was made, and its second slope is left out as unidentifiable. The data "
-               f"hold {why}. One slope is an upper bound on the shift, since Eq. 11 with S < 0 never "
-               f"exceeds its smaller term.", ""]
-    else:
-        if s.one is not None:
-            md += [f"The second slope is left out: one slope is an upper bound on the shift, since "
-                   f"Eq. 11 with S < 0 never exceeds its smaller term. The two-slope fit's reduced "
-                   f"chi-square was {s.two.redchi:.4g}.", ""]
-        judged = ", ".join(f"{k} ({why})" for k, why in s.two_judged.items())
-        md += [f"Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a "
-               f"correlation above {CORRELATION_LIMIT:g}): {judged or 'none'}.", ""]
-    md += ["Correlations above 0.9:", ""] + _correlations(s) + [""]
-    return md
 
 
 def _residual_rows(fit: FileFit) -> list[str]:
@@ -169,11 +211,26 @@ def _synthetic(result) -> list[str]:
                          _g(c.noisy, 6), _g(c.stderr, 2), _g(c.z, 3)])
     md += _table(["mechanism", "parameter", "true", "noise-free fit", "relative error", "noisy fit",
                   "stderr", "z"], rows) + [""]
+    rows = []
+    for part in result.parts:
+        expected = "reached" if part.stress.stress["second_slope_reached"] else "not reached"
+        for run in (part.clean, part.noisy):
+            s = run.settled
+            rows.append([part.mechanism, run.label, expected, str(s.final.slopes), RULE_WORDS[s.rule],
+                         "-" if s.S_held is None else ("held" if s.S_held else "fitted")])
+    md += ["The second slope, as the case file expects it and as the fits settled it:", ""]
+    md += _table(["mechanism", "run", "case file", "slopes fitted", "decided by", "S"], rows) + [""]
+    for part, same in zip(result.parts, result.same):
+        md += [f"The same curve as {same.other} in other units: the fitted shifts differ by at most "
+               f"{same.shift_rel:.2g} relative at any row of either run; the slopes "
+               f"{'agree' if same.slopes_equal else 'differ'} and the picks "
+               f"{'agree' if same.picks_equal else 'differ'} ({part.mechanism}).", ""]
     if result.failures:
         md += ["Checks that failed:", ""] + [f"- {f}" for f in result.failures] + [""]
     else:
         md += ["Every check passes: the recoveries above, the mechanism pick, and the number of slopes "
-               "the case's data reach.", ""]
+               "the case's data reach" + (", and the shifts of the same curve in other units."
+                                          if result.same else "."), ""]
     return md
 
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 import itertools
 import math
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -20,11 +20,11 @@ SECTIONS = {"hcd": "HCD", "nbti": "NBTI"}
 STRESS_KEYS = {
     "hcd": {"device": ("text", False), "w_um": ("number", True), "l_um": ("number", True),
             "temp_c": ("numbers", False), "vgs_v": ("numbers", True), "vds_v": ("numbers", True),
-            "t_s": ("numbers", True), "sigma": ("number", False),
+            "t_s": ("numbers", True), "sigma": ("number", False), "S_held": ("number", False),
             "second_slope_reached": ("flag", False)},
     "nbti": {"device": ("text", False), "w_um": ("number", True), "l_um": ("number", True),
              "temp_c": ("numbers", False), "vgs_v": ("number", True), "t_s": ("numbers", True),
-             "sigma": ("number", False), "n_free": ("flag", False),
+             "sigma": ("number", False), "S_held": ("number", False), "n_free": ("flag", False),
              "second_slope_reached": ("flag", False)},
 }
 TRUE_KEYS = {"hcd": ("a", "P", "B", "P1", "n1", "P2", "n2", "S"),
@@ -49,6 +49,7 @@ class Case:
     name: str
     path: Path
     parts: list             # [Stress], hcd first
+    same_curve_as: Path | None = None   # a case of the same curve in other units
 
 
 @dataclass
@@ -74,14 +75,25 @@ class Part:
 
 
 @dataclass
+class Same:
+    """This case's fits against those of the same curve in other units, row by row."""
+    other: str              # the other case's name
+    shift_rel: float        # the greatest |fitted shift / other's - 1| over the rows of both runs
+    slopes_equal: bool      # both runs fitted as many slopes as the other's
+    picks_equal: bool
+
+
+@dataclass
 class Result:
     case: Case
     seed: int
     parts: list
+    same: list = field(default_factory=list)    # [Same] a part, where the case names another
+    same_failures: list = field(default_factory=list)
 
     @property
     def failures(self) -> list:
-        return [f for p in self.parts for f in p.failures]
+        return [f for p in self.parts for f in p.failures] + self.same_failures
 
 
 # CASE FILE
@@ -108,6 +120,8 @@ def _value(sec: dict, key: str, kind: str, positive: bool, where: str):
             raise CaseError(f"{where}: {key} holds {x!r}; it must be above 0")
         if key == "sigma" and x < 0:
             raise CaseError(f"{where}: sigma {x!r} is negative")
+        if key == "S_held" and not x < 0:
+            raise CaseError(f"{where}: S_held {x!r} must be negative (Eq. 11)")
     return [float(x) for x in v] if kind == "numbers" else float(v)
 
 
@@ -125,7 +139,15 @@ def read_case(path) -> Case:
         raise CaseError(f"{path}: cannot read: {err.strerror}") from err
     except tomllib.TOMLDecodeError as err:
         raise CaseError(f"{path}: garbled TOML: {err}") from err
-    _only(data, SECTIONS, str(path))
+    _only(data, [*SECTIONS, "same_curve_as"], str(path))
+    same = None
+    if "same_curve_as" in data:
+        v = data["same_curve_as"]
+        if not isinstance(v, str) or not v.strip():
+            raise CaseError(f"{path}: same_curve_as is not a case file name: {v!r}")
+        same = path.parent / v.strip()
+        if not same.is_file() or same.resolve() == path.resolve():
+            raise CaseError(f"{path}: same_curve_as names {v!r}, no other case file beside it")
     parts = []
     for mech in SECTIONS:
         if mech not in data:
@@ -157,7 +179,7 @@ def read_case(path) -> Case:
         parts.append(Stress(mech, stress, true))
     if not parts:
         raise CaseError(f"{path}: neither an [hcd] nor an [nbti] section")
-    return Case(path.stem, path, parts)
+    return Case(path.stem, path, parts, same)
 
 
 # DATA
@@ -198,10 +220,11 @@ def _write_csv(frame: pd.DataFrame, mechanism: str, dvth: np.ndarray, path: Path
 
 def _refit(stress: Stress, csv: Path, label: str, build, header, netlist) -> identify.FileFit:
     t = stress.true
+    S_held = stress.stress["S_held"]
     if stress.mechanism == "hcd":
-        return identify.hcd_file(csv, build, t["a"], label, header=header, netlist=netlist)
-    return identify.nbti_file(csv, build, t["Ea_eV"], t["T_ref_c"], stress.stress["n_free"], label,
-                              header=header, netlist=netlist)
+        return identify.hcd_file(csv, build, t["a"], S_held, label, header=header, netlist=netlist)
+    return identify.nbti_file(csv, build, t["Ea_eV"], t["T_ref_c"], S_held, stress.stress["n_free"],
+                              label, header=header, netlist=netlist)
 
 
 # RUN
@@ -228,7 +251,40 @@ def run(case: Case, seed: int, build, header=None, netlist=None) -> Result:
         part = Part(mech, f"{case.name}_{stress.mechanism}_" if both else f"{case.name}_", stress, *runs)
         _compare(part)
         parts.append(part)
-    return Result(case, seed, parts)
+    result = Result(case, seed, parts)
+    if case.same_curve_as is not None:
+        other = replace(read_case(case.same_curve_as), same_curve_as=None)
+        _same_curve(result, run(other, seed, build, header, netlist))
+    return result
+
+
+SAME_SHIFT_REL = 1e-6    # the same curve in other units gives the same shift at every row
+
+
+def _same_curve(result: Result, other: Result) -> None:
+    if [p.mechanism for p in other.parts] != [p.mechanism for p in result.parts]:
+        raise CaseError(f"{result.case.path}: {other.case.name} holds other mechanisms")
+    for mine, theirs in zip(result.parts, other.parts):
+        worst, slopes, picks = 0.0, True, True
+        for a, b in ((mine.clean, theirs.clean), (mine.noisy, theirs.noisy)):
+            fa, fb = a.settled.final.fitted_v, b.settled.final.fitted_v
+            if len(fa) != len(fb):
+                raise CaseError(f"{result.case.path}: {other.case.name} has {len(fb)} rows against "
+                                f"{len(fa)}")
+            worst = max(worst, float(np.max(np.abs(fa / fb - 1.0))))
+            slopes &= a.settled.final.slopes == b.settled.final.slopes
+            if isinstance(a.outcome, identify.HcdOutcome):
+                picks &= a.outcome.pick == b.outcome.pick
+        same = Same(other.case.name, worst, slopes, picks)
+        result.same.append(same)
+        if not worst <= SAME_SHIFT_REL:
+            result.same_failures.append(f"{mine.mechanism}: the fitted shift differs from "
+                                        f"{other.case.name}'s by {worst:.2g} at some row, above "
+                                        f"{SAME_SHIFT_REL:g}")
+        if not slopes:
+            result.same_failures.append(f"{mine.mechanism}: the slopes differ from {other.case.name}'s")
+        if not picks:
+            result.same_failures.append(f"{mine.mechanism}: the pick differs from {other.case.name}'s")
 
 
 def _compare(part: Part) -> None:
@@ -276,10 +332,17 @@ def figures(result: Result) -> list[tuple[str, float]]:
                 out.append((f"{part.prefix}{c.name}_z", c.z))
         out.append((f"{part.prefix}slopes", part.noisy.settled.final.slopes))
         out.append((f"{part.prefix}slopes_noise_free", part.clean.settled.final.slopes))
+        for run, tag in ((part.noisy, ""), (part.clean, "_noise_free")):
+            test = run.settled.nested
+            if test is not None:
+                out.append((f"{part.prefix}nested_exceed{tag}", test.exceed))
         if isinstance(part.noisy.outcome, identify.HcdOutcome):
             out.append((f"{part.prefix}P_pick", part.noisy.outcome.pick))
             for P, x in part.noisy.outcome.redchi.items():
                 out.append((f"{part.prefix}redchi_P{P:g}", x))
+    for part, same in zip(result.parts, result.same):
+        out.append((f"{part.prefix}same_shift_rel", same.shift_rel))
+        out.append((f"{part.prefix}same_slopes", int(same.slopes_equal)))
     return out
 
 

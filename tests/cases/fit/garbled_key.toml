@@ -8,6 +8,7 @@ temp_c = [25.0]
 vgs_v = 1.8
 t_s = [1.0, 10.0, 100.0, 1000.0]
 sigma = "three percent"
+S_held = -2.0                        # held unless the rows reach a decade past the knee
 n_free = false
 second_slope_reached = true
 

@@ -11,6 +11,7 @@ vds_v = [1.2, 1.6, 2.0]              # each with every vgs_v
 t_s = [1.0, 3.1623, 10.0, 31.623, 100.0, 316.23, 1000.0, 3162.3, 1.0e4, 3.1623e4, 1.0e5,
        3.1623e5, 1.0e6]
 sigma = 0.03                         # multiplicative: dVth x exp(sigma N(0, 1))
+S_held = -2.0                        # held unless the rows reach a decade past the knee
 second_slope_reached = true
 
 [hcd.true]                           # a and P are held in the fit

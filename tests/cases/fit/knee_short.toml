@@ -11,6 +11,7 @@ vgs_v = [1.2, 1.5, 1.8]
 vds_v = [1.2, 1.5, 1.8]              # each with every vgs_v
 t_s = [1.0, 3.1623, 10.0, 31.623, 100.0, 316.23, 1000.0, 3162.3, 1.0e4, 3.1623e4, 1.0e5]
 sigma = 0.03
+S_held = -4.0                        # held unless the rows reach a decade past the knee
 second_slope_reached = false
 
 [hcd.true]
@@ -31,6 +32,7 @@ temp_c = [25.0, 85.0, 125.0]
 vgs_v = 1.8
 t_s = [1.0, 3.1623, 10.0, 31.623, 100.0, 316.23, 1000.0, 3162.3, 1.0e4, 3.1623e4, 1.0e5]
 sigma = 0.03
+S_held = -4.0                        # held unless the rows reach a decade past the knee
 n_free = false
 second_slope_reached = false
 

@@ -9,6 +9,7 @@ vgs_v = [1.4, 1.6, 1.8]
 vds_v = [1.2, 1.5, 1.8]
 t_s = [1.0, 10.0, 100.0, 1000.0]
 sigma = 0.03
+S_held = -2.0                        # held unless the rows reach a decade past the knee
 second_slope_reached = true
 
 [hcd.true]

@@ -9,6 +9,7 @@ vgs_v = 1.8                          # |VGS|, one a file
 t_s = [1.0, 3.1623, 10.0, 31.623, 100.0, 316.23, 1000.0, 3162.3, 1.0e4, 3.1623e4, 1.0e5,
        3.1623e5, 1.0e6]
 sigma = 0.03
+S_held = -2.0                        # held unless the rows reach a decade past the knee
 n_free = false
 second_slope_reached = true
 

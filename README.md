@@ -19,6 +19,13 @@ Each sets up what it needs, a virtual environment in `.venv` with the packages o
 Both need `ngspice`, the kit under `$PDK_ROOT` (`sky130A`) and the machine's sign-off tool `signoff`,
 which also extracts the cells' netlists. `.ci/run` calls `make test` and then the steps below.
 
+The virtual environment holds the exact versions of `constraints.txt`, the same on Python 3.11 and
+3.13. `make constraints` regenerates the file from the newest versions the registry serves for
+`python3`. Updating it is a deliberate commit of its own, made after `make test` and `make fit` pass
+on the new versions. `make test VENV=.venv-newest CONSTRAINTS=` tries the newest versions in a second
+environment beside `.venv`, where `tests/test_constraints.py` fails, as its versions are not the
+pinned ones.
+
 ## Normal operation
 
 ### Characterisation
@@ -123,21 +130,44 @@ become the parameters a profile takes, so data, fit, profile and EOL library are
 - Each row's Vth and VDSAT come from one batched ngspice `.op` session a device at the row's W, L,
   temperature and bias, the device's own `@m[vth]` and `@m[vdsat]`, as the stress bench reads them.
 - HCD: AGE = Rage x t at constant bias (Eq. 9, `a` held), the shift by Eq. 11. lmfit fits B, P1, n1,
-  P2, n2 and S for P = 1, 2 and 20 and picks the least reduced chi-square. NBTI: A, N0 and S, with n
-  held at 0.17 unless freed.
-- A parameter whose standard error exceeds its value, or whose correlation with another exceeds 0.99,
-  is unidentifiable and not written as a number. A second slope the data do not reach is left out, and
-  the profile gets one slope, an upper bound that the EOL library's header states. A mission AGE or
-  stress time beyond the data's largest is flagged there too.
+  P2, n2 and S for P = 1, 2 and 20 and picks the least reduced chi-square; a tie names every tied P.
+  NBTI: A, N0 and S, with n held at 0.17 unless freed.
+- No verdict depends on the unit of AGE. Slope 1 is fitted as its shift at the geometric centre of the
+  rows' AGE (or t_eff), slope 2 as its knee and exponent, and the profile's P1 and P2 (or A and N0) are
+  converted back with their standard errors by the delta method.
+- S is held at the base profile's value (`--profile`, or `--s-held`) unless the rows reach a decade
+  past the knee, and the report gives how far the shift at the data's largest AGE moves with S at half
+  and twice its value.
+- The second slope is kept only when each rule in turn keeps it, and the report names the rule that
+  decided. There must be more rows than the two-slope fit has parameters. The knee must lie inside the
+  rows' AGE. No fitted parameter may be unidentifiable: a standard error above its value (above 1 for
+  a fitted logarithm), none at all, starts of equal chi-square left apart, or a correlation above
+  0.99. Last, a nested-model F test keeps it when none of 99 fixed-seed bootstrap draws from the
+  one-slope fit reaches the data's F (level 0.01); it runs on the picked P.
+- A second slope that is left out leaves one slope in the profile, an upper bound that the EOL
+  library's header states. A mission AGE or stress time beyond the data's largest is flagged there too.
 - The output is a TOML fragment with each parameter's standard error, or with `--profile` and `--out`
   a whole profile, and with `--report` a report with the residuals and their histogram.
 
 `signoff run signoff/fit.toml` runs each synthetic case as a bench and holds its recovery with spec
-rows: noise-free data recover every parameter to 1e-6 relative, noisy data (seed 1) put each true
-value within 3 standard errors, and the slopes and the mechanism pick are the case's own. It plants
-two faults, a pick of the greatest reduced chi-square and no correlation limit. `make fit-loop` ages
-inv_1 by the one-slope profile that the knee-short case writes and signs off its EOL library with
-`signoff/loop_aged.toml`.
+rows: noise-free data recover every fitted parameter to 1e-6 relative, noisy data (seed 1) put each
+true value within 3 standard errors, and the slopes and the mechanism pick are the case's own. The
+cases are these.
+
+| case | what it holds | second slope |
+|---|---|---|
+| `hcd_both` | P = 2, rows three decades past the knee | kept, S fitted |
+| `hcd_p20` | P = 20, for the pick | kept, S fitted |
+| `nbti_both` | NBTI into saturation | kept, S fitted |
+| `knee_short` | HCD and NBTI rows that stop before the knee | left out |
+| `hcd_both_units` | hcd_both's curve with `a` times 1e4: the same slopes and shift at every row to 1e-6 | kept, S fitted |
+| `hcd_p1_knee_inside` | P = 1, parameters used nowhere else, the knee at 40 V s inside the rows | kept, S fitted |
+| `knee_half_decade` | the knee half a decade below the last row | kept, S held |
+
+It plants two faults, a pick of the greatest reduced chi-square (caught by the picks' spec rows) and
+no correlation limit (caught by the identifiability rule's own tests, as no case's second slope is
+decided by a correlation alone). `make fit-loop` ages inv_1 by the one-slope profile that the
+knee-short case writes and signs off its EOL library with `signoff/loop_aged.toml`.
 
 ### Driver study
 
