@@ -7,9 +7,10 @@ case could do, the fix or the reason there is none, and the test or run that cov
 what is built now. A test is named by its path, a run by its command and date, and a finding that is
 not built yet by its row in ``signoff/pending``.
 
-The ids A1 to E5 are those of the design review of the architecture, sections A to E. E6 to E11
-number, in their order, the minor findings at the end of its section E. S1 to S3 are the three cases
-of the second review of the plan, found by reading, and W1 to W23 are what we found while building.
+The ids A1 to F6 are those of the design review of the architecture, sections A to F. E6 to E11
+number, in their order, the minor findings at the end of its section E, and F7 to F12 are the minor
+findings of its section F by their own numbers. S1 to S3 are the three cases of the second review of
+the plan, found by reading, and W1 to W29 are what we found while building.
 Longer evidence for a row, its figures and the runs that made them, is in the note under
 ``docs/findings/`` that the row names.
 
@@ -128,7 +129,7 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
        profiles.
      - medium
      - Not built yet.
-     - Not built yet (``brief:distributed``).
+     - Not built yet (``plan:distributed``).
    * - B4 The first step did not fit one issue
      - About 20 modules with their tests in one three-hour issue.
      - low
@@ -321,6 +322,89 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - low
      - The README's CI section gives the 2-core time by step of the run with fitting and the study.
      - The README's CI table
+   * - F1 The fit's identifiability depends on units
+     - hcd_both written with ``a`` times 1e4 (the same curve) went from a correlation of -0.982 to
+       -0.997 between P2 and n2 and lost its second slope, and a held-out case at P = 1 lost a slope
+       that the two-slope fit had recovered exactly.
+     - high
+     - Slope 1 is fitted as its shift at the geometric centre of the rows' AGE and slope 2 as its
+       knee and exponent, and the identifiability rule judges these fitted parameters
+       (``fit/slopes.py``, ``fit/identify.py``). The case ``hcd_both_units`` gives hcd_both's shift
+       at every row to 2.9e-14 relative (``make fit`` of 2026-12-21).
+     - ``tests/test_fit_synthetic.py::test_the_same_curve_in_other_units_gives_the_same_slopes_and_shift_at_every_row``,
+       ``tests/test_fit_synthetic.py::test_a_knee_inside_the_rows_at_P_1_is_picked_and_kept_with_S_fitted``,
+       and the spec rows of ``hcd_both_units`` and ``hcd_p1_knee_inside`` in ``signoff/fit.toml``
+       (``make fit`` of 2026-12-21).
+   * - F2 The dynamic-stress share jumps from 0 to 1
+     - With the share taken over the hole-class time alone, inv_1's NMOS gets a share of 1 for every
+       r_h from 0.23 to 0.55 whether the hole-class time is 40 ps or one step.
+     - high
+     - Not built yet: the share over the whole counted time, with a drain floor, is the plan's
+       (``brief:dynamic-stress``).
+     - Not built yet (``brief:dynamic-stress``).
+   * - F3 The stress bench cannot age a flip-flop
+     - The walk toggles dfxtp_1's CLK 4 times in 40 cycles where the clock toggles 80, and one
+       ``.op`` a state picks one stored value for two visits.
+     - high
+     - Not built yet: a clocked stress bench (``brief:aged-ff:dfxtp_1``).
+     - Not built yet (``brief:aged-ff:dfxtp_1``, ``brief:aged-ff:dfrtp_1``).
+   * - F4 Every setup and hold search would fail
+     - At the failing end of a setup search Q never crosses 50 %, and the no-crossing retry fails
+       the job.
+     - medium
+     - Not built yet: a probe's verdict is a result (``brief:cell:dfxtp_1``).
+     - Not built yet (``brief:cell:dfxtp_1``).
+   * - F5 CI has no room for the next release
+     - CI took 3942 s on 2 cores before any of the next release's cells.
+     - medium
+     - Not fixed here: one ngspice process a worker and ``alter`` are the next step of the plan.
+       ``miss:ci-time-2-cores`` stands.
+     - ``.ci/run`` on 2 cores, the README's CI table, and ``miss:ci-time-2-cores``.
+   * - F6 The F1 repair alone does not keep a barely reached second slope
+     - Rows at AGE 1 to 1e4 with the knee at 3000 gave a correlation of -0.999 and a stderr 6.3
+       times n2 while one slope missed the last row 1.9 times.
+     - high
+     - Slope 2 is fitted as (ln AGE_knee, n2), S is held at the base profile's value unless the
+       rows reach a decade past the knee, and a second slope that passes the knee and
+       identifiability rules is kept by a nested-model test calibrated by 99 fixed-seed bootstrap
+       draws (``fit/nested.py``). The report names the rule that decided.
+     - ``tests/test_fit_synthetic.py::test_a_knee_half_a_decade_below_the_last_row_is_kept_with_S_held``,
+       ``tests/test_fit_nested.py``,
+       ``tests/test_fit_identify.py::test_S_is_fitted_only_where_the_rows_reach_a_decade_past_the_knee``,
+       and the spec rows of ``knee_half_decade`` in ``signoff/fit.toml``.
+   * - F7 The degrade percentage is not in the header
+     - The kit header only declares ``violation_delay_degrade_pct``.
+     - low
+     - Not built yet: read from the kit cell's constraint groups (``brief:cell:dfxtp_1``).
+     - Not built yet (``brief:cell:dfxtp_1``).
+   * - F8 The kit's pulse width is the whole ramp
+     - The kit's ``min_pulse_width`` at 0.5 and 1.5 ns equals slew / 0.6.
+     - low
+     - Not built yet: our pulse's shape is stated and compared like with like
+       (``brief:cell:dfxtp_1``).
+     - Not built yet (``brief:cell:dfxtp_1``).
+   * - F9 The thick-oxide inverters have no LEF macro or Verilog
+     - The hvsbt inverters are not in the hd SPICE and have no Liberty, LEF macro or Verilog.
+     - low
+     - Not built yet: signoff's ``netlist`` key, area from the GDS, a 3.3 V ``voltage_map``
+       (``brief:cell:hvsbt_inv``).
+     - Not built yet (``brief:cell:hvsbt_inv``).
+   * - F10 One supply per profile
+     - A 1.8 V stress would leave the thick-oxide devices' overdrive term about 5.6 times low.
+     - medium
+     - Not built yet: a supply and parameter set per device family (``brief:cell:hvsbt_inv``).
+     - Not built yet (``brief:cell:hvsbt_inv``).
+   * - F11 dfxtp_1 holds special_nfet_01v8 devices
+     - Four of dfxtp_1's devices are ``special_nfet_01v8``, which no device list serves.
+     - medium
+     - Not built yet (``brief:cell:dfxtp_1``).
+     - Not built yet (``brief:cell:dfxtp_1``).
+   * - F12 The IO netlist passes parameters its models do not declare
+     - ``topography``, ``area`` and ``perim`` reach model subcircuits that do not declare them.
+     - low
+     - Not built yet: ngspice 45 read hvsbt_inv_x1 as it is with no warning
+       (``brief:cell:hvsbt_inv``).
+     - Not built yet (``brief:cell:hvsbt_inv``).
    * - S1 HCD age ignores signal_probability on multi-input cells
      - The Eulerian walk gives each side state of nor3_1 an equal share of A's edges (25 % discharge
        the output) where inputs at probability 0.1 give 81 %, so A's NMOS AGE is 3.24x too low.
@@ -522,3 +606,41 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
        (``miss:sdf-select-round-trip``). The timed-path gate judges delays without SDF.
      - ``tests/flow/test_timing_tools.py::test_sdf_round_trip_keeps_every_path_of_the_committed_fresh_sample``
        (a listed miss); probe of 2026-12-20 at commit e643305.
+   * - W25 The mechanism pick named a tie by rounding
+     - Rows at one VGS give P = 1, 2 and 20 equal fits, and the message named the two that rounding
+       put first: "P = 1 and P = 2" under numpy 2.4.6, "P = 1 and P = 20" under numpy 2.5.5.
+     - medium
+     - A tie names every P within the limit of the least, in ascending order
+       (``fit/models.py::pick_mechanism``).
+     - ``tests/test_fit_models.py::test_a_tie_of_three_equal_fits_names_every_P_in_ascending_order``,
+       ``tests/test_fit_models.py::test_a_near_tie_names_only_the_P_within_the_limit_of_the_least``
+   * - W26 Installs were not pinned
+     - A clean clone installed whatever the registry served that day, and a test and ``make fit``
+       failed under numpy 2.5.5 and scipy 1.18.1.
+     - medium
+     - The venv installs the exact versions of ``constraints.txt``, which ``make constraints``
+       writes.
+     - ``tests/test_constraints.py``
+   * - W27 Starts of equal chi-square picked by rounding
+     - On noise-free data two starts below the zero chi-square ended at different parameters, and
+       the least of two rounding noises decided which one was judged.
+     - medium
+     - Of tied starts the first in order is taken, and a fitted parameter that tied starts left
+       apart is unidentifiable (``fit/slopes.py::best``, ``fit/identify.py``).
+     - ``tests/test_fit_identify.py::test_starts_of_equal_chi_square_apart_just_past_the_limit_are_unidentifiable``
+   * - W28 Three tests rested on a tie of their own data
+     - The study's knee at 8 held by 1e-17 of rounding, the past-knee case sat 2 ulp off the knee, and
+       the derate report's worst path was the first of five equal ones.
+     - low
+     - The data give no tie: a pre-driver loss of 0.025 at size 8, a shift whose terms are exactly
+       1024 at the knee, and -8 % at the grid's corners.
+     - ``tests/test_study_figures.py::test_finding_knee_range_ends``,
+       ``tests/test_study_figures.py::test_past_knee_just_either_side``,
+       ``tests/test_report_derate.py::test_report_holds_hand_computed_path_error``
+   * - W29 The NBTI row check had no test
+     - Halving |Vth| in the check passed ``make test``, ``make fit`` and ``make study``, and a frame
+       without ``vth_v`` skipped the check.
+     - medium
+     - ``vth_v`` is a required column of NBTI rows (``fit/models.py::check_nbti_rows``).
+     - ``tests/test_fit_models.py::test_an_nbti_row_just_above_vth_passes_and_just_below_fails_naming_it``,
+       ``tests/test_fit_models.py::test_nbti_rows_without_vth_fail``

@@ -54,16 +54,23 @@ def _case(build, point, case, lib, derate, gated, sta, spice, err, edge):
             "worst_pct": err[0] if edge == "rise" else err[1]}
 
 
+# EOL: -10 % at the profile's point alone (108/120), -8 % at the grid's corners (110.4/120), so that
+# the worst path is one point, not the first of five equal ones
+EOL_STA = {True: (0.108, 0.102), False: (0.1104, 0.102)}
+EOL_ERRORS = {True: (-10.0, 2.0), False: (-8.0, 2.0)}
+
+
 def _paths(build, failed=(), drop=0):
-    """The timed-path JSON of one chain of two inverters at the five points; the hand errors (STA -
-    ngspice) / ngspice are the same at every point: fresh 105/100 -> +5 %, 98/100 -> -2 %."""
+    """The timed-path JSON of one chain of two inverters at the five points, with the hand errors
+    (STA - ngspice) / ngspice: fresh 105/100 -> +5 % and 98/100 -> -2 % at every point, EOL as
+    EOL_ERRORS."""
     entries = []
     for point in POINTS:
         entries += [
             _case(build, point, "fresh", f"fresh/{CORNER}.lib", "", True, (0.105, 0.098),
                   (0.100, 0.100), (5.0, -2.0), "rise"),
-            _case(build, point, "eol", f"eol/{NAME}.lib", "", True, (0.108, 0.102), (0.120, 0.100),
-                  (-10.0, 2.0), "rise"),
+            _case(build, point, "eol", f"eol/{NAME}.lib", "", True, EOL_STA[point == "profile"],
+                  (0.120, 0.100), EOL_ERRORS[point == "profile"], "rise"),
             _case(build, point, "fresh_derate", f"fresh/{CORNER}.lib",
                   str(build / "derate" / f"{NAME}.tcl"), False, (0.132, 0.112), (0.120, 0.100),
                   (10.0, 12.0), "fall")]

@@ -153,10 +153,14 @@ def test_knee_age_fails_naming_the_input(args, words):
         knee_age(*args)
 
 
-@pytest.mark.parametrize("age, past", [(1e10 * (1 + 1e-6), True), (1e10 * (1 - 1e-6), False),
-                                       (1e10, False), (0.0, False)])
+# both terms exactly 1024 at the knee, 2^40, so that the case at the knee rests on no rounding
+EXACT = {"P1": 2.0 ** -10, "n1": 0.5, "P2": 1.0, "n2": 0.25, "S": -2.0}
+
+
+@pytest.mark.parametrize("age, past", [(2.0 ** 40 * (1 + 1e-6), True), (2.0 ** 40 * (1 - 1e-6), False),
+                                       (2.0 ** 40, False), (0.0, False)])
 def test_past_knee_just_either_side(age, past):
-    assert past_knee(age, SHIFT) is past
+    assert past_knee(age, EXACT) is past
 
 
 def test_a_one_slope_profile_is_never_past_its_knee():
@@ -263,7 +267,7 @@ def test_finding_without_a_knee():
     ({1: 0.0, 2: 0.6, 4: 0.7, 8: 0.8, 16: 0.9}, 1, False),         # 1 -> 2 drops 0.5, rises 0.6
     ({1: 0.0, 2: 0.01, 4: 0.3, 8: 0.4, 16: 0.5}, 2, True),         # 2 -> 4 drops 0.2, rises 0.29
     ({1: 0.0, 2: 0.01, 4: 0.02, 8: 0.2, 16: 0.3}, 4, True),        # 4 -> 8 drops 0.01, rises 0.18
-    ({1: 0.0, 2: 0.01, 4: 0.02, 8: 0.03, 16: 0.04}, 8, False),     # 8 -> 16 drops 0.001, rises 0.01
+    ({1: 0.0, 2: 0.01, 4: 0.02, 8: 0.025, 16: 0.04}, 8, False),    # 8 -> 16 drops 0.001, rises 0.015
 ])
 def test_finding_knee_range_ends(pre, knee, inside):
     main = {1: 1.0, 2: 0.5, 4: 0.3, 8: 0.29, 16: 0.289}
