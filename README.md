@@ -212,9 +212,9 @@ Each figure names the run that made it. The reports in `reports/` hold the detai
 | kit median, fresh, tt_025C_1v80 (bound 10 %) | 8.11 % over 17628 entries; mux2i_2 furthest at 11.04 % | `make signoff` and `make paths` of 2026-12-20 at commit 1bde66d (`reports/fresh_tt_025C_1v80.md`) |
 | `signoff run`, fresh and aged, the library's four cells | SIGNOFF PASS | same run |
 | worst timed path, fresh and EOL (bound 10 %) | +8.21 %, a2bb2oi_1 `B1` chain at 1.5 ns and 0.5 fF, EOL; 0 of 50 beyond | same run (`reports/derate_ci_tt_025C_1v80.md`, which gives the kit's tables beside ours on every chain) |
-| synthetic refit, four cases (`hcd_both`, `hcd_p20`, `nbti_both`, `knee_short`) | noise-free: every parameter within 1e-6 relative (largest 1.3e-8); noisy, seed 1: every true value within 3 standard errors (largest 2.94, `nbti_both` N0); picks P = 2 and P = 20 as made; `knee_short` leaves out both second slopes; `signoff run signoff/fit.toml` SIGNOFF PASS with both faults caught | `make fit` of 2026-12-20 at commit e53d279 (`reports/fit_*.md`) |
+| synthetic refit, seven cases (`signoff/fit.toml`) | noise-free: every fitted parameter within 1e-6 relative (largest 1.3e-8, `knee_short` A); noisy, seed 1: every true value within 3 standard errors (largest 2.94, `nbti_both` N0); picks P = 2, 20 and 1 as made; `knee_short` leaves out both second slopes (the knee's place, and for its noisy HCD rows the identifiability rule); the other six keep theirs by the nested-model test, `knee_half_decade` with S held; `hcd_both_units` gives hcd_both's shift at every row to 2.9e-14; SIGNOFF PASS with both faults caught | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_*.md`) |
 | the loop: inv_1 aged by `knee_short`'s one-slope profile | SIGNOFF PASS (`signoff/loop_aged.toml`); the EOL header states both one-slope sections and flags the PMOS t_eff 3.03e8 s beyond the data's 2.66e5 s | `make fit-loop` of 2026-12-20 at commit 244683b |
-| the chapter's Table 1 | the per-VDS finding holds at 2.2 V and 2.3 V; pooled tau -0.238 (ISUB/ID) and +0.143 (AGE_FD); one-slope Eq. 8 fit, 4 degrees of freedom, reduced chi-square 0.0222; Eq. 10, 3 degrees of freedom, 0.00604 | same run (`reports/fit_chapter.md`) |
+| the chapter's Table 1 | the per-VDS finding holds at 2.2 V and 2.3 V; pooled tau -0.238 (ISUB/ID) and +0.143 (AGE_FD); one-slope Eq. 8 fit, 4 degrees of freedom, reduced chi-square 0.0222; Eq. 10, 3 degrees of freedom, 0.00604 | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_chapter.md`) |
 | driver study, profile ci, 10 fF and 40 fF | the main driver's NMOS loss falls with size and the pre-driver's rises for P = 1, 2 and 20; the knee is at 2 (10 fF) and 4 (40 fF); the second method (device tables) within 2.81 % of the simulated loss at every stage | `bondbreak study drivers --profile profiles/ci.toml --both-loads` of 2026-12-20 at commit 4e852f6 (`reports/study_drivers_ci.md`) |
 | device tables at the unseen points | every table within its bounds; worst 0.674 of the bound (pfet_g5v0d10v5 id and vdsat) | `make luts` of 2026-12-20 at commit c3ab28c (`reports/luts.md`) |
 | CharLib against ours, 1764 points of 36 tables | median difference +0.00 %, delays within 0.8 % at every point; largest +30.29 % (mux2i_2 data-input transitions, explained in the report) | `make charlib` of 2026-12-20 (`reports/charlib_tt_025C_1v80.md`) |

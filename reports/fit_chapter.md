@@ -1,4 +1,4 @@
-# Table 1 of the chapter, finding and one-slope fits: make fit of 2026-12-20 at commit e53d279
+# Table 1 of the chapter, finding and one-slope fits: make fit of 2026-12-21 at commit 685cba9
 
 We read Table 1 of "Transistor Degradations in Very Large-Scale-Integrated CMOS Technologies" (section 2.4.2) from `/work/main/tests/fixtures/chapter_table1.csv`, check the chapter's statement under it per drain voltage, give Kendall's tau of the pooled rankings, and fit dVTH0 with one slope against the field-driven age of Eq. 8 and the energy-driven age of Eq. 10. Every figure here is from this run.
 

@@ -1,4 +1,4 @@
-# Fit hcd_both: make fit of 2026-12-20 at commit e53d279
+# Fit hcd_both: make fit of 2026-12-21 at commit 685cba9
 
 ## Data
 
@@ -16,78 +16,137 @@ The data were made from the case's parameters on each row's own Vth and VDSAT, o
 
 | mechanism | parameter | true | noise-free fit | relative error | noisy fit | stderr | z |
 |---|---|---|---|---|---|---|---|
-| HCD | B | 2 | 2 | 0 | 2.01821 | 0.019 | 0.939 |
-| HCD | P1 | 0.02 | 0.02 | 1.6e-14 | 0.0194447 | 0.00039 | 1.43 |
-| HCD | n1 | 0.5 | 0.5 | 6.7e-16 | 0.497355 | 0.0025 | 1.06 |
-| HCD | P2 | 0.03 | 0.03 | 8.6e-15 | 0.0302875 | 0.0011 | 0.268 |
-| HCD | n2 | 0.1 | 0.1 | 8.7e-15 | 0.0965391 | 0.0057 | 0.611 |
-| HCD | S | -2 | -2 | 5.9e-14 | -2.05465 | 0.14 | 0.383 |
+| HCD | B | 2 | 2 | 0 | 2.01821 | 0.019 | 0.94 |
+| HCD | P1 | 0.02 | 0.02 | 1.4e-14 | 0.0194446 | 0.00039 | 1.43 |
+| HCD | n1 | 0.5 | 0.5 | 2.2e-16 | 0.497354 | 0.0025 | 1.05 |
+| HCD | P2 | 0.03 | 0.03 | 1.3e-14 | 0.0302869 | 0.0011 | 0.267 |
+| HCD | n2 | 0.1 | 0.1 | 2.1e-15 | 0.0965419 | 0.0057 | 0.609 |
+| HCD | S | -2 | -2 | 2.7e-15 | -2.05472 | 0.14 | 0.38 |
+
+The second slope, as the case file expects it and as the fits settled it:
+
+| mechanism | run | case file | slopes fitted | decided by | S |
+|---|---|---|---|---|---|
+| HCD | noise-free | reached | 2 | the nested-model test | fitted |
+| HCD | sigma 0.03, seed 1 | reached | 2 | the nested-model test | fitted |
 
 Every check passes: the recoveries above, the mechanism pick, and the number of slopes the case's data reach.
 
 ## HCD, noise-free
 
-We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = 0.0001 held) to the 117 rows at each P, first with two slopes, then with one where the data do not reach the second. The residual of a row is ln(fitted / measured), in which multiplicative noise is the same at every size of shift.
+We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = 0.0001 held) to the 117 rows at each P. Slope 1 is fitted as its shift at the geometric centre of the rows' AGE and slope 2 as its knee and exponent, so that no verdict depends on the unit of AGE. The residual of a row is ln(fitted / measured), in which multiplicative noise is the same at every size of shift.
 
-| P | mechanism | slopes | reduced chi-square | pick |
-|---|---|---|---|---|
-| 1 | field-driven | 2 | 0.01867 |  |
-| 2 | EES | 2 | 8.065e-29 | yes |
-| 20 | MVHR | 1 | 1.541 |  |
+| P | mechanism | slopes | decided by | reduced chi-square | pick |
+|---|---|---|---|---|---|
+| 1 | field-driven | 2 (not tested) | - | 0.01867 |  |
+| 2 | EES | 2 | nested test | 1.62e-28 | yes |
+| 20 | MVHR | 1 | identifiability | 1.541 |  |
 
-The pick, P = 2 (EES), has the least reduced chi-square, 2.31e+26 times below the next.
+The pick, P = 2 (EES), has the least reduced chi-square, 1.15e+26 times below the next, taken before the nested-model test, which runs on the pick alone (99 bootstrap draws, level 0.01).
 
 | parameter | value | stderr | status |
 |---|---|---|---|
 | a | 0.0001 | - | held |
 | P | 2 | - | held |
-| B | 2 | 6.8e-15 | fitted |
-| P1 | 0.02 | 1.5e-16 | fitted |
-| n1 | 0.5 | 9.2e-16 | fitted |
-| P2 | 0.03 | 3.8e-16 | fitted |
-| n2 | 0.1 | 2e-15 | fitted |
-| S | -2 | 4.9e-14 | fitted |
+| P1 | 0.02 | 2.1e-16 | fitted |
+| n1 | 0.5 | 1.3e-15 | fitted |
+| B | 2 | 9.6e-15 | fitted |
+| P2 | 0.03 | 5.4e-16 | fitted |
+| n2 | 0.1 | 2.9e-15 | fitted |
+| S | -2 | 7e-14 | fitted |
 
-Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a correlation above 0.99): none.
+The two-slope fit (S fitted, as the rows reach a decade past the knee) put the knee at 2.756 V^2 s. Its reduced chi-square is 1.62e-28, the one-slope fit's 0.1307.
 
-Correlations above 0.9:
+Decided by the nested-model test: F = 3.066e+28 on 3 added parameters; 0 of 99 bootstrap draws reached it (p = 0.01, level 0.01): the second slope is kept.
 
-- HCD P = 2, two slopes: P2 and S +0.9051, P2 and n2 -0.9823
+Sensitivity to S: the fitted shift at the data's largest AGE moves -7.32 % with S at 0.5 times its value, +6.53 % with S at 2 times its value, the other parameters refitted.
+
+Unidentifiable in the two-slope fit (a fitted stderr above the value, or above 1 for a fitted logarithm, no stderr, starts of equal chi-square apart, or a correlation above 0.99): none.
+
+HCD P = 2, two slopes, as fitted (the centre of the rows' AGE at 0.633):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| B | Eq. 9's B, 1/V | 2 | 9.6e-15 |
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -4.1406867 | 7.1e-15 |
+| n1 | slope 1's exponent | 0.5 | 1.3e-15 |
+| ln_knee | ln of the knee's AGE over the centre's | 1.4709901 | 3.1e-14 |
+| n2 | slope 2's exponent | 0.1 | 2.9e-15 |
+| S | Eq. 11's shape factor | -2 | 7e-14 |
+
+HCD P = 2, one slope, as fitted (the centre of the rows' AGE at 0.5829):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| B | Eq. 9's B, 1/V | 1.9369105 | 0.29 |
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -4.7013252 | 0.033 |
+| n1 | slope 1's exponent | 0.35200141 | 0.0077 |
+
+Correlations above 0.9 between fitted parameters:
+
+- HCD P = 2, two slopes: ln_Q1 and n1 +0.9549
+- HCD P = 2, one slope: none above 0.9
 
 The largest |ln residual| of the 117 rows is 1.4e-14.
 
 ## HCD, sigma 0.03, seed 1
 
-We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = 0.0001 held) to the 117 rows at each P, first with two slopes, then with one where the data do not reach the second. The residual of a row is ln(fitted / measured), in which multiplicative noise is the same at every size of shift.
+We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = 0.0001 held) to the 117 rows at each P. Slope 1 is fitted as its shift at the geometric centre of the rows' AGE and slope 2 as its knee and exponent, so that no verdict depends on the unit of AGE. The residual of a row is ln(fitted / measured), in which multiplicative noise is the same at every size of shift.
 
-| P | mechanism | slopes | reduced chi-square | pick |
-|---|---|---|---|---|
-| 1 | field-driven | 2 | 0.01888 |  |
-| 2 | EES | 2 | 0.0006556 | yes |
-| 20 | MVHR | 1 | 1.541 |  |
+| P | mechanism | slopes | decided by | reduced chi-square | pick |
+|---|---|---|---|---|---|
+| 1 | field-driven | 2 (not tested) | - | 0.01888 |  |
+| 2 | EES | 2 | nested test | 0.0006556 | yes |
+| 20 | MVHR | 1 | identifiability | 1.541 |  |
 
-The pick, P = 2 (EES), has the least reduced chi-square, 28.8 times below the next.
+The pick, P = 2 (EES), has the least reduced chi-square, 28.8 times below the next, taken before the nested-model test, which runs on the pick alone (99 bootstrap draws, level 0.01).
 
 | parameter | value | stderr | status |
 |---|---|---|---|
 | a | 0.0001 | - | held |
 | P | 2 | - | held |
-| B | 2.018206565 | 0.019 | fitted |
-| P1 | 0.01944474929 | 0.00039 | fitted |
-| n1 | 0.4973545498 | 0.0025 | fitted |
-| P2 | 0.03028748879 | 0.0011 | fitted |
-| n2 | 0.09653914592 | 0.0057 | fitted |
-| S | -2.054652249 | 0.14 | fitted |
+| P1 | 0.01944459167 | 0.00039 | fitted |
+| n1 | 0.4973537347 | 0.0025 | fitted |
+| B | 2.018211194 | 0.019 | fitted |
+| P2 | 0.03028694107 | 0.0011 | fitted |
+| n2 | 0.09654190739 | 0.0057 | fitted |
+| S | -2.054720612 | 0.14 | fitted |
 
-Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a correlation above 0.99): none.
+The two-slope fit (S fitted, as the rows reach a decade past the knee) put the knee at 3.021 V^2 s. Its reduced chi-square is 0.0006556, the one-slope fit's 0.1327.
 
-Correlations above 0.9:
+Decided by the nested-model test: F = 7656 on 3 added parameters; 0 of 99 bootstrap draws reached it (p = 0.01, level 0.01): the second slope is kept.
 
-- HCD P = 2, two slopes: P2 and S +0.9020, P2 and n2 -0.9823
+Sensitivity to S: the fitted shift at the data's largest AGE moves -7.4 % with S at 0.5 times its value, +6.54 % with S at 2 times its value, the other parameters refitted.
+
+Unidentifiable in the two-slope fit (a fitted stderr above the value, or above 1 for a fitted logarithm, no stderr, starts of equal chi-square apart, or a correlation above 0.99): none.
+
+HCD P = 2, two slopes, as fitted (the centre of the rows' AGE at 0.6482):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| B | Eq. 9's B, 1/V | 2.0182112 | 0.019 |
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -4.15581 | 0.013 |
+| n1 | slope 1's exponent | 0.49735373 | 0.0025 |
+| ln_knee | ln of the knee's AGE over the centre's | 1.5391671 | 0.06 |
+| n2 | slope 2's exponent | 0.096541907 | 0.0057 |
+| S | Eq. 11's shape factor | -2.0547206 | 0.14 |
+
+HCD P = 2, one slope, as fitted (the centre of the rows' AGE at 0.5872):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| B | Eq. 9's B, 1/V | 1.942508 | 0.29 |
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -4.7029414 | 0.034 |
+| n1 | slope 1's exponent | 0.35170087 | 0.0077 |
+
+Correlations above 0.9 between fitted parameters:
+
+- HCD P = 2, two slopes: ln_Q1 and n1 +0.9510
+- HCD P = 2, one slope: none above 0.9
 
 ## Residuals
 
-Figure: `fit_hcd_both_residuals.png`, from the run make fit of 2026-12-20 at commit e53d279.
+Figure: `fit_hcd_both_residuals.png`, from the run make fit of 2026-12-21 at commit 685cba9.
 
 ![ln residuals](fit_hcd_both_residuals.png)
 
@@ -105,7 +164,7 @@ Figure: `fit_hcd_both_residuals.png`, from the run make fit of 2026-12-20 at com
 | 9 | 1.2 | 1.2 | 25 | 3162 | 0.773 | 0.2313 | 0.01169 | 0.01142 | -0.0231 |
 | 10 | 1.2 | 1.2 | 25 | 1e+04 | 0.773 | 0.2313 | 0.01835 | 0.01813 | -0.0121 |
 | 11 | 1.2 | 1.2 | 25 | 3.162e+04 | 0.773 | 0.2313 | 0.02634 | 0.02618 | -0.00604 |
-| 12 | 1.2 | 1.2 | 25 | 1e+05 | 0.773 | 0.2313 | 0.034 | 0.03408 | +0.00221 |
+| 12 | 1.2 | 1.2 | 25 | 1e+05 | 0.773 | 0.2313 | 0.034 | 0.03408 | +0.0022 |
 | 13 | 1.2 | 1.2 | 25 | 3.162e+05 | 0.773 | 0.2313 | 0.04172 | 0.04104 | -0.0164 |
 | 14 | 1.2 | 1.2 | 25 | 1e+06 | 0.773 | 0.2313 | 0.04654 | 0.04737 | +0.0178 |
 | 15 | 1.2 | 1.6 | 25 | 1 | 0.7731 | 0.231 | 0.0003339 | 0.0003376 | +0.0108 |
@@ -115,7 +174,7 @@ Figure: `fit_hcd_both_residuals.png`, from the run make fit of 2026-12-20 at com
 | 19 | 1.2 | 1.6 | 25 | 100 | 0.7731 | 0.231 | 0.003286 | 0.003301 | +0.00462 |
 | 20 | 1.2 | 1.6 | 25 | 316.2 | 0.7731 | 0.231 | 0.005652 | 0.005759 | +0.0187 |
 | 21 | 1.2 | 1.6 | 25 | 1000 | 0.7731 | 0.231 | 0.009774 | 0.009817 | +0.00432 |
-| 22 | 1.2 | 1.6 | 25 | 3162 | 0.7731 | 0.231 | 0.01593 | 0.01593 | -2.37e-05 |
+| 22 | 1.2 | 1.6 | 25 | 3162 | 0.7731 | 0.231 | 0.01593 | 0.01593 | -2.25e-05 |
 | 23 | 1.2 | 1.6 | 25 | 1e+04 | 0.7731 | 0.231 | 0.02344 | 0.02373 | +0.0124 |
 | 24 | 1.2 | 1.6 | 25 | 3.162e+04 | 0.7731 | 0.231 | 0.03291 | 0.03181 | -0.0339 |
 | 25 | 1.2 | 1.6 | 25 | 1e+05 | 0.7731 | 0.231 | 0.04016 | 0.03905 | -0.0279 |
@@ -135,10 +194,10 @@ Figure: `fit_hcd_both_residuals.png`, from the run make fit of 2026-12-20 at com
 | 39 | 1.2 | 2 | 25 | 3.162e+05 | 0.7732 | 0.2307 | 0.04769 | 0.04988 | +0.045 |
 | 40 | 1.2 | 2 | 25 | 1e+06 | 0.7732 | 0.2307 | 0.05705 | 0.05625 | -0.014 |
 | 41 | 1.5 | 1.2 | 25 | 1 | 0.775 | 0.298 | 0.0003584 | 0.0003577 | -0.00187 |
-| 42 | 1.5 | 1.2 | 25 | 3.162 | 0.775 | 0.298 | 0.000612 | 0.000634 | +0.0353 |
+| 42 | 1.5 | 1.2 | 25 | 3.162 | 0.775 | 0.298 | 0.000612 | 0.0006339 | +0.0353 |
 | 43 | 1.5 | 1.2 | 25 | 10 | 0.775 | 0.298 | 0.001105 | 0.001123 | +0.0162 |
 | 44 | 1.5 | 1.2 | 25 | 31.62 | 0.775 | 0.298 | 0.001994 | 0.001985 | -0.00456 |
-| 45 | 1.5 | 1.2 | 25 | 100 | 0.775 | 0.298 | 0.003426 | 0.003495 | +0.0199 |
+| 45 | 1.5 | 1.2 | 25 | 100 | 0.775 | 0.298 | 0.003426 | 0.003494 | +0.0199 |
 | 46 | 1.5 | 1.2 | 25 | 316.2 | 0.775 | 0.298 | 0.006123 | 0.006087 | -0.00583 |
 | 47 | 1.5 | 1.2 | 25 | 1000 | 0.775 | 0.298 | 0.01044 | 0.01034 | -0.00972 |
 | 48 | 1.5 | 1.2 | 25 | 3162 | 0.775 | 0.298 | 0.01672 | 0.01666 | -0.00361 |
@@ -178,7 +237,7 @@ Figure: `fit_hcd_both_residuals.png`, from the run make fit of 2026-12-20 at com
 | 82 | 1.8 | 1.2 | 25 | 10 | 0.7771 | 0.3534 | 0.001539 | 0.001494 | -0.0293 |
 | 83 | 1.8 | 1.2 | 25 | 31.62 | 0.7771 | 0.3534 | 0.002674 | 0.002637 | -0.014 |
 | 84 | 1.8 | 1.2 | 25 | 100 | 0.7771 | 0.3534 | 0.004444 | 0.004624 | +0.0396 |
-| 85 | 1.8 | 1.2 | 25 | 316.2 | 0.7771 | 0.3534 | 0.007759 | 0.007973 | +0.0273 |
+| 85 | 1.8 | 1.2 | 25 | 316.2 | 0.7771 | 0.3534 | 0.007759 | 0.007973 | +0.0272 |
 | 86 | 1.8 | 1.2 | 25 | 1000 | 0.7771 | 0.3534 | 0.01368 | 0.01325 | -0.0319 |
 | 87 | 1.8 | 1.2 | 25 | 3162 | 0.7771 | 0.3534 | 0.02093 | 0.0205 | -0.0208 |
 | 88 | 1.8 | 1.2 | 25 | 1e+04 | 0.7771 | 0.3534 | 0.02804 | 0.02866 | +0.022 |
@@ -188,11 +247,11 @@ Figure: `fit_hcd_both_residuals.png`, from the run make fit of 2026-12-20 at com
 | 92 | 1.8 | 1.2 | 25 | 1e+06 | 0.7771 | 0.3534 | 0.05768 | 0.0556 | -0.0366 |
 | 93 | 1.8 | 1.6 | 25 | 1 | 0.7772 | 0.3531 | 0.0007165 | 0.0007118 | -0.00666 |
 | 94 | 1.8 | 1.6 | 25 | 3.162 | 0.7772 | 0.3531 | 0.001259 | 0.00126 | +0.00115 |
-| 95 | 1.8 | 1.6 | 25 | 10 | 0.7772 | 0.3531 | 0.002219 | 0.002227 | +0.00373 |
+| 95 | 1.8 | 1.6 | 25 | 10 | 0.7772 | 0.3531 | 0.002219 | 0.002227 | +0.00372 |
 | 96 | 1.8 | 1.6 | 25 | 31.62 | 0.7772 | 0.3531 | 0.004063 | 0.003915 | -0.0373 |
 | 97 | 1.8 | 1.6 | 25 | 100 | 0.7772 | 0.3531 | 0.006387 | 0.006795 | +0.0619 |
 | 98 | 1.8 | 1.6 | 25 | 316.2 | 0.7772 | 0.3531 | 0.01144 | 0.01145 | +0.000711 |
-| 99 | 1.8 | 1.6 | 25 | 1000 | 0.7772 | 0.3531 | 0.01817 | 0.01817 | -0.000263 |
+| 99 | 1.8 | 1.6 | 25 | 1000 | 0.7772 | 0.3531 | 0.01817 | 0.01817 | -0.000262 |
 | 100 | 1.8 | 1.6 | 25 | 3162 | 0.7772 | 0.3531 | 0.02502 | 0.02623 | +0.0469 |
 | 101 | 1.8 | 1.6 | 25 | 1e+04 | 0.7772 | 0.3531 | 0.03432 | 0.03412 | -0.00597 |
 | 102 | 1.8 | 1.6 | 25 | 3.162e+04 | 0.7772 | 0.3531 | 0.04025 | 0.04108 | +0.0203 |

@@ -1,4 +1,4 @@
-# Fit knee_short: make fit of 2026-12-20 at commit e53d279
+# Fit knee_short: make fit of 2026-12-21 at commit 685cba9
 
 ## Data
 
@@ -22,77 +22,127 @@ The data were made from the case's parameters on each row's own Vth and VDSAT, o
 | HCD | n1 | 0.5 | 0.5 | 4e-12 | 0.499174 | 0.0007 | 1.19 |
 | NBTI | A | 0.0015 | 0.001499999981 | 1.3e-08 | 0.00149913 | 8.2e-06 | 0.106 |
 
+The second slope, as the case file expects it and as the fits settled it:
+
+| mechanism | run | case file | slopes fitted | decided by | S |
+|---|---|---|---|---|---|
+| HCD | noise-free | not reached | 1 | the knee's place | held |
+| HCD | sigma 0.03, seed 1 | not reached | 1 | the identifiability rule | fitted |
+| NBTI | noise-free | not reached | 1 | the knee's place | held |
+| NBTI | sigma 0.03, seed 1 | not reached | 1 | the knee's place | held |
+
 Every check passes: the recoveries above, the mechanism pick, and the number of slopes the case's data reach.
 
 ## HCD, noise-free
 
-We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = 0.0001 held) to the 99 rows at each P, first with two slopes, then with one where the data do not reach the second. The residual of a row is ln(fitted / measured), in which multiplicative noise is the same at every size of shift.
+We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = 0.0001 held) to the 99 rows at each P. Slope 1 is fitted as its shift at the geometric centre of the rows' AGE and slope 2 as its knee and exponent, so that no verdict depends on the unit of AGE. The residual of a row is ln(fitted / measured), in which multiplicative noise is the same at every size of shift.
 
-| P | mechanism | slopes | reduced chi-square | pick |
-|---|---|---|---|---|
-| 1 | field-driven | 1 | 0.03081 |  |
-| 2 | EES | 1 | 2.96e-22 | yes |
-| 20 | MVHR | 1 | 2.171 |  |
+| P | mechanism | slopes | decided by | reduced chi-square | pick |
+|---|---|---|---|---|---|
+| 1 | field-driven | 1 | identifiability | 0.03081 |  |
+| 2 | EES | 1 | knee | 2.96e-22 | yes |
+| 20 | MVHR | 1 | identifiability | 2.171 |  |
 
-The pick, P = 2 (EES), has the least reduced chi-square, 1.04e+20 times below the next.
+The pick, P = 2 (EES), has the least reduced chi-square, 1.04e+20 times below the next, taken before the nested-model test, which runs on the pick alone (99 bootstrap draws, level 0.01).
 
 | parameter | value | stderr | status |
 |---|---|---|---|
 | a | 0.0001 | - | held |
 | P | 2 | - | held |
-| B | 2 | 1.4e-11 | fitted |
 | P1 | 0.006 | 5.1e-14 | fitted |
 | n1 | 0.5 | 4.7e-13 | fitted |
-| P2 | - | - | left out: correlation +0.9997 with S; correlation -0.9977 with n2 |
-| n2 | - | - | left out: correlation -0.9977 with P2; correlation -0.9956 with S |
-| S | - | - | left out: correlation +0.9997 with P2; correlation -0.9956 with n2 |
+| B | 2 | 1.4e-11 | fitted |
+| P2 | - | - | left out: the knee at 1e+08 lies outside the rows' 0.000126 to 179, so the data do not reach the second slope |
+| n2 | - | - | left out: the knee at 1e+08 lies outside the rows' 0.000126 to 179, so the data do not reach the second slope |
+| S | - | - | left out: the knee at 1e+08 lies outside the rows' 0.000126 to 179, so the data do not reach the second slope |
 
-The second slope is left out: one slope is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller term. The two-slope fit's reduced chi-square was 1.76e-31.
+The two-slope fit (S held at the base profile's value, as the rows stop within a decade of the knee) put the knee at 1e+08 V^2 s. Its reduced chi-square is 3.439e-30, the one-slope fit's 2.96e-22.
 
-Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a correlation above 0.99): P2 (correlation +0.9997 with S; correlation -0.9977 with n2), S (correlation +0.9997 with P2; correlation -0.9956 with n2), n2 (correlation -0.9977 with P2; correlation -0.9956 with S).
+Decided by the knee's place: the knee at 1e+08 lies outside the rows' 0.000126 to 179, so the data do not reach the second slope. The second slope is left out, and one slope is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller term.
 
-Correlations above 0.9:
+Unidentifiable in the two-slope fit (a fitted stderr above the value, or above 1 for a fitted logarithm, no stderr, starts of equal chi-square apart, or a correlation above 0.99): P2 (ln_knee's correlation +0.9996 with n2), n2 (n2's correlation +0.9996 with ln_knee).
 
-- HCD P = 2, two slopes: B and P1 -0.9525, P2 and S +0.9997, P2 and n2 -0.9977, S and n2 -0.9956
-- HCD P = 2, one slope: B and P1 -0.9738
+HCD P = 2, two slopes, as fitted (the centre of the rows' AGE at 0.1593):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| B | Eq. 9's B, 1/V | 2 | 1.5e-15 |
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -6.0343902 | 2.1e-16 |
+| n1 | slope 1's exponent | 0.5 | 6.4e-17 |
+| ln_knee | ln of the knee's AGE over the centre's | 20.257675 | 0.00026 |
+| n2 | slope 2's exponent | 0.10000107 | 7.7e-06 |
+
+HCD P = 2, one slope, as fitted (the centre of the rows' AGE at 0.1593):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| B | Eq. 9's B, 1/V | 2 | 1.4e-11 |
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -6.0343902 | 1.7e-12 |
+| n1 | slope 1's exponent | 0.5 | 4.7e-13 |
+
+Correlations above 0.9 between fitted parameters:
+
+- HCD P = 2, two slopes: ln_knee and n2 +0.9996
+- HCD P = 2, one slope: none above 0.9
 
 The largest |ln residual| of the 99 rows is 1.4e-10.
 
 ## HCD, sigma 0.03, seed 1
 
-We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = 0.0001 held) to the 99 rows at each P, first with two slopes, then with one where the data do not reach the second. The residual of a row is ln(fitted / measured), in which multiplicative noise is the same at every size of shift.
+We fitted Eq. 11 of AGE = Rage t (Eq. 9 at each row's bias, a = 0.0001 held) to the 99 rows at each P. Slope 1 is fitted as its shift at the geometric centre of the rows' AGE and slope 2 as its knee and exponent, so that no verdict depends on the unit of AGE. The residual of a row is ln(fitted / measured), in which multiplicative noise is the same at every size of shift.
 
-| P | mechanism | slopes | reduced chi-square | pick |
-|---|---|---|---|---|
-| 1 | field-driven | 1 | 0.0311 |  |
-| 2 | EES | 1 | 0.0006591 | yes |
-| 20 | MVHR | 1 | 2.166 |  |
+| P | mechanism | slopes | decided by | reduced chi-square | pick |
+|---|---|---|---|---|---|
+| 1 | field-driven | 1 | knee | 0.0311 |  |
+| 2 | EES | 1 | identifiability | 0.0006591 | yes |
+| 20 | MVHR | 1 | identifiability | 2.166 |  |
 
-The pick, P = 2 (EES), has the least reduced chi-square, 47.2 times below the next.
+The pick, P = 2 (EES), has the least reduced chi-square, 47.2 times below the next, taken before the nested-model test, which runs on the pick alone (99 bootstrap draws, level 0.01).
 
 | parameter | value | stderr | status |
 |---|---|---|---|
 | a | 0.0001 | - | held |
 | P | 2 | - | held |
-| B | 1.978113101 | 0.021 | fitted |
 | P1 | 0.006054803607 | 7.7e-05 | fitted |
 | n1 | 0.4991736159 | 0.0007 | fitted |
-| P2 | - | - | left out: stderr 2.8 exceeds the value 0.0869; correlation -0.9998 with n2 |
-| n2 | - | - | left out: stderr 0.81 exceeds the value 0.001; correlation -0.9998 with P2 |
-| S | - | - | left out: stderr 3.3e+07 exceeds the value -10 |
+| B | 1.978113101 | 0.021 | fitted |
+| P2 | - | - | left out: ln_knee has no standard error (the Jacobian is singular); starts of equal chi-square ended 2.1 apart in ln_knee |
+| n2 | - | - | left out: n2 has no standard error (the Jacobian is singular) |
+| S | - | - | left out: S has no standard error (the Jacobian is singular); starts of equal chi-square ended 5.7 apart in S |
 
-The second slope is left out: one slope is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller term. The two-slope fit's reduced chi-square was 0.0006689.
+The two-slope fit (S fitted, as the rows reach a decade past the knee) put the knee at 0.05437 V^2 s. Its reduced chi-square is 0.0006804, the one-slope fit's 0.0006591.
 
-Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a correlation above 0.99): P2 (stderr 2.8 exceeds the value 0.0869; correlation -0.9998 with n2), n2 (stderr 0.81 exceeds the value 0.001; correlation -0.9998 with P2), S (stderr 3.3e+07 exceeds the value -10).
+Decided by the identifiability rule: P2: ln_knee has no standard error (the Jacobian is singular); starts of equal chi-square ended 2.1 apart in ln_knee; n2: n2 has no standard error (the Jacobian is singular); S: S has no standard error (the Jacobian is singular); starts of equal chi-square ended 5.7 apart in S. The second slope is left out, and one slope is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller term.
 
-Correlations above 0.9:
+Unidentifiable in the two-slope fit (a fitted stderr above the value, or above 1 for a fitted logarithm, no stderr, starts of equal chi-square apart, or a correlation above 0.99): B (B has no standard error (the Jacobian is singular)), P1 (ln_Q1 has no standard error (the Jacobian is singular); starts of equal chi-square ended 0.1 apart in ln_Q1), n1 (n1 has no standard error (the Jacobian is singular)), P2 (ln_knee has no standard error (the Jacobian is singular); starts of equal chi-square ended 2.1 apart in ln_knee), n2 (n2 has no standard error (the Jacobian is singular)), S (S has no standard error (the Jacobian is singular); starts of equal chi-square ended 5.7 apart in S).
 
-- HCD P = 2, two slopes: B and P1 -0.9482, P2 and S -0.9452, P2 and n2 -0.9998, S and n2 +0.9382
-- HCD P = 2, one slope: B and P1 -0.9736
+HCD P = 2, two slopes, as fitted (the centre of the rows' AGE at 0.1553):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| B | Eq. 9's B, 1/V | 1.9781131 | - |
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -5.8634349 | - |
+| n1 | slope 1's exponent | 0.49917362 | - |
+| ln_knee | ln of the knee's AGE over the centre's | -1.0492035 | - |
+| n2 | slope 2's exponent | 0.49917362 | - |
+| S | Eq. 11's shape factor | -4 | - |
+
+HCD P = 2, one slope, as fitted (the centre of the rows' AGE at 0.1553):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| B | Eq. 9's B, 1/V | 1.9781131 | 0.021 |
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -6.0367217 | 0.0026 |
+| n1 | slope 1's exponent | 0.49917362 | 0.0007 |
+
+Correlations above 0.9 between fitted parameters:
+
+- HCD P = 2, two slopes: none above 0.9
+- HCD P = 2, one slope: none above 0.9
 
 ## NBTI, noise-free
 
-We fitted [(A t_eff^n)^S + N0^S]^(1/S), t_eff the stress time scaled to 25 C by Arrhenius with Ea = 0.1 eV, n = 0.17 held, to the 33 rows, then A t_eff^n alone where the data do not reach N0. The residual is ln(fitted / measured).
+We fitted [(A t_eff^n)^S + N0^S]^(1/S), t_eff the stress time scaled to 25 C by Arrhenius with Ea = 0.1 eV, n = 0.17 held, to the 33 rows. A is fitted as the shift at the geometric centre of the rows' t_eff and N0 as the knee where A t_eff^n meets it. The residual is ln(fitted / measured).
 
 Reduced chi-square of the NBTI, one slope fit: 5.681e-16.
 
@@ -102,23 +152,38 @@ Reduced chi-square of the NBTI, one slope fit: 5.681e-16.
 | T_ref_c | 25 | - | held |
 | n | 0.17 | - | held |
 | A | 0.001499999981 | 6.2e-12 | fitted |
-| N0 | - | - | left out: correlation +0.9995 with S |
-| S | - | - | left out: correlation +0.9995 with N0 |
+| N0 | - | - | left out: the knee at 6.93e+14 lies outside the rows' 1 to 2.66e+05, so the data do not reach the second slope |
+| S | - | - | left out: the knee at 6.93e+14 lies outside the rows' 1 to 2.66e+05, so the data do not reach the second slope |
 
-The second slope is left out: one slope is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller term. The two-slope fit's reduced chi-square was 1.052e-31.
+The two-slope fit (S held at the base profile's value, as the rows stop within a decade of the knee) put the knee at 6.926e+14 s. Its reduced chi-square is 1.652e-29, the one-slope fit's 5.681e-16.
 
-Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a correlation above 0.99): N0 (correlation +0.9995 with S), S (correlation +0.9995 with N0).
+Decided by the knee's place: the knee at 6.93e+14 lies outside the rows' 1 to 2.66e+05, so the data do not reach the second slope. The second slope is left out, and one slope is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller term.
 
-Correlations above 0.9:
+Unidentifiable in the two-slope fit (a fitted stderr above the value, or above 1 for a fitted logarithm, no stderr, starts of equal chi-square apart, or a correlation above 0.99): none.
 
-- NBTI, two slopes: N0 and S +0.9995
+NBTI, two slopes, as fitted (the centre of the rows' t_eff at 544.4):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -5.4313463 | 8.1e-16 |
+| ln_knee | ln of the knee's AGE over the centre's | 27.87176 | 4.4e-08 |
+
+NBTI, one slope, as fitted (the centre of the rows' t_eff at 544.4):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -5.4313463 | 4.1e-09 |
+
+Correlations above 0.9 between fitted parameters:
+
+- NBTI, two slopes: none above 0.9
 - NBTI, one slope: none above 0.9
 
 The largest |ln residual| of the 33 rows is 8.6e-08.
 
 ## NBTI, sigma 0.03, seed 1
 
-We fitted [(A t_eff^n)^S + N0^S]^(1/S), t_eff the stress time scaled to 25 C by Arrhenius with Ea = 0.1 eV, n = 0.17 held, to the 33 rows, then A t_eff^n alone where the data do not reach N0. The residual is ln(fitted / measured).
+We fitted [(A t_eff^n)^S + N0^S]^(1/S), t_eff the stress time scaled to 25 C by Arrhenius with Ea = 0.1 eV, n = 0.17 held, to the 33 rows. A is fitted as the shift at the geometric centre of the rows' t_eff and N0 as the knee where A t_eff^n meets it. The residual is ln(fitted / measured).
 
 Reduced chi-square of the NBTI, one slope fit: 0.0009814.
 
@@ -128,21 +193,36 @@ Reduced chi-square of the NBTI, one slope fit: 0.0009814.
 | T_ref_c | 25 | - | held |
 | n | 0.17 | - | held |
 | A | 0.001499133995 | 8.2e-06 | fitted |
-| N0 | - | - | left out: no standard error (lmfit found no covariance) |
-| S | - | - | left out: no standard error (lmfit found no covariance) |
+| N0 | - | - | left out: the knee at 2.66e+15 lies outside the rows' 1 to 2.66e+05, so the data do not reach the second slope |
+| S | - | - | left out: the knee at 2.66e+15 lies outside the rows' 1 to 2.66e+05, so the data do not reach the second slope |
 
-The second slope is left out: one slope is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller term. The two-slope fit's reduced chi-square was 0.001047.
+The two-slope fit (S held at the base profile's value, as the rows stop within a decade of the knee) put the knee at 2.658e+15 s. Its reduced chi-square is 0.001013, the one-slope fit's 0.0009814.
 
-Unidentifiable in the two-slope fit (stderr above the value, no stderr, or a correlation above 0.99): A (no standard error (lmfit found no covariance)), N0 (no standard error (lmfit found no covariance)), S (no standard error (lmfit found no covariance)).
+Decided by the knee's place: the knee at 2.66e+15 lies outside the rows' 1 to 2.66e+05, so the data do not reach the second slope. The second slope is left out, and one slope is an upper bound on the shift, since Eq. 11 with S < 0 never exceeds its smaller term.
 
-Correlations above 0.9:
+Unidentifiable in the two-slope fit (a fitted stderr above the value, or above 1 for a fitted logarithm, no stderr, starts of equal chi-square apart, or a correlation above 0.99): N0 (ln_knee's stderr 8.7e+05 exceeds 1, so N0's exceeds its value).
+
+NBTI, two slopes, as fitted (the centre of the rows' t_eff at 544.4):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -5.4319238 | 0.0063 |
+| ln_knee | ln of the knee's AGE over the centre's | 29.216672 | 8.7e+05 |
+
+NBTI, one slope, as fitted (the centre of the rows' t_eff at 544.4):
+
+| fitted | meaning | value | stderr |
+|---|---|---|---|
+| ln_Q1 | ln of slope 1's shift at the centre of the rows' AGE | -5.4319238 | 0.0055 |
+
+Correlations above 0.9 between fitted parameters:
 
 - NBTI, two slopes: none above 0.9
 - NBTI, one slope: none above 0.9
 
 ## Residuals
 
-Figure: `fit_knee_short_residuals.png`, from the run make fit of 2026-12-20 at commit e53d279.
+Figure: `fit_knee_short_residuals.png`, from the run make fit of 2026-12-21 at commit 685cba9.
 
 ![ln residuals](fit_knee_short_residuals.png)
 
