@@ -1,3 +1,4 @@
+import multiprocessing
 import threading
 from concurrent.futures import ProcessPoolExecutor
 
@@ -38,7 +39,8 @@ def test_two_threads_writing_one_key(tmp_path):
 
 def test_two_processes_writing_one_key(tmp_path):
     cached, outs = _setup(tmp_path)
-    with ProcessPoolExecutor(2) as pool:
+    # spawned, not forked: a fork of the multi-threaded pytest worker may deadlock (Python 3.13 warns)
+    with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("spawn")) as pool:
         for f in [pool.submit(_write_many, cached, log, out) for log, out in zip(LOGS, outs)]:
             f.result()                                   # a writer that failed fails the test
     _check(cached)

@@ -213,7 +213,7 @@ Each figure names the run that made it. The reports in `reports/` hold the detai
 | `signoff run`, fresh and aged, the library's four cells | SIGNOFF PASS | same run |
 | worst timed path, fresh and EOL (bound 10 %) | +8.21 %, a2bb2oi_1 `B1` chain at 1.5 ns and 0.5 fF, EOL; 0 of 50 beyond | same run (`reports/derate_ci_tt_025C_1v80.md`, which gives the kit's tables beside ours on every chain) |
 | synthetic refit, seven cases (`signoff/fit.toml`) | noise-free: every fitted parameter within 1e-6 relative (largest 1.3e-8, `knee_short` A); noisy, seed 1: every true value within 3 standard errors (largest 2.94, `nbti_both` N0); picks P = 2, 20 and 1 as made; `knee_short` leaves out both second slopes (the knee's place, and for its noisy HCD rows the identifiability rule); the other six keep theirs by the nested-model test, `knee_half_decade` with S held; `hcd_both_units` gives hcd_both's shift at every row to 2.9e-14; SIGNOFF PASS with both faults caught | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_*.md`) |
-| the loop: inv_1 aged by `knee_short`'s one-slope profile | SIGNOFF PASS (`signoff/loop_aged.toml`); the EOL header states both one-slope sections and flags the PMOS t_eff 3.03e8 s beyond the data's 2.66e5 s | `make fit-loop` of 2026-12-20 at commit 244683b |
+| the loop: inv_1 aged by `knee_short`'s one-slope profile | SIGNOFF PASS (`signoff/loop_aged.toml`); the EOL header states both one-slope sections and flags the PMOS t_eff 3.03e8 s beyond the data's 2.66e5 s | `make fit-loop` of 2026-12-21 at commit eb21839 |
 | the chapter's Table 1 | the per-VDS finding holds at 2.2 V and 2.3 V; pooled tau -0.238 (ISUB/ID) and +0.143 (AGE_FD); one-slope Eq. 8 fit, 4 degrees of freedom, reduced chi-square 0.0222; Eq. 10, 3 degrees of freedom, 0.00604 | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_chapter.md`) |
 | driver study, profile ci, 10 fF and 40 fF | the main driver's NMOS loss falls with size and the pre-driver's rises for P = 1, 2 and 20; the knee is at 2 (10 fF) and 4 (40 fF); the second method (device tables) within 2.81 % of the simulated loss at every stage | `bondbreak study drivers --profile profiles/ci.toml --both-loads` of 2026-12-20 at commit 4e852f6 (`reports/study_drivers_ci.md`) |
 | device tables at the unseen points | every table within its bounds; worst 0.674 of the bound (pfet_g5v0d10v5 id and vdsat) | `make luts` of 2026-12-20 at commit c3ab28c (`reports/luts.md`) |
@@ -255,26 +255,30 @@ built by the whole-library run only.
 
 CI's time by step on clean clones with an empty HOME, in seconds:
 
-| step | 2 cores, commit 2942c8a, machine otherwise idle | 2 cores, commit d6c40e4, same machine beside six other jobs | 2 cores, commit 11eb358, an earlier session's machine |
-|---|---|---|---|
-| install | 1 | 0 | 0 |
-| tests (`make test`) | 780 | 704 | 471 |
-| characterisation | 952 | 1041 | 660 |
-| ageing (aged library, zero-shift twin at the candidate points) | 1348 | 1366 | 871 |
-| derates | 27 | 28 | 15 |
-| sign-off (`signoff run`, fresh and aged, with the fault copies) | 221 | 253 | 123 |
-| timed paths | 153 | 268 | 84 |
-| device tables (`make luts`; three devices at 2942c8a, two before) | 357 | 342 | 106 |
-| fitting (`make fit`) | 55 | - | - |
-| driver study (`make study`) | 47 | - | - |
-| **CI in all** | **3942** | **4002** | **2330** |
+| step | 2 cores, commit eb21839 | 2 cores, commit 2942c8a, machine otherwise idle | 2 cores, commit d6c40e4, same machine beside six other jobs | 2 cores, commit 11eb358, an earlier session's machine |
+|---|---|---|---|---|
+| install | 1 | 1 | 0 | 0 |
+| tests (`make test`) | 506 | 780 | 704 | 471 |
+| characterisation | 710 | 952 | 1041 | 660 |
+| ageing (aged library, zero-shift twin at the candidate points) | 743 | 1348 | 1366 | 871 |
+| derates | 14 | 27 | 28 | 15 |
+| sign-off (`signoff run`, fresh and aged, with the fault copies) | 133 | 221 | 253 | 123 |
+| timed paths | 105 | 153 | 268 | 84 |
+| device tables (`make luts`; three devices from 2942c8a on, two before) | 229 | 357 | 342 | 106 |
+| fitting (`make fit`; seven cases from eb21839 on, four before) | 80 | 55 | - | - |
+| driver study (`make study`) | 27 | 47 | - | - |
+| **CI in all** | **2548** | **3942** | **4002** | **2330** |
 
 Each run was `bash .ci/run` on a clean clone with an empty HOME, pinned by `taskset -c 0,1`. The
-first column is the run of 2026-12-21 with nothing else on the machine. The same decks ran about 1.45
-times slower there than in the earlier session's run (characterisation 952 s against 660 s), and the
-run took 3942 s, over the 60 minutes CI may take on 2 cores. `signoff/pending` lists that as
-`miss:ci-time-2-cores`. The built samples of the first two runs are byte-identical (fresh and EOL
-Liberty, derates and ledger).
+first column is the run of 2026-12-21 at commit eb21839, with other jobs on the other six cores for
+parts of its first half hour (`make test`, `make fit` and `make fit-loop` of other clones, and single
+ngspice runs): 2548 s, and `make test` 800 passed with 2 listed misses. The second is the run of the same day at commit 2942c8a with nothing else on
+the machine: 3942 s. The same decks ran 1.34 times faster in the first run than in the second
+(characterisation 710 s against 952 s), and 1.45 times slower in the second than in the earlier
+session's run (952 s against 660 s), so the 60 minutes hold on the first run's machine and not on
+the second's. `signoff/pending` keeps `miss:ci-time-2-cores` until the engine repair brings the
+run under 2700 s there. The built samples of the runs of 2942c8a and d6c40e4 are byte-identical
+(fresh and EOL Liberty, derates and ledger).
 
 ## Cells left out
 
