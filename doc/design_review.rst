@@ -324,8 +324,8 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - The README's CI table
    * - F1 The fit's identifiability depends on units
      - hcd_both written with ``a`` times 1e4 (the same curve) went from a correlation of -0.982 to
-       -0.997 between P2 and n2 and lost its second slope, and a held-out case at P = 1 lost a slope
-       that the two-slope fit had recovered exactly.
+       -0.997 between P2 and n2 and lost its second slope, and a case at P = 1 with parameters the
+       project had never used lost a slope that the two-slope fit had recovered exactly.
      - high
      - Slope 1 is fitted as its shift at the geometric centre of the rows' AGE and slope 2 as its
        knee and exponent, and the identifiability rule judges these fitted parameters

@@ -122,7 +122,8 @@ def test_exponents_are_bounded_above_zero():
 def test_the_knee_may_lie_ten_decades_beyond_the_rows_and_no_further():
     p = slopes._parameters(AXIS, full_start(), slopes.NAMES)["ln_knee"]
     u = AXIS.u(2.0)
-    assert p.min == pytest.approx(u.min() - 10 * math.log(10)) and p.max == pytest.approx(u.max() + 10 * math.log(10))
+    decades = 10 * math.log(10)
+    assert p.min == pytest.approx(u.min() - decades) and p.max == pytest.approx(u.max() + decades)
 
 
 # ROWS THE MODEL CANNOT TAKE

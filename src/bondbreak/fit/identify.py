@@ -15,7 +15,6 @@ LOG_STDERR_LIMIT = 1.0          # a parameter fitted as ln X: the stderr of X wo
 TIED_SPREAD = 1e-6              # starts of equal chi-square this far apart, relative to max(1, |value|)
 ONE_SLOPE = {"HCD": ("B", "P1", "n1"), "NBTI": ("A",)}     # fitted, and NBTI's n where freed
 SECOND_SLOPE = {"HCD": ("P2", "n2", "S"), "NBTI": ("N0", "S")}
-SECOND_FITTED = ("ln_knee", "n2", "S")
 S_FACTORS = (0.5, 2.0)          # the sensitivity refits hold S at these multiples of its value
 NBTI_N2 = 0.0                   # NBTI saturates toward N0: Eq. 11 with n2 = 0
 RULES = ("count", "knee", "identifiability", "nested test")
