@@ -123,6 +123,7 @@ class Solved:
     stderr: dict            # fitted name -> standard error, None where the Jacobian is singular
     correl: dict            # (p, q) -> r between fitted parameters, each pair once; None where singular
     log_fitted: np.ndarray
+    covar: np.ndarray | None = None   # of the fitted parameters, in `free` order
     spread: dict = field(default_factory=dict)  # fitted name -> how far apart starts of equal
                                                  # chi-square ended
 
@@ -131,35 +132,33 @@ class Solved:
         return len(self.free)
 
 
-def covariance(jac: np.ndarray, chisqr: float, rows: int) -> tuple:
-    """(standard errors, correlation matrix) from the Jacobian at the solution, the residual variance
-    chisqr / (rows - parameters); (None, None) where the scaled Jacobian is singular or the rows are
-    no more than the parameters."""
+def inverse_normal(jac: np.ndarray, rows: int) -> np.ndarray | None:
+    """(J^T J)^-1 of the Jacobian at the solution, by the SVD of its scaled columns; None where that is
+    singular or the rows are no more than the parameters."""
     norms = np.linalg.norm(jac, axis=0)
     if rows <= jac.shape[1] or not np.all(np.isfinite(jac)) or np.any(norms == 0):
-        return None, None
+        return None
     _, sv, vt = np.linalg.svd(jac / norms, full_matrices=False)
     if sv[-1] < SINGULAR * sv[0]:
-        return None, None
-    inverse = (vt.T / sv ** 2) @ vt / np.outer(norms, norms)
-    scale = np.sqrt(np.diag(inverse))
-    correl = inverse / np.outer(scale, scale)
-    variance = chisqr / (rows - jac.shape[1])
-    return scale * math.sqrt(variance), correl
+        return None
+    return (vt.T / sv ** 2) @ vt / np.outer(norms, norms)
 
 
 def solved(axis: Axis, values: dict, free: tuple, two: bool) -> Solved:
+    """The solution's chi-square and covariance, the residual variance chisqr / (rows - parameters)
+    times (J^T J)^-1; correlations come from (J^T J)^-1 alone, which noise-free data leave defined."""
     log_fitted, d = log_shift(values, axis, two)
     residual = log_fitted - axis.log_y
     chisqr = float(residual @ residual)
-    jac = np.column_stack([d[name] for name in free])
-    se, correl = covariance(jac, chisqr, axis.rows)
-    stderr = {name: (None if se is None else float(se[i])) for i, name in enumerate(free)}
+    inverse = inverse_normal(np.column_stack([d[name] for name in free]), axis.rows)
+    covar = None if inverse is None else inverse * (chisqr / (axis.rows - len(free)))
+    stderr = {name: (None if covar is None else math.sqrt(covar[i, i])) for i, name in enumerate(free)}
     pairs = {}
     for i, p in enumerate(free):
         for j in range(i + 1, len(free)):
-            pairs[(p, free[j])] = None if correl is None else float(correl[i, j])
-    return Solved(two, dict(values), tuple(free), chisqr, stderr, pairs, log_fitted)
+            r = None if inverse is None else inverse[i, j] / math.sqrt(inverse[i, i] * inverse[j, j])
+            pairs[(p, free[j])] = None if r is None else float(r)
+    return Solved(two, dict(values), tuple(free), chisqr, stderr, pairs, log_fitted, covar)
 
 
 # ONE SLOPE
@@ -312,30 +311,16 @@ def profile_values(mechanism: str, axis: Axis, s: Solved) -> tuple:
             values["n2"] = n2
         values["S"] = v["S"]
     stderr = {}
-    covar = _covariance_matrix(s)
     for fitted in s.free:
         own = names[fitted]
         if fitted not in gradients:
             stderr[own] = s.stderr[fitted]
-            continue
-        if covar is None:
+        elif s.covar is None:
             stderr[own] = None
-            continue
-        g = np.array([gradients[fitted].get(p, 0.0) for p in s.free])
-        stderr[own] = values[own] * math.sqrt(max(float(g @ covar @ g), 0.0))
+        else:
+            g = np.array([gradients[fitted].get(p, 0.0) for p in s.free])
+            stderr[own] = values[own] * math.sqrt(max(float(g @ s.covar @ g), 0.0))
     return values, stderr
-
-
-def _covariance_matrix(s: Solved):
-    if any(s.stderr[p] is None for p in s.free):
-        return None
-    n = len(s.free)
-    c = np.eye(n)
-    for i in range(n):
-        for j in range(i + 1, n):
-            c[i, j] = c[j, i] = s.correl[(s.free[i], s.free[j])]
-    se = np.array([s.stderr[p] for p in s.free])
-    return c * np.outer(se, se)
 
 
 def knee_age(axis: Axis, s: Solved) -> float:

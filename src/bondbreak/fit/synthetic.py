@@ -332,8 +332,8 @@ def figures(result: Result) -> list[tuple[str, float]]:
                 out.append((f"{part.prefix}{c.name}_z", c.z))
         out.append((f"{part.prefix}slopes", part.noisy.settled.final.slopes))
         out.append((f"{part.prefix}slopes_noise_free", part.clean.settled.final.slopes))
-        for run, tag in ((part.noisy, ""), (part.clean, "_noise_free")):
-            test = run.settled.nested
+        for refit, tag in ((part.noisy, ""), (part.clean, "_noise_free")):
+            test = refit.settled.nested
             if test is not None:
                 out.append((f"{part.prefix}nested_exceed{tag}", test.exceed))
         if isinstance(part.noisy.outcome, identify.HcdOutcome):
