@@ -229,3 +229,21 @@ charlib: $(VENV)/installed $(CHARLIB_VENV)/installed
 	  --times $(CHARLIB_BUILD) --decks $(CHARLIB_BUILD)/charlib/runs \
 	  --report reports/charlib_$(CHARLIB_CORNER).md $(if $(CHARLIB_EXPLAINED),--explained $(CHARLIB_EXPLAINED)) \
 	  --run "make charlib of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)"
+
+# ENGINE BENCHMARK
+# `bondbreak char` of BENCH_BEFORE (a commit, checked out in a worktree) and of this tree, each job on
+# core BENCH_CORE with --jobs 1 from an empty cache, one after the other. It gates nothing.
+BENCH_BEFORE ?= 7d0f364
+BENCH_CORE ?= 0
+BENCH_BUILD := build/bench
+BENCH_RUN = make bench of $$(date -u +%Y-%m-%d) at commit $$(git describe --always --dirty)
+.PHONY: bench
+bench: $(VENV)/installed
+	rm -rf $(BENCH_BUILD)/before-tree && git worktree prune
+	git worktree add --detach $(BENCH_BUILD)/before-tree $(BENCH_BEFORE)
+	$(VENV)/bin/python -m bondbreak.bench run --tree $(BENCH_BUILD)/before-tree --label $(BENCH_BEFORE) \
+	  --core $(BENCH_CORE) --build $(BENCH_BUILD) --out $(BENCH_BUILD)/before.json
+	$(VENV)/bin/python -m bondbreak.bench run --tree . --label $$(git describe --always --dirty) \
+	  --core $(BENCH_CORE) --build $(BENCH_BUILD) --out $(BENCH_BUILD)/after.json
+	$(VENV)/bin/python -m bondbreak.bench report $(BENCH_BUILD)/before.json $(BENCH_BUILD)/after.json \
+	  --run "$(BENCH_RUN)" > reports/bench.md

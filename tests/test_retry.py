@@ -21,7 +21,7 @@ class FakeNgspice:
     def __call__(self, deck_text: str, attempt: int) -> str:
         self.tries.append(attempt)
         pts = [Point(float(s), float(c)) for s, c in
-               re.findall(r"alterparam slew=(\S+)n\nalterparam cload=(\S+)p", deck_text)]
+               re.findall(r"^\* point \d+: slew (\S+) ns, load (\S+) pF$", deck_text, re.M)]
         fixed = [float(x) for x in re.findall(r"let bb_stop = (\S+)\n", deck_text)
                  if re.fullmatch(r"[0-9.e+-]+", x)]
         self.stops.append(fixed)

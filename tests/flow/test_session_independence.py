@@ -87,3 +87,32 @@ def test_reference_spans_are_read_from_the_log_and_a_partial_set_fails():
         delay.parse_spans("BBREF 0 3.1e-11\nBBREF 2 7.7e-10\n")
     with pytest.raises(delay.MissedPoint, match="reference point"):
         delay.parse("BBREF 1 miss\nBBPOINT 0 1e-11 2e-11 1e-9\n", 1)
+
+
+def _inv1_rise():
+    kit = open_kit()
+    corner = parse_corner("tt_025C_1v80")
+    cell = catalogue.load()[INV1]
+    ch = Characteriser(kit, read_header(kit.liberty(corner.name), [INV1]), corner, BUILD, 1)
+    arc = cell_arcs(cell)[0]
+    return kit, ch.stimulus(cell, arc, next(s for s in arc.sessions if s.input_edge == "rise"))
+
+
+def test_a_point_set_by_alter_equals_the_point_written_into_a_fresh_deck():
+    # the second point of a session differs from the first in slew and load and reaches its values
+    # by `alter`; the fresh deck writes them in its .param line and has no alter line at all
+    kit, st = _inv1_rise()
+    first, second = delay.Point(0.01, 0.0005), delay.Point(0.3, 0.05)
+    stop_step = (2e-9, 2e-12)
+    altered = delay.deck(st, [first, second], fixed={0: stop_step, 1: stop_step})
+    fresh = "\n".join(ln for ln in delay.deck(st, [second], fixed={0: stop_step}).splitlines()
+                      if not ln.startswith("alter "))
+    assert "alter CL = 5e-14" in altered and "cload=0.05p" in fresh and "alter" not in fresh
+    spinit = kit.spinit.read_text()
+    by_alter = run_deck(altered, "session_independence/altered", BUILD, spinit).log
+    written = run_deck(fresh, "session_independence/fresh_deck", BUILD, spinit).log
+    got = [ln for ln in by_alter.splitlines() if ln.startswith("BBPOINT 1 ")]
+    want = [ln for ln in written.splitlines() if ln.startswith("BBPOINT 0 ")]
+    print(f"inv_1 A rise at {second}: by alter {got}, written {want}")
+    assert len(want) == 1 and "miss" not in want[0]
+    assert got == [want[0].replace("BBPOINT 0 ", "BBPOINT 1 ")]    # to the last printed digit

@@ -89,6 +89,18 @@ def reference_weights(refs: list[Point], p: Point) -> list[float]:
     return [(1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v]
 
 
+def set_point(st: Stimulus, p: Point) -> list[str]:
+    """Nutmeg lines that give CL the point's load and VIN the point's ramp. Neither changes the
+    circuit's structure, so `alter` serves without a `reset`, which would read the deck anew."""
+    # the values as the deck's text writes them (9 digits), so that a point has the same load and
+    # ramp in every session, whether its values came from the .param line or from alter
+    v_start, v_end = (0.0, st.vdd) if st.input_edge == "rise" else (st.vdd, 0.0)
+    td_s = TD_PS * 1e-12
+    ramp_s = float(f"{p.slew_ns:.9g}") * 1e-9 / float(f"{ramp_share_of(st):.9g}")
+    return [f"alter CL = {float(f'{p.load_pf:.9g}') * 1e-12!r}",
+            f"alter @VIN[pwl] = [ 0 {v_start!r} {td_s!r} {v_start!r} {td_s + ramp_s!r} {v_end!r} ]"]
+
+
 def _reference_block(st: Stimulus, refs: list[Point]) -> list[str]:
     """Nutmeg lines that set bb_r0..bb_r3 (shell variables, which outlive `destroy all`) to the span
     at each reference, each from FIRST_SPAN_S doubled until the output passes; a reference that never
@@ -99,9 +111,7 @@ def _reference_block(st: Stimulus, refs: list[Point]) -> list[str]:
         lines += [f"* reference {k}: slew {p.slew_ns:.6g} ns, load {p.load_pf:.6g} pF",
                   f"set bb_r{k} = 0", f"set bb_try = {FIRST_SPAN_S:.6g}"]
         for _ in range(REF_TRIES):
-            lines += [f"if $bb_r{k} = 0",
-                      f"  alterparam slew={p.slew_ns:.9g}n", f"  alterparam cload={p.load_pf:.9g}p",
-                      "  reset",
+            lines += [f"if $bb_r{k} = 0", *("  " + a for a in set_point(st, p)),
                       f"  let bb_stop = {TD_PS}e-12 + {ramp_s:.6g} + {SPAN_MARGIN} * $bb_try",
                       f"  let bb_step = max({MIN_STEP_S:.3g}, $bb_try / {STEP_SHARE})",
                       "  tran $&bb_step $&bb_stop 0 $&bb_step",
@@ -142,7 +152,7 @@ def control_block(st: Stimulus, points: list[Point], fixed: dict | None = None,
     for k, p in enumerate(points):
         ramp_s = p.slew_ns * 1e-9 / ramp_share
         lines += [f"* point {k}: slew {p.slew_ns:.6g} ns, load {p.load_pf:.6g} pF",
-                  f"alterparam slew={p.slew_ns:.9g}n", f"alterparam cload={p.load_pf:.9g}p", "reset"]
+                  *set_point(st, p)]
         if fixed and k in fixed:
             stop, step = fixed[k]
             lines += [f"let bb_stop = {stop:.6g}", f"let bb_step = {step:.6g}",

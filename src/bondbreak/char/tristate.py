@@ -206,7 +206,7 @@ def disable_block(st: Stimulus, points: list, fixed: dict | None = None,
     for k, p in enumerate(points):
         stop, step = fixed[k] if fixed and k in fixed else disable_first_stop_s(st, p, r_pull_ohm)
         lines += [f"* point {k}: slew {p.slew_ns:.6g} ns, load {p.load_pf:.6g} pF",
-                  f"alterparam slew={p.slew_ns:.9g}n", f"alterparam cload={p.load_pf:.9g}p", "reset",
+                  *delay.set_point(st, p),
                   f"let bb_stop = {stop:.6g}", f"let bb_step = {step:.6g}",
                   "tran $&bb_step $&bb_stop 0 $&bb_step",
                   f"meas tran bb_z0 find v({st.output}) at={_before_edge_s():.6g}",

@@ -10,6 +10,8 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
+from .models import ModelError, with_reduced_models
+
 NGSPICE = "ngspice"
 # ngspice built with OpenMP runs `num_threads` threads (2 unless set) whatever OMP_NUM_THREADS says;
 # two spinning threads per run on a machine with fewer cores than runs stall every run.
@@ -103,12 +105,17 @@ def run_deck(deck: str, job: str, build: Path, spiceinit: str, outputs: tuple = 
     """Run `deck` in build/runs/<job>/, or return the cached log of an identical earlier run.
 
     `outputs` names files the deck writes in its run folder; each must exist after the run, and is
-    kept in the cache beside the log."""
+    kept in the cache beside the log. Each `.lib FILE SECTION` line reads the section less the
+    subcircuits no instance of the deck reaches (spice/models.py), written once in build/models/."""
     build = Path(build)
     spiceinit = spiceinit_with_one_thread(spiceinit)
     run_dir = build / "runs" / job
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / "deck.sp"
+    try:
+        deck = with_reduced_models(deck, run_dir, build / "models")
+    except ModelError as err:
+        raise NgspiceError(f"{deck_path}: {err}") from err
     deck_path.write_text(deck)
     (run_dir / ".spiceinit").write_text(spiceinit)
     key = cache_key(deck, spiceinit, run_dir)

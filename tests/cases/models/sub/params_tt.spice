@@ -1,0 +1,3 @@
+* parameters of tt
+.param vth_shift=0.01
++ tox_shift=0.02
