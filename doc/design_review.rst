@@ -10,7 +10,7 @@ not built yet by its row in ``signoff/pending``.
 The ids A1 to F6 are those of the design review of the architecture, sections A to F. E6 to E11
 number, in their order, the minor findings at the end of its section E, and F7 to F12 are the minor
 findings of its section F by their own numbers. S1 to S3 are the three cases of the second review of
-the plan, found by reading, and W1 to W29 are what we found while building.
+the plan, found by reading, and W1 to W30 are what we found while building.
 Longer evidence for a row, its figures and the runs that made them, is in the note under
 ``docs/findings/`` that the row names.
 
@@ -357,9 +357,15 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
    * - F5 CI has no room for the next release
      - CI took 3942 s on 2 cores before any of the next release's cells.
      - medium
-     - Not fixed here: one ngspice process a worker and ``alter`` are the next step of the plan.
-       ``miss:ci-time-2-cores`` stands.
-     - ``.ci/run`` on 2 cores, the README's CI table, and ``miss:ci-time-2-cores``.
+     - Each session reads the model section less the subcircuits its deck never reaches
+       (``spice/models.py``), a table point takes its load and ramp by ``alter`` with no ``reset``,
+       and a cell's arcs run their rounds in one pool with the pin capacitances (``jobs.run_flow``).
+       One ngspice process a worker was not built (W30). ``make bench`` put inv_1 and a2bb2oi_1 at
+       706 CPU-s before and 272 after on one core, and every committed sample came out byte-identical.
+     - ``tests/flow/test_reduced_models.py``,
+       ``tests/flow/test_session_independence.py::test_a_point_set_by_alter_equals_the_point_written_into_a_fresh_deck``,
+       ``tests/test_table_rounds.py``, ``tests/test_run_flow.py``, ``tests/test_models.py``, and
+       ``reports/bench.md`` (``make bench`` of 2026-12-21).
    * - F6 The F1 repair alone does not keep a barely reached second slope
      - Rows at AGE 1 to 1e4 with the knee at 3000 gave a correlation of -0.999 and a stderr 6.3
        times n2 while one slope missed the last row 1.9 times.
@@ -644,3 +650,12 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - ``vth_v`` is a required column of NBTI rows (``fit/models.py::check_nbti_rows``).
      - ``tests/test_fit_models.py::test_an_nbti_row_just_above_vth_passes_and_just_below_fails_naming_it``,
        ``tests/test_fit_models.py::test_nbti_rows_without_vth_fail``
+   * - W30 A reused ngspice process loads the models again
+     - inv_1's first delay session three times by ``source`` in one ngspice 45 process took 37.5 s
+       on the kit's whole section against 22.3 s as three processes, since each ``source`` parses the
+       section anew and ngspice adds the folder of every file it reads to ``sourcepath``. With
+       ``sourcepath`` set back the three took 22.0 s, and on the reduced section 11.5 s against 11.9 s.
+     - low
+     - One process a worker saves about 0.1 s a session, so it was not built. The model parse is
+       cut instead by reading only the subcircuits a deck reaches (``spice/models.py``).
+     - ``reports/bench.md``, the table of sessions in one process (``make bench`` of 2026-12-21)

@@ -43,3 +43,13 @@ def test_pin_capacitance_takes_the_largest_side_state_per_edge_in_any_order():
         pincap.largest({})
     with pytest.raises(ValueError, match="no fall"):
         pincap.largest({a: {"rise": 2.0e-3}})
+
+
+def test_a_cell_keeps_its_first_failure_by_round_then_kind_then_arc_whatever_ended_first():
+    from bondbreak.char.cell import first_failure
+    failures = [((1, 0, 0, 1), "round 1, arc 0"), ((0, 0, 2, 0), "round 0, arc 2"),
+                ((0, 1, 0, 0), "round 0 probe"), ((0, 0, 1, 3), "round 0, arc 1")]
+    assert first_failure(failures) == "round 0, arc 1"
+    assert first_failure(list(reversed(failures))) == "round 0, arc 1"
+    assert first_failure([((3, 1, 0, 0), "probe"), ((3, 0, 4, 0), "session")]) == "session"
+    assert first_failure([((3, 0, 4, 0), "session"), ((3, 1, 0, 0), "probe")]) == "session"

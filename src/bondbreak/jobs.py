@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 import os
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, as_completed, wait
 
 from tqdm import tqdm
 
@@ -28,3 +28,27 @@ def run_all(tasks, jobs: int | None = None, desc: str = "ngspice", return_errors
                 results[futures[fut]] = err if err is not None else fut.result()
                 bar.update(1)
     return results
+
+
+def run_flow(first: dict, then, jobs: int | None = None, desc: str = "ngspice") -> None:
+    """Run callables `first` (name -> fn) in one pool and, as each ends, `then(name, result)` (the
+    exception for a failed one), in this thread; `then` returns more callables to run in the same
+    pool. A worker takes the next job as soon as it is free, across rounds and cells."""
+    jobs = jobs or default_jobs()
+    with ThreadPoolExecutor(max_workers=jobs) as pool, \
+            tqdm(total=len(first), desc=desc, unit="job", disable=None) as bar:
+        running = {pool.submit(fn): name for name, fn in first.items()}
+        while running:
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for fut in sorted(done, key=lambda f: _order(running[f])):
+                name = running.pop(fut)
+                err = fut.exception()
+                more = then(name, err if err is not None else fut.result()) or {}
+                bar.total += len(more)
+                bar.update(1)
+                for n, fn in more.items():
+                    running[pool.submit(fn)] = n
+
+
+def _order(name) -> str:
+    return repr(name)

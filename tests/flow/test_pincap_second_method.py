@@ -10,6 +10,7 @@ from bondbreak.kit import catalogue
 from bondbreak.kit.header import read_header
 from bondbreak.kit.netlist import subckt_ports
 from bondbreak.kit.paths import open_kit
+from bondbreak.spice.models import with_reduced_models
 from bondbreak.spice.run import run_deck
 
 CASES = Path(__file__).parent.parent / "cases"
@@ -65,7 +66,9 @@ def test_stacked_cell_pin_charge_over_swing_matches_small_signal_mean(cell, pin,
         st = ch.stimulus(entry, arc, Session("rise", sess.output_edge, sess.side))
         side = "".join(f"_{p}{v}" for p, v in sess.side)
         ran = BUILD / "runs" / CORNER / f"{cell}_cap_{pin}{side}" / "try0" / "deck.sp"
-        assert ran.read_text() == pincap.deck(st, slews[0], loads[0])   # the same stimulus, side inputs
+        # the same stimulus and side inputs, on the models run_deck gives every deck
+        assert ran.read_text() == with_reduced_models(pincap.deck(st, slews[0], loads[0]), ran.parent,
+                                                      BUILD / "models")
         # the same deck run again: the cache gives the characteriser's own log
         mine = pincap.parse(run_deck(pincap.deck(st, slews[0], loads[0]), f"cap2/{cell}/{pin}{side}", BUILD,
                                      ch.spiceinit).log, corner.vdd)

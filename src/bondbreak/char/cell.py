@@ -5,7 +5,7 @@ import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..jobs import run_all
+from ..jobs import run_all, run_flow
 from ..kit.lef import cell_area_um2
 from ..kit.netlist import subckt_ports
 from ..spice.run import run_deck
@@ -113,14 +113,14 @@ class Characteriser:
         """work: (cell, arc_i, session) -> (stimulus, points, timing_type, reference points). Returns
         the same keys -> {Point: (delay_ns, second)}: `second` is the transition, or a disable arc's
         moved time (char/tristate.py)."""
-        tasks = {}
-        for key, (st, points, kind, refs) in work.items():
-            cell, ai, sess = key
-            job = _safe(f"{cell}/{ai}_{sess.input_edge}_{''.join(f'{p}{v}' for p, v in sess.side)}"
-                        f"/{points[0].slew_ns:.4g}_{len(points)}")
-            tasks[key] = (lambda st=st, pts=points, job=job, kind=kind, refs=refs, cell=cell:
-                          self._measure_one(kind, job, st, pts, refs, cell))
+        tasks = {key: self._session_task(key, *w) for key, w in work.items()}
         return run_all(tasks, self.jobs, desc=f"delay {self.corner.name}", return_errors=True)
+
+    def _session_task(self, key, st, points, kind, refs):
+        cell, ai, sess = key
+        job = _safe(f"{cell}/{ai}_{sess.input_edge}_{''.join(f'{p}{v}' for p, v in sess.side)}"
+                    f"/{points[0].slew_ns:.4g}_{len(points)}")
+        return lambda: self._measure_one(kind, job, st, points, refs, cell)
 
     def _measure_one(self, kind, job, st, points, refs, cell):
         """One session; a combinational one takes the given reference spans, or records the ones it
@@ -166,16 +166,26 @@ class Characteriser:
                         cap_work[(c.name, out.name)] = self._zcap_task(c, out, plans[c.name])
             except Exception as err:
                 results[c.name].error = results[c.name].error or f"off-state capacitance: {err}"
-        caps = run_all(cap_work, self.jobs, desc=f"pin capacitance {self.corner.name}",
-                       return_errors=True)
-        for (cname, pin), value in caps.items():
+        rounds = _TableRounds(self, cells, plans, results)
+        first = {("cap", *k): fn for k, fn in cap_work.items()}
+        first.update(rounds.first())
+        caps = {}
+
+        def then(name, value):
+            if name[0] == "cap":
+                caps[name[1:]] = value
+                return {}
+            return rounds.done(name[1:], value)
+        run_flow(first, then, self.jobs, desc=f"cells {self.corner.name}")
+        for cname, pin in cap_work:
+            value = caps[(cname, pin)]
             if isinstance(value, Exception):
                 results[cname].error = results[cname].error or f"capacitance {pin}: {value}"
             elif pin in cellmap_inputs(cells, cname):
                 results[cname].capacitance[pin] = value
             else:
                 results[cname].output_capacitance[pin] = value
-        self._tables(cells, plans, results)
+        rounds.finish()
         for c in cells:
             r = results[c.name]
             if r.error is None:
@@ -267,84 +277,6 @@ class Characteriser:
         if not self.kit_grid:
             pts += [delay.Point(s, l) for s in grid.centres(slews) for l in grid.centres(loads)]
         return sorted(set(pts), key=lambda p: (p.slew_ns, p.load_pf))
-
-    def _tables(self, cells, plans, results):
-        cellmap = {c.name: c for c in cells}
-        values = {}   # (cell, arc_i, session) -> {Point: (d, t)}
-        work = {}
-        for cname, plan in plans.items():
-            if results[cname].error:
-                continue
-            for ai, arc in enumerate(plan["arcs"]):
-                slews, loads = plan["grids"][ai]
-                for sess in arc.sessions:
-                    st = self.stimulus(cellmap[cname], arc, sess)
-                    work[(cname, ai, sess)] = (st, self._points(slews, loads), arc.timing_type,
-                                               delay.reference_points(slews, loads))
-        for round_ in range(MAX_REFINE + 1):
-            got = run_all_guarded(self, work)
-            for key, v in got.items():
-                if isinstance(v, Exception):
-                    results[key[0]].error = results[key[0]].error or f"{key[2]}: {v}"
-                else:
-                    values.setdefault(key, {}).update(v)
-            work = {}
-            for cname, plan in plans.items():
-                if results[cname].error or (cname, 0, plan["arcs"][0].sessions[0]) not in values:
-                    continue
-                for ai, arc in enumerate(plan["arcs"]):
-                    res = self._assemble(arc, plan["grids"][ai],
-                                         {s: values[(cname, ai, s)] for s in arc.sessions},
-                                         probe=not self.kit_grid)
-                    if len(results[cname].arcs) <= ai:
-                        results[cname].arcs.append(res)
-                    else:
-                        res.refinements = results[cname].arcs[ai].refinements
-                        results[cname].arcs[ai] = res
-                    split = self._intervals_to_split(res)
-                    if not split:
-                        continue
-                    if round_ == MAX_REFINE:
-                        every = dict(res.probe_worst)
-                        every.update({f"{name} when {when}": w
-                                      for when, ws in res.conditional_probe_worst.items()
-                                      for name, w in ws.items()})
-                        worst = max(every.items(), key=lambda kv: kv[1][5])
-                        results[cname].error = (
-                            f"between-point probe still beyond {grid.PROBE_SHARE:g} of the bound after "
-                            f"{MAX_REFINE} refinements: "
-                            f"{arc.name} {worst[0]} {worst[1][1]*1e3:.2f} ps in the "
-                            f"table against {worst[1][2]*1e3:.2f} ps simulated at slew "
-                            f"{worst[1][3]:.4g} ns, load {worst[1][4]:.4g} pF")
-                        continue
-                    res.refinements += 1
-                    slews, loads = plan["grids"][ai]
-                    added = plan.setdefault("added_slews", {}).setdefault(ai, set())
-                    # the bend lies along the load there (inv_8 under a slow input at ss_100C_1v60
-                    # and ff_n40C_1v95)
-                    cols = self._load_intervals_to_split(res, slews, added)
-                    mids = {(slews[i] * slews[i + 1]) ** 0.5 for i in split}
-                    added |= mids
-                    new_slews = sorted(set(slews) | mids)
-                    new_loads = sorted(set(loads) | {(loads[i] * loads[i + 1]) ** 0.5 for i in cols})
-                    plan["grids"][ai] = (new_slews, new_loads)
-                    pts = set(self._points(new_slews, new_loads)) - set(values[(cname, ai, arc.sessions[0])])
-                    pts = sorted(pts, key=lambda p: (p.slew_ns, p.load_pf))
-                    for sess in arc.sessions:
-                        work[(cname, ai, sess)] = (self.stimulus(cellmap[cname], arc, sess), pts,
-                                                   arc.timing_type,
-                                                   delay.reference_points(new_slews, new_loads))
-            if not work:
-                break
-        for cname, plan in plans.items():
-            r = results[cname]
-            if r.error:
-                r.arcs = []
-                continue
-            r.max_transition = max(plan["grids"][ai][0][-1] for ai in range(len(plan["arcs"])))
-            for ai, arc in enumerate(plan["arcs"]):
-                r.max_capacitance[arc.pin] = max(r.max_capacitance.get(arc.pin, 0),
-                                                 plan["grids"][ai][1][-1])
 
     def point_values(self, cells: list, wanted: dict) -> dict:
         """Some tables' values at some points, with no grid and no probe: `wanted` maps (cell, key,
@@ -471,6 +403,116 @@ class Characteriser:
         that an earlier round added (`added`): splitting the slew there did not help."""
         return sorted({c for misses in res.misses.values() for r, c, _t, _d in misses
                        if slews[r] in added or slews[r + 1] in added})
+
+
+class _TableRounds:
+    """The rounds of each arc's tables: the grid's sessions, then the points of each split the
+    between-point probe asks for. An arc's next round starts as soon as its own sessions end, so
+    what an arc gets depends on its own values alone. A cell keeps the first of its failures by
+    round, then session before probe, then arc and session."""
+
+    def __init__(self, ch: Characteriser, cells, plans, results):
+        self.ch, self.plans, self.results = ch, plans, results
+        self.cellmap = {c.name: c for c in cells}
+        self.values = {}        # (cell, arc_i, session) -> {Point: (d, t)}
+        self.waiting = {}       # (cell, arc_i) -> sessions of its round still running
+        self.round = {}         # (cell, arc_i) -> its round
+        self.failures = {}      # cell -> [((round, 0 session | 1 probe, arc_i, session_i), text)]
+        self.arcs = {}          # cell -> {arc_i: ArcResult}
+
+    def first(self) -> dict:
+        work = {}
+        for cname, plan in self.plans.items():
+            if self.results[cname].error:
+                continue
+            for ai in range(len(plan["arcs"])):
+                slews, loads = plan["grids"][ai]
+                work.update(self._round_work(cname, ai, 0, self.ch._points(slews, loads)))
+        return work
+
+    def _round_work(self, cname, ai, round_, points) -> dict:
+        arc = self.plans[cname]["arcs"][ai]
+        refs = delay.reference_points(*self.plans[cname]["grids"][ai])
+        self.round[(cname, ai)] = round_
+        self.waiting[(cname, ai)] = set(arc.sessions)
+        return {("table", cname, ai, sess): self.ch._session_task(
+                    (cname, ai, sess), self.ch.stimulus(self.cellmap[cname], arc, sess), points,
+                    arc.timing_type, refs)
+                for sess in arc.sessions}
+
+    def done(self, key, value) -> dict:
+        cname, ai, sess = key
+        round_ = self.round[(cname, ai)]
+        arc = self.plans[cname]["arcs"][ai]
+        if isinstance(value, Exception):
+            self.failures.setdefault(cname, []).append(
+                ((round_, 0, ai, arc.sessions.index(sess)), f"{sess}: {value}"))
+        else:
+            self.values.setdefault(key, {}).update(value)
+        self.waiting[(cname, ai)].discard(sess)
+        if self.waiting[(cname, ai)]:
+            return {}
+        if any(k[0] <= round_ for k, _ in self.failures.get(cname, [])):
+            return {}
+        return self._next_round(cname, ai, round_)
+
+    def _next_round(self, cname, ai, round_) -> dict:
+        ch, plan = self.ch, self.plans[cname]
+        arc = plan["arcs"][ai]
+        res = ch._assemble(arc, plan["grids"][ai], {s: self.values[(cname, ai, s)] for s in arc.sessions},
+                           probe=not ch.kit_grid)
+        earlier = self.arcs.setdefault(cname, {}).get(ai)
+        if earlier is not None:
+            res.refinements = earlier.refinements
+        self.arcs[cname][ai] = res
+        split = ch._intervals_to_split(res)
+        if not split:
+            return {}
+        if round_ == MAX_REFINE:
+            every = dict(res.probe_worst)
+            every.update({f"{name} when {when}": w for when, ws in res.conditional_probe_worst.items()
+                          for name, w in ws.items()})
+            worst = max(every.items(), key=lambda kv: kv[1][5])
+            self.failures.setdefault(cname, []).append(((round_, 1, ai, 0), (
+                f"between-point probe still beyond {grid.PROBE_SHARE:g} of the bound after "
+                f"{MAX_REFINE} refinements: "
+                f"{arc.name} {worst[0]} {worst[1][1]*1e3:.2f} ps in the "
+                f"table against {worst[1][2]*1e3:.2f} ps simulated at slew "
+                f"{worst[1][3]:.4g} ns, load {worst[1][4]:.4g} pF")))
+            return {}
+        res.refinements += 1
+        slews, loads = plan["grids"][ai]
+        added = plan.setdefault("added_slews", {}).setdefault(ai, set())
+        # the bend lies along the load there (inv_8 under a slow input at ss_100C_1v60
+        # and ff_n40C_1v95)
+        cols = ch._load_intervals_to_split(res, slews, added)
+        mids = {(slews[i] * slews[i + 1]) ** 0.5 for i in split}
+        added |= mids
+        new_slews = sorted(set(slews) | mids)
+        new_loads = sorted(set(loads) | {(loads[i] * loads[i + 1]) ** 0.5 for i in cols})
+        plan["grids"][ai] = (new_slews, new_loads)
+        pts = set(ch._points(new_slews, new_loads)) - set(self.values[(cname, ai, arc.sessions[0])])
+        return self._round_work(cname, ai, round_ + 1, sorted(pts, key=lambda p: (p.slew_ns, p.load_pf)))
+
+    def finish(self):
+        for cname, plan in self.plans.items():
+            r = self.results[cname]
+            if not r.error and self.failures.get(cname):
+                r.error = first_failure(self.failures[cname])
+            if r.error:
+                r.arcs = []
+                continue
+            r.arcs = [self.arcs[cname][ai] for ai in range(len(plan["arcs"]))]
+            r.max_transition = max(plan["grids"][ai][0][-1] for ai in range(len(plan["arcs"])))
+            for ai, arc in enumerate(plan["arcs"]):
+                r.max_capacitance[arc.pin] = max(r.max_capacitance.get(arc.pin, 0),
+                                                 plan["grids"][ai][1][-1])
+
+
+def first_failure(failures: list) -> str:
+    """The text of the failure of least (round, session before probe, arc, session), whatever order
+    the sessions ended in."""
+    return min(failures, key=lambda f: f[0])[1]
 
 
 def _state_of_key(arc, key):

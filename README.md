@@ -47,6 +47,14 @@ kit`). While working on one cell, `make char CELLS=sky130_fd_sc_hd__inv_1` takes
 - Three-state outputs get `three_state_enable` and `three_state_disable` arcs and a capacitance with
   the driver off.
 
+Each ngspice session reads the kit's model section without the subcircuits that no instance of its
+deck reaches. `spice/models.py` writes that section once into `build/models/`, with the same
+statements in the same order, so the models a deck uses are built as before. A session then starts
+in about 0.2 s instead of about 5 s. A table point reaches its load and input ramp by `alter`, with
+the values the deck's `.param` line would give them, so no `reset` reads the deck anew between
+points. A cell's arcs run their refinement rounds independently, and each worker takes the next
+session as soon as it is free, across arcs, cells and the pin capacitances.
+
 ### Ageing
 
 `make age` ages the library by `profiles/ci.toml`. `make age PROFILE=leo-10y` takes another profile;
