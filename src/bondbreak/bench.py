@@ -194,7 +194,8 @@ def report(before: dict, after: dict, run: str) -> str:
         rows.append(f"| {b['job']} | after / before | {a['wall_s'] / b['wall_s']:.3f} | "
                     f"{a['cpu_s'] / b['cpu_s']:.3f} | | | | |")
     kit = next((j for j in after["jobs"] if j["job"] == "kit_grid"), None)
-    lines = ["# Engine benchmark", "", f"Run: {run}. Each job: `bondbreak char` at {CORNER} with `--jobs 1`, pinned to one core "
+    lines = ["# Engine benchmark", "", "Written by `python -m bondbreak.bench report` (`make bench`).",
+             "", f"Run: {run}. Each job: `bondbreak char` at {CORNER} with `--jobs 1`, pinned to one core "
              "by taskset, from an empty cache, timed by /usr/bin/time (CPU: user and system, "
              "children included).",
              "", "| job | tree | wall (s) | CPU (s) | ngspice sessions | points measured | "
