@@ -63,3 +63,14 @@ def test_every_run_asks_ngspice_for_one_thread(tmp_path):
     run_deck(DECK.format(inc=inc), "a", tmp_path, "set ngbehavior=hsa\n")
     lines = (tmp_path / "runs" / "a" / ".spiceinit").read_text().splitlines()
     assert lines[0] == "set ngbehavior=hsa" and lines[-1] == "set num_threads=1"
+
+
+def test_a_relative_build_folder_gives_the_deck_a_model_file_it_finds(tmp_path, monkeypatch):
+    lib = tmp_path / "m.lib"
+    lib.write_text(".lib tt\n.subckt divider a b\nR1 a b 1k\n.ends\n.endl tt\n")
+    monkeypatch.chdir(tmp_path)
+    deck = (f'* relative build\n.lib "{lib}" tt\nV1 a 0 1\nX1 a 0 divider\n'
+            '.control\nop\nprint i(V1)\n.endc\n.end\n')
+    res = run_deck(deck, "rel", Path("build"), "")
+    assert "i(v1) = -1.00000e-03" in res.log.lower()
+    assert f'.lib "{tmp_path / "build" / "models"}/' in (tmp_path / "build/runs/rel/deck.sp").read_text()

@@ -184,7 +184,8 @@ def reduced_lib(path: Path, section: str, wanted: set[str], out_dir: Path) -> Pa
     text, _ = _reduced_cached(str(Path(path).resolve()), section, frozenset(w.lower() for w in wanted),
                               _stamp(Path(path)))
     digest = hashlib.sha256(text.encode()).hexdigest()[:20]
-    out = Path(out_dir) / f"{Path(path).name}.{section}.{digest}.spice"
+    # ngspice reads the deck in its run folder: a relative name would be taken from there
+    out = Path(out_dir).resolve() / f"{Path(path).name}.{section}.{digest}.spice"
     if not out.is_file():
         out.parent.mkdir(parents=True, exist_ok=True)
         tmp = out.with_name(f"{out.name}.{os.getpid()}.{threading.get_ident()}.tmp")

@@ -113,7 +113,7 @@ def run_deck(deck: str, job: str, build: Path, spiceinit: str, outputs: tuple = 
     run_dir.mkdir(parents=True, exist_ok=True)
     deck_path = run_dir / "deck.sp"
     try:
-        deck = with_reduced_models(deck, run_dir, build / "models")
+        deck = with_reduced_models(deck, run_dir, (build / "models").resolve())
     except ModelError as err:
         raise NgspiceError(f"{deck_path}: {err}") from err
     deck_path.write_text(deck)

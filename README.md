@@ -211,6 +211,16 @@ CharLib 1.0.0 runs in its own environment (`.venv-charlib`, from `charlib/requir
 CharLib is given the kit's index_1 / 0.6, since its ramp runs rail to rail. Both tools are timed at
 one job from an empty cache on one core (`CHARLIB_CORE`). The comparison is reported, not gated.
 
+### Engine benchmark
+
+    make bench        # `bondbreak char` of commit BENCH_BEFORE and of this tree -> reports/bench.md
+
+The benchmark times `bondbreak char` at tt_025C_1v80 with one job on one core (`BENCH_CORE`), from an
+empty cache, for inv_1 and a2bb2oi_1 on the refined grid and for the CharLib report's four cells at the
+kit's points. It runs the tree of `BENCH_BEFORE` from a git worktree and then this tree, on the same
+extracted netlists, and reports CPU seconds per table point. It also times one inv_1 session three
+times as three ngspice processes and in one process. It gates nothing.
+
 ## Results
 
 Each figure names the run that made it. The reports in `reports/` hold the details.
@@ -227,6 +237,7 @@ Each figure names the run that made it. The reports in `reports/` hold the detai
 | device tables at the unseen points | every table within its bounds; worst 0.674 of the bound (pfet_g5v0d10v5 id and vdsat) | `make luts` of 2026-12-20 at commit c3ab28c (`reports/luts.md`) |
 | CharLib against ours, 1764 points of 36 tables | median difference +0.00 %, delays within 0.8 % at every point; largest +30.29 % (mux2i_2 data-input transitions, explained in the report) | `make charlib` of 2026-12-20 (`reports/charlib_tt_025C_1v80.md`) |
 | run time at the kit's 1764 points, one core | CharLib 11331 s, `bondbreak char --grid kit` 475 s | same run |
+| engine, one core, from an empty cache | inv_1 and a2bb2oi_1 refined: 706 CPU-s before, 272 after (123 and 47 ms a table point); the four cells at the kit's points: 414 before, 92 after, so CharLib took 123 times as long; every committed sample byte-identical | `python -m bondbreak.bench` of 2026-12-21 on the trees of commits 7d0f364 and 9910189 (`reports/bench.md`) |
 
 The timed paths of the left-out cells, ours beside the kit's tables on the same ngspice run:
 
