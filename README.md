@@ -274,30 +274,29 @@ built by the whole-library run only.
 
 CI's time by step on clean clones with an empty HOME, in seconds:
 
-| step | 2 cores, commit eb21839 | 2 cores, commit 2942c8a, machine otherwise idle | 2 cores, commit d6c40e4, same machine beside six other jobs | 2 cores, commit 11eb358, an earlier session's machine |
-|---|---|---|---|---|
-| install | 1 | 1 | 0 | 0 |
-| tests (`make test`) | 506 | 780 | 704 | 471 |
-| characterisation | 710 | 952 | 1041 | 660 |
-| ageing (aged library, zero-shift twin at the candidate points) | 743 | 1348 | 1366 | 871 |
-| derates | 14 | 27 | 28 | 15 |
-| sign-off (`signoff run`, fresh and aged, with the fault copies) | 133 | 221 | 253 | 123 |
-| timed paths | 105 | 153 | 268 | 84 |
-| device tables (`make luts`; three devices from 2942c8a on, two before) | 229 | 357 | 342 | 106 |
-| fitting (`make fit`; seven cases from eb21839 on, four before) | 80 | 55 | - | - |
-| driver study (`make study`) | 27 | 47 | - | - |
-| **CI in all** | **2548** | **3942** | **4002** | **2330** |
+| step | 2 cores, commit 70060b5 | 2 cores, commit eb21839 | 2 cores, commit 2942c8a, machine otherwise idle |
+|---|---|---|---|
+| install | 0 | 1 | 1 |
+| tests (`make test`) | 219 | 506 | 780 |
+| characterisation | 240 | 710 | 952 |
+| ageing (aged library, zero-shift twin at the candidate points) | 303 | 743 | 1348 |
+| derates | 12 | 14 | 27 |
+| sign-off (`signoff run`, fresh and aged, with the fault copies) | 69 | 133 | 221 |
+| timed paths | 79 | 105 | 153 |
+| device tables (`make luts`) | 173 | 229 | 357 |
+| fitting (`make fit`) | 86 | 80 | 55 |
+| driver study (`make study`) | 9 | 27 | 47 |
+| **CI in all** | **1190** | **2548** | **3942** |
 
 Each run was `bash .ci/run` on a clean clone with an empty HOME, pinned by `taskset -c 0,1`. The
-first column is the run of 2026-12-21 at commit eb21839, with other jobs on the other six cores for
-parts of its first half hour (`make test`, `make fit` and `make fit-loop` of other clones, and single
-ngspice runs): 2548 s, and `make test` 800 passed with 2 listed misses. The second is the run of the same day at commit 2942c8a with nothing else on
-the machine: 3942 s. The same decks ran 1.34 times faster in the first run than in the second
-(characterisation 710 s against 952 s), and 1.45 times slower in the second than in the earlier
-session's run (952 s against 660 s), so the 60 minutes hold on the first run's machine and not on
-the second's. `signoff/pending` keeps `miss:ci-time-2-cores` until the engine repair brings the
-run under 2700 s there. The built samples of the runs of 2942c8a and d6c40e4 are byte-identical
-(fresh and EOL Liberty, derates and ledger).
+first column is the run of 2026-12-21 at commit 70060b5, the engine of the README's characterisation
+section, while other jobs used the machine's other six cores (`make bench` on one, characterisation
+runs on five): 1190 s, `make test` 839 passed with 2 listed misses, and the built samples of
+`liberty/` byte-identical to the committed ones (`cmp`). The second is the run of the same day at
+commit eb21839, before the engine's repair, with other jobs on the other cores for parts of its first
+half hour: 2548 s. The third is the run at commit 2942c8a with nothing else on the machine: 3942 s.
+The same decks ran 1.34 times faster in the second run than in the third (characterisation 710 s
+against 952 s), so machines of this kind differ that much in speed.
 
 ## Cells left out
 
