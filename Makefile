@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV   ?= .venv
 BB     := $(VENV)/bin/bondbreak
 # the library's corners, and those left out while the kit median misses there
-LIB_CORNERS := tt_025C_1v80
+LIB_CORNERS := tt_025C_1v80 tt_100C_1v80
 LEFT_OUT_CORNERS := ss_100C_1v60 ff_n40C_1v95
 # The library's cells, and those left out while their timed paths miss. Keep the list in step with
 # signoff/fresh.toml and aged.toml, which name the same cells.
@@ -11,13 +11,16 @@ LEFT_OUT := sky130_fd_sc_hd__nor3_1,sky130_fd_sc_hd__ebufn_2
 # CI's fixed sample of the library, built in build/ci/ with SAMPLE=ci. The [[rebuilt]] entries of
 # signoff/ci_*.toml compare the committed samples in liberty/ with it.
 CI_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2
+# CI's sample of the hot corner: inv_1, and a2bb2oi_1 for the two-input gate class that ABC maps with
+# and the timed paths through it
+CI_HOT_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__a2bb2oi_1
 # device tables, all seven or CI's two, both in build/luts/ where the signoff configs read them
 LUT_DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_hvt pfet_01v8_lvt nfet_g5v0d10v5 pfet_g5v0d10v5
 CI_LUT_DEVICES := nfet_01v8 pfet_01v8 pfet_01v8_hvt
 ifeq ($(SAMPLE),ci)
-RUNS   := tt_025C_1v80:$(CI_CELLS)
+RUNS   := tt_025C_1v80:$(CI_CELLS) tt_100C_1v80:$(CI_HOT_CELLS)
 BUILD  := build/ci
-SIGNOFF_CONFIGS := signoff/ci_fresh.toml signoff/ci_aged.toml
+SIGNOFF_CONFIGS := signoff/ci_fresh.toml signoff/ci_aged.toml signoff/ci_hot_fresh.toml signoff/ci_hot_aged.toml
 LUTS   := $(CI_LUT_DEVICES)
 LUT_SIGNOFF := signoff/ci_devices.toml
 else ifeq ($(SAMPLE),)
@@ -94,12 +97,12 @@ signoff: derate
 # CELLS AND CORNERS LEFT OUT
 # `bondbreak age` exits 1 here while the left-out cells' findings are not rows of signoff/pending
 LEFT_OUT_BUILD := build/left_out
-LEFT_OUT_CORNER := tt_025C_1v80
+LIB_CORNER_LIST = $(subst $(eval) ,$(comma),$(LIB_CORNERS))
 left-out: $(VENV)/installed
-	$(BB) char --corner $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
-	-$(BB) age --profile profiles/$(PROFILE).toml --corners $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
-	$(BB) derate --profile profiles/$(PROFILE).toml --corners $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD)
-	$(BB) paths --profile profiles/$(PROFILE).toml --corners $(LEFT_OUT_CORNER) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	for c in $(LIB_CORNERS); do $(BB) char --corner $$c --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS)) || exit 1; done
+	-$(BB) age --profile profiles/$(PROFILE).toml --corners $(LIB_CORNER_LIST) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
+	$(BB) derate --profile profiles/$(PROFILE).toml --corners $(LIB_CORNER_LIST) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD)
+	$(BB) paths --profile profiles/$(PROFILE).toml --corners $(LIB_CORNER_LIST) --cells $(CELLS),$(LEFT_OUT) --build $(LEFT_OUT_BUILD) $(if $(JOBS),--jobs $(JOBS))
 
 # `bondbreak age` exits 1 here, as the corners are not in the library and their findings are not rows
 # of signoff/pending. The fresh sign-off fails while the kit median misses there.
@@ -137,7 +140,8 @@ RUN ?= make signoff on $(shell date -u +%Y-%m-%d)
 report: $(VENV)/installed
 	$(EACH) f=docs/findings/fresh_$$c.md; $(BB) report --corner $$c --run "$(RUN)" $$([ -f $$f ] && echo --findings $$f) && \
 	  $(BB) report --corner $$c --profile $(PROFILE) --run "$(RUN)" && \
-	  $(BB) report --corner $$c --profile $(PROFILE) --derate --run "$(RUN)" $(DONE)
+	  $(BB) report --corner $$c --profile $(PROFILE) --derate --run "$(RUN)" \
+	    $$(others=$$(echo $(LIB_CORNERS) | tr ' ' '\n' | grep -vx $$c | paste -sd,); [ -n "$$others" ] && echo --against $$others) $(DONE)
 
 # the reports of the corners left out, from the last `make left-out-corners` (its signoff runs write
 # build/signoff/corners_fresh/ and corners_aged/)

@@ -5,11 +5,26 @@ from bondbreak.kit.paths import open_kit
 
 
 @pytest.mark.parametrize("name,section,vdd,temp", [("tt_025C_1v80", "tt", 1.8, 25.0),
+                                                   ("tt_100C_1v80", "tt", 1.8, 100.0),
                                                    ("ss_100C_1v60", "ss", 1.6, 100.0),
                                                    ("ff_n40C_1v95", "ff", 1.95, -40.0)])
 def test_corner_from_its_kit_liberty(name, section, vdd, temp):
     c = read_corner(open_kit(), name)
     assert (c.name, c.section, c.vdd, c.temp_c) == (name, section, vdd, temp)
+
+
+def test_the_hot_corner_header_gives_the_thresholds_and_inv_1_axes():
+    from bondbreak.kit.header import read_header
+    h = read_header(open_kit().liberty("tt_100C_1v80"), ["sky130_fd_sc_hd__inv_1"])
+    assert h.operating_conditions["tt_100C_1v80"]["voltage"] == 1.8
+    assert h.operating_conditions["tt_100C_1v80"]["temperature"] == 100.0
+    assert [h.attrs[f"{k}_pct_rise"] for k in ("input_threshold", "output_threshold", "slew_lower_threshold",
+                                                "slew_upper_threshold")] == [50.0, 50.0, 20.0, 80.0]
+    assert h.attrs["slew_derate_from_library"] == 1.0
+    i1, i2 = h.axes["sky130_fd_sc_hd__inv_1"][("Y", "A", "cell_rise")]
+    assert (len(i1), i1[0], i1[-1]) == (7, 0.01, 1.5) and (len(i2), i2[0], i2[-1]) == (7, 0.0005, 0.187693)
+    with pytest.raises(CornerError, match="corner tt_100C_1v81: no kit Liberty"):
+        read_corner(open_kit(), "tt_100C_1v81")
 
 
 def test_a_corner_with_no_kit_liberty_fails_with_its_name():

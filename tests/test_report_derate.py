@@ -180,3 +180,51 @@ def test_kit_case_on_another_library_or_gated_fails(tmp_path):
     with pytest.raises(ReportInputError, match=r"gated: True; the kit case is a figure, not gated"):
         write_derate_report(build, PROFILE, CORNER, out, "run")
     assert not out.parent.exists()
+
+
+# another timing corner of the profile: rise ratios 1.1 1.15 1.2 1.3 by hand, and no cell_fall
+HOT = "tt_100C_1v80"
+AGED_HOT = {"cell_rise": [[0.022, 0.046], [0.036, 0.065]]}
+
+
+def _hot_inputs(build):
+    from bondbreak.aging.derate import derates, write_csv
+    from bondbreak.liberty.reader import read_tables
+    fresh, aged = build / "lib" / "fresh" / f"{HOT}.lib", build / "lib" / "eol" / f"{PROFILE}__{HOT}.lib"
+    fresh.write_text(_liberty(FRESH))
+    aged.write_text(_liberty(AGED_HOT))
+    write_csv(build / "derate" / f"{PROFILE}__{HOT}.csv",
+              derates(read_tables(fresh), read_tables(aged), [CELL], 0.1, 0.01))
+
+
+def test_the_other_corner_sits_beside_this_one_per_arc_and_edge(tmp_path):
+    build, out = _inputs(tmp_path)
+    _hot_inputs(build)
+    write_derate_report(build, PROFILE, CORNER, out, "make derate on 2025-01-01", against=(HOT,))
+    text = out.read_text()
+    assert f"## The same ageing timed at {HOT}" in text
+    # late rise 1.2 here against 1.3 there (0.065 / 0.050); the fall only here
+    assert f"| {CELL} | A->Y | rise | 1.2000 | 1.3000 | 1.200000 | 1.300000 | -0.100000 |" in text
+    assert f"| {CELL} | A->Y | fall | 1.0400 | - | 1.100000 | - | - |" in text
+
+
+def test_the_other_corner_reversed_gives_the_difference_the_other_way(tmp_path):
+    from bondbreak.report.derate import corner_rows, read_derate_csv
+    build, _ = _inputs(tmp_path)
+    _hot_inputs(build)
+    here = read_derate_csv(build / "derate" / f"{NAME}.csv")
+    there = read_derate_csv(build / "derate" / f"{PROFILE}__{HOT}.csv")
+    assert corner_rows(here, there)[1][-1] == "-0.100000"
+    assert corner_rows(there, here)[1][-1] == "+0.100000"
+
+
+def test_a_missing_or_wrong_other_corner_csv_fails(tmp_path):
+    build, out = _inputs(tmp_path)
+    with pytest.raises(FileNotFoundError, match=f"{PROFILE}__{HOT}.csv"):
+        write_derate_report(build, PROFILE, CORNER, out, "a run", against=(HOT,))
+    _hot_inputs(build)
+    csv = build / "derate" / f"{PROFILE}__{HOT}.csv"
+    csv.write_text(csv.read_text().replace("1.300000", "1.310000"))
+    with pytest.raises(ReportInputError, match="greatest_ratio 1.31"):
+        write_derate_report(build, PROFILE, CORNER, out, "a run", against=(HOT,))
+    assert not out.exists()

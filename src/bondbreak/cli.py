@@ -167,7 +167,8 @@ def _report(args) -> int:
             print("bondbreak report --derate needs --profile", file=sys.stderr)
             return 2
         out = Path(args.out or f"reports/derate_{args.profile}_{args.corner}.md")
-        write_derate_report(Path(args.build), args.profile, args.corner, out, args.run)
+        write_derate_report(Path(args.build), args.profile, args.corner, out, args.run,
+                            tuple(args.against.split(",")) if args.against else ())
     elif args.profile:
         from .report.eol import write_eol_report
         out = Path(args.out or f"reports/eol_{args.profile}_{args.corner}.md")
@@ -277,6 +278,8 @@ def main(argv=None) -> int:
     r = sub.add_parser("report", help="write the fresh or EOL report from a signoff run")
     r.add_argument("--profile", help="the EOL report of this profile (default: the fresh report)")
     r.add_argument("--derate", action="store_true", help="the derate and timed-path report")
+    r.add_argument("--against", help="--derate: comma-separated timing corners of the profile whose "
+                   "derates the report sets beside this corner's")
     r.add_argument("--build", default="build")
     r.add_argument("--signoff-dir", help="signoff's output folder (default BUILD/signoff/fresh, or "
                    "BUILD/signoff/aged with --profile)")

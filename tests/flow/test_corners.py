@@ -66,7 +66,7 @@ VGND VGND 0 0
 VNB VNB 0 0
 VIN A 0 PWL(0 0 20p 0 {t_end}p {vdd})
 XDUT {ports} sky130_fd_sc_hd__inv_1
-CL Y 0 5f
+CL Y 0 {load_ff}f
 .control
 tran 0.1p 2n 0 0.1p
 meas tran tin when v(a)={half} rise=1
@@ -77,9 +77,10 @@ echo BBSECOND $&tin $&tout
 """
 
 
-def _second(kit, st, vdd, temp, job):
+def _second(kit, st, vdd, temp, job, load_ff=5):
     deck = SECOND.format(model_lib=st.model_lib, section=st.section, netlist=st.netlist, temp=temp,
-                         vdd=vdd, t_end=20 + 100 / 0.6, ports=" ".join(st.ports), half=vdd / 2)
+                         vdd=vdd, t_end=20 + 100 / 0.6, ports=" ".join(st.ports), half=vdd / 2,
+                         load_ff=load_ff)
     log = run_deck(deck, job, BUILD, kit.spinit.read_text()).log
     tin, tout = (float(x) for x in next(ln for ln in log.splitlines() if ln.startswith("BBSECOND")).split()[1:])
     return (tout - tin) * 1e9
@@ -97,3 +98,19 @@ def test_one_delay_at_ss_against_a_second_simulation_that_a_1v80_deck_fails():
     print(f"inv_1 at ss: characteriser {mine:.5g} ns, second simulation {right:.5g} ns, at 1.80 V {wrong:.5g} ns")
     assert mine == pytest.approx(right, rel=0.02)
     assert abs(wrong - mine) / mine > 0.05
+
+
+def test_one_delay_at_the_hot_corner_against_a_second_simulation_that_a_25C_deck_fails():
+    # inv_1 at tt_100C_1v80, A rising over 0.1 ns (20-80 %), 50 fF: the characteriser's delay against
+    # a deck written apart at 1.8 V and 100 C, 2 %; the same deck at 25 C misses by more
+    kit, st = _stimulus(read_corner(open_kit(), "tt_100C_1v80"))
+    assert (st.vdd, st.temp_c, st.section) == (1.8, 100.0, "tt")
+    p = delay.Point(0.1, 0.05)
+    mine = delay.measure(lambda deck, attempt: run_deck(deck, f"corners/inv1_hot/try{attempt}", BUILD,
+                                                        kit.spinit.read_text()).log, st, [p])[p][0]
+    right = _second(kit, st, 1.8, 100, "corners/second_hot", load_ff=50)
+    wrong = _second(kit, st, 1.8, 25, "corners/second_hot_25C", load_ff=50)
+    print(f"inv_1 at tt_100C_1v80: characteriser {mine:.5g} ns, second simulation {right:.5g} ns, "
+          f"at 25 C {wrong:.5g} ns")
+    assert mine == pytest.approx(right, rel=0.02)
+    assert abs(wrong - mine) / mine > 0.04

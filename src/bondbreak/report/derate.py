@@ -498,9 +498,45 @@ def _chain_lines(paths: Paths) -> list[str]:
     return out
 
 
-def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, run: str) -> None:
+def checked_rows(build: Path, profile_name: str, corner: str, slew_ns: float,
+                 load_pf: float) -> tuple[Path, list[ArcDerate]]:
+    """(CSV path, rows) of a corner's derate CSV, each row agreeing with its two Liberty files at the
+    given slew and load."""
+    name = aged_name(profile_name, corner)
+    csv_path = build / "derate" / f"{name}.csv"
+    fresh_lib = build / "lib" / "fresh" / f"{corner}.lib"
+    eol_lib = build / "lib" / "eol" / f"{name}.lib"
+    rows = read_derate_csv(csv_path)
+    fresh = read_tables(_need_file(fresh_lib, "fresh Liberty"))
+    aged = read_tables(_need_file(eol_lib, "EOL Liberty"))
+    computed = library_derates(fresh, aged, list(dict.fromkeys(r.cell for r in rows)), slew_ns,
+                               load_pf, fresh_lib, eol_lib)
+    check_csv(rows, computed, csv_path, eol_lib, f"{fresh_lib} and {eol_lib}")
+    return csv_path, rows
+
+
+def corner_rows(here: list[ArcDerate], there: list[ArcDerate]) -> list[list[str]]:
+    """Per arc and edge of either corner: the ratio at the profile's point and the late derate at this
+    corner and the other, and the late derates' difference (this minus the other)."""
+    a = {(r.cell, r.arc, r.edge): r for r in here}
+    b = {(r.cell, r.arc, r.edge): r for r in there}
+
+    def ratio(r):
+        return "-" if r is None else (BELOW_FLOOR if r.at_profile is None else f"{r.at_profile:.4f}")
+    out = []
+    for key in sorted(a.keys() | b.keys()):
+        x, y = a.get(key), b.get(key)
+        out.append([*key, ratio(x), ratio(y), "-" if x is None else f"{x.late:.6f}",
+                    "-" if y is None else f"{y.late:.6f}",
+                    "-" if x is None or y is None else f"{x.late - y.late:+.6f}"])
+    return out
+
+
+def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, run: str,
+                        against: tuple = ()) -> None:
     """Write the Markdown report `out` and `<out stem>_ratios.png` beside it; every figure must be found
-    in the inputs, or this raises, naming the file, before anything is written."""
+    in the inputs, or this raises, naming the file, before anything is written. `against` names other
+    timing corners of the profile whose derates the report sets beside this corner's."""
     run = _text(run, "run (words naming the command and date)")
     build, out = Path(build), Path(out)
     name = aged_name(profile_name, corner)
@@ -533,6 +569,8 @@ def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, 
         arc, table = tuple(r.arc.split("->")), TABLE_OF[r.edge]
         points[(r.cell, r.arc, r.edge)] = point_ratios(
             fresh[r.cell][arc][table], aged[r.cell][arc][table], f"{libs}: {r.cell} {r.arc} {table}")
+
+    others = {c: checked_rows(build, profile_name, c, paths.slew_ns, paths.load_pf) for c in against}
 
     # every figure is in hand: draw, then write
     write_histogram(points, tcl, png)
@@ -573,6 +611,18 @@ def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, 
     gated = [c for c in paths.entries if c.gated]
     beyond = [c for c in gated if abs(c.worst_pct) > paths.bound_pct]
     top = max(gated, key=lambda c: abs(c.worst_pct))
+    for other, (other_csv, other_rows) in others.items():
+        md += ["", f"## The same ageing timed at {other}", "",
+               f"The profile's shifts are the mission's, so both corners' EOL libraries carry the same "
+               f"aged netlists and differ only in the corner they are timed at. Per arc and output edge: "
+               f"the aged / fresh ratio at the profile's point {_at(paths.slew_ns, paths.load_pf)} and "
+               f"the late derate here and at {other} (from `{other_csv}`, whose every figure agrees "
+               f"with its two Liberty files at that point), and the difference of the late derates. A "
+               f"dash marks an arc that only one corner holds.", ""]
+        md += _md_table(["cell", "arc", "output edge", f"ratio at {corner}", f"ratio at {other}",
+                         f"late derate at {corner}", f"late derate at {other}",
+                         f"{corner} - {other}"], corner_rows(rows, other_rows))
+
     md += ["", "## Timed paths", "",
            f"From `{paths_path}`: each chain timed by OpenSTA with each library and simulated by ngspice "
            f"on the matching transistor netlists, at the profile's input slew and load "

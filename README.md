@@ -69,12 +69,13 @@ the rows. The model parameters in `profiles/` are illustrative, since the kit sh
 - The EOL library comes from the same characteriser. Aged points faster than fresh beyond the noise of
   a zero-shift twin are findings, listed in `signoff/pending`.
 
-The ledger and aged netlists go to `build/aged/ci__tt_025C_1v80/` and the EOL library to
-`build/lib/eol/ci__tt_025C_1v80.lib`.
+The ledger and aged netlists of each timing corner go to `build/aged/ci__CORNER/` and the EOL library
+to `build/lib/eol/ci__CORNER.lib`. The stress is the mission's, so every corner's aged netlists carry
+the same shifts and the corners differ only in where they are timed.
 
 ### Derates, mapping and timed paths
 
-`make derate` writes aged / fresh derates per arc and edge to `build/derate/ci__tt_025C_1v80.tcl`
+`make derate` writes aged / fresh derates per arc and edge to `build/derate/ci__CORNER.tcl`
 (`set_timing_derate`) and `.csv`. `make paths` maps a small design that needs NOR, AOI and MUX logic
 with each library in Yosys, times it in OpenSTA with its SDF read back, and runs the timed-path gate.
 Each chain of the library's cells, side inputs tied to the values that sensitise it, is timed by
@@ -95,9 +96,10 @@ on the extracted and aged netlists, read them in OpenSTA and Yosys, compare them
 tables and the committed samples with the ones just built, and plant the project's faults in copies
 of the project. The last line of each run is its verdict, and only `SIGNOFF PASS` is signed off.
 
-The whole library's Liberty is built by `make signoff` in `build/lib/fresh/tt_025C_1v80.lib` and
-`build/lib/eol/ci__tt_025C_1v80.lib`. The committed samples in `liberty/` are CI's sample of three
-cells (inv_1, a2bb2oi_1, mux2i_2), so they hold no inv_8. `liberty/README.md` names each sample's
+The whole library's Liberty is built by `make signoff` at both library corners, tt_025C_1v80 and
+tt_100C_1v80, in `build/lib/fresh/CORNER.lib` and `build/lib/eol/ci__CORNER.lib`. The committed
+samples in `liberty/` are CI's sample (inv_1, a2bb2oi_1 and mux2i_2 at tt_025C_1v80, inv_1 and
+a2bb2oi_1 at tt_100C_1v80), so they hold no inv_8. `liberty/README.md` names each sample's
 generator.
 
 ### Device tables
@@ -258,19 +260,21 @@ from another view of the cells.
 ## CI
 
 `.ci/run` installs what is missing, runs `make test`, then builds CI's fixed sample of the library
-(`SAMPLE=ci`: inv_1, a2bb2oi_1 and mux2i_2 at tt_025C_1v80 in `build/ci/`), ages and derates it, signs
-it off with `signoff/ci_fresh.toml` and `signoff/ci_aged.toml`, runs the timed-path gate, builds the
-device tables of nfet_01v8, pfet_01v8 and pfet_01v8_hvt with their gate and `signoff run
-signoff/ci_devices.toml`, runs `make fit` (the synthetic cases through `signoff run signoff/fit.toml`,
-and the chapter's case) and `make study` (the driver study at the profile's load), and prints
-`signoff/pending`. It fails when any step fails or when an accuracy gate stands on the
-pending list.
+(`SAMPLE=ci`: inv_1, a2bb2oi_1 and mux2i_2 at tt_025C_1v80, and inv_1 and a2bb2oi_1 at the hot
+corner tt_100C_1v80, in `build/ci/`). It ages and derates the sample, signs it off with
+`signoff/ci_fresh.toml`, `ci_aged.toml`, `ci_hot_fresh.toml` and `ci_hot_aged.toml`, and runs the
+timed-path gate at both corners. It then builds the device tables of nfet_01v8, pfet_01v8 and
+pfet_01v8_hvt with their gate and `signoff run signoff/ci_devices.toml`, runs `make fit` (the
+synthetic cases through `signoff run signoff/fit.toml`, and the chapter's case) and `make study` (the
+driver study at the profile's load), and prints `signoff/pending`. It fails when any step fails or
+when an accuracy gate stands on the pending list.
 
 The sample holds an arc of each kind the library holds. inv_1 and a2bb2oi_1's `B1` and `B2` are
 negative unate, a2bb2oi_1's `A1_N` and `A2_N` positive unate, and mux2i_2's `S` is non-unate by the
 function and written as two unate groups. Both multi-input cells have `when` groups. Yosys's ABC maps
 only with a two-input gate class in the library, which a2bb2oi_1 gives. inv_8 adds no arc kind and is
-built by the whole-library run only.
+built by the whole-library run only. At the hot corner inv_1 and a2bb2oi_1 give ABC its classes and
+the timed paths through a2bb2oi_1's `A1_N` and `B1`.
 
 CI's time by step on clean clones with an empty HOME, in seconds:
 
