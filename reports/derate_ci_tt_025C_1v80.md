@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 1bde66d
+# Derates and timed paths, ci__tt_025C_1v80: make signoff and make paths of 2026-12-21 at commit cd7e3ea
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| make signoff and make paths of 2026-12-20 at commit 1bde66d | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
+| make signoff and make paths of 2026-12-21 at commit cd7e3ea | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
 
 ## Derates per arc and output edge
 
@@ -66,6 +66,65 @@ Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the f
 Aged points not on the fresh grid: none in any row.
 
 `ci__tt_025C_1v80.tcl` holds 16 set_timing_derate lines on library bondbreak_sky130_fd_sc_hd__tt_025C_1v80 (that of `tt_025C_1v80.lib`): per lib cell and output edge, -late is the greatest late derate and -early the least early derate over the cell's arcs; each equals the value the CSV gives. `set_timing_derate -cell_delay` on a lib cell scales the delay of every timing arc of that cell in OpenSTA: combinational arcs and, of a three-state cell, its three_state_enable and three_state_disable arcs alike; the arcs above are the ones whose ratios set its value.
+
+## The same ageing timed at tt_100C_1v80
+
+The profile's shifts are the mission's, so both corners' EOL libraries carry the same aged netlists and differ only in the corner they are timed at. Per arc and output edge: the aged / fresh ratio at the profile's point (0.1 ns, 0.01 pF) and the late derate here and at tt_100C_1v80 (from `build/derate/ci__tt_100C_1v80.csv`, whose every figure agrees with its two Liberty files at that point), and the difference of the late derates. A dash marks an arc that only one corner holds.
+
+| cell | arc | output edge | ratio at tt_025C_1v80 | ratio at tt_100C_1v80 | late derate at tt_025C_1v80 | late derate at tt_100C_1v80 | tt_025C_1v80 - tt_100C_1v80 |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0538 | 1.0505 | 1.111560 | 1.092075 | +0.019485 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0605 | 1.0520 | 1.093548 | 1.062031 | +0.031517 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0541 | 1.0510 | 1.112190 | 1.092899 | +0.019291 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0544 | 1.0469 | 1.101565 | 1.063847 | +0.037718 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall | 1.0538 | 1.0505 | 1.111560 | 1.092075 | +0.019485 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0605 | 1.0520 | 1.093548 | 1.062031 | +0.031517 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall | 1.0540 | 1.0509 | 1.112047 | 1.092826 | +0.019221 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0601 | 1.0516 | 1.099182 | 1.062265 | +0.036917 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0504 | 1.0450 | 1.084445 | 1.068080 | +0.016365 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0622 | 1.0536 | 1.103320 | 1.073029 | +0.030291 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0507 | 1.0455 | 1.085157 | 1.068924 | +0.016233 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0565 | 1.0488 | 1.112172 | 1.077231 | +0.034941 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0504 | 1.0450 | 1.084445 | 1.068080 | +0.016365 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0622 | 1.0536 | 1.103320 | 1.073029 | +0.030291 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall | 1.0507 | 1.0454 | 1.085033 | 1.068836 | +0.016197 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0619 | 1.0533 | 1.113793 | 1.076954 | +0.036839 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 1.0128 | 1.0139 | 1.028590 | 1.020619 | +0.007971 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise | 1.0650 | 1.0593 | 1.123418 | 1.115667 | +0.007751 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall | 1.0128 | 1.0140 | 1.028590 | 1.020625 | +0.007965 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise | 1.0650 | 1.0593 | 1.123418 | 1.115667 | +0.007751 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall | 1.0128 | 1.0140 | 1.028590 | 1.020625 | +0.007965 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | rise | 1.0650 | 1.0593 | 1.123418 | 1.115667 | +0.007751 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall | 1.0128 | 1.0139 | 1.028577 | 1.020619 | +0.007958 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise | 1.0650 | 1.0593 | 1.123448 | 1.115645 | +0.007803 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0205 | 1.0205 | 1.131852 | 1.077568 | +0.054284 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0652 | 1.0596 | 1.137222 | 1.119788 | +0.017434 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0205 | 1.0206 | 1.131846 | 1.077568 | +0.054278 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise | 1.0652 | 1.0596 | 1.137222 | 1.119788 | +0.017434 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0205 | 1.0206 | 1.131852 | 1.077568 | +0.054284 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise | 1.0652 | 1.0596 | 1.137222 | 1.119788 | +0.017434 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0205 | 1.0205 | 1.131933 | 1.077628 | +0.054305 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise | 1.0652 | 1.0596 | 1.137235 | 1.119684 | +0.017551 |
+| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0382 | 1.0367 | 1.217053 | 1.189664 | +0.027389 |
+| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0515 | 1.0472 | 1.102372 | 1.081846 | +0.020526 |
+| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0369 | 1.0312 | 1.093861 | 1.050678 | +0.043183 |
+| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0593 | 1.0630 | 1.119848 | 1.108530 | +0.011318 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0163 | 1.0159 | 1.108248 | 1.062454 | +0.045794 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0604 | 1.0539 | 1.087591 | 1.072653 | +0.014938 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0163 | 1.0159 | 1.108248 | 1.062454 | +0.045794 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0588 | 1.0514 | 1.088909 | 1.069674 | +0.019235 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0204 | 1.0185 | 1.110962 | 1.062103 | +0.048859 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0604 | 1.0539 | 1.087591 | 1.072653 | +0.014938 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0162 | 1.0159 | 1.106110 | 1.061515 | +0.044595 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0604 | 1.0539 | 1.087977 | 1.072999 | +0.014978 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0162 | 1.0159 | 1.106110 | 1.061515 | +0.044595 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0588 | 1.0513 | 1.089334 | 1.069730 | +0.019604 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0205 | 1.0186 | 1.110838 | 1.061920 | +0.048918 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0604 | 1.0539 | 1.087977 | 1.072999 | +0.014978 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 1.0086 | 1.0096 | 1.023070 | 1.016814 | +0.006256 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise | 1.0614 | 1.0570 | 1.117626 | 1.110050 | +0.007576 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0327 | 1.0295 | 1.084587 | 1.071668 | +0.012919 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0559 | 1.0494 | 1.126741 | 1.093966 | +0.032775 |
 
 ## Timed paths
 

@@ -1,8 +1,8 @@
-# EOL library ci__tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 1bde66d; sign-off verdict PASS
+# EOL library ci__tt_025C_1v80: make signoff and make paths of 2026-12-21 at commit cd7e3ea; sign-off verdict PASS
 
 | run | profile | timing corner | EOL Liberty | fresh Liberty | sign-off report | verdict |
 |---|---|---|---|---|---|---|
-| make signoff and make paths of 2026-12-20 at commit 1bde66d | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
+| make signoff and make paths of 2026-12-21 at commit cd7e3ea | ci | tt_025C_1v80 | `build/lib/eol/ci__tt_025C_1v80.lib` | `build/lib/fresh/tt_025C_1v80.lib` | `build/signoff/aged/report.json` | **PASS** |
 
 ## Ledger
 
@@ -271,4 +271,4 @@ One panel per table; cells stacked, with their point counts in the legend.
 
 | command | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|
-| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2` | 60 | 60 | 551.5 |
+| `bondbreak age --profile profiles/ci.toml --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2` | 60 | 60 | 131.0 |

@@ -1,8 +1,8 @@
-# Fresh library tt_025C_1v80: make signoff and make paths of 2026-12-20 at commit 1bde66d; sign-off verdict PASS
+# Fresh library tt_025C_1v80: make signoff and make paths of 2026-12-21 at commit cd7e3ea; sign-off verdict PASS
 
 | run | corner | sign-off report | verdict |
 |---|---|---|---|
-| make signoff and make paths of 2026-12-20 at commit 1bde66d | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
+| make signoff and make paths of 2026-12-21 at commit cd7e3ea | tt_025C_1v80 | `build/signoff/fresh/report.json` | **PASS** |
 
 ## Tables against ngspice
 
@@ -118,7 +118,7 @@ Each table point is the slowest of the sessions (side state and input edge) that
 
 | command | netlist | ngspice sessions | simulated (the rest from the cache) | wall time (s) |
 |---|---|---|---|---|
-| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 62 | 62 | 591.4 |
+| `bondbreak char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_8,sky130_fd_sc_hd__a2bb2oi_1,sky130_fd_sc_hd__mux2i_2 --netlist build/extracted/{cell}.spice` | `build/extracted/{cell}.spice` | 62 | 62 | 138.7 |
 
 ## Own vs kit, per entry
 
