@@ -88,6 +88,10 @@ to the gate types of the library's cell classes and a techmap puts its cells in 
 Each chain is also timed with the kit's own Liberty of the corner, against the same ngspice run. That
 figure gates nothing. It tells, per chain, whether a miss is the NLDM model's or ours.
 
+The derate report of each library corner (`make report`) sets every arc's ratio and late derate beside
+those at the other corner (`bondbreak report --derate --against CORNER`). The shifts are the same, so
+the comparison shows how much of the ageing a hotter corner's timing keeps.
+
 ### Sign-off
 
 `make signoff` characterises, ages and derates the library, then runs `signoff run
@@ -229,9 +233,11 @@ Each figure names the run that made it. The reports in `reports/` hold the detai
 
 | figure | value | run |
 |---|---|---|
-| kit median, fresh, tt_025C_1v80 (bound 10 %) | 8.11 % over 17628 entries; mux2i_2 furthest at 11.04 % | `make signoff` and `make paths` of 2026-12-20 at commit 1bde66d (`reports/fresh_tt_025C_1v80.md`) |
-| `signoff run`, fresh and aged, the library's four cells | SIGNOFF PASS | same run |
-| worst timed path, fresh and EOL (bound 10 %) | +8.21 %, a2bb2oi_1 `B1` chain at 1.5 ns and 0.5 fF, EOL; 0 of 50 beyond | same run (`reports/derate_ci_tt_025C_1v80.md`, which gives the kit's tables beside ours on every chain) |
+| kit median, fresh, tt_025C_1v80 (bound 10 %) | 8.11 % over 17628 entries; mux2i_2 furthest at 11.04 % | `make signoff` and `make paths` of 2026-12-21 at commit cd7e3ea (`reports/fresh_tt_025C_1v80.md`) |
+| kit median, fresh, tt_100C_1v80 (bound 10 %) | 7.60 % over 17576 entries; mux2i_2 furthest at 10.72 % | same run (`reports/fresh_tt_100C_1v80.md`) |
+| `signoff run`, fresh and aged, the library's four cells at both corners | SIGNOFF PASS | same run |
+| worst timed path, fresh and EOL, tt_025C_1v80 (bound 10 %) | +8.21 %, a2bb2oi_1 `B1` chain at 1.5 ns and 0.5 fF, EOL; 0 of 50 beyond | same run (`reports/derate_ci_tt_025C_1v80.md`, which gives the kit's tables beside ours on every chain) |
+| worst timed path, fresh and EOL, tt_100C_1v80 (bound 10 %) | +7.68 %, the same chain and point, EOL (fresh +7.22 %); 0 of 50 beyond | same run (`reports/derate_ci_tt_100C_1v80.md`, which sets each arc's derate beside its derate at 25 C) |
 | synthetic refit, seven cases (`signoff/fit.toml`) | noise-free: every fitted parameter within 1e-6 relative (largest 1.3e-8, `knee_short` A); noisy, seed 1: every true value within 3 standard errors (largest 2.94, `nbti_both` N0); picks P = 2, 20 and 1 as made; `knee_short` leaves out both second slopes (the knee's place, and for its noisy HCD rows the identifiability rule); the other six keep theirs by the nested-model test, `knee_half_decade` with S held; `hcd_both_units` gives hcd_both's shift at every row to 2.9e-14; SIGNOFF PASS with both faults caught | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_*.md`) |
 | the loop: inv_1 aged by `knee_short`'s one-slope profile | SIGNOFF PASS (`signoff/loop_aged.toml`); the EOL header states both one-slope sections and flags the PMOS t_eff 3.03e8 s beyond the data's 2.66e5 s | `make fit-loop` of 2026-12-21 at commit eb21839 |
 | the chapter's Table 1 | the per-VDS finding holds at 2.2 V and 2.3 V; pooled tau -0.238 (ISUB/ID) and +0.143 (AGE_FD); one-slope Eq. 8 fit, 4 degrees of freedom, reduced chi-square 0.0222; Eq. 10, 3 degrees of freedom, 0.00604 | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_chapter.md`) |
@@ -326,10 +332,11 @@ source and not run here), so current-source models would not fix nor3_1's chain 
 
 ## Corners left out
 
-The library is built at `tt_025C_1v80`. `ss_100C_1v60` and `ff_n40C_1v95` are defined from their kit
-Liberty headers (`char/corner.py`), and the profiles list all three in `timing_corners`. The stress is
-computed once, at the mission's supply and temperature, and each corner's aged netlists carry the same
-shifts. Both corners are left out while the kit median misses there.
+The library is built at `tt_025C_1v80` and at the hot corner `tt_100C_1v80`, where a flight board's
+end-of-life timing is signed. `ss_100C_1v60` and `ff_n40C_1v95` are defined from their kit Liberty
+headers (`char/corner.py`) as the other two are, and the profiles list all four in `timing_corners`.
+The stress is computed once, at the mission's supply and temperature, and each corner's aged netlists
+carry the same shifts. The ss and ff corners are left out while the kit median misses there.
 
 | corner | kit median (bound 10 %) | furthest cell | EOL sign-off | timed paths | run |
 |---|---|---|---|---|---|
@@ -338,7 +345,13 @@ shifts. Both corners are left out while the kit median misses there.
 
 signoff's arcs check passes at both corners, so our tables agree with ngspice on the kit's models
 there. At one inv_1 point the kit's ss tables are matched by neither the combined models that signoff
-requires nor the kit's older `libs.tech/ngspice` models (`docs/findings/ss_ff_corner_models.md`). The
+requires nor the kit's older `libs.tech/ngspice` models (`docs/findings/ss_ff_corner_models.md`).
+
+No section, temperature or supply of the combined models gives the kit's ss fall delays at the points
+we tried. We swept the model file's nine sections at 25, 100 and 125 C and at 1.40, 1.50 and 1.60 V on
+inv_1's cell_fall at three of the kit's ss table points. At the smallest point ngspice gave 0.40 to
+0.70 of the kit's value, and the other two came within 3 % of it only at 1.40 V, 0.2 V below the
+corner's supply (`docs/findings/ss_section_study.md`, run of 2026-12-21). The
 reports `reports/*_ss_100C_1v60.md` and `*_ff_n40C_1v95.md` (`make report-corners`) give the figures
 per cell and table.
 
