@@ -361,7 +361,7 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
        (``spice/models.py``), a table point takes its load and ramp by ``alter`` with no ``reset``,
        and a cell's arcs run their rounds in one pool with the pin capacitances (``jobs.run_flow``).
        One ngspice process a worker was not built (W30). ``make bench`` put inv_1 and a2bb2oi_1 at
-       706 CPU-s before and 272 after on one core, and every committed sample came out byte-identical.
+       636 CPU-s before and 346 after on one core, and every committed sample came out byte-identical.
      - ``tests/flow/test_reduced_models.py``,
        ``tests/flow/test_session_independence.py::test_a_point_set_by_alter_equals_the_point_written_into_a_fresh_deck``,
        ``tests/test_table_rounds.py``, ``tests/test_run_flow.py``, ``tests/test_models.py``, and
@@ -651,10 +651,10 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - ``tests/test_fit_models.py::test_an_nbti_row_just_above_vth_passes_and_just_below_fails_naming_it``,
        ``tests/test_fit_models.py::test_nbti_rows_without_vth_fail``
    * - W30 A reused ngspice process loads the models again
-     - inv_1's first delay session three times by ``source`` in one ngspice 45 process took 37.5 s
-       on the kit's whole section against 22.3 s as three processes, since each ``source`` parses the
+     - inv_1's first delay session three times by ``source`` in one ngspice 45 process took 78.5 s
+       on the kit's whole section against 36.8 s as three processes, since each ``source`` parses the
        section anew and ngspice adds the folder of every file it reads to ``sourcepath``. With
-       ``sourcepath`` set back the three took 22.0 s, and on the reduced section 11.5 s against 11.9 s.
+       ``sourcepath`` set back the three took 38.0 s, and on the reduced section 17.6 s against 18.5 s.
      - low
      - One process a worker saves about 0.1 s a session, so it was not built. The model parse is
        cut instead by reading only the subcircuits a deck reaches (``spice/models.py``).

@@ -64,7 +64,8 @@ def reduced_run(deck: str, job: str, kit, outputs=()):
 
 
 def full_run(deck: str, folder: Path, kit) -> str:
-    """The same deck on the kit's whole section, run by hand as run_deck would run it."""
+    """The same deck on the kit's whole section: ngspice started here as run_deck starts it, with no
+    reduction of the models."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit_with_one_thread(kit.spinit.read_text()))

@@ -245,7 +245,7 @@ Each figure names the run that made it. The reports in `reports/` hold the detai
 | device tables at the unseen points | every table within its bounds; worst 0.674 of the bound (pfet_g5v0d10v5 id and vdsat) | `make luts` of 2026-12-20 at commit c3ab28c (`reports/luts.md`) |
 | CharLib against ours, 1764 points of 36 tables | median difference +0.00 %, delays within 0.8 % at every point; largest +30.29 % (mux2i_2 data-input transitions, explained in the report) | `make charlib` of 2026-12-20 (`reports/charlib_tt_025C_1v80.md`) |
 | run time at the kit's 1764 points, one core | CharLib 11331 s, `bondbreak char --grid kit` 475 s | same run |
-| engine, one core, from an empty cache | inv_1 and a2bb2oi_1 refined: 706 CPU-s before, 272 after (123 and 47 ms a table point); the four cells at the kit's points: 414 before, 92 after, so CharLib took 123 times as long; every committed sample byte-identical | `python -m bondbreak.bench` of 2026-12-21 on the trees of commits 7d0f364 and 9910189 (`reports/bench.md`) |
+| engine, one core, from an empty cache | inv_1 and a2bb2oi_1 refined: 636 CPU-s before the repair, 346 after (111 and 60 ms a table point); the four cells at the kit's points: 565 before, 141 after, so CharLib took 80 times as long. Two earlier runs of the same jobs gave after / before 0.39 and 0.46 (refined) and 0.22 and 0.31 (kit points); every run shared the machine with other jobs | `make bench` of 2026-12-21 at commit 6790592, before = 7d0f364 (`reports/bench.md`) |
 
 The timed paths of the left-out cells, ours beside the kit's tables on the same ngspice run:
 
