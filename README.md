@@ -284,29 +284,32 @@ the timed paths through a2bb2oi_1's `A1_N` and `B1`.
 
 CI's time by step on clean clones with an empty HOME, in seconds:
 
-| step | 2 cores, commit 70060b5 | 2 cores, commit eb21839 | 2 cores, commit 2942c8a, machine otherwise idle |
-|---|---|---|---|
-| install | 0 | 1 | 1 |
-| tests (`make test`) | 219 | 506 | 780 |
-| characterisation | 240 | 710 | 952 |
-| ageing (aged library, zero-shift twin at the candidate points) | 303 | 743 | 1348 |
-| derates | 12 | 14 | 27 |
-| sign-off (`signoff run`, fresh and aged, with the fault copies) | 69 | 133 | 221 |
-| timed paths | 79 | 105 | 153 |
-| device tables (`make luts`) | 173 | 229 | 357 |
-| fitting (`make fit`) | 86 | 80 | 55 |
-| driver study (`make study`) | 9 | 27 | 47 |
-| **CI in all** | **1190** | **2548** | **3942** |
+| step | 2 cores, commit e4e8fca | 2 cores, commit 70060b5 | 2 cores, commit eb21839 | 2 cores, commit 2942c8a |
+|---|---|---|---|---|
+| install | 0 | 0 | 1 | 1 |
+| tests (`make test`) | 281 | 219 | 506 | 780 |
+| characterisation | 500 | 240 | 710 | 952 |
+| ageing (aged library, zero-shift twin at the candidate points) | 583 | 303 | 743 | 1348 |
+| derates | 34 | 12 | 14 | 27 |
+| sign-off (`signoff run`, fresh and aged, with the fault copies) | 100 | 69 | 133 | 221 |
+| timed paths | 102 | 79 | 105 | 153 |
+| device tables (`make luts`) | 183 | 173 | 229 | 357 |
+| fitting (`make fit`) | 67 | 86 | 80 | 55 |
+| driver study (`make study`) | 6 | 9 | 27 | 47 |
+| **CI in all** | **1856** | **1190** | **2548** | **3942** |
 
-Each run was `bash .ci/run` on a clean clone with an empty HOME, pinned by `taskset -c 0,1`. The
-first column is the run of 2026-12-21 at commit 70060b5, the engine of the README's characterisation
-section, while other jobs used the machine's other six cores (`make bench` on one, characterisation
-runs on five): 1190 s, `make test` 839 passed with 2 listed misses, and the built samples of
-`liberty/` byte-identical to the committed ones (`cmp`). The second is the run of the same day at
-commit eb21839, before the engine's repair, with other jobs on the other cores for parts of its first
-half hour: 2548 s. The third is the run at commit 2942c8a with nothing else on the machine: 3942 s.
-The same decks ran 1.34 times faster in the second run than in the third (characterisation 710 s
-against 952 s), so machines of this kind differ that much in speed.
+Each run was `bash .ci/run` on a clean clone with an empty HOME, pinned by `taskset -c 0,1`.
+
+- e4e8fca, 2026-12-21, nothing else on the machine: 1856 s, with the hot corner's sample. `make test`
+  passed 847 with 2 listed misses, and the nine committed samples of `liberty/` came out
+  byte-identical to their builds (`cmp`). The hot sample took 183 s of characterisation and 208 s of
+  ageing (aged library 186 s, twin 20 s, ledger 2 s) by the steps' own lines, and its two `signoff
+  run`s about 13 s by their checks' times. The same decks of the tt_025C_1v80 sample took 312 s here
+  against about 240 s at 70060b5, so this machine ran about 1.3 times slower than in that run.
+- 70060b5, the same day, before the hot corner, with other jobs on the other six cores: 1190 s, and
+  the five committed samples byte-identical.
+- eb21839, before the engine's repair, with other jobs on the other cores for part of the run: 2548 s.
+- 2942c8a, nothing else on the machine: 3942 s.
 
 ## Cells left out
 
