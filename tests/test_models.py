@@ -119,3 +119,8 @@ def test_a_changed_model_file_gives_a_new_reduced_file(tmp_path):
     lib.write_text(".lib tt\n.param p=22\n.endl tt\n")
     second = models.reduced_lib(lib, "tt", set(), tmp_path / "models")
     assert first != second and ".param p=22" in second.read_text()
+
+
+def test_an_indented_instance_line_still_names_its_subcircuit():
+    assert "dev_a" in models.instance_words(["  X1 d g s b dev_a", "R1 a b 1k"])
+    assert models.instance_words(["R1 a b 1k", "  M1 d g s b nmos_model"]) == set()

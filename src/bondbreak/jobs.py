@@ -40,7 +40,7 @@ def run_flow(first: dict, then, jobs: int | None = None, desc: str = "ngspice") 
         running = {pool.submit(fn): name for name, fn in first.items()}
         while running:
             done, _ = wait(running, return_when=FIRST_COMPLETED)
-            for fut in sorted(done, key=lambda f: _order(running[f])):
+            for fut in done:
                 name = running.pop(fut)
                 err = fut.exception()
                 more = then(name, err if err is not None else fut.result()) or {}
@@ -48,7 +48,3 @@ def run_flow(first: dict, then, jobs: int | None = None, desc: str = "ngspice") 
                 bar.update(1)
                 for n, fn in more.items():
                     running[pool.submit(fn)] = n
-
-
-def _order(name) -> str:
-    return repr(name)

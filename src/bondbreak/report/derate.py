@@ -498,20 +498,29 @@ def _chain_lines(paths: Paths) -> list[str]:
     return out
 
 
+def libraries_of(rows: list[ArcDerate], build: Path, profile_name: str, corner: str, slew_ns: float,
+                 load_pf: float) -> tuple[dict, dict, str]:
+    """(fresh tables, aged tables, their two paths in words) of a corner, once each row of its derate
+    CSV agrees with them at the given slew and load."""
+    name = aged_name(profile_name, corner)
+    fresh_lib = build / "lib" / "fresh" / f"{corner}.lib"
+    eol_lib = build / "lib" / "eol" / f"{name}.lib"
+    fresh = read_tables(_need_file(fresh_lib, "fresh Liberty"))
+    aged = read_tables(_need_file(eol_lib, "EOL Liberty"))
+    libs = f"{fresh_lib} and {eol_lib}"
+    computed = library_derates(fresh, aged, list(dict.fromkeys(r.cell for r in rows)), slew_ns,
+                               load_pf, fresh_lib, eol_lib)
+    check_csv(rows, computed, build / "derate" / f"{name}.csv", eol_lib, libs)
+    return fresh, aged, libs
+
+
 def checked_rows(build: Path, profile_name: str, corner: str, slew_ns: float,
                  load_pf: float) -> tuple[Path, list[ArcDerate]]:
     """(CSV path, rows) of a corner's derate CSV, each row agreeing with its two Liberty files at the
     given slew and load."""
-    name = aged_name(profile_name, corner)
-    csv_path = build / "derate" / f"{name}.csv"
-    fresh_lib = build / "lib" / "fresh" / f"{corner}.lib"
-    eol_lib = build / "lib" / "eol" / f"{name}.lib"
+    csv_path = build / "derate" / f"{aged_name(profile_name, corner)}.csv"
     rows = read_derate_csv(csv_path)
-    fresh = read_tables(_need_file(fresh_lib, "fresh Liberty"))
-    aged = read_tables(_need_file(eol_lib, "EOL Liberty"))
-    computed = library_derates(fresh, aged, list(dict.fromkeys(r.cell for r in rows)), slew_ns,
-                               load_pf, fresh_lib, eol_lib)
-    check_csv(rows, computed, csv_path, eol_lib, f"{fresh_lib} and {eol_lib}")
+    libraries_of(rows, build, profile_name, corner, slew_ns, load_pf)
     return csv_path, rows
 
 
@@ -558,12 +567,7 @@ def write_derate_report(build: Path, profile_name: str, corner: str, out: Path, 
     missing = sorted(set(paths.cells) - {cell for cell, _ in tcl})
     if missing:
         raise ReportInputError(f"{paths_path}: chain cells {missing} have no derate in {tcl_path}")
-    fresh = read_tables(_need_file(fresh_lib, "fresh Liberty"))
-    aged = read_tables(_need_file(eol_lib, "EOL Liberty"))
-    libs = f"{fresh_lib} and {eol_lib}"
-    computed = library_derates(fresh, aged, list(dict.fromkeys(r.cell for r in rows)), paths.slew_ns,
-                               paths.load_pf, fresh_lib, eol_lib)
-    check_csv(rows, computed, csv_path, eol_lib, libs)
+    fresh, aged, libs = libraries_of(rows, build, profile_name, corner, paths.slew_ns, paths.load_pf)
     points = {}
     for r in rows:
         arc, table = tuple(r.arc.split("->")), TABLE_OF[r.edge]

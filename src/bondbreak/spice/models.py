@@ -13,7 +13,6 @@ from pathlib import Path
 # uses and the order ngspice builds them in are unchanged.
 _LIB_LINE = re.compile(r"^\s*\.lib\s+(\"[^\"]+\"|'[^']+'|\S+)\s+(\S+)\s*$", re.I | re.M)
 _INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc)\s+(\"[^\"]+\"|'[^']+'|\S+)", re.I | re.M)
-_NAME = re.compile(r"^[a-z_][\w.$#-]*$")
 REDUCED_FORMAT = "1"    # part of every reduced file's name and text: a change writes them anew
 
 
@@ -79,20 +78,18 @@ def _section(path: Path, section: str) -> list[str]:
 def flatten(path: Path, section: str, _depth: int = 0) -> list[str]:
     """The section's statements with every `.include` and `.lib FILE SECTION` replaced by what it
     reads, in order; files are found relative to the file that names them."""
-    if _depth > 32:
-        raise ModelError(f"{path}: includes nest deeper than 32")
     return _expand(_section(path, section), Path(path).parent, _depth)
 
 
 def _expand(statements, base: Path, depth: int) -> list[str]:
+    if depth > 32:
+        raise ModelError(f"{base}: includes nest deeper than 32")
     out = []
     for st in statements:
         word = _first_word(st)
         words = st.split()
         if word in (".include", ".inc") and len(words) >= 2:
             inc = _resolve(_unquote(words[1]), base)
-            if depth > 32:
-                raise ModelError(f"{inc}: includes nest deeper than 32")
             out += _expand(_file_statements(inc), inc.parent, depth + 1)
         elif word == ".lib" and len(words) == 3:
             out += flatten(_resolve(_unquote(words[1]), base), words[2], depth + 1)
@@ -141,7 +138,7 @@ def instance_words(statements) -> set[str]:
     """Every lower-case word of every X instance (its subcircuit name among them)."""
     words = set()
     for st in statements:
-        if st[:1] in "xX":
+        if st.lstrip()[:1] in ("x", "X"):
             words.update(w.lower() for w in st.replace("\n+", " ").split()[1:])
     return words
 
@@ -195,9 +192,9 @@ def reduced_lib(path: Path, section: str, wanted: set[str], out_dir: Path) -> Pa
 
 
 def _stamp(path: Path) -> tuple:
-    st = path.stat() if path.is_file() else None
-    if st is None:
+    if not path.is_file():
         raise ModelError(f"model file missing: {path}")
+    st = path.stat()
     return st.st_mtime_ns, st.st_size
 
 
