@@ -23,6 +23,8 @@ BUILD  := build/ci
 SIGNOFF_CONFIGS := signoff/ci_fresh.toml signoff/ci_aged.toml signoff/ci_hot_fresh.toml signoff/ci_hot_aged.toml
 LUTS   := $(CI_LUT_DEVICES)
 LUT_SIGNOFF := signoff/ci_devices.toml
+DYNAMIC_CELLS := sky130_fd_sc_hd__inv_1
+DYNAMIC_SIGNOFF := signoff/ci_dynamic_aged.toml
 else ifeq ($(SAMPLE),)
 CELLS  ?= $(LIBRARY_CELLS)
 CORNERS ?= $(LIB_CORNERS)
@@ -31,6 +33,8 @@ BUILD  ?= build
 SIGNOFF_CONFIGS := signoff/fresh.toml signoff/aged.toml
 LUTS   := $(LUT_DEVICES)
 LUT_SIGNOFF := signoff/devices.toml
+DYNAMIC_CELLS := sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__a2bb2oi_1
+DYNAMIC_SIGNOFF := signoff/dynamic_aged.toml
 else
 $(error SAMPLE is 'ci' or unset, not '$(SAMPLE)')
 endif
@@ -45,7 +49,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHONPATH := $(CURDIR)/src
 
 comma := ,
-.PHONY: constraints fit fit-loop study luts char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks
+.PHONY: constraints fit fit-loop study luts char age derate paths test signoff left-out left-out-corners liberty report report-corners pending hand-ledger drive-gate hand-checks dynamic dynamic-ledger dynamic-checks
 
 # PINNED VERSIONS
 # The venv holds the versions of constraints.txt, and CONSTRAINTS= installs the newest the registry
@@ -126,6 +130,11 @@ drive-gate: $(VENV)/installed
 	$(BB) age --profile tests/cases/profiles/hand.toml --build build/tests --cells sky130_fd_sc_hd__inv_1 --stage netlists
 hand-checks: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q tests/flow/test_aged_hand.py -k "source or duty"
+# the [[fault]] of the dynamic-stress configurations
+dynamic-ledger: $(VENV)/installed
+	$(BB) age --profile $(DYNAMIC_PROFILE) --build build/tests --cells sky130_fd_sc_hd__inv_1 --stage ledger
+dynamic-checks: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q tests/flow/test_dynamic_stress.py -k ledger_nu
 
 # COMMITTED SAMPLES, REPORTS AND THE PENDING LIST
 liberty: paths
@@ -142,6 +151,8 @@ report: $(VENV)/installed
 	  $(BB) report --corner $$c --profile $(PROFILE) --run "$(RUN)" && \
 	  $(BB) report --corner $$c --profile $(PROFILE) --derate --run "$(RUN)" \
 	    $$(others=$$(echo $(LIB_CORNERS) | tr ' ' '\n' | grep -vx $$c | paste -sd,); [ -n "$$others" ] && echo --against $$others) $(DONE)
+	if grep -q '^\[hci.dynamic\]' profiles/$(PROFILE).toml; then \
+	  $(BB) report --dynamic --profile $(PROFILE) --corner $(firstword $(LIB_CORNERS)) --build $(BUILD) --run "$(RUN)"; fi
 
 # the reports of the corners left out, from the last `make left-out-corners` (its signoff runs write
 # build/signoff/corners_fresh/ and corners_aged/)
@@ -184,6 +195,21 @@ fit-loop: $(VENV)/installed
 	$(BB) char --corner tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 --build $(LOOP_BUILD) $(if $(JOBS),--jobs $(JOBS))
 	-$(BB) age --profile $(LOOP_PROFILE) --corners tt_025C_1v80 --cells sky130_fd_sc_hd__inv_1 --build $(LOOP_BUILD) $(if $(JOBS),--jobs $(JOBS))
 	signoff run $(if $(JOBS),-j $(JOBS)) signoff/loop_aged.toml
+
+# DYNAMIC STRESS
+# A test profile past its knee ages DYNAMIC_CELLS at tt_025C_1v80 with the dynamic-stress correction, from
+# the fresh library of `make char`; its EOL library is signed off, and the report and the driver study of
+# that profile follow. CI writes them into build/; without SAMPLE they go into reports/.
+DYNAMIC_PROFILE := tests/cases/profiles/dynamic_past_knee.toml
+DYNAMIC_NAME := $(basename $(notdir $(DYNAMIC_PROFILE)))
+DYNAMIC_RUN = make dynamic of $$(date -u +%Y-%m-%d) at commit $$(git rev-parse --short HEAD)
+dynamic: $(VENV)/installed
+	$(BB) age --profile $(DYNAMIC_PROFILE) --corners tt_025C_1v80 --cells $(DYNAMIC_CELLS) --build $(BUILD) $(if $(JOBS),--jobs $(JOBS))
+	signoff run $(if $(JOBS),-j $(JOBS)) $(DYNAMIC_SIGNOFF)
+	$(BB) report --dynamic --profile $(DYNAMIC_NAME) --corner tt_025C_1v80 --build $(BUILD) --run "$(DYNAMIC_RUN)" \
+	  $(if $(SAMPLE),--out $(BUILD)/dynamic/dynamic_$(DYNAMIC_NAME).md)
+	$(BB) study drivers --profile $(DYNAMIC_PROFILE) --build $(BUILD) --run "$(DYNAMIC_RUN)" \
+	  $(if $(SAMPLE),--report $(BUILD)/study/study_drivers_$(DYNAMIC_NAME).md,--both-loads) $(if $(JOBS),--jobs $(JOBS))
 
 # DRIVER STUDY
 # It reads the device tables of nfet_01v8 and pfet_01v8_hvt in build/luts/ (make luts). CI runs the

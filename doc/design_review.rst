@@ -339,9 +339,17 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - With the share taken over the hole-class time alone, inv_1's NMOS gets a share of 1 for every
        r_h from 0.23 to 0.55 whether the hole-class time is 40 ps or one step.
      - high
-     - Not built yet: the share over the whole counted time, with a drain floor, is the plan's
-       (``brief:dynamic-stress``).
-     - Not built yet (``brief:dynamic-stress``).
+     - nu = min(tau_h, tau_e) / tau_c over the whole counted time of the walk's edges, at most 1/2,
+       with the drain floor v_h for hot-hole instants (``aging/dynamic.py``). Each class's time is the
+       time its margin, linear between samples, is positive, so nu moves continuously with r_h, r_e
+       and v_h. The driver study gives each stage's nu and its loss with and without the correction.
+     - ``tests/test_dynamic.py::test_moving_r_h_across_the_least_ratio_moves_nu_by_a_step_share``,
+       ``tests/test_dynamic.py::test_hand_waveform_times_and_share``,
+       ``tests/test_profile_dynamic.py``, ``tests/test_ledger_dynamic.py``,
+       ``tests/flow/test_dynamic_stress.py``, ``tests/test_report_dynamic.py``,
+       ``tests/test_study_chain.py::test_nu_of_a_stage_against_a_hand_calculation``,
+       ``tests/test_study_report.py::test_with_hci_dynamic_the_report_tables_nu_losses_slopes_and_verdicts``,
+       and the fault ``nu_max`` of ``signoff/ci_dynamic_aged.toml``.
    * - F3 The stress bench cannot age a flip-flop
      - The walk toggles dfxtp_1's CLK 4 times in 40 cycles where the clock toggles 80, and one
        ``.op`` a state picks one stored value for two visits.

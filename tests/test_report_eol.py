@@ -16,9 +16,10 @@ FRESH = {"cell_rise": [[0.020, 0.040]], "cell_fall": [[0.010, 0.020]],
 AGED = {"cell_rise": [[0.022, 0.044]], "cell_fall": [[0.009, 0.022]],
         "rise_transition": [[0.016, 0.031]], "fall_transition": [[0.013, 0.025]]}
 LEDGER = ("cell,device,model,polarity,mechanism,per_walk,per_walk_unit,mission,mission_unit,dvth_v,"
-          "edge_share,hold_share,events\n"
-          f"{CELL},X0,sky130_fd_pr__nfet_01v8,nmos,HCD,3e-10,V^2 s,2.4e5,V^2 s,0.03,1,0,1\n"
-          f"{CELL},X1,sky130_fd_pr__pfet_01v8_hvt,pmos,NBTI,3.8e-7,s,3.0e8,s,0.041,0.006,0.994,2\n")
+          "edge_share,hold_share,events,tau_h_s,tau_e_s,tau_c_s,nu,dvth_static_v\n"
+          f"{CELL},X0,sky130_fd_pr__nfet_01v8,nmos,HCD,3e-10,V^2 s,2.4e5,V^2 s,0.03,1,0,1,"
+          "1.7e-11,5.5e-11,1.2e-10,0.14,0.029\n"
+          f"{CELL},X1,sky130_fd_pr__pfet_01v8_hvt,pmos,NBTI,3.8e-7,s,3.0e8,s,0.041,0.006,0.994,2,,,,,\n")
 
 
 def _liberty(tables):

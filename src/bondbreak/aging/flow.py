@@ -16,7 +16,7 @@ from ..kit.header import read_header
 from ..kit.paths import open_kit
 from ..liberty.reader import read_tables
 from ..pending import left_out_unlisted, pending_rows
-from . import compare, drive, ledger, netlist, profile as profile_mod, stress
+from . import compare, drive, dynamic, ledger, netlist, profile as profile_mod, stress
 
 FINDING = "finding:faster:"
 
@@ -167,6 +167,7 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
         more = (f"End-of-life library: the {words} aged by profile {prof.name} ({prof.path}); "
                 f"it ages the fresh library bondbreak_sky130_fd_sc_hd__{corner_name} ({fresh_lib}).")
         more += "".join(f"\n{flag}" for flag in (*prof.flags, *beyond))
+        more += f"\n{dynamic_words(prof, rows)}"
         _, failed, summary = characterise(
             kit, aged_corner, names, build, jobs, eol_lib,
             f"bondbreak_sky130_fd_sc_hd__{corner_name}_eol_{prof.name}", corner_name,
@@ -204,6 +205,88 @@ def age(profile_path: Path, names: list[str], build: Path, jobs: int, stage: str
             print(f"bondbreak age: {line}", file=sys.stderr)
         if stale:
             status = 1
+        if prof.dynamic is not None:
+            t_dyn = time.time()
+            report = dynamic_figures(prof, rows, {n: stressed[n] for n in good}, [cells_all[c] for c in good],
+                                     fresh, netlists, folder, build / "static" / name, kit, corner_name,
+                                     aged_corner, build, jobs, start, spans)
+            (folder / "dynamic.json").write_text(json.dumps(report, indent=1))
+            print(f"{name}: delays at the profile's point without and with the dynamic-stress correction, "
+                  f"{len(report['arcs'])} values, {time.time() - t_dyn:.1f} s")
         print(f"{name}: EOL library {eol_lib}, {len(found)} faster points in {len(rows_found)} tables, "
               f"{time.time() - t0:.1f} s")
     return status
+
+
+# DYNAMIC-STRESS CORRECTION
+
+def dynamic_words(prof, rows) -> str:
+    """The EOL header's sentence on the correction."""
+    if prof.dynamic is None:
+        return ("No dynamic-stress correction: the profile has no [hci.dynamic], so every NMOS shift is "
+                "the quasi-static Eq. 11.")
+    d = prof.dynamic
+    nmos = [r for r in rows if r.nu is not None]
+    words = (f"Dynamic-stress correction applied to every NMOS shift, dVth_n = (1 - nu) dP(AGE) + "
+             f"nu P1 AGE^n1, with r_h = {d.r_h:g}, r_e = {d.r_e:g} and v_h = {d.v_h:g} V.")
+    if not nmos:
+        return words + " No NMOS was aged."
+    top = max(nmos, key=lambda r: (r.nu, r.cell, r.device))
+    return words + f" The largest nu is {top.nu:.4g} ({top.cell} {top.device})."
+
+
+def edge_label(cell, edge) -> str:
+    pin = cell.inputs[edge.pin]
+    side = " ".join(f"{p}={b}" for i, (p, b) in enumerate(zip(cell.inputs, edge.before)) if i != edge.pin)
+    return f"{pin} {edge.direction}" + (f", {side}" if side else "")
+
+
+def dynamic_figures(prof, rows, stressed: dict, cells: list, fresh: dict, netlists: dict, folder: Path,
+                    static_folder: Path, kit, corner_name: str, aged_corner, build: Path, jobs: int,
+                    start: dict, spans: dict) -> dict:
+    """The report's figures: each NMOS's class times, nu and both shifts, the edges that see both
+    injections, and every table of the cells at the profile's slew and load on the aged netlists
+    without and with the correction (both simulated, as the twin is)."""
+    m = prof.mission
+    static_folder.mkdir(parents=True, exist_ok=True)
+    by_cell = {}
+    for r in rows:
+        by_cell.setdefault(r.cell, {})[r.device] = r.dvth_static_v if r.nu is not None else r.dvth_v
+    for cell in cells:
+        note = (f"Aged copy of the subcircuit {cell.name} of {netlists[cell.name]} for profile {prof.name} "
+                f"without the dynamic-stress correction, written by bondbreak age; do not edit.")
+        (static_folder / f"{cell.name}.sp").write_text(
+            netlist.aged_subckt(netlists[cell.name], cell.name, by_cell[cell.name], note))
+    point = (m["input_slew_ns"], m["load_pf"])
+    wanted = {(c.name, key, table): [point] for c in cells for key, tables in fresh[c.name].items()
+              for table in compare.TABLES if table in tables}
+    values = {}
+    for label, where in (("static", static_folder), ("corrected", folder)):
+        runner = Characteriser(kit, read_header(kit.liberty(corner_name), [c.name for c in cells]),
+                               aged_corner, build, jobs, netlist=str(where / "{cell}.sp"),
+                               start_axes=start, reference_spans=spans)
+        values[label] = runner.point_values(cells, wanted) if wanted else {}
+    devices = []
+    for r in rows:
+        if r.nu is None or r.cell not in stressed:
+            continue
+        res = stressed[r.cell]
+        ds = next(d for d in res.devices if d.name == r.device)
+        cell = next(c for c in cells if c.name == r.cell)
+        edges = [{"edge": edge_label(cell, e), "weight": w, "tau_h_s": x.hole_s, "tau_e_s": x.electron_s,
+                  "tau_c_s": x.counted_s, "both": x.both}
+                 for e, w, x in zip(res.edges, res.schedule.weights, ds.times)]
+        devices.append({"cell": r.cell, "device": r.device, "model": r.model, "age": r.mission,
+                        "age_unit": r.mission_unit, "tau_h_s": r.tau_h_s, "tau_e_s": r.tau_e_s,
+                        "tau_c_s": r.tau_c_s, "nu": r.nu, "dvth_static_v": r.dvth_static_v,
+                        "dvth_v": r.dvth_v, "edges": edges})
+    arcs = []
+    for (cname, key, table), _ in sorted(wanted.items(), key=lambda kv: (kv[0][0], str(kv[0][1]), kv[0][2])):
+        before = values["static"][(cname, key, table)][point]
+        after = values["corrected"][(cname, key, table)][point]
+        arcs.append({"cell": cname, "arc": "->".join(key) if isinstance(key, tuple) else str(key),
+                     "table": table, "static_ns": before, "corrected_ns": after})
+    d = prof.dynamic
+    return {"profile": prof.name, "profile_path": str(prof.path), "corner": corner_name,
+            "r_h": d.r_h, "r_e": d.r_e, "v_h": d.v_h, "slew_ns": point[0], "load_pf": point[1],
+            "two_slope": not prof.one_slope("hci.shift"), "devices": devices, "arcs": arcs}

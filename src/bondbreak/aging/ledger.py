@@ -4,10 +4,11 @@ import csv
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import shift
+from . import dynamic, shift
 
 COLUMNS = ("cell", "device", "model", "polarity", "mechanism", "per_walk", "per_walk_unit",
-           "mission", "mission_unit", "dvth_v", "edge_share", "hold_share", "events")
+           "mission", "mission_unit", "dvth_v", "edge_share", "hold_share", "events",
+           "tau_h_s", "tau_e_s", "tau_c_s", "nu", "dvth_static_v")
 
 
 @dataclass(frozen=True)
@@ -25,6 +26,13 @@ class Entry:
     edge_share: float
     hold_share: float
     events: int              # edges of the walk that add to this device's age or stress
+    # HCD: the walk's hot-hole, hot-electron and counted time per bench period, the neutralised share
+    # and the shift without the dynamic-stress correction; None where they do not apply
+    tau_h_s: float | None = None
+    tau_e_s: float | None = None
+    tau_c_s: float | None = None
+    nu: float | None = None
+    dvth_static_v: float | None = None
 
 
 def entries(stress_result, profile) -> list[Entry]:
@@ -36,11 +44,18 @@ def entries(stress_result, profile) -> list[Entry]:
         edge = sum(w * x for w, x in zip(sched.weights, d.edge))
         hold = sum(d.hold_rate[s] * h for s, h in sched.holds_s.items())
         events = sum(1 for x in d.edge if x > 0)
+        extra = {}
         if d.mechanism == "HCD":
             per_walk = edge + hold
             age = per_walk * scale
             dvth = shift.hcd_shift(age, profile.hci_shift)
             units = (f"V^{profile.hci['P']:g} s",) * 2     # AGE has the unit of age_w
+            tau = dynamic.walk_times(d.times, sched.weights)
+            extra = {"tau_c_s": tau.counted_s, "dvth_static_v": dvth}
+            if profile.dynamic is not None:
+                nu = dynamic.neutralised_share(tau)
+                dvth = dynamic.corrected_shift(age, profile.hci_shift, nu)
+                extra.update(tau_h_s=tau.hole_s, tau_e_s=tau.electron_s, nu=nu)
         else:
             edge, hold = edge * arr, hold * arr
             per_walk = edge + hold
@@ -50,7 +65,7 @@ def entries(stress_result, profile) -> list[Entry]:
         total = edge + hold
         out.append(Entry(stress_result.cell, d.name, d.model, d.polarity, d.mechanism, per_walk,
                          units[0], age, units[1], dvth, edge / total if total else 0.0,
-                         hold / total if total else 0.0, events))
+                         hold / total if total else 0.0, events, **extra))
     return out
 
 
@@ -77,7 +92,8 @@ def write(path: Path, rows: list[Entry]) -> None:
         w = csv.DictWriter(f, fieldnames=COLUMNS)
         w.writeheader()
         for r in rows:
-            w.writerow({k: (f"{v:.9g}" if isinstance(v, float) else v) for k, v in asdict(r).items()})
+            w.writerow({k: (f"{v:.9g}" if isinstance(v, float) else "" if v is None else v)
+                        for k, v in asdict(r).items()})
 
 
 def read(path: Path) -> list[dict]:

@@ -1,8 +1,11 @@
 from __future__ import annotations
 
+import math
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
+
+from .dynamic import KEYS as DYNAMIC_KEYS, Dynamic
 
 KIT_TEMP_RANGE_C = (-40.0, 125.0)
 EXTRAPOLATED = "outside the kit models' -40..125 C range: extrapolated"
@@ -38,6 +41,7 @@ class Profile:
     hci_shift: dict
     nbti: dict
     flags: tuple          # e.g. ("mission.temp_c = 150: outside the kit models' ...",)
+    dynamic: Dynamic | None = None   # [hci.dynamic]; None: no dynamic-stress correction
 
     def one_slope(self, section: str) -> bool:
         """True where the profile gives no second slope for `section` ("hci.shift" or "nbti")."""
@@ -104,7 +108,12 @@ def load(path: Path) -> Profile:
         if extra:
             raise ProfileError(f"{path}: unknown key(s) in [{dotted}]: {', '.join(sorted(extra))}")
         parsed[dotted] = vals
+    tables = sorted(k for k, v in data["hci"].items() if isinstance(v, dict))
+    unknown = [k for k in tables if k not in ("shift", "dynamic")]
+    if unknown:
+        raise ProfileError(f"{path}: unknown section(s) [{'], ['.join('hci.' + k for k in unknown)}]")
     m, h, s, nb = parsed["mission"], parsed["hci"], parsed["hci.shift"], parsed["nbti"]
+    dynamic = _dynamic(data["hci"]["dynamic"], m["vdd"], path) if "dynamic" in tables else None
     checks = [
         (m["activity"] > 0, "mission.activity must be > 0"),
         (0 < m["signal_probability"] < 1, "mission.signal_probability must lie in (0, 1)"),
@@ -137,7 +146,27 @@ def load(path: Path) -> Profile:
     if "vgs_v" in nb and abs(abs(nb["vgs_v"]) - m["vdd"]) > VOLT_TOL:
         flags.append(f"nbti.vgs_v = {nb['vgs_v']:g} V, the stress VGS of the fit's data, differs from "
                      f"mission.vdd = {m['vdd']:g} V: the NBTI model has no voltage term")
-    return Profile(path.stem, path, m, h, s, nb, tuple(flags))
+    return Profile(path.stem, path, m, h, s, nb, tuple(flags), dynamic)
+
+
+def _dynamic(sec: dict, vdd: float, path: Path) -> Dynamic:
+    """[hci.dynamic]: every key required, none with a default."""
+    extra = sorted(set(sec) - set(DYNAMIC_KEYS))
+    if extra:
+        raise ProfileError(f"{path}: unknown key(s) in [hci.dynamic]: {', '.join(extra)}")
+    v = {k: _number(sec, "hci.dynamic", k, path) for k in DYNAMIC_KEYS}
+    for k, x in v.items():
+        if not math.isfinite(x):
+            raise ProfileError(f"{path}: hci.dynamic.{k} is not a finite number: {x!r}")
+    if not v["r_h"] > 0:
+        raise ProfileError(f"{path}: hci.dynamic.r_h must be > 0, got {v['r_h']:g}")
+    if not v["r_e"] > v["r_h"]:
+        raise ProfileError(f"{path}: hci.dynamic.r_e must be > hci.dynamic.r_h, got r_e = {v['r_e']:g} "
+                           f"and r_h = {v['r_h']:g}")
+    if not 0 < v["v_h"] <= vdd:
+        raise ProfileError(f"{path}: hci.dynamic.v_h must lie in (0, mission.vdd = {vdd:g} V], got "
+                           f"{v['v_h']:g}")
+    return Dynamic(v["r_h"], v["r_e"], v["v_h"])
 
 
 def only_corners(prof: Profile, corners: list[str]) -> Profile:

@@ -9,7 +9,7 @@ import numpy as np
 from ..char import boolexpr
 from ..spice.deck import render
 from ..spice.run import run_deck
-from . import rates
+from . import dynamic, rates
 from .bench import (FLOATING, KEEP_OFF_OHM, KEEP_ON_OHM, PRE_PS, SETTLE_NS, SETTLED,  # noqa: F401
                     STEP_PS, check_settled, input_sources, op_lines, parse_ops, ramp_ns, read_data)
 from .device_rates import device_rate
@@ -25,6 +25,7 @@ class DeviceStress:
     mechanism: str
     edge: list = field(default_factory=list)      # per edge: age (HCD) or stress seconds (NBTI)
     hold_rate: dict = field(default_factory=dict)  # state -> Rage (HCD, 1/s) or 0/1 (NBTI)
+    times: list = field(default_factory=list)      # per edge, HCD: dynamic.Times of its classes
 
 
 @dataclass
@@ -120,6 +121,11 @@ def run(cell, netlist: Path, model_lib: Path, section: str, profile, header_attr
         y = device_rate(d, lambda q: series[vv[q]], profile.hci)
         for k in range(len(edges)):
             ds.edge.append(rates.integrate(t, y, k * edge_ns * 1e-9, (k + 1) * edge_ns * 1e-9))
+        if d.polarity == "nmos":
+            cls = dynamic.classes(*(series[vv[q]] for q in ("vg", "vd", "vs", "vth", "vdsat")),
+                                  profile.dynamic)
+            ds.times = [dynamic.times(t, *cls, k * edge_ns * 1e-9, (k + 1) * edge_ns * 1e-9)
+                        for k in range(len(edges))]
         # holds: each state's .op rate, taken quasi-statically
         for s in states:
             if s in off:
