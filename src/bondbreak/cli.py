@@ -12,7 +12,7 @@ DESCRIPTION = """bondbreak: one entry point with verbs.
   bondbreak age      age cells by a mission profile: ledger, aged netlists, EOL Liberty
   bondbreak derate   aged/fresh derates for OpenSTA (.csv, .tcl)
   bondbreak paths    Yosys mapping and OpenSTA on each library; the timed-path accuracy gate
-  bondbreak report   write a report from a signoff run (fresh or EOL)
+  bondbreak report   write a report: fresh or EOL from a signoff run, derates, dynamic stress
   bondbreak pending  print the list of unmet figures; fail if an accuracy gate stands on it
 
   bondbreak charlib  CharLib side by side: its configuration, then the comparison and report
@@ -158,10 +158,24 @@ def cmd_report(args) -> int:
 
 
 def _report(args) -> int:
-    if args.findings and (args.derate or args.profile):
+    if args.findings and (args.derate or args.profile or args.dynamic):
         print("bondbreak report: --findings is for the fresh report only", file=sys.stderr)
         return 2
-    if args.derate:
+    if args.dynamic:
+        from .report.dynamic import write_dynamic_report
+        if args.derate:
+            print("bondbreak report: --dynamic and --derate are two reports; ask for one", file=sys.stderr)
+            return 2
+        if not args.profile:
+            print("bondbreak report --dynamic needs --profile", file=sys.stderr)
+            return 2
+        out = Path(args.out or f"reports/dynamic_{args.profile}.md")
+        try:
+            write_dynamic_report(Path(args.build), args.profile, args.corner, out, args.run)
+        except FileNotFoundError as err:
+            print(f"bondbreak report: {err}", file=sys.stderr)
+            return 1
+    elif args.derate:
         from .report.derate import write_derate_report
         if not args.profile:
             print("bondbreak report --derate needs --profile", file=sys.stderr)
@@ -275,9 +289,12 @@ def main(argv=None) -> int:
                    help="refined: the kit's axes split and probed (the library's grid); kit: the "
                         "kit's own 7 x 7 points alone, no probe (the points of the CharLib run)")
     c.set_defaults(fn=cmd_char)
-    r = sub.add_parser("report", help="write the fresh or EOL report from a signoff run")
-    r.add_argument("--profile", help="the EOL report of this profile (default: the fresh report)")
+    r = sub.add_parser("report", help="write the fresh, EOL, derate or dynamic-stress report of a run")
+    r.add_argument("--profile", help="the EOL, derate or dynamic-stress report of this profile "
+                   "(default: the fresh report)")
     r.add_argument("--derate", action="store_true", help="the derate and timed-path report")
+    r.add_argument("--dynamic", action="store_true", help="the dynamic-stress correction report of "
+                   "--profile (from BUILD/aged/PROFILE__CORNER/dynamic.json)")
     r.add_argument("--against", help="--derate: comma-separated timing corners of the profile whose "
                    "derates the report sets beside this corner's")
     r.add_argument("--build", default="build")
@@ -285,7 +302,8 @@ def main(argv=None) -> int:
                    "BUILD/signoff/aged with --profile)")
     r.add_argument("--summary", help="default BUILD/char/CORNER/summary.json")
     r.add_argument("--corner", default=DEFAULT_CORNER)
-    r.add_argument("--out", help="default reports/fresh_CORNER.md or reports/eol_PROFILE_CORNER.md")
+    r.add_argument("--out", help="default reports/fresh_CORNER.md, reports/eol_PROFILE_CORNER.md, "
+                   "reports/derate_PROFILE_CORNER.md or reports/dynamic_PROFILE.md")
     r.add_argument("--run", required=True, help="words naming the run (command and date)")
     r.add_argument("--findings", metavar="FILE",
                    help="fresh report only: a Markdown file printed verbatim under '## Findings' at "

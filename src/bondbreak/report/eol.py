@@ -87,6 +87,37 @@ def read_ledger(path: Path) -> list[Device]:
     return out
 
 
+def dynamic_sentence(path: Path, profile_name: str) -> str:
+    """Whether the NMOS shifts of the ledger carry the dynamic-stress correction, and its largest share
+    and shift change. Every NMOS has a nu or none has."""
+    shares = []
+    for at, r in _csv_rows(path, "ledger", LEDGER_COLUMNS):
+        if r["polarity"] != "nmos":
+            continue
+        if not r["nu"]:
+            shares.append(None)
+            continue
+        nu = _float_field(r["nu"], f"{at}: nu")
+        if not 0 <= nu <= 0.5:
+            raise ReportInputError(f"{at}: nu {r['nu']} is not between 0 and 1/2")
+        added = _float_field(r["dvth_v"], f"{at}: dvth_v") - _float_field(r["dvth_static_v"],
+                                                                         f"{at}: dvth_static_v")
+        shares.append((nu, added, r["cell"], r["device"]))
+    given = [x for x in shares if x is not None]
+    if not given:
+        return ("The profile has no [hci.dynamic], so the NMOS shifts carry no dynamic-stress "
+                "correction.")
+    if len(given) != len(shares):
+        raise ReportInputError(f"{path}: {len(shares) - len(given)} NMOS rows without nu beside "
+                               f"{len(given)} with it")
+    nu, _, cell, dev = max(given, key=lambda x: (x[0], x[2], x[3]))
+    most = max(given, key=lambda x: (x[1], x[2], x[3]))
+    return (f"The NMOS shifts carry the dynamic-stress correction of the profile's [hci.dynamic]. The "
+            f"largest nu is {nu:.4g} ({cell} {dev}), and the correction adds at most "
+            f"{most[1] * 1e3:.3g} mV to a shift ({most[2]} {most[3]}). The dynamic-stress report of "
+            f"profile {profile_name} gives each NMOS's figures.")
+
+
 def group_devices(devices: list[Device]) -> list[list[Device]]:
     """Devices of one cell with identical figures, in ledger order of their first device."""
     groups: dict[tuple, list[Device]] = {}
@@ -437,6 +468,7 @@ def write_eol_report(build: Path, profile_name: str, corner: str, out: Path, run
     png = out.with_name(f"{out.stem}_ratios.png")
 
     devices = read_ledger(ledger_path)
+    dynamic_words = dynamic_sentence(ledger_path, profile_name)
     char = read_summary(summary_path, name, eol_lib)
     ledger_cells = list(dict.fromkeys(d.cell for d in devices))
     if set(ledger_cells) != set(char.cells) | set(char.left_out):
@@ -467,6 +499,7 @@ def write_eol_report(build: Path, profile_name: str, corner: str, out: Path, run
            f"share a row.", ""]
     md += _md_table(["cell", "devices", "model", "mechanism", "mission", "dVth (mV)", "edge share (%)",
                      "hold share (%)", "events"], _ledger_rows(devices))
+    md += ["", dynamic_words]
     if char.left_out:
         md += ["", "Cells in the ledger left out of the EOL Liberty (their characterisation error): "
                + "; ".join(f"{c} ({e})" for c, e in char.left_out.items()) + "."]
