@@ -10,6 +10,7 @@ from bondbreak.study.figures import StudyError
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND = ROOT / "tests/cases/profiles/hand.toml"
+DYNAMIC = ROOT / "tests/cases/profiles/dynamic_past_knee.toml"
 ATTRS = {"slew_lower_threshold_pct_rise": "20.0", "slew_upper_threshold_pct_rise": "80.0",
          "slew_derate_from_library": "1.0"}
 NETLIST = """.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
@@ -237,6 +238,95 @@ def test_a_dc_sweep_that_stops_short_of_vdd_fails():
     dc = chain.DcSweep(vgs, np.full_like(vgs, 0.5), np.full_like(vgs, 0.3), 1.8)
     with pytest.raises(StudyError, match="stops at VGS = 1.7 V"):
         dc.vth_at_vdd
+
+
+# DYNAMIC STRESS
+
+# Sample ranges of the stage's NMOS over 20001 samples, 10000 a window, with Vth 0.5 V, VDSAT 0.3 V and
+# the profile's r_h 0.5, r_e 1.0, v_h 1.2 V; every other sample has VG = 0 and counts for nothing.
+SEGMENTS = [
+    (1000, 3000, 0.6, 1.8),      # window 0, hot holes: VGS/VDS 0.33, VDS 1.8 V
+    (4000, 5500, 1.8, 1.0),      # window 0, hot electrons: VGS/VDS 1.8
+    (6000, 7000, 0.9, 1.5),      # window 0, counted only: VGS/VDS 0.6
+    (11000, 12000, 0.55, 1.3),   # window 1, hot holes: VGS/VDS 0.42, VDS 1.3 V
+    (13000, 13500, 0.52, 1.1),   # window 1, counted only: VDS below v_h
+]
+RUN_ENDS = 2e-3                  # a run moves its class time by up to a step at each end
+
+
+def _dynamic_bench(ch, stage_name):
+    t = np.linspace(0, 2 * ch.window_s, 20001)
+    st = ch.stages[stage_name]
+    gate, drain = st.node_vector("A"), st.node_vector("Y")
+    level = {gate: 0.0, drain: 1.8, "v(vpwr)": 1.8, "v(vgnd)": 0.0}
+    for d in st.devices:
+        vv = st.vectors(d)
+        level[vv["vth"]] = 0.5 if d.polarity == "nmos" else -0.9
+        level[vv["vdsat"]] = 0.3
+    series = {v: np.full_like(t, level.get(v, 0.0)) for v in ch.vectors}
+    for first, end, vg, vd in SEGMENTS:
+        series[gate][first:end] = vg
+        series[drain][first:end] = vd
+    ops = {s: {v.lower(): level.get(v, 0.0) for v in ch.vectors} for s in ((0,), (1,))}
+    return chain.Bench(ch, t, series, ops)
+
+
+def _dynamic_chain(netlist):
+    p = profile.load(DYNAMIC)
+    _, ch = chain.deck(netlist, netlist, 2, Path("models.lib"), "tt", p, ATTRS, 0.01)
+    vgs = np.linspace(0, 1.8, 361)
+    return p, ch, chain.DcSweep(vgs, np.full_like(vgs, 0.5), np.full_like(vgs, 0.3), 1.8)
+
+
+def test_nu_of_a_stage_against_a_hand_calculation(netlist):
+    p, ch, dc = _dynamic_chain(netlist)
+    f = chain.stage_figures(_dynamic_bench(ch, "pre"), dc, "pre", 2, p)
+
+    # in steps of window / 10000: tau_h 2000 + 1000, tau_e 1500, tau_c 6000, so nu = 1500 / 6000
+    step = ch.window_s / 10000
+    assert f.tau_h_s == pytest.approx(3000 * step, rel=RUN_ENDS)
+    assert f.tau_e_s == pytest.approx(1500 * step, rel=RUN_ENDS)
+    assert f.tau_c_s == pytest.approx(6000 * step, rel=RUN_ENDS)
+    assert f.nu == pytest.approx(0.25, rel=2 * RUN_ENDS)
+
+    # Eq. 11 on AGE, and its first term alone on the neutralised quarter
+    static = shift.hcd_shift(f.age, p.hci_shift)
+    first = 3.1e-4 * f.age ** 0.5
+    assert f.dvth_n_v == pytest.approx(static, rel=1e-12)
+    assert f.dvth_n_corrected_v == pytest.approx((1 - f.nu) * static + f.nu * first, rel=1e-12)
+    assert f.local_slope < f.local_slope_corrected
+
+
+def test_without_hci_dynamic_nu_and_the_corrected_figures_are_none(netlist):
+    _, ch = _deck(netlist)
+    vgs = np.linspace(0, 1.8, 361)
+    dc = chain.DcSweep(vgs, np.full_like(vgs, 0.5), np.full_like(vgs, 0.3), 1.8)
+    f = chain.stage_figures(_dynamic_bench(ch, "pre"), dc, "pre", 2, profile.load(HAND))
+    assert f.tau_c_s == pytest.approx(6000 * ch.window_s / 10000, rel=RUN_ENDS)
+    assert (f.tau_h_s, f.tau_e_s, f.nu, f.dvth_n_corrected_v) == (None, None, None, None)
+    assert (f.local_slope, f.local_slope_corrected) == (None, None)
+    assert (f.quasi_saturated, f.quasi_saturated_corrected) == (None, None)
+
+
+def test_one_share_serves_every_p(netlist):
+    p, ch, dc = _dynamic_chain(netlist)
+    bench = _dynamic_bench(ch, "pre")
+    share = chain.neutralised_share(bench, "pre", p)
+    assert [chain.stage_figures(bench, dc, "pre", P, p, share).nu for P in chain.P_VALUES] == [share.nu] * 3
+    assert chain.stage_figures(bench, dc, "pre", 20, p).nu == share.nu
+
+
+@pytest.mark.parametrize("moved", [0, 1])
+def test_fingers_whose_nu_disagree_fail_naming_them(netlist, moved):
+    p, ch, _ = _dynamic_chain(netlist)
+    bench = _dynamic_bench(ch, "main")
+    assert chain.neutralised_share(bench, "main", p).nu == pytest.approx(0.25, rel=2 * RUN_ENDS)
+
+    # Vth above VGS over the hot-electron run of one finger: its nu falls to 0
+    vth = ch.stages["main"].vectors(ch.stages["main"].fingers("nmos")[moved])["vth"]
+    bench.series[vth][4000:5500] = 2.0
+    with pytest.raises(StudyError, match="NMOS nu: parallel fingers X1 and X2 disagree"):
+        chain.neutralised_share(bench, "main", p)
 
 
 # DRIVE LOG

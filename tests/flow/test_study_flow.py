@@ -18,6 +18,7 @@ from bondbreak.study import chain, drive_loss
 ROOT = Path(__file__).resolve().parents[2]
 from build_dir import BUILD  # noqa: E402  (build/tests/, one folder per xdist worker)
 HAND = ROOT / "tests/cases/profiles/hand.toml"
+DYNAMIC = ROOT / "tests/cases/profiles/dynamic_past_knee.toml"
 INV1, INV2 = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"
 CORNER = "tt_025C_1v80"
 SIZE = 2
@@ -72,7 +73,26 @@ def study():
         table = [drive_loss.tabulated(c, luts, p.mission["vdd"], p.mission["temp_c"]) for c in cases]
         yield {"kit": kit, "profile": p, "netlists": netlists, "attrs": attrs, "init": init,
                "figures": figures, "cases": cases, "losses": losses, "table": table, "aged": aged,
-               "corner": corner}
+               "corner": corner, "bench": bench, "dc": dc}
+
+
+@pytest.fixture(scope="module")
+def corrected(study):
+    # the dynamic profile has hand.toml's mission, so hand.toml's chain serves it
+    with pytest.MonkeyPatch.context() as mp:
+        mp.chdir(ROOT)
+        p = profile.load(DYNAMIC)
+        assert p.mission == study["profile"].mission
+        figures = {s: chain.stage_figures(study["bench"], study["dc"], s, p.hci["P"], p)
+                   for s in chain.STAGES}
+        cases = []
+        for s, c in zip(chain.STAGES, study["cases"]):
+            f = figures[s]
+            cases += [replace(c, dvth_n_v=f.dvth_n_v),
+                      replace(c, dvth_n_v=f.dvth_n_corrected_v, corrected=True)]
+        losses = drive_loss.simulated(cases, BUILD / "study" / "flow_dynamic", p.name, study["kit"].model_lib,
+                                      study["corner"], BUILD, study["init"], "study/flow_dynamic")
+        yield {"figures": figures, "losses": {s: losses[2 * k:2 * k + 2] for k, s in enumerate(chain.STAGES)}}
 
 
 def test_every_stage_is_aged_and_its_devices_lose_drive(study):
@@ -112,3 +132,18 @@ def test_pre_driver_against_the_stress_bench_s_inv1(study):
     assert pre.per_period == pytest.approx(rows["nmos"].per_walk, rel=BENCH_NMOS)
     assert pre.age == pytest.approx(rows["nmos"].mission, rel=BENCH_NMOS)
     assert pre.t_eff_s == pytest.approx(rows["pmos"].mission, rel=BENCH_PMOS)
+
+
+def test_hand_toml_has_no_correction(study):
+    for f in study["figures"].values():
+        assert f.tau_c_s > 0 and f.nu is None and f.dvth_n_corrected_v is None
+
+
+def test_the_correction_raises_each_stage_s_nmos_shift_and_loss(corrected):
+    for s in chain.STAGES:
+        f = corrected["figures"][s]
+        static, dynamic = corrected["losses"][s]
+        assert 0 < f.nu < 0.5 and f.tau_h_s + f.tau_e_s <= f.tau_c_s
+        assert f.dvth_n_corrected_v > f.dvth_n_v
+        assert f.local_slope < f.local_slope_corrected
+        assert dynamic["n"] > static["n"] and dynamic["p"] == static["p"]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..aging import rates, shift
+from ..aging import dynamic, rates, shift
 from ..aging.bench import (PRE_PS, SETTLE_NS, STEP_PS, check_settled, input_sources, op_lines, parse_ops,
                            ramp_ns, read_data)
 from ..aging.device_rates import device_rate
@@ -269,6 +269,16 @@ class StageFigures:
     vgs_ratio: float
     duty_factor: float
     waveform: tuple          # (t, Rage) over the output-falling edge's window, t from its start
+    # NMOS dynamic stress over a period's two edge windows. Without [hci.dynamic] all but tau_c are None.
+    tau_c_s: float
+    tau_h_s: float | None = None
+    tau_e_s: float | None = None
+    nu: float | None = None
+    dvth_n_corrected_v: float | None = None
+    local_slope: float | None = None
+    local_slope_corrected: float | None = None
+    quasi_saturated: bool | None = None
+    quasi_saturated_corrected: bool | None = None
 
 
 def _fingers_agree(values: dict, what: str) -> None:
@@ -290,7 +300,66 @@ def _per_period(bench: Bench, st: Stage, dev: Device, hci: dict) -> tuple:
     return integral(tc, yc), y, (tc, yc)
 
 
-def stage_figures(bench: Bench, dc: DcSweep, stage_name: str, P: float, profile) -> StageFigures:
+# DYNAMIC STRESS
+
+@dataclass(frozen=True)
+class Share:
+    times: dynamic.Times     # per period, from the two edge windows
+    nu: float | None         # None without [hci.dynamic]
+
+
+def _edge_times(bench: Bench, st: Stage, dev: Device, dyn) -> dynamic.Times:
+    vv = st.vectors(dev)
+    cls = dynamic.classes(*(bench.series[vv[q]] for q in ("vg", "vd", "vs", "vth", "vdsat")), dyn)
+    w = bench.chain.window_s
+    total = dynamic.NO_TIME
+    for k in range(len(EDGES)):
+        try:
+            total = total + dynamic.times(bench.t, *cls, k * w, (k + 1) * w)
+        except ValueError as err:
+            raise StudyError(f"{st.cell} ({st.name}) {dev.name}: {err}") from None
+    return total
+
+
+def neutralised_share(bench: Bench, stage_name: str, profile) -> Share:
+    """The stage NMOS's class times and nu. The holds are static and add to no class. nu does not
+    depend on P, so one share serves every P of the stage."""
+    st = bench.chain.stages[stage_name]
+    dyn = profile.dynamic
+    got = {d.name: _edge_times(bench, st, d, dyn) for d in st.fingers("nmos")}
+    first = next(iter(got.values()))
+    if dyn is None:
+        return Share(first, None)
+    nu = {}
+    for name, x in got.items():
+        try:
+            nu[name] = dynamic.neutralised_share(x)
+        except ValueError as err:
+            raise StudyError(f"{st.cell} ({stage_name}) {name}: {err}") from None
+    _fingers_agree(nu, f"{st.cell} ({stage_name}) NMOS nu")
+    return Share(first, next(iter(nu.values())))
+
+
+def _corrected(age: float, shift_params: dict, share: Share, where: str) -> dict:
+    if share.nu is None:
+        return {}
+    try:
+        return {"tau_h_s": share.times.hole_s, "tau_e_s": share.times.electron_s, "nu": share.nu,
+                "dvth_n_corrected_v": dynamic.corrected_shift(age, shift_params, share.nu),
+                "local_slope": dynamic.local_slope(age, shift_params, 0.0),
+                "local_slope_corrected": dynamic.local_slope(age, shift_params, share.nu),
+                "quasi_saturated": dynamic.quasi_saturated(age, shift_params, 0.0),
+                "quasi_saturated_corrected": dynamic.quasi_saturated(age, shift_params, share.nu)}
+    except ValueError as err:
+        raise StudyError(f"{where}: {err}") from None
+
+
+# FIGURES OF A STAGE
+
+def stage_figures(bench: Bench, dc: DcSweep, stage_name: str, P: float, profile,
+                  share: Share | None = None) -> StageFigures:
+    """The stage's figures at P. `share` is the stage's neutralised_share, taken here where not
+    given."""
     chain = bench.chain
     st = chain.stages[stage_name]
     hci = profile.hci
@@ -323,7 +392,12 @@ def stage_figures(bench: Bench, dc: DcSweep, stage_name: str, P: float, profile)
     arr = shift.arrhenius(profile.mission["temp_c"], profile.nbti["Ea_eV"], profile.nbti["T_ref_c"])
     t_eff = mission_age(stress_s * arr, chain.period_s, profile)
 
+    # NMOS, dynamic-stress correction
+    if share is None:
+        share = neutralised_share(bench, stage_name, profile)
+    extra = _corrected(age, profile.hci_shift, share, f"{st.cell} ({stage_name}) NMOS at P = {P:g}")
+
     return StageFigures(stage_name, st.cell, P, a_P, vth_dc, rage_dc, per_period, age,
                         figures.past_knee(age, profile.hci_shift), shift.hcd_shift(age, profile.hci_shift),
                         stress_s, t_eff, shift.nbti_shift(t_eff, profile.nbti), ratio, duty,
-                        (wt - wt[0], wy))
+                        (wt - wt[0], wy), share.times.counted_s, **extra)

@@ -78,7 +78,7 @@ def drivers(profile_path, build, load_pf=None, out_md=None, run_words=None, jobs
     out_md = Path(out_md) if out_md else REPORTS / f"study_drivers_{prof.name}.md"
     try:
         write_study_report(out_md, run_words or "bondbreak study drivers", prof.name, results, second,
-                           waves)
+                           waves, shown_P(prof))
     except StudyError as err:
         return _fail(f"report: {err}", 1)
     summary(results, second, shown_P(prof))
@@ -112,30 +112,44 @@ def _run(prof, kit, attrs, netlists, cells, loads, tables, build, jobs) -> tuple
     benches = {key: done[("chain", key)] for key in texts}
 
     # ages and shifts per stage and P
-    stage_figures, cases = {}, []
+    stage_figures, cases, corrected = {}, [], []
     for (load_pf, size), bench in benches.items():
         for name in chain.STAGES:
             st = bench.chain.stages[name]
             d = st.fingers("nmos")[0]
             dc = done[("dc", (d.model, chain.w_l_um(d)))]
+            share = chain.neutralised_share(bench, name, prof)
             for P in chain.P_VALUES:
-                f = chain.stage_figures(bench, dc, name, P, prof)
+                f = chain.stage_figures(bench, dc, name, P, prof, share)
                 stage_figures[(load_pf, P, size, name)] = f
                 cases.append(drive_loss.Case(load_pf, P, size, name, st.cell, st.netlist,
                                              f.dvth_n_v, f.dvth_p_v))
+                if f.nu is not None and f.dvth_n_corrected_v != f.dvth_n_v:
+                    corrected.append(drive_loss.Case(load_pf, P, size, name, st.cell, st.netlist,
+                                                     f.dvth_n_corrected_v, f.dvth_p_v, corrected=True))
 
     # drive loss, simulated and from the tables
     m = prof.mission
     corner = Corner(f"mission_{prof.name}", MISSION_SECTION, m["temp_c"], m["vdd"])
-    losses = drive_loss.simulated(cases, build / "study" / prof.name / "aged", prof.name, kit.model_lib,
-                                  corner, build, spiceinit, f"{job}/drive")
+    losses = drive_loss.simulated(cases + corrected, build / "study" / prof.name / "aged", prof.name,
+                                  kit.model_lib, corner, build, spiceinit, f"{job}/drive")
+    with_correction = {(c.load_pf, c.P, c.size, c.stage): sim["n"]
+                       for c, sim in zip(corrected, losses[len(cases):])}
     results, second = [], []
     for case, sim in zip(cases, losses):
-        f = stage_figures[(case.load_pf, case.P, case.size, case.stage)]
+        key = (case.load_pf, case.P, case.size, case.stage)
+        f = stage_figures[key]
+        # a corrected shift equal to the static one (nu = 0) keeps the static loss
+        loss_n_corrected = None if f.nu is None else with_correction.get(key, sim["n"])
         results.append({"load_pf": case.load_pf, "P": case.P, "size": case.size, "stage": case.stage,
                         "cell": case.cell, "vgs_ratio": f.vgs_ratio, "duty_factor": f.duty_factor,
                         "age": f.age, "past_knee": f.past_knee, "dvth_n_v": f.dvth_n_v,
-                        "dvth_p_v": f.dvth_p_v, "loss_n": sim["n"], "loss_p": sim["p"]})
+                        "dvth_p_v": f.dvth_p_v, "loss_n": sim["n"], "loss_p": sim["p"],
+                        "nu": f.nu, "dvth_n_corrected_v": f.dvth_n_corrected_v,
+                        "loss_n_corrected": loss_n_corrected, "local_slope": f.local_slope,
+                        "local_slope_corrected": f.local_slope_corrected,
+                        "quasi_saturated": f.quasi_saturated,
+                        "quasi_saturated_corrected": f.quasi_saturated_corrected})
         table = drive_loss.tabulated(case, tables, m["vdd"], m["temp_c"])
         for d in ("n", "p"):
             second.append({"load_pf": case.load_pf, "P": case.P, "size": case.size, "stage": case.stage,
@@ -155,9 +169,10 @@ def shown_P(prof) -> float:
 
 
 def summary(results: list[dict], second: list[dict], P: float) -> None:
-    """One line per load, size and stage at the profile's P."""
+    """One line per load, size and stage at the profile's P. The nu column is blank without
+    [hci.dynamic]."""
     error = {(r["load_pf"], r["size"], r["stage"], r["device"]): r for r in second if r["P"] == P}
-    print(f"{'load pF':>8} {'size':>4} {'stage':>5} {'VGS ratio':>9} {'duty':>10} {'AGE':>10} "
+    print(f"{'load pF':>8} {'size':>4} {'stage':>5} {'VGS ratio':>9} {'duty':>10} {'AGE':>10} {'nu':>7} "
           f"{'NMOS loss %':>11} {'PMOS loss %':>11} {'table err n %':>13} {'table err p %':>13}")
     for r in results:
         if r["P"] != P:
@@ -166,6 +181,7 @@ def summary(results: list[dict], second: list[dict], P: float) -> None:
         for d in ("n", "p"):
             s = error[(r["load_pf"], r["size"], r["stage"], d)]
             errs.append((s["loss_sim"] - s["loss_table"]) / s["loss_sim"] * 100)
+        nu = "" if r["nu"] is None else f"{r['nu']:.4f}"
         print(f"{r['load_pf']:>8.4g} {r['size']:>4} {r['stage']:>5} {r['vgs_ratio']:>9.3f} "
-              f"{r['duty_factor']:>10.4g} {r['age']:>10.4g} {r['loss_n'] * 100:>11.4f} "
+              f"{r['duty_factor']:>10.4g} {r['age']:>10.4g} {nu:>7} {r['loss_n'] * 100:>11.4f} "
               f"{r['loss_p'] * 100:>11.4f} {errs[0]:>13.3g} {errs[1]:>13.3g}")

@@ -28,10 +28,12 @@ class Case:
     netlist: Path            # the stage cell's extracted netlist
     dvth_n_v: float
     dvth_p_v: float
+    corrected: bool = False  # dvth_n_v carries the dynamic-stress correction
 
     @property
     def label(self) -> str:
-        return f"{self.cell}_{self.stage}_size{self.size}_P{self.P:g}_{self.load_pf:g}pF"
+        label = f"{self.cell}_{self.stage}_size{self.size}_P{self.P:g}_{self.load_pf:g}pF"
+        return label + "_dynamic" if self.corrected else label
 
     def fingers(self) -> dict:
         """nmos, pmos -> the first finger of each, which stands for the stage."""
@@ -59,9 +61,10 @@ def check_table_models(cell: str, netlist: Path) -> None:
 def write_aged(case: Case, folder: Path, profile_name: str) -> Path:
     shifts = {d.name: (case.dvth_n_v if d.polarity == "nmos" else case.dvth_p_v)
               for d in devices(case.netlist, case.cell)}
+    with_words = ", NMOS shift with the dynamic-stress correction" if case.corrected else ""
     note = (f"Aged copy of the subcircuit {case.cell} of {case.netlist} for the driver study on profile "
             f"{profile_name}: the {case.stage} stage with main-driver size {case.size}, P = {case.P:g}, "
-            f"load {case.load_pf:g} pF; written by bondbreak study drivers; do not edit.")
+            f"load {case.load_pf:g} pF{with_words}; written by bondbreak study drivers; do not edit.")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{case.label}.sp"
     path.write_text(aged_subckt(case.netlist, case.cell, shifts, note))

@@ -8,14 +8,21 @@ import numpy as np
 from ..report.inputs import _md_table, _short
 from .figures import CHAPTER_KNEE, StudyError, finding
 
+DYNAMIC_KEYS = ("nu", "dvth_n_corrected_v", "loss_n_corrected", "local_slope", "local_slope_corrected",
+                "quasi_saturated", "quasi_saturated_corrected")
+DYNAMIC_NUMBERS = DYNAMIC_KEYS[:5]
+DYNAMIC_FLAGS = DYNAMIC_KEYS[5:]
 RESULT_KEYS = ("load_pf", "P", "size", "stage", "cell", "vgs_ratio", "duty_factor", "age",
-               "past_knee", "dvth_n_v", "dvth_p_v", "loss_n", "loss_p")
+               "past_knee", "dvth_n_v", "dvth_p_v", "loss_n", "loss_p", *DYNAMIC_KEYS)
 RESULT_NUMBERS = ("load_pf", "P", "vgs_ratio", "duty_factor", "age", "dvth_n_v", "dvth_p_v",
                   "loss_n", "loss_p")
 SECOND_KEYS = ("load_pf", "P", "size", "stage", "device", "loss_sim", "loss_table")
 STAGES = ("pre", "main")
+STAGE_WORDS = {"pre": "pre-driver", "main": "main driver"}
 DEVICES = {"n": "NMOS", "p": "PMOS"}
 LOSS_MATCH = 1e-6           # loss_sim against the result's loss, relative
+NU_MAX = 0.5                # min(tau_h, tau_e) / tau_c, the two classes sharing the counted time
+NU_MATCH = 1e-9             # nu between the P of one stage, relative
 FIGSIZE_IN = (11.0, 7.0)
 DPI = 100
 HIST_BINS = 20
@@ -74,11 +81,47 @@ def _results(rows) -> dict:
                 raise StudyError(f"{where}: {k} {x[k]!r} is not positive")
         if x["age"] < 0:
             raise StudyError(f"{where}: age {x['age']!r} is negative")
+        x.update(_dynamic(r, where))
         key = (x["load_pf"], x["P"], x["size"], x["stage"])
         if key in out:
             raise StudyError(f"{where}: {_name(key)} is given twice")
         out[key] = x
+    _one_profile(out)
     return out
+
+
+def _dynamic(r: dict, where: str) -> dict:
+    """The row's corrected figures, every one None without [hci.dynamic] and every one given with it."""
+    if r["nu"] is None:
+        given = [k for k in DYNAMIC_KEYS if r[k] is not None]
+        if given:
+            raise StudyError(f"{where}: {given[0]} {r[given[0]]!r} is given but nu is None")
+        return {k: None for k in DYNAMIC_KEYS}
+    x = {k: _finite(r, k, where) for k in DYNAMIC_NUMBERS}
+    if not 0 <= x["nu"] <= NU_MAX * (1 + NU_MATCH):
+        raise StudyError(f"{where}: nu {x['nu']!r} lies outside [0, {NU_MAX:g}]")
+    for k in DYNAMIC_FLAGS:
+        if not isinstance(r[k], (bool, np.bool_)):
+            raise StudyError(f"{where}: {k} {r[k]!r} is not true or false")
+        x[k] = bool(r[k])
+    return x
+
+
+def _one_profile(results: dict) -> None:
+    """Every row gives nu or none does, and a stage's nu is the same at every P."""
+    keys = list(results)
+    given = [k for k in keys if results[k]["nu"] is not None]
+    if given and len(given) < len(keys):
+        bare = next(k for k in keys if results[k]["nu"] is None)
+        raise StudyError(f"results: {_name(given[0])} gives nu and {_name(bare)} does not")
+    first = {}
+    for k in given:
+        load_pf, P, size, stage = k
+        ref = first.setdefault((load_pf, size, stage), k)
+        a, b = results[ref]["nu"], results[k]["nu"]
+        if not math.isclose(a, b, rel_tol=NU_MATCH, abs_tol=1e-15):
+            raise StudyError(f"results: nu {b!r} at {_name(k)} differs from {a!r} at P = {ref[1]:g}, "
+                             f"though nu does not depend on P")
 
 
 def _second(rows, results: dict) -> list[dict]:
@@ -146,8 +189,19 @@ def _name(key: tuple) -> str:
 
 # FINDING PER LOAD AND P
 
+def _finding(results: dict, load_pf: float, P: float, sizes: list, key: str) -> dict:
+    main = {s: results[(load_pf, P, s, "main")][key] for s in sizes}
+    pre = {s: results[(load_pf, P, s, "pre")][key] for s in sizes}
+    which = "" if key == "loss_n" else f", {key}"
+    try:
+        return finding(sizes, main, pre)
+    except StudyError as e:
+        raise StudyError(f"results at load {load_pf:g} pF, P = {P:g}{which}: {e}") from None
+
+
 def _groups(results: dict) -> dict:
-    """{(load_pf, P): {"sizes": [...], "finding": {...}}}, loads and P ascending."""
+    """{(load_pf, P): {"sizes": [...], "finding": {...}, "corrected": {...} or None}}, loads and P
+    ascending. "corrected" is the finding on the corrected losses."""
     out = {}
     for load_pf, P in sorted({k[:2] for k in results}):
         sizes = sorted({k[2] for k in results if k[:2] == (load_pf, P)})
@@ -155,13 +209,10 @@ def _groups(results: dict) -> dict:
             for stage in STAGES:
                 if (load_pf, P, s, stage) not in results:
                     raise StudyError(f"results: no {_name((load_pf, P, s, stage))}")
-        main = {s: results[(load_pf, P, s, "main")]["loss_n"] for s in sizes}
-        pre = {s: results[(load_pf, P, s, "pre")]["loss_n"] for s in sizes}
-        try:
-            f = finding(sizes, main, pre)
-        except StudyError as e:
-            raise StudyError(f"results at load {load_pf:g} pF, P = {P:g}: {e}") from None
-        out[(load_pf, P)] = {"sizes": sizes, "finding": f}
+        dynamic = results[(load_pf, P, sizes[0], "main")]["nu"] is not None
+        out[(load_pf, P)] = {
+            "sizes": sizes, "finding": _finding(results, load_pf, P, sizes, "loss_n"),
+            "corrected": _finding(results, load_pf, P, sizes, "loss_n_corrected") if dynamic else None}
     return out
 
 
@@ -271,10 +322,109 @@ def _table(results: dict, load_pf: float, P: float, group: dict) -> list[str]:
                       "NMOS loss / inv_1 main's", "PMOS loss (%)", "NMOS past the knee"], rows)
 
 
-def write_study_report(out_md, run_words, profile_name, results, second_method, waveforms) -> None:
+# DYNAMIC-STRESS CORRECTION
+
+def _knee_words(f: dict) -> str:
+    return "no knee" if f["knee"] is None else f"the knee at {f['knee']}"
+
+
+def knee_verdict(static: dict, corrected: dict) -> str:
+    """Whether the chapter's 2-to-4 knee survives the correction, from the two findings."""
+    low, high = CHAPTER_KNEE
+    k0, k1 = static["knee"], corrected["knee"]
+    if static["knee_in_range"] and corrected["knee_in_range"]:
+        move = f"staying at {k1}" if k0 == k1 else f"moving from {k0} to {k1}"
+        return f"The chapter's {low}-to-{high} knee survives the correction, {move}."
+    if static["knee_in_range"]:
+        change = "removes it" if k1 is None else f"moves it from {k0} to {k1}"
+        return f"The chapter's {low}-to-{high} knee does not survive the correction, which {change}."
+    if corrected["knee_in_range"]:
+        return (f"There is no {low}-to-{high} knee without the correction ({_knee_words(static)}), and "
+                f"the correction brings one at {k1}.")
+    return (f"There is no {low}-to-{high} knee either without the correction ({_knee_words(static)}) or "
+            f"with it ({_knee_words(corrected)}).")
+
+
+def saturation_verdict(past: list) -> str:
+    """Whether Eq. 11's quasi-saturation survives the correction on the NMOS past their knee, given as
+    (key, row) pairs."""
+    if not past:
+        return "No NMOS is past its knee here, so there is no quasi-saturation for the correction to keep."
+    before = [(k, r) for k, r in past if r["quasi_saturated"]]
+    if not before:
+        return f"None of the {len(past)} NMOS past their knee is quasi-saturated even without the correction."
+    kept = [k for k, r in before if r["quasi_saturated_corrected"]]
+    lost = [f"the {STAGE_WORDS[k[3]]} at size {k[2]}" for k, r in before if not r["quasi_saturated_corrected"]]
+    n = len(before)
+    if len(kept) == n:
+        which = "the one quasi-saturated NMOS" if n == 1 else f"all {n} quasi-saturated NMOS"
+        return f"Quasi-saturation survives the correction on {which} past the knee."
+    if not kept:
+        which = "the one quasi-saturated NMOS" if n == 1 else f"any of the {n} quasi-saturated NMOS"
+        return f"Quasi-saturation does not survive the correction on {which} past the knee."
+    return (f"Quasi-saturation survives the correction on {len(kept)} of the {n} quasi-saturated NMOS "
+            f"past the knee and is lost on {_words_list(lost)}.")
+
+
+def _words_list(items: list) -> str:
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def _yes(x: bool) -> str:
+    return "yes" if x else "no"
+
+
+def _dynamic_section(results: dict, groups: dict, P: float) -> list[str]:
+    md = ["## Dynamic-stress correction", ""]
+    if all(r["nu"] is None for r in results.values()):
+        return md + ["The profile has no [hci.dynamic], so no dynamic-stress correction is applied.", ""]
+    low, high = CHAPTER_KNEE
+    md += ["Without the correction each NMOS shift is the quasi-static Eq. 11. Over the two edge windows "
+           "of a period we split the time Eq. 9 counts, tau_c, into hot-hole time tau_h and hot-electron "
+           "time tau_e by the profile's [hci.dynamic]. The holds are static and add to neither class. "
+           "The neutralised share nu = min(tau_h, tau_e) / tau_c loses the saturation of Eq. 11, so the "
+           "corrected shift is dVth_n = (1 - nu) dP(AGE) + nu P1 AGE^n1. nu does not depend on P.",
+           "",
+           "The corrected loss is simulated as the uncorrected one, the aged NMOS carrying the corrected "
+           "shift. The local slope is d ln dVth_n / d ln AGE at the stage's ten-year AGE. An NMOS is "
+           "quasi-saturated (section 2.5) where its local slope lies nearer n2 than n1.",
+           ""]
+    for (load_pf, gP), g in groups.items():
+        if gP != P:
+            continue
+        rows = []
+        for stage in STAGES:
+            for s in g["sizes"]:
+                r = results[(load_pf, P, s, stage)]
+                rows.append([stage, str(s), f"{r['nu']:.4f}", f"{r['loss_n'] * 100:.3f}",
+                             f"{r['loss_n_corrected'] * 100:.3f}", f"{r['local_slope']:.3f}",
+                             f"{r['local_slope_corrected']:.3f}", _yes(r["quasi_saturated"]),
+                             _yes(r["quasi_saturated_corrected"])])
+        md += [f"### Load {load_pf:g} pF, P = {P:g}", ""]
+        md += _md_table(["stage", "size", "nu", "NMOS loss (%)", "NMOS loss corrected (%)", "local slope",
+                         "local slope corrected", "quasi-saturated", "quasi-saturated corrected"], rows)
+        f0, f1 = g["finding"], g["corrected"]
+        krows = [[name, _yes(f["main_falls"]), _yes(f["pre_rises"]),
+                  "none" if f["knee"] is None else str(f["knee"]), _yes(f["knee_in_range"])]
+                 for name, f in (("without the correction", f0), ("with the correction", f1))]
+        md += [""] + _md_table(["NMOS losses", "main NMOS loss falls", "pre-driver NMOS loss rises", "knee",
+                                f"knee within {low} to {high}"], krows)
+        past = [(k, r) for k, r in results.items() if k[:2] == (load_pf, P) and r["past_knee"]]
+        md += ["", f"- Without the correction, {_lower(f0['sentence'])}",
+               f"- With the correction, {_lower(f1['sentence'])}", "",
+               f"{knee_verdict(f0, f1)} {saturation_verdict(past)}", ""]
+    return md
+
+
+def _lower(sentence: str) -> str:
+    return sentence[0].lower() + sentence[1:]
+
+
+def write_study_report(out_md, run_words, profile_name, results, second_method, waveforms,
+                       shown_P) -> None:
     """Write the Markdown report `out_md` and `<stem>_figures.png`, `<stem>_rage.png` and
     `<stem>_errors.png` beside it; every figure must be present and finite, or this raises, naming
-    it, before anything is written."""
+    it, before anything is written. `shown_P` is the P of the dynamic-stress tables."""
     out_md = Path(out_md)
     for what, x in (("run_words", run_words), ("profile_name", profile_name)):
         if not isinstance(x, str) or not x.strip():
@@ -286,6 +436,8 @@ def write_study_report(out_md, run_words, profile_name, results, second_method, 
     worst = largest_error(second)
     loads = sorted({k[0] for k in groups})
     Ps = sorted({k[1] for k in groups})
+    if isinstance(shown_P, bool) or shown_P not in Ps:
+        raise StudyError(f"shown_P {shown_P!r} is not among the results' P {_words(Ps)}")
     past = [(k, r) for k, r in res.items() if r["past_knee"]]
 
     # every figure is in hand: draw, then write
@@ -349,7 +501,9 @@ def write_study_report(out_md, run_words, profile_name, results, second_method, 
     else:
         md += ["No NMOS reaches its knee in ten years."]
 
-    md += ["", "## Plots", "",
+    md += [""] + _dynamic_section(res, groups, shown_P)
+
+    md += ["## Plots", "",
            "VGS ratio, duty factor and NMOS loss against the main driver's size, a row per load. "
            "Solid lines are the main driver, dashed lines the pre-driver.", "",
            f"![figures against size]({pngs['figures'].name})", "",
