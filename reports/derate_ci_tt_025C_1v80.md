@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_025C_1v80: make signoff and make paths of 2026-12-21 at commit cd7e3ea
+# Derates and timed paths, ci__tt_025C_1v80: make signoff and make paths of 2026-12-21 at commit e94d546
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| make signoff and make paths of 2026-12-21 at commit cd7e3ea | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
+| make signoff and make paths of 2026-12-21 at commit e94d546 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
 
 ## Derates per arc and output edge
 
@@ -10,26 +10,26 @@ Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the f
 
 | cell | arc | output edge | least ratio | greatest ratio | ratio at (0.1 ns, 0.01 pF) | points with a ratio | points below the floor | early derate | late derate |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0458 at (0.05313 ns, 0.0008171 pF) | 1.1024 at (0.6507 ns, 0.0005 pF) | 1.0515 | 169 | 0 | 1.000000 | 1.102372 |
-| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0314 at (0.01 ns, 0.0005 pF) | 1.2171 at (0.4286 ns, 0.001335 pF) | 1.0382 | 152 | 17 (worst 35.77 ps) | 1.000000 | 1.217053 |
-| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0424 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0593 | 182 | 0 | 1.000000 | 1.119848 |
-| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0124 at (0.01 ns, 0.02275 pF) | 1.0939 at (0.2823 ns, 0.003373 pF) | 1.0369 | 145 | 37 (worst 12.14 ps) | 1.000000 | 1.093861 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0482 at (0.1225 ns, 0.0005 pF) | 1.0935 at (1.5 ns, 0.0005 pF) | 1.0605 | 169 | 0 | 1.000000 | 1.093548 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0414 at (0.01518 ns, 0.06959 pF) | 1.1116 at (1.5 ns, 0.0005 pF) | 1.0538 | 169 | 0 | 1.000000 | 1.111560 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0392 at (0.08067 ns, 0.0005 pF) | 1.1016 at (1.5 ns, 0.0005 pF) | 1.0544 | 169 | 0 | 1.000000 | 1.101565 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0417 at (0.01518 ns, 0.06959 pF) | 1.1122 at (1.5 ns, 0.0005 pF) | 1.0541 | 169 | 0 | 1.000000 | 1.112190 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0482 at (0.1225 ns, 0.0005 pF) | 1.0935 at (1.5 ns, 0.0005 pF) | 1.0605 | 169 | 0 | 1.000000 | 1.093548 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall | 1.0414 at (0.01518 ns, 0.06959 pF) | 1.1116 at (1.5 ns, 0.0005 pF) | 1.0538 | 169 | 0 | 1.000000 | 1.111560 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0450 at (0.1225 ns, 0.0005 pF) | 1.0992 at (1.5 ns, 0.0005 pF) | 1.0601 | 169 | 0 | 1.000000 | 1.099182 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall | 1.0417 at (0.01518 ns, 0.06959 pF) | 1.1120 at (1.5 ns, 0.0005 pF) | 1.0540 | 169 | 0 | 1.000000 | 1.112047 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0512 at (0.08067 ns, 0.0005 pF) | 1.1033 at (1.5 ns, 0.0005 pF) | 1.0622 | 169 | 0 | 1.000000 | 1.103320 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0844 at (1.5 ns, 0.0005 pF) | 1.0504 | 169 | 0 | 1.000000 | 1.084445 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0424 at (0.08067 ns, 0.0005 pF) | 1.1122 at (1.5 ns, 0.001138 pF) | 1.0565 | 167 | 2 (worst 16.88 ps) | 1.000000 | 1.112172 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0402 at (0.1859 ns, 0.06959 pF) | 1.0852 at (1.5 ns, 0.0005 pF) | 1.0507 | 169 | 0 | 1.000000 | 1.085157 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0512 at (0.08067 ns, 0.0005 pF) | 1.1033 at (1.5 ns, 0.0005 pF) | 1.0622 | 169 | 0 | 1.000000 | 1.103320 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0844 at (1.5 ns, 0.0005 pF) | 1.0504 | 169 | 0 | 1.000000 | 1.084445 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0483 at (0.08067 ns, 0.0005 pF) | 1.1138 at (1.5 ns, 0.0005 pF) | 1.0619 | 169 | 0 | 1.000000 | 1.113793 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall | 1.0401 at (0.1859 ns, 0.06959 pF) | 1.0850 at (1.5 ns, 0.0005 pF) | 1.0507 | 169 | 0 | 1.000000 | 1.085033 |
+| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0458 at (0.05313 ns, 0.0008171 pF) | 1.1024 at (0.6507 ns, 0.0005 pF) | 1.0515 | 169 | 0 | 1.000000 | 1.102361 |
+| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0315 at (0.01 ns, 0.0005 pF) | 1.2172 at (0.4286 ns, 0.001335 pF) | 1.0382 | 152 | 17 (worst 35.79 ps) | 1.000000 | 1.217196 |
+| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0424 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0593 | 182 | 0 | 1.000000 | 1.119843 |
+| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0124 at (0.01 ns, 0.02275 pF) | 1.0939 at (0.2823 ns, 0.003373 pF) | 1.0369 | 145 | 37 (worst 12.15 ps) | 1.000000 | 1.093896 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0482 at (0.1225 ns, 0.0005 pF) | 1.0936 at (1.5 ns, 0.0005 pF) | 1.0605 | 169 | 0 | 1.000000 | 1.093572 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0414 at (0.01518 ns, 0.06959 pF) | 1.1116 at (1.5 ns, 0.0005 pF) | 1.0538 | 169 | 0 | 1.000000 | 1.111562 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0392 at (0.08067 ns, 0.0005 pF) | 1.1016 at (1.5 ns, 0.0005 pF) | 1.0544 | 169 | 0 | 1.000000 | 1.101587 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0417 at (0.01518 ns, 0.06959 pF) | 1.1122 at (1.5 ns, 0.0005 pF) | 1.0541 | 169 | 0 | 1.000000 | 1.112194 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0482 at (0.1225 ns, 0.0005 pF) | 1.0936 at (1.5 ns, 0.0005 pF) | 1.0605 | 169 | 0 | 1.000000 | 1.093572 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall | 1.0414 at (0.01518 ns, 0.06959 pF) | 1.1116 at (1.5 ns, 0.0005 pF) | 1.0538 | 169 | 0 | 1.000000 | 1.111562 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0450 at (0.1225 ns, 0.0005 pF) | 1.0992 at (1.5 ns, 0.0005 pF) | 1.0601 | 169 | 0 | 1.000000 | 1.099209 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall | 1.0417 at (0.01518 ns, 0.06959 pF) | 1.1121 at (1.5 ns, 0.0005 pF) | 1.0540 | 169 | 0 | 1.000000 | 1.112051 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0512 at (0.08067 ns, 0.0005 pF) | 1.1033 at (1.5 ns, 0.0005 pF) | 1.0622 | 169 | 0 | 1.000000 | 1.103343 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0844 at (1.5 ns, 0.0005 pF) | 1.0504 | 169 | 0 | 1.000000 | 1.084449 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0424 at (0.08067 ns, 0.0005 pF) | 1.1122 at (1.5 ns, 0.001138 pF) | 1.0565 | 167 | 2 (worst 16.88 ps) | 1.000000 | 1.112199 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0402 at (0.1859 ns, 0.06959 pF) | 1.0852 at (1.5 ns, 0.0005 pF) | 1.0507 | 169 | 0 | 1.000000 | 1.085159 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0512 at (0.08067 ns, 0.0005 pF) | 1.1033 at (1.5 ns, 0.0005 pF) | 1.0622 | 169 | 0 | 1.000000 | 1.103343 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0400 at (0.1859 ns, 0.06959 pF) | 1.0844 at (1.5 ns, 0.0005 pF) | 1.0504 | 169 | 0 | 1.000000 | 1.084449 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0483 at (0.08067 ns, 0.0005 pF) | 1.1138 at (1.5 ns, 0.0005 pF) | 1.0619 | 169 | 0 | 1.000000 | 1.113820 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall | 1.0402 at (0.1859 ns, 0.06959 pF) | 1.0850 at (1.5 ns, 0.0005 pF) | 1.0507 | 169 | 0 | 1.000000 | 1.085035 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise | 1.0568 at (0.05313 ns, 0.0005 pF) | 1.1234 at (1.5 ns, 0.0005 pF) | 1.0650 | 169 | 0 | 1.000000 | 1.123418 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 1.0051 at (0.01 ns, 0.0005 pF) | 1.0286 at (1.5 ns, 0.002591 pF) | 1.0128 | 165 | 4 (worst 4.08 ps) | 1.000000 | 1.028590 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise | 1.0568 at (0.05313 ns, 0.0005 pF) | 1.1234 at (1.5 ns, 0.0005 pF) | 1.0650 | 169 | 0 | 1.000000 | 1.123418 |
@@ -39,29 +39,29 @@ Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the f
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise | 1.0568 at (0.08067 ns, 0.0005 pF) | 1.1234 at (1.5 ns, 0.0005 pF) | 1.0650 | 169 | 0 | 1.000000 | 1.123448 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall | 1.0050 at (0.01 ns, 0.0005 pF) | 1.0286 at (1.5 ns, 0.002591 pF) | 1.0128 | 165 | 4 (worst 4.07 ps) | 1.000000 | 1.028577 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 1.0652 | 169 | 0 | 1.000000 | 1.137222 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0091 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.48 ps) | 1.000000 | 1.131852 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0091 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.48 ps) | 1.000000 | 1.131871 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 1.0652 | 169 | 0 | 1.000000 | 1.137222 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0095 at (0.01 ns, 0.0005 pF) | 1.1318 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.48 ps) | 1.000000 | 1.131846 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0095 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.48 ps) | 1.000000 | 1.131871 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 1.0652 | 169 | 0 | 1.000000 | 1.137222 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0095 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.48 ps) | 1.000000 | 1.131852 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0095 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.48 ps) | 1.000000 | 1.131871 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise | 1.0563 at (0.05313 ns, 0.0005 pF) | 1.1372 at (1.5 ns, 0.0005 pF) | 1.0652 | 169 | 0 | 1.000000 | 1.137235 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0091 at (0.01 ns, 0.0005 pF) | 1.1319 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.48 ps) | 1.000000 | 1.131933 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0481 at (0.1859 ns, 0.0007826 pF) | 1.0876 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.087591 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0059 at (0.01 ns, 0.0005 pF) | 1.1082 at (1.5 ns, 0.004696 pF) | 1.0163 | 164 | 5 (worst 15.68 ps) | 1.000000 | 1.108248 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0471 at (0.1225 ns, 0.0005 pF) | 1.0889 at (1.5 ns, 0.0005 pF) | 1.0588 | 169 | 0 | 1.000000 | 1.088909 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0059 at (0.01 ns, 0.0005 pF) | 1.1082 at (1.5 ns, 0.004696 pF) | 1.0163 | 164 | 5 (worst 15.68 ps) | 1.000000 | 1.108248 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0481 at (0.1859 ns, 0.0007826 pF) | 1.0876 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.087591 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0130 at (0.01 ns, 0.0005 pF) | 1.1110 at (0.6507 ns, 0.0005 pF) | 1.0204 | 157 | 12 (worst 17.03 ps) | 1.000000 | 1.110962 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0482 at (0.1859 ns, 0.0007826 pF) | 1.0880 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.087977 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1061 at (1.5 ns, 0.004696 pF) | 1.0162 | 164 | 5 (worst 15.68 ps) | 1.000000 | 1.106110 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0466 at (0.1225 ns, 0.0005 pF) | 1.0893 at (1.5 ns, 0.0005 pF) | 1.0588 | 169 | 0 | 1.000000 | 1.089334 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1061 at (1.5 ns, 0.004696 pF) | 1.0162 | 164 | 5 (worst 15.68 ps) | 1.000000 | 1.106110 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0482 at (0.1859 ns, 0.0007826 pF) | 1.0880 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.087977 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0132 at (0.01 ns, 0.0005 pF) | 1.1108 at (0.6507 ns, 0.0005 pF) | 1.0205 | 157 | 12 (worst 16.99 ps) | 1.000000 | 1.110838 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0494 at (0.08067 ns, 0.0005 pF) | 1.1267 at (1.5 ns, 0.0005 pF) | 1.0559 | 169 | 0 | 1.000000 | 1.126741 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0231 at (0.01 ns, 0.108 pF) | 1.0846 at (1.5 ns, 0.0005 pF) | 1.0327 | 169 | 0 | 1.000000 | 1.084587 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0091 at (0.01 ns, 0.0005 pF) | 1.1320 at (1.5 ns, 0.002591 pF) | 1.0205 | 165 | 4 (worst 19.48 ps) | 1.000000 | 1.131952 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0481 at (0.1859 ns, 0.0007826 pF) | 1.0876 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.087589 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0059 at (0.01 ns, 0.0005 pF) | 1.1083 at (1.5 ns, 0.004696 pF) | 1.0163 | 164 | 5 (worst 15.68 ps) | 1.000000 | 1.108281 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0471 at (0.1225 ns, 0.0005 pF) | 1.0889 at (1.5 ns, 0.0005 pF) | 1.0588 | 169 | 0 | 1.000000 | 1.088906 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0059 at (0.01 ns, 0.0005 pF) | 1.1083 at (1.5 ns, 0.004696 pF) | 1.0163 | 164 | 5 (worst 15.68 ps) | 1.000000 | 1.108281 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0481 at (0.1859 ns, 0.0007826 pF) | 1.0876 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.087589 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0130 at (0.01 ns, 0.0005 pF) | 1.1110 at (0.6507 ns, 0.0005 pF) | 1.0204 | 157 | 12 (worst 17.04 ps) | 1.000000 | 1.110990 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0482 at (0.1859 ns, 0.0007826 pF) | 1.0880 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.087975 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1061 at (1.5 ns, 0.004696 pF) | 1.0162 | 164 | 5 (worst 15.69 ps) | 1.000000 | 1.106129 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0466 at (0.1225 ns, 0.0005 pF) | 1.0893 at (1.5 ns, 0.0005 pF) | 1.0588 | 169 | 0 | 1.000000 | 1.089331 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0058 at (0.01 ns, 0.0005 pF) | 1.1061 at (1.5 ns, 0.004696 pF) | 1.0162 | 164 | 5 (worst 15.69 ps) | 1.000000 | 1.106129 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0482 at (0.1859 ns, 0.0007826 pF) | 1.0880 at (1.5 ns, 0.0005 pF) | 1.0604 | 169 | 0 | 1.000000 | 1.087975 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0132 at (0.01 ns, 0.0005 pF) | 1.1109 at (0.6507 ns, 0.0005 pF) | 1.0205 | 157 | 12 (worst 17.00 ps) | 1.000000 | 1.110856 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0494 at (0.08067 ns, 0.0005 pF) | 1.1268 at (1.5 ns, 0.0005 pF) | 1.0559 | 169 | 0 | 1.000000 | 1.126793 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0231 at (0.01 ns, 0.108 pF) | 1.0846 at (1.5 ns, 0.0005 pF) | 1.0327 | 169 | 0 | 1.000000 | 1.084585 |
 | sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise | 1.0565 at (0.05313 ns, 0.0005 pF) | 1.1176 at (1.5 ns, 0.0005 pF) | 1.0614 | 169 | 0 | 1.000000 | 1.117626 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 1.0039 at (0.01 ns, 0.0005 pF) | 1.0231 at (1.5 ns, 0.00735 pF) | 1.0086 | 164 | 5 (worst 3.10 ps) | 1.000000 | 1.023070 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 1.0039 at (0.01 ns, 0.0005 pF) | 1.0231 at (1.5 ns, 0.00735 pF) | 1.0086 | 164 | 5 (worst 3.10 ps) | 1.000000 | 1.023076 |
 
 Aged points not on the fresh grid: none in any row.
 
@@ -73,62 +73,62 @@ The profile's shifts are the mission's, so both corners' EOL libraries carry the
 
 | cell | arc | output edge | ratio at tt_025C_1v80 | ratio at tt_100C_1v80 | late derate at tt_025C_1v80 | late derate at tt_100C_1v80 | tt_025C_1v80 - tt_100C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0538 | 1.0505 | 1.111560 | 1.092075 | +0.019485 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0605 | 1.0520 | 1.093548 | 1.062031 | +0.031517 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0541 | 1.0510 | 1.112190 | 1.092899 | +0.019291 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0544 | 1.0469 | 1.101565 | 1.063847 | +0.037718 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall | 1.0538 | 1.0505 | 1.111560 | 1.092075 | +0.019485 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0605 | 1.0520 | 1.093548 | 1.062031 | +0.031517 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall | 1.0540 | 1.0509 | 1.112047 | 1.092826 | +0.019221 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0601 | 1.0516 | 1.099182 | 1.062265 | +0.036917 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0504 | 1.0450 | 1.084445 | 1.068080 | +0.016365 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0622 | 1.0536 | 1.103320 | 1.073029 | +0.030291 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0507 | 1.0455 | 1.085157 | 1.068924 | +0.016233 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0565 | 1.0488 | 1.112172 | 1.077231 | +0.034941 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0504 | 1.0450 | 1.084445 | 1.068080 | +0.016365 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0622 | 1.0536 | 1.103320 | 1.073029 | +0.030291 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall | 1.0507 | 1.0454 | 1.085033 | 1.068836 | +0.016197 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0619 | 1.0533 | 1.113793 | 1.076954 | +0.036839 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 1.0128 | 1.0139 | 1.028590 | 1.020619 | +0.007971 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0538 | 1.0505 | 1.111562 | 1.092075 | +0.019487 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0605 | 1.0520 | 1.093572 | 1.062040 | +0.031532 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0541 | 1.0510 | 1.112194 | 1.092901 | +0.019293 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0544 | 1.0469 | 1.101587 | 1.063870 | +0.037717 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall | 1.0538 | 1.0505 | 1.111562 | 1.092075 | +0.019487 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0605 | 1.0520 | 1.093572 | 1.062040 | +0.031532 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall | 1.0540 | 1.0509 | 1.112051 | 1.092826 | +0.019225 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0601 | 1.0516 | 1.099209 | 1.062287 | +0.036922 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0504 | 1.0450 | 1.084449 | 1.068083 | +0.016366 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0622 | 1.0536 | 1.103343 | 1.073053 | +0.030290 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0507 | 1.0455 | 1.085159 | 1.068927 | +0.016232 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0565 | 1.0488 | 1.112199 | 1.077257 | +0.034942 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0504 | 1.0450 | 1.084449 | 1.068083 | +0.016366 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0622 | 1.0536 | 1.103343 | 1.073053 | +0.030290 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall | 1.0507 | 1.0454 | 1.085035 | 1.068836 | +0.016199 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0619 | 1.0533 | 1.113820 | 1.076974 | +0.036846 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 1.0128 | 1.0139 | 1.028590 | 1.020621 | +0.007969 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise | 1.0650 | 1.0593 | 1.123418 | 1.115667 | +0.007751 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall | 1.0128 | 1.0140 | 1.028590 | 1.020625 | +0.007965 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall | 1.0128 | 1.0140 | 1.028590 | 1.020628 | +0.007962 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise | 1.0650 | 1.0593 | 1.123418 | 1.115667 | +0.007751 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall | 1.0128 | 1.0140 | 1.028590 | 1.020625 | +0.007965 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall | 1.0128 | 1.0140 | 1.028590 | 1.020628 | +0.007962 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | rise | 1.0650 | 1.0593 | 1.123418 | 1.115667 | +0.007751 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall | 1.0128 | 1.0139 | 1.028577 | 1.020619 | +0.007958 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall | 1.0128 | 1.0139 | 1.028577 | 1.020621 | +0.007956 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise | 1.0650 | 1.0593 | 1.123448 | 1.115645 | +0.007803 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0205 | 1.0205 | 1.131852 | 1.077568 | +0.054284 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0652 | 1.0596 | 1.137222 | 1.119788 | +0.017434 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0205 | 1.0206 | 1.131846 | 1.077568 | +0.054278 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise | 1.0652 | 1.0596 | 1.137222 | 1.119788 | +0.017434 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0205 | 1.0206 | 1.131852 | 1.077568 | +0.054284 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise | 1.0652 | 1.0596 | 1.137222 | 1.119788 | +0.017434 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0205 | 1.0205 | 1.131933 | 1.077628 | +0.054305 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0205 | 1.0205 | 1.131871 | 1.077588 | +0.054283 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0652 | 1.0596 | 1.137222 | 1.119783 | +0.017439 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0205 | 1.0206 | 1.131871 | 1.077588 | +0.054283 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise | 1.0652 | 1.0596 | 1.137222 | 1.119783 | +0.017439 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0205 | 1.0206 | 1.131871 | 1.077588 | +0.054283 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise | 1.0652 | 1.0596 | 1.137222 | 1.119783 | +0.017439 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0205 | 1.0205 | 1.131952 | 1.077647 | +0.054305 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise | 1.0652 | 1.0596 | 1.137235 | 1.119684 | +0.017551 |
-| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0382 | 1.0367 | 1.217053 | 1.189664 | +0.027389 |
-| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0515 | 1.0472 | 1.102372 | 1.081846 | +0.020526 |
-| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0369 | 1.0312 | 1.093861 | 1.050678 | +0.043183 |
-| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0593 | 1.0630 | 1.119848 | 1.108530 | +0.011318 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0163 | 1.0159 | 1.108248 | 1.062454 | +0.045794 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0604 | 1.0539 | 1.087591 | 1.072653 | +0.014938 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0163 | 1.0159 | 1.108248 | 1.062454 | +0.045794 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0588 | 1.0514 | 1.088909 | 1.069674 | +0.019235 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0204 | 1.0185 | 1.110962 | 1.062103 | +0.048859 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0604 | 1.0539 | 1.087591 | 1.072653 | +0.014938 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0162 | 1.0159 | 1.106110 | 1.061515 | +0.044595 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0604 | 1.0539 | 1.087977 | 1.072999 | +0.014978 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0162 | 1.0159 | 1.106110 | 1.061515 | +0.044595 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0588 | 1.0513 | 1.089334 | 1.069730 | +0.019604 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0205 | 1.0186 | 1.110838 | 1.061920 | +0.048918 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0604 | 1.0539 | 1.087977 | 1.072999 | +0.014978 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 1.0086 | 1.0096 | 1.023070 | 1.016814 | +0.006256 |
+| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0382 | 1.0368 | 1.217196 | 1.189814 | +0.027382 |
+| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0515 | 1.0472 | 1.102361 | 1.081837 | +0.020524 |
+| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0369 | 1.0312 | 1.093896 | 1.050709 | +0.043187 |
+| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0593 | 1.0630 | 1.119843 | 1.108519 | +0.011324 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0163 | 1.0159 | 1.108281 | 1.062477 | +0.045804 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0604 | 1.0539 | 1.087589 | 1.072648 | +0.014941 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0163 | 1.0159 | 1.108281 | 1.062477 | +0.045804 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0588 | 1.0514 | 1.088906 | 1.069671 | +0.019235 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0204 | 1.0185 | 1.110990 | 1.062128 | +0.048862 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0604 | 1.0539 | 1.087589 | 1.072648 | +0.014941 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0162 | 1.0159 | 1.106129 | 1.061532 | +0.044597 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0604 | 1.0539 | 1.087975 | 1.072996 | +0.014979 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0162 | 1.0159 | 1.106129 | 1.061532 | +0.044597 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0588 | 1.0513 | 1.089331 | 1.069728 | +0.019603 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0205 | 1.0186 | 1.110856 | 1.061939 | +0.048917 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0604 | 1.0539 | 1.087975 | 1.072996 | +0.014979 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 1.0086 | 1.0096 | 1.023076 | 1.016816 | +0.006260 |
 | sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise | 1.0614 | 1.0570 | 1.117626 | 1.110050 | +0.007576 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0327 | 1.0295 | 1.084587 | 1.071668 | +0.012919 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0559 | 1.0494 | 1.126741 | 1.093966 | +0.032775 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0327 | 1.0295 | 1.084585 | 1.071659 | +0.012926 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0559 | 1.0494 | 1.126793 | 1.094016 | +0.032777 |
 
 ## Timed paths
 
-From `build/paths/ci__tt_025C_1v80.json`: each chain timed by OpenSTA with each library and simulated by ngspice on the matching transistor netlists, at the profile's input slew and load (0.1 ns, 0.01 pF) and at the four corners of the tables (smallest and largest index_1 of the first stage's arc, index_2 of the last stage's arc). Error: (STA - ngspice) / ngspice per input edge; worst: the error of larger magnitude. With the SDF read back, OpenSTA's path delays differ from those below by at most 550.236 ps.
+From `build/paths/ci__tt_025C_1v80.json`: each chain timed by OpenSTA with each library and simulated by ngspice on the matching transistor netlists, at the profile's input slew and load (0.1 ns, 0.01 pF) and at the four corners of the tables (smallest and largest index_1 of the first stage's arc, index_2 of the last stage's arc). Error: (STA - ngspice) / ngspice per input edge; worst: the error of larger magnitude. With the SDF read back, OpenSTA's path delays differ from those below by at most 550.261 ps.
 
 Chains (side inputs held at the constants that sensitise each stage):
 
@@ -146,104 +146,104 @@ Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +8.21 % (a2bb
 | chain | point | slew, load | case | library | ngspice on | STA rise (ps) | STA fall (ps) | ngspice rise (ps) | ngspice fall (ps) | error rise (%) | error fall (%) | worst (%) | gate |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv6 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 486.304 | 467.631 | 477.844 | 464.781 | +1.77 | +0.61 | +1.77 (rise) | within |
-| inv6 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 511.490 | 491.502 | 503.547 | 489.086 | +1.58 | +0.49 | +1.58 (rise) | within |
-| inv6 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 567.548 | 544.710 | 503.547 | 489.086 | +12.71 | +11.37 | +12.71 (rise) | figure |
+| inv6 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 511.494 | 491.506 | 503.552 | 489.090 | +1.58 | +0.49 | +1.58 (rise) | within |
+| inv6 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 567.588 | 544.746 | 503.552 | 489.090 | +12.72 | +11.38 | +12.72 (rise) | figure |
 | inv6 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 413.762 | 404.020 | 477.844 | 464.781 | -13.41 | -13.07 | -13.41 (rise) | figure |
 | inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 379.018 | 395.350 | 370.516 | 389.379 | +2.29 | +1.53 | +2.29 (rise) | within |
-| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 398.805 | 416.646 | 390.732 | 410.950 | +2.07 | +1.39 | +2.07 (rise) | within |
-| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 441.018 | 460.382 | 390.732 | 410.950 | +12.87 | +12.03 | +12.87 (rise) | figure |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 398.808 | 416.649 | 390.736 | 410.954 | +2.07 | +1.39 | +2.07 (rise) | within |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 441.047 | 460.413 | 390.736 | 410.954 | +12.88 | +12.04 | +12.88 (rise) | figure |
 | inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 322.352 | 332.414 | 370.516 | 389.379 | -13.00 | -14.63 | -14.63 (fall) | figure |
 | inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh | fresh | extracted netlists | 1711.510 | 976.797 | 1706.520 | 975.530 | +0.29 | +0.13 | +0.29 (rise) | within |
-| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | eol | EOL | aged netlists | 1810.104 | 1018.440 | 1805.640 | 1017.580 | +0.25 | +0.08 | +0.25 (rise) | within |
-| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2062.731 | 1101.352 | 1805.640 | 1017.580 | +14.24 | +8.23 | +14.24 (rise) | figure |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | eol | EOL | aged netlists | 1810.108 | 1018.456 | 1805.650 | 1017.600 | +0.25 | +0.08 | +0.25 (rise) | within |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2062.951 | 1101.377 | 1805.650 | 1017.600 | +14.25 | +8.23 | +14.25 (rise) | figure |
 | inv6 | min_slew_max_load | (0.01 ns, 0.1813 pF) | kit | kit's own | extracted netlists | 1340.407 | 935.002 | 1706.520 | 975.530 | -21.45 | -4.15 | -21.45 (rise) | figure |
 | inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 679.969 | 963.953 | 647.573 | 972.898 | +5.00 | -0.92 | +5.00 (rise) | within |
-| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 744.753 | 1028.632 | 709.943 | 1036.700 | +4.90 | -0.78 | +4.90 (rise) | within |
-| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 772.643 | 1152.955 | 709.943 | 1036.700 | +8.83 | +11.21 | +11.21 (fall) | figure |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 744.779 | 1028.635 | 709.970 | 1036.700 | +4.90 | -0.78 | +4.90 (rise) | within |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 772.672 | 1153.068 | 709.970 | 1036.700 | +8.83 | +11.22 | +11.22 (fall) | figure |
 | inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 628.204 | 776.922 | 647.573 | 972.898 | -2.99 | -20.14 | -20.14 (fall) | figure |
 | inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh | fresh | extracted netlists | 2012.461 | 1545.400 | 1983.580 | 1559.060 | +1.46 | -0.88 | +1.46 (rise) | within |
-| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | eol | EOL | aged netlists | 2156.053 | 1630.426 | 2124.850 | 1643.350 | +1.47 | -0.79 | +1.47 (rise) | within |
-| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2394.356 | 1793.925 | 2124.850 | 1643.350 | +12.68 | +9.16 | +12.68 (rise) | figure |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | eol | EOL | aged netlists | 2156.078 | 1630.442 | 2124.880 | 1643.370 | +1.47 | -0.79 | +1.47 (rise) | within |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2394.575 | 1794.032 | 2124.880 | 1643.370 | +12.69 | +9.17 | +12.69 (rise) | figure |
 | inv6 | max_slew_max_load | (1.5 ns, 0.1813 pF) | kit | kit's own | extracted netlists | 1646.251 | 1379.510 | 1983.580 | 1559.060 | -17.01 | -11.52 | -17.01 (rise) | figure |
 | a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 395.731 | 493.615 | 390.615 | 495.238 | +1.31 | -0.33 | +1.31 (rise) | within |
-| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 418.198 | 523.879 | 412.423 | 525.740 | +1.40 | -0.35 | +1.40 (rise) | within |
-| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 447.449 | 564.710 | 412.423 | 525.740 | +8.49 | +7.41 | +8.49 (rise) | figure |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 418.202 | 523.879 | 412.426 | 525.741 | +1.40 | -0.35 | +1.40 (rise) | within |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 447.452 | 564.721 | 412.426 | 525.741 | +8.49 | +7.41 | +8.49 (rise) | figure |
 | a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 369.819 | 454.977 | 390.615 | 495.238 | -5.32 | -8.13 | -8.13 (fall) | figure |
 | a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 317.791 | 309.201 | 312.125 | 310.655 | +1.82 | -0.47 | +1.82 (rise) | within |
-| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 337.934 | 326.885 | 331.594 | 328.532 | +1.91 | -0.50 | +1.91 (rise) | within |
-| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 359.072 | 355.173 | 331.594 | 328.532 | +8.29 | +8.11 | +8.29 (rise) | figure |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 337.936 | 326.886 | 331.597 | 328.533 | +1.91 | -0.50 | +1.91 (rise) | within |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 359.074 | 355.184 | 331.597 | 328.533 | +8.29 | +8.11 | +8.29 (rise) | figure |
 | a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 297.390 | 274.543 | 312.125 | 310.655 | -4.72 | -11.62 | -11.62 (fall) | figure |
 | a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 567.556 | 1361.835 | 562.051 | 1365.540 | +0.98 | -0.27 | +0.98 (rise) | within |
-| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 595.517 | 1455.080 | 589.362 | 1459.110 | +1.04 | -0.28 | +1.04 (rise) | within |
-| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 641.789 | 1552.266 | 589.362 | 1459.110 | +8.90 | +6.38 | +8.90 (rise) | figure |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 595.523 | 1455.081 | 589.367 | 1459.110 | +1.04 | -0.28 | +1.04 (rise) | within |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 641.796 | 1552.276 | 589.367 | 1459.110 | +8.90 | +6.39 | +8.90 (rise) | figure |
 | a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 531.464 | 1306.666 | 562.051 | 1365.540 | -5.44 | -4.31 | -5.44 (rise) | figure |
 | a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 422.002 | 709.405 | 415.921 | 708.366 | +1.46 | +0.15 | +1.46 (rise) | within |
-| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 455.912 | 775.481 | 449.143 | 773.544 | +1.51 | +0.25 | +1.51 (rise) | within |
-| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 477.562 | 809.258 | 449.143 | 773.544 | +6.33 | +4.62 | +6.33 (rise) | figure |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 455.919 | 775.482 | 449.150 | 773.546 | +1.51 | +0.25 | +1.51 (rise) | within |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 477.564 | 809.278 | 449.150 | 773.546 | +6.33 | +4.62 | +6.33 (rise) | figure |
 | a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 408.481 | 607.379 | 415.921 | 708.366 | -1.79 | -14.26 | -14.26 (fall) | figure |
 | a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 671.766 | 1761.903 | 665.841 | 1762.720 | +0.89 | -0.05 | +0.89 (rise) | within |
-| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 713.494 | 1903.608 | 706.909 | 1903.860 | +0.93 | -0.01 | +0.93 (rise) | within |
-| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 760.279 | 2006.196 | 706.909 | 1903.860 | +7.55 | +5.38 | +7.55 (rise) | figure |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 713.504 | 1903.609 | 706.919 | 1903.870 | +0.93 | -0.01 | +0.93 (rise) | within |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 760.285 | 2006.216 | 706.919 | 1903.870 | +7.55 | +5.38 | +7.55 (rise) | figure |
 | a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 642.564 | 1639.975 | 665.841 | 1762.720 | -3.50 | -6.96 | -6.96 (fall) | figure |
 | a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 225.960 | 459.333 | 228.505 | 446.249 | -1.11 | +2.93 | +2.93 (fall) | within |
-| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 230.854 | 489.755 | 233.911 | 475.548 | -1.31 | +2.99 | +2.99 (fall) | within |
-| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 261.337 | 518.583 | 233.911 | 475.548 | +11.72 | +9.05 | +11.72 (rise) | figure |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 230.854 | 489.757 | 233.911 | 475.550 | -1.31 | +2.99 | +2.99 (fall) | within |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 261.345 | 518.590 | 233.911 | 475.550 | +11.73 | +9.05 | +11.73 (rise) | figure |
 | a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 202.328 | 449.513 | 228.505 | 446.249 | -11.46 | +0.73 | -11.46 (rise) | figure |
 | a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 143.055 | 275.003 | 146.103 | 261.006 | -2.09 | +5.36 | +5.36 (fall) | within |
-| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 146.664 | 292.998 | 150.123 | 277.719 | -2.30 | +5.50 | +5.50 (fall) | within |
-| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 166.919 | 309.934 | 150.123 | 277.719 | +11.19 | +11.60 | +11.60 (fall) | figure |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 146.664 | 293.000 | 150.123 | 277.720 | -2.30 | +5.50 | +5.50 (fall) | within |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 166.926 | 309.938 | 150.123 | 277.720 | +11.19 | +11.60 | +11.60 (fall) | figure |
 | a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 123.985 | 270.782 | 146.103 | 261.006 | -15.14 | +3.75 | -15.14 (rise) | figure |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 518.675 | 1322.785 | 522.908 | 1313.570 | -0.81 | +0.70 | -0.81 (rise) | within |
-| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 530.665 | 1416.348 | 535.364 | 1406.110 | -0.88 | +0.73 | -0.88 (rise) | within |
-| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 594.087 | 1495.953 | 535.364 | 1406.110 | +10.97 | +6.39 | +10.97 (rise) | figure |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 530.666 | 1416.350 | 535.365 | 1406.120 | -0.88 | +0.73 | -0.88 (rise) | within |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 594.094 | 1495.977 | 535.365 | 1406.120 | +10.97 | +6.39 | +10.97 (rise) | figure |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 458.808 | 1297.369 | 522.908 | 1313.570 | -12.26 | -1.23 | -12.26 (rise) | figure |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 321.310 | 710.455 | 297.069 | 687.887 | +8.16 | +3.28 | +8.16 (rise) | within |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 331.712 | 781.983 | 306.553 | 755.297 | +8.21 | +3.53 | +8.21 (rise) | within |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 374.310 | 802.437 | 306.553 | 755.297 | +22.10 | +6.24 | +22.10 (rise) | figure |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 331.712 | 781.987 | 306.553 | 755.301 | +8.21 | +3.53 | +8.21 (rise) | within |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 374.326 | 802.449 | 306.553 | 755.301 | +22.11 | +6.24 | +22.11 (rise) | figure |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 288.545 | 645.648 | 297.069 | 687.887 | -2.87 | -6.14 | -6.14 (fall) | figure |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 697.257 | 1758.482 | 674.386 | 1739.630 | +3.39 | +1.08 | +3.39 (rise) | within |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 715.999 | 1905.488 | 692.269 | 1883.080 | +3.43 | +1.19 | +3.43 (rise) | within |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 801.850 | 1988.734 | 692.269 | 1883.080 | +15.83 | +5.61 | +15.83 (rise) | figure |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 716.000 | 1905.492 | 692.270 | 1883.080 | +3.43 | +1.19 | +3.43 (rise) | within |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 801.866 | 1988.765 | 692.270 | 1883.080 | +15.83 | +5.61 | +15.83 (rise) | figure |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 623.721 | 1672.716 | 674.386 | 1739.630 | -7.51 | -3.85 | -7.51 (rise) | figure |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 202.147 | 361.758 | 208.619 | 351.596 | -3.10 | +2.89 | -3.10 (rise) | within |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 209.514 | 383.865 | 216.349 | 373.547 | -3.16 | +2.76 | -3.16 (rise) | within |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 234.580 | 401.383 | 216.349 | 373.547 | +8.43 | +7.45 | +8.43 (rise) | figure |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 209.515 | 383.867 | 216.350 | 373.549 | -3.16 | +2.76 | -3.16 (rise) | within |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 234.598 | 401.391 | 216.350 | 373.549 | +8.43 | +7.45 | +8.43 (rise) | figure |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 212.442 | 404.569 | 208.619 | 351.596 | +1.83 | +15.07 | +15.07 (fall) | figure |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 141.565 | 254.077 | 147.878 | 244.274 | -4.27 | +4.01 | -4.27 (rise) | within |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 147.186 | 270.213 | 153.966 | 260.093 | -4.40 | +3.89 | -4.40 (rise) | within |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 165.805 | 281.756 | 153.966 | 260.093 | +7.69 | +8.33 | +8.33 (fall) | figure |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 147.186 | 270.215 | 153.966 | 260.095 | -4.40 | +3.89 | -4.40 (rise) | within |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 165.819 | 281.761 | 153.966 | 260.095 | +7.70 | +8.33 | +8.33 (fall) | figure |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 148.662 | 286.460 | 147.878 | 244.274 | +0.53 | +17.27 | +17.27 (fall) | figure |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh | fresh | extracted netlists | 433.390 | 1074.841 | 444.637 | 1066.510 | -2.53 | +0.78 | -2.53 (rise) | within |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 444.383 | 1147.077 | 456.248 | 1138.490 | -2.60 | +0.75 | -2.60 (rise) | within |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 494.617 | 1193.594 | 456.248 | 1138.490 | +8.41 | +4.84 | +8.41 (rise) | figure |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 444.385 | 1147.079 | 456.249 | 1138.500 | -2.60 | +0.75 | -2.60 (rise) | within |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 494.646 | 1193.622 | 456.249 | 1138.500 | +8.42 | +4.84 | +8.42 (rise) | figure |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | kit | kit's own | extracted netlists | 477.439 | 1269.508 | 444.637 | 1066.510 | +7.38 | +19.03 | +19.03 (fall) | figure |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 276.861 | 703.928 | 274.504 | 676.426 | +0.86 | +4.07 | +4.07 (fall) | within |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 302.496 | 763.476 | 299.346 | 731.486 | +1.05 | +4.37 | +4.37 (fall) | within |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.268 | 781.277 | 299.346 | 731.486 | +8.99 | +6.81 | +8.99 (rise) | figure |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 302.500 | 763.481 | 299.351 | 731.489 | +1.05 | +4.37 | +4.37 (fall) | within |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.297 | 781.293 | 299.351 | 731.489 | +9.00 | +6.81 | +9.00 (rise) | figure |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 305.717 | 718.204 | 274.504 | 676.426 | +11.37 | +6.18 | +11.37 (rise) | figure |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh | fresh | extracted netlists | 573.449 | 1526.334 | 572.618 | 1499.380 | +0.15 | +1.80 | +1.80 (fall) | within |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 604.070 | 1642.112 | 602.883 | 1610.580 | +0.20 | +1.96 | +1.96 (fall) | within |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 660.445 | 1694.939 | 602.883 | 1610.580 | +9.55 | +5.24 | +9.55 (rise) | figure |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 604.076 | 1642.117 | 602.888 | 1610.580 | +0.20 | +1.96 | +1.96 (fall) | within |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 660.489 | 1694.978 | 602.888 | 1610.580 | +9.55 | +5.24 | +9.55 (rise) | figure |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | kit | kit's own | extracted netlists | 636.012 | 1701.954 | 572.618 | 1499.380 | +11.07 | +13.51 | +13.51 (fall) | figure |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 241.610 | 396.474 | 244.977 | 386.328 | -1.37 | +2.63 | +2.63 (fall) | within |
-| mux2i_S | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 247.996 | 420.683 | 251.373 | 410.141 | -1.34 | +2.57 | +2.57 (fall) | within |
-| mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 280.032 | 439.901 | 251.373 | 410.141 | +11.40 | +7.26 | +11.40 (rise) | figure |
+| mux2i_S | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 247.996 | 420.684 | 251.373 | 410.144 | -1.34 | +2.57 | +2.57 (fall) | within |
+| mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 280.053 | 439.910 | 251.373 | 410.144 | +11.41 | +7.26 | +11.41 (rise) | figure |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 225.319 | 463.432 | 244.977 | 386.328 | -8.02 | +19.96 | +19.96 (fall) | figure |
 | mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 186.429 | 286.162 | 187.459 | 275.587 | -0.55 | +3.84 | +3.84 (fall) | within |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 192.097 | 303.384 | 193.071 | 292.283 | -0.50 | +3.80 | +3.80 (fall) | within |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 217.808 | 317.350 | 193.071 | 292.283 | +12.81 | +8.58 | +12.81 (rise) | figure |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 192.097 | 303.386 | 193.071 | 292.286 | -0.50 | +3.80 | +3.80 (fall) | within |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 217.826 | 317.355 | 193.071 | 292.286 | +12.82 | +8.58 | +12.82 (rise) | figure |
 | mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 171.968 | 339.474 | 187.459 | 275.587 | -8.26 | +23.18 | +23.18 (fall) | figure |
 | mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh | fresh | extracted netlists | 479.122 | 1102.358 | 485.128 | 1095.690 | -1.24 | +0.61 | -1.24 (rise) | within |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 490.373 | 1175.619 | 496.432 | 1168.590 | -1.22 | +0.60 | -1.22 (rise) | within |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 547.597 | 1224.113 | 496.432 | 1168.590 | +10.31 | +4.75 | +10.31 (rise) | figure |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 490.373 | 1175.621 | 496.433 | 1168.600 | -1.22 | +0.60 | -1.22 (rise) | within |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 547.630 | 1224.141 | 496.433 | 1168.600 | +10.31 | +4.75 | +10.31 (rise) | figure |
 | mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | kit | kit's own | extracted netlists | 483.249 | 1318.039 | 485.128 | 1095.690 | -0.39 | +20.29 | +20.29 (fall) | figure |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 345.610 | 723.252 | 327.177 | 695.833 | +5.63 | +3.94 | +5.63 (rise) | within |
-| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 355.146 | 792.966 | 337.166 | 761.775 | +5.33 | +4.09 | +5.33 (rise) | within |
-| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 402.838 | 802.689 | 337.166 | 761.775 | +19.48 | +5.37 | +19.48 (rise) | figure |
+| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 355.146 | 792.970 | 337.166 | 761.778 | +5.33 | +4.09 | +5.33 (rise) | within |
+| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 402.870 | 802.706 | 337.166 | 761.778 | +19.49 | +5.37 | +19.49 (rise) | figure |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 298.167 | 756.111 | 327.177 | 695.833 | -8.87 | +8.66 | -8.87 (rise) | figure |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh | fresh | extracted netlists | 639.087 | 1540.727 | 625.124 | 1515.030 | +2.23 | +1.70 | +2.23 (rise) | within |
-| mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 654.026 | 1666.203 | 640.810 | 1637.360 | +2.06 | +1.76 | +2.06 (rise) | within |
-| mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 733.511 | 1710.874 | 640.810 | 1637.360 | +14.47 | +4.49 | +14.47 (rise) | figure |
+| mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 654.026 | 1666.207 | 640.811 | 1637.370 | +2.06 | +1.76 | +2.06 (rise) | within |
+| mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 733.558 | 1710.913 | 640.811 | 1637.370 | +14.47 | +4.49 | +14.47 (rise) | figure |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | kit | kit's own | extracted netlists | 610.462 | 1735.084 | 625.124 | 1515.030 | -2.35 | +14.52 | +14.52 (fall) | figure |
 
 The fresh and eol cases are an accuracy gate: worst error at most 10 % in magnitude. The fresh_derate case, the fresh library with `ci__tt_025C_1v80.tcl` against ngspice on the aged netlists, is reported as a figure and is not claimed as a bound: set_timing_derate scales cell delays and does not scale slews. Rise and fall name the input edge.

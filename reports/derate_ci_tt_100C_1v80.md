@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_100C_1v80: make signoff and make paths of 2026-12-21 at commit cd7e3ea
+# Derates and timed paths, ci__tt_100C_1v80: make signoff and make paths of 2026-12-21 at commit e94d546
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| make signoff and make paths of 2026-12-21 at commit cd7e3ea | ci | tt_100C_1v80 | `build/derate/ci__tt_100C_1v80.csv` | `build/derate/ci__tt_100C_1v80.tcl` | `build/paths/ci__tt_100C_1v80.json` | `build/lib/fresh/tt_100C_1v80.lib` | `build/lib/eol/ci__tt_100C_1v80.lib` |
+| make signoff and make paths of 2026-12-21 at commit e94d546 | ci | tt_100C_1v80 | `build/derate/ci__tt_100C_1v80.csv` | `build/derate/ci__tt_100C_1v80.tcl` | `build/paths/ci__tt_100C_1v80.json` | `build/lib/fresh/tt_100C_1v80.lib` | `build/lib/eol/ci__tt_100C_1v80.lib` |
 
 ## Derates per arc and output edge
 
@@ -10,58 +10,58 @@ Ratio: aged / fresh cell delay (cell_rise for the rise edge, cell_fall for the f
 
 | cell | arc | output edge | least ratio | greatest ratio | ratio at (0.1 ns, 0.01 pF) | points with a ratio | points below the floor | early derate | late derate |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0435 at (0.05313 ns, 0.001343 pF) | 1.0818 at (0.2823 ns, 0.0005 pF) | 1.0472 | 169 | 0 | 1.000000 | 1.081846 |
-| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0306 at (0.01 ns, 0.0005 pF) | 1.1897 at (0.6507 ns, 0.002201 pF) | 1.0367 | 153 | 16 (worst 26.93 ps) | 1.000000 | 1.189664 |
-| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0412 at (0.035 ns, 0.003408 pF) | 1.1085 at (1.5 ns, 0.0005 pF) | 1.0630 | 169 | 0 | 1.000000 | 1.108530 |
-| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0121 at (0.01 ns, 0.02323 pF) | 1.0507 at (0.2823 ns, 0.003408 pF) | 1.0312 | 140 | 29 (worst 5.46 ps) | 1.000000 | 1.050678 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0414 at (0.08067 ns, 0.0005 pF) | 1.0620 at (1.5 ns, 0.07234 pF) | 1.0520 | 169 | 0 | 1.000000 | 1.062031 |
+| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0435 at (0.05313 ns, 0.001343 pF) | 1.0818 at (0.2823 ns, 0.0005 pF) | 1.0472 | 169 | 0 | 1.000000 | 1.081837 |
+| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0307 at (0.01 ns, 0.0005 pF) | 1.1898 at (0.6507 ns, 0.002201 pF) | 1.0368 | 153 | 16 (worst 26.96 ps) | 1.000000 | 1.189814 |
+| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0412 at (0.035 ns, 0.003408 pF) | 1.1085 at (1.5 ns, 0.0005 pF) | 1.0630 | 169 | 0 | 1.000000 | 1.108519 |
+| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0121 at (0.01 ns, 0.02323 pF) | 1.0507 at (0.2823 ns, 0.003408 pF) | 1.0312 | 140 | 29 (worst 5.46 ps) | 1.000000 | 1.050709 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0414 at (0.08067 ns, 0.0005 pF) | 1.0620 at (1.5 ns, 0.07234 pF) | 1.0520 | 169 | 0 | 1.000000 | 1.062040 |
 | sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0371 at (0.01 ns, 0.07234 pF) | 1.0921 at (1.5 ns, 0.0005 pF) | 1.0505 | 169 | 0 | 1.000000 | 1.092075 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0339 at (0.08067 ns, 0.0005 pF) | 1.0638 at (1.5 ns, 0.0005 pF) | 1.0469 | 169 | 0 | 1.000000 | 1.063847 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0376 at (0.01 ns, 0.07234 pF) | 1.0929 at (1.5 ns, 0.0005 pF) | 1.0510 | 169 | 0 | 1.000000 | 1.092899 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0414 at (0.08067 ns, 0.0005 pF) | 1.0620 at (1.5 ns, 0.07234 pF) | 1.0520 | 169 | 0 | 1.000000 | 1.062031 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0339 at (0.08067 ns, 0.0005 pF) | 1.0639 at (1.5 ns, 0.0005 pF) | 1.0469 | 169 | 0 | 1.000000 | 1.063870 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0376 at (0.01 ns, 0.07234 pF) | 1.0929 at (1.5 ns, 0.0005 pF) | 1.0510 | 169 | 0 | 1.000000 | 1.092901 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0414 at (0.08067 ns, 0.0005 pF) | 1.0620 at (1.5 ns, 0.07234 pF) | 1.0520 | 169 | 0 | 1.000000 | 1.062040 |
 | sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall | 1.0371 at (0.01 ns, 0.07234 pF) | 1.0921 at (1.5 ns, 0.0005 pF) | 1.0505 | 169 | 0 | 1.000000 | 1.092075 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0382 at (0.08067 ns, 0.0005 pF) | 1.0623 at (1.5 ns, 0.0005 pF) | 1.0516 | 169 | 0 | 1.000000 | 1.062265 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0382 at (0.08067 ns, 0.0005 pF) | 1.0623 at (1.5 ns, 0.0005 pF) | 1.0516 | 169 | 0 | 1.000000 | 1.062287 |
 | sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall | 1.0375 at (0.01 ns, 0.07234 pF) | 1.0928 at (1.5 ns, 0.0005 pF) | 1.0509 | 169 | 0 | 1.000000 | 1.092826 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0440 at (0.08067 ns, 0.0005 pF) | 1.0730 at (1.5 ns, 0.0005 pF) | 1.0536 | 169 | 0 | 1.000000 | 1.073029 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0365 at (0.1225 ns, 0.07234 pF) | 1.0681 at (0.988 ns, 0.0005 pF) | 1.0450 | 169 | 0 | 1.000000 | 1.068080 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0366 at (0.08067 ns, 0.0005 pF) | 1.0772 at (1.5 ns, 0.001734 pF) | 1.0488 | 166 | 3 (worst 11.44 ps) | 1.000000 | 1.077231 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0369 at (0.1225 ns, 0.07234 pF) | 1.0689 at (0.988 ns, 0.0005 pF) | 1.0455 | 169 | 0 | 1.000000 | 1.068924 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0440 at (0.08067 ns, 0.0005 pF) | 1.0730 at (1.5 ns, 0.0005 pF) | 1.0536 | 169 | 0 | 1.000000 | 1.073029 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0365 at (0.1225 ns, 0.07234 pF) | 1.0681 at (0.988 ns, 0.0005 pF) | 1.0450 | 169 | 0 | 1.000000 | 1.068080 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0410 at (0.08067 ns, 0.0005 pF) | 1.0770 at (1.5 ns, 0.001146 pF) | 1.0533 | 167 | 2 (worst 11.54 ps) | 1.000000 | 1.076954 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0440 at (0.08067 ns, 0.0005 pF) | 1.0731 at (1.5 ns, 0.0005 pF) | 1.0536 | 169 | 0 | 1.000000 | 1.073053 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0365 at (0.1225 ns, 0.07234 pF) | 1.0681 at (0.988 ns, 0.0005 pF) | 1.0450 | 169 | 0 | 1.000000 | 1.068083 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0366 at (0.08067 ns, 0.0005 pF) | 1.0773 at (1.5 ns, 0.001734 pF) | 1.0488 | 166 | 3 (worst 11.44 ps) | 1.000000 | 1.077257 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0370 at (0.1225 ns, 0.07234 pF) | 1.0689 at (0.988 ns, 0.0005 pF) | 1.0455 | 169 | 0 | 1.000000 | 1.068927 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0440 at (0.08067 ns, 0.0005 pF) | 1.0731 at (1.5 ns, 0.0005 pF) | 1.0536 | 169 | 0 | 1.000000 | 1.073053 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0365 at (0.1225 ns, 0.07234 pF) | 1.0681 at (0.988 ns, 0.0005 pF) | 1.0450 | 169 | 0 | 1.000000 | 1.068083 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0411 at (0.08067 ns, 0.0005 pF) | 1.0770 at (1.5 ns, 0.001146 pF) | 1.0533 | 167 | 2 (worst 11.54 ps) | 1.000000 | 1.076974 |
 | sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall | 1.0369 at (0.1225 ns, 0.07234 pF) | 1.0688 at (0.988 ns, 0.0005 pF) | 1.0454 | 169 | 0 | 1.000000 | 1.068836 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise | 1.0526 at (0.035 ns, 0.0005 pF) | 1.1157 at (1.5 ns, 0.0005 pF) | 1.0593 | 169 | 0 | 1.000000 | 1.115667 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 0.9966 at (1.5 ns, 0.002625 pF) | 1.0206 at (0.01 ns, 0.07234 pF) | 1.0139 | 165 | 4 (worst 2.61 ps) | 0.996551 | 1.020619 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 0.9966 at (1.5 ns, 0.002625 pF) | 1.0206 at (0.01 ns, 0.07234 pF) | 1.0139 | 165 | 4 (worst 2.61 ps) | 0.996551 | 1.020621 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise | 1.0526 at (0.035 ns, 0.0005 pF) | 1.1157 at (1.5 ns, 0.0005 pF) | 1.0593 | 169 | 0 | 1.000000 | 1.115667 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall | 0.9966 at (1.5 ns, 0.002625 pF) | 1.0206 at (0.01 ns, 0.07234 pF) | 1.0140 | 165 | 4 (worst 2.61 ps) | 0.996551 | 1.020625 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall | 0.9966 at (1.5 ns, 0.002625 pF) | 1.0206 at (0.01 ns, 0.07234 pF) | 1.0140 | 165 | 4 (worst 2.61 ps) | 0.996551 | 1.020628 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | rise | 1.0526 at (0.035 ns, 0.0005 pF) | 1.1157 at (1.5 ns, 0.0005 pF) | 1.0593 | 169 | 0 | 1.000000 | 1.115667 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall | 0.9966 at (1.5 ns, 0.002625 pF) | 1.0206 at (0.01 ns, 0.07234 pF) | 1.0140 | 165 | 4 (worst 2.61 ps) | 0.996551 | 1.020625 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall | 0.9966 at (1.5 ns, 0.002625 pF) | 1.0206 at (0.01 ns, 0.07234 pF) | 1.0140 | 165 | 4 (worst 2.61 ps) | 0.996551 | 1.020628 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise | 1.0527 at (0.035 ns, 0.0005 pF) | 1.1156 at (1.5 ns, 0.0005 pF) | 1.0593 | 169 | 0 | 1.000000 | 1.115645 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall | 0.9965 at (1.5 ns, 0.002625 pF) | 1.0206 at (0.01 ns, 0.07234 pF) | 1.0139 | 165 | 4 (worst 2.63 ps) | 0.996457 | 1.020619 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0530 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0596 | 169 | 0 | 1.000000 | 1.119788 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0100 at (0.01 ns, 0.0005 pF) | 1.0776 at (1.5 ns, 0.001734 pF) | 1.0205 | 166 | 3 (worst 10.91 ps) | 1.000000 | 1.077568 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise | 1.0530 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0596 | 169 | 0 | 1.000000 | 1.119788 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0105 at (0.01 ns, 0.0005 pF) | 1.0776 at (1.5 ns, 0.001734 pF) | 1.0206 | 166 | 3 (worst 10.91 ps) | 1.000000 | 1.077568 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise | 1.0530 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0596 | 169 | 0 | 1.000000 | 1.119788 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0105 at (0.01 ns, 0.0005 pF) | 1.0776 at (1.5 ns, 0.001734 pF) | 1.0206 | 166 | 3 (worst 10.91 ps) | 1.000000 | 1.077568 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall | 0.9965 at (1.5 ns, 0.002625 pF) | 1.0206 at (0.01 ns, 0.07234 pF) | 1.0139 | 165 | 4 (worst 2.63 ps) | 0.996457 | 1.020621 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0530 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0596 | 169 | 0 | 1.000000 | 1.119783 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0100 at (0.01 ns, 0.0005 pF) | 1.0776 at (1.5 ns, 0.001734 pF) | 1.0205 | 166 | 3 (worst 10.92 ps) | 1.000000 | 1.077588 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise | 1.0530 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0596 | 169 | 0 | 1.000000 | 1.119783 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0105 at (0.01 ns, 0.0005 pF) | 1.0776 at (1.5 ns, 0.001734 pF) | 1.0206 | 166 | 3 (worst 10.92 ps) | 1.000000 | 1.077588 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise | 1.0530 at (0.035 ns, 0.0005 pF) | 1.1198 at (0.988 ns, 0.0005 pF) | 1.0596 | 169 | 0 | 1.000000 | 1.119783 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0105 at (0.01 ns, 0.0005 pF) | 1.0776 at (1.5 ns, 0.001734 pF) | 1.0206 | 166 | 3 (worst 10.92 ps) | 1.000000 | 1.077588 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise | 1.0530 at (0.035 ns, 0.0005 pF) | 1.1197 at (0.988 ns, 0.0005 pF) | 1.0596 | 169 | 0 | 1.000000 | 1.119684 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0100 at (0.01 ns, 0.0005 pF) | 1.0776 at (1.5 ns, 0.001734 pF) | 1.0205 | 166 | 3 (worst 10.92 ps) | 1.000000 | 1.077628 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0459 at (0.1859 ns, 0.003042 pF) | 1.0727 at (1.5 ns, 0.003042 pF) | 1.0539 | 169 | 0 | 1.000000 | 1.072653 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0066 at (0.01 ns, 0.0005 pF) | 1.0625 at (1.5 ns, 0.004778 pF) | 1.0159 | 164 | 5 (worst 9.65 ps) | 1.000000 | 1.062454 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0434 at (0.1225 ns, 0.001937 pF) | 1.0697 at (1.5 ns, 0.007504 pF) | 1.0514 | 169 | 0 | 1.000000 | 1.069674 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0066 at (0.01 ns, 0.0005 pF) | 1.0625 at (1.5 ns, 0.004778 pF) | 1.0159 | 164 | 5 (worst 9.65 ps) | 1.000000 | 1.062454 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0459 at (0.1859 ns, 0.003042 pF) | 1.0727 at (1.5 ns, 0.003042 pF) | 1.0539 | 169 | 0 | 1.000000 | 1.072653 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0120 at (0.01 ns, 0.0005 pF) | 1.0621 at (1.5 ns, 0.007504 pF) | 1.0185 | 159 | 10 (worst 8.38 ps) | 1.000000 | 1.062103 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0458 at (0.1859 ns, 0.003042 pF) | 1.0730 at (0.988 ns, 0.0005 pF) | 1.0539 | 169 | 0 | 1.000000 | 1.072999 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0066 at (0.01 ns, 0.0005 pF) | 1.0615 at (1.5 ns, 0.004778 pF) | 1.0159 | 164 | 5 (worst 9.67 ps) | 1.000000 | 1.061515 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0432 at (0.1225 ns, 0.001937 pF) | 1.0697 at (1.5 ns, 0.007504 pF) | 1.0513 | 169 | 0 | 1.000000 | 1.069730 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0066 at (0.01 ns, 0.0005 pF) | 1.0615 at (1.5 ns, 0.004778 pF) | 1.0159 | 164 | 5 (worst 9.67 ps) | 1.000000 | 1.061515 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0458 at (0.1859 ns, 0.003042 pF) | 1.0730 at (0.988 ns, 0.0005 pF) | 1.0539 | 169 | 0 | 1.000000 | 1.072999 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0123 at (0.01 ns, 0.0005 pF) | 1.0619 at (1.5 ns, 0.007504 pF) | 1.0186 | 159 | 10 (worst 8.35 ps) | 1.000000 | 1.061920 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0443 at (0.08067 ns, 0.0005 pF) | 1.0940 at (1.5 ns, 0.0005 pF) | 1.0494 | 169 | 0 | 1.000000 | 1.093966 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0209 at (0.01 ns, 0.1126 pF) | 1.0717 at (1.5 ns, 0.0005 pF) | 1.0295 | 169 | 0 | 1.000000 | 1.071668 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0100 at (0.01 ns, 0.0005 pF) | 1.0776 at (1.5 ns, 0.001734 pF) | 1.0205 | 166 | 3 (worst 10.93 ps) | 1.000000 | 1.077647 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0459 at (0.1859 ns, 0.003042 pF) | 1.0726 at (1.5 ns, 0.003042 pF) | 1.0539 | 169 | 0 | 1.000000 | 1.072648 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0066 at (0.01 ns, 0.0005 pF) | 1.0625 at (1.5 ns, 0.004778 pF) | 1.0159 | 164 | 5 (worst 9.65 ps) | 1.000000 | 1.062477 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0434 at (0.1225 ns, 0.001937 pF) | 1.0697 at (1.5 ns, 0.007504 pF) | 1.0514 | 169 | 0 | 1.000000 | 1.069671 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0066 at (0.01 ns, 0.0005 pF) | 1.0625 at (1.5 ns, 0.004778 pF) | 1.0159 | 164 | 5 (worst 9.65 ps) | 1.000000 | 1.062477 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0459 at (0.1859 ns, 0.003042 pF) | 1.0726 at (1.5 ns, 0.003042 pF) | 1.0539 | 169 | 0 | 1.000000 | 1.072648 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0120 at (0.01 ns, 0.0005 pF) | 1.0621 at (1.5 ns, 0.007504 pF) | 1.0185 | 159 | 10 (worst 8.39 ps) | 1.000000 | 1.062128 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0458 at (0.1859 ns, 0.003042 pF) | 1.0730 at (0.988 ns, 0.0005 pF) | 1.0539 | 169 | 0 | 1.000000 | 1.072996 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0066 at (0.01 ns, 0.0005 pF) | 1.0615 at (1.5 ns, 0.004778 pF) | 1.0159 | 164 | 5 (worst 9.67 ps) | 1.000000 | 1.061532 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0432 at (0.1225 ns, 0.001937 pF) | 1.0697 at (1.5 ns, 0.007504 pF) | 1.0513 | 169 | 0 | 1.000000 | 1.069728 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0066 at (0.01 ns, 0.0005 pF) | 1.0615 at (1.5 ns, 0.004778 pF) | 1.0159 | 164 | 5 (worst 9.67 ps) | 1.000000 | 1.061532 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0458 at (0.1859 ns, 0.003042 pF) | 1.0730 at (0.988 ns, 0.0005 pF) | 1.0539 | 169 | 0 | 1.000000 | 1.072996 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0123 at (0.01 ns, 0.0005 pF) | 1.0619 at (1.5 ns, 0.007504 pF) | 1.0186 | 159 | 10 (worst 8.35 ps) | 1.000000 | 1.061939 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0443 at (0.08067 ns, 0.0005 pF) | 1.0940 at (1.5 ns, 0.0005 pF) | 1.0494 | 169 | 0 | 1.000000 | 1.094016 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0209 at (0.01 ns, 0.1126 pF) | 1.0717 at (1.5 ns, 0.0005 pF) | 1.0295 | 169 | 0 | 1.000000 | 1.071659 |
 | sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise | 1.0512 at (0.02305 ns, 0.0005 pF) | 1.1100 at (1.5 ns, 0.0005 pF) | 1.0570 | 169 | 0 | 1.000000 | 1.110050 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 0.9907 at (1.5 ns, 0.004778 pF) | 1.0168 at (0.01518 ns, 0.1126 pF) | 1.0096 | 164 | 5 (worst 3.55 ps) | 0.990709 | 1.016814 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 0.9907 at (1.5 ns, 0.004778 pF) | 1.0168 at (0.01518 ns, 0.1126 pF) | 1.0096 | 164 | 5 (worst 3.55 ps) | 0.990709 | 1.016816 |
 
 Aged points not on the fresh grid: none in any row.
 
@@ -73,62 +73,62 @@ The profile's shifts are the mission's, so both corners' EOL libraries carry the
 
 | cell | arc | output edge | ratio at tt_100C_1v80 | ratio at tt_025C_1v80 | late derate at tt_100C_1v80 | late derate at tt_025C_1v80 | tt_100C_1v80 - tt_025C_1v80 |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0505 | 1.0538 | 1.092075 | 1.111560 | -0.019485 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0520 | 1.0605 | 1.062031 | 1.093548 | -0.031517 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0510 | 1.0541 | 1.092899 | 1.112190 | -0.019291 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0469 | 1.0544 | 1.063847 | 1.101565 | -0.037718 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall | 1.0505 | 1.0538 | 1.092075 | 1.111560 | -0.019485 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0520 | 1.0605 | 1.062031 | 1.093548 | -0.031517 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall | 1.0509 | 1.0540 | 1.092826 | 1.112047 | -0.019221 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0516 | 1.0601 | 1.062265 | 1.099182 | -0.036917 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0450 | 1.0504 | 1.068080 | 1.084445 | -0.016365 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0536 | 1.0622 | 1.073029 | 1.103320 | -0.030291 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0455 | 1.0507 | 1.068924 | 1.085157 | -0.016233 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0488 | 1.0565 | 1.077231 | 1.112172 | -0.034941 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0450 | 1.0504 | 1.068080 | 1.084445 | -0.016365 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0536 | 1.0622 | 1.073029 | 1.103320 | -0.030291 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall | 1.0454 | 1.0507 | 1.068836 | 1.085033 | -0.016197 |
-| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0533 | 1.0619 | 1.076954 | 1.113793 | -0.036839 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 1.0139 | 1.0128 | 1.020619 | 1.028590 | -0.007971 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | fall | 1.0505 | 1.0538 | 1.092075 | 1.111562 | -0.019487 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y | rise | 1.0520 | 1.0605 | 1.062040 | 1.093572 | -0.031532 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | fall | 1.0510 | 1.0541 | 1.092901 | 1.112194 | -0.019293 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&!B2] | rise | 1.0469 | 1.0544 | 1.063870 | 1.101587 | -0.037717 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | fall | 1.0505 | 1.0538 | 1.092075 | 1.111562 | -0.019487 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&!B1&B2] | rise | 1.0520 | 1.0605 | 1.062040 | 1.093572 | -0.031532 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | fall | 1.0509 | 1.0540 | 1.092826 | 1.112051 | -0.019225 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A1_N->Y[!A2_N&B1&!B2] | rise | 1.0516 | 1.0601 | 1.062287 | 1.099209 | -0.036922 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | fall | 1.0450 | 1.0504 | 1.068083 | 1.084449 | -0.016366 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y | rise | 1.0536 | 1.0622 | 1.073053 | 1.103343 | -0.030290 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | fall | 1.0455 | 1.0507 | 1.068927 | 1.085159 | -0.016232 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&!B2] | rise | 1.0488 | 1.0565 | 1.077257 | 1.112199 | -0.034942 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | fall | 1.0450 | 1.0504 | 1.068083 | 1.084449 | -0.016366 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&!B1&B2] | rise | 1.0536 | 1.0622 | 1.073053 | 1.103343 | -0.030290 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | fall | 1.0454 | 1.0507 | 1.068836 | 1.085035 | -0.016199 |
+| sky130_fd_sc_hd__a2bb2oi_1 | A2_N->Y[!A1_N&B1&!B2] | rise | 1.0533 | 1.0619 | 1.076974 | 1.113820 | -0.036846 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | fall | 1.0139 | 1.0128 | 1.020621 | 1.028590 | -0.007969 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y | rise | 1.0593 | 1.0650 | 1.115667 | 1.123418 | -0.007751 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall | 1.0140 | 1.0128 | 1.020625 | 1.028590 | -0.007965 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | fall | 1.0140 | 1.0128 | 1.020628 | 1.028590 | -0.007962 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[!A1_N&A2_N&B2] | rise | 1.0593 | 1.0650 | 1.115667 | 1.123418 | -0.007751 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall | 1.0140 | 1.0128 | 1.020625 | 1.028590 | -0.007965 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | fall | 1.0140 | 1.0128 | 1.020628 | 1.028590 | -0.007962 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&!A2_N&B2] | rise | 1.0593 | 1.0650 | 1.115667 | 1.123418 | -0.007751 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall | 1.0139 | 1.0128 | 1.020619 | 1.028577 | -0.007958 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | fall | 1.0139 | 1.0128 | 1.020621 | 1.028577 | -0.007956 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B1->Y[A1_N&A2_N&B2] | rise | 1.0593 | 1.0650 | 1.115645 | 1.123448 | -0.007803 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0205 | 1.0205 | 1.077568 | 1.131852 | -0.054284 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0596 | 1.0652 | 1.119788 | 1.137222 | -0.017434 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0206 | 1.0205 | 1.077568 | 1.131846 | -0.054278 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise | 1.0596 | 1.0652 | 1.119788 | 1.137222 | -0.017434 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0206 | 1.0205 | 1.077568 | 1.131852 | -0.054284 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise | 1.0596 | 1.0652 | 1.119788 | 1.137222 | -0.017434 |
-| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0205 | 1.0205 | 1.077628 | 1.131933 | -0.054305 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | fall | 1.0205 | 1.0205 | 1.077588 | 1.131871 | -0.054283 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y | rise | 1.0596 | 1.0652 | 1.119783 | 1.137222 | -0.017439 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | fall | 1.0206 | 1.0205 | 1.077588 | 1.131871 | -0.054283 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[!A1_N&A2_N&B1] | rise | 1.0596 | 1.0652 | 1.119783 | 1.137222 | -0.017439 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | fall | 1.0206 | 1.0205 | 1.077588 | 1.131871 | -0.054283 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&!A2_N&B1] | rise | 1.0596 | 1.0652 | 1.119783 | 1.137222 | -0.017439 |
+| sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | fall | 1.0205 | 1.0205 | 1.077647 | 1.131952 | -0.054305 |
 | sky130_fd_sc_hd__a2bb2oi_1 | B2->Y[A1_N&A2_N&B1] | rise | 1.0596 | 1.0652 | 1.119684 | 1.137235 | -0.017551 |
-| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0367 | 1.0382 | 1.189664 | 1.217053 | -0.027389 |
-| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0472 | 1.0515 | 1.081846 | 1.102372 | -0.020526 |
-| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0312 | 1.0369 | 1.050678 | 1.093861 | -0.043183 |
-| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0630 | 1.0593 | 1.108530 | 1.119848 | -0.011318 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0159 | 1.0163 | 1.062454 | 1.108248 | -0.045794 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0539 | 1.0604 | 1.072653 | 1.087591 | -0.014938 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0159 | 1.0163 | 1.062454 | 1.108248 | -0.045794 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0514 | 1.0588 | 1.069674 | 1.088909 | -0.019235 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0185 | 1.0204 | 1.062103 | 1.110962 | -0.048859 |
-| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0539 | 1.0604 | 1.072653 | 1.087591 | -0.014938 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0159 | 1.0162 | 1.061515 | 1.106110 | -0.044595 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0539 | 1.0604 | 1.072999 | 1.087977 | -0.014978 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0159 | 1.0162 | 1.061515 | 1.106110 | -0.044595 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0513 | 1.0588 | 1.069730 | 1.089334 | -0.019604 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0186 | 1.0205 | 1.061920 | 1.110838 | -0.048918 |
-| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0539 | 1.0604 | 1.072999 | 1.087977 | -0.014978 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 1.0096 | 1.0086 | 1.016814 | 1.023070 | -0.006256 |
+| sky130_fd_sc_hd__inv_1 | A->Y | fall | 1.0368 | 1.0382 | 1.189814 | 1.217196 | -0.027382 |
+| sky130_fd_sc_hd__inv_1 | A->Y | rise | 1.0472 | 1.0515 | 1.081837 | 1.102361 | -0.020524 |
+| sky130_fd_sc_hd__inv_8 | A->Y | fall | 1.0312 | 1.0369 | 1.050709 | 1.093896 | -0.043187 |
+| sky130_fd_sc_hd__inv_8 | A->Y | rise | 1.0630 | 1.0593 | 1.108519 | 1.119843 | -0.011324 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | fall | 1.0159 | 1.0163 | 1.062477 | 1.108281 | -0.045804 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y | rise | 1.0539 | 1.0604 | 1.072648 | 1.087589 | -0.014941 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | fall | 1.0159 | 1.0163 | 1.062477 | 1.108281 | -0.045804 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[!A1&!S] | rise | 1.0514 | 1.0588 | 1.069671 | 1.088906 | -0.019235 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | fall | 1.0185 | 1.0204 | 1.062128 | 1.110990 | -0.048862 |
+| sky130_fd_sc_hd__mux2i_2 | A0->Y[A1&!S] | rise | 1.0539 | 1.0604 | 1.072648 | 1.087589 | -0.014941 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | fall | 1.0159 | 1.0162 | 1.061532 | 1.106129 | -0.044597 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y | rise | 1.0539 | 1.0604 | 1.072996 | 1.087975 | -0.014979 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | fall | 1.0159 | 1.0162 | 1.061532 | 1.106129 | -0.044597 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[!A0&S] | rise | 1.0513 | 1.0588 | 1.069728 | 1.089331 | -0.019603 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | fall | 1.0186 | 1.0205 | 1.061939 | 1.110856 | -0.048917 |
+| sky130_fd_sc_hd__mux2i_2 | A1->Y[A0&S] | rise | 1.0539 | 1.0604 | 1.072996 | 1.087975 | -0.014979 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | fall | 1.0096 | 1.0086 | 1.016816 | 1.023076 | -0.006260 |
 | sky130_fd_sc_hd__mux2i_2 | S->Y[negative_unate] | rise | 1.0570 | 1.0614 | 1.110050 | 1.117626 | -0.007576 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0295 | 1.0327 | 1.071668 | 1.084587 | -0.012919 |
-| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0494 | 1.0559 | 1.093966 | 1.126741 | -0.032775 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | fall | 1.0295 | 1.0327 | 1.071659 | 1.084585 | -0.012926 |
+| sky130_fd_sc_hd__mux2i_2 | S->Y[positive_unate] | rise | 1.0494 | 1.0559 | 1.094016 | 1.126793 | -0.032777 |
 
 ## Timed paths
 
-From `build/paths/ci__tt_100C_1v80.json`: each chain timed by OpenSTA with each library and simulated by ngspice on the matching transistor netlists, at the profile's input slew and load (0.1 ns, 0.01 pF) and at the four corners of the tables (smallest and largest index_1 of the first stage's arc, index_2 of the last stage's arc). Error: (STA - ngspice) / ngspice per input edge; worst: the error of larger magnitude. With the SDF read back, OpenSTA's path delays differ from those below by at most 427.190 ps.
+From `build/paths/ci__tt_100C_1v80.json`: each chain timed by OpenSTA with each library and simulated by ngspice on the matching transistor netlists, at the profile's input slew and load (0.1 ns, 0.01 pF) and at the four corners of the tables (smallest and largest index_1 of the first stage's arc, index_2 of the last stage's arc). Error: (STA - ngspice) / ngspice per input edge; worst: the error of larger magnitude. With the SDF read back, OpenSTA's path delays differ from those below by at most 427.191 ps.
 
 Chains (side inputs held at the constants that sensitise each stage):
 
@@ -146,104 +146,104 @@ Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +7.68 % (a2bb
 | chain | point | slew, load | case | library | ngspice on | STA rise (ps) | STA fall (ps) | ngspice rise (ps) | ngspice fall (ps) | error rise (%) | error fall (%) | worst (%) | gate |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | inv6 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 475.310 | 460.269 | 465.073 | 455.512 | +2.20 | +1.04 | +2.20 (rise) | within |
-| inv6 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 497.081 | 481.181 | 486.972 | 476.547 | +2.08 | +0.97 | +2.08 (rise) | within |
-| inv6 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 541.143 | 522.787 | 486.972 | 476.547 | +11.12 | +9.70 | +11.12 (rise) | figure |
+| inv6 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 497.085 | 481.185 | 486.976 | 476.551 | +2.08 | +0.97 | +2.08 (rise) | within |
+| inv6 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 541.182 | 522.822 | 486.976 | 476.551 | +11.13 | +9.71 | +11.13 (rise) | figure |
 | inv6 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 413.193 | 406.171 | 465.073 | 455.512 | -11.16 | -10.83 | -11.16 (rise) | figure |
 | inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 376.051 | 388.497 | 364.763 | 380.352 | +3.09 | +2.14 | +3.09 (rise) | within |
-| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 393.216 | 406.776 | 382.071 | 398.617 | +2.92 | +2.05 | +2.92 (rise) | within |
-| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 426.651 | 441.230 | 382.071 | 398.617 | +11.67 | +10.69 | +11.67 (rise) | figure |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 393.220 | 406.780 | 382.075 | 398.621 | +2.92 | +2.05 | +2.92 (rise) | within |
+| inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 426.680 | 441.260 | 382.075 | 398.621 | +11.67 | +10.70 | +11.67 (rise) | figure |
 | inv6 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 327.281 | 334.765 | 364.763 | 380.352 | -10.28 | -11.99 | -11.99 (fall) | figure |
 | inv6 | min_slew_max_load | (0.01 ns, 0.1877 pF) | fresh | fresh | extracted netlists | 1640.410 | 1057.354 | 1633.050 | 1054.550 | +0.45 | +0.27 | +0.45 (rise) | within |
-| inv6 | min_slew_max_load | (0.01 ns, 0.1877 pF) | eol | EOL | aged netlists | 1722.664 | 1098.135 | 1715.550 | 1095.460 | +0.41 | +0.24 | +0.41 (rise) | within |
-| inv6 | min_slew_max_load | (0.01 ns, 0.1877 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 1930.815 | 1164.830 | 1715.550 | 1095.460 | +12.55 | +6.33 | +12.55 (rise) | figure |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1877 pF) | eol | EOL | aged netlists | 1722.666 | 1098.151 | 1715.550 | 1095.480 | +0.41 | +0.24 | +0.41 (rise) | within |
+| inv6 | min_slew_max_load | (0.01 ns, 0.1877 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 1931.033 | 1164.854 | 1715.550 | 1095.480 | +12.56 | +6.33 | +12.56 (rise) | figure |
 | inv6 | min_slew_max_load | (0.01 ns, 0.1877 pF) | kit | kit's own | extracted netlists | 1319.725 | 1035.464 | 1633.050 | 1054.550 | -19.19 | -1.81 | -19.19 (rise) | figure |
 | inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 652.637 | 852.147 | 625.305 | 859.485 | +4.37 | -0.85 | +4.37 (rise) | within |
-| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 706.129 | 904.896 | 676.127 | 912.078 | +4.44 | -0.79 | +4.44 (rise) | within |
-| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 724.983 | 993.085 | 676.127 | 912.078 | +7.23 | +8.88 | +8.88 (fall) | figure |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 706.154 | 904.897 | 676.153 | 912.079 | +4.44 | -0.79 | +4.44 (rise) | within |
+| inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 725.011 | 993.185 | 676.153 | 912.079 | +7.23 | +8.89 | +8.89 (fall) | figure |
 | inv6 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 623.333 | 682.282 | 625.305 | 859.485 | -0.32 | -20.62 | -20.62 (fall) | figure |
 | inv6 | max_slew_max_load | (1.5 ns, 0.1877 pF) | fresh | fresh | extracted netlists | 1916.996 | 1521.004 | 1893.600 | 1533.710 | +1.24 | -0.83 | +1.24 (rise) | within |
-| inv6 | max_slew_max_load | (1.5 ns, 0.1877 pF) | eol | EOL | aged netlists | 2035.576 | 1596.254 | 2009.600 | 1608.970 | +1.29 | -0.79 | +1.29 (rise) | within |
-| inv6 | max_slew_max_load | (1.5 ns, 0.1877 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2229.146 | 1716.685 | 2009.600 | 1608.970 | +10.92 | +6.69 | +10.92 (rise) | figure |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1877 pF) | eol | EOL | aged netlists | 2035.600 | 1596.269 | 2009.630 | 1608.980 | +1.29 | -0.79 | +1.29 (rise) | within |
+| inv6 | max_slew_max_load | (1.5 ns, 0.1877 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 2229.364 | 1716.779 | 2009.630 | 1608.980 | +10.93 | +6.70 | +10.93 (rise) | figure |
 | inv6 | max_slew_max_load | (1.5 ns, 0.1877 pF) | kit | kit's own | extracted netlists | 1615.777 | 1382.981 | 1893.600 | 1533.710 | -14.67 | -9.83 | -14.67 (rise) | figure |
 | a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 388.379 | 463.167 | 384.270 | 464.728 | +1.07 | -0.34 | +1.07 (rise) | within |
-| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 407.698 | 488.418 | 403.185 | 490.226 | +1.12 | -0.37 | +1.12 (rise) | within |
-| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 428.181 | 517.751 | 403.185 | 490.226 | +6.20 | +5.61 | +6.20 (rise) | figure |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 407.701 | 488.419 | 403.188 | 490.228 | +1.12 | -0.37 | +1.12 (rise) | within |
+| a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 428.180 | 517.757 | 403.188 | 490.228 | +6.20 | +5.62 | +6.20 (rise) | figure |
 | a2bb2oi_A1_N | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 368.457 | 433.188 | 384.270 | 464.728 | -4.12 | -6.79 | -6.79 (fall) | figure |
 | a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 307.907 | 298.890 | 303.241 | 300.431 | +1.54 | -0.51 | +1.54 (rise) | within |
-| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 324.878 | 313.730 | 319.789 | 315.484 | +1.59 | -0.56 | +1.59 (rise) | within |
-| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 339.476 | 334.580 | 319.789 | 315.484 | +6.16 | +6.05 | +6.16 (rise) | figure |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 324.882 | 313.731 | 319.792 | 315.485 | +1.59 | -0.56 | +1.59 (rise) | within |
+| a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 339.475 | 334.587 | 319.792 | 315.485 | +6.15 | +6.05 | +6.15 (rise) | figure |
 | a2bb2oi_A1_N | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 293.134 | 269.829 | 303.241 | 300.431 | -3.33 | -10.19 | -10.19 (fall) | figure |
 | a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.07234 pF) | fresh | fresh | extracted netlists | 591.675 | 1287.382 | 587.127 | 1290.790 | +0.77 | -0.26 | +0.77 (rise) | within |
-| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.07234 pF) | eol | EOL | aged netlists | 617.138 | 1363.691 | 612.214 | 1367.480 | +0.80 | -0.28 | +0.80 (rise) | within |
-| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 649.605 | 1441.481 | 612.214 | 1367.480 | +6.11 | +5.41 | +6.11 (rise) | figure |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.07234 pF) | eol | EOL | aged netlists | 617.145 | 1363.692 | 612.220 | 1367.480 | +0.80 | -0.28 | +0.80 (rise) | within |
+| a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 649.605 | 1441.484 | 612.220 | 1367.480 | +6.11 | +5.41 | +6.11 (rise) | figure |
 | a2bb2oi_A1_N | min_slew_max_load | (0.01 ns, 0.07234 pF) | kit | kit's own | extracted netlists | 560.105 | 1261.730 | 587.127 | 1290.790 | -4.60 | -2.25 | -4.60 (rise) | figure |
 | a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 410.937 | 594.671 | 405.392 | 594.478 | +1.37 | +0.03 | +1.37 (rise) | within |
-| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 435.117 | 640.714 | 429.119 | 640.703 | +1.40 | +0.00 | +1.40 (rise) | within |
-| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 454.798 | 658.999 | 429.119 | 640.703 | +5.98 | +2.86 | +5.98 (rise) | figure |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 435.124 | 640.714 | 429.126 | 640.703 | +1.40 | +0.00 | +1.40 (rise) | within |
+| a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 454.796 | 659.009 | 429.126 | 640.703 | +5.98 | +2.86 | +5.98 (rise) | figure |
 | a2bb2oi_A1_N | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 410.529 | 516.002 | 405.392 | 594.478 | +1.27 | -13.20 | -13.20 (fall) | figure |
 | a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh | fresh | extracted netlists | 694.705 | 1582.965 | 689.277 | 1584.050 | +0.79 | -0.07 | +0.79 (rise) | within |
-| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.07234 pF) | eol | EOL | aged netlists | 727.377 | 1690.562 | 721.540 | 1691.840 | +0.81 | -0.08 | +0.81 (rise) | within |
-| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 764.927 | 1765.679 | 721.540 | 1691.840 | +6.01 | +4.36 | +6.01 (rise) | figure |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.07234 pF) | eol | EOL | aged netlists | 727.387 | 1690.563 | 721.550 | 1691.840 | +0.81 | -0.08 | +0.81 (rise) | within |
+| a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 764.926 | 1765.684 | 721.550 | 1691.840 | +6.01 | +4.36 | +6.01 (rise) | figure |
 | a2bb2oi_A1_N | max_slew_max_load | (1.5 ns, 0.07234 pF) | kit | kit's own | extracted netlists | 677.504 | 1507.639 | 689.277 | 1584.050 | -1.71 | -4.82 | -4.82 (fall) | figure |
 | a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 244.494 | 425.674 | 245.939 | 414.053 | -0.59 | +2.81 | +2.81 (fall) | within |
-| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 249.317 | 451.054 | 251.331 | 438.409 | -0.80 | +2.88 | +2.88 (fall) | within |
-| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 277.586 | 464.704 | 251.331 | 438.409 | +10.45 | +6.00 | +10.45 (rise) | figure |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 249.317 | 451.056 | 251.331 | 438.411 | -0.80 | +2.88 | +2.88 (fall) | within |
+| a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 277.593 | 464.704 | 251.331 | 438.411 | +10.45 | +6.00 | +10.45 (rise) | figure |
 | a2bb2oi_B1 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 221.034 | 422.709 | 245.939 | 414.053 | -10.13 | +2.09 | -10.13 (rise) | figure |
 | a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 156.741 | 260.983 | 158.657 | 248.594 | -1.21 | +4.98 | +4.98 (fall) | within |
-| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 160.073 | 276.127 | 162.526 | 262.610 | -1.51 | +5.15 | +5.15 (fall) | within |
-| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 179.226 | 284.714 | 162.526 | 262.610 | +10.28 | +8.42 | +10.28 (rise) | figure |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 160.073 | 276.129 | 162.526 | 262.612 | -1.51 | +5.15 | +5.15 (fall) | within |
+| a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 179.233 | 284.714 | 162.526 | 262.612 | +10.28 | +8.42 | +10.28 (rise) | figure |
 | a2bb2oi_B1 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 138.250 | 261.063 | 158.657 | 248.594 | -12.86 | +5.02 | -12.86 (rise) | figure |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | fresh | fresh | extracted netlists | 601.841 | 1244.446 | 604.744 | 1236.780 | -0.48 | +0.62 | +0.62 (fall) | within |
-| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | eol | EOL | aged netlists | 614.873 | 1321.065 | 618.337 | 1312.500 | -0.56 | +0.65 | +0.65 (fall) | within |
-| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 677.643 | 1359.539 | 618.337 | 1312.500 | +9.59 | +3.58 | +9.59 (rise) | figure |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | eol | EOL | aged netlists | 614.874 | 1321.067 | 618.339 | 1312.500 | -0.56 | +0.65 | +0.65 (fall) | within |
+| a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 677.649 | 1359.541 | 618.339 | 1312.500 | +9.59 | +3.58 | +9.59 (rise) | figure |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | kit | kit's own | extracted netlists | 539.694 | 1244.814 | 604.744 | 1236.780 | -10.76 | +0.65 | -10.76 (rise) | figure |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 315.673 | 572.941 | 294.405 | 559.382 | +7.22 | +2.42 | +7.22 (rise) | within |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 320.846 | 628.740 | 297.963 | 611.401 | +7.68 | +2.84 | +7.68 (rise) | within |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 360.527 | 625.496 | 297.963 | 611.401 | +21.00 | +2.31 | +21.00 (rise) | figure |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 320.846 | 628.744 | 297.963 | 611.404 | +7.68 | +2.84 | +7.68 (rise) | within |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 360.541 | 625.496 | 297.963 | 611.404 | +21.00 | +2.30 | +21.00 (rise) | figure |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 287.966 | 531.319 | 294.405 | 559.382 | -2.19 | -5.02 | -5.02 (fall) | figure |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh | fresh | extracted netlists | 761.183 | 1557.110 | 741.177 | 1545.410 | +2.70 | +0.76 | +2.70 (rise) | within |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | eol | EOL | aged netlists | 776.015 | 1674.318 | 754.421 | 1659.190 | +2.86 | +0.91 | +2.86 (rise) | within |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 859.403 | 1701.093 | 754.421 | 1659.190 | +13.92 | +2.53 | +13.92 (rise) | figure |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | eol | EOL | aged netlists | 776.016 | 1674.322 | 754.422 | 1659.190 | +2.86 | +0.91 | +2.86 (rise) | within |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 859.415 | 1701.095 | 754.422 | 1659.190 | +13.92 | +2.53 | +13.92 (rise) | figure |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | kit | kit's own | extracted netlists | 690.447 | 1514.512 | 741.177 | 1545.410 | -6.84 | -2.00 | -6.84 (rise) | figure |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 208.679 | 338.321 | 216.126 | 327.704 | -3.45 | +3.24 | -3.45 (rise) | within |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 215.112 | 356.779 | 223.204 | 345.857 | -3.63 | +3.16 | -3.63 (rise) | within |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 237.440 | 363.211 | 223.204 | 345.857 | +6.38 | +5.02 | +6.38 (rise) | figure |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 215.112 | 356.781 | 223.204 | 345.859 | -3.63 | +3.16 | -3.63 (rise) | within |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 237.451 | 363.208 | 223.204 | 345.859 | +6.38 | +5.02 | +6.38 (rise) | figure |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 226.209 | 382.783 | 216.126 | 327.704 | +4.67 | +16.81 | +16.81 (fall) | figure |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 146.766 | 241.237 | 153.659 | 231.540 | -4.49 | +4.19 | -4.49 (rise) | within |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 151.673 | 254.897 | 159.224 | 244.716 | -4.74 | +4.16 | -4.74 (rise) | within |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 168.335 | 259.161 | 159.224 | 244.716 | +5.72 | +5.90 | +5.90 (fall) | figure |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 151.673 | 254.899 | 159.225 | 244.718 | -4.74 | +4.16 | -4.74 (rise) | within |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 168.345 | 259.159 | 159.225 | 244.718 | +5.73 | +5.90 | +5.90 (fall) | figure |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 160.196 | 274.668 | 153.659 | 231.540 | +4.25 | +18.63 | +18.63 (fall) | figure |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 493.413 | 1013.675 | 505.525 | 1005.220 | -2.40 | +0.84 | -2.40 (rise) | within |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | eol | EOL | aged netlists | 504.327 | 1073.191 | 517.202 | 1064.270 | -2.49 | +0.84 | -2.49 (rise) | within |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 553.130 | 1086.959 | 517.202 | 1064.270 | +6.95 | +2.13 | +6.95 (rise) | figure |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | eol | EOL | aged netlists | 504.328 | 1073.193 | 517.204 | 1064.280 | -2.49 | +0.84 | -2.49 (rise) | within |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 553.140 | 1086.950 | 517.204 | 1064.280 | +6.95 | +2.13 | +6.95 (rise) | figure |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 544.876 | 1218.046 | 505.525 | 1005.220 | +7.78 | +21.17 | +21.17 (fall) | figure |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 284.314 | 593.133 | 281.360 | 567.006 | +1.05 | +4.61 | +4.61 (fall) | within |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 300.814 | 636.506 | 297.653 | 607.127 | +1.06 | +4.84 | +4.84 (fall) | within |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.970 | 636.551 | 297.653 | 607.127 | +9.85 | +4.85 | +9.85 (rise) | figure |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 300.818 | 636.509 | 297.657 | 607.129 | +1.06 | +4.84 | +4.84 (fall) | within |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.991 | 636.546 | 297.657 | 607.129 | +9.85 | +4.85 | +9.85 (rise) | figure |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 317.097 | 624.808 | 281.360 | 567.006 | +12.70 | +10.19 | +12.70 (rise) | figure |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 636.493 | 1366.634 | 634.968 | 1341.190 | +0.24 | +1.90 | +1.90 (fall) | within |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | eol | EOL | aged netlists | 658.783 | 1456.045 | 657.324 | 1427.260 | +0.22 | +2.02 | +2.02 (fall) | within |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 717.906 | 1465.487 | 657.324 | 1427.260 | +9.22 | +2.68 | +9.22 (rise) | figure |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | eol | EOL | aged netlists | 658.788 | 1456.048 | 657.328 | 1427.260 | +0.22 | +2.02 | +2.02 (fall) | within |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 717.928 | 1465.474 | 657.328 | 1427.260 | +9.22 | +2.68 | +9.22 (rise) | figure |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 703.064 | 1568.475 | 634.968 | 1341.190 | +10.72 | +16.95 | +16.95 (fall) | figure |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 251.104 | 371.705 | 254.918 | 363.265 | -1.50 | +2.32 | +2.32 (fall) | within |
-| mux2i_S | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 256.851 | 392.231 | 260.848 | 383.579 | -1.53 | +2.26 | +2.26 (fall) | within |
-| mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 285.406 | 399.041 | 260.848 | 383.579 | +9.41 | +4.03 | +9.41 (rise) | figure |
+| mux2i_S | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 256.851 | 392.232 | 260.848 | 383.581 | -1.53 | +2.26 | +2.26 (fall) | within |
+| mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 285.419 | 399.037 | 260.848 | 383.581 | +9.42 | +4.03 | +9.42 (rise) | figure |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 237.788 | 440.299 | 254.918 | 363.265 | -6.72 | +21.21 | +21.21 (fall) | figure |
 | mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 194.834 | 274.004 | 196.335 | 265.308 | -0.76 | +3.28 | +3.28 (fall) | within |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 199.790 | 288.623 | 201.409 | 279.541 | -0.80 | +3.25 | +3.25 (fall) | within |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 222.907 | 294.336 | 201.409 | 279.541 | +10.67 | +5.29 | +10.67 (rise) | figure |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 199.789 | 288.625 | 201.409 | 279.543 | -0.80 | +3.25 | +3.25 (fall) | within |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 222.920 | 294.333 | 201.409 | 279.543 | +10.68 | +5.29 | +10.68 (rise) | figure |
 | mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 183.142 | 329.333 | 196.335 | 265.308 | -6.72 | +24.13 | +24.13 (fall) | figure |
 | mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 541.845 | 1042.192 | 547.956 | 1037.330 | -1.12 | +0.47 | -1.12 (rise) | within |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | eol | EOL | aged netlists | 553.212 | 1102.550 | 559.511 | 1097.510 | -1.13 | +0.46 | -1.13 (rise) | within |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 608.106 | 1117.579 | 559.511 | 1097.510 | +8.69 | +1.83 | +8.69 (rise) | figure |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | eol | EOL | aged netlists | 553.213 | 1102.552 | 559.512 | 1097.510 | -1.13 | +0.46 | -1.13 (rise) | within |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 608.119 | 1117.569 | 559.512 | 1097.510 | +8.69 | +1.83 | +8.69 (rise) | figure |
 | mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 547.975 | 1269.196 | 547.956 | 1037.330 | +0.00 | +22.35 | +22.35 (fall) | figure |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 342.967 | 595.742 | 322.800 | 575.021 | +6.25 | +3.60 | +6.25 (rise) | within |
-| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 346.391 | 649.970 | 326.309 | 626.469 | +6.15 | +3.75 | +6.15 (rise) | within |
-| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 392.003 | 639.437 | 326.309 | 626.469 | +20.13 | +2.07 | +20.13 (rise) | figure |
+| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 346.390 | 649.975 | 326.309 | 626.473 | +6.15 | +3.75 | +6.15 (rise) | within |
+| mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 392.025 | 639.432 | 326.309 | 626.473 | +20.14 | +2.07 | +20.14 (rise) | figure |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 293.562 | 640.328 | 322.800 | 575.021 | -9.06 | +11.36 | +11.36 (fall) | figure |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 691.177 | 1365.129 | 674.886 | 1345.700 | +2.41 | +1.44 | +2.41 (rise) | within |
-| mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | eol | EOL | aged netlists | 700.815 | 1465.068 | 684.852 | 1443.010 | +2.33 | +1.53 | +2.33 (rise) | within |
-| mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 778.534 | 1463.965 | 684.852 | 1443.010 | +13.68 | +1.45 | +13.68 (rise) | figure |
+| mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | eol | EOL | aged netlists | 700.816 | 1465.073 | 684.852 | 1443.020 | +2.33 | +1.53 | +2.33 (rise) | within |
+| mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 778.555 | 1463.953 | 684.852 | 1443.020 | +13.68 | +1.45 | +13.68 (rise) | figure |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 659.624 | 1580.495 | 674.886 | 1345.700 | -2.26 | +17.45 | +17.45 (fall) | figure |
 
 The fresh and eol cases are an accuracy gate: worst error at most 10 % in magnitude. The fresh_derate case, the fresh library with `ci__tt_100C_1v80.tcl` against ngspice on the aged netlists, is reported as a figure and is not claimed as a bound: set_timing_derate scales cell delays and does not scale slews. Rise and fall name the input edge.

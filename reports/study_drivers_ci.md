@@ -1,4 +1,4 @@
-# Driver study on profile ci: bondbreak study drivers --profile profiles/ci.toml --both-loads of 2026-12-20 at commit 4e852f6
+# Driver study on profile ci: make study of 2026-12-21 at commit 2bd0129
 
 ## The chain
 
@@ -121,6 +121,58 @@ On this profile the main driver's NMOS loss falls with size and the pre-driver's
 ## Devices past their knee
 
 No NMOS reaches its knee in ten years.
+
+## Dynamic-stress correction
+
+Without the correction each NMOS shift is the quasi-static Eq. 11. Over the two edge windows of a period we split the time Eq. 9 counts, tau_c, into hot-hole time tau_h and hot-electron time tau_e by the profile's [hci.dynamic]. The holds are static and add to neither class. The neutralised share nu = min(tau_h, tau_e) / tau_c loses the saturation of Eq. 11, so the corrected shift is dVth_n = (1 - nu) dP(AGE) + nu P1 AGE^n1. nu does not depend on P.
+
+The corrected loss is simulated as the uncorrected one, the aged NMOS carrying the corrected shift. The local slope is d ln dVth_n / d ln AGE at the stage's ten-year AGE. An NMOS is quasi-saturated (section 2.5) where its local slope lies nearer n2 than n1.
+
+### Load 0.01 pF, P = 2
+
+| stage | size | nu | NMOS loss (%) | NMOS loss corrected (%) | local slope | local slope corrected | quasi-saturated | quasi-saturated corrected |
+|---|---|---|---|---|---|---|---|---|
+| pre | 1 | 0.2306 | 1.701 | 1.701 | 0.499 | 0.499 | no | no |
+| pre | 2 | 0.1986 | 2.132 | 2.133 | 0.498 | 0.499 | no | no |
+| pre | 4 | 0.1586 | 2.858 | 2.860 | 0.497 | 0.498 | no | no |
+| pre | 8 | 0.1090 | 3.958 | 3.961 | 0.495 | 0.496 | no | no |
+| main | 1 | 0.0855 | 3.437 | 3.438 | 0.496 | 0.497 | no | no |
+| main | 2 | 0.1393 | 2.427 | 2.428 | 0.498 | 0.498 | no | no |
+| main | 4 | 0.2106 | 1.711 | 1.712 | 0.499 | 0.499 | no | no |
+| main | 8 | 0.2653 | 1.225 | 1.225 | 0.499 | 0.499 | no | no |
+
+| NMOS losses | main NMOS loss falls | pre-driver NMOS loss rises | knee | knee within 2 to 4 |
+|---|---|---|---|---|
+| without the correction | yes | yes | 2 | yes |
+| with the correction | yes | yes | 2 | yes |
+
+- Without the correction, on this profile the main driver's NMOS loss falls with size and the pre-driver's rises; the knee is at 2, within the chapter's 2 to 4.
+- With the correction, on this profile the main driver's NMOS loss falls with size and the pre-driver's rises; the knee is at 2, within the chapter's 2 to 4.
+
+The chapter's 2-to-4 knee survives the correction, staying at 2. No NMOS is past its knee here, so there is no quasi-saturation for the correction to keep.
+
+### Load 0.04 pF, P = 2
+
+| stage | size | nu | NMOS loss (%) | NMOS loss corrected (%) | local slope | local slope corrected | quasi-saturated | quasi-saturated corrected |
+|---|---|---|---|---|---|---|---|---|
+| pre | 1 | 0.2307 | 1.709 | 1.709 | 0.499 | 0.499 | no | no |
+| pre | 2 | 0.1989 | 2.136 | 2.137 | 0.498 | 0.499 | no | no |
+| pre | 4 | 0.1594 | 2.861 | 2.863 | 0.497 | 0.498 | no | no |
+| pre | 8 | 0.1120 | 3.936 | 3.939 | 0.496 | 0.496 | no | no |
+| main | 1 | 0.0285 | 6.341 | 6.344 | 0.490 | 0.491 | no | no |
+| main | 2 | 0.0605 | 4.524 | 4.526 | 0.494 | 0.495 | no | no |
+| main | 4 | 0.1263 | 3.122 | 3.123 | 0.497 | 0.497 | no | no |
+| main | 8 | 0.2030 | 2.082 | 2.083 | 0.498 | 0.499 | no | no |
+
+| NMOS losses | main NMOS loss falls | pre-driver NMOS loss rises | knee | knee within 2 to 4 |
+|---|---|---|---|---|
+| without the correction | yes | yes | 4 | yes |
+| with the correction | yes | yes | 4 | yes |
+
+- Without the correction, on this profile the main driver's NMOS loss falls with size and the pre-driver's rises; the knee is at 4, within the chapter's 2 to 4.
+- With the correction, on this profile the main driver's NMOS loss falls with size and the pre-driver's rises; the knee is at 4, within the chapter's 2 to 4.
+
+The chapter's 2-to-4 knee survives the correction, staying at 4. No NMOS is past its knee here, so there is no quasi-saturation for the correction to keep.
 
 ## Plots
 
