@@ -68,10 +68,46 @@ the rows. The model parameters in `profiles/` are illustrative, since the kit sh
   device drives more than the fresh one.
 - The EOL library comes from the same characteriser. Aged points faster than fresh beyond the noise of
   a zero-shift twin are findings, listed in `signoff/pending`.
+- Where the profile has `[hci.dynamic]`, each NMOS shift carries the dynamic-stress correction
+  described below. The EOL header and the EOL report say whether it was applied.
 
 The ledger and aged netlists of each timing corner go to `build/aged/ci__CORNER/` and the EOL library
 to `build/lib/eol/ci__CORNER.lib`. The stress is the mission's, so every corner's aged netlists carry
 the same shifts and the corners differ only in where they are timed.
+
+### Dynamic stress
+
+    make dynamic                     # inv_1 and a2bb2oi_1 by the test profile past its knee -> reports/
+    make dynamic SAMPLE=ci           # inv_1 alone, as CI runs it, into build/ci/
+
+Our HCD integration is quasi-static. The reference document "Recent progress in understanding
+hot-carrier degradation: new assignments for modeling investigations?" (its section on dynamic
+stressing) finds that holes injected at low gate voltage leave positive charge that slows the damage
+under static stress, while electrons injected at high gate voltage in the same cycle neutralise it
+under dynamic stress. We correct for this from the stress bench's own waveforms, with no new
+simulation.
+
+- Each instant of an NMOS's edges that Eq. 9 counts (VDS > VDSAT and VGS > Vth) is hot-hole where
+  VGS/VDS <= r_h and VDS >= v_h, and hot-electron where VGS/VDS >= r_e. The profile gives the three
+  in `[hci.dynamic]`, with no default. A hold adds to no class.
+- tau_h, tau_e and tau_c are the walk's times of the two classes and of all counted instants. Each
+  class's time is the time its margin, linear between samples, is positive, so it moves smoothly with
+  r_h, r_e and v_h.
+- The neutralised share is nu = min(tau_h, tau_e) / tau_c, at most 1/2. The shift becomes
+  dVth_n = (1 - nu) dP(AGE) + nu P1 AGE^n1, so the neutralised share loses Eq. 11's saturation. With
+  S < 0 the correction never lowers a shift, and a one-slope profile gets none.
+- The ledger gains tau_h, tau_e, tau_c, nu and the shift without the correction. The aged netlists
+  carry the corrected shift.
+- `bondbreak report --dynamic` writes `reports/dynamic_PROFILE.md`. It gives each NMOS's times, nu
+  and both shifts, every arc's tables at the profile's slew and load on the aged netlists without
+  and with the correction, a histogram of nu, and the edges that see both injections.
+- The driver study gives each stage's nu and its NMOS loss without and with the correction, and says
+  whether the 2-to-4 knee and the chapter's quasi-saturation (its section 2.5) survive.
+
+`profiles/ci.toml` carries the section, but its NMOS lie far below the knee, where the correction is
+near zero. `tests/cases/profiles/dynamic_past_knee.toml` puts the knee a decade of AGE below inv_1's
+NMOS, and `signoff/ci_dynamic_aged.toml` signs off inv_1's EOL library by that profile in CI. Its
+planted fault `nu_max` takes nu with max in place of min.
 
 ### Derates, mapping and timed paths
 
@@ -235,13 +271,16 @@ Each figure names the run that made it. The reports in `reports/` hold the detai
 |---|---|---|
 | kit median, fresh, tt_025C_1v80 (bound 10 %) | 8.11 % over 17628 entries; mux2i_2 furthest at 11.04 % | `make signoff` and `make paths` of 2026-12-21 at commit cd7e3ea (`reports/fresh_tt_025C_1v80.md`) |
 | kit median, fresh, tt_100C_1v80 (bound 10 %) | 7.60 % over 17576 entries; mux2i_2 furthest at 10.72 % | same run (`reports/fresh_tt_100C_1v80.md`) |
-| `signoff run`, fresh and aged, the library's four cells at both corners | SIGNOFF PASS | same run |
-| worst timed path, fresh and EOL, tt_025C_1v80 (bound 10 %) | +8.21 %, a2bb2oi_1 `B1` chain at 1.5 ns and 0.5 fF, EOL; 0 of 50 beyond | same run (`reports/derate_ci_tt_025C_1v80.md`, which gives the kit's tables beside ours on every chain) |
-| worst timed path, fresh and EOL, tt_100C_1v80 (bound 10 %) | +7.68 %, the same chain and point, EOL (fresh +7.22 %); 0 of 50 beyond | same run (`reports/derate_ci_tt_100C_1v80.md`, which sets each arc's derate beside its derate at 25 C) |
+| `signoff run`, fresh and aged, the library's four cells at both corners | SIGNOFF PASS | same run, and again with the dynamic-stress correction in `make signoff` and `make paths` of 2026-12-21 at commit e94d546 |
+| worst timed path, fresh and EOL, tt_025C_1v80 (bound 10 %) | +8.21 %, a2bb2oi_1 `B1` chain at 1.5 ns and 0.5 fF, EOL; 0 of 50 beyond | `make signoff` and `make paths` of 2026-12-21 at commit e94d546 (`reports/derate_ci_tt_025C_1v80.md`, which gives the kit's tables beside ours on every chain) |
+| worst timed path, fresh and EOL, tt_100C_1v80 (bound 10 %) | +7.68 %, the same chain and point, EOL (fresh +7.22 %); 0 of 50 beyond | same run as the row above (`reports/derate_ci_tt_100C_1v80.md`, which sets each arc's derate beside its derate at 25 C) |
 | synthetic refit, seven cases (`signoff/fit.toml`) | noise-free: every fitted parameter within 1e-6 relative (largest 1.3e-8, `knee_short` A); noisy, seed 1: every true value within 3 standard errors (largest 2.94, `nbti_both` N0); picks P = 2, 20 and 1 as made; `knee_short` leaves out both second slopes (the knee's place, and for its noisy HCD rows the identifiability rule); the other six keep theirs by the nested-model test, `knee_half_decade` with S held; `hcd_both_units` gives hcd_both's shift at every row to 2.9e-14; SIGNOFF PASS with both faults caught | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_*.md`) |
 | the loop: inv_1 aged by `knee_short`'s one-slope profile | SIGNOFF PASS (`signoff/loop_aged.toml`); the EOL header states both one-slope sections and flags the PMOS t_eff 3.03e8 s beyond the data's 2.66e5 s | `make fit-loop` of 2026-12-21 at commit eb21839 |
 | the chapter's Table 1 | the per-VDS finding holds at 2.2 V and 2.3 V; pooled tau -0.238 (ISUB/ID) and +0.143 (AGE_FD); one-slope Eq. 8 fit, 4 degrees of freedom, reduced chi-square 0.0222; Eq. 10, 3 degrees of freedom, 0.00604 | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_chapter.md`) |
-| driver study, profile ci, 10 fF and 40 fF | the main driver's NMOS loss falls with size and the pre-driver's rises for P = 1, 2 and 20; the knee is at 2 (10 fF) and 4 (40 fF); the second method (device tables) within 2.81 % of the simulated loss at every stage | `bondbreak study drivers --profile profiles/ci.toml --both-loads` of 2026-12-20 at commit 4e852f6 (`reports/study_drivers_ci.md`) |
+| driver study, profile ci, 10 fF and 40 fF | the main driver's NMOS loss falls with size and the pre-driver's rises for P = 1, 2 and 20; the knee is at 2 (10 fF) and 4 (40 fF), with and without the dynamic-stress correction; the second method (device tables) within 2.81 % of the simulated loss at every stage | `make study` of 2026-12-21 at commit 2bd0129 (`reports/study_drivers_ci.md`) |
+| dynamic-stress correction, profile ci (far below the knee) | nu from 0 to 0.265 over the library's 23 NMOS; the shift grows by at most 0.06 % (inv_1, nu 0.145) and no delay at the profile's point by more than 0.002 ps | `make report` after `make signoff` and `make paths` of 2026-12-21 at commit e94d546 (`reports/dynamic_ci.md`) |
+| dynamic-stress correction, test profile past its knee, inv_1 and a2bb2oi_1 | inv_1's NMOS: nu 0.145, shift 41.0 to 57.9 mV (+41 %), cell_fall at 0.1 ns and 10 fF 82.50 to 84.07 ps (+1.9 %); the EOL library SIGNOFF PASS (`signoff/dynamic_aged.toml`, fault `nu_max` caught) | `make dynamic` of 2026-12-21 at commit 2bd0129 (`reports/dynamic_dynamic_past_knee.md`) |
+| driver study with the correction, test profile past its knee, 10 fF, P = 2 | nu 0.09 to 0.27 per stage; the NMOS losses rise by 0.8 to 1.7 points; no 2-to-4 knee without the correction (none) or with it (at 1); quasi-saturation kept on 6 of 8 NMOS past the knee | same run (`reports/study_drivers_dynamic_past_knee.md`) |
 | device tables at the unseen points | every table within its bounds; worst 0.674 of the bound (pfet_g5v0d10v5 id and vdsat) | `make luts` of 2026-12-20 at commit c3ab28c (`reports/luts.md`) |
 | CharLib against ours, 1764 points of 36 tables | median difference +0.00 %, delays within 0.8 % at every point; largest +30.29 % (mux2i_2 data-input transitions, explained in the report) | `make charlib` of 2026-12-20 (`reports/charlib_tt_025C_1v80.md`) |
 | run time at the kit's 1764 points, one core | CharLib 11331 s, `bondbreak char --grid kit` 475 s | same run |
@@ -271,8 +310,10 @@ corner tt_100C_1v80, in `build/ci/`). It ages and derates the sample, signs it o
 `signoff/ci_fresh.toml`, `ci_aged.toml`, `ci_hot_fresh.toml` and `ci_hot_aged.toml`, and runs the
 timed-path gate at both corners. It then builds the device tables of nfet_01v8, pfet_01v8 and
 pfet_01v8_hvt with their gate and `signoff run signoff/ci_devices.toml`, runs `make fit` (the
-synthetic cases through `signoff run signoff/fit.toml`, and the chapter's case) and `make study` (the
-driver study at the profile's load), and prints `signoff/pending`. It fails when any step fails or
+synthetic cases through `signoff run signoff/fit.toml`, and the chapter's case), `make study` (the
+driver study at the profile's load) and `make dynamic` (inv_1 by the test profile past its knee,
+signed off by `signoff/ci_dynamic_aged.toml`, with its dynamic-stress report and driver study), and
+prints `signoff/pending`. It fails when any step fails or
 when an accuracy gate stands on the pending list.
 
 The sample holds an arc of each kind the library holds. inv_1 and a2bb2oi_1's `B1` and `B2` are
