@@ -325,22 +325,27 @@ the timed paths through a2bb2oi_1's `A1_N` and `B1`.
 
 CI's time by step on clean clones with an empty HOME, in seconds:
 
-| step | 2 cores, commit e4e8fca | 2 cores, commit 70060b5 | 2 cores, commit eb21839 | 2 cores, commit 2942c8a |
-|---|---|---|---|---|
-| install | 0 | 0 | 1 | 1 |
-| tests (`make test`) | 281 | 219 | 506 | 780 |
-| characterisation | 500 | 240 | 710 | 952 |
-| ageing (aged library, zero-shift twin at the candidate points) | 583 | 303 | 743 | 1348 |
-| derates | 34 | 12 | 14 | 27 |
-| sign-off (`signoff run`, fresh and aged, with the fault copies) | 100 | 69 | 133 | 221 |
-| timed paths | 102 | 79 | 105 | 153 |
-| device tables (`make luts`) | 183 | 173 | 229 | 357 |
-| fitting (`make fit`) | 67 | 86 | 80 | 55 |
-| driver study (`make study`) | 6 | 9 | 27 | 47 |
-| **CI in all** | **1856** | **1190** | **2548** | **3942** |
+| step | 2 cores, commit 1500895 | 2 cores, commit e4e8fca | 2 cores, commit 70060b5 | 2 cores, commit eb21839 | 2 cores, commit 2942c8a |
+|---|---|---|---|---|---|
+| install | 1 | 0 | 0 | 1 | 1 |
+| tests (`make test`) | 302 | 281 | 219 | 506 | 780 |
+| characterisation | 483 | 500 | 240 | 710 | 952 |
+| ageing (aged library, zero-shift twin at the candidate points) | 502 | 583 | 303 | 743 | 1348 |
+| derates | 32 | 34 | 12 | 14 | 27 |
+| sign-off (`signoff run`, fresh and aged, with the fault copies) | 105 | 100 | 69 | 133 | 221 |
+| timed paths | 120 | 102 | 79 | 105 | 153 |
+| device tables (`make luts`) | 183 | 183 | 173 | 229 | 357 |
+| fitting (`make fit`) | 77 | 67 | 86 | 80 | 55 |
+| driver study (`make study`) | 9 | 6 | 9 | 27 | 47 |
+| dynamic stress (`make dynamic`) | 56 | - | - | - | - |
+| **CI in all** | **1870** | **1856** | **1190** | **2548** | **3942** |
 
 Each run was `bash .ci/run` on a clean clone with an empty HOME, pinned by `taskset -c 0,1`.
 
+- 1500895, 2026-12-21, with the dynamic-stress correction and `make dynamic`: 1870 s, green. `make test`
+  passed 960 with 2 listed misses, and every `signoff run` passed, `ci_dynamic_aged` with its fault
+  `nu_max` caught. Other jobs (a flip-flop characterisation and its helpers' tests) ran on the other
+  six cores for most of it, so the steps are not comparable one for one with e4e8fca's.
 - e4e8fca, 2026-12-21, nothing else on the machine: 1856 s, with the hot corner's sample. `make test`
   passed 847 with 2 listed misses, and the nine committed samples of `liberty/` came out
   byte-identical to their builds (`cmp`). The hot sample took 183 s of characterisation and 208 s of
