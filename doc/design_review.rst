@@ -10,7 +10,7 @@ not built yet by its row in ``signoff/pending``.
 The ids A1 to F6 are those of the design review of the architecture, sections A to F. E6 to E11
 number, in their order, the minor findings at the end of its section E, and F7 to F12 are the minor
 findings of its section F by their own numbers. S1 to S3 are the three cases of the second review of
-the plan, found by reading, and W1 to W30 are what we found while building.
+the plan, found by reading, and W1 to W31 are what we found while building.
 Longer evidence for a row, its figures and the runs that made them, is in the note under
 ``docs/findings/`` that the row names.
 
@@ -667,3 +667,8 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - One process a worker saves about 0.1 s a session, so it was not built. The model parse is
        cut instead by reading only the subcircuits a deck reaches (``spice/models.py``).
      - ``reports/bench.md``, the table of sessions in one process (``make bench`` of 2026-12-21)
+   * - W31 Disabled groups' slews reach the next stage
+     - mux2i_2 ``S`` (A0 = 1, A1 = 0) into inv_1, 1.5 ns, 20 fF: +11.58 %.
+     - medium
+     - OpenSTA 3.1.0 merges their slews, so ``sta/common.tcl`` disables them by constraint.
+     - ``tests/flow/test_sta_disabled_edges.py``, fault ``merged_disabled_slew``.

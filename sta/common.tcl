@@ -23,6 +23,30 @@ proc bb_constrain {slew_ns load_pf} {
   set_load $load_pf [all_outputs]
 }
 
+# OpenSTA 3.1.0 disables the timing edges that the netlist's tie-offs leave unable to switch (the other
+# sense of a mux select, a `when` group of another state), and its delay calculator still merges their
+# output slews into the driven pin, so the next stage takes a slew from an arc that cannot switch.
+# Disable each such edge by constraint too, which the delay calculator does honour.
+proc bb_disable_constant_edges {} {
+  set edges {}
+  foreach edge [sta::disabled_edges_sorted] {
+    if {[$edge is_disabled_constant] && ![$edge is_disabled_constraint]} {
+      set_disable_timing $edge
+      lappend edges $edge
+    }
+  }
+  puts "BBDISABLED [llength $edges]"
+  return $edges
+}
+
+# write_sdf gives a disabled edge zero delays, which read_sdf then puts on the enabled group of the same
+# pins: enable the edges again before the SDF round trip
+proc bb_enable_edges {edges} {
+  foreach edge $edges {
+    unset_disable_timing $edge
+  }
+}
+
 # one line per input and output edge with a path from port `from` to port `to`:
 #   BBPATH <input edge> <output edge> <arrival at `to`, ns> <largest transition at `to`, ns>
 # OpenSTA's constant propagation of the netlist's tie-offs decides which output edges an input edge

@@ -8,6 +8,7 @@ read_liberty $::env(LIB)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
 bb_constrain $::env(SLEW_NS) $::env(LOAD_PF)
+set disabled [bb_disable_constant_edges]
 
 # derates, when DERATE is set
 if {[info exists ::env(DERATE)] && $::env(DERATE) ne ""} {
@@ -17,6 +18,7 @@ if {[info exists ::env(DERATE)] && $::env(DERATE) ne ""} {
 
 # time, write SDF, read it back and time again
 bb_report_paths $::env(FROM) $::env(TO)
+bb_enable_edges $disabled
 write_sdf -digits 6 $::env(SDF)
 read_sdf $::env(SDF)
 puts "BBSDF read back"

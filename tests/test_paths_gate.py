@@ -60,7 +60,7 @@ def test_garbled_entry_fails():
 
 def test_chains_of_the_run():
     run, not_run = paths.split_chains(chain.CHAINS, [INV1, "sky130_fd_sc_hd__inv_8", NOR3, MUX2I])
-    assert [c.name for c in run] == ["inv6", "nor3_A", "nor3_C", "mux2i_A0", "mux2i_S"]
+    assert [c.name for c in run] == ["inv6", "nor3_A", "nor3_C", "mux2i_A0", "mux2i_S", "mux2i_S_pos"]
     assert not_run == {"a2bb2oi_A1_N": ["sky130_fd_sc_hd__a2bb2oi_1"],
                        "a2bb2oi_B1": ["sky130_fd_sc_hd__a2bb2oi_1"],
                        "ebufn_A": ["sky130_fd_sc_hd__ebufn_2"]}
@@ -80,6 +80,17 @@ def test_points_from_the_first_stage_index_1_and_the_last_stage_index_2():
     assert paths.chain_points(ch, tables, "f.lib", 0.1, 0.01)["max_slew_min_load"] == (1.5, 0.0005)
     del tables[INV1][("A", "Y")]["cell_rise"]
     with pytest.raises(paths.PathRunError, match="f.lib: no cell_rise for sky130_fd_sc_hd__inv_1 A->Y"):
+        paths.chain_points(ch, tables, "f.lib", 0.1, 0.01)
+
+
+def test_a_chain_of_its_own_points_adds_them_and_a_clashing_name_fails():
+    stage = chain.Stage(NOR3, "A", "Y", (("B", 0), ("C", 0)))
+    tables = {NOR3: {("A", "Y"): {"cell_rise": Table([0.01, 1.5], [0.001, 0.05], [[0] * 2] * 2)}}}
+    ch = chain.Chain("x", (stage,), (("max_slew_20ff", 1.5, 0.02),))
+    got = paths.chain_points(ch, tables, "f.lib", 0.1, 0.01)
+    assert list(got) == [*paths.POINTS, "max_slew_20ff"] and got["max_slew_20ff"] == (1.5, 0.02)
+    ch = chain.Chain("x", (stage,), (("profile", 1.5, 0.02),))
+    with pytest.raises(paths.PathRunError, match="own point profile has the name of a standard point"):
         paths.chain_points(ch, tables, "f.lib", 0.1, 0.01)
 
 

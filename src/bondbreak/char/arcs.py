@@ -91,7 +91,8 @@ def needs_when(arc) -> bool:
     slowest of them, and each state gets a conditional group (an enable arc, whose rise comes from
     A = 1 alone and fall from A = 0 alone, needs none)."""
     # OpenSTA disables the unconditional group where constants enable one of its conditional groups,
-    # so a path with its side inputs tied is timed in its own state
+    # so a path with its side inputs tied is timed in its own state (sta/common.tcl keeps the disabled
+    # groups' slews out of the output too)
     for edge in ("rise", "fall"):
         if len({s.side for s in arc.sessions if s.output_edge == edge}) > 1:
             return True

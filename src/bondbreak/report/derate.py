@@ -275,9 +275,9 @@ def _read_chains(data: dict, w: str) -> dict:
         if not isinstance(edges, dict) or set(edges) != set(EDGES) or not set(edges.values()) <= set(EDGES):
             raise ReportInputError(f"{at}.output_edge: {edges!r} is not an output edge per input edge")
         points = _get(info, "points", at)
-        if not isinstance(points, dict) or set(points) != set(POINTS):
+        if not isinstance(points, dict) or not set(POINTS) <= set(points):
             raise ReportInputError(f"{at}.points: {sorted(points) if isinstance(points, dict) else points!r}"
-                                   f", not {', '.join(POINTS)}")
+                                   f", not {', '.join(POINTS)} and the chain's own")
         pts = {}
         for p, v in points.items():
             s = _number(_get(v, "slew_ns", f"{at}.points.{p}"), f"{at}.points.{p}.slew_ns")
@@ -312,8 +312,9 @@ def _read_entry(c, at: str, chains: dict, corner: str, name: str) -> PathCase:
     case = _text(_get(c, "case", at), f"{at}.case")
     if chain not in chains:
         raise ReportInputError(f"{at}: chain {chain!r} is not among the chains")
-    if point not in POINTS:
-        raise ReportInputError(f"{at}: point {point!r} is not one of {', '.join(POINTS)}")
+    if point not in chains[chain]["points"]:
+        raise ReportInputError(f"{at}: point {point!r} is not one of chain {chain}'s, "
+                               f"{', '.join(chains[chain]['points'])}")
     if case not in CASES:
         raise ReportInputError(f"{at}: case {case!r} is not one of {', '.join(CASES)}")
     at = f"{at} ({chain} {point} {case})"
@@ -392,7 +393,8 @@ def read_paths(path: Path, corner: str, name: str) -> Paths:
             raise ReportInputError(f"{path}: paths[{i}]: {' '.join(key)} listed twice")
         seen.add(key)
         entries.append(e)
-    absent = [(ch, p, c) for ch in chains for p in POINTS for c in CASES if (ch, p, c) not in seen]
+    absent = [(ch, p, c) for ch in chains for p in chains[ch]["points"] for c in CASES
+              if (ch, p, c) not in seen]
     if absent:
         raise ReportInputError(f"{path}: no entry for {' '.join(absent[0])} ({len(absent)} missing)")
     return Paths(slew_ns, load_pf, bound, chains, not_run, entries)
@@ -478,8 +480,8 @@ def _kit_rows(paths: Paths) -> list[list[str]]:
     """Per chain and point, the fresh case's errors beside the kit case's."""
     of = {(c.chain, c.point, c.name): c for c in paths.entries}
     out = []
-    for ch in paths.chains:
-        for p in POINTS:
+    for ch, info in paths.chains.items():
+        for p in info["points"]:
             ours, kit = of[(ch, p, "fresh")], of[(ch, p, "kit")]
             out.append([ch, p, _at(ours.slew_ns, ours.load_pf),
                         f"{ours.error_pct['rise']:+.2f}", f"{ours.error_pct['fall']:+.2f}",

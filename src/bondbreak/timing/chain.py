@@ -48,6 +48,7 @@ class Stage:
 class Chain:
     name: str
     stages: tuple
+    points: tuple = ()       # ((name, input slew ns, load pF), ...): points of its own, beside POINTS
 
     @property
     def cells(self) -> list[str]:
@@ -77,6 +78,10 @@ CHAINS = (
     Chain("a2bb2oi_B1", _twice(Stage(A2BB2OI, "B1", "Y", (("A1_N", 1), ("A2_N", 0), ("B2", 1))))),
     Chain("mux2i_A0", _twice(Stage(MUX2I, "A0", "Y", (("A1", 1), ("S", 0))))),
     Chain("mux2i_S", _twice(Stage(MUX2I, "S", "Y", (("A0", 0), ("A1", 1))))),
+    # S in the positive-unate state into one inv_1 alone, whose input slew is the mux's; at the
+    # largest slew into 20 fF, S rising, OpenSTA once took that slew from the negative-unate group
+    Chain("mux2i_S_pos", (Stage(MUX2I, "S", "Y", (("A0", 1), ("A1", 0))), inv(INV1)),
+          (("max_slew_20ff", 1.5, 0.02),)),
     # ends on ebufn_2's Z, enabled (TE_B tied low)
     Chain("ebufn_A", _twice(Stage(EBUFN, "A", "Z", (("TE_B", 0),)))),
 )

@@ -63,9 +63,10 @@ def split_chains(chains, cells) -> tuple:
 
 
 def chain_points(ch, fresh_tables: dict, fresh_lib: Path, slew_ns: float, load_pf: float) -> dict:
-    """point name -> (input slew ns, load pF): the profile's, and the four corners of the first stage's
+    """point name -> (input slew ns, load pF): the profile's, the four corners of the first stage's
     index_1 and the last stage's index_2 (cell_rise of the arc through the stage's pin; of a pin with
-    a positive and a negative group, the group of the stage's sense with its side inputs held)."""
+    a positive and a negative group, the group of the stage's sense with its side inputs held), and
+    the chain's own points."""
     def axes(stage):
         arcs = fresh_tables.get(stage.cell, {})
         key = (stage.pin, stage.out)
@@ -77,9 +78,14 @@ def chain_points(ch, fresh_tables: dict, fresh_lib: Path, slew_ns: float, load_p
         return table
     i1, i2 = axes(ch.stages[0]).index_1, axes(ch.stages[-1]).index_2
     s, l = (min(i1), max(i1)), (min(i2), max(i2))
-    return {"profile": (slew_ns, load_pf), "min_slew_min_load": (s[0], l[0]),
-            "min_slew_max_load": (s[0], l[1]), "max_slew_min_load": (s[1], l[0]),
-            "max_slew_max_load": (s[1], l[1])}
+    out = {"profile": (slew_ns, load_pf), "min_slew_min_load": (s[0], l[0]),
+           "min_slew_max_load": (s[0], l[1]), "max_slew_min_load": (s[1], l[0]),
+           "max_slew_max_load": (s[1], l[1])}
+    for name, slew, load in getattr(ch, "points", ()):
+        if name in out:
+            raise PathRunError(f"{ch.name}: its own point {name} has the name of a standard point")
+        out[name] = (slew, load)
+    return out
 
 
 def settle_figures(sta: dict, cases: dict | None = None) -> tuple:
@@ -167,7 +173,7 @@ def time_paths(chains, cases: dict, kit, corner, header_attrs, fresh_tables: dic
                            "error": str(err).splitlines()[0]})
     for ch in chains:
         info = chain_info.get(ch.name)
-        for point in POINTS:
+        for point in info["points"] if info else ():
             if (ch.name, point) not in timed:
                 continue
             s, l = (info["points"][point][k] for k in ("slew_ns", "load_pf"))

@@ -93,4 +93,18 @@ def sta_time(lib: Path, netlist: Path, top: str, frm: str, to: str, slew_ns: flo
            "LOAD_PF": load_pf, "SDF": sdf, "DERATE": derate or ""}
     text = _run(["sta", "-no_init", "-no_splash", "-exit", str(STA_TCL / "time.tcl")], env,
                 f"OpenSTA on {netlist} with {lib}", log)
+    disabled_edges(text, f"OpenSTA on {netlist} (log {log})")
     return parse_paths(text, f"OpenSTA on {netlist} (log {log})")
+
+
+_DISABLED = re.compile(r"^BBDISABLED (\d+)\s*$", re.M)
+
+
+def disabled_edges(text: str, where: str) -> int:
+    """The count of timing edges that sta/common.tcl disabled by constraint because the tie-offs
+    disable them; the line must be there once."""
+    found = _DISABLED.findall(text)
+    if len(found) != 1:
+        raise ToolError(f"{where}: {len(found)} BBDISABLED lines, not one: the constant-disabled edges "
+                        f"were not handled")
+    return int(found[0])

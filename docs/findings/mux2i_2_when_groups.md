@@ -7,7 +7,9 @@ as two groups, `positive_unate` and `negative_unate`, as the kit's own Liberty w
 state, as before) and one group per state with `when` and `sdf_cond`. Each state's tables come from
 that state's sessions alone and are probed between points like the rest (`char/cell.py::_assemble`,
 `liberty/writer.py`). OpenSTA disables the unconditional group where tied inputs enable a conditional
-one.
+one, and the group of the other sense. Its delay calculator (OpenSTA 3.1.0) still merges the output
+slews of the disabled groups into the driven pin, so the timing scripts disable each of them by
+constraint as well (`sta/common.tcl`), and the next stage takes the slew of the group that switches.
 
 This goes against the plan's section 3 ("no `when` in this release") and the issue's single non_unate
 `S` group.
