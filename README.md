@@ -116,7 +116,11 @@ planted fault `nu_max` takes nu with max in place of min.
 with each library in Yosys, times it in OpenSTA with its SDF read back, and runs the timed-path gate.
 Each chain of the library's cells, side inputs tied to the values that sensitise it, is timed by
 OpenSTA and simulated by ngspice on the same transistor netlists at the profile's slew and load and at
-the tables' smallest and largest slew and load. Every fresh and EOL path must agree within 10 %.
+the tables' smallest and largest slew and load, and mux2i_2 `S` with A0 = 1 and A1 = 0 into inv_1 also
+at 1.5 ns and 20 fF. Every fresh and EOL path must agree within 10 %. OpenSTA 3.1.0 merges into a cell's
+output the slews of the timing groups that the tied inputs disable, so the timing scripts disable each
+such group by constraint (`sta/common.tcl`) and the next stage takes the slew of the group that
+switches.
 
 Yosys's `abc -liberty` does not map with these libraries (`signoff/pending` says why), so ABC maps
 to the gate types of the library's cell classes and a techmap puts its cells in them.
@@ -272,12 +276,13 @@ Each figure names the run that made it. The reports in `reports/` hold the detai
 | kit median, fresh, tt_025C_1v80 (bound 10 %) | 8.11 % over 17628 entries; mux2i_2 furthest at 11.04 % | `make signoff` and `make paths` of 2026-12-21 at commit cd7e3ea (`reports/fresh_tt_025C_1v80.md`) |
 | kit median, fresh, tt_100C_1v80 (bound 10 %) | 7.60 % over 17576 entries; mux2i_2 furthest at 10.72 % | same run (`reports/fresh_tt_100C_1v80.md`) |
 | `signoff run`, fresh and aged, the library's four cells at both corners | SIGNOFF PASS | same run, and again with the dynamic-stress correction in `make signoff` and `make paths` of 2026-12-21 at commit e94d546 |
-| worst timed path, fresh and EOL, tt_025C_1v80 (bound 10 %) | +8.21 %, a2bb2oi_1 `B1` chain at 1.5 ns and 0.5 fF, EOL; 0 of 50 beyond | `make signoff` and `make paths` of 2026-12-21 at commit e94d546 (`reports/derate_ci_tt_025C_1v80.md`, which gives the kit's tables beside ours on every chain) |
-| worst timed path, fresh and EOL, tt_100C_1v80 (bound 10 %) | +7.68 %, the same chain and point, EOL (fresh +7.22 %); 0 of 50 beyond | same run as the row above (`reports/derate_ci_tt_100C_1v80.md`, which sets each arc's derate beside its derate at 25 C) |
+| worst timed path, fresh and EOL, tt_025C_1v80 (bound 10 %) | +8.21 %, a2bb2oi_1 `B1` chain at 1.5 ns and 0.5 fF, EOL; 0 of 62 beyond | `make paths` of 2026-12-21 at commit 796cfa1, on the build of `make signoff` at commit e94d546 (`reports/derate_ci_tt_025C_1v80.md`, which gives the kit's tables beside ours on every chain) |
+| worst timed path, fresh and EOL, tt_100C_1v80 (bound 10 %) | +7.68 %, the same chain and point, EOL (fresh +7.22 %); 0 of 62 beyond | same run as the row above (`reports/derate_ci_tt_100C_1v80.md`, which sets each arc's derate beside its derate at 25 C) |
 | synthetic refit, seven cases (`signoff/fit.toml`) | noise-free: every fitted parameter within 1e-6 relative (largest 1.3e-8, `knee_short` A); noisy, seed 1: every true value within 3 standard errors (largest 2.94, `nbti_both` N0); picks P = 2, 20 and 1 as made; `knee_short` leaves out both second slopes (the knee's place, and for its noisy HCD rows the identifiability rule); the other six keep theirs by the nested-model test, `knee_half_decade` with S held; `hcd_both_units` gives hcd_both's shift at every row to 2.9e-14; SIGNOFF PASS with both faults caught | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_*.md`) |
 | the loop: inv_1 aged by `knee_short`'s one-slope profile | SIGNOFF PASS (`signoff/loop_aged.toml`); the EOL header states both one-slope sections and flags the PMOS t_eff 3.03e8 s beyond the data's 2.66e5 s | `make fit-loop` of 2026-12-21 at commit eb21839 |
 | the chapter's Table 1 | the per-VDS finding holds at 2.2 V and 2.3 V; pooled tau -0.238 (ISUB/ID) and +0.143 (AGE_FD); one-slope Eq. 8 fit, 4 degrees of freedom, reduced chi-square 0.0222; Eq. 10, 3 degrees of freedom, 0.00604 | `make fit` of 2026-12-21 at commit 685cba9 (`reports/fit_chapter.md`) |
 | driver study, profile ci, 10 fF and 40 fF | the main driver's NMOS loss falls with size and the pre-driver's rises for P = 1, 2 and 20; the knee is at 2 (10 fF) and 4 (40 fF), with and without the dynamic-stress correction; the second method (device tables) within 2.81 % of the simulated loss at every stage | `make study` of 2026-12-21 at commit 2bd0129 (`reports/study_drivers_ci.md`) |
+| mux2i_2 `S` with A0 = 1 and A1 = 0 into inv_1, at 1.5 ns and 20 fF (bound 10 %) | tt_025C_1v80: -1.01 % fresh, -0.96 % EOL; tt_100C_1v80: -1.36 % fresh and EOL (rise input, the larger magnitude) | same run as the rows above |
 | dynamic-stress correction, profile ci (far below the knee) | nu from 0 to 0.265 over the library's 23 NMOS; the shift grows by at most 0.06 % (inv_1, nu 0.145) and no delay at the profile's point by more than 0.002 ps | `make report` after `make signoff` and `make paths` of 2026-12-21 at commit e94d546 (`reports/dynamic_ci.md`) |
 | dynamic-stress correction, test profile past its knee, inv_1 and a2bb2oi_1 | inv_1's NMOS: nu 0.145, shift 41.0 to 57.9 mV (+41 %), cell_fall at 0.1 ns and 10 fF 82.50 to 84.07 ps (+1.9 %); the EOL library SIGNOFF PASS (`signoff/dynamic_aged.toml`, fault `nu_max` caught) | `make dynamic` of 2026-12-21 at commit 2bd0129 (`reports/dynamic_dynamic_past_knee.md`) |
 | driver study with the correction, test profile past its knee, 10 fF, P = 2 | nu 0.09 to 0.27 per stage; the NMOS losses rise by 0.8 to 1.7 points; no 2-to-4 knee without the correction (none) or with it (at 1); quasi-saturation kept on 6 of 8 NMOS past the knee | same run (`reports/study_drivers_dynamic_past_knee.md`) |

@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_025C_1v80: make signoff and make paths of 2026-12-21 at commit e94d546
+# Derates and timed paths, ci__tt_025C_1v80: make paths of 2026-12-21 at commit 796cfa1, on the build of make signoff at commit e94d546
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| make signoff and make paths of 2026-12-21 at commit e94d546 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
+| make paths of 2026-12-21 at commit 796cfa1, on the build of make signoff at commit e94d546 | ci | tt_025C_1v80 | `build/derate/ci__tt_025C_1v80.csv` | `build/derate/ci__tt_025C_1v80.tcl` | `build/paths/ci__tt_025C_1v80.json` | `build/lib/fresh/tt_025C_1v80.lib` | `build/lib/eol/ci__tt_025C_1v80.lib` |
 
 ## Derates per arc and output edge
 
@@ -137,11 +137,12 @@ Chains (side inputs held at the constants that sensitise each stage):
 - a2bb2oi_B1: a2bb2oi_1 B1->Y (A1_N=1 A2_N=0 B2=1) -> inv_1 A->Y -> a2bb2oi_1 B1->Y (A1_N=1 A2_N=0 B2=1); input rise -> output fall, input fall -> output rise
 - mux2i_A0: mux2i_2 A0->Y (A1=1 S=0) -> inv_1 A->Y -> mux2i_2 A0->Y (A1=1 S=0); input rise -> output fall, input fall -> output rise
 - mux2i_S: mux2i_2 S->Y (A0=0 A1=1) -> inv_1 A->Y -> mux2i_2 S->Y (A0=0 A1=1); input rise -> output fall, input fall -> output rise
+- mux2i_S_pos: mux2i_2 S->Y (A0=1 A1=0) -> inv_1 A->Y; input rise -> output fall, input fall -> output rise
 - nor3_A: not part of this run (nor3_1 not characterised)
 - nor3_C: not part of this run (nor3_1 not characterised)
 - ebufn_A: not part of this run (ebufn_2 not characterised)
 
-Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +8.21 % (a2bb2oi_B1, max_slew_min_load, eol, rise input).
+Gated paths (fresh and eol): 62, of which 0 beyond 10 %; the worst +8.21 % (a2bb2oi_B1, max_slew_min_load, eol, rise input).
 
 | chain | point | slew, load | case | library | ngspice on | STA rise (ps) | STA fall (ps) | ngspice rise (ps) | ngspice fall (ps) | error rise (%) | error fall (%) | worst (%) | gate |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -197,46 +198,46 @@ Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +8.21 % (a2bb
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | eol | EOL | aged netlists | 530.666 | 1416.350 | 535.365 | 1406.120 | -0.88 | +0.73 | -0.88 (rise) | within |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 594.094 | 1495.977 | 535.365 | 1406.120 | +10.97 | +6.39 | +10.97 (rise) | figure |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 458.808 | 1297.369 | 522.908 | 1313.570 | -12.26 | -1.23 | -12.26 (rise) | figure |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 321.310 | 710.455 | 297.069 | 687.887 | +8.16 | +3.28 | +8.16 (rise) | within |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 331.712 | 781.987 | 306.553 | 755.301 | +8.21 | +3.53 | +8.21 (rise) | within |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 374.326 | 802.449 | 306.553 | 755.301 | +22.11 | +6.24 | +22.11 (rise) | figure |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 321.310 | 710.450 | 297.069 | 687.887 | +8.16 | +3.28 | +8.16 (rise) | within |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 331.712 | 781.985 | 306.553 | 755.301 | +8.21 | +3.53 | +8.21 (rise) | within |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 374.326 | 802.443 | 306.553 | 755.301 | +22.11 | +6.24 | +22.11 (rise) | figure |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 288.545 | 645.648 | 297.069 | 687.887 | -2.87 | -6.14 | -6.14 (fall) | figure |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 697.257 | 1758.482 | 674.386 | 1739.630 | +3.39 | +1.08 | +3.39 (rise) | within |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 716.000 | 1905.492 | 692.270 | 1883.080 | +3.43 | +1.19 | +3.43 (rise) | within |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 801.866 | 1988.765 | 692.270 | 1883.080 | +15.83 | +5.61 | +15.83 (rise) | figure |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh | fresh | extracted netlists | 697.257 | 1758.477 | 674.386 | 1739.630 | +3.39 | +1.08 | +3.39 (rise) | within |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | eol | EOL | aged netlists | 716.000 | 1905.490 | 692.270 | 1883.080 | +3.43 | +1.19 | +3.43 (rise) | within |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 801.866 | 1988.759 | 692.270 | 1883.080 | +15.83 | +5.61 | +15.83 (rise) | figure |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | kit | kit's own | extracted netlists | 623.721 | 1672.716 | 674.386 | 1739.630 | -7.51 | -3.85 | -7.51 (rise) | figure |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 202.147 | 361.758 | 208.619 | 351.596 | -3.10 | +2.89 | -3.10 (rise) | within |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 209.515 | 383.867 | 216.350 | 373.549 | -3.16 | +2.76 | -3.16 (rise) | within |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 234.598 | 401.391 | 216.350 | 373.549 | +8.43 | +7.45 | +8.43 (rise) | figure |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 202.147 | 357.629 | 208.619 | 351.596 | -3.10 | +1.72 | -3.10 (rise) | within |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 209.515 | 379.882 | 216.350 | 373.549 | -3.16 | +1.70 | -3.16 (rise) | within |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 234.598 | 396.830 | 216.350 | 373.549 | +8.43 | +6.23 | +8.43 (rise) | figure |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 212.442 | 404.569 | 208.619 | 351.596 | +1.83 | +15.07 | +15.07 (fall) | figure |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 141.565 | 254.077 | 147.878 | 244.274 | -4.27 | +4.01 | -4.27 (rise) | within |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 147.186 | 270.215 | 153.966 | 260.095 | -4.40 | +3.89 | -4.40 (rise) | within |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 165.819 | 281.761 | 153.966 | 260.095 | +7.70 | +8.33 | +8.33 (fall) | figure |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 141.565 | 250.373 | 147.878 | 244.274 | -4.27 | +2.50 | -4.27 (rise) | within |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 147.186 | 266.556 | 153.966 | 260.095 | -4.40 | +2.48 | -4.40 (rise) | within |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 165.819 | 277.669 | 153.966 | 260.095 | +7.70 | +6.76 | +7.70 (rise) | figure |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 148.662 | 286.460 | 147.878 | 244.274 | +0.53 | +17.27 | +17.27 (fall) | figure |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh | fresh | extracted netlists | 433.390 | 1074.841 | 444.637 | 1066.510 | -2.53 | +0.78 | -2.53 (rise) | within |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 444.385 | 1147.079 | 456.249 | 1138.500 | -2.60 | +0.75 | -2.60 (rise) | within |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 494.646 | 1193.622 | 456.249 | 1138.500 | +8.42 | +4.84 | +8.42 (rise) | figure |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh | fresh | extracted netlists | 433.390 | 1070.946 | 444.637 | 1066.510 | -2.53 | +0.42 | -2.53 (rise) | within |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 444.385 | 1143.247 | 456.249 | 1138.500 | -2.60 | +0.42 | -2.60 (rise) | within |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 494.646 | 1189.319 | 456.249 | 1138.500 | +8.42 | +4.46 | +8.42 (rise) | figure |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | kit | kit's own | extracted netlists | 477.439 | 1269.508 | 444.637 | 1066.510 | +7.38 | +19.03 | +19.03 (fall) | figure |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 276.861 | 703.928 | 274.504 | 676.426 | +0.86 | +4.07 | +4.07 (fall) | within |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 302.500 | 763.481 | 299.351 | 731.489 | +1.05 | +4.37 | +4.37 (fall) | within |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.297 | 781.293 | 299.351 | 731.489 | +9.00 | +6.81 | +9.00 (rise) | figure |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 276.861 | 697.161 | 274.504 | 676.426 | +0.86 | +3.07 | +3.07 (fall) | within |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 302.500 | 754.966 | 299.351 | 731.489 | +1.05 | +3.21 | +3.21 (fall) | within |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.297 | 773.807 | 299.351 | 731.489 | +9.00 | +5.79 | +9.00 (rise) | figure |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 305.717 | 718.204 | 274.504 | 676.426 | +11.37 | +6.18 | +11.37 (rise) | figure |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh | fresh | extracted netlists | 573.449 | 1526.334 | 572.618 | 1499.380 | +0.15 | +1.80 | +1.80 (fall) | within |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 604.076 | 1642.117 | 602.888 | 1610.580 | +0.20 | +1.96 | +1.96 (fall) | within |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 660.489 | 1694.978 | 602.888 | 1610.580 | +9.55 | +5.24 | +9.55 (rise) | figure |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh | fresh | extracted netlists | 573.449 | 1519.350 | 572.618 | 1499.380 | +0.15 | +1.33 | +1.33 (fall) | within |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 604.076 | 1633.384 | 602.888 | 1610.580 | +0.20 | +1.42 | +1.42 (fall) | within |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 660.489 | 1687.251 | 602.888 | 1610.580 | +9.55 | +4.76 | +9.55 (rise) | figure |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | kit | kit's own | extracted netlists | 636.012 | 1701.954 | 572.618 | 1499.380 | +11.07 | +13.51 | +13.51 (fall) | figure |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 241.610 | 396.474 | 244.977 | 386.328 | -1.37 | +2.63 | +2.63 (fall) | within |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 247.996 | 420.684 | 251.373 | 410.144 | -1.34 | +2.57 | +2.57 (fall) | within |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 280.053 | 439.910 | 251.373 | 410.144 | +11.41 | +7.26 | +11.41 (rise) | figure |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 225.319 | 463.432 | 244.977 | 386.328 | -8.02 | +19.96 | +19.96 (fall) | figure |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 186.429 | 286.162 | 187.459 | 275.587 | -0.55 | +3.84 | +3.84 (fall) | within |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 192.097 | 303.386 | 193.071 | 292.286 | -0.50 | +3.80 | +3.80 (fall) | within |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 217.826 | 317.355 | 193.071 | 292.286 | +12.82 | +8.58 | +12.82 (rise) | figure |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 171.968 | 339.474 | 187.459 | 275.587 | -8.26 | +23.18 | +23.18 (fall) | figure |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh | fresh | extracted netlists | 479.122 | 1102.358 | 485.128 | 1095.690 | -1.24 | +0.61 | -1.24 (rise) | within |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 490.373 | 1175.621 | 496.433 | 1168.600 | -1.22 | +0.60 | -1.22 (rise) | within |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 547.630 | 1224.141 | 496.433 | 1168.600 | +10.31 | +4.75 | +10.31 (rise) | figure |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | kit | kit's own | extracted netlists | 483.249 | 1318.039 | 485.128 | 1095.690 | -0.39 | +20.29 | +20.29 (fall) | figure |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 184.979 | 286.162 | 187.459 | 275.587 | -1.32 | +3.84 | +3.84 (fall) | within |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 190.526 | 303.386 | 193.071 | 292.286 | -1.32 | +3.80 | +3.80 (fall) | within |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 216.061 | 317.355 | 193.071 | 292.286 | +11.91 | +8.58 | +11.91 (rise) | figure |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 170.295 | 339.474 | 187.459 | 275.587 | -9.16 | +23.18 | +23.18 (fall) | figure |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh | fresh | extracted netlists | 477.672 | 1102.358 | 485.128 | 1095.690 | -1.54 | +0.61 | -1.54 (rise) | within |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | eol | EOL | aged netlists | 488.802 | 1175.621 | 496.433 | 1168.600 | -1.54 | +0.60 | -1.54 (rise) | within |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 545.865 | 1224.141 | 496.433 | 1168.600 | +9.96 | +4.75 | +9.96 (rise) | figure |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | kit | kit's own | extracted netlists | 481.572 | 1318.039 | 485.128 | 1095.690 | -0.73 | +20.29 | +20.29 (fall) | figure |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 345.610 | 723.252 | 327.177 | 695.833 | +5.63 | +3.94 | +5.63 (rise) | within |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 355.146 | 792.970 | 337.166 | 761.778 | +5.33 | +4.09 | +5.33 (rise) | within |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 402.870 | 802.706 | 337.166 | 761.778 | +19.49 | +5.37 | +19.49 (rise) | figure |
@@ -245,6 +246,30 @@ Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +8.21 % (a2bb
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | eol | EOL | aged netlists | 654.026 | 1666.207 | 640.811 | 1637.370 | +2.06 | +1.76 | +2.06 (rise) | within |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 733.558 | 1710.913 | 640.811 | 1637.370 | +14.47 | +4.49 | +14.47 (rise) | figure |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | kit | kit's own | extracted netlists | 610.462 | 1735.084 | 625.124 | 1515.030 | -2.35 | +14.52 | +14.52 (fall) | figure |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 252.299 | 266.109 | 253.306 | 267.311 | -0.40 | -0.45 | -0.45 (fall) | within |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 265.828 | 277.544 | 266.603 | 279.027 | -0.29 | -0.53 | -0.53 (fall) | within |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 282.394 | 307.186 | 266.603 | 279.027 | +5.92 | +10.09 | +10.09 (fall) | figure |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 282.134 | 249.362 | 253.306 | 267.311 | +11.38 | -6.71 | +11.38 (rise) | figure |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 174.090 | 154.757 | 172.199 | 153.012 | +1.10 | +1.14 | +1.14 (fall) | within |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 184.995 | 160.512 | 182.597 | 159.178 | +1.31 | +0.84 | +1.31 (rise) | within |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 195.430 | 175.829 | 182.597 | 159.178 | +7.03 | +10.46 | +10.46 (fall) | figure |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 198.810 | 155.608 | 172.199 | 153.012 | +15.45 | +1.70 | +15.45 (rise) | figure |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh | fresh | extracted netlists | 772.414 | 1487.193 | 782.416 | 1491.550 | -1.28 | -0.29 | -1.28 (rise) | within |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1813 pF) | eol | EOL | aged netlists | 803.979 | 1571.722 | 814.090 | 1576.550 | -1.24 | -0.31 | -1.24 (rise) | within |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 854.999 | 1797.664 | 814.090 | 1576.550 | +5.03 | +14.03 | +14.03 (fall) | figure |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1813 pF) | kit | kit's own | extracted netlists | 823.826 | 1177.626 | 782.416 | 1491.550 | +5.29 | -21.05 | -21.05 (fall) | figure |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 294.281 | 589.734 | 292.077 | 581.989 | +0.75 | +1.33 | +1.33 (fall) | within |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 329.867 | 637.237 | 327.098 | 629.740 | +0.85 | +1.19 | +1.19 (fall) | within |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 330.849 | 659.995 | 327.098 | 629.740 | +1.15 | +4.80 | +4.80 (fall) | figure |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 321.184 | 546.688 | 292.077 | 581.989 | +9.97 | -6.07 | +9.97 (rise) | figure |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh | fresh | extracted netlists | 894.137 | 1921.741 | 902.694 | 1921.500 | -0.95 | +0.01 | -0.95 (rise) | within |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1813 pF) | eol | EOL | aged netlists | 950.096 | 2047.826 | 958.924 | 2048.050 | -0.92 | -0.01 | -0.92 (rise) | within |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1813 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 992.107 | 2281.309 | 958.924 | 2048.050 | +3.46 | +11.39 | +11.39 (fall) | figure |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1813 pF) | kit | kit's own | extracted netlists | 947.567 | 1571.925 | 902.694 | 1921.500 | +4.97 | -18.19 | -18.19 (fall) | figure |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | fresh | fresh | extracted netlists | 376.242 | 735.915 | 380.064 | 732.153 | -1.01 | +0.51 | -1.01 (rise) | within |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | eol | EOL | aged netlists | 413.931 | 791.949 | 417.948 | 788.349 | -0.96 | +0.46 | -0.96 (rise) | within |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 421.200 | 837.927 | 417.948 | 788.349 | +0.78 | +6.29 | +6.29 (fall) | figure |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | kit | kit's own | extracted netlists | 409.904 | 660.498 | 380.064 | 732.153 | +7.85 | -9.79 | -9.79 (fall) | figure |
 
 The fresh and eol cases are an accuracy gate: worst error at most 10 % in magnitude. The fresh_derate case, the fresh library with `ci__tt_025C_1v80.tcl` against ngspice on the aged netlists, is reported as a figure and is not claimed as a bound: set_timing_derate scales cell delays and does not scale slews. Rise and fall name the input edge.
 
@@ -269,16 +294,22 @@ The kit case times each chain with the kit's own Liberty of this corner (OpenSTA
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.06959 pF) | -0.81 | +0.70 | -12.26 | -1.23 |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +8.16 | +3.28 | -2.87 | -6.14 |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.06959 pF) | +3.39 | +1.08 | -7.51 | -3.85 |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | -3.10 | +2.89 | +1.83 | +15.07 |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | -4.27 | +4.01 | +0.53 | +17.27 |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | -2.53 | +0.78 | +7.38 | +19.03 |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +0.86 | +4.07 | +11.37 | +6.18 |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | +0.15 | +1.80 | +11.07 | +13.51 |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | -3.10 | +1.72 | +1.83 | +15.07 |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | -4.27 | +2.50 | +0.53 | +17.27 |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.108 pF) | -2.53 | +0.42 | +7.38 | +19.03 |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +0.86 | +3.07 | +11.37 | +6.18 |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.108 pF) | +0.15 | +1.33 | +11.07 | +13.51 |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | -1.37 | +2.63 | -8.02 | +19.96 |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | -0.55 | +3.84 | -8.26 | +23.18 |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | -1.24 | +0.61 | -0.39 | +20.29 |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | -1.32 | +3.84 | -9.16 | +23.18 |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.108 pF) | -1.54 | +0.61 | -0.73 | +20.29 |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | +5.63 | +3.94 | -8.87 | +8.66 |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.108 pF) | +2.23 | +1.70 | -2.35 | +14.52 |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | -0.40 | -0.45 | +11.38 | -6.71 |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | +1.10 | +1.14 | +15.45 | +1.70 |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1813 pF) | -1.28 | -0.29 | +5.29 | -21.05 |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | +0.75 | +1.33 | +9.97 | -6.07 |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1813 pF) | -0.95 | +0.01 | +4.97 | -18.19 |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | -1.01 | +0.51 | +7.85 | -9.79 |
 
 ## Aged / fresh, every point above the floor
 

@@ -1,8 +1,8 @@
-# Derates and timed paths, ci__tt_100C_1v80: make signoff and make paths of 2026-12-21 at commit e94d546
+# Derates and timed paths, ci__tt_100C_1v80: make paths of 2026-12-21 at commit 796cfa1, on the build of make signoff at commit e94d546
 
 | run | profile | timing corner | derate CSV | derate Tcl | timed paths | fresh Liberty | EOL Liberty |
 |---|---|---|---|---|---|---|---|
-| make signoff and make paths of 2026-12-21 at commit e94d546 | ci | tt_100C_1v80 | `build/derate/ci__tt_100C_1v80.csv` | `build/derate/ci__tt_100C_1v80.tcl` | `build/paths/ci__tt_100C_1v80.json` | `build/lib/fresh/tt_100C_1v80.lib` | `build/lib/eol/ci__tt_100C_1v80.lib` |
+| make paths of 2026-12-21 at commit 796cfa1, on the build of make signoff at commit e94d546 | ci | tt_100C_1v80 | `build/derate/ci__tt_100C_1v80.csv` | `build/derate/ci__tt_100C_1v80.tcl` | `build/paths/ci__tt_100C_1v80.json` | `build/lib/fresh/tt_100C_1v80.lib` | `build/lib/eol/ci__tt_100C_1v80.lib` |
 
 ## Derates per arc and output edge
 
@@ -137,11 +137,12 @@ Chains (side inputs held at the constants that sensitise each stage):
 - a2bb2oi_B1: a2bb2oi_1 B1->Y (A1_N=1 A2_N=0 B2=1) -> inv_1 A->Y -> a2bb2oi_1 B1->Y (A1_N=1 A2_N=0 B2=1); input rise -> output fall, input fall -> output rise
 - mux2i_A0: mux2i_2 A0->Y (A1=1 S=0) -> inv_1 A->Y -> mux2i_2 A0->Y (A1=1 S=0); input rise -> output fall, input fall -> output rise
 - mux2i_S: mux2i_2 S->Y (A0=0 A1=1) -> inv_1 A->Y -> mux2i_2 S->Y (A0=0 A1=1); input rise -> output fall, input fall -> output rise
+- mux2i_S_pos: mux2i_2 S->Y (A0=1 A1=0) -> inv_1 A->Y; input rise -> output fall, input fall -> output rise
 - nor3_A: not part of this run (nor3_1 not characterised)
 - nor3_C: not part of this run (nor3_1 not characterised)
 - ebufn_A: not part of this run (ebufn_2 not characterised)
 
-Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +7.68 % (a2bb2oi_B1, max_slew_min_load, eol, rise input).
+Gated paths (fresh and eol): 62, of which 0 beyond 10 %; the worst +7.68 % (a2bb2oi_B1, max_slew_min_load, eol, rise input).
 
 | chain | point | slew, load | case | library | ngspice on | STA rise (ps) | STA fall (ps) | ngspice rise (ps) | ngspice fall (ps) | error rise (%) | error fall (%) | worst (%) | gate |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -197,46 +198,46 @@ Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +7.68 % (a2bb
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | eol | EOL | aged netlists | 614.874 | 1321.067 | 618.339 | 1312.500 | -0.56 | +0.65 | +0.65 (fall) | within |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 677.649 | 1359.541 | 618.339 | 1312.500 | +9.59 | +3.58 | +9.59 (rise) | figure |
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | kit | kit's own | extracted netlists | 539.694 | 1244.814 | 604.744 | 1236.780 | -10.76 | +0.65 | -10.76 (rise) | figure |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 315.673 | 572.941 | 294.405 | 559.382 | +7.22 | +2.42 | +7.22 (rise) | within |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 320.846 | 628.744 | 297.963 | 611.404 | +7.68 | +2.84 | +7.68 (rise) | within |
-| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 360.541 | 625.496 | 297.963 | 611.404 | +21.00 | +2.30 | +21.00 (rise) | figure |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 315.673 | 572.936 | 294.405 | 559.382 | +7.22 | +2.42 | +7.22 (rise) | within |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 320.846 | 628.739 | 297.963 | 611.404 | +7.68 | +2.84 | +7.68 (rise) | within |
+| a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 360.541 | 625.491 | 297.963 | 611.404 | +21.00 | +2.30 | +21.00 (rise) | figure |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 287.966 | 531.319 | 294.405 | 559.382 | -2.19 | -5.02 | -5.02 (fall) | figure |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh | fresh | extracted netlists | 761.183 | 1557.110 | 741.177 | 1545.410 | +2.70 | +0.76 | +2.70 (rise) | within |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | eol | EOL | aged netlists | 776.016 | 1674.322 | 754.422 | 1659.190 | +2.86 | +0.91 | +2.86 (rise) | within |
-| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 859.415 | 1701.095 | 754.422 | 1659.190 | +13.92 | +2.53 | +13.92 (rise) | figure |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh | fresh | extracted netlists | 761.183 | 1557.105 | 741.177 | 1545.410 | +2.70 | +0.76 | +2.70 (rise) | within |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | eol | EOL | aged netlists | 776.016 | 1674.317 | 754.422 | 1659.190 | +2.86 | +0.91 | +2.86 (rise) | within |
+| a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 859.415 | 1701.090 | 754.422 | 1659.190 | +13.92 | +2.53 | +13.92 (rise) | figure |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | kit | kit's own | extracted netlists | 690.447 | 1514.512 | 741.177 | 1545.410 | -6.84 | -2.00 | -6.84 (rise) | figure |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 208.679 | 338.321 | 216.126 | 327.704 | -3.45 | +3.24 | -3.45 (rise) | within |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 215.112 | 356.781 | 223.204 | 345.859 | -3.63 | +3.16 | -3.63 (rise) | within |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 237.451 | 363.208 | 223.204 | 345.859 | +6.38 | +5.02 | +6.38 (rise) | figure |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 208.679 | 332.669 | 216.126 | 327.704 | -3.45 | +1.52 | -3.45 (rise) | within |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 215.112 | 350.838 | 223.204 | 345.859 | -3.63 | +1.44 | -3.63 (rise) | within |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 237.451 | 357.107 | 223.204 | 345.859 | +6.38 | +3.25 | +6.38 (rise) | figure |
 | mux2i_A0 | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 226.209 | 382.783 | 216.126 | 327.704 | +4.67 | +16.81 | +16.81 (fall) | figure |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 146.766 | 241.237 | 153.659 | 231.540 | -4.49 | +4.19 | -4.49 (rise) | within |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 151.673 | 254.899 | 159.225 | 244.718 | -4.74 | +4.16 | -4.74 (rise) | within |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 168.345 | 259.159 | 159.225 | 244.718 | +5.73 | +5.90 | +5.90 (fall) | figure |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 146.766 | 236.362 | 153.659 | 231.540 | -4.49 | +2.08 | -4.49 (rise) | within |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 151.673 | 249.633 | 159.225 | 244.718 | -4.74 | +2.01 | -4.74 (rise) | within |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 168.345 | 253.897 | 159.225 | 244.718 | +5.73 | +3.75 | +5.73 (rise) | figure |
 | mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 160.196 | 274.668 | 153.659 | 231.540 | +4.25 | +18.63 | +18.63 (fall) | figure |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 493.413 | 1013.675 | 505.525 | 1005.220 | -2.40 | +0.84 | -2.40 (rise) | within |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | eol | EOL | aged netlists | 504.328 | 1073.193 | 517.204 | 1064.280 | -2.49 | +0.84 | -2.49 (rise) | within |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 553.140 | 1086.950 | 517.204 | 1064.280 | +6.95 | +2.13 | +6.95 (rise) | figure |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 493.413 | 1008.561 | 505.525 | 1005.220 | -2.40 | +0.33 | -2.40 (rise) | within |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | eol | EOL | aged netlists | 504.328 | 1067.662 | 517.204 | 1064.280 | -2.49 | +0.32 | -2.49 (rise) | within |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 553.140 | 1081.431 | 517.204 | 1064.280 | +6.95 | +1.61 | +6.95 (rise) | figure |
 | mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 544.876 | 1218.046 | 505.525 | 1005.220 | +7.78 | +21.17 | +21.17 (fall) | figure |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 284.314 | 593.133 | 281.360 | 567.006 | +1.05 | +4.61 | +4.61 (fall) | within |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 300.818 | 636.509 | 297.657 | 607.129 | +1.06 | +4.84 | +4.84 (fall) | within |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.991 | 636.546 | 297.657 | 607.129 | +9.85 | +4.85 | +9.85 (rise) | figure |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 284.314 | 585.700 | 281.360 | 567.006 | +1.05 | +3.30 | +3.30 (fall) | within |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 300.818 | 628.134 | 297.657 | 607.129 | +1.06 | +3.46 | +3.46 (fall) | within |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 326.991 | 628.535 | 297.657 | 607.129 | +9.85 | +3.53 | +9.85 (rise) | figure |
 | mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 317.097 | 624.808 | 281.360 | 567.006 | +12.70 | +10.19 | +12.70 (rise) | figure |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 636.493 | 1366.634 | 634.968 | 1341.190 | +0.24 | +1.90 | +1.90 (fall) | within |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | eol | EOL | aged netlists | 658.788 | 1456.048 | 657.328 | 1427.260 | +0.22 | +2.02 | +2.02 (fall) | within |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 717.928 | 1465.474 | 657.328 | 1427.260 | +9.22 | +2.68 | +9.22 (rise) | figure |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 636.493 | 1359.109 | 634.968 | 1341.190 | +0.24 | +1.34 | +1.34 (fall) | within |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | eol | EOL | aged netlists | 658.788 | 1447.588 | 657.328 | 1427.260 | +0.22 | +1.42 | +1.42 (fall) | within |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 717.928 | 1457.365 | 657.328 | 1427.260 | +9.22 | +2.11 | +9.22 (rise) | figure |
 | mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 703.064 | 1568.475 | 634.968 | 1341.190 | +10.72 | +16.95 | +16.95 (fall) | figure |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 251.104 | 371.705 | 254.918 | 363.265 | -1.50 | +2.32 | +2.32 (fall) | within |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 256.851 | 392.232 | 260.848 | 383.581 | -1.53 | +2.26 | +2.26 (fall) | within |
 | mux2i_S | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 285.419 | 399.037 | 260.848 | 383.581 | +9.42 | +4.03 | +9.42 (rise) | figure |
-| mux2i_S | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 237.788 | 440.299 | 254.918 | 363.265 | -6.72 | +21.21 | +21.21 (fall) | figure |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 194.834 | 274.004 | 196.335 | 265.308 | -0.76 | +3.28 | +3.28 (fall) | within |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 199.789 | 288.625 | 201.409 | 279.543 | -0.80 | +3.25 | +3.25 (fall) | within |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 222.920 | 294.333 | 201.409 | 279.543 | +10.68 | +5.29 | +10.68 (rise) | figure |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 183.142 | 329.333 | 196.335 | 265.308 | -6.72 | +24.13 | +24.13 (fall) | figure |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 541.845 | 1042.192 | 547.956 | 1037.330 | -1.12 | +0.47 | -1.12 (rise) | within |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | eol | EOL | aged netlists | 553.213 | 1102.552 | 559.512 | 1097.510 | -1.13 | +0.46 | -1.13 (rise) | within |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 608.119 | 1117.569 | 559.512 | 1097.510 | +8.69 | +1.83 | +8.69 (rise) | figure |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 547.975 | 1269.196 | 547.956 | 1037.330 | +0.00 | +22.35 | +22.35 (fall) | figure |
+| mux2i_S | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 237.621 | 440.299 | 254.918 | 363.265 | -6.79 | +21.21 | +21.21 (fall) | figure |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 193.660 | 274.004 | 196.335 | 265.308 | -1.36 | +3.28 | +3.28 (fall) | within |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 198.532 | 288.625 | 201.409 | 279.543 | -1.43 | +3.25 | +3.25 (fall) | within |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 221.523 | 294.333 | 201.409 | 279.543 | +9.99 | +5.29 | +9.99 (rise) | figure |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 181.337 | 329.333 | 196.335 | 265.308 | -7.64 | +24.13 | +24.13 (fall) | figure |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh | fresh | extracted netlists | 540.671 | 1042.192 | 547.956 | 1037.330 | -1.33 | +0.47 | -1.33 (rise) | within |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | eol | EOL | aged netlists | 551.955 | 1102.552 | 559.512 | 1097.510 | -1.35 | +0.46 | -1.35 (rise) | within |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 606.722 | 1117.569 | 559.512 | 1097.510 | +8.44 | +1.83 | +8.44 (rise) | figure |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 546.164 | 1269.196 | 547.956 | 1037.330 | -0.33 | +22.35 | +22.35 (fall) | figure |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 342.967 | 595.742 | 322.800 | 575.021 | +6.25 | +3.60 | +6.25 (rise) | within |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 346.390 | 649.975 | 326.309 | 626.473 | +6.15 | +3.75 | +6.15 (rise) | within |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 392.025 | 639.432 | 326.309 | 626.473 | +20.14 | +2.07 | +20.14 (rise) | figure |
@@ -245,6 +246,30 @@ Gated paths (fresh and eol): 50, of which 0 beyond 10 %; the worst +7.68 % (a2bb
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | eol | EOL | aged netlists | 700.816 | 1465.073 | 684.852 | 1443.020 | +2.33 | +1.53 | +2.33 (rise) | within |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 778.555 | 1463.953 | 684.852 | 1443.020 | +13.68 | +1.45 | +13.68 (rise) | figure |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | kit | kit's own | extracted netlists | 659.624 | 1580.495 | 674.886 | 1345.700 | -2.26 | +17.45 | +17.45 (fall) | figure |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | fresh | fresh | extracted netlists | 249.165 | 257.777 | 252.092 | 259.112 | -1.16 | -0.52 | -1.16 (rise) | within |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | eol | EOL | aged netlists | 261.050 | 267.602 | 263.981 | 269.151 | -1.11 | -0.58 | -1.11 (rise) | within |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 274.335 | 288.384 | 263.981 | 269.151 | +3.92 | +7.15 | +7.15 (fall) | figure |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | kit | kit's own | extracted netlists | 281.013 | 246.094 | 252.092 | 259.112 | +11.47 | -5.02 | +11.47 (rise) | figure |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 170.104 | 156.392 | 168.564 | 153.063 | +0.91 | +2.17 | +2.17 (fall) | within |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | eol | EOL | aged netlists | 179.529 | 161.578 | 177.648 | 158.474 | +1.06 | +1.96 | +1.96 (fall) | within |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 187.972 | 171.916 | 177.648 | 158.474 | +5.81 | +8.48 | +8.48 (fall) | figure |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 195.524 | 158.335 | 168.564 | 153.063 | +15.99 | +3.44 | +15.99 (rise) | figure |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1877 pF) | fresh | fresh | extracted netlists | 853.856 | 1420.863 | 865.152 | 1425.460 | -1.31 | -0.32 | -1.31 (rise) | within |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1877 pF) | eol | EOL | aged netlists | 886.075 | 1490.972 | 897.686 | 1496.030 | -1.29 | -0.34 | -1.29 (rise) | within |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1877 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 927.681 | 1676.402 | 897.686 | 1496.030 | +3.34 | +12.06 | +12.06 (fall) | figure |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1877 pF) | kit | kit's own | extracted netlists | 913.927 | 1147.994 | 865.152 | 1425.460 | +5.64 | -19.47 | -19.47 (fall) | figure |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh | fresh | extracted netlists | 285.503 | 487.883 | 283.511 | 480.026 | +0.70 | +1.64 | +1.64 (fall) | within |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | eol | EOL | aged netlists | 311.439 | 521.865 | 309.074 | 513.540 | +0.77 | +1.62 | +1.62 (fall) | within |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 316.051 | 527.908 | 309.074 | 513.540 | +2.26 | +2.80 | +2.80 (fall) | figure |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | kit | kit's own | extracted netlists | 315.502 | 457.353 | 283.511 | 480.026 | +11.28 | -4.72 | +11.28 (rise) | figure |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1877 pF) | fresh | fresh | extracted netlists | 971.865 | 1753.834 | 981.429 | 1753.730 | -0.97 | +0.01 | -0.97 (rise) | within |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1877 pF) | eol | EOL | aged netlists | 1020.187 | 1852.546 | 1030.180 | 1852.480 | -0.97 | +0.00 | -0.97 (rise) | within |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1877 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 1058.582 | 2034.154 | 1030.180 | 1852.480 | +2.76 | +9.81 | +9.81 (fall) | figure |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1877 pF) | kit | kit's own | extracted netlists | 1036.176 | 1449.424 | 981.429 | 1753.730 | +5.58 | -17.35 | -17.35 (fall) | figure |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | fresh | fresh | extracted netlists | 373.784 | 623.357 | 378.937 | 620.255 | -1.36 | +0.50 | -1.36 (rise) | within |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | eol | EOL | aged netlists | 401.829 | 663.858 | 407.372 | 660.594 | -1.36 | +0.49 | -1.36 (rise) | within |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | fresh_derate | fresh + derate Tcl | aged netlists | 411.557 | 689.098 | 407.372 | 660.594 | +1.03 | +4.31 | +4.31 (fall) | figure |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | kit | kit's own | extracted netlists | 411.520 | 567.253 | 378.937 | 620.255 | +8.60 | -8.55 | +8.60 (rise) | figure |
 
 The fresh and eol cases are an accuracy gate: worst error at most 10 % in magnitude. The fresh_derate case, the fresh library with `ci__tt_100C_1v80.tcl` against ngspice on the aged netlists, is reported as a figure and is not claimed as a bound: set_timing_derate scales cell delays and does not scale slews. Rise and fall name the input edge.
 
@@ -269,16 +294,22 @@ The kit case times each chain with the kit's own Liberty of this corner (OpenSTA
 | a2bb2oi_B1 | min_slew_max_load | (0.01 ns, 0.07234 pF) | -0.48 | +0.62 | -10.76 | +0.65 |
 | a2bb2oi_B1 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +7.22 | +2.42 | -2.19 | -5.02 |
 | a2bb2oi_B1 | max_slew_max_load | (1.5 ns, 0.07234 pF) | +2.70 | +0.76 | -6.84 | -2.00 |
-| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | -3.45 | +3.24 | +4.67 | +16.81 |
-| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | -4.49 | +4.19 | +4.25 | +18.63 |
-| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | -2.40 | +0.84 | +7.78 | +21.17 |
-| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +1.05 | +4.61 | +12.70 | +10.19 |
-| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | +0.24 | +1.90 | +10.72 | +16.95 |
-| mux2i_S | profile | (0.1 ns, 0.01 pF) | -1.50 | +2.32 | -6.72 | +21.21 |
-| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | -0.76 | +3.28 | -6.72 | +24.13 |
-| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | -1.12 | +0.47 | +0.00 | +22.35 |
+| mux2i_A0 | profile | (0.1 ns, 0.01 pF) | -3.45 | +1.52 | +4.67 | +16.81 |
+| mux2i_A0 | min_slew_min_load | (0.01 ns, 0.0005 pF) | -4.49 | +2.08 | +4.25 | +18.63 |
+| mux2i_A0 | min_slew_max_load | (0.01 ns, 0.1126 pF) | -2.40 | +0.33 | +7.78 | +21.17 |
+| mux2i_A0 | max_slew_min_load | (1.5 ns, 0.0005 pF) | +1.05 | +3.30 | +12.70 | +10.19 |
+| mux2i_A0 | max_slew_max_load | (1.5 ns, 0.1126 pF) | +0.24 | +1.34 | +10.72 | +16.95 |
+| mux2i_S | profile | (0.1 ns, 0.01 pF) | -1.50 | +2.32 | -6.79 | +21.21 |
+| mux2i_S | min_slew_min_load | (0.01 ns, 0.0005 pF) | -1.36 | +3.28 | -7.64 | +24.13 |
+| mux2i_S | min_slew_max_load | (0.01 ns, 0.1126 pF) | -1.33 | +0.47 | -0.33 | +22.35 |
 | mux2i_S | max_slew_min_load | (1.5 ns, 0.0005 pF) | +6.25 | +3.60 | -9.06 | +11.36 |
 | mux2i_S | max_slew_max_load | (1.5 ns, 0.1126 pF) | +2.41 | +1.44 | -2.26 | +17.45 |
+| mux2i_S_pos | profile | (0.1 ns, 0.01 pF) | -1.16 | -0.52 | +11.47 | -5.02 |
+| mux2i_S_pos | min_slew_min_load | (0.01 ns, 0.0005 pF) | +0.91 | +2.17 | +15.99 | +3.44 |
+| mux2i_S_pos | min_slew_max_load | (0.01 ns, 0.1877 pF) | -1.31 | -0.32 | +5.64 | -19.47 |
+| mux2i_S_pos | max_slew_min_load | (1.5 ns, 0.0005 pF) | +0.70 | +1.64 | +11.28 | -4.72 |
+| mux2i_S_pos | max_slew_max_load | (1.5 ns, 0.1877 pF) | -0.97 | +0.01 | +5.58 | -17.35 |
+| mux2i_S_pos | max_slew_20ff | (1.5 ns, 0.02 pF) | -1.36 | +0.50 | +8.60 | -8.55 |
 
 ## Aged / fresh, every point above the floor
 
