@@ -26,11 +26,13 @@ proc bb_constrain {slew_ns load_pf} {
 # OpenSTA 3.1.0 disables the timing edges that the netlist's tie-offs leave unable to switch (the other
 # sense of a mux select, a `when` group of another state), and its delay calculator still merges their
 # output slews into the driven pin, so the next stage takes a slew from an arc that cannot switch.
-# Disable each such edge by constraint too, which the delay calculator does honour.
+# Disable each such edge by constraint too, which the delay calculator does honour. A non_unate edge
+# is flagged while only some of its arcs are off, so it is left alone unless none can switch.
 proc bb_disable_constant_edges {} {
   set edges {}
   foreach edge [sta::disabled_edges_sorted] {
-    if {[$edge is_disabled_constant] && ![$edge is_disabled_constraint]} {
+    set whole [expr {[$edge sense] ne "non_unate" || [$edge sim_timing_sense] eq "none"}]
+    if {[$edge is_disabled_constant] && ![$edge is_disabled_constraint] && $whole} {
       set_disable_timing $edge
       lappend edges $edge
     }
