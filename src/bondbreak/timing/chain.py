@@ -78,8 +78,9 @@ CHAINS = (
     Chain("a2bb2oi_B1", _twice(Stage(A2BB2OI, "B1", "Y", (("A1_N", 1), ("A2_N", 0), ("B2", 1))))),
     Chain("mux2i_A0", _twice(Stage(MUX2I, "A0", "Y", (("A1", 1), ("S", 0))))),
     Chain("mux2i_S", _twice(Stage(MUX2I, "S", "Y", (("A0", 0), ("A1", 1))))),
-    # S in the positive-unate state into one inv_1 alone, whose input slew is the mux's; at the
-    # largest slew into 20 fF, S rising, OpenSTA once took that slew from the negative-unate group
+    # S in the positive-unate state into one inv_1 alone, whose delay follows the mux's output slew;
+    # at the largest slew into 20 fF the negative-unate group, which the ties disable, has a rise
+    # transition more than twice that of the group that switches
     Chain("mux2i_S_pos", (Stage(MUX2I, "S", "Y", (("A0", 1), ("A1", 0))), inv(INV1)),
           (("max_slew_20ff", 1.5, 0.02),)),
     # ends on ebufn_2's Z, enabled (TE_B tied low)

@@ -120,7 +120,8 @@ the tables' smallest and largest slew and load, and mux2i_2 `S` with A0 = 1 and 
 at 1.5 ns and 20 fF. Every fresh and EOL path must agree within 10 %. OpenSTA 3.1.0 merges into a cell's
 output the slews of the timing groups that the tied inputs disable, so the timing scripts disable each
 such group by constraint (`sta/common.tcl`) and the next stage takes the slew of the group that
-switches.
+switches. A design timed with these libraries in OpenSTA 3.1.0 with tied inputs needs the same
+(`bb_disable_constant_edges` after its constraints).
 
 Yosys's `abc -liberty` does not map with these libraries (`signoff/pending` says why), so ABC maps
 to the gate types of the library's cell classes and a techmap puts its cells in them.
