@@ -153,6 +153,28 @@ def test_failed_run_or_missing_entry_in_paths_json_fails(tmp_path):
     assert not out.parent.exists()
 
 
+def test_a_chain_of_its_own_point_is_reported_there_and_an_entry_at_a_point_it_lacks_fails(tmp_path):
+    # the chain holds a sixth point; its four cases copy the profile's entries there
+    build, out = _inputs(tmp_path)
+    p = build / "paths" / f"{NAME}.json"
+    data = json.loads(p.read_text())
+    data["chains"]["inv2"]["points"]["max_slew_20ff"] = {"slew_ns": 0.1, "load_pf": 0.01}
+    extra = [dict(e, point="max_slew_20ff") for e in data["paths"] if e["point"] == "profile"]
+    p.write_text(json.dumps(dict(data, paths=data["paths"] + extra)))
+    write_derate_report(build, PROFILE, CORNER, out, "run")
+    assert "| inv2 | max_slew_20ff | (0.1 ns, 0.01 pF) | +5.00 | -2.00 | +11.00 | -7.00 |" in out.read_text()
+    # the same entries with the chain's point gone: the entries stand at a point it does not hold
+    del data["chains"]["inv2"]["points"]["max_slew_20ff"]
+    p.write_text(json.dumps(dict(data, paths=data["paths"] + extra)))
+    with pytest.raises(ReportInputError, match="point 'max_slew_20ff' is not one of chain inv2's"):
+        write_derate_report(build, PROFILE, CORNER, tmp_path / "r2" / out.name, "run")
+    # and the chain's point with no entry there
+    data["chains"]["inv2"]["points"]["max_slew_20ff"] = {"slew_ns": 0.1, "load_pf": 0.01}
+    p.write_text(json.dumps(data))
+    with pytest.raises(ReportInputError, match=r"no entry for inv2 max_slew_20ff fresh \(4 missing\)"):
+        write_derate_report(build, PROFILE, CORNER, tmp_path / "r3" / out.name, "run")
+
+
 def test_path_error_disagreeing_with_its_delays_fails(tmp_path):
     build, out = _inputs(tmp_path)
     p = build / "paths" / f"{NAME}.json"
