@@ -10,7 +10,7 @@ not built yet by its row in ``signoff/pending``.
 The ids A1 to F6 are those of the design review of the architecture, sections A to F. E6 to E11
 number, in their order, the minor findings at the end of its section E, and F7 to F12 are the minor
 findings of its section F by their own numbers. S1 to S3 are the three cases of the second review of
-the plan, found by reading, and W1 to W31 are what we found while building.
+the plan, found by reading, and W1 to W32 are what we found while building.
 Longer evidence for a row, its figures and the runs that made them, is in the note under
 ``docs/findings/`` that the row names.
 
@@ -672,3 +672,10 @@ budget is missed, and low where it costs time or clarity or meets a tool's limit
      - medium
      - OpenSTA 3.1.0 merges their slews, so ``sta/common.tcl`` disables them by constraint.
      - ``tests/flow/test_sta_disabled_edges.py``, fault ``merged_disabled_slew``.
+   * - W32 Device checks at once tore their shared record
+     - CI's ``signoff run`` of ``signoff/ci_devices.toml`` at db869ad: pfet_01v8's check failed
+       with ``Expecting value`` at char 0 of ``build/luts/check.json``, an empty file, which each
+       device's check, run at once, emptied and wrote anew.
+     - medium
+     - ``jsonstore.py::merge_devices`` locks the merge and replaces the file whole.
+     - ``tests/test_jsonstore.py``

@@ -11,7 +11,7 @@ FINDINGS = ([f"A{n}" for n in range(1, 11)] + [f"B{n}" for n in range(1, 6)]
             + [f"C{n}" for n in range(1, 6)] + [f"D{n}" for n in range(1, 8)]
             + [f"E{n}" for n in range(1, 12)]          # E6 to E11: the minor findings of section E
             + [f"F{n}" for n in range(1, 13)]          # F7 to F12: the minor findings of section F
-            + [f"S{n}" for n in range(1, 4)] + [f"W{n}" for n in range(1, 32)])
+            + [f"S{n}" for n in range(1, 4)] + [f"W{n}" for n in range(1, 33)])
 
 
 def check_case(name, findings=("X1", "X2")):

@@ -1,12 +1,12 @@
 from __future__ import annotations
 
-import json
 import math
 import sys
 import time
 from pathlib import Path
 
 from ..jobs import default_jobs, run_all
+from ..jsonstore import merge_devices
 from . import check as chk
 from .build import build
 from .devices import DEVICES, EXPORT_TEMPS_C, device
@@ -48,11 +48,7 @@ def cmd_build(args, kit, section: str) -> int:
     summary = {"devices": {n: got[n] for n in names}, "jobs": args.jobs, "wall_s": round(time.time() - t0, 1),
                "command": "bondbreak lut build " + " ".join(names)}
 
-    old = out / "build.json"
-    if old.exists():   # a build of some devices keeps the figures of the others
-        earlier = json.loads(old.read_text()).get("devices", {})
-        summary["devices"] = {**{k: v for k, v in earlier.items() if k not in names}, **summary["devices"]}
-    old.write_text(json.dumps(summary, indent=1))
+    merge_devices(out / "build.json", summary)   # a build of some devices keeps the others' figures
 
     for n in names:
         g = got[n]
@@ -126,10 +122,7 @@ def cmd_check(args, kit, section: str) -> int:
                 missed.append(f"{n} {q} ({w.share:.3f} of the bound{where})")
         result["devices"][n] = entry
 
-    path = out / "check.json"
-    old = json.loads(path.read_text()).get("devices", {}) if path.exists() else {}
-    result["devices"] = {**{k: v for k, v in old.items() if k not in names}, **result["devices"]}
-    path.write_text(json.dumps(result, indent=1))
+    merge_devices(out / "check.json", result)
 
     if missed:
         print("bondbreak lut check: tables miss at unseen points: " + "; ".join(missed), file=sys.stderr)
